@@ -1,0 +1,51 @@
+# Ferband build and checks
+
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+PYTHON ?= python3
+CONFIG := signoff/ferband.toml
+CORNERS := tt ss ff
+CORNER ?= tt
+CELLS := vco_core vco_buf tspc_div2 pfd cp loop_filter bias
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+BLOCK_BENCHES := bias_zout lf_switch div_range bank_bit
+
+.PHONY: all netlist loop bands pfd-cp blocks test check bist model budget layout datasheet corner-ok
+all: netlist
+
+# Leaf cells: xschem to SPICE
+netlist: $(NETLISTS)
+
+build/netlist/%.spice: xschem/%.sch xschem/xschemrc
+	@mkdir -p build/netlist $(HOME)/.xschem
+	@echo "netlist $*"
+	@cd xschem && xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory' -o ../build/netlist $*.sch >/dev/null 2>../build/netlist/$*.log
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt; see build/netlist/$*.log"; exit 1; }
+	@! grep -n 'IS MISSING' $@ || { echo "netlist of $* has missing symbols"; exit 1; }
+
+# Benches at one corner
+corner-ok:
+	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "unknown corner '$(CORNER)'; corners: $(CORNERS)"; exit 2;; esac
+
+loop: corner-ok netlist
+	signoff sim $(CONFIG) loop --corner $(CORNER)
+
+bands: corner-ok netlist
+	signoff sim $(CONFIG) vco_bands --corner $(CORNER)
+
+pfd-cp: corner-ok netlist
+	signoff sim $(CONFIG) pfd_cp --corner $(CORNER)
+
+blocks: corner-ok netlist
+	@for bench in $(BLOCK_BENCHES); do signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; done
+
+# Tests of the measurement code, then the configuration
+test:
+	$(PYTHON) -m pytest -q tests
+
+check: netlist test
+	signoff validate $(CONFIG)
+
+# Later parts
+bist model budget layout datasheet:
+	@echo "make $@: not built yet"; exit 1

@@ -1,0 +1,260 @@
+# Closed-loop bench on transistors
+
+import os
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from ferband_meas import MeasureError  # noqa: E402
+from ferband_meas import edges, lock, power, rawfile, spur, tie  # noqa: E402
+from benches import spicerun  # noqa: E402
+from ferband_meas import fits  # noqa: E402
+
+F_REF = 60e6
+N_DIV = 16
+F_TARGET = N_DIV * F_REF
+PHASE_STEP = 1e-9
+STEP = 5e-12                 # one fixed step: about 200 points a cycle at 960 MHz
+SETTLE_CYCLES = 50
+MEASURED_CYCLES = 20
+CODE_INTEGRAL = 8
+CODE_PROPORTIONAL = 8
+SEARCH_LEVEL_TIME = 25e-9    # each control level is held this long in a preset run
+START_TIME = 20e-9           # oscillator start-up before the first level is measured
+FREE_RUN = 120e-9            # power-up and free run before the reference starts
+
+
+def log(message):
+    print(f"loop: {message}", flush=True)
+
+
+def bits(code, width):
+    return [(code >> index) & 1 for index in range(width)]
+
+
+def level_windows(count):
+    """Start and end of each control level; the first also covers the oscillator's start-up."""
+    windows = []
+    start = 0.0
+    for index in range(count):
+        end = start + SEARCH_LEVEL_TIME + (START_TIME if index == 0 else 0.0)
+        windows.append((start, end))
+        start = end + 1e-9
+    return windows
+
+
+def oscillator_deck(env, band, levels, vp_levels=None):
+    """Oscillator with its bias, buffer, serializer load and divider; vi and vp stepped through levels."""
+    vdd = env.vdd
+    vp_levels = vp_levels or [0.5 * vdd] * len(levels)
+    windows = level_windows(len(levels))
+
+    def pwl(values):
+        points = []
+        for (start, end), value in zip(windows, values):
+            points += [(start, value), (end, value)]
+        return "pwl(" + " ".join(f"{t:.4e} {v:.5f}" for t, v in points) + ")"
+
+    band_sources = "\n".join(
+        f"vb{index} b{index} 0 {vdd * bit}" for index, bit in enumerate(bits(band, 5)))
+    body = f"""
+vdd vdd 0 {vdd}
+vload vddl 0 {vdd}
+vvi vi 0 {pwl(levels)}
+vvp vp 0 {pwl(vp_levels)}
+{band_sources}
+ven en 0 {vdd}
+xbias vdd 0 en ibias ibias_cpi ibias_cpp vref vmid vlo vhi bias
+* the pumps' reference inputs, as their own diodes take them
+xdcpi ibias_cpi ibias_cpi 0 0 sg13_lv_nmos w=2u l=1u ng=1
+xdcpp ibias_cpp ibias_cpp 0 0 sg13_lv_nmos w=2u l=1u ng=1
+xvco vdd 0 outp outn vp vi b0 b1 b2 b3 b4 ibias en vco_core
+xbuf vdd 0 outp outn clk_out clk_div vco_buf
+xdiv vdd 0 clk_div fb div16
+{spicerun.serializer_clock_equivalent("clk_out", "vddl")}
+"""
+    return body, windows[-1][1], "v(outp) v(outn)"
+
+
+def oscillator_frequencies(env, band, levels, vp_levels=None, name=None):
+    """Oscillator frequency (Hz) at each control level, from one transient."""
+    body, stop, saves = oscillator_deck(env, band, levels, vp_levels)
+    name = name or f"osc_b{band:02d}_{len(levels)}"
+    data = spicerun.transient(env, name, body, stop, STEP, saves)
+    time_axis = data["time"]
+    differential = data["v(outp)"] - data["v(outn)"]
+    frequencies = []
+    for start, end in level_windows(len(levels)):
+        begin = end - 0.6 * SEARCH_LEVEL_TIME
+        window = (time_axis >= begin) & (time_axis <= end)
+        frequencies.append(edges.frequency(time_axis[window], differential[window], 0.0, "rise"))
+    return frequencies
+
+
+def find_presets(env):
+    """Band by binary search at vmid, as the logic does, then vi for 16 f_ref."""
+    vmid = 0.5 * env.vdd
+    at_vmid = {}
+
+    def frequency(code):
+        if code not in at_vmid:
+            at_vmid[code] = oscillator_frequencies(env, code, [vmid])[0]
+            log(f"search: band {code:2d} at vmid runs {at_vmid[code] / 1e6:.2f} MHz")
+        return at_vmid[code]
+
+    band = 0
+    for bit in reversed(range(5)):
+        if frequency(band | (1 << bit)) > F_TARGET:
+            band |= 1 << bit
+    # the floor search keeps the highest code still above target: its neighbour may be nearer
+    candidates = [code for code in (band, band + 1) if code <= 31]
+    band = min(candidates, key=lambda code: abs(frequency(code) - F_TARGET))
+    log(f"search: band {band} kept ({at_vmid[band] / 1e6:.2f} MHz at vmid)")
+
+    levels = [0.3 * env.vdd, 0.4 * env.vdd, 0.5 * env.vdd, 0.6 * env.vdd, 0.7 * env.vdd]
+    curve = oscillator_frequencies(env, band, levels)
+    log("vi curve: " + ", ".join(f"{v:.3f} V {f / 1e6:.2f} MHz" for v, f in zip(levels, curve)))
+    vi = fits.level_for(levels, curve, F_TARGET)
+    ki = fits.slope_at(levels, curve, vi)
+    check = oscillator_frequencies(env, band, [vi], name="osc_check")[0]
+    vi = vi + (F_TARGET - check) / ki
+    log(f"preset: vi {vi:.4f} V (check run {check / 1e6:.3f} MHz), K_I {ki / 1e6:.1f} MHz/V")
+    return band, vi, ki
+
+
+def proportional_gain(env, band, vi):
+    """K_P at vp = vref from two vp levels 100 mV apart at the preset vi."""
+    vref = 0.5 * env.vdd
+    low, high = oscillator_frequencies(env, band, [vi, vi], [vref - 0.05, vref + 0.05], name="osc_kp")
+    return (high - low) / 0.1
+
+
+def loop_deck(env, band, vi, reference_edges, enable_time, stop):
+    vdd = env.vdd
+    codes_integral = bits(CODE_INTEGRAL, 4)
+    codes_proportional = bits(CODE_PROPORTIONAL, 4)
+    statics = []
+    for index, bit in enumerate(bits(band, 5)):
+        statics.append(f"vb{index} b{index} 0 {vdd * bit}")
+    for index, bit in enumerate(codes_integral):
+        statics.append(f"vci{index} ci{index} 0 {vdd * bit}")
+    for index, bit in enumerate(codes_proportional):
+        statics.append(f"vcpp{index} cpp{index} 0 {vdd * bit}")
+    if enable_time is None:
+        cp_en = "vcpen cp_en 0 0"
+    else:
+        cp_en = (f"vcpen cp_en 0 pwl(0 0 {enable_time:.5e} 0 {enable_time + 100e-12:.5e} {vdd})")
+    reference = spicerun.clock_pwl(reference_edges, vdd, F_REF)
+    body = f"""
+vpll vdd 0 {vdd}
+vbench vddb 0 {vdd}
+{chr(10).join(statics)}
+{cp_en}
+vpreset preset 0 0
+vflo force_lo 0 0
+vfhi force_hi 0 0
+ven en 0 {vdd}
+* reference: a source with 100 ps edges through two kit inverters
+vrefsrc refsrc 0 {reference}
+xrefd1 refmid refsrc vddb 0 sg13g2_inv_1
+xrefd2 ref refmid vddb 0 sg13g2_inv_1
+xpll vdd 0 ref clk_out fb b0 b1 b2 b3 b4 ci0 ci1 ci2 ci3 cpp0 cpp1 cpp2 cpp3
++ cp_en preset force_lo force_hi en ferband
+{spicerun.serializer_clock_equivalent("clk_out", "vddb")}
+* Power-up: supplies on at t = 0 and every node at 0 V but the filter's charge.
+* The detector's dynamic nodes give no operating point, so the run starts as the
+* chip does; the capacitor's inner node (after its 55 mohm) holds the charge.
+.ic v(xpll.vi)={vi:.5f} v(xpll.xlf.xci.1)={vi:.5f}
++ v(xpll.vp)={0.5 * vdd:.5f} v(xpll.xlf.xcp.1)={0.5 * vdd:.5f} v(xpll.vref)={0.5 * vdd:.5f}
+"""
+    saves = "v(ref) v(fb) v(clk_out) v(xpll.vi) v(xpll.vp) i(vpll)"
+    return body, saves
+
+
+def main():
+    env = spicerun.Environment.from_signoff()
+    log(f"corner {env.corner}, vdd {env.vdd} V, step {STEP * 1e12:.1f} ps")
+    band, vi, ki = find_presets(env)
+    kp = proportional_gain(env, band, vi)
+    log(f"K_P {kp / 1e6:.1f} MHz/V at vref")
+
+    # free-running runs from power-up: trim vi on the loop's own frequency, then time its edges
+    half = 0.5 * env.vdd
+    for attempt in range(2):
+        body, saves = loop_deck(env, band, vi, [], None, FREE_RUN)
+        data = spicerun.transient(env, f"loop_free{attempt}", body, FREE_RUN, STEP, saves, power_up=True)
+        feedback_edges = edges.crossings(data["time"], data["v(fb)"], half, "rise")
+        late = feedback_edges[feedback_edges > FREE_RUN - 4.5 / F_REF]
+        if len(late) < 4:
+            raise MeasureError(f"the free-running loop gave {len(feedback_edges)} feedback edges by "
+                               f"{FREE_RUN * 1e9:.0f} ns")
+        error = N_DIV / (late[-1] - late[-2]) - F_TARGET
+        log(f"free run {attempt}: {N_DIV / (late[-1] - late[-2]) / 1e6:.3f} MHz at vi {vi:.4f} V")
+        if attempt == 0:
+            vi -= error / ki
+    clearing_edge = late[-3] + 2e-9
+    first_edge = late[-2] - PHASE_STEP
+    enable_time = clearing_edge + 3e-9
+    cycles = SETTLE_CYCLES + MEASURED_CYCLES
+    stop = first_edge + (cycles + 0.5) / F_REF
+    reference_edges = [clearing_edge] + [first_edge + index / F_REF for index in range(cycles + 1)]
+    log(f"reference: clearing edge {clearing_edge * 1e9:.2f} ns, first edge {first_edge * 1e9:.2f} ns, "
+        f"{cycles} cycles to {stop * 1e9:.0f} ns")
+
+    # closed loop from the presets with a 1 ns phase step
+    body, saves = loop_deck(env, band, vi, reference_edges, enable_time, stop)
+    started = time.monotonic()
+    data = spicerun.transient(env, "loop_closed", body, stop, STEP, saves, power_up=True)
+    wall = time.monotonic() - started
+    points = len(data["time"])
+
+    time_axis = data["time"]
+    reference_at_pfd = edges.crossings(time_axis, data["v(ref)"], half, "rise")
+    feedback_at_pfd = edges.crossings(time_axis, data["v(fb)"], half, "rise")
+    reference_at_pfd = reference_at_pfd[reference_at_pfd > first_edge - 0.5e-9]
+    offsets = lock.nearest_offsets(reference_at_pfd, feedback_at_pfd)
+    window_start = reference_at_pfd[-MEASURED_CYCLES] - 0.5 / F_REF
+    window_end = reference_at_pfd[-1] + 0.5 / F_REF
+    lock_error = lock.lock_error(reference_at_pfd, feedback_at_pfd, MEASURED_CYCLES)
+
+    output_edges = edges.crossings(time_axis, data["v(clk_out)"], half, "rise")
+    output_edges = output_edges[(output_edges > reference_at_pfd[-MEASURED_CYCLES])
+                                & (output_edges < reference_at_pfd[-1])]
+    tie_pp = tie.tie_pp(output_edges)
+
+    ripple_window = (time_axis >= reference_at_pfd[-MEASURED_CYCLES]) & (time_axis <= reference_at_pfd[-1])
+    spur_dbc = spur.ripple_spur_dbc(time_axis[ripple_window], data["v(xpll.vp)"][ripple_window],
+                                    data["v(xpll.vi)"][ripple_window], F_REF, kp, ki)
+    power_mw = power.average_power_mw(time_axis, data["i(vpll)"], env.vdd,
+                                      reference_at_pfd[-MEASURED_CYCLES], reference_at_pfd[-1])
+
+    settle_cycle = lock.settled_after(offsets, 50e-12)
+    spicerun.save_trace(env, "lock_trace.csv", reference_at_pfd, offsets)
+
+    print(f"band = {band}")
+    print(f"vi_preset_v = {vi:.4f}")
+    print(f"kp_mhz_per_v = {kp / 1e6:.2f}")
+    print(f"ki_mhz_per_v = {ki / 1e6:.2f}")
+    print(f"initial_error_ps = {offsets[0] * 1e12:.1f}")
+    print(f"settle_cycles = {settle_cycle}")
+    print(f"lock_error_ps = {lock_error * 1e12:.2f}")
+    print(f"tie_pp_ps = {tie_pp * 1e12:.2f}")
+    print(f"spur_dbc = {spur_dbc:.2f}")
+    print(f"power_mw = {power_mw:.3f}")
+    print(f"vi_final_v = {data['v(xpll.vi)'][-1]:.4f}")
+    print(f"step_ps = {STEP * 1e12:.2f}")
+    print(f"points = {points}")
+    print(f"run_s = {wall:.0f}")
+    print(f"cost_ms_per_point = {1e3 * wall / points:.3f}")
+    print(f"window_ns = {(window_end - window_start) * 1e9:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasureError, spicerun.SimulationError) as error:
+        print(f"loop: failed: {error}", file=sys.stderr)
+        sys.exit(1)

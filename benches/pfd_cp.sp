@@ -1,0 +1,211 @@
+pfd_cp: static phase error of detector and integral pump over the control range
+* The PFD drives the integral pump (code 8, 3.75 uA, C_I = 6.7 pF) and the
+* proportional pump (code 8, 12.5 uA, R_P || C_P to vref) as in the loop.
+* Per control level v (0.3, 0.5, 0.7 VDD): C_I held at v until 1 ns, then
+* 2 settling and 4 measured reference cycles at fb offsets of -60 and +60 ps;
+* the zero of the net change on C_I is the static phase error at v. The net
+* charge per cycle is the same from the first cycle on, and tmax = 20 ps
+* gives the same charge as 5 ps within 1 %.
+* Droop: the integral pump's switches set from fixed levels (mode 1), its
+* output held at v by vinit, which reads the current.
+
+.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.option method=trap klu
+
+.param tref=16.6667n td0=3n dt=0 vinit={0.5*vdd}
+.csparam vd={vdd}
+vdd vdd 0 {vdd}
+vss vss 0 0
+vddi vddi 0 {vdd}
+vddp vddp 0 {vdd}
+
+* clocks: 60 MHz, 100 ps edges, through two kit inverters each
+vrs rs 0 pulse(0 {vdd} {td0} 100p 100p {tref/2-100p} {tref})
+vfs fs 0 pulse(0 {vdd} {td0+dt} 100p 100p {tref/2-100p} {tref})
+xr1 rb rs vdd vss sg13g2_inv_1
+xr2 ref rb vdd vss sg13g2_inv_1
+xf1 fbb fs vdd vss sg13g2_inv_1
+xf2 fb fbb vdd vss sg13g2_inv_1
+
+xpfd vdd vss ref fb up upb dn dnb pfd
+
+* bias: bench PMOS mirrors from reference currents
+iri bri 0 3.75u
+xmi1 bri bri vdd vdd sg13_lv_pmos w=4u l=1u ng=2
+xmi2 ibi bri vdd vdd sg13_lv_pmos w=4u l=1u ng=2
+irp brp 0 12.5u
+xmp1 brp brp vdd vdd sg13_lv_pmos w=4u l=1u ng=2
+xmp2 ibp brp vdd vdd sg13_lv_pmos w=4u l=1u ng=2
+
+* integral pump, code 8, into C_I (held at vinit until 1 ns)
+xcpi vddi vss ui uib di dib vi ibi vss vss vss vdd vdd cp
+xci vi vss cap_cmim w=66.83e-6 l=66.83e-6
+vinit vset 0 {vinit}
+vhold hold 0 pwl(0 1 1n 1 1.01n 0)
+shold vi vset hold 0 swon
+* switch drive: from the PFD (mode 0) or from fixed levels (mode 1)
+vmode mode 0 0
+vmodeb modeb 0 1
+s1 ui up modeb 0 swon
+s2 uib upb modeb 0 swon
+s3 di dn modeb 0 swon
+s4 dib dnb modeb 0 swon
+s5 ui su mode 0 swon
+s6 uib sub mode 0 swon
+s7 di sd mode 0 swon
+s8 dib sdb mode 0 swon
+vsu su 0 0
+vsub sub 0 {vdd}
+vsd sd 0 0
+vsdb sdb 0 {vdd}
+.model swon sw vt=0.5 vh=0 ron=10 roff=1e12
+
+* proportional pump, code 8, R_P || C_P to vref
+xcpp vddp vss up upb dn dnb vp ibp vss vss vss vdd vdd cp
+rp vp vref 21k
+cp vp vref 0.45p
+vref vref 0 {0.5*vdd}
+
+.control
+set num_threads=1
+* all loop state lives in the const plot; values cross plots as strings
+setplot const
+let tmx = 20e-12
+let lev = vector(3)
+let lev[0] = 0.3*vd
+let lev[1] = 0.5*vd
+let lev[2] = 0.7*vd
+let offs = vector(2)
+let offs[0] = -60e-12
+let offs[1] = 60e-12
+let tr = 16.6667e-9
+let t1 = 3e-9 + 2*tr + tr/4
+let t2 = 3e-9 + 6*tr + tr/4
+let tstop = t2 + 0.2e-9
+let bad = 0
+let iup = vector(3)
+let idn = vector(3)
+let dv = vector(2)
+let pe = vector(3)
+let rstw = 0
+
+* --- droop: switches from fixed levels, output held at v by vinit ---
+alter vmode dc = 1
+alter vmodeb dc = 0
+alter vsu dc = $&vd
+alter vsub dc = 0
+let il = 0
+dowhile il < 3
+  let vv = lev[il]
+  alter vinit dc = $&vv
+  op
+  set xs = "$&i(vinit)"
+  setplot const
+  let iup[il] = $xs
+  let il = il + 1
+end
+alter vsu dc = 0
+alter vsub dc = $&vd
+alter vsd dc = $&vd
+alter vsdb dc = 0
+let il = 0
+dowhile il < 3
+  let vv = lev[il]
+  alter vinit dc = $&vv
+  op
+  set xs = "$&i(vinit)"
+  setplot const
+  let idn[il] = -($xs)
+  let il = il + 1
+end
+* static supply current, both switches off (current through the dummy)
+alter vsd dc = 0
+alter vsdb dc = $&vd
+let vv = lev[1]
+alter vinit dc = $&vv
+op
+set xs = "$&i(vddi)"
+set ys = "$&i(vddp)"
+setplot const
+let isti = -($xs)
+let istp = -($ys)
+
+* --- static phase error: 3 levels x 2 offsets ---
+let il = 0
+dowhile il < 3
+  let io = 0
+  dowhile io < 2
+    let vv = lev[il]
+    let oo = offs[io]
+    alterparam vinit = $&vv
+    alterparam dt = $&oo
+    reset
+    tran 2p $&tstop 0 $&tmx
+    let va = 1e9
+    let vb = 1e9
+    meas tran va find v(vi) at=$&const.t1
+    meas tran vb find v(vi) at=$&const.t2
+    set xs = "$&va"
+    set ys = "$&vb"
+    let tw1 = 1e9
+    let tw2 = 1e9
+    meas tran tw1 when v(up)=$&const.vd/2 rise=4
+    meas tran tw2 when v(up)=$&const.vd/2 fall=4
+    set w1s = "$&tw1"
+    set w2s = "$&tw2"
+    setplot const
+    if ($xs > 1e8) | ($ys > 1e8)
+      let bad = bad + 1
+    end
+    let dv[io] = $ys - $xs
+    if (il = 1) & (io = 0)
+      if ($w1s > 1e8) | ($w2s > 1e8)
+        let bad = bad + 1
+      end
+      let rstw = ($w2s - $w1s)*1e12
+    end
+    let io = io + 1
+  end
+  echo "level $&il: dv = $&dv"
+  * zero of dv(dt) on the line through the two offsets
+  let pe[il] = offs[0] - dv[0]*(offs[1]-offs[0])/(dv[1]-dv[0])
+  let il = il + 1
+end
+let pe = pe*1e12
+let pw = pe[0]
+if abs(pe[1]) > abs(pw)
+  let pw = pe[1]
+end
+if abs(pe[2]) > abs(pw)
+  let pw = pe[2]
+end
+if bad = 0
+  echo "phase_error_ps = $&pw"
+  let x = pe[0]
+  echo "phase_error_lo_ps = $&x"
+  let x = pe[1]
+  echo "phase_error_mid_ps = $&x"
+  let x = pe[2]
+  echo "phase_error_hi_ps = $&x"
+  let x = 100*(iup[0]/iup[1] - 1)
+  echo "droop_up_lo_pct = $&x"
+  let x = 100*(idn[0]/idn[1] - 1)
+  echo "droop_dn_lo_pct = $&x"
+  let x = 100*(iup[2]/iup[1] - 1)
+  echo "droop_up_hi_pct = $&x"
+  let x = 100*(idn[2]/idn[1] - 1)
+  echo "droop_dn_hi_pct = $&x"
+  let x = iup[1]*1e6
+  echo "i_up_mid_ua = $&x"
+  let x = idn[1]*1e6
+  echo "i_dn_mid_ua = $&x"
+  let x = isti*1e6
+  echo "cpi_supply_ua = $&x"
+  let x = istp*1e6
+  echo "cpp_supply_ua = $&x"
+  echo "reset_width_ps = $&rstw"
+else
+  echo "failed measurements: $&bad"
+end
+.endc
+.end

@@ -1,0 +1,73 @@
+"""Phase offset between reference and feedback edges."""
+
+import numpy
+
+from ferband_meas.checks import MeasureError, count, increasing, vector
+
+
+def edge_offsets(ref_edges, fb_edges):
+    """Signed fb - ref offset in s of each ref edge to its nearest fb edge (positive: fb lags)."""
+    ref = edge_list("reference edges", ref_edges, minimum=2)
+    fb = edge_list("feedback edges", fb_edges, minimum=1)
+    return offsets(ref, fb, reference_period(ref))
+
+
+def lock_error(ref_edges, fb_edges, last=20):
+    """Signed offset in s of largest magnitude over the last `last` reference edges."""
+    last = count("last", last)
+    ref = edge_list("reference edges", ref_edges, minimum=2)
+    fb = edge_list("feedback edges", fb_edges, minimum=1)
+    if ref.size < last:
+        raise MeasureError(f"{ref.size} reference edges, {last} asked")
+    values = offsets(ref[-last:], fb, reference_period(ref))
+    return float(values[numpy.argmax(numpy.abs(values))])
+
+
+def edge_list(name, edges, minimum):
+    """Finite, strictly increasing edge times."""
+    edges = vector(name, edges, minimum=minimum)
+    increasing(name, edges)
+    return edges
+
+
+def reference_period(ref):
+    """Median reference period."""
+    return float(numpy.median(numpy.diff(ref)))
+
+
+def offsets(ref, fb, period):
+    """Pair each ref edge with the nearest fb edge within half a period."""
+    right = numpy.clip(numpy.searchsorted(fb, ref), 0, fb.size - 1)
+    left = numpy.clip(right - 1, 0, fb.size - 1)
+    pick = numpy.where(numpy.abs(fb[left] - ref) <= numpy.abs(fb[right] - ref), left, right)
+    values = fb[pick] - ref
+    far = numpy.flatnonzero(numpy.abs(values) > period / 2)
+    if far.size:
+        edge = far[0]
+        raise MeasureError(
+            f"no feedback edge within half a period ({period / 2:.4g} s) of reference edge "
+            f"{edge} at {ref[edge]:.6g} s (nearest {values[edge]:+.4g} s): loop slipping"
+        )
+    if numpy.unique(pick).size != pick.size:
+        raise MeasureError("one feedback edge is nearest to two reference edges: not locked")
+    inside = numpy.count_nonzero((fb >= ref[0] - period / 2) & (fb <= ref[-1] + period / 2))
+    if inside != ref.size:
+        raise MeasureError(f"{inside} feedback edges against {ref.size} reference edges: not locked")
+    return values
+
+
+def nearest_offsets(ref_edges, fb_edges):
+    """Signed fb - ref offset of each ref edge to its nearest fb edge, with no lock check (acquisition)."""
+    ref = edge_list("reference edges", ref_edges, minimum=1)
+    fb = edge_list("feedback edges", fb_edges, minimum=1)
+    right = numpy.clip(numpy.searchsorted(fb, ref), 0, fb.size - 1)
+    left = numpy.clip(right - 1, 0, fb.size - 1)
+    pick = numpy.where(numpy.abs(fb[left] - ref) <= numpy.abs(fb[right] - ref), left, right)
+    return fb[pick] - ref
+
+
+def settled_after(offsets, bound):
+    """Number of leading offsets up to the last one whose magnitude exceeds bound (0 when none does)."""
+    values = vector("offsets", offsets, minimum=1)
+    outside = numpy.flatnonzero(numpy.abs(values) > bound)
+    return int(outside[-1] + 1) if outside.size else 0

@@ -1,0 +1,42 @@
+* Ferband PLL top level
+
+.subckt ferband vdd vss ref clk_out fb b0 b1 b2 b3 b4 ci0 ci1 ci2 ci3 cpp0 cpp1 cpp2 cpp3
++ cp_en preset force_lo force_hi en
+
+* references and bias currents
+xbias vdd vss en ibias_vco ibias_cpi ibias_cpp vref vmid vlo vhi bias
+
+* oscillator, buffer and feedback divider
+xvco vdd vss outp outn vp vi b0 b1 b2 b3 b4 ibias_vco en vco_core
+xbuf vdd vss outp outn clk_out clk_div vco_buf
+xdiv vdd vss clk_div fb div16
+
+* detector and the two pumps
+xpfd vdd vss ref fb up upb dn dnb pfd
+xcpi vdd vss up upb dn dnb vi ibias_cpi ci0 ci1 ci2 ci3 cp_en cp
+xcpp vdd vss up upb dn dnb vp ibias_cpp cpp0 cpp1 cpp2 cpp3 cp_en cp
+
+* integral capacitor, proportional RC and the preset and self-test switches
+xlf vdd vss vi vp vref vmid vlo vhi preset force_lo force_hi loop_filter
+
+* estimated wire loads of the nets between blocks
+* Bias lines and control lines run across the floorplan (about 200 um each);
+* the oscillator outputs and the pump outputs are kept short.
+xw_vi vi vss cparasitic C=10f
+xw_vp vp vss cparasitic C=10f
+xw_vref vref vss cparasitic C=20f
+xw_vmid vmid vss cparasitic C=20f
+xw_vlo vlo vss cparasitic C=20f
+xw_vhi vhi vss cparasitic C=20f
+xw_ivco ibias_vco vss cparasitic C=20f
+xw_icpi ibias_cpi vss cparasitic C=20f
+xw_icpp ibias_cpp vss cparasitic C=20f
+xw_outp outp vss cparasitic C=5f
+xw_outn outn vss cparasitic C=5f
+xw_clkdiv clk_div vss cparasitic C=5f
+xw_fb fb vss cparasitic C=10f
+xw_up up vss cparasitic C=5f
+xw_upb upb vss cparasitic C=5f
+xw_dn dn vss cparasitic C=5f
+xw_dnb dnb vss cparasitic C=5f
+.ends ferband
