@@ -12,86 +12,31 @@ from ferband_meas import MeasureError  # noqa: E402
 from ferband_meas import edges, lock, power, rawfile, spur, tie  # noqa: E402
 from benches import spicerun  # noqa: E402
 from ferband_meas import fits  # noqa: E402
+from benches import oscillator  # noqa: E402
 
 F_REF = 60e6
 N_DIV = 16
 F_TARGET = N_DIV * F_REF
 PHASE_STEP = 1e-9
 STEP = 5e-12                 # one fixed step: about 200 points a cycle at 960 MHz
-SETTLE_CYCLES = 50
+SETTLE_CYCLES = 40
 MEASURED_CYCLES = 20
 CODE_INTEGRAL = 8
 CODE_PROPORTIONAL = 8
 SEARCH_LEVEL_TIME = 25e-9    # each control level is held this long in a preset run
-START_TIME = 20e-9           # oscillator start-up before the first level is measured
-FREE_RUN = 120e-9            # power-up and free run before the reference starts
+FREE_RUN = 100e-9            # power-up and free run before the reference starts
 
 
 def log(message):
     print(f"loop: {message}", flush=True)
 
 
-def bits(code, width):
-    return [(code >> index) & 1 for index in range(width)]
-
-
-def level_windows(count):
-    """Start and end of each control level; the first also covers the oscillator's start-up."""
-    windows = []
-    start = 0.0
-    for index in range(count):
-        end = start + SEARCH_LEVEL_TIME + (START_TIME if index == 0 else 0.0)
-        windows.append((start, end))
-        start = end + 1e-9
-    return windows
-
-
-def oscillator_deck(env, band, levels, vp_levels=None):
-    """Oscillator with its bias, buffer, serializer load and divider; vi and vp stepped through levels."""
-    vdd = env.vdd
-    vp_levels = vp_levels or [0.5 * vdd] * len(levels)
-    windows = level_windows(len(levels))
-
-    def pwl(values):
-        points = []
-        for (start, end), value in zip(windows, values):
-            points += [(start, value), (end, value)]
-        return "pwl(" + " ".join(f"{t:.4e} {v:.5f}" for t, v in points) + ")"
-
-    band_sources = "\n".join(
-        f"vb{index} b{index} 0 {vdd * bit}" for index, bit in enumerate(bits(band, 5)))
-    body = f"""
-vdd vdd 0 {vdd}
-vload vddl 0 {vdd}
-vvi vi 0 {pwl(levels)}
-vvp vp 0 {pwl(vp_levels)}
-{band_sources}
-ven en 0 {vdd}
-xbias vdd 0 en ibias ibias_cpi ibias_cpp vref vmid vlo vhi bias
-* the pumps' reference inputs, as their own diodes take them
-xdcpi ibias_cpi ibias_cpi 0 0 sg13_lv_nmos w=2u l=1u ng=1
-xdcpp ibias_cpp ibias_cpp 0 0 sg13_lv_nmos w=2u l=1u ng=1
-xvco vdd 0 outp outn vp vi b0 b1 b2 b3 b4 ibias en vco_core
-xbuf vdd 0 outp outn clk_out clk_div vco_buf
-xdiv vdd 0 clk_div fb div16
-{spicerun.serializer_clock_equivalent("clk_out", "vddl")}
-"""
-    return body, windows[-1][1], "v(outp) v(outn)"
-
-
 def oscillator_frequencies(env, band, levels, vp_levels=None, name=None):
-    """Oscillator frequency (Hz) at each control level, from one transient."""
-    body, stop, saves = oscillator_deck(env, band, levels, vp_levels)
+    """Oscillator frequency (Hz) at each vi level (and vp level), from one transient."""
+    vp_levels = vp_levels or [0.5 * env.vdd] * len(levels)
+    steps = [oscillator.Level(band, vi, vp) for vi, vp in zip(levels, vp_levels)]
     name = name or f"osc_b{band:02d}_{len(levels)}"
-    data = spicerun.transient(env, name, body, stop, STEP, saves)
-    time_axis = data["time"]
-    differential = data["v(outp)"] - data["v(outn)"]
-    frequencies = []
-    for start, end in level_windows(len(levels)):
-        begin = end - 0.6 * SEARCH_LEVEL_TIME
-        window = (time_axis >= begin) & (time_axis <= end)
-        frequencies.append(edges.frequency(time_axis[window], differential[window], 0.0, "rise"))
-    return frequencies
+    return oscillator.frequencies(env, name, steps, SEARCH_LEVEL_TIME, 0.4 * SEARCH_LEVEL_TIME, STEP)
 
 
 def find_presets(env):
@@ -134,10 +79,10 @@ def proportional_gain(env, band, vi):
 
 def loop_deck(env, band, vi, reference_edges, enable_time, stop):
     vdd = env.vdd
-    codes_integral = bits(CODE_INTEGRAL, 4)
-    codes_proportional = bits(CODE_PROPORTIONAL, 4)
+    codes_integral = oscillator.bits(CODE_INTEGRAL, 4)
+    codes_proportional = oscillator.bits(CODE_PROPORTIONAL, 4)
     statics = []
-    for index, bit in enumerate(bits(band, 5)):
+    for index, bit in enumerate(oscillator.bits(band, 5)):
         statics.append(f"vb{index} b{index} 0 {vdd * bit}")
     for index, bit in enumerate(codes_integral):
         statics.append(f"vci{index} ci{index} 0 {vdd * bit}")

@@ -138,21 +138,21 @@ C {devices/lab_pin.sym} 1940 230 0 1 {name=l57 lab=enb}
 C {devices/lab_pin.sym} 1900 200 0 0 {name=l58 lab=en}
 C {devices/lab_pin.sym} 1940 170 0 1 {name=l59 lab=vdd}
 C {devices/lab_pin.sym} 1940 200 0 1 {name=l60 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2240 200 0 0 {name=MNEN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 2240 200 0 0 {name=MNEN l=0.13u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-T {en low: sinks off} 2280 240 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 2260 170 0 1 {name=l61 lab=ibias}
-C {devices/lab_pin.sym} 2220 200 0 0 {name=l62 lab=enb}
-C {devices/lab_pin.sym} 2260 230 0 1 {name=l63 lab=vss}
+as=3.18p ad=2.28p ps=20.12u pd=13.52u}
+T {en low: output off, bias kept} 2280 240 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2260 170 0 1 {name=l61 lab=out}
+C {devices/lab_pin.sym} 2220 200 0 0 {name=l62 lab=en}
+C {devices/lab_pin.sym} 2260 230 0 1 {name=l63 lab=osn}
 C {devices/lab_pin.sym} 2260 200 0 1 {name=l64 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=MPEN l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=MPEN l=0.13u w=12u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-T {en low: sources off} 40 440 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 20 430 0 1 {name=l65 lab=vbp}
-C {devices/lab_pin.sym} -20 400 0 0 {name=l66 lab=en}
-C {devices/lab_pin.sym} 20 370 0 1 {name=l67 lab=vdd}
+as=3.18p ad=2.28p ps=20.12u pd=13.52u}
+T {en low: output off, bias kept} 40 440 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 20 430 0 1 {name=l65 lab=out}
+C {devices/lab_pin.sym} -20 400 0 0 {name=l66 lab=enb}
+C {devices/lab_pin.sym} 20 370 0 1 {name=l67 lab=osp}
 C {devices/lab_pin.sym} 20 400 0 1 {name=l68 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 400 0 0 {name=MNI0 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -542,7 +542,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 320 1600 0 0 {name=MPSO l=0.13u w=6u ng=2 m=1 mod
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=2.04p ad=1.14p ps=13.36u pd=6.76u}
 T {6u: <40 mV at 100 uA} 360 1640 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 340 1630 0 1 {name=l261 lab=out}
+C {devices/lab_pin.sym} 340 1630 0 1 {name=l261 lab=osp}
 C {devices/lab_pin.sym} 300 1600 0 0 {name=l262 lab=upb}
 C {devices/lab_pin.sym} 340 1570 0 1 {name=l263 lab=cp}
 C {devices/lab_pin.sym} 340 1600 0 1 {name=l264 lab=vdd}
@@ -558,7 +558,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 960 1600 0 0 {name=MNSO l=0.13u w=6u ng=2 m=1 mod
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=2.04p ad=1.14p ps=13.36u pd=6.76u}
 T {6u: same gate load as up} 1000 1640 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 980 1570 0 1 {name=l269 lab=out}
+C {devices/lab_pin.sym} 980 1570 0 1 {name=l269 lab=osn}
 C {devices/lab_pin.sym} 940 1600 0 0 {name=l270 lab=dn}
 C {devices/lab_pin.sym} 980 1630 0 1 {name=l271 lab=cn}
 C {devices/lab_pin.sym} 980 1600 0 1 {name=l272 lab=vss}

@@ -1,0 +1,77 @@
+# Oscillator runs with stepped band and control levels
+
+from dataclasses import dataclass
+
+from benches import spicerun
+from ferband_meas import edges
+
+START_TIME = 20e-9           # oscillator start-up before the first level is measured
+
+
+@dataclass
+class Level:
+    band: int
+    vi: float
+    vp: float
+
+
+def bits(code, width):
+    return [(code >> index) & 1 for index in range(width)]
+
+
+def windows(count, hold):
+    """Start and end of each level; the first also covers the oscillator's start-up."""
+    result = []
+    start = 0.0
+    for index in range(count):
+        end = start + hold + (START_TIME if index == 0 else 0.0)
+        result.append((start, end))
+        start = end + 1e-9
+    return result
+
+
+def pwl(spans, values):
+    points = []
+    for (start, end), value in zip(spans, values):
+        points += [(start, value), (end, value)]
+    return "pwl(" + " ".join(f"{t:.4e} {v:.5f}" for t, v in points) + ")"
+
+
+def deck(env, levels, hold):
+    """Bias, oscillator, buffer with the serializer clock input, and divider; levels in turn."""
+    vdd = env.vdd
+    spans = windows(len(levels), hold)
+    band_sources = "\n".join(
+        f"vb{index} b{index} 0 {pwl(spans, [vdd * bits(level.band, 5)[index] for level in levels])}"
+        for index in range(5))
+    body = f"""
+vdd vdd 0 {vdd}
+vload vddl 0 {vdd}
+vvi vi 0 {pwl(spans, [level.vi for level in levels])}
+vvp vp 0 {pwl(spans, [level.vp for level in levels])}
+{band_sources}
+ven en 0 {vdd}
+xbias vdd 0 en ibias ibias_cpi ibias_cpp vref vmid vlo vhi bias
+* the pumps' reference inputs, as their own diodes take them
+xdcpi ibias_cpi ibias_cpi 0 0 sg13_lv_nmos w=2u l=1u ng=1
+xdcpp ibias_cpp ibias_cpp 0 0 sg13_lv_nmos w=2u l=1u ng=1
+xvco vdd 0 outp outn vp vi b0 b1 b2 b3 b4 ibias en vco_core
+xbuf vdd 0 outp outn clk_out clk_div vco_buf
+xdiv vdd 0 clk_div fb div16
+{spicerun.serializer_clock_equivalent("clk_out", "vddl")}
+"""
+    return body, spans[-1][1]
+
+
+def frequencies(env, name, levels, hold, settle, step):
+    """Oscillator frequency (Hz) at each level, measured over the part of it after settle."""
+    body, stop = deck(env, levels, hold)
+    data = spicerun.transient(env, name, body, stop, step, "v(outp) v(outn)")
+    time_axis = data["time"]
+    differential = data["v(outp)"] - data["v(outn)"]
+    result = []
+    for start, end in windows(len(levels), hold):
+        begin = end - (hold - settle)
+        window = (time_axis >= begin) & (time_axis <= end)
+        result.append(edges.frequency(time_axis[window], differential[window], 0.0, "rise"))
+    return result
