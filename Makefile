@@ -8,7 +8,7 @@ CORNERS := tt ss ff
 CORNER ?= tt
 CELLS := vco_core vco_buf tspc_div2 pfd cp loop_filter bias
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-BLOCK_BENCHES := bias_zout lf_switch div_range bank_bit
+BLOCK_BENCHES := bias_zout lf_switch div_range bank_bit cp_droop
 
 .PHONY: all netlist loop bands pfd-cp blocks test check bist model budget layout datasheet corner-ok
 all: netlist

@@ -23,7 +23,8 @@ SETTLE_CYCLES = 40
 MEASURED_CYCLES = 20
 CODE_INTEGRAL = 8
 CODE_PROPORTIONAL = 8
-SEARCH_LEVEL_TIME = 25e-9    # each control level is held this long in a preset run
+SEARCH_LEVEL_TIME = 15e-9    # each control level is held this long in a preset run
+SEARCH_STEP = 10e-12         # preset runs; the free runs at STEP trim vi afterwards
 FREE_RUN = 100e-9            # power-up and free run before the reference starts
 
 
@@ -36,7 +37,7 @@ def oscillator_frequencies(env, band, levels, vp_levels=None, name=None):
     vp_levels = vp_levels or [0.5 * env.vdd] * len(levels)
     steps = [oscillator.Level(band, vi, vp) for vi, vp in zip(levels, vp_levels)]
     name = name or f"osc_b{band:02d}_{len(levels)}"
-    return oscillator.frequencies(env, name, steps, SEARCH_LEVEL_TIME, 0.4 * SEARCH_LEVEL_TIME, STEP)
+    return oscillator.frequencies(env, name, steps, SEARCH_LEVEL_TIME, 0.4 * SEARCH_LEVEL_TIME, SEARCH_STEP)
 
 
 def find_presets(env):
@@ -64,9 +65,7 @@ def find_presets(env):
     log("vi curve: " + ", ".join(f"{v:.3f} V {f / 1e6:.2f} MHz" for v, f in zip(levels, curve)))
     vi = fits.level_for(levels, curve, F_TARGET)
     ki = fits.slope_at(levels, curve, vi)
-    check = oscillator_frequencies(env, band, [vi], name="osc_check")[0]
-    vi = vi + (F_TARGET - check) / ki
-    log(f"preset: vi {vi:.4f} V (check run {check / 1e6:.3f} MHz), K_I {ki / 1e6:.1f} MHz/V")
+    log(f"preset: vi {vi:.4f} V, K_I {ki / 1e6:.1f} MHz/V")
     return band, vi, ki
 
 

@@ -19,12 +19,12 @@ def bits(code, width):
     return [(code >> index) & 1 for index in range(width)]
 
 
-def windows(count, hold):
+def windows(count, hold, warm_up=START_TIME):
     """Start and end of each level; the first also covers the oscillator's start-up."""
     result = []
     start = 0.0
     for index in range(count):
-        end = start + hold + (START_TIME if index == 0 else 0.0)
+        end = start + hold + (warm_up if index == 0 else 0.0)
         result.append((start, end))
         start = end + 1e-9
     return result
@@ -37,10 +37,10 @@ def pwl(spans, values):
     return "pwl(" + " ".join(f"{t:.4e} {v:.5f}" for t, v in points) + ")"
 
 
-def deck(env, levels, hold):
+def deck(env, levels, hold, warm_up=START_TIME):
     """Bias, oscillator, buffer with the serializer clock input, and divider; levels in turn."""
     vdd = env.vdd
-    spans = windows(len(levels), hold)
+    spans = windows(len(levels), hold, warm_up)
     band_sources = "\n".join(
         f"vb{index} b{index} 0 {pwl(spans, [vdd * bits(level.band, 5)[index] for level in levels])}"
         for index in range(5))
@@ -50,8 +50,10 @@ vload vddl 0 {vdd}
 vvi vi 0 {pwl(spans, [level.vi for level in levels])}
 vvp vp 0 {pwl(spans, [level.vp for level in levels])}
 {band_sources}
-ven en 0 {vdd}
-xbias vdd 0 en ibias ibias_cpi ibias_cpp vref vmid vlo vhi bias
+* the core is enabled after the operating point, which starts it
+ven en 0 pwl(0 0 1n 0 1.1n {vdd})
+vbias_en bias_en 0 {vdd}
+xbias vdd 0 bias_en ibias ibias_cpi ibias_cpp vref vmid vlo vhi bias
 * the pumps' reference inputs, as their own diodes take them
 xdcpi ibias_cpi ibias_cpi 0 0 sg13_lv_nmos w=2u l=1u ng=1
 xdcpp ibias_cpp ibias_cpp 0 0 sg13_lv_nmos w=2u l=1u ng=1
@@ -63,14 +65,14 @@ xdiv vdd 0 clk_div fb div16
     return body, spans[-1][1]
 
 
-def frequencies(env, name, levels, hold, settle, step):
+def frequencies(env, name, levels, hold, settle, step, warm_up=START_TIME):
     """Oscillator frequency (Hz) at each level, measured over the part of it after settle."""
-    body, stop = deck(env, levels, hold)
+    body, stop = deck(env, levels, hold, warm_up)
     data = spicerun.transient(env, name, body, stop, step, "v(outp) v(outn)")
     time_axis = data["time"]
     differential = data["v(outp)"] - data["v(outn)"]
     result = []
-    for start, end in windows(len(levels), hold):
+    for start, end in windows(len(levels), hold, warm_up):
         begin = end - (hold - settle)
         window = (time_axis >= begin) & (time_axis <= end)
         result.append(edges.frequency(time_axis[window], differential[window], 0.0, "rise"))

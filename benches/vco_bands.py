@@ -13,8 +13,9 @@ from ferband_meas.bands import band_summary  # noqa: E402
 CODES = range(32)
 GAIN_CODES = range(0, 32, 4)     # K_P and K_I are read at every fourth band
 TARGET = 960e6
-HOLD = 22e-9                     # each level; the varactor bias settles in about 4 ns
-SETTLE = 12e-9                   # then six or more cycles are measured
+HOLD = 25e-9                     # each level
+SETTLE = 15e-9                   # then ten ns, six or more cycles, are measured
+WARM_UP = 200e-9                 # start-up: the frequency still moves by 1.5 % from 40 to 80 ns
 STEP = 20e-12                    # 50 points a cycle at 1 GHz
 DELTA = 0.05
 
@@ -26,13 +27,19 @@ def main():
     print(f"vco_bands: corner {env.corner}, 32 bands at vlo and vhi, gains at bands {list(GAIN_CODES)}",
           flush=True)
 
-    # every band at both ends of the integral control's window
-    levels = []
-    for code in CODES:
-        levels += [oscillator.Level(code, vlo, vref), oscillator.Level(code, vhi, vref)]
-    measured = oscillator.frequencies(env, "bands", levels, HOLD, SETTLE, STEP)
-    f_lo = [measured[2 * code] / 1e6 for code in CODES]
-    f_hi = [measured[2 * code + 1] / 1e6 for code in CODES]
+    # Every band at vlo, then every band at vhi, from the lowest band up. The oscillator
+    # still drifts upward slowly after start-up and after a vi step, so vi moves once, the
+    # level after that move is held twice, and the drift can only widen a step, never
+    # reverse one.
+    order = list(reversed(CODES))
+    levels = [oscillator.Level(code, vlo, vref) for code in order]
+    levels += [oscillator.Level(order[0], vhi, vref)]
+    levels += [oscillator.Level(code, vhi, vref) for code in order]
+    measured = oscillator.frequencies(env, "bands", levels, HOLD, SETTLE, STEP, WARM_UP)
+    at_vlo = dict(zip(order, measured[:len(order)]))
+    at_vhi = dict(zip(order, measured[len(order) + 1:]))
+    f_lo = [at_vlo[code] / 1e6 for code in CODES]
+    f_hi = [at_vhi[code] / 1e6 for code in CODES]
     for code in CODES:
         print(f"f_lo_c{code:02d} = {f_lo[code]:.3f}")
         print(f"f_hi_c{code:02d} = {f_hi[code]:.3f}")
@@ -42,7 +49,7 @@ def main():
     for code in GAIN_CODES:
         levels += [oscillator.Level(code, vmid - DELTA, vref), oscillator.Level(code, vmid + DELTA, vref),
                    oscillator.Level(code, vmid, vref - DELTA), oscillator.Level(code, vmid, vref + DELTA)]
-    measured = oscillator.frequencies(env, "gains", levels, HOLD, SETTLE, STEP)
+    measured = oscillator.frequencies(env, "gains", levels, HOLD, SETTLE, STEP, WARM_UP)
     gains = {}
     for index, code in enumerate(GAIN_CODES):
         low_i, high_i, low_p, high_p = measured[4 * index:4 * index + 4]
