@@ -50,10 +50,10 @@ vload vddl 0 {vdd}
 vvi vi 0 {pwl(spans, [level.vi for level in levels])}
 vvp vp 0 {pwl(spans, [level.vp for level in levels])}
 {band_sources}
-* the core is enabled after the operating point, which starts it
-ven en 0 pwl(0 0 1n 0 1.1n {vdd})
-vbias_en bias_en 0 {vdd}
-xbias vdd 0 bias_en ibias ibias_cpi ibias_cpp vref vmid vlo vhi bias
+* Enabled from the operating point: the core starts from its own imbalance and its bias
+* needs no settling, where a late enable leaves the frequency drifting for 100 ns.
+ven en 0 {vdd}
+xbias vdd 0 en ibias ibias_cpi ibias_cpp vref vmid vlo vhi bias
 * the pumps' reference inputs, as their own diodes take them
 xdcpi ibias_cpi ibias_cpi 0 0 sg13_lv_nmos w=2u l=1u ng=1
 xdcpp ibias_cpp ibias_cpp 0 0 sg13_lv_nmos w=2u l=1u ng=1
