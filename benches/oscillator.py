@@ -58,6 +58,8 @@ xbias vdd 0 en ibias ibias_cpi ibias_cpp vref vmid vlo vhi bias
 xdcpi ibias_cpi ibias_cpi 0 0 sg13_lv_nmos w=2u l=1u ng=1
 xdcpp ibias_cpp ibias_cpp 0 0 sg13_lv_nmos w=2u l=1u ng=1
 xvco vdd 0 outp outn vp vi b0 b1 b2 b3 b4 ibias en vco_core
+* a start for the tail node, without which the operating point fails at ff
+.nodeset v(xvco.t)={0.8 * vdd:.3f}
 xbuf vdd 0 outp outn clk_out clk_div vco_buf
 xdiv vdd 0 clk_div fb div16
 {spicerun.serializer_clock_equivalent("clk_out", "vddl")}
