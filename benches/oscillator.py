@@ -6,6 +6,7 @@ from benches import spicerun
 from ferband_meas import edges
 
 START_TIME = 20e-9           # oscillator start-up before the first level is measured
+TAIL_STARTS = [None, 0.8, 0.7, 0.9]
 
 
 @dataclass
@@ -37,9 +38,13 @@ def pwl(spans, values):
     return "pwl(" + " ".join(f"{t:.4e} {v:.5f}" for t, v in points) + ")"
 
 
-def deck(env, levels, hold, warm_up=START_TIME):
-    """Bias, oscillator, buffer with the serializer clock input, and divider; levels in turn."""
+def deck(env, levels, hold, warm_up=START_TIME, tail_start=None):
+    """Bias, oscillator, buffer with the serializer clock input, and divider; levels in turn.
+
+    tail_start, a share of vdd, sets a start for the core's tail node in the operating point.
+    """
     vdd = env.vdd
+    tail_start = "" if tail_start is None else f".nodeset v(xvco.t)={tail_start * vdd:.3f}"
     spans = windows(len(levels), hold, warm_up)
     band_sources = "\n".join(
         f"vb{index} b{index} 0 {pwl(spans, [vdd * bits(level.band, 5)[index] for level in levels])}"
@@ -58,8 +63,7 @@ xbias vdd 0 en ibias ibias_cpi ibias_cpp vref vmid vlo vhi bias
 xdcpi ibias_cpi ibias_cpi 0 0 sg13_lv_nmos w=2u l=1u ng=1
 xdcpp ibias_cpp ibias_cpp 0 0 sg13_lv_nmos w=2u l=1u ng=1
 xvco vdd 0 outp outn vp vi b0 b1 b2 b3 b4 ibias en vco_core
-* a start for the tail node, without which the operating point fails at ff
-.nodeset v(xvco.t)={0.8 * vdd:.3f}
+{tail_start}
 xbuf vdd 0 outp outn clk_out clk_div vco_buf
 xdiv vdd 0 clk_div fb div16
 {spicerun.serializer_clock_equivalent("clk_out", "vddl")}
@@ -69,8 +73,17 @@ xdiv vdd 0 clk_div fb div16
 
 def frequencies(env, name, levels, hold, settle, step, warm_up=START_TIME):
     """Oscillator frequency (Hz) at each level, measured over the part of it after settle."""
-    body, stop = deck(env, levels, hold, warm_up)
-    data = spicerun.transient(env, name, body, stop, step, "v(outp) v(outn)")
+    # The operating point fails now and then (seen at ff, and at tt in band 1): try it again
+    # from other starts for the tail node.
+    for attempt, tail_start in enumerate(TAIL_STARTS):
+        body, stop = deck(env, levels, hold, warm_up, tail_start)
+        try:
+            data = spicerun.transient(env, name, body, stop, step, "v(outp) v(outn)")
+            break
+        except spicerun.SimulationError as error:
+            if "op failed" not in str(error) or attempt == len(TAIL_STARTS) - 1:
+                raise
+            print(f"{name}: operating point failed, again with another start for the tail", flush=True)
     time_axis = data["time"]
     differential = data["v(outp)"] - data["v(outn)"]
     result = []
