@@ -1,6 +1,5 @@
 # Closed-loop bench on transistors
 
-import os
 import sys
 import time
 from pathlib import Path
@@ -9,7 +8,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from ferband_meas import MeasureError  # noqa: E402
-from ferband_meas import edges, lock, power, rawfile, spur, tie  # noqa: E402
+from ferband_meas import edges, lock, power, spur, tie  # noqa: E402
 from benches import spicerun  # noqa: E402
 from ferband_meas import fits  # noqa: E402
 from benches import oscillator  # noqa: E402
@@ -184,7 +183,8 @@ def main():
     print(f"ki_mhz_per_v = {ki / 1e6:.2f}")
     print(f"initial_error_ps = {offsets[0] * 1e12:.1f}")
     print(f"settle_cycles = {settle_cycle}")
-    print(f"lock_error_ps = {lock_error * 1e12:.2f}")
+    print(f"lock_error_ps = {abs(lock_error) * 1e12:.2f}")
+    print(f"lock_offset_ps = {lock_error * 1e12:.2f}")
     print(f"tie_pp_ps = {tie_pp * 1e12:.2f}")
     print(f"spur_dbc = {spur_dbc:.2f}")
     print(f"power_mw = {power_mw:.3f}")

@@ -35,8 +35,8 @@ listed in ``signoff/pending`` under its own key.
      - high
      - Each varactor group is AC-coupled through cap_cmim with its gate biased
        through rppd; K_P and K_I are measured at vref and vmid.
-     - Bench ``vco_bands`` prints K_P at vref and K_I at vmid for every band;
-       bench ``loop`` prints the K_P and K_I of its preset band.
+     - Bench ``vco_bands`` prints K_P at vref and K_I at vmid for every fourth
+       band; bench ``loop`` prints the K_P and K_I of its preset band.
    * - D3
      - A resistive tap as vref adds kilohms to R_P: bandwidth above 5 MHz at
        ff, pole lost, spur up, taps dragged by the pump.

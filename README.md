@@ -4,10 +4,13 @@ Ferband is a 1 GHz transmit-clock PLL for the half-rate serializer of a serial-l
 transmitter on IHP SG13G2 (1.2 V ±5 %, −40 to 125 °C). It multiplies a 56.25 to
 62.5 MHz reference by 16 to 900 to 1000 MHz. The oscillator is a one-stage RC
 bandpass-filter oscillator: a cross-coupled CMOS transconductor loaded by a passive RC
-bandpass filter at the noise-optimal ratio R2 = 2·R1, C1 = C2, after "RF oscillator Based on
-Passive RC Bandpass Filter" (sections II.E and II.F). A 5-bit bank sets the band, and two
-AC-coupled MOS varactor groups take the proportional and integral paths of a dual-path
-type II loop.
+bandpass filter, after "RF oscillator Based on Passive RC Bandpass Filter" (sections II.E
+and II.F). A 5-bit bank switches C1 and C2 together and sets the band, and two AC-coupled
+MOS varactor groups take the proportional and integral paths of a dual-path type II loop.
+The specification asks for the noise-optimal filter with R2 = 2·R1 and C1 = C2. The first
+cut at that ratio did not start (`docs/notes/001-vco-core-no-start.md`), so this core runs
+at R2 = 3·R1 (90 and 270 ohm) with C1 close to C2 (696 and 742 fF at code 0, tt, from the
+operating point); that deviation is open in `signoff/pending`.
 
 ```
  REF ──► PFD ─up/dn─┬─► CP_I ──► C_I ─────────────── vi ─┐
@@ -21,24 +24,33 @@ type II loop.
 
 ## Results
 
-Figures from the schematic (transistors with junction areas and estimated wire loads;
-no layout is drawn yet). Each names the bench and corner that made it; `signoff run`
-prints the whole table and the list of open items.
+Figures from the schematic: transistors with junction areas and estimated wire loads; no
+layout is drawn yet. They come from one `signoff run signoff/ferband.toml` in a fresh
+clone (the CI run of this revision); each row names its bench. Open rows are listed, with
+their reasons, in `signoff/pending`.
 
-| row | limit | tt | ss | ff | run |
+| row | limit | tt | ss | ff | bench (schematic) |
 |---|---|---|---|---|---|
-| band_low | ≤ 900 MHz | | | | `vco_bands`, schematic |
-| band_high | ≥ 1000 MHz | | | | `vco_bands`, schematic |
-| band_overlap | ≥ 0.25 steps | | | | `vco_bands`, schematic |
-| static_phase_error | ±150 ps | | | | `pfd_cp`, schematic |
-| static_phase_error_mismatch | ±150 ps | | | | `pfd_cp`, 20 samples at tt |
-| lock_typical | ≤ 50 ps | | | | `loop`, schematic |
-| det_jitter | ≤ 12 ps pp | | | | `loop`, schematic |
-| ref_spur | ≤ −35 dBc | | | | `loop`, schematic |
-| power | ≤ 16 mW | | | | `loop`, schematic |
+| band_low | ≤ 900 MHz | 754.3 | 665.6 | 850.8 | `vco_bands` |
+| band_high | ≥ 1000 MHz | 971.3 (open) | 862.4 (open) | 1089.1 | `vco_bands` |
+| band_overlap | ≥ 0.25 steps | 2.28 | 1.94 | 2.98 | `vco_bands` |
+| static_phase_error | ±150 ps | −13.5 | 21.3 | −26.4 | `pfd_cp` |
+| static_phase_error_mismatch | ±150 ps | −82.3 to 49.1 | | | `pfd_cp`, 20 samples at tt |
+| lock_typical | ≤ 50 ps | 65.13 (open) | | | `loop` |
+| lock | ≤ 50 ps | 65.13 (open) | no preset (open) | 54.89 (open) | `loop` |
+| det_jitter | ≤ 12 ps pp | 27.97 (open) | no run (open) | 54.21 (open) | `loop` |
+| ref_spur | ≤ −35 dBc | −64.9 | no run (open) | −65.6 | `loop` |
+| power | ≤ 16 mW | 5.83 | | | `loop` |
 
-Rows of the model, the logic and the flow are not built yet and are listed in
-`signoff/pending`.
+The loop does not yet meet its lock row at tt: after the 1 ns step it was still following
+the oscillator's slow drift (vi rose from 0.609 to 0.710 V) and settled at cycle 43 of 60,
+inside the 20 measured cycles. At ss no band reaches 960 MHz (the top band ends at
+862 MHz), so the loop bench finds no preset there and stops. K_I at vmid and K_P
+at vref of the band nearest 960 MHz read 135.9 and 74.0 MHz/V at tt (`vco_bands`, band 0).
+At ff (band 16) the loop was still settling at the end of its 60 cycles. The loop bench
+runs at a fixed 5 ps step (about 200 points a cycle) for the whole closed
+run; its cost is in `docs/notes/014-loop-run-cost.md`. The whole CI run took 62 minutes on
+eight cores, against an aim of 30.
 
 ## Running it
 
