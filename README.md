@@ -26,7 +26,7 @@ operating point); that deviation is open in `signoff/pending`.
 
 Figures from the schematic: transistors with junction areas and estimated wire loads; no
 layout is drawn yet. They come from one `signoff run signoff/ferband.toml` in a fresh
-clone (the CI run of this revision); each row names its bench. Open rows are listed, with
+clone, at tt, ss and ff with 20 mismatch samples at tt; each row names its bench. Open rows are listed, with
 their reasons, in `signoff/pending`.
 
 | row | limit | tt | ss | ff | bench (schematic) |
