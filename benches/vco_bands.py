@@ -28,9 +28,8 @@ def main():
           flush=True)
 
     # Every band at vlo, then every band at vhi, from the lowest band up. The oscillator
-    # still drifts upward slowly after start-up and after a vi step, so vi moves once, the
-    # level after that move is held twice, and the drift can only widen a step, never
-    # reverse one.
+    # settles slowly after a vi step (docs/notes/013), so vi moves once and the level after
+    # that move is held twice.
     order = list(reversed(CODES))
     levels = [oscillator.Level(code, vlo, vref) for code in order]
     levels += [oscillator.Level(order[0], vhi, vref)]

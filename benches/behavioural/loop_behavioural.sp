@@ -31,7 +31,7 @@ xlf vdd 0 vi vp vref vmid vlo vhi zero zero zero loop_filter
 .control
 set num_threads=1
 tran 5p 1.2u 0 5p uic
-* offset of the feedback edge after the reference edge at 49 ns, 20 and 70 cycles later
+* offset of the feedback edge after the reference edge at 49 ns, 20 and 66 cycles later
 meas tran tref_a when v(ref)=0.6 rise=1 td=48.5n
 meas tran tfb_a when v(fb)=0.6 rise=1 td=48.5n
 meas tran tref_b when v(ref)=0.6 rise=1 td=381.8n
