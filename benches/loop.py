@@ -17,14 +17,17 @@ F_REF = 60e6
 N_DIV = 16
 F_TARGET = N_DIV * F_REF
 PHASE_STEP = 1e-9
-STEP = 5e-12                 # one fixed step: about 200 points a cycle at 960 MHz
-SETTLE_CYCLES = 40
+STEP = 20e-12                # one fixed step: about 50 points a cycle at 960 MHz
+SETTLE_CYCLES = 80
 MEASURED_CYCLES = 20
 CODE_INTEGRAL = 8
 CODE_PROPORTIONAL = 8
 SEARCH_LEVEL_TIME = 15e-9    # each control level is held this long in a preset run
 SEARCH_STEP = 10e-12         # preset runs; the free runs at STEP trim vi afterwards
-FREE_RUN = 100e-9            # power-up and free run before the reference starts
+# The pumps' cascode bias and dummy-branch follower settle about 200 ns after power-up,
+# so the pumps are enabled after that (docs/notes/015).
+FREE_RUN = 300e-9            # power-up and free run before the reference starts
+DRIFT_RUN = 600e-9           # the first free run goes on to here to read the drift after FREE_RUN
 
 
 def log(message):
@@ -73,6 +76,15 @@ def proportional_gain(env, band, vi):
     vref = 0.5 * env.vdd
     low, high = oscillator_frequencies(env, band, [vi, vi], [vref - 0.05, vref + 0.05], name="osc_kp")
     return (high - low) / 0.1
+
+
+def last_edges(feedback_edges, by):
+    """The last four feedback edges before `by`, within four reference cycles of it."""
+    late = feedback_edges[(feedback_edges > by - 4.5 / F_REF) & (feedback_edges <= by)]
+    if len(late) < 4:
+        raise MeasureError(f"the free-running loop gave {len(late)} feedback edges in the "
+                           f"4.5 reference cycles before {by * 1e9:.0f} ns")
+    return late
 
 
 def loop_deck(env, band, vi, reference_edges, enable_time, stop):
@@ -126,18 +138,20 @@ def main():
 
     # free-running runs from power-up: trim vi on the loop's own frequency, then time its edges
     half = 0.5 * env.vdd
-    for attempt in range(2):
-        body, saves = loop_deck(env, band, vi, [], None, FREE_RUN)
-        data = spicerun.transient(env, f"loop_free{attempt}", body, FREE_RUN, STEP, saves, power_up=True)
+    for attempt, stop in enumerate([DRIFT_RUN, FREE_RUN]):
+        body, saves = loop_deck(env, band, vi, [], None, stop)
+        data = spicerun.transient(env, f"loop_free{attempt}", body, stop, STEP, saves, power_up=True)
         feedback_edges = edges.crossings(data["time"], data["v(fb)"], half, "rise")
-        late = feedback_edges[feedback_edges > FREE_RUN - 4.5 / F_REF]
-        if len(late) < 4:
-            raise MeasureError(f"the free-running loop gave {len(feedback_edges)} feedback edges by "
-                               f"{FREE_RUN * 1e9:.0f} ns")
-        error = N_DIV / (late[-1] - late[-2]) - F_TARGET
-        log(f"free run {attempt}: {N_DIV / (late[-1] - late[-2]) / 1e6:.3f} MHz at vi {vi:.4f} V")
+        late = last_edges(feedback_edges, FREE_RUN)
+        free_frequency = N_DIV / (late[-1] - late[-2])
+        log(f"free run {attempt}: {free_frequency / 1e6:.3f} MHz at vi {vi:.4f} V by {FREE_RUN * 1e9:.0f} ns")
         if attempt == 0:
-            vi -= error / ki
+            # trim on the later frequency: the closed run spends most of its time there
+            settled = last_edges(feedback_edges, DRIFT_RUN)
+            settled_frequency = N_DIV / (settled[-1] - settled[-2])
+            drift = settled_frequency / free_frequency - 1
+            log(f"free run 0: {settled_frequency / 1e6:.3f} MHz by {DRIFT_RUN * 1e9:.0f} ns")
+            vi -= (settled_frequency - F_TARGET) / ki
     clearing_edge = late[-3] + 2e-9
     first_edge = late[-2] - PHASE_STEP
     enable_time = clearing_edge + 3e-9
@@ -189,6 +203,7 @@ def main():
     print(f"spur_dbc = {spur_dbc:.2f}")
     print(f"power_mw = {power_mw:.3f}")
     print(f"vi_final_v = {data['v(xpll.vi)'][-1]:.4f}")
+    print(f"free_drift_ppm = {drift * 1e6:.0f}")
     print(f"step_ps = {STEP * 1e12:.2f}")
     print(f"points = {points}")
     print(f"run_s = {wall:.0f}")

@@ -9,7 +9,12 @@ xbias vdd vss en ibias_vco ibias_cpi ibias_cpp vref vmid vlo vhi bias
 * oscillator, buffer and feedback divider
 xvco vdd vss outp outn vp vi b0 b1 b2 b3 b4 ibias_vco en vco_core
 xbuf vdd vss outp outn clk_out clk_div vco_buf
-xdiv vdd vss clk_div fb div16
+xdiv vdd vss clk_div fbd div16
+
+* the detector's feedback input through two kit inverters, as the reference arrives,
+* so that both inputs switch with alike edges
+xfbb1 fbm fbd vdd vss sg13g2_inv_1
+xfbb2 fb fbm vdd vss sg13g2_inv_1
 
 * detector and the two pumps
 xpfd vdd vss ref fb up upb dn dnb pfd
@@ -34,7 +39,7 @@ xw_icpp ibias_cpp vss cparasitic C=20f
 xw_outp outp vss cparasitic C=5f
 xw_outn outn vss cparasitic C=5f
 xw_clkdiv clk_div vss cparasitic C=5f
-xw_fb fb vss cparasitic C=10f
+xw_fb fbd vss cparasitic C=10f
 xw_up up vss cparasitic C=5f
 xw_upb upb vss cparasitic C=5f
 xw_dn dn vss cparasitic C=5f

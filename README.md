@@ -83,4 +83,4 @@ off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pendin
 | `benches/` | ngspice decks and the command bench `loop.py`; `blocks/` holds block benches, `behavioural/` the bench-only behavioural oscillator and divider |
 | `ferband_meas/` | measurement code (edges, TIE, lock error, spur, power, raw files, logs, fits), tested in `tests/` |
 | `signoff/` | the configuration, the locked limits and the pending list |
-| `doc/`, `docs/notes/` | design review table and design notes |
+| `docs/` | design review table (`design-review.md`), logic rules and design notes (`notes/`) |

@@ -1,6 +1,6 @@
-# Loop bench: cost of the first typical run, and a window that is too short
+# Loop bench: cost of the closed run, and a window that was too short
 
-The first whole typical run of the loop bench (tt, CI run of this revision, schematic) ran
+The first whole typical run of the loop bench (tt, CI run of the first loop, schematic) ran
 the closed loop for 60 reference cycles after the phase step at one fixed step of 5 ps,
 about 200 points a cycle at 960 MHz: 218,938 points in 2,861 s, 13.1 ms a point, with
 eight simulations sharing the machine's eight cores. Bias, oscillator, buffer, divider,
@@ -10,13 +10,25 @@ transistors would double the cost). The two free runs of 100 ns and the preset s
 before the closed run took about another 12 minutes.
 
 That run did not meet the lock row: the largest offset over the last 20 reference cycles
-was 65.13 ps, and the offset last exceeded 50 ps at cycle 43 of 60. vi moved from its
-preset of 0.609 V to 0.710 V during the run, so the loop was still following the
-oscillator's slow drift after power-up (see 013-vco-slow-settling-after-enable.md) while
-the window was measured. TIE over the same window was 27.97 ps pp and the reference spur
--64.9 dBc; power was 5.83 mW.
+was 65.13 ps, and the offset last exceeded 50 ps at cycle 43 of 60. The loop was still
+following the oscillator's drift after power-up (`013-vco-slow-settling-after-enable.md`)
+and the excess charge of pumps enabled before their bias had settled
+(`015-cp-bias-settling-after-power-up.md`).
 
-Not fixed yet. Either the oscillator's varactor bias must settle faster, or the run must
-be longer (about 80 cycles, a further 18 minutes at this cost), which puts a corner above
-the 30 minutes that a transistor settling run may take; the fallback settling run with the
-behavioural oscillator and divider (benches/behavioural/) then serves in its place.
+The closed run now uses a fixed step of 20 ps (about 50 points a cycle at 960 MHz) for
+100 reference cycles after the phase step: 80 to settle and 20 measured. Lock error,
+jitter and the spur are all read in that run, with its step printed beside them. With both
+fixes in, one loop bench run at tt (`signoff sim signoff/ferband.toml loop --corner tt`,
+alone on the machine, schematic) gave:
+
+| figure | value |
+|---|---|
+| closed run | 116,830 points in 1,093 s, 9.35 ms a point, to 1957 ns |
+| settled inside 50 ps | after cycle 45 of 100 |
+| lock error, last 20 cycles | 2.88 ps |
+| TIE, last 20 cycles | 1.61 ps pp |
+| reference spur | −61.2 dBc |
+| power | 5.94 mW |
+
+The whole bench took 29 minutes: 2 for the preset search, 6 and 3 for the free runs of
+600 and 300 ns, and 18 for the closed run.

@@ -1,0 +1,41 @@
+# Design review
+
+The plan was reviewed before design work, and again after the first transistor loop, by
+reading it against the specification with hand arithmetic on concrete cases. This table
+keeps each fault that held, its severity, how the design was changed, and the test or run
+that would fail if the fault came back. Where the covering part is not built yet, the case
+stands in `signoff/pending` under the key given here.
+
+## Plan review
+
+| id | failing case | severity | fix | covered by |
+|---|---|---|---|---|
+| D1 | A floor search ("count > 64 keeps the bit") keeps a band up to one count plus one local step above target, which the integral span cannot pull back at ss and 56.25 MHz. A bank on C1 alone made the step uneven. | high | The bank switches C1 and C2 together. After the binary steps the codes c and c+1 are counted over 128 cycles and the nearer is kept. The integral span is sized from the worst local step. | Bench `vco_bands` (rows band_overlap, band_low, band_high). The `loop` bench runs the same floor search and then keeps the nearer of c and c+1. Pending (`logic`, `model`): the logic's own case and the model's search at every corner. |
+| D2 | A varactor DC-coupled to the filter nodes has its C-V step outside vlo..vhi, so K_P and K_I at the operating point are a small part of plan and the phase margin collapses while the band rows still pass. | high | Each varactor group is AC-coupled through cap_cmim with its gate biased through rppd. K_P and K_I are measured at vref and vmid. | Bench `vco_bands` prints K_P at vref and K_I at vmid for every fourth band. Bench `loop` prints the K_P and K_I of its preset band. |
+| D3 | A resistive tap as vref adds kilohms to R_P: bandwidth above 5 MHz at ff, the pole is lost, the spur rises and the taps are dragged by the pump. | high | A buffer in `bias` drives vref with at most 300 ohm up to 20 MHz. Its output resistance counts in R_P. | Block bench `bias_zout` prints vref's output impedance at 1 and 20 MHz and its ripple under pump pulses. |
+| D4 | Cp of the transconductor was taken too small, so the top band could not reach 1000 MHz at ss. | high | The pair is sized first, and its operating-point Cp and drain capacitance are carried into R, C and the bank. | Bench `vco_bands` at ss (row band_high, pending). |
+| D5 | Pump headroom at vlo and vhi at ss: a 40 % current drop gives up to 167 ps of static phase error. | high | vlo and vhi at 0.3 and 0.7 VDD from the pump's compliance. | Bench `pfd_cp` at vlo, vmid and vhi at every corner and over 20 mismatch samples, with the pump droop printed. |
+| D6 | A 64-cycle count lets `lock` set on a slipping loop, and a drift that rails vi leaves `lock` high. | high | Lock on two 256-cycle counts within one count. `lost_lock` on three counts off in 256 cycles or two in 64. | Pending (`logic`): the logic bench cases for a slipping loop and a drift after lock. |
+| D7 | A missing reference or feedback clock freezes the flags or hangs the search. | medium | Handshake time-out in the reference domain, a feedback-clocked watchdog, asynchronous reset of both domains. | Pending (`logic`): the logic bench cases. |
+| D8 | Off bank plates biased at ground turn the off switch partly on during negative swings. | medium | Off plates pulled to VDD and on plates to ground through rppd. | Block bench `bank_bit` (off-switch current over a cycle at ss, top band) and `vco_bands` at ss. |
+| D9 | The divider and buffer were budgeted narrower than the self-test's sweep, and the self-test could not see a bank short of 1000 MHz. | medium | Divider and buffer benched at 0.5 and 1.8 GHz, a 12-bit counter, and a self-test that also checks that the sweep reaches 900 and 1000 MHz. | Block bench `div_range` at every corner. Pending (`logic`): the logic case with a short top band. |
+| D10 | The transistor loop run does not fit its time budget, and a run started in lock drifts. | medium | One fixed step for the whole run, presets from the oscillator at the same step, and the cost per point measured on the first typical run. | Bench `loop` prints its step, points, run time and cost per point (`docs/notes/014-loop-run-cost.md`). |
+| D11 | Locked at 960 MHz with vi near vhi, a temperature drift of 1 % rails vi. The proportional path alone then holds frequency as a type I loop with about 0.76 ns of phase error and a spur near −27 dBc, while every 256-cycle count stays at 256 and `lock` stays high. | high | `lock` is also cleared, and `lost_lock` raised, when vi stays outside vlo..vhi, as seen by two comparators on vi. | Pending (`d11_lock_integral_range`): the comparators and the logic bench's drift-after-lock case. |
+| D12 | At ss with a 62.5 MHz reference, code 0 may sit at 990 MHz at vmid but reach 1018 MHz at vhi. The search ends at code 0 with 126 or 127 counts against 128, "still on the wrong side", and raises `search_fail` for a reference that the loop can lock to. ff mirrors it at 56.25 MHz and code 31. | medium | At codes 0 and 31, `search_fail` rises only when the error exceeds what vi can correct within vlo..vhi. The lock-time measurement fails while `search_fail` is high. | Pending (`d12_search_end_band`): the logic and the model's lock-time bench. |
+
+## Review of the first transistor loop
+
+| id | failing case | severity | fix | covered by |
+|---|---|---|---|---|
+| R1 | The CMOS-inverter transconductor on a PMOS tail is too slow at 1.14 V: the top band reaches 862 MHz at ss, and the core runs at R2 = 3·R1 because it did not start at 2·R1. | high | Not fixed yet. A faster transconductor chosen by a loop-gain bench, at R2 = 2·R1 and C1 = C2 in every band. | Bench `vco_bands` at tt, ss and ff. Pending: row band_high and `vco_core_ratio`. |
+| R2 | The oscillator's frequency kept moving for several hundred ns after power-up, and the closed loop chased it (vi moved by 0.1 V during the lock run at tt). | high | The varactor bias divider in `vco_core` was made stiff: 100 µA through 2.5, 2.5 and 7 kohm, where 10 µA through 25, 25 and 70 kohm had charged the coupling capacitors with a time constant of about 80 ns (`docs/notes/013-vco-slow-settling-after-enable.md`). | Bench `loop` prints `free_drift_ppm`, the oscillator's drift from the end of its free run to 300 ns later with the pumps off, at every corner, and writes its offset trace. |
+| R3 | The transistor loop run did not fit CI, and 60 reference cycles did not reach settling. | high | The closed run settles at a 20 ps step (about 50 points a cycle) over 100 reference cycles (`docs/notes/014-loop-run-cost.md`). | Bench `loop` prints step, points and run time. Pending (`r3_locked_run`): jitter and the spur are still read in the settling run, not in a separate locked run at 200 points a cycle, and CI does not yet print the benches' summed run time. |
+| R4 | The review table and the notes lived in two folders. | low | One `docs/` folder, with this table. | — |
+| R5 | The loop-gain need was the seed paper's form, which holds only for R1 = R2. | high | The plan's equation is corrected. | Pending (`r5_loop_gain_equation`): the equation code with its unit test and the loop-gain bench. |
+| R6 | The pair's gate-drain capacitance also acts as a negative C2, so counting it once in Cp and once in C1 predicts the top band 3 to 4 % high. | high | Split every capacitance at `g` and `out` by the net at its other end. | Pending (`r6_capacitance_split`): the unit test of the split and the oscillator bench's equation against simulation. |
+| R7 | The drawn R1 is not the filter's R1: the varactor bias resistors and the devices' output conductance load `out`. | high | R1 sized so that R2 = 2·R1_eff. | Pending (`r7_effective_r1`): the oscillator bench's R1_eff and R2/R1_eff. |
+| R8 | With an NMOS pair's common mode, the bank's C2 switches starve. | medium | Each C2 unit built like the C1 unit, with the switch between two capacitors. | Pending (`r8_bank_c2_switch`): the bank-bit bench at ss and ff. |
+| R9 | The plan's bank span misses its own targets at ss and ff. | medium | A bank capacitance ratio of about 2.03 at tt. | Pending (`r9_bank_span`): `vco_bands` against the schematic targets. |
+| R10 | The detector-and-pump bench joins the two blocks through ideal switches. | medium | The detector drives the pump directly; the droop measurement gets its own pump instance driven by kit inverters. | Pending (`r10_pfd_cp_switches`): `pfd_cp` as rewritten. |
+| R11 | The integral span is thin at some bands (±2.56 % at tt), and the bank's steps are uneven. | medium | Size the integral varactor for a least half-span of ±3.5 % with the largest step under half of it. | Pending (`r11_integral_span`): `vco_bands` printing the least half-span and the largest step. |
+| R12 | The loop has no DC operating point, because the detector's flip-flops are dynamic, so every closed-loop run starts from power-up. | medium | A detector with a DC path on every node. | Pending (`r12_pfd_dc_path`): `pfd_cp` and the loop starting from an operating point without ngspice's transient fallback. |
