@@ -18,39 +18,41 @@ operating point); that deviation is open in `signoff/pending`.
           │ fb                                           ▼
           │                        band[4:0] ──► VCO (RC bandpass, bank, varactors)
           │                                              │ outp/outn
-          └── ÷16 (4 × TSPC ÷2) ◄── clk_div ── BUF ──────┴──► clk_out ► serializer
+          └─ 2 INV ◄ ÷16 (4 × TSPC) ◄ clk_div ─── BUF ───┴──► clk_out ► serializer
  bias: ibias_vco, ibias_cpi, ibias_cpp, vref (buffered), vmid, vlo, vhi
 ```
 
 ## Results
 
 Figures from the schematic: transistors with junction areas and estimated wire loads; no
-layout is drawn yet. They come from one `signoff run signoff/ferband.toml` in a fresh
-clone, at tt, ss and ff with 20 mismatch samples at tt; each row names its bench. Open rows are listed, with
-their reasons, in `signoff/pending`.
+layout is drawn yet. They come from one `.ci/run` in a fresh clone of this revision with an
+empty HOME, whose `signoff run signoff/ferband.toml` ran every bench at tt, ss and ff, with
+20 mismatch samples at tt. Each row names its bench. Open rows are listed, with their
+reasons, in `signoff/pending`.
 
 | row | limit | tt | ss | ff | bench (schematic) |
 |---|---|---|---|---|---|
-| band_low | ≤ 900 MHz | 754.3 | 665.6 | 850.8 | `vco_bands` |
-| band_high | ≥ 1000 MHz | 971.3 (open) | 862.4 (open) | 1089.1 | `vco_bands` |
-| band_overlap | ≥ 0.25 steps | 2.28 | 1.94 | 2.98 | `vco_bands` |
+| band_low | ≤ 900 MHz | 754.4 | 665.6 | 851.2 | `vco_bands` |
+| band_high | ≥ 1000 MHz | 971.3 (open) | 862.4 (open) | 1089.3 | `vco_bands` |
+| band_overlap | ≥ 0.25 steps | 2.13 | 1.84 | 2.74 | `vco_bands` |
 | static_phase_error | ±150 ps | −13.5 | 21.3 | −26.4 | `pfd_cp` |
 | static_phase_error_mismatch | ±150 ps | −82.3 to 49.1 | | | `pfd_cp`, 20 samples at tt |
-| lock_typical | ≤ 50 ps | 65.13 (open) | | | `loop` |
-| lock | ≤ 50 ps | 65.13 (open) | no preset (open) | 54.89 (open) | `loop` |
-| det_jitter | ≤ 12 ps pp | 27.97 (open) | no run (open) | 54.21 (open) | `loop` |
-| ref_spur | ≤ −35 dBc | −64.9 | no run (open) | −65.6 | `loop` |
-| power | ≤ 16 mW | 5.83 | | | `loop` |
+| lock_typical | ≤ 50 ps | 2.88 | | | `loop` |
+| lock | ≤ 50 ps | 2.88 | no preset (open) | 6.31 | `loop` |
+| det_jitter | ≤ 12 ps pp | 1.61 | no run (open) | 1.23 | `loop` |
+| ref_spur | ≤ −35 dBc | −61.2 | no run (open) | −68.0 | `loop` |
+| power | ≤ 16 mW | 5.94 | | | `loop` |
 
-The loop does not yet meet its lock row at tt: after the 1 ns step it was still following
-the oscillator's slow drift (vi rose from 0.609 to 0.710 V) and settled at cycle 43 of 60,
-inside the 20 measured cycles. At ss no band reaches 960 MHz (the top band ends at
-862 MHz), so the loop bench finds no preset there and stops. K_I at vmid and K_P
-at vref of the band nearest 960 MHz read 135.9 and 74.0 MHz/V at tt (`vco_bands`, band 0).
-At ff (band 16) the loop was still settling at the end of its 60 cycles. The loop bench
-runs at a fixed 5 ps step (about 200 points a cycle) for the whole closed
-run; its cost is in `docs/notes/014-loop-run-cost.md`. The whole CI run took 62 minutes on
-eight cores, against an aim of 30.
+The closed loop locks on transistors at tt and ff. After the 1 ns phase step it settles
+inside 50 ps after cycle 45 of 100 at both corners, with a largest offset of 2.88 ps (tt)
+and 6.31 ps (ff) over the last 20 cycles. At ss no band reaches 960 MHz (the top band ends
+at 862 MHz), so the loop bench finds no preset there and stops. The loop ran at band 0
+with K_I 121.2 MHz/V and K_P 75.9 MHz/V at tt, and at band 16 with 116.4 and 73.8 MHz/V at
+ff (loop bench, at the preset vi and at vref). Jitter and the spur are read in the same
+run as the lock rows, at its fixed 20 ps step (about 50 points a cycle). The closed run
+took 1,020 s for 116,829 points at tt, 8.7 ms a point with the corners running in
+parallel (`docs/notes/014-loop-run-cost.md`). The whole `.ci/run` took 30 minutes on
+eight cores.
 
 ## Running it
 

@@ -32,3 +32,7 @@ alone on the machine, schematic) gave:
 
 The whole bench took 29 minutes: 2 for the preset search, 6 and 3 for the free runs of
 600 and 300 ns, and 18 for the closed run.
+
+In the whole `.ci/run` of the same revision (fresh clone, every bench at tt, ss and ff
+sharing eight cores), the closed run took 1,020 s for 116,829 points at tt (8.7 ms a
+point) and 1,128 s for 128,447 points at ff, and the whole CI run took 1,797 s.
