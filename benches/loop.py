@@ -79,7 +79,7 @@ def proportional_gain(env, band, vi):
 
 
 def last_edges(feedback_edges, by):
-    """The last four feedback edges before `by`, within four reference cycles of it."""
+    """The feedback edges in the 4.5 reference cycles before `by`; at least four are needed."""
     late = feedback_edges[(feedback_edges > by - 4.5 / F_REF) & (feedback_edges <= by)]
     if len(late) < 4:
         raise MeasureError(f"the free-running loop gave {len(late)} feedback edges in the "

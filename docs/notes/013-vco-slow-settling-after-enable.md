@@ -23,8 +23,10 @@ same tap voltages. The bias resistors of the varactor gates stay at 5.9 kohm, be
 their loss at `out` is part of R1. The same 600 ns free run after the change read
 951.36 MHz in the window that ended at 100 ns, 951.20 MHz at 150 ns, 951.11 MHz at 200 ns
 and 951.08 MHz from 250 ns on: what is left (about 130 ppm after 150 ns) follows the bias
-currents. The loop bench now runs its free run to 150 ns, prints the drift over the next
-300 ns as `free_drift_ppm` at every corner, and trims vi on the later frequency.
+currents. The loop bench now runs its free run to 300 ns (so that the pumps' bias has
+settled too, `015-cp-bias-settling-after-power-up.md`), prints the drift over the next
+300 ns as `free_drift_ppm` at every corner, and trims vi on the later frequency. In the CI
+run of that revision it read −46 ppm at tt and 15 ppm at ff.
 
 The band bench still starts the oscillator from its operating point and warms up for
 200 ns. That is no longer needed for this drift, but it was left as it is.
