@@ -87,6 +87,11 @@ def last_edges(feedback_edges, by):
     return late
 
 
+def output_frequency(late):
+    """Oscillator frequency from the mean feedback period over those edges."""
+    return N_DIV / float(edges.periods(late).mean())
+
+
 def loop_deck(env, band, vi, reference_edges, enable_time, stop):
     vdd = env.vdd
     codes_integral = oscillator.bits(CODE_INTEGRAL, 4)
@@ -143,12 +148,11 @@ def main():
         data = spicerun.transient(env, f"loop_free{attempt}", body, stop, STEP, saves, power_up=True)
         feedback_edges = edges.crossings(data["time"], data["v(fb)"], half, "rise")
         late = last_edges(feedback_edges, FREE_RUN)
-        free_frequency = N_DIV / (late[-1] - late[-2])
+        free_frequency = output_frequency(late)
         log(f"free run {attempt}: {free_frequency / 1e6:.3f} MHz at vi {vi:.4f} V by {FREE_RUN * 1e9:.0f} ns")
         if attempt == 0:
             # trim on the later frequency: the closed run spends most of its time there
-            settled = last_edges(feedback_edges, DRIFT_RUN)
-            settled_frequency = N_DIV / (settled[-1] - settled[-2])
+            settled_frequency = output_frequency(last_edges(feedback_edges, DRIFT_RUN))
             drift = settled_frequency / free_frequency - 1
             log(f"free run 0: {settled_frequency / 1e6:.3f} MHz by {DRIFT_RUN * 1e9:.0f} ns")
             vi -= (settled_frequency - F_TARGET) / ki

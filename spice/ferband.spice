@@ -26,7 +26,8 @@ xlf vdd vss vi vp vref vmid vlo vhi preset force_lo force_hi loop_filter
 
 * estimated wire loads of the nets between blocks
 * Bias lines and control lines run across the floorplan (about 200 um each);
-* the oscillator outputs and the pump outputs are kept short.
+* the oscillator outputs and the pump outputs are kept short. The divider's output
+* wire to the detector is inside div16.spice.
 xw_vi vi vss cparasitic C=10f
 xw_vp vp vss cparasitic C=10f
 xw_vref vref vss cparasitic C=20f
@@ -39,7 +40,6 @@ xw_icpp ibias_cpp vss cparasitic C=20f
 xw_outp outp vss cparasitic C=5f
 xw_outn outn vss cparasitic C=5f
 xw_clkdiv clk_div vss cparasitic C=5f
-xw_fb fbd vss cparasitic C=10f
 xw_up up vss cparasitic C=5f
 xw_upb upb vss cparasitic C=5f
 xw_dn dn vss cparasitic C=5f
