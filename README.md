@@ -37,22 +37,22 @@ reasons, in `signoff/pending`.
 | band_overlap | ≥ 0.25 steps | 2.13 | 1.84 | 2.74 | `vco_bands` |
 | static_phase_error | ±150 ps | −13.5 | 21.3 | −26.4 | `pfd_cp` |
 | static_phase_error_mismatch | ±150 ps | −82.3 to 49.1 | | | `pfd_cp`, 20 samples at tt |
-| lock_typical | ≤ 50 ps | 2.88 | | | `loop` |
-| lock | ≤ 50 ps | 2.88 | no preset (open) | 6.31 | `loop` |
-| det_jitter | ≤ 12 ps pp | 1.61 | no run (open) | 1.23 | `loop` |
-| ref_spur | ≤ −35 dBc | −61.2 | no run (open) | −68.0 | `loop` |
-| power | ≤ 16 mW | 5.94 | | | `loop` |
+| lock_typical | ≤ 50 ps | 2.79 | | | `loop` |
+| lock | ≤ 50 ps | 2.79 | no preset (open) | 5.61 | `loop` |
+| det_jitter | ≤ 12 ps pp | 1.35 | no run (open) | 1.40 | `loop` |
+| ref_spur | ≤ −35 dBc | −60.9 | no run (open) | −67.5 | `loop` |
+| power | ≤ 16 mW | 5.93 | | | `loop` |
 
 The closed loop locks on transistors at tt and ff. After the 1 ns phase step it settles
-inside 50 ps after cycle 45 of 100 at both corners, with a largest offset of 2.88 ps (tt)
-and 6.31 ps (ff) over the last 20 cycles. At ss no band reaches 960 MHz (the top band ends
+inside 50 ps after cycle 45 of 100 at both corners, with a largest offset of 2.79 ps (tt)
+and 5.61 ps (ff) over the last 20 cycles. At ss no band reaches 960 MHz (the top band ends
 at 862 MHz), so the loop bench finds no preset there and stops. The loop ran at band 0
 with K_I 121.2 MHz/V and K_P 75.9 MHz/V at tt, and at band 16 with 116.4 and 73.8 MHz/V at
 ff (loop bench, at the preset vi and at vref). Jitter and the spur are read in the same
 run as the lock rows, at its fixed 20 ps step (about 50 points a cycle). The closed run
-took 1,020 s for 116,829 points at tt, 8.7 ms a point with the corners running in
-parallel (`docs/notes/014-loop-run-cost.md`). The whole `.ci/run` took 30 minutes on
-eight cores.
+took 1,029 s for 116,842 points at tt, 8.8 ms a point with the corners running in
+parallel (`docs/notes/014-loop-run-cost.md`). The whole `.ci/run` took 30 minutes (1,819 s)
+on eight cores.
 
 ## Running it
 

@@ -25,8 +25,10 @@ their loss at `out` is part of R1. The same 600 ns free run after the change rea
 and 951.08 MHz from 250 ns on: what is left (about 130 ppm after 150 ns) follows the bias
 currents. The loop bench now runs its free run to 300 ns (so that the pumps' bias has
 settled too, `015-cp-bias-settling-after-power-up.md`), prints the drift over the next
-300 ns as `free_drift_ppm` at every corner, and trims vi on the later frequency. In the CI
-run of that revision it read −46 ppm at tt and 15 ppm at ff.
+300 ns as `free_drift_ppm` at every corner, and trims vi on the later frequency. Each
+frequency is the mean over the feedback periods of the last 4.5 reference cycles, with
+edges interpolated on the 20 ps grid, so the figure resolves some tens of ppm. In the CI
+run of that revision it read −19 ppm at tt and −7 ppm at ff.
 
 The band bench still starts the oscillator from its operating point and warms up for
 200 ns. That is no longer needed for this drift, but it was left as it is.

@@ -33,6 +33,7 @@ alone on the machine, schematic) gave:
 The whole bench took 29 minutes: 2 for the preset search, 6 and 3 for the free runs of
 600 and 300 ns, and 18 for the closed run.
 
-In the whole `.ci/run` of the same revision (fresh clone, every bench at tt, ss and ff
-sharing eight cores), the closed run took 1,020 s for 116,829 points at tt (8.7 ms a
-point) and 1,128 s for 128,447 points at ff, and the whole CI run took 1,797 s.
+In the whole `.ci/run` of the final revision (fresh clone, every bench at tt, ss and ff
+sharing eight cores), the closed run took 1,029 s for 116,842 points at tt (8.8 ms a
+point) and 1,155 s for 128,363 points at ff, and the whole CI run took 1,819 s. Lock error
+read 2.79 ps at tt and 5.61 ps at ff.

@@ -11,7 +11,8 @@ mid-rail crossing, which is where the bench measures the offset.
 
 Fix: in `spice/ferband.spice` the divider's output now passes through two kit inverters
 (sg13g2_inv_1) placed at the detector, as the reference does. The long wire is on the
-divider's side of them.
+divider's side of them. Its 10 fF estimate had been entered twice, once in `div16.spice`
+and once in the top level, so the top level's copy was removed.
 
 The next run at tt had both this fix and the later pump enable of
 `015-cp-bias-settling-after-power-up.md`. Its offset settled toward zero (−0.2 ps at cycle
