@@ -8,9 +8,9 @@ CORNERS := tt ss ff
 CORNER ?= tt
 CELLS := vco_core vco_buf tspc_div2 pfd cp loop_filter bias
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-BLOCK_BENCHES := bias_zout lf_switch div_range bank_bit cp_droop
+BLOCK_BENCHES := bias_zout lf_switch div_range bank_bit cp_droop loop_gain vco_drift
 
-.PHONY: all netlist loop bands pfd-cp blocks test check bist model budget layout datasheet corner-ok
+.PHONY: all netlist loop bands pfd-cp blocks test check plots bist model budget layout datasheet corner-ok
 all: netlist
 
 # Leaf cells: xschem to SPICE
@@ -38,6 +38,11 @@ pfd-cp: corner-ok netlist
 
 blocks: corner-ok netlist
 	@for bench in $(BLOCK_BENCHES); do signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; done
+
+# Plots from the last whole `signoff run signoff/ferband.toml` (generated files, committed)
+RUN ?= build/signoff/ferband
+plots:
+	$(PYTHON) docs/plots/plot_tuning.py $(RUN) -o docs/plots/tuning-curves.png
 
 # Tests of the measurement code, then the configuration
 test:

@@ -20,7 +20,10 @@ PHASE_STEP = 1e-9
 STEP = 20e-12                # one fixed step: about 50 points a cycle at 960 MHz
 SETTLE_CYCLES = 80
 MEASURED_CYCLES = 20
-CODE_INTEGRAL = 8
+# Pump codes: with K_P about 90 MHz/V at vref the proportional code 8 (about 100 uA) puts
+# f_c near 1.9 MHz; K_I at vmid is about 300 MHz/V, so the integral code 4 (about 16 uA)
+# keeps the zero near f_c/3.
+CODE_INTEGRAL = 4
 CODE_PROPORTIONAL = 8
 SEARCH_LEVEL_TIME = 15e-9    # each control level is held this long in a preset run
 SEARCH_STEP = 10e-12         # preset runs; the free runs at STEP trim vi afterwards

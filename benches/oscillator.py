@@ -6,7 +6,7 @@ from benches import spicerun
 from ferband_meas import edges
 
 START_TIME = 20e-9           # oscillator start-up before the first level is measured
-TAIL_STARTS = [None, 0.8, 0.7, 0.9]
+CM_STARTS = [None, 0.5, 0.45, 0.55]    # retries of a failed operating point (shares of vdd)
 
 
 @dataclass
@@ -38,23 +38,11 @@ def pwl(spans, values):
     return "pwl(" + " ".join(f"{t:.4e} {v:.5f}" for t, v in points) + ")"
 
 
-def deck(env, levels, hold, warm_up=START_TIME, tail_start=None):
-    """Bias, oscillator, buffer with the serializer clock input, and divider; levels in turn.
-
-    tail_start, a share of vdd, sets a start for the core's tail node in the operating point.
-    """
-    vdd = env.vdd
-    tail_start = "" if tail_start is None else f".nodeset v(xvco.t)={tail_start * vdd:.3f}"
-    spans = windows(len(levels), hold, warm_up)
-    band_sources = "\n".join(
-        f"vb{index} b{index} 0 {pwl(spans, [vdd * bits(level.band, 5)[index] for level in levels])}"
-        for index in range(5))
-    body = f"""
+def surroundings(vdd):
+    """Supply, bias block, buffer with the serializer clock input, and divider around xvco."""
+    return f"""
 vdd vdd 0 {vdd}
 vload vddl 0 {vdd}
-vvi vi 0 {pwl(spans, [level.vi for level in levels])}
-vvp vp 0 {pwl(spans, [level.vp for level in levels])}
-{band_sources}
 * Enabled from the operating point: the core starts from its own imbalance and its bias
 * needs no settling, where a late enable leaves the frequency drifting for 100 ns.
 ven en 0 {vdd}
@@ -62,28 +50,47 @@ xbias vdd 0 en ibias ibias_cpi ibias_cpp vref vmid vlo vhi bias
 * the pumps' reference inputs, as their own diodes take them
 xdcpi ibias_cpi ibias_cpi 0 0 sg13_lv_nmos w=2u l=1u ng=1
 xdcpp ibias_cpp ibias_cpp 0 0 sg13_lv_nmos w=2u l=1u ng=1
-xvco vdd 0 outp outn vp vi b0 b1 b2 b3 b4 ibias en vco_core
-{tail_start}
 xbuf vdd 0 outp outn clk_out clk_div vco_buf
 xdiv vdd 0 clk_div fb div16
 {spicerun.serializer_clock_equivalent("clk_out", "vddl")}
+"""
+
+
+def deck(env, levels, hold, warm_up=START_TIME, cm_start=None):
+    """Bias, oscillator, buffer with the serializer clock input, and divider; levels in turn.
+
+    cm_start, a share of vdd, sets a start for the core's common-mode node in the operating point.
+    """
+    vdd = env.vdd
+    nodeset = "" if cm_start is None else f".nodeset v(xvco.cm)={cm_start * vdd:.3f}"
+    spans = windows(len(levels), hold, warm_up)
+    band_sources = "\n".join(
+        f"vb{index} b{index} 0 {pwl(spans, [vdd * bits(level.band, 5)[index] for level in levels])}"
+        for index in range(5))
+    body = f"""
+vvi vi 0 {pwl(spans, [level.vi for level in levels])}
+vvp vp 0 {pwl(spans, [level.vp for level in levels])}
+{band_sources}
+{surroundings(vdd)}
+xvco vdd 0 outp outn vp vi b0 b1 b2 b3 b4 ibias en vco_core
+{nodeset}
 """
     return body, spans[-1][1]
 
 
 def frequencies(env, name, levels, hold, settle, step, warm_up=START_TIME):
     """Oscillator frequency (Hz) at each level, measured over the part of it after settle."""
-    # The operating point fails now and then (seen at ff, and at tt in band 1): try it again
-    # from other starts for the tail node.
-    for attempt, tail_start in enumerate(TAIL_STARTS):
-        body, stop = deck(env, levels, hold, warm_up, tail_start)
+    # Should the operating point fail, it is tried again from other starts for the core's
+    # common mode; each retry is printed.
+    for attempt, cm_start in enumerate(CM_STARTS):
+        body, stop = deck(env, levels, hold, warm_up, cm_start)
         try:
             data = spicerun.transient(env, name, body, stop, step, "v(outp) v(outn)")
             break
         except spicerun.SimulationError as error:
-            if "op failed" not in str(error) or attempt == len(TAIL_STARTS) - 1:
+            if "op failed" not in str(error) or attempt == len(CM_STARTS) - 1:
                 raise
-            print(f"{name}: operating point failed, again with another start for the tail", flush=True)
+            print(f"{name}: operating point failed, again with another start for the common mode", flush=True)
     time_axis = data["time"]
     differential = data["v(outp)"] - data["v(outn)"]
     result = []

@@ -5,7 +5,7 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-from ferband_meas import rawfile
+from ferband_meas import MeasureError, logparse, rawfile
 
 ROOT = Path(__file__).resolve().parents[1]
 OSDI_MODELS = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
@@ -59,6 +59,24 @@ def includes(env):
     ])
 
 
+def run_deck(env, name, deck):
+    """Write NAME.sp in the run folder, run ngspice on it; return its log text and path."""
+    deck_path = env.folder / f"{name}.sp"
+    log_path = env.folder / f"{name}.log"
+    deck_path.write_text(deck)
+    with open(log_path, "w") as log_file:
+        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=env.folder,
+                                stdout=log_file, stderr=subprocess.STDOUT)
+    text = log_path.read_text(errors="replace")
+    problems = [line for line in text.splitlines()
+                if line.lower().startswith(("error", "fatal")) or "simulation interrupted" in line.lower()
+                or "timestep too small" in line.lower()]
+    if result.returncode != 0 or problems:
+        detail = problems[0] if problems else f"exit {result.returncode}"
+        raise SimulationError(f"{name}: {detail} (see {log_path})")
+    return text, log_path
+
+
 def transient(env, name, body, stop, step, saves, power_up=False):
     """Run one transient at a fixed maximum step and return its saved vectors.
 
@@ -76,28 +94,34 @@ write {name}.raw {saves}
 .endc
 .end
 """
-    deck_path = env.folder / f"{name}.sp"
-    log_path = env.folder / f"{name}.log"
     raw_path = env.folder / f"{name}.raw"
-    deck_path.write_text(deck)
     if raw_path.exists():
         raw_path.unlink()
-    with open(log_path, "w") as log_file:
-        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=env.folder,
-                                stdout=log_file, stderr=subprocess.STDOUT)
-    text = log_path.read_text(errors="replace")
-    problems = [line for line in text.splitlines()
-                if line.lower().startswith(("error", "fatal")) or "simulation interrupted" in line.lower()
-                or "timestep too small" in line.lower()]
-    if result.returncode != 0 or problems:
-        detail = problems[0] if problems else f"exit {result.returncode}"
-        raise SimulationError(f"{name}: {detail} (see {log_path})")
+    log_path = run_deck(env, name, deck)[1]
     if not raw_path.exists():
         raise SimulationError(f"{name}: no raw file written (see {log_path})")
     data = rawfile.read_raw(raw_path)
     if data["time"][-1] < 0.999 * stop:
         raise SimulationError(f"{name}: stopped at {data['time'][-1]:.3e} s of {stop:.3e} s")
     return data
+
+
+def printed(env, name, body, control, names):
+    """Run a deck whose control lines print `name = value` lines; return those values."""
+    deck = f"""{name}
+{includes(env)}
+{body}
+.control
+set num_threads=1
+{control}
+.endc
+.end
+"""
+    text, log_path = run_deck(env, name, deck)
+    try:
+        return logparse.read_figures(text, names)
+    except MeasureError as error:
+        raise SimulationError(f"{name}: {error} (see {log_path})") from None
 
 
 def serializer_load(node, supply):

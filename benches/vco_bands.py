@@ -6,8 +6,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches import oscillator, spicerun  # noqa: E402
+from benches import core_ac, oscillator, spicerun  # noqa: E402
 from ferband_meas import MeasureError  # noqa: E402
+from ferband_meas import rcosc  # noqa: E402
 from ferband_meas.bands import band_summary  # noqa: E402
 
 CODES = range(32)
@@ -18,6 +19,7 @@ SETTLE = 15e-9                   # then ten ns, six or more cycles, are measured
 WARM_UP = 200e-9                 # start-up: the frequency still moves by 1.5 % from 40 to 80 ns
 STEP = 20e-12                    # 50 points a cycle at 1 GHz
 DELTA = 0.05
+EQUATION_CODES = (0, 16, 31)   # top, middle and bottom bands: the equation beside the transient
 
 
 def main():
@@ -68,8 +70,44 @@ def main():
     print(f"ki_mhz_per_v = {gains[near][0]:.2f}")
     print(f"kp_mhz_per_v = {gains[near][1]:.2f}")
     print(f"gain_band = {near}")
-    span = min((f_hi[code] - f_lo[code]) / (f_hi[code] + f_lo[code]) * 100 for code in CODES)
-    print(f"span_min_pct = {span:.2f}")
+    # R11: vi's least half-span over vlo..vhi, and the bank's largest step (centre to centre)
+    spans = [(f_hi[code] - f_lo[code]) / (f_hi[code] + f_lo[code]) * 100 for code in CODES]
+    centres = [(f_hi[code] + f_lo[code]) / 2 for code in CODES]
+    steps = [(centres[code] - centres[code + 1]) / centres[code + 1] * 100 for code in CODES[:-1]]
+    narrow = min(CODES, key=lambda code: spans[code])
+    widest = max(CODES[:-1], key=lambda code: steps[code])
+    print(f"span_min_pct = {spans[narrow]:.2f}")
+    print(f"span_min_band = {narrow}")
+    print(f"step_max_pct = {steps[widest]:.2f}")
+    print(f"step_max_band = {widest}")
+    print(f"step_max_over_span = {steps[widest] / spans[narrow]:.3f}")
+
+    # The design equations beside the transient: R, C, R1_eff and Cp read port by port at
+    # the operating point, at the simulated frequency (R5, R6, R7). R1_eff and R2_eff are the
+    # real parts of the admittance at out and at g; C1/C2 shows how near C1 = C2 the band is.
+    worst = 0.0
+    at_mid = {}
+    for code in EQUATION_CODES:
+        for label, vi, simulated in (("lo", vlo, at_vlo[code]), ("hi", vhi, at_vhi[code])):
+            filter_, gm = core_ac.filter_at(env, f"eq_c{code:02d}_{label}", code, vi, vref, simulated)
+            predicted = rcosc.frequency(filter_)
+            error = (predicted / simulated - 1) * 100
+            worst = max(worst, error, key=abs)
+            print(f"eq_f_c{code:02d}_{label}_mhz = {predicted / 1e6:.2f}")
+            print(f"eq_err_c{code:02d}_{label}_pct = {error:.2f}")
+            print(f"eq_g_c{code:02d}_{label} = {rcosc.loop_gain(gm, filter_):.3f}")
+            print(f"r2_over_r1_eff_c{code:02d}_{label} = {filter_.r2 / filter_.r1:.3f}")
+            print(f"c1_over_c2_c{code:02d}_{label} = {filter_.c1 / filter_.c2:.3f}")
+        # C1 = C2 is kept at vmid, where the varactors sit mid-step
+        filter_, _ = core_ac.filter_at(env, f"eq_c{code:02d}_mid", code, vmid, vref,
+                                       (at_vlo[code] * at_vhi[code]) ** 0.5)
+        print(f"c1_over_c2_c{code:02d}_mid = {filter_.c1 / filter_.c2:.3f}")
+        at_mid[code] = filter_
+    print(f"eq_err_max_pct = {worst:.2f}")
+    # R9: the bank's capacitance ratio, bottom band over top band, C1 and C2 at vmid
+    top, bottom = at_mid[EQUATION_CODES[0]], at_mid[EQUATION_CODES[-1]]
+    print(f"bank_c1_ratio = {bottom.c1 / top.c1:.3f}")
+    print(f"bank_c2_ratio = {bottom.c2 / top.c2:.3f}")
 
 
 if __name__ == "__main__":

@@ -1,7 +1,7 @@
 """Ferband measurement package."""
 
 from ferband_meas.checks import MeasureError
-from ferband_meas import bands, edges, lock, logparse, power, rawfile, spur, tie
+from ferband_meas import bands, edges, lock, logparse, power, rawfile, rcosc, spur, tie
 
 __all__ = [
     "MeasureError",
@@ -11,6 +11,7 @@ __all__ = [
     "logparse",
     "power",
     "rawfile",
+    "rcosc",
     "spur",
     "tie",
 ]

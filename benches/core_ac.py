@@ -1,0 +1,216 @@
+# Small-signal views of the oscillator core at its operating point, in its bench's
+# surroundings (bias block, buffer with the serializer clock input, divider):
+#   open_loop    the loop broken at the pair's gates: loop gain G at the zero-phase frequency
+#   filter_at    the half-circuit filter read port by port: C1, C2, Cp, R1_eff, R2_eff, gm
+# Both copy the netlist's vco_core under another name and add test elements inside it. They
+# rely on the core's own names: the pair XMN1 (gate gp, drain outn) and XMN2 (gn, outp), and
+# the nodes outp, outn, gp, gn, cm.
+# Either can run with a candidate transconductor (a Transconductor: a subcircuit with ports
+# vdd vss outp outn gp gn pb) in place of the product's XMN1, XMN2, XMSP and XMSN, broken
+# and read the same way; supply_current gives the core's supply current with either.
+
+import math
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from benches import oscillator, spicerun
+from ferband_meas import rcosc
+
+PAIR = {"XMN1": ("gp", "tp", "outn", "cpn"), "XMN2": ("gn", "tn", "outp", "cpp")}
+SWEEP_POINTS = 400                 # points a decade of the open-loop sweep
+BIG_C = 1.0                        # F: an AC short that leaves the operating point alone
+BIG_L = 1e3                        # H: a DC short that leaves the AC alone
+PRODUCT_TRANSCONDUCTOR = ("XMN1", "XMN2", "XMSP", "XMSN")    # the pair and its PMOS sources
+
+
+@dataclass(frozen=True)
+class Transconductor:
+    """A candidate in place of the product's pair and sources: .subckt CELL vdd vss outp outn gp gn pb.
+
+    Inside, the device on outp is driven by gn and the one on outn by gp; pb is the core's
+    PMOS bias node (the diode XMB4).
+    """
+    cell: str
+    library: Path
+
+    def include(self):
+        if not self.library.is_file():
+            raise spicerun.SimulationError(f"missing {self.library}")
+        if not re.search(rf"^\.subckt {re.escape(self.cell)} vdd vss outp outn gp gn pb\s*$",
+                         self.library.read_text(), re.MULTILINE | re.IGNORECASE):
+            raise spicerun.SimulationError(f"{self.library}: no .subckt {self.cell} vdd vss outp outn gp gn pb")
+        return f".include {self.library}"
+
+    def swapped(self, subckt, name, ports, lines, broken=False):
+        """The core renamed with the candidate in place of the product's transconductor.
+
+        Broken, the candidate's gates are on the test nodes tp and tn and a replica of it, its
+        drains on the copies cpp and cpn of out, keeps the load on g, as broken_pair does.
+        """
+        left_out = set()
+
+        def leave_out(line):
+            words = line.split()
+            if words and words[0].upper() in PRODUCT_TRANSCONDUCTOR:
+                left_out.add(words[0].upper())
+                return []
+            return [line]
+
+        gates = "tp tn" if broken else "gp gn"
+        added = [f"xgm vdd vss outp outn {gates} pb {self.cell}"]
+        if broken:
+            added.append(f"xgmr vdd vss cpp cpn gp gn pb {self.cell}")
+        text = variant(subckt, name, ports, lines + added, leave_out)
+        missing = sorted(set(PRODUCT_TRANSCONDUCTOR) - left_out)
+        if missing:
+            raise spicerun.SimulationError(f"vco_core: no {', '.join(missing)} to replace by {self.cell}")
+        return text
+
+
+def core_subckt(env, cell="vco_core"):
+    """The text of .subckt vco_core ... .ends from the netlist under test."""
+    text = env.netlist.read_text()
+    match = re.search(rf"^\.subckt {cell} .*?^\.ends\b[^\n]*", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not match:
+        raise spicerun.SimulationError(f"{env.netlist}: no .subckt {cell}")
+    return match.group(0)
+
+
+def variant(subckt, name, ports, lines, replace=None):
+    """The subcircuit renamed, with extra ports, its lines passed through replace, and lines added."""
+    body = subckt.splitlines()
+    header = body[0].split()
+    header[1] = name
+    kept = []
+    for line in body[1:-1]:
+        kept += replace(line) if replace else [line]
+    return "\n".join([" ".join(header + ports)] + kept + lines + [f".ends {name}"])
+
+
+def broken_pair(line):
+    """The pair's gates moved to the test nodes; a replica of each device keeps the load on g."""
+    words = line.split()
+    if not words or words[0].upper() not in PAIR:
+        return [line]
+    gate, test, drain, copy = PAIR[words[0].upper()]
+    if words[1] != drain or words[2] != gate:
+        raise spicerun.SimulationError(f"vco_core: {words[0]} is not wired {drain} {gate} as expected")
+    replica = [words[0] + "R", copy, gate] + words[3:]
+    return [" ".join([words[0], drain, test] + words[3:]), " ".join(replica)]
+
+
+def sources(vdd, band, vi, vp):
+    bits = oscillator.bits(band, 5)
+    return "\n".join([f"vvi vi 0 {vi:.5f}", f"vvp vp 0 {vp:.5f}"]
+                     + [f"vb{index} b{index} 0 {vdd * bit:.4f}" for index, bit in enumerate(bits)])
+
+
+def open_loop(env, name, band, vi, vp, f_low=0.3e9, f_high=3.0e9, transconductor=None):
+    """(f0 in Hz, G) of the loop broken at the pair's gates.
+
+    The gates are driven from test nodes biased at the common mode through an inductor and
+    driven apart by an AC source through a capacitor; replicas of the pair on g carry the
+    drains' copies, so g and out see the loads that they have in the closed loop. With a
+    transconductor, that candidate is broken the same way in place of the product's.
+    """
+    inside = ["Ecpn cpn vss outn vss 1", "Ecpp cpp vss outp vss 1", "Ecmo cmo vss cm vss 1"]
+    if transconductor is None:
+        core = variant(core_subckt(env), "vco_core_open", ["tp", "tn", "cmo"], inside, broken_pair)
+    else:
+        core = transconductor.include() + "\n" + transconductor.swapped(
+            core_subckt(env), "vco_core_open", ["tp", "tn", "cmo"], inside, broken=True)
+    body = f"""
+{core}
+{sources(env.vdd, band, vi, vp)}
+{oscillator.surroundings(env.vdd)}
+xvco vdd 0 outp outn vp vi b0 b1 b2 b3 b4 ibias en tp tn cmo vco_core_open
+ltp tp cmo {BIG_L}
+ltn tn cmo {BIG_L}
+ctp tp xtp {BIG_C}
+ctn tn xtn {BIG_C}
+vtp xtp 0 dc 0 ac 0.5
+vtn xtn 0 dc 0 ac -0.5
+"""
+    control = f"""op
+ac dec {SWEEP_POINTS} {f_low:.4e} {f_high:.4e}
+let loop = (v(xvco.gp) - v(xvco.gn)) / (v(tp) - v(tn))
+let phase = cph(loop)
+let gain = mag(loop)
+meas ac f0_{name} when phase=0 cross=1
+meas ac g0_{name} find gain at=f0_{name}
+"""
+    values = spicerun.printed(env, name, body, control, [f"f0_{name}", f"g0_{name}"])
+    return values[f"f0_{name}"], values[f"g0_{name}"]
+
+
+def filter_at(env, name, band, vi, vp, frequency, transconductor=None):
+    """The half-circuit filter at one frequency, and the pair's gm, from two AC runs.
+
+    Run a: g held at AC ground, out driven apart: Y(out) gives 1/R1_eff and C1 + C2, the
+    current into g's short gives C2. Run b: out held, g driven: Y(g) gives 1/R2_eff and
+    Cp + C2, the current into the other side's out gives gm. Every capacitance at g and out
+    thus enters by the net at its other end (R6), and R1_eff holds every loss at out (R7).
+    With a transconductor, the candidate's in place of the product's.
+    """
+    omega = 2 * math.pi * frequency
+    runs = {
+        "a": (["vsgp gp gpx 0", f"cbgp gpx vss {BIG_C}", "vsgn gn gnx 0", f"cbgn gnx vss {BIG_C}",
+               "vop xop vss dc 0 ac 0.5", f"cdp xop outp {BIG_C}", "von xon vss dc 0 ac -0.5", f"cdn xon outn {BIG_C}"],
+              ["yo = -i(v.xvco.vop) / 0.5", "ig = i(v.xvco.vsgp) / 0.5"]),
+        "b": (["vsop outp opx 0", f"cbop opx vss {BIG_C}", "vson outn onx 0", f"cbon onx vss {BIG_C}",
+               "vgp xgp vss dc 0 ac 0.5", f"cdgp xgp gp {BIG_C}", "vgn xgn vss dc 0 ac -0.5", f"cdgn xgn gn {BIG_C}"],
+              ["yg = -i(v.xvco.vgp) / 0.5", "io = i(v.xvco.vson) / 0.5"]),
+    }
+    read = {}
+    for run, (inside, admittances) in runs.items():
+        if transconductor is None:
+            core = variant(core_subckt(env), "vco_core_ports", [], inside)
+        else:
+            core = transconductor.include() + "\n" + transconductor.swapped(
+                core_subckt(env), "vco_core_ports", [], inside)
+        body = f"""
+{core}
+{sources(env.vdd, band, vi, vp)}
+{oscillator.surroundings(env.vdd)}
+xvco vdd 0 outp outn vp vi b0 b1 b2 b3 b4 ibias en vco_core_ports
+"""
+        lines = ["op", f"ac lin 1 {frequency:.6e} {frequency:.6e}"]
+        names = []
+        for expression in admittances:
+            label = expression.split("=")[0].strip()
+            lines.append(f"let {label} = {expression.split('=', 1)[1].strip()}")
+            for part in ("real", "imag"):
+                names.append(f"{label}_{part}_{name}")
+                lines.append(f"let {names[-1]} = {part}({label})")
+        lines.append("print " + " ".join(names))
+        values = spicerun.printed(env, f"{name}_{run}", body, "\n".join(lines), names)
+        read.update({key[:-(len(name) + 1)]: value for key, value in values.items()})
+    c2 = read["ig_imag"] / omega
+    c1 = read["yo_imag"] / omega - c2
+    cp = read["yg_imag"] / omega - c2
+    gm = -read["io_real"]
+    for label, value in (("Re Y(out)", read["yo_real"]), ("Re Y(g)", read["yg_real"]), ("C2", c2), ("gm", gm)):
+        if not value > 0:
+            raise spicerun.SimulationError(f"{name}: {label} = {value:.4g} is not positive")
+    return rcosc.Filter(r1=1 / read["yo_real"], r2=1 / read["yg_real"], c1=c1, c2=c2, cp=cp), gm
+
+
+def supply_current(env, name, band, vi, vp, transconductor=None):
+    """The core's supply current (A) at its operating point, with the product's or a candidate transconductor."""
+    if transconductor is None:
+        core = variant(core_subckt(env), "vco_core_supply", [], [])
+    else:
+        core = transconductor.include() + "\n" + transconductor.swapped(core_subckt(env), "vco_core_supply", [], [])
+    body = f"""
+{core}
+{sources(env.vdd, band, vi, vp)}
+{oscillator.surroundings(env.vdd)}
+vcore vdd vddcore 0
+xvco vddcore 0 outp outn vp vi b0 b1 b2 b3 b4 ibias en vco_core_supply
+"""
+    label = f"icore_{name}"
+    values = spicerun.printed(env, name, body, f"op\nlet {label} = i(vcore)\nprint {label}", [label])
+    if not values[label] > 0:
+        raise spicerun.SimulationError(f"{name}: core supply current {values[label]:.4g} A is not positive")
+    return values[label]

@@ -1,0 +1,5 @@
+* ff
+* made-up header written by case_files() in tests/test_plot_tuning.py
+.option seed=1 
+.temp -40
+.param vdd=1.26

@@ -1,0 +1,5 @@
+* tt
+* made-up header written by case_files() in tests/test_plot_tuning.py
+.option seed=1 
+.temp 27
+.param vdd=1.2

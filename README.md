@@ -3,14 +3,15 @@
 Ferband is a 1 GHz transmit-clock PLL for the half-rate serializer of a serial-link
 transmitter on IHP SG13G2 (1.2 V ±5 %, −40 to 125 °C). It multiplies a 56.25 to
 62.5 MHz reference by 16 to 900 to 1000 MHz. The oscillator is a one-stage RC
-bandpass-filter oscillator: a cross-coupled CMOS transconductor loaded by a passive RC
-bandpass filter, after "RF oscillator Based on Passive RC Bandpass Filter" (sections II.E
-and II.F). A 5-bit bank switches C1 and C2 together and sets the band, and two AC-coupled
-MOS varactor groups take the proportional and integral paths of a dual-path type II loop.
-The specification asks for the noise-optimal filter with R2 = 2·R1 and C1 = C2. The first
-cut at that ratio did not start (`docs/notes/001-vco-core-no-start.md`), so this core runs
-at R2 = 3·R1 (90 and 270 ohm) with C1 close to C2 (696 and 742 fF at code 0, tt, from the
-operating point); that deviation is open in `signoff/pending`.
+bandpass-filter oscillator: a cross-coupled NMOS pair on PMOS current sources, loaded by a
+passive RC bandpass filter, after "RF oscillator Based on Passive RC Bandpass Filter"
+(sections II.E and II.F). The filter holds the specification's noise-optimal ratio:
+R2 = 2·R1_eff (R1_eff, the real part of everything at `out`, is 106 ohm at tt by `core_ac.filter_at`, schematic) and C1 = C2
+at vmid in every band. A 5-bit bank switches C1 and C2 units together and sets the band,
+and two AC-coupled MOS varactor groups take the proportional and integral paths of a
+dual-path type II loop. The transconductor was chosen by the block bench `loop_gain`
+(`docs/notes/017-transconductor-choice.md`); the design equations are
+`ferband_meas/rcosc.py`, and `benches/core_ac.py` reads the core's filter port by port.
 
 ```
  REF ──► PFD ─up/dn─┬─► CP_I ──► C_I ─────────────── vi ─┐
@@ -69,7 +70,7 @@ and `datasheet` are not built yet and say so.
 
 ## Tools
 
-The project needs ngspice 45, xschem, GNU make, Python 3 with numpy and pytest
+The project needs ngspice 45, xschem, GNU make, Python 3 with numpy, pytest and matplotlib
 (`requirements.txt`), the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), and the
 sign-off command `signoff`. `signoff run signoff/ferband.toml` runs every bench at the
 typical, slow and fast corners and holds each figure to the specification's limits in
@@ -85,4 +86,4 @@ off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pendin
 | `benches/` | ngspice decks and the command bench `loop.py`; `blocks/` holds block benches, `behavioural/` the bench-only behavioural oscillator and divider |
 | `ferband_meas/` | measurement code (edges, TIE, lock error, spur, power, raw files, logs, fits), tested in `tests/` |
 | `signoff/` | the configuration, the locked limits and the pending list |
-| `docs/` | design review table (`design-review.md`), logic rules and design notes (`notes/`) |
+| `docs/` | design review table (`design-review.md`), logic rules, design notes (`notes/`) and plots (`plots/`, drawn by the scripts beside them: `make plots`) |

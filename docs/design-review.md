@@ -13,7 +13,7 @@ stands in `signoff/pending` under the key given here.
 | D1 | A floor search ("count > 64 keeps the bit") keeps a band up to one count plus one local step above target, which the integral span cannot pull back at ss and 56.25 MHz. A bank on C1 alone made the step uneven. | high | The bank switches C1 and C2 together. After the binary steps the codes c and c+1 are counted over 128 cycles and the nearer is kept. The integral span is sized from the worst local step. | Bench `vco_bands` (rows band_overlap, band_low, band_high). The `loop` bench runs the same floor search and then keeps the nearer of c and c+1. Pending (`logic`, `model`): the logic's own case and the model's search at every corner. |
 | D2 | A varactor DC-coupled to the filter nodes has its C-V step outside vlo..vhi, so K_P and K_I at the operating point are a small part of plan and the phase margin collapses while the band rows still pass. | high | Each varactor group is AC-coupled through cap_cmim with its gate biased through rppd. K_P and K_I are measured at vref and vmid. | Bench `vco_bands` prints K_P at vref and K_I at vmid for every fourth band. Bench `loop` prints the K_P and K_I of its preset band. |
 | D3 | A resistive tap as vref adds kilohms to R_P: bandwidth above 5 MHz at ff, the pole is lost, the spur rises and the taps are dragged by the pump. | high | A buffer in `bias` drives vref with at most 300 ohm up to 20 MHz. Its output resistance counts in R_P. | Block bench `bias_zout` prints vref's output impedance at 1 and 20 MHz and its ripple under pump pulses. |
-| D4 | Cp of the transconductor was taken too small, so the top band could not reach 1000 MHz at ss. | high | The pair is sized first, and its operating-point Cp and drain capacitance are carried into R, C and the bank. | Bench `vco_bands` at ss (row band_high, pending). |
+| D4 | Cp of the transconductor was taken too small, so the top band could not reach 1000 MHz at ss. | high | The pair is sized first, and its operating-point Cp and drain capacitance are carried into R, C and the bank (`benches/core_ac.py` reads them port by port). | Bench `vco_bands` at ss (row band_high); the equation beside the transient at bands 0, 16 and 31 in the same bench. |
 | D5 | Pump headroom at vlo and vhi at ss: a 40 % current drop gives up to 167 ps of static phase error. | high | vlo and vhi at 0.3 and 0.7 VDD from the pump's compliance. | Bench `pfd_cp` at vlo, vmid and vhi at every corner and over 20 mismatch samples, with the pump droop printed. |
 | D6 | A 64-cycle count lets `lock` set on a slipping loop, and a drift that rails vi leaves `lock` high. | high | Lock on two 256-cycle counts within one count. `lost_lock` on three counts off in 256 cycles or two in 64. | Pending (`logic`): the logic bench cases for a slipping loop and a drift after lock. |
 | D7 | A missing reference or feedback clock freezes the flags or hangs the search. | medium | Handshake time-out in the reference domain, a feedback-clocked watchdog, asynchronous reset of both domains. | Pending (`logic`): the logic bench cases. |
@@ -27,15 +27,15 @@ stands in `signoff/pending` under the key given here.
 
 | id | failing case | severity | fix | covered by |
 |---|---|---|---|---|
-| R1 | The CMOS-inverter transconductor on a PMOS tail is too slow at 1.14 V: the top band reaches 862 MHz at ss, and the core runs at R2 = 3·R1 because it did not start at 2·R1. | high | Not fixed yet. A faster transconductor chosen by a loop-gain bench, at R2 = 2·R1 and C1 = C2 in every band. | Bench `vco_bands` at tt, ss and ff. Pending: row band_high and `vco_core_ratio`. |
-| R2 | The oscillator's frequency kept moving for several hundred ns after power-up, and the closed loop chased it (vi moved by 0.1 V during the lock run at tt). | high | The varactor bias divider in `vco_core` was made stiff: 100 µA through 2.5, 2.5 and 7 kohm, where 10 µA through 25, 25 and 70 kohm had charged the coupling capacitors with a time constant of about 80 ns (`docs/notes/013-vco-slow-settling-after-enable.md`). | Bench `loop` prints `free_drift_ppm`, the oscillator's drift from the end of its free run to 300 ns later with the pumps off, at every corner, and writes its offset trace. |
+| R1 | The CMOS-inverter transconductor on a PMOS tail is too slow at 1.14 V: the top band reaches 862 MHz at ss, and the core runs at R2 = 3·R1 because it did not start at 2·R1. | high | An NMOS cross-coupled pair on PMOS current sources, chosen by the loop-gain bench against the first cut and a tail-less CMOS pair at the same filter (`docs/notes/017-transconductor-choice.md`). R2 = 2·R1_eff and C1 = C2 at vmid in every band. | Bench `vco_bands` at tt, ss and ff (rows band_low, band_high, band_overlap); block bench `loop_gain` (G and f0 by candidate). |
+| R2 | The oscillator's frequency kept moving for several hundred ns after power-up, and the closed loop chased it (vi moved by 0.1 V during the lock run at tt). | high | The varactor bias divider in `vco_core` was made stiff: 100 µA through 2.5, 2.5 and 7 kohm, where 10 µA through 25, 25 and 70 kohm had charged the coupling capacitors with a time constant of about 80 ns (`docs/notes/013-vco-slow-settling-after-enable.md`). | Block bench `vco_drift`: from power-up with the pumps off, the frequency at 300 and 600 ns and the drift between them, at every corner; bench `loop` prints `free_drift_ppm` over the same span. At ss the bias current still settles after 300 ns (`docs/notes/019-vco-drift-at-ss.md`): pending as `r2_bias_settling_ss`. |
 | R3 | The transistor loop run did not fit CI, and 60 reference cycles did not reach settling. | high | The closed run settles at a 20 ps step (about 50 points a cycle) over 100 reference cycles (`docs/notes/014-loop-run-cost.md`). | Bench `loop` prints step, points and run time. Pending (`r3_locked_run`): jitter and the spur are still read in the settling run, not in a separate locked run at 200 points a cycle, and CI does not yet print the benches' summed run time. |
 | R4 | The review table and the notes lived in two folders. | low | One `docs/` folder, with this table. | — |
-| R5 | The loop-gain need was the seed paper's form, which holds only for R1 = R2. | high | The plan's equation is corrected. | Pending (`r5_loop_gain_equation`): the equation code with its unit test and the loop-gain bench. |
-| R6 | The pair's gate-drain capacitance also acts as a negative C2, so counting it once in Cp and once in C1 predicts the top band 3 to 4 % high. | high | Split every capacitance at `g` and `out` by the net at its other end. | Pending (`r6_capacitance_split`): the unit test of the split and the oscillator bench's equation against simulation. |
-| R7 | The drawn R1 is not the filter's R1: the varactor bias resistors and the devices' output conductance load `out`. | high | R1 sized so that R2 = 2·R1_eff. | Pending (`r7_effective_r1`): the oscillator bench's R1_eff and R2/R1_eff. |
-| R8 | With an NMOS pair's common mode, the bank's C2 switches starve. | medium | Each C2 unit built like the C1 unit, with the switch between two capacitors. | Pending (`r8_bank_c2_switch`): the bank-bit bench at ss and ff. |
-| R9 | The plan's bank span misses its own targets at ss and ff. | medium | A bank capacitance ratio of about 2.03 at tt. | Pending (`r9_bank_span`): `vco_bands` against the schematic targets. |
+| R5 | The loop-gain need was the seed paper's form, which holds only for R1 = R2. | high | The corrected equations are code, `ferband_meas/rcosc.py`. | `tests/test_rcosc.py`: 10.0 mS at 1061 MHz for R1 = 250 ohm, R2 = 500 ohm, C1 = C2 = 300 fF, Cp = 150 fF, away from the 9.0 mS of the R1 = R2 form; block bench `loop_gain`, where the equation's G from the port-by-port filter matches the broken loop's within 5 % for every candidate. |
+| R6 | The pair's gate-drain capacitance also acts as a negative C2, so counting it once in Cp and once in C1 predicts the top band 3 to 4 % high. | high | `ferband_meas/rcosc.py` splits a cross capacitance (+2·Cx in Cp and C1, −Cx in C2); `benches/core_ac.py` reads C1, C2 and Cp port by port, so each capacitance enters by the net at its other end. | `tests/test_rcosc.py` checks the split against the full differential network and catches the count-once form; bench `vco_bands` prints the equation's frequency beside the transient at bands 0, 16 and 31 at vlo and vhi. |
+| R7 | The drawn R1 is not the filter's R1: the varactor bias resistors and the devices' output conductance load `out`. | high | R1 is sized so that R2 = 2·R1_eff, with R1_eff the real part of the admittance at `out` (160 ohm drawn, 106 ohm effective at tt). | Bench `vco_bands` prints R2/R1_eff at bands 0, 16 and 31; block bench `loop_gain` prints it at the top band. |
+| R8 | With an NMOS pair's common mode, the bank's C2 switches starve. | medium | Each C2 unit is built like the C1 unit: two cap_cmim of twice the unit with the switch between them, both plates at ground when on. | Block bench `bank_bit` at every corner: each on-switch's least Vgs − Vth over a cycle and each bit's step against the equation; `band_overlap` at every corner. |
+| R9 | The plan's bank span misses its own targets at ss and ff. | medium | The bank is sized against the schematic targets, top band at vhi ≥ 1050 MHz at ss and bottom band at vlo ≤ 860 MHz at ff. With the varactors on `out` the top band's C is about 3.4·Cp, not 2·Cp, so a capacitance ratio near 1.6 covers what 2.03 covered in the plan. | Bench `vco_bands` at ss and ff (fmax, fmin) and its `bank_c1_ratio`. |
 | R10 | The detector-and-pump bench joins the two blocks through ideal switches. | medium | The detector drives the pump directly; the droop measurement gets its own pump instance driven by kit inverters. | Pending (`r10_pfd_cp_switches`): `pfd_cp` as rewritten. |
-| R11 | The integral span is thin at some bands (±2.56 % at tt), and the bank's steps are uneven. | medium | Size the integral varactor for a least half-span of ±3.5 % with the largest step under half of it. | Pending (`r11_integral_span`): `vco_bands` printing the least half-span and the largest step. |
+| R11 | The integral span is thin at some bands (±2.56 % at tt), and the bank's steps are uneven. | medium | The integral varactor sized for a least half-span of ±3.5 % in the running oscillator, whose swing smears the C-V step (`docs/notes/018-vco-span-under-large-signal.md`); bank units weighted for their switches' residue. | Bench `vco_bands` prints the least half-span, the largest step, the bands where they fall and their ratio, at every corner. |
 | R12 | The loop has no DC operating point, because the detector's flip-flops are dynamic, so every closed-loop run starts from power-up. | medium | A detector with a DC path on every node. | Pending (`r12_pfd_dc_path`): `pfd_cp` and the loop starting from an operating point without ngspice's transient fallback. |

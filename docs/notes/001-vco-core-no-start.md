@@ -15,3 +15,5 @@ tt), R1 = 90 ohm, R2 = 270 ohm (R2/R1 = 3 gives more loop gain than 2 for the sa
 frequency), C2 = 900 fF fixed. Loop gain at code 0 is now 1.21 at tt and 1.11 at ss, and the
 core starts from its operating point after `en` rises at every corner. The price is the top
 band: see `004-vco-top-band-at-ss.md`.
+Later: the core was rebuilt on an NMOS cross-coupled pair on PMOS current sources, which
+starts at R2 = 2·R1_eff and C1 = C2 (`017-transconductor-choice.md`).

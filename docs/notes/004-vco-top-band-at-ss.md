@@ -10,6 +10,8 @@ V of overdrive per device at 1.14 V (see `001-vco-core-no-start.md`). With bank 
 varactors the core keeps a loop gain of 1.1 at ss only up to about 830 MHz (small signal).
 Raising the frequency by lowering R or C drops the loop gain below one at ss, and more tail
 current gives little because the tail is already near triode at ss.
-Not fixed. What would move it: a transconductor with more overdrive (for example an NMOS-only
+Not fixed in this core. What would move it: a transconductor with more overdrive (for example an NMOS-only
 cross-coupled pair with PMOS loads), or less capacitance at `out` from the integral
 varactor, whose K_I at vmid is twice its target.
+Fixed by the rebuilt core: the NMOS pair on PMOS sources reaches 1151 MHz at ss in its top
+band at vhi (`vco_bands` at ss, schematic; `017-transconductor-choice.md`, `018-vco-span-under-large-signal.md`).

@@ -1,0 +1,22 @@
+# vco_core: vi's span shrinks by a third in the running oscillator
+
+The first sizing of the NMOS-pair core (integral varactors 2 × 32/0.5 um a side through
+500 fF, R1 = 185 ohm drawn) was sized for a least half-span of ±3.5 % from the small-signal
+loop: the loop broken at the pair's gates (`benches/core_ac.py`, `open_loop`) gave ±3.6 %
+at band 31 at ss and ±4.1 % at tt, vi at vlo against vhi. The band bench, a transient of the
+running oscillator, read far less: least half-span 2.42 % at tt, 2.06 % at ss and 2.79 % at
+ff, all at band 31 (`signoff sim signoff/ferband.toml vco_bands --corner C`, schematic,
+first sizing).
+Cause: the varactors' gates are AC-coupled to `out`, so each sees most of the swing (0.6 V
+differential peak, about ±0.25 V at the gate) across a C-V step about 0.3 V wide. Over a
+cycle the step is smeared, and at vlo and vhi neither group sits wholly on one side of it:
+the mean capacitance moves by 0.57 to 0.64 of its small-signal change.
+Fix: more varactor and less swing. The integral groups are 2 × 56/0.5 um a side through
+900 fF (the coupling capacitor also passes more of the varactor's change), and R1 is 160
+ohm drawn (R1_eff 106 ohm at tt), which lowers the swing to about 0.52 V at tt and 0.47 V
+at ff and raises the top band again. The extra fixed capacitance at `out` is matched on C2
+(754 fF), so C1 = C2 holds at the top band, and the bank unit is 13.5 fF.
+After the fix the same bench reads a least half-span of 4.04 % at ss (band 31), with the
+largest step 1.84 % (band 0); see the README's results table for tt and ff. The price is a
+steeper K_I: about 300 MHz/V at vmid at the band near 960 MHz, against 125 in the first
+plan, so the integral pump runs at a lower code.
