@@ -17,9 +17,34 @@ TARGET = 960e6
 HOLD = 25e-9                     # each level
 SETTLE = 15e-9                   # then ten ns, six or more cycles, are measured
 WARM_UP = 200e-9                 # start-up: the frequency still moves by 1.5 % from 40 to 80 ns
+# A bank bit's plates are biased through 40 kohm rppd (bank_bit), so a band change settles
+# with the bit's own time constant: about 19 ns for bit 4 and 10 ns for bit 3, against 15 ns
+# of SETTLE. A level that follows a change of bit 3 is held once more before it is measured,
+# and one that follows a change of bit 4 twice more (65 ns, as bank_bit holds it).
+EXTRA_HOLDS = {3: 1, 4: 2}
 STEP = 20e-12                    # 50 points a cycle at 1 GHz
 DELTA = 0.05
 EQUATION_CODES = (0, 16, 31)   # top, middle and bottom bands: the equation beside the transient
+
+
+def extra_holds(before, after):
+    """Levels held once more after a band change from code before to code after."""
+    changed = before ^ after
+    return max((count for bit, count in EXTRA_HOLDS.items() if changed >> bit & 1), default=0)
+
+
+def settled_frequencies(env, name, levels):
+    """Frequency at each level, each band change given time for its plates' bias to settle."""
+    held = []
+    owner = []                   # the index in levels that each held level measures
+    for index, level in enumerate(levels):
+        if index:
+            held += [level] * extra_holds(levels[index - 1].band, level.band)
+            owner += [None] * extra_holds(levels[index - 1].band, level.band)
+        held.append(level)
+        owner.append(index)
+    measured = oscillator.frequencies(env, name, held, HOLD, SETTLE, STEP, WARM_UP)
+    return [value for value, index in zip(measured, owner) if index is not None]
 
 
 def main():
@@ -36,7 +61,7 @@ def main():
     levels = [oscillator.Level(code, vlo, vref) for code in order]
     levels += [oscillator.Level(order[0], vhi, vref)]
     levels += [oscillator.Level(code, vhi, vref) for code in order]
-    measured = oscillator.frequencies(env, "bands", levels, HOLD, SETTLE, STEP, WARM_UP)
+    measured = settled_frequencies(env, "bands", levels)
     at_vlo = dict(zip(order, measured[:len(order)]))
     at_vhi = dict(zip(order, measured[len(order) + 1:]))
     f_lo = [at_vlo[code] / 1e6 for code in CODES]
@@ -50,7 +75,7 @@ def main():
     for code in GAIN_CODES:
         levels += [oscillator.Level(code, vmid - DELTA, vref), oscillator.Level(code, vmid + DELTA, vref),
                    oscillator.Level(code, vmid, vref - DELTA), oscillator.Level(code, vmid, vref + DELTA)]
-    measured = oscillator.frequencies(env, "gains", levels, HOLD, SETTLE, STEP, WARM_UP)
+    measured = settled_frequencies(env, "gains", levels)
     gains = {}
     for index, code in enumerate(GAIN_CODES):
         low_i, high_i, low_p, high_p = measured[4 * index:4 * index + 4]
