@@ -26,34 +26,52 @@ dual-path type II loop. The transconductor was chosen by the block bench `loop_g
 ## Results
 
 Figures from the schematic: transistors with junction areas and estimated wire loads; no
-layout is drawn yet. They come from one `.ci/run` in a fresh clone of this revision with an
-empty HOME, whose `signoff run signoff/ferband.toml` ran every bench at tt, ss and ff, with
-20 mismatch samples at tt. Each row names its bench. Open rows are listed, with their
-reasons, in `signoff/pending`.
+layout is drawn yet. They come from one `.ci/run` of commit 2cd517d in a fresh clone with
+an empty HOME, whose `signoff run signoff/ferband.toml` ran every bench at tt, ss and ff,
+with 20 mismatch samples at tt (verdict SIGNOFF OPEN, exit 0, 1,816 s on eight cores).
+Each row names its bench. Open rows are listed, with their reasons, in `signoff/pending`.
 
 | row | limit | tt | ss | ff | bench (schematic) |
 |---|---|---|---|---|---|
-| band_low | ≤ 900 MHz | 754.4 | 665.6 | 851.2 | `vco_bands` |
-| band_high | ≥ 1000 MHz | 971.3 (open) | 862.4 (open) | 1089.3 | `vco_bands` |
-| band_overlap | ≥ 0.25 steps | 2.13 | 1.84 | 2.74 | `vco_bands` |
+| band_low | ≤ 900 MHz | 735.95 | 667.75 | 836.98 | `vco_bands` |
+| band_high | ≥ 1000 MHz | 1261.84 | 1151.11 | 1418.48 | `vco_bands` |
+| band_overlap | ≥ 0.25 steps | 6.804 | 6.145 | 8.432 | `vco_bands` |
 | static_phase_error | ±150 ps | −13.5 | 21.3 | −26.4 | `pfd_cp` |
 | static_phase_error_mismatch | ±150 ps | −82.3 to 49.1 | | | `pfd_cp`, 20 samples at tt |
-| lock_typical | ≤ 50 ps | 2.79 | | | `loop` |
-| lock | ≤ 50 ps | 2.79 | no preset (open) | 5.61 | `loop` |
-| det_jitter | ≤ 12 ps pp | 1.35 | no run (open) | 1.40 | `loop` |
-| ref_spur | ≤ −35 dBc | −60.9 | no run (open) | −67.5 | `loop` |
-| power | ≤ 16 mW | 5.93 | | | `loop` |
+| lock_typical | ≤ 50 ps | 2.14 | | | `loop` |
+| lock | ≤ 50 ps | 2.14 | 14.54 | 7.46 | `loop` |
+| det_jitter | ≤ 12 ps pp | 1.28 | 1.97 | 1.17 | `loop` |
+| ref_spur | ≤ −35 dBc | −61.03 | −57.50 | −64.89 | `loop` |
+| power | ≤ 16 mW | 9.22 | | | `loop` |
 
-The closed loop locks on transistors at tt and ff. After the 1 ns phase step it settles
-inside 50 ps after cycle 45 of 100 at both corners, with a largest offset of 2.79 ps (tt)
-and 5.61 ps (ff) over the last 20 cycles. At ss no band reaches 960 MHz (the top band ends
-at 862 MHz), so the loop bench finds no preset there and stops. The loop ran at band 0
-with K_I 121.2 MHz/V and K_P 75.9 MHz/V at tt, and at band 16 with 116.4 and 73.8 MHz/V at
-ff (loop bench, at the preset vi and at vref). Jitter and the spur are read in the same
-run as the lock rows, at its fixed 20 ps step (about 50 points a cycle). The closed run
-took 1,029 s for 116,842 points at tt, 8.8 ms a point with the corners running in
-parallel (`docs/notes/014-loop-run-cost.md`). The whole `.ci/run` took 30 minutes (1,819 s)
-on eight cores.
+The stretch row for power (8 mW) is missed: the oscillator core alone draws 6.70 mA at tt
+and 7.04 mA at ss (block bench `loop_gain`, operating point) for a small-signal loop gain of
+1.39 at the top band at ss (`docs/notes/017-transconductor-choice.md`). The stretch rows for
+jitter and the spur are met. A stretch row gates nothing.
+
+The oscillator (`vco_bands`, same run). The bands reach 735.95 to 1261.84 MHz at tt,
+667.75 to 1151.11 at ss and 836.98 to 1418.48 at ff, against the schematic targets of
+1050 MHz at ss and 860 MHz at ff that keep 5 % for the layout. vi's least half-span over
+vlo..vhi is ±4.36/4.14/5.01 % (tt/ss/ff, band 31), and the bank's largest step 1.75/1.84/
+1.59 % (band 0), 0.40/0.45/0.32 of that half-span. K_I at vmid and K_P at vref at the band
+nearest 960 MHz: 281.2 and 93.4 MHz/V (tt, band 12), 282.8 and 89.0 (ss, band 8), 231.5 and
+78.8 (ff, band 24). R2/R1_eff is 1.95 to 2.00 at tt, 2.08 to 2.14 at ss and 1.87 to 1.92
+at ff. The design equations (`ferband_meas/rcosc.py`, with R, C, R1_eff and Cp read at the
+operating point by `benches/core_ac.py`) give the simulated frequency within −3.54 to
++0.14 % at vlo and +0.33 to +4.59 % at vhi, over bands 0, 16 and 31 at the three corners:
+the aim of 2 % is missed at vhi, where the swing smears the varactors' C-V step
+(`docs/notes/018-vco-span-under-large-signal.md`). The tuning curves are in
+`docs/plots/tuning-curves.png`, drawn from this run's logs by `make plots`.
+
+The closed loop locks on transistors at tt, ss and ff. After the 1 ns phase step it
+settles inside 50 ps after cycle 28, 22 and 36 of 100 (tt/ss/ff), with a largest offset of
+2.14, 14.54 and 7.46 ps over the last 20 cycles. It ran at band 13, 7 and 23 with K_I
+293.8, 309.4 and 275.9 MHz/V and K_P 80.4, 78.4 and 74.4 MHz/V (loop bench, at the preset
+vi and at vref), the integral pump at code 4 and the proportional at code 8. Jitter and
+the spur are read in the same run as the lock rows, at its fixed 20 ps step (about 50
+points a cycle). The closed runs took 1,067 s (tt, 115,503 points), 808 s (ss) and 1,151 s
+(ff), 8.0 to 9.3 ms a point with the corners running in parallel
+(`docs/notes/014-loop-run-cost.md`).
 
 ## Running it
 

@@ -17,6 +17,16 @@ ohm drawn (R1_eff 106 ohm at tt), which lowers the swing to about 0.52 V at tt a
 at ff and raises the top band again. The extra fixed capacitance at `out` is matched on C2
 (754 fF), so C1 = C2 holds at the top band, and the bank unit is 13.5 fF.
 After the fix the same bench reads a least half-span of 4.04 % at ss (band 31), with the
-largest step 1.84 % (band 0); see the README's results table for tt and ff. The price is a
+largest step 1.84 % (band 0), 4.14 % after the band bench waited for the bank to settle
+(note 020); the README gives tt and ff. The price is a
 steeper K_I: about 300 MHz/V at vmid at the band near 960 MHz, against 125 in the first
 plan, so the integral pump runs at a lower code.
+The same smear sets how far the small-signal design equations stand from the running
+oscillator. In one `.ci/run` of commit 2cd517d (schematic), `vco_bands` put the equation's
+frequency (`ferband_meas/rcosc.py` on the R, C, R1_eff and Cp that `benches/core_ac.py`
+reads at the operating point) beside the transient at bands 0, 16 and 31: within −3.54 to
++0.14 % at vlo, and +0.33 to +4.59 % at vhi. That the equation reads high at vhi fits a
+small-signal varactor capacitance below its mean over a cycle; this was inferred from the
+sign, not run separately. The aim of 2 % is met at vlo except at band 0
+at tt and ss (−2.11 and −3.54 %), and missed at vhi at bands 0 (tt, ff), 16 and 31. The
+layout report will carry the same comparison.
