@@ -106,6 +106,26 @@ def sources(vdd, band, vi, vp):
                      + [f"vb{index} b{index} 0 {vdd * bit:.4f}" for index, bit in enumerate(bits)])
 
 
+def core_deck(env, cell, ports, inside, band, vi, vp, transconductor=None, broken=False):
+    """The deck body: the core renamed cell with its test ports and added lines, in its surroundings.
+
+    Broken, the pair's gates move to the test nodes tp and tn (broken_pair, or the
+    candidate's own replica). With a transconductor, the candidate in place of the product's.
+    """
+    if transconductor is None:
+        core = variant(core_subckt(env), cell, ports, inside, broken_pair if broken else None)
+    else:
+        core = transconductor.include() + "\n" + transconductor.swapped(
+            core_subckt(env), cell, ports, inside, broken=broken)
+    return f"""
+{core}
+{sources(env.vdd, band, vi, vp)}
+{oscillator.surroundings(env.vdd)}
+xvco vddcore 0 outp outn vp vi b0 b1 b2 b3 b4 ibias en {" ".join(ports + [cell])}
+vcore vdd vddcore 0
+"""
+
+
 def open_loop(env, name, band, vi, vp, f_low=0.3e9, f_high=3.0e9, transconductor=None):
     """(f0 in Hz, G) of the loop broken at the pair's gates.
 
@@ -115,16 +135,8 @@ def open_loop(env, name, band, vi, vp, f_low=0.3e9, f_high=3.0e9, transconductor
     transconductor, that candidate is broken the same way in place of the product's.
     """
     inside = ["Ecpn cpn vss outn vss 1", "Ecpp cpp vss outp vss 1", "Ecmo cmo vss cm vss 1"]
-    if transconductor is None:
-        core = variant(core_subckt(env), "vco_core_open", ["tp", "tn", "cmo"], inside, broken_pair)
-    else:
-        core = transconductor.include() + "\n" + transconductor.swapped(
-            core_subckt(env), "vco_core_open", ["tp", "tn", "cmo"], inside, broken=True)
-    body = f"""
-{core}
-{sources(env.vdd, band, vi, vp)}
-{oscillator.surroundings(env.vdd)}
-xvco vdd 0 outp outn vp vi b0 b1 b2 b3 b4 ibias en tp tn cmo vco_core_open
+    body = core_deck(env, "vco_core_open", ["tp", "tn", "cmo"], inside, band, vi, vp,
+                     transconductor, broken=True) + f"""
 ltp tp cmo {BIG_L}
 ltn tn cmo {BIG_L}
 ctp tp xtp {BIG_C}
@@ -164,28 +176,17 @@ def filter_at(env, name, band, vi, vp, frequency, transconductor=None):
     }
     read = {}
     for run, (inside, admittances) in runs.items():
-        if transconductor is None:
-            core = variant(core_subckt(env), "vco_core_ports", [], inside)
-        else:
-            core = transconductor.include() + "\n" + transconductor.swapped(
-                core_subckt(env), "vco_core_ports", [], inside)
-        body = f"""
-{core}
-{sources(env.vdd, band, vi, vp)}
-{oscillator.surroundings(env.vdd)}
-xvco vdd 0 outp outn vp vi b0 b1 b2 b3 b4 ibias en vco_core_ports
-"""
+        body = core_deck(env, "vco_core_ports", [], inside, band, vi, vp, transconductor)
         lines = ["op", f"ac lin 1 {frequency:.6e} {frequency:.6e}"]
         names = []
         for expression in admittances:
-            label = expression.split("=")[0].strip()
-            lines.append(f"let {label} = {expression.split('=', 1)[1].strip()}")
+            label, value = (part.strip() for part in expression.split("=", 1))
+            lines.append(f"let {label} = {value}")
             for part in ("real", "imag"):
-                names.append(f"{label}_{part}_{name}")
+                names.append(f"{label}_{part}")
                 lines.append(f"let {names[-1]} = {part}({label})")
         lines.append("print " + " ".join(names))
-        values = spicerun.printed(env, f"{name}_{run}", body, "\n".join(lines), names)
-        read.update({key[:-(len(name) + 1)]: value for key, value in values.items()})
+        read.update(spicerun.printed(env, f"{name}_{run}", body, "\n".join(lines), names))
     c2 = read["ig_imag"] / omega
     c1 = read["yo_imag"] / omega - c2
     cp = read["yg_imag"] / omega - c2
@@ -198,17 +199,7 @@ xvco vdd 0 outp outn vp vi b0 b1 b2 b3 b4 ibias en vco_core_ports
 
 def supply_current(env, name, band, vi, vp, transconductor=None):
     """The core's supply current (A) at its operating point, with the product's or a candidate transconductor."""
-    if transconductor is None:
-        core = variant(core_subckt(env), "vco_core_supply", [], [])
-    else:
-        core = transconductor.include() + "\n" + transconductor.swapped(core_subckt(env), "vco_core_supply", [], [])
-    body = f"""
-{core}
-{sources(env.vdd, band, vi, vp)}
-{oscillator.surroundings(env.vdd)}
-vcore vdd vddcore 0
-xvco vddcore 0 outp outn vp vi b0 b1 b2 b3 b4 ibias en vco_core_supply
-"""
+    body = core_deck(env, "vco_core_supply", [], [], band, vi, vp, transconductor)
     label = f"icore_{name}"
     values = spicerun.printed(env, name, body, f"op\nlet {label} = i(vcore)\nprint {label}", [label])
     if not values[label] > 0:

@@ -36,15 +36,13 @@ def extra_holds(before, after):
 def settled_frequencies(env, name, levels):
     """Frequency at each level, each band change given time for its plates' bias to settle."""
     held = []
-    owner = []                   # the index in levels that each held level measures
+    read = []                    # where each level's own (last) hold lies among the held
     for index, level in enumerate(levels):
-        if index:
-            held += [level] * extra_holds(levels[index - 1].band, level.band)
-            owner += [None] * extra_holds(levels[index - 1].band, level.band)
-        held.append(level)
-        owner.append(index)
+        extra = extra_holds(levels[index - 1].band, level.band) if index else 0
+        held += [level] * (extra + 1)
+        read.append(len(held) - 1)
     measured = oscillator.frequencies(env, name, held, HOLD, SETTLE, STEP, WARM_UP)
-    return [value for value, index in zip(measured, owner) if index is not None]
+    return [measured[position] for position in read]
 
 
 def main():
