@@ -1,17 +1,18 @@
 # Ferband
 
 Ferband is a 1 GHz transmit-clock PLL for the half-rate serializer of a serial-link
-transmitter on IHP SG13G2 (1.2 V ±5 %, −40 to 125 °C). It multiplies a 56.25 to
-62.5 MHz reference by 16 to 900 to 1000 MHz. The oscillator is a one-stage RC
-bandpass-filter oscillator: a cross-coupled NMOS pair on PMOS current sources, loaded by a
-passive RC bandpass filter, after "RF oscillator Based on Passive RC Bandpass Filter"
-(sections II.E and II.F). The filter holds the specification's noise-optimal ratio:
-R2 = 2·R1_eff (R1_eff, the real part of everything at `out`, is 106 ohm at tt by `core_ac.filter_at`, schematic) and C1 = C2
-at vmid in every band. A 5-bit bank switches C1 and C2 units together and sets the band,
-and two AC-coupled MOS varactor groups take the proportional and integral paths of a
-dual-path type II loop. The transconductor was chosen by the block bench `loop_gain`
-(`docs/notes/017-transconductor-choice.md`); the design equations are
-`ferband_meas/rcosc.py`, and `benches/core_ac.py` reads the core's filter port by port.
+transmitter on IHP SG13G2 (1.2 V ±5 %, −40 to 125 °C). It multiplies a 56.25 to 62.5 MHz
+reference by 16 to 900 to 1000 MHz. The oscillator is a one-stage RC bandpass-filter
+oscillator: a cross-coupled NMOS pair on PMOS current sources, loaded by a passive RC
+bandpass filter, after "RF oscillator Based on Passive RC Bandpass Filter" (sections II.E
+and II.F). The filter holds the specification's noise-optimal ratio: R2 = 2·R1_eff and C1
+= C2 at vmid in every band. R1_eff, the real part of everything at `out`, is 106.8 ohm at
+tt at the top band (block bench `loop_gain`, schematic). A 5-bit bank switches C1 and C2
+units together and sets the band, and two AC-coupled MOS varactor groups take the
+proportional and integral paths of a dual-path type II loop. The transconductor was chosen
+by the block bench `loop_gain` (`docs/notes/017-transconductor-choice.md`); the design
+equations are `ferband_meas/rcosc.py`, and `benches/core_ac.py` reads the core's filter
+port by port.
 
 ```
  REF ──► PFD ─up/dn─┬─► CP_I ──► C_I ─────────────── vi ─┐

@@ -28,12 +28,12 @@ stands in `signoff/pending` under the key given here.
 | id | failing case | severity | fix | covered by |
 |---|---|---|---|---|
 | R1 | The CMOS-inverter transconductor on a PMOS tail is too slow at 1.14 V: the top band reaches 862 MHz at ss, and the core runs at R2 = 3·R1 because it did not start at 2·R1. | high | An NMOS cross-coupled pair on PMOS current sources, chosen by the loop-gain bench against the first cut and a tail-less CMOS pair at the same filter (`docs/notes/017-transconductor-choice.md`). R2 = 2·R1_eff and C1 = C2 at vmid in every band. | Bench `vco_bands` at tt, ss and ff (rows band_low, band_high, band_overlap); block bench `loop_gain` (G and f0 by candidate). |
-| R2 | The oscillator's frequency kept moving for several hundred ns after power-up, and the closed loop chased it (vi moved by 0.1 V during the lock run at tt). | high | The varactor bias divider in `vco_core` was made stiff: 100 µA through 2.5, 2.5 and 7 kohm, where 10 µA through 25, 25 and 70 kohm had charged the coupling capacitors with a time constant of about 80 ns (`docs/notes/013-vco-slow-settling-after-enable.md`). | Block bench `vco_drift`: from power-up with the pumps off, the frequency at 300 and 600 ns and the drift between them, at every corner; bench `loop` prints `free_drift_ppm` over the same span. At ss the bias current still settles after 300 ns (`docs/notes/019-vco-drift-at-ss.md`): pending as `r2_bias_settling_ss`. |
+| R2 | The oscillator's frequency kept moving for several hundred ns after power-up, and the closed loop chased it (vi moved by 0.1 V during the lock run at tt). | high | The varactor bias divider in `vco_core` is stiff, 100 µA through 12 kohm of rppd with taps at 0.92 and 0.70 VDD, where the first cut's 10 µA through 120 kohm had charged the coupling capacitors with a time constant of about 80 ns (`docs/notes/013-vco-slow-settling-after-enable.md`). | Block bench `vco_drift`: from power-up with the pumps off, the frequency at 300 and 600 ns and the drift between them, at every corner; bench `loop` prints `free_drift_ppm` over the same span. At ss the bias current still settles after 300 ns (`docs/notes/019-vco-drift-at-ss.md`): pending as `r2_bias_settling_ss`. |
 | R3 | The transistor loop run did not fit CI, and 60 reference cycles did not reach settling. | high | The closed run settles at a 20 ps step (about 50 points a cycle) over 100 reference cycles (`docs/notes/014-loop-run-cost.md`). | Bench `loop` prints step, points and run time. Pending (`r3_locked_run`): jitter and the spur are still read in the settling run, not in a separate locked run at 200 points a cycle, and CI does not yet print the benches' summed run time. |
 | R4 | The review table and the notes lived in two folders. | low | One `docs/` folder, with this table. | — |
 | R5 | The loop-gain need was the seed paper's form, which holds only for R1 = R2. | high | The corrected equations are code, `ferband_meas/rcosc.py`. | `tests/test_rcosc.py`: 10.0 mS at 1061 MHz for R1 = 250 ohm, R2 = 500 ohm, C1 = C2 = 300 fF, Cp = 150 fF, away from the 9.0 mS of the R1 = R2 form; block bench `loop_gain`, where the equation's G from the port-by-port filter matches the broken loop's within 5 % for every candidate. |
 | R6 | The pair's gate-drain capacitance also acts as a negative C2, so counting it once in Cp and once in C1 predicts the top band 3 to 4 % high. | high | `ferband_meas/rcosc.py` splits a cross capacitance (+2·Cx in Cp and C1, −Cx in C2); `benches/core_ac.py` reads C1, C2 and Cp port by port, so each capacitance enters by the net at its other end. | `tests/test_rcosc.py` checks the split against the full differential network and catches the count-once form; bench `vco_bands` prints the equation's frequency beside the transient at bands 0, 16 and 31 at vlo and vhi. |
-| R7 | The drawn R1 is not the filter's R1: the varactor bias resistors and the devices' output conductance load `out`. | high | R1 is sized so that R2 = 2·R1_eff, with R1_eff the real part of the admittance at `out` (160 ohm drawn, 106 ohm effective at tt). | Bench `vco_bands` prints R2/R1_eff at bands 0, 16 and 31; block bench `loop_gain` prints it at the top band. |
+| R7 | The drawn R1 is not the filter's R1: the varactor bias resistors and the devices' output conductance load `out`. | high | R1 is sized so that R2 = 2·R1_eff, with R1_eff the real part of the admittance at `out` (160 ohm drawn; 106.8 ohm effective at tt at the top band, block bench `loop_gain`, schematic). | Bench `vco_bands` prints R2/R1_eff at bands 0, 16 and 31; block bench `loop_gain` prints it at the top band. |
 | R8 | With an NMOS pair's common mode, the bank's C2 switches starve. | medium | Each C2 unit is built like the C1 unit: two cap_cmim of twice the unit with the switch between them, both plates at ground when on. | Block bench `bank_bit` at every corner: each on-switch's least Vgs − Vth over a cycle and each bit's step against the equation; `band_overlap` at every corner. |
 | R9 | The plan's bank span misses its own targets at ss and ff. | medium | The bank is sized against the schematic targets, top band at vhi ≥ 1050 MHz at ss and bottom band at vlo ≤ 860 MHz at ff. With the varactors on `out` the top band's C is about 3.4·Cp, not 2·Cp, so a capacitance ratio near 1.6 covers what 2.03 covered in the plan. | Bench `vco_bands` at ss and ff (fmax, fmin) and its `bank_c1_ratio`. |
 | R10 | The detector-and-pump bench joins the two blocks through ideal switches. | medium | The detector drives the pump directly; the droop measurement gets its own pump instance driven by kit inverters. | Pending (`r10_pfd_cp_switches`): `pfd_cp` as rewritten. |

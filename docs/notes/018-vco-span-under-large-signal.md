@@ -13,9 +13,10 @@ cycle the step is smeared, and at vlo and vhi neither group sits wholly on one s
 the mean capacitance moves by 0.57 to 0.64 of its small-signal change.
 Fix: more varactor and less swing. The integral groups are 2 × 56/0.5 um a side through
 900 fF (the coupling capacitor also passes more of the varactor's change), and R1 is 160
-ohm drawn (R1_eff 106 ohm at tt), which lowers the swing to about 0.52 V at tt and 0.47 V
-at ff and raises the top band again. The extra fixed capacitance at `out` is matched on C2
-(754 fF), so C1 = C2 holds at the top band, and the bank unit is 13.5 fF.
+ohm drawn (R1_eff 106.8 ohm at tt, block bench `loop_gain`), which lowers the swing to
+about 0.52 V at tt and 0.47 V at ff (transients of the core while it was sized, schematic;
+not a CI run) and raises the top band again. The extra fixed capacitance at `out` is
+matched on C2 (754 fF), so C1 = C2 holds at the top band, and the bank unit is 13.5 fF.
 After the fix the same bench reads a least half-span of 4.04 % at ss (band 31), with the
 largest step 1.84 % (band 0), 4.14 % after the band bench waited for the bank to settle
 (note 020); the README gives tt and ff. The price is a
