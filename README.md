@@ -27,9 +27,9 @@ port by port.
 ## Results
 
 Figures from the schematic: transistors with junction areas and estimated wire loads; no
-layout is drawn yet. They come from one `.ci/run` of commit 2cd517d in a fresh clone with
+layout is drawn yet. They come from one `.ci/run` of commit f4fbe94 in a fresh clone with
 an empty HOME, whose `signoff run signoff/ferband.toml` ran every bench at tt, ss and ff,
-with 20 mismatch samples at tt (verdict SIGNOFF OPEN, exit 0, 1,816 s on eight cores).
+with 20 mismatch samples at tt (verdict SIGNOFF OPEN, exit 0, 1,957 s on eight cores).
 Each row names its bench. Open rows are listed, with their reasons, in `signoff/pending`.
 
 | row | limit | tt | ss | ff | bench (schematic) |
@@ -58,8 +58,8 @@ vlo..vhi is ±4.36/4.14/5.01 % (tt/ss/ff, band 31), and the bank's largest step 
 nearest 960 MHz: 281.2 and 93.4 MHz/V (tt, band 12), 282.8 and 89.0 (ss, band 8), 231.5 and
 78.8 (ff, band 24). R2/R1_eff is 1.95 to 2.00 at tt, 2.08 to 2.14 at ss and 1.87 to 1.92
 at ff. The design equations (`ferband_meas/rcosc.py`, with R, C, R1_eff and Cp read at the
-operating point by `benches/core_ac.py`) give the simulated frequency within −3.54 to
-+0.14 % at vlo and +0.33 to +4.59 % at vhi, over bands 0, 16 and 31 at the three corners:
+operating point by `benches/core_ac.py`) give the simulated frequency within −3.57 to
++0.15 % at vlo and +0.34 to +4.59 % at vhi, over bands 0, 16 and 31 at the three corners:
 the aim of 2 % is missed at vhi, where the swing smears the varactors' C-V step
 (`docs/notes/018-vco-span-under-large-signal.md`). The tuning curves are in
 `docs/plots/tuning-curves.png`, drawn from this run's logs by `make plots`.
@@ -70,8 +70,8 @@ settles inside 50 ps after cycle 28, 22 and 36 of 100 (tt/ss/ff), with a largest
 293.8, 309.4 and 275.9 MHz/V and K_P 80.4, 78.4 and 74.4 MHz/V (loop bench, at the preset
 vi and at vref), the integral pump at code 4 and the proportional at code 8. Jitter and
 the spur are read in the same run as the lock rows, at its fixed 20 ps step (about 50
-points a cycle). The closed runs took 1,067 s (tt, 115,503 points), 808 s (ss) and 1,151 s
-(ff), 8.0 to 9.3 ms a point with the corners running in parallel
+points a cycle). The closed runs took 1,127 s (tt, 115,503 points), 888 s (ss) and 1,177 s
+(ff), 8.8 to 9.8 ms a point with the corners running in parallel
 (`docs/notes/014-loop-run-cost.md`).
 
 ## Running it

@@ -31,3 +31,6 @@ small-signal varactor capacitance below its mean over a cycle; this was inferred
 sign, not run separately. The aim of 2 % is met at vlo except at band 0
 at tt and ss (−2.11 and −3.54 %), and missed at vhi at bands 0 (tt, ff), 16 and 31. The
 layout report will carry the same comparison.
+The `.ci/run` of commit f4fbe94, whose small-signal decks carry the core's supply through
+a 0 V source, gives the same transient frequencies and −3.57 to +0.15 % at vlo and +0.34 to
++4.59 % at vhi: the equation's figures moved by at most 0.03 points between the two runs.
