@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {pfd: tristate phase-frequency detector} -400 -560 0 0 0.6 0.6 {}
+T {pfd: tristate phase-frequency detector, static} -400 -1800 0 0 0.6 0.6 {}
 C {devices/iopin.sym} -400 -480 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -400 -440 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -400 -400 0 0 {name=p3 lab=ref}
@@ -13,54 +13,342 @@ C {devices/opin.sym} -400 -320 0 0 {name=p5 lab=up}
 C {devices/opin.sym} -400 -280 0 0 {name=p6 lab=upb}
 C {devices/opin.sym} -400 -240 0 0 {name=p7 lab=dn}
 C {devices/opin.sym} -400 -200 0 0 {name=p8 lab=dnb}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP1u l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -1600 0 0 {name=MNIu l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-T {min, precharge x} 40 40 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 20 30 0 1 {name=l1 lab=ku}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=rst}
-C {devices/lab_pin.sym} 20 -30 0 1 {name=l3 lab=vdd}
-C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 0 0 0 {name=MP2u l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+T {min: arms on the low half} 40 -1560 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 20 -1630 0 1 {name=l1001 lab=ibu}
+C {devices/lab_pin.sym} -20 -1600 0 0 {name=l1002 lab=ref}
+C {devices/lab_pin.sym} 20 -1570 0 1 {name=l1003 lab=vss}
+C {devices/lab_pin.sym} 20 -1600 0 1 {name=l1004 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 -1600 0 0 {name=MPIu l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.272p ad=0.272p ps=2.28u pd=2.28u}
+T {min: arms on the low half} 360 -1560 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 340 -1570 0 1 {name=l1005 lab=ibu}
+C {devices/lab_pin.sym} 300 -1600 0 0 {name=l1006 lab=ref}
+C {devices/lab_pin.sym} 340 -1630 0 1 {name=l1007 lab=vdd}
+C {devices/lab_pin.sym} 340 -1600 0 1 {name=l1008 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 -1600 0 0 {name=MNB1u l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-T {min, precharge x} 360 40 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 340 30 0 1 {name=l5 lab=xu}
-C {devices/lab_pin.sym} 300 0 0 0 {name=l6 lab=ref}
-C {devices/lab_pin.sym} 340 -30 0 1 {name=l7 lab=ku}
-C {devices/lab_pin.sym} 340 0 0 1 {name=l8 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 0 0 0 {name=MN3u l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {min: arm latch, off the edge path} 680 -1560 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 660 -1630 0 1 {name=l1009 lab=abu}
+C {devices/lab_pin.sym} 620 -1600 0 0 {name=l1010 lab=ibu}
+C {devices/lab_pin.sym} 660 -1570 0 1 {name=l1011 lab=vss}
+C {devices/lab_pin.sym} 660 -1600 0 1 {name=l1012 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 -1600 0 0 {name=MNB2u l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-T {min, reset x} 680 40 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 660 -30 0 1 {name=l9 lab=xu}
-C {devices/lab_pin.sym} 620 0 0 0 {name=l10 lab=rst}
-C {devices/lab_pin.sym} 660 30 0 1 {name=l11 lab=vss}
-C {devices/lab_pin.sym} 660 0 0 1 {name=l12 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 0 0 0 {name=MP4u l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+T {min: arm latch, off the edge path} 1000 -1560 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 980 -1630 0 1 {name=l1013 lab=abu}
+C {devices/lab_pin.sym} 940 -1600 0 0 {name=l1014 lab=au}
+C {devices/lab_pin.sym} 980 -1570 0 1 {name=l1015 lab=vss}
+C {devices/lab_pin.sym} 980 -1600 0 1 {name=l1016 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 -1600 0 0 {name=MPB1u l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-T {1u: resets y} 1000 40 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 980 30 0 1 {name=l13 lab=yu}
-C {devices/lab_pin.sym} 940 0 0 0 {name=l14 lab=xu}
-C {devices/lab_pin.sym} 980 -30 0 1 {name=l15 lab=vdd}
-C {devices/lab_pin.sym} 980 0 0 1 {name=l16 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 0 0 0 {name=MN5u l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {1u: arm latch, series pair} 1320 -1560 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1300 -1570 0 1 {name=l1017 lab=kbu}
+C {devices/lab_pin.sym} 1260 -1600 0 0 {name=l1018 lab=ibu}
+C {devices/lab_pin.sym} 1300 -1630 0 1 {name=l1019 lab=vdd}
+C {devices/lab_pin.sym} 1300 -1600 0 1 {name=l1020 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -1600 0 0 {name=MPB2u l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-T {1u: edge sets y low} 1320 40 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1300 -30 0 1 {name=l17 lab=yu}
-C {devices/lab_pin.sym} 1260 0 0 0 {name=l18 lab=ref}
-C {devices/lab_pin.sym} 1300 30 0 1 {name=l19 lab=mu}
-C {devices/lab_pin.sym} 1300 0 0 1 {name=l20 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=MN6u l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {1u: arm latch, series pair} 1640 -1560 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1620 -1570 0 1 {name=l1021 lab=abu}
+C {devices/lab_pin.sym} 1580 -1600 0 0 {name=l1022 lab=au}
+C {devices/lab_pin.sym} 1620 -1630 0 1 {name=l1023 lab=kbu}
+C {devices/lab_pin.sym} 1620 -1600 0 1 {name=l1024 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1920 -1600 0 0 {name=MNA1u l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.51p ad=0.51p ps=3.68u pd=3.68u}
+T {1.5u: reset disarms fast} 1960 -1560 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1940 -1630 0 1 {name=l1025 lab=au}
+C {devices/lab_pin.sym} 1900 -1600 0 0 {name=l1026 lab=rst}
+C {devices/lab_pin.sym} 1940 -1570 0 1 {name=l1027 lab=vss}
+C {devices/lab_pin.sym} 1940 -1600 0 1 {name=l1028 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2240 -1600 0 0 {name=MNA2u l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+T {min: arm latch} 2280 -1560 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2260 -1630 0 1 {name=l1029 lab=au}
+C {devices/lab_pin.sym} 2220 -1600 0 0 {name=l1030 lab=abu}
+C {devices/lab_pin.sym} 2260 -1570 0 1 {name=l1031 lab=vss}
+C {devices/lab_pin.sym} 2260 -1600 0 1 {name=l1032 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -1400 0 0 {name=MPA1u l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-T {1u: edge sets y low} 1640 40 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1620 -30 0 1 {name=l21 lab=mu}
-C {devices/lab_pin.sym} 1580 0 0 0 {name=l22 lab=xu}
-C {devices/lab_pin.sym} 1620 30 0 1 {name=l23 lab=vss}
-C {devices/lab_pin.sym} 1620 0 0 1 {name=l24 lab=vss}
+T {1u: arm latch, series pair} 40 -1360 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 20 -1370 0 1 {name=l1033 lab=kau}
+C {devices/lab_pin.sym} -20 -1400 0 0 {name=l1034 lab=rst}
+C {devices/lab_pin.sym} 20 -1430 0 1 {name=l1035 lab=vdd}
+C {devices/lab_pin.sym} 20 -1400 0 1 {name=l1036 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 -1400 0 0 {name=MPA2u l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+T {1u: arm latch, series pair} 360 -1360 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 340 -1370 0 1 {name=l1037 lab=au}
+C {devices/lab_pin.sym} 300 -1400 0 0 {name=l1038 lab=abu}
+C {devices/lab_pin.sym} 340 -1430 0 1 {name=l1039 lab=kau}
+C {devices/lab_pin.sym} 340 -1400 0 1 {name=l1040 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 -1400 0 0 {name=MNY1u l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+T {1u: edge sets y low} 680 -1360 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 660 -1430 0 1 {name=l1041 lab=yu}
+C {devices/lab_pin.sym} 620 -1400 0 0 {name=l1042 lab=ref}
+C {devices/lab_pin.sym} 660 -1370 0 1 {name=l1043 lab=mu}
+C {devices/lab_pin.sym} 660 -1400 0 1 {name=l1044 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 -1400 0 0 {name=MNY2u l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+T {1u: edge sets y low} 1000 -1360 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 980 -1430 0 1 {name=l1045 lab=mu}
+C {devices/lab_pin.sym} 940 -1400 0 0 {name=l1046 lab=au}
+C {devices/lab_pin.sym} 980 -1370 0 1 {name=l1047 lab=vss}
+C {devices/lab_pin.sym} 980 -1400 0 1 {name=l1048 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 -1400 0 0 {name=MNY3u l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+T {min: q holds y low} 1320 -1360 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1300 -1430 0 1 {name=l1049 lab=yu}
+C {devices/lab_pin.sym} 1260 -1400 0 0 {name=l1050 lab=qu}
+C {devices/lab_pin.sym} 1300 -1370 0 1 {name=l1051 lab=vss}
+C {devices/lab_pin.sym} 1300 -1400 0 1 {name=l1052 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -1400 0 0 {name=MPY1u l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.816p ad=0.816p ps=5.48u pd=5.48u}
+T {2.4u: reset clears y, series pair} 1640 -1360 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1620 -1370 0 1 {name=l1053 lab=kyu}
+C {devices/lab_pin.sym} 1580 -1400 0 0 {name=l1054 lab=ref}
+C {devices/lab_pin.sym} 1620 -1430 0 1 {name=l1055 lab=vdd}
+C {devices/lab_pin.sym} 1620 -1400 0 1 {name=l1056 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1920 -1400 0 0 {name=MPY2u l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.816p ad=0.816p ps=5.48u pd=5.48u}
+T {2.4u: reset clears y, series pair} 1960 -1360 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1940 -1370 0 1 {name=l1057 lab=kyu}
+C {devices/lab_pin.sym} 1900 -1400 0 0 {name=l1058 lab=au}
+C {devices/lab_pin.sym} 1940 -1430 0 1 {name=l1059 lab=vdd}
+C {devices/lab_pin.sym} 1940 -1400 0 1 {name=l1060 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2240 -1400 0 0 {name=MPY3u l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.816p ad=0.816p ps=5.48u pd=5.48u}
+T {2.4u: reset clears y, series pair} 2280 -1360 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2260 -1370 0 1 {name=l1061 lab=yu}
+C {devices/lab_pin.sym} 2220 -1400 0 0 {name=l1062 lab=qu}
+C {devices/lab_pin.sym} 2260 -1430 0 1 {name=l1063 lab=kyu}
+C {devices/lab_pin.sym} 2260 -1400 0 1 {name=l1064 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -1200 0 0 {name=MNQ1u l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.51p ad=0.51p ps=3.68u pd=3.68u}
+T {1.5u: reset clears q fast} 40 -1160 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 20 -1230 0 1 {name=l1065 lab=qu}
+C {devices/lab_pin.sym} -20 -1200 0 0 {name=l1066 lab=rst}
+C {devices/lab_pin.sym} 20 -1170 0 1 {name=l1067 lab=vss}
+C {devices/lab_pin.sym} 20 -1200 0 1 {name=l1068 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 -1200 0 0 {name=MNQ2u l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+T {min: state latch} 360 -1160 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 340 -1230 0 1 {name=l1069 lab=qu}
+C {devices/lab_pin.sym} 300 -1200 0 0 {name=l1070 lab=yu}
+C {devices/lab_pin.sym} 340 -1170 0 1 {name=l1071 lab=vss}
+C {devices/lab_pin.sym} 340 -1200 0 1 {name=l1072 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 -1200 0 0 {name=MPQ1u l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+T {1u: state latch, series pair} 680 -1160 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 660 -1170 0 1 {name=l1073 lab=kqu}
+C {devices/lab_pin.sym} 620 -1200 0 0 {name=l1074 lab=rst}
+C {devices/lab_pin.sym} 660 -1230 0 1 {name=l1075 lab=vdd}
+C {devices/lab_pin.sym} 660 -1200 0 1 {name=l1076 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 -1200 0 0 {name=MPQ2u l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+T {1u: state latch, series pair} 1000 -1160 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 980 -1170 0 1 {name=l1077 lab=qu}
+C {devices/lab_pin.sym} 940 -1200 0 0 {name=l1078 lab=yu}
+C {devices/lab_pin.sym} 980 -1230 0 1 {name=l1079 lab=kqu}
+C {devices/lab_pin.sym} 980 -1200 0 1 {name=l1080 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 -1200 0 0 {name=MNId l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+T {min: arms on the low half} 1320 -1160 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1300 -1230 0 1 {name=l1081 lab=ibd}
+C {devices/lab_pin.sym} 1260 -1200 0 0 {name=l1082 lab=fb}
+C {devices/lab_pin.sym} 1300 -1170 0 1 {name=l1083 lab=vss}
+C {devices/lab_pin.sym} 1300 -1200 0 1 {name=l1084 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -1200 0 0 {name=MPId l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.272p ad=0.272p ps=2.28u pd=2.28u}
+T {min: arms on the low half} 1640 -1160 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1620 -1170 0 1 {name=l1085 lab=ibd}
+C {devices/lab_pin.sym} 1580 -1200 0 0 {name=l1086 lab=fb}
+C {devices/lab_pin.sym} 1620 -1230 0 1 {name=l1087 lab=vdd}
+C {devices/lab_pin.sym} 1620 -1200 0 1 {name=l1088 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1920 -1200 0 0 {name=MNB1d l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+T {min: arm latch, off the edge path} 1960 -1160 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1940 -1230 0 1 {name=l1089 lab=abd}
+C {devices/lab_pin.sym} 1900 -1200 0 0 {name=l1090 lab=ibd}
+C {devices/lab_pin.sym} 1940 -1170 0 1 {name=l1091 lab=vss}
+C {devices/lab_pin.sym} 1940 -1200 0 1 {name=l1092 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2240 -1200 0 0 {name=MNB2d l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+T {min: arm latch, off the edge path} 2280 -1160 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2260 -1230 0 1 {name=l1093 lab=abd}
+C {devices/lab_pin.sym} 2220 -1200 0 0 {name=l1094 lab=ad}
+C {devices/lab_pin.sym} 2260 -1170 0 1 {name=l1095 lab=vss}
+C {devices/lab_pin.sym} 2260 -1200 0 1 {name=l1096 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -1000 0 0 {name=MPB1d l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+T {1u: arm latch, series pair} 40 -960 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 20 -970 0 1 {name=l1097 lab=kbd}
+C {devices/lab_pin.sym} -20 -1000 0 0 {name=l1098 lab=ibd}
+C {devices/lab_pin.sym} 20 -1030 0 1 {name=l1099 lab=vdd}
+C {devices/lab_pin.sym} 20 -1000 0 1 {name=l1100 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 -1000 0 0 {name=MPB2d l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+T {1u: arm latch, series pair} 360 -960 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 340 -970 0 1 {name=l1101 lab=abd}
+C {devices/lab_pin.sym} 300 -1000 0 0 {name=l1102 lab=ad}
+C {devices/lab_pin.sym} 340 -1030 0 1 {name=l1103 lab=kbd}
+C {devices/lab_pin.sym} 340 -1000 0 1 {name=l1104 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 -1000 0 0 {name=MNA1d l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.51p ad=0.51p ps=3.68u pd=3.68u}
+T {1.5u: reset disarms fast} 680 -960 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 660 -1030 0 1 {name=l1105 lab=ad}
+C {devices/lab_pin.sym} 620 -1000 0 0 {name=l1106 lab=rst}
+C {devices/lab_pin.sym} 660 -970 0 1 {name=l1107 lab=vss}
+C {devices/lab_pin.sym} 660 -1000 0 1 {name=l1108 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 -1000 0 0 {name=MNA2d l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+T {min: arm latch} 1000 -960 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 980 -1030 0 1 {name=l1109 lab=ad}
+C {devices/lab_pin.sym} 940 -1000 0 0 {name=l1110 lab=abd}
+C {devices/lab_pin.sym} 980 -970 0 1 {name=l1111 lab=vss}
+C {devices/lab_pin.sym} 980 -1000 0 1 {name=l1112 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 -1000 0 0 {name=MPA1d l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+T {1u: arm latch, series pair} 1320 -960 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1300 -970 0 1 {name=l1113 lab=kad}
+C {devices/lab_pin.sym} 1260 -1000 0 0 {name=l1114 lab=rst}
+C {devices/lab_pin.sym} 1300 -1030 0 1 {name=l1115 lab=vdd}
+C {devices/lab_pin.sym} 1300 -1000 0 1 {name=l1116 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -1000 0 0 {name=MPA2d l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+T {1u: arm latch, series pair} 1640 -960 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1620 -970 0 1 {name=l1117 lab=ad}
+C {devices/lab_pin.sym} 1580 -1000 0 0 {name=l1118 lab=abd}
+C {devices/lab_pin.sym} 1620 -1030 0 1 {name=l1119 lab=kad}
+C {devices/lab_pin.sym} 1620 -1000 0 1 {name=l1120 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1920 -1000 0 0 {name=MNY1d l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+T {1u: edge sets y low} 1960 -960 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1940 -1030 0 1 {name=l1121 lab=yd}
+C {devices/lab_pin.sym} 1900 -1000 0 0 {name=l1122 lab=fb}
+C {devices/lab_pin.sym} 1940 -970 0 1 {name=l1123 lab=md}
+C {devices/lab_pin.sym} 1940 -1000 0 1 {name=l1124 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2240 -1000 0 0 {name=MNY2d l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+T {1u: edge sets y low} 2280 -960 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2260 -1030 0 1 {name=l1125 lab=md}
+C {devices/lab_pin.sym} 2220 -1000 0 0 {name=l1126 lab=ad}
+C {devices/lab_pin.sym} 2260 -970 0 1 {name=l1127 lab=vss}
+C {devices/lab_pin.sym} 2260 -1000 0 1 {name=l1128 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -800 0 0 {name=MNY3d l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+T {min: q holds y low} 40 -760 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 20 -830 0 1 {name=l1129 lab=yd}
+C {devices/lab_pin.sym} -20 -800 0 0 {name=l1130 lab=qd}
+C {devices/lab_pin.sym} 20 -770 0 1 {name=l1131 lab=vss}
+C {devices/lab_pin.sym} 20 -800 0 1 {name=l1132 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 -800 0 0 {name=MPY1d l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.816p ad=0.816p ps=5.48u pd=5.48u}
+T {2.4u: reset clears y, series pair} 360 -760 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 340 -770 0 1 {name=l1133 lab=kyd}
+C {devices/lab_pin.sym} 300 -800 0 0 {name=l1134 lab=fb}
+C {devices/lab_pin.sym} 340 -830 0 1 {name=l1135 lab=vdd}
+C {devices/lab_pin.sym} 340 -800 0 1 {name=l1136 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 -800 0 0 {name=MPY2d l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.816p ad=0.816p ps=5.48u pd=5.48u}
+T {2.4u: reset clears y, series pair} 680 -760 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 660 -770 0 1 {name=l1137 lab=kyd}
+C {devices/lab_pin.sym} 620 -800 0 0 {name=l1138 lab=ad}
+C {devices/lab_pin.sym} 660 -830 0 1 {name=l1139 lab=vdd}
+C {devices/lab_pin.sym} 660 -800 0 1 {name=l1140 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 -800 0 0 {name=MPY3d l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.816p ad=0.816p ps=5.48u pd=5.48u}
+T {2.4u: reset clears y, series pair} 1000 -760 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 980 -770 0 1 {name=l1141 lab=yd}
+C {devices/lab_pin.sym} 940 -800 0 0 {name=l1142 lab=qd}
+C {devices/lab_pin.sym} 980 -830 0 1 {name=l1143 lab=kyd}
+C {devices/lab_pin.sym} 980 -800 0 1 {name=l1144 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 -800 0 0 {name=MNQ1d l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.51p ad=0.51p ps=3.68u pd=3.68u}
+T {1.5u: reset clears q fast} 1320 -760 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1300 -830 0 1 {name=l1145 lab=qd}
+C {devices/lab_pin.sym} 1260 -800 0 0 {name=l1146 lab=rst}
+C {devices/lab_pin.sym} 1300 -770 0 1 {name=l1147 lab=vss}
+C {devices/lab_pin.sym} 1300 -800 0 1 {name=l1148 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -800 0 0 {name=MNQ2d l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+T {min: state latch} 1640 -760 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1620 -830 0 1 {name=l1149 lab=qd}
+C {devices/lab_pin.sym} 1580 -800 0 0 {name=l1150 lab=yd}
+C {devices/lab_pin.sym} 1620 -770 0 1 {name=l1151 lab=vss}
+C {devices/lab_pin.sym} 1620 -800 0 1 {name=l1152 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1920 -800 0 0 {name=MPQ1d l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+T {1u: state latch, series pair} 1960 -760 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1940 -770 0 1 {name=l1153 lab=kqd}
+C {devices/lab_pin.sym} 1900 -800 0 0 {name=l1154 lab=rst}
+C {devices/lab_pin.sym} 1940 -830 0 1 {name=l1155 lab=vdd}
+C {devices/lab_pin.sym} 1940 -800 0 1 {name=l1156 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2240 -800 0 0 {name=MPQ2d l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+T {1u: state latch, series pair} 2280 -760 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2260 -770 0 1 {name=l1157 lab=qd}
+C {devices/lab_pin.sym} 2220 -800 0 0 {name=l1158 lab=yd}
+C {devices/lab_pin.sym} 2260 -830 0 1 {name=l1159 lab=kqd}
+C {devices/lab_pin.sym} 2260 -800 0 1 {name=l1160 lab=vdd}
+C {sg13g2_pr/cap_cpara.sym} 0 -600 0 0 {name=CWau model=cparasitic C=1f spiceprefix=X}
+T {wire 1f} 40 -560 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 0 -630 0 0 {name=l1161 lab=au}
+C {devices/lab_pin.sym} 0 -570 0 0 {name=l1162 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 320 -600 0 0 {name=CWqu model=cparasitic C=1f spiceprefix=X}
+T {wire 1f} 360 -560 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 320 -630 0 0 {name=l1163 lab=qu}
+C {devices/lab_pin.sym} 320 -570 0 0 {name=l1164 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 640 -600 0 0 {name=CWad model=cparasitic C=1f spiceprefix=X}
+T {wire 1f} 680 -560 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 640 -630 0 0 {name=l1165 lab=ad}
+C {devices/lab_pin.sym} 640 -570 0 0 {name=l1166 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 960 -600 0 0 {name=CWqd model=cparasitic C=1f spiceprefix=X}
+T {wire 1f} 1000 -560 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 960 -630 0 0 {name=l1167 lab=qd}
+C {devices/lab_pin.sym} 960 -570 0 0 {name=l1168 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1920 0 0 0 {name=MNAu l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
@@ -141,10 +429,6 @@ C {devices/lab_pin.sym} 2260 230 0 1 {name=l61 lab=upb}
 C {devices/lab_pin.sym} 2220 200 0 0 {name=l62 lab=n3u}
 C {devices/lab_pin.sym} 2260 170 0 1 {name=l63 lab=vdd}
 C {devices/lab_pin.sym} 2260 200 0 1 {name=l64 lab=vdd}
-C {sg13g2_pr/cap_cpara.sym} 0 400 0 0 {name=CWxu model=cparasitic C=1f spiceprefix=X}
-T {wire 1f} 40 440 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 0 370 0 0 {name=l65 lab=xu}
-C {devices/lab_pin.sym} 0 430 0 0 {name=l66 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 320 400 0 0 {name=CWyu model=cparasitic C=2f spiceprefix=X}
 T {wire 2f} 360 440 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 320 370 0 0 {name=l67 lab=yu}
@@ -169,54 +453,6 @@ C {sg13g2_pr/cap_cpara.sym} 1920 400 0 0 {name=CWupb model=cparasitic C=10f spic
 T {wire 10f} 1960 440 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1920 370 0 0 {name=l77 lab=upb}
 C {devices/lab_pin.sym} 1920 430 0 0 {name=l78 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2240 400 0 0 {name=MP1d l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-T {min, precharge x} 2280 440 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 2260 430 0 1 {name=l79 lab=kd}
-C {devices/lab_pin.sym} 2220 400 0 0 {name=l80 lab=rst}
-C {devices/lab_pin.sym} 2260 370 0 1 {name=l81 lab=vdd}
-C {devices/lab_pin.sym} 2260 400 0 1 {name=l82 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MP2d l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-T {min, precharge x} 40 640 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 20 630 0 1 {name=l83 lab=xd}
-C {devices/lab_pin.sym} -20 600 0 0 {name=l84 lab=fb}
-C {devices/lab_pin.sym} 20 570 0 1 {name=l85 lab=kd}
-C {devices/lab_pin.sym} 20 600 0 1 {name=l86 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 600 0 0 {name=MN3d l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-T {min, reset x} 360 640 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 340 570 0 1 {name=l87 lab=xd}
-C {devices/lab_pin.sym} 300 600 0 0 {name=l88 lab=rst}
-C {devices/lab_pin.sym} 340 630 0 1 {name=l89 lab=vss}
-C {devices/lab_pin.sym} 340 600 0 1 {name=l90 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 600 0 0 {name=MP4d l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-T {1u: resets y} 680 640 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 660 630 0 1 {name=l91 lab=yd}
-C {devices/lab_pin.sym} 620 600 0 0 {name=l92 lab=xd}
-C {devices/lab_pin.sym} 660 570 0 1 {name=l93 lab=vdd}
-C {devices/lab_pin.sym} 660 600 0 1 {name=l94 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 600 0 0 {name=MN5d l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-T {1u: edge sets y low} 1000 640 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 980 570 0 1 {name=l95 lab=yd}
-C {devices/lab_pin.sym} 940 600 0 0 {name=l96 lab=fb}
-C {devices/lab_pin.sym} 980 630 0 1 {name=l97 lab=md}
-C {devices/lab_pin.sym} 980 600 0 1 {name=l98 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 600 0 0 {name=MN6d l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-T {1u: edge sets y low} 1320 640 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1300 570 0 1 {name=l99 lab=md}
-C {devices/lab_pin.sym} 1260 600 0 0 {name=l100 lab=xd}
-C {devices/lab_pin.sym} 1300 630 0 1 {name=l101 lab=vss}
-C {devices/lab_pin.sym} 1300 600 0 1 {name=l102 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 600 0 0 {name=MNAd l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
@@ -297,10 +533,6 @@ C {devices/lab_pin.sym} 1940 830 0 1 {name=l139 lab=dnb}
 C {devices/lab_pin.sym} 1900 800 0 0 {name=l140 lab=n3d}
 C {devices/lab_pin.sym} 1940 770 0 1 {name=l141 lab=vdd}
 C {devices/lab_pin.sym} 1940 800 0 1 {name=l142 lab=vdd}
-C {sg13g2_pr/cap_cpara.sym} 2240 800 0 0 {name=CWxd model=cparasitic C=1f spiceprefix=X}
-T {wire 1f} 2280 840 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 2240 770 0 0 {name=l143 lab=xd}
-C {devices/lab_pin.sym} 2240 830 0 0 {name=l144 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 0 1000 0 0 {name=CWyd model=cparasitic C=2f spiceprefix=X}
 T {wire 2f} 40 1040 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 0 970 0 0 {name=l145 lab=yd}
@@ -360,7 +592,7 @@ C {devices/lab_pin.sym} 340 1200 0 1 {name=l172 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 1200 0 0 {name=MND0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-T {1u/1.6u: reset ~190 ps} 680 1240 0 0 0.2 0.2 {}
+T {1u/1.6u: reset ~255 ps} 680 1240 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 660 1170 0 1 {name=l173 lab=r2}
 C {devices/lab_pin.sym} 620 1200 0 0 {name=l174 lab=r0}
 C {devices/lab_pin.sym} 660 1230 0 1 {name=l175 lab=vss}
@@ -368,7 +600,7 @@ C {devices/lab_pin.sym} 660 1200 0 1 {name=l176 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 960 1200 0 0 {name=MPD0 l=0.13u w=1.6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.544p ad=0.304p ps=4.56u pd=2.36u}
-T {1u/1.6u: reset ~190 ps} 1000 1240 0 0 0.2 0.2 {}
+T {1u/1.6u: reset ~255 ps} 1000 1240 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 980 1230 0 1 {name=l177 lab=r2}
 C {devices/lab_pin.sym} 940 1200 0 0 {name=l178 lab=r0}
 C {devices/lab_pin.sym} 980 1170 0 1 {name=l179 lab=vdd}
@@ -376,7 +608,7 @@ C {devices/lab_pin.sym} 980 1200 0 1 {name=l180 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1280 1200 0 0 {name=MND1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-T {1u/1.6u: reset ~190 ps} 1320 1240 0 0 0.2 0.2 {}
+T {1u/1.6u: reset ~255 ps} 1320 1240 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1300 1170 0 1 {name=l181 lab=rst}
 C {devices/lab_pin.sym} 1260 1200 0 0 {name=l182 lab=r2}
 C {devices/lab_pin.sym} 1300 1230 0 1 {name=l183 lab=vss}
@@ -384,7 +616,7 @@ C {devices/lab_pin.sym} 1300 1200 0 1 {name=l184 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1200 0 0 {name=MPD1 l=0.13u w=1.6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.544p ad=0.304p ps=4.56u pd=2.36u}
-T {1u/1.6u: reset ~190 ps} 1640 1240 0 0 0.2 0.2 {}
+T {1u/1.6u: reset ~255 ps} 1640 1240 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1620 1230 0 1 {name=l185 lab=rst}
 C {devices/lab_pin.sym} 1580 1200 0 0 {name=l186 lab=r2}
 C {devices/lab_pin.sym} 1620 1170 0 1 {name=l187 lab=vdd}
