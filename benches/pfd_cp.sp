@@ -1,13 +1,14 @@
 pfd_cp: static phase error of detector and integral pump over the control range
-* The PFD drives the integral pump (code 8, 3.75 uA, C_I = 6.7 pF) and the
-* proportional pump (code 8, 12.5 uA, R_P || C_P to vref) as in the loop.
-* Per control level v (0.3, 0.5, 0.7 VDD): C_I held at v until 1 ns, then
-* 2 settling and 4 measured reference cycles at fb offsets of -60 and +60 ps;
-* the zero of the net change on C_I is the static phase error at v. The net
-* charge per cycle is the same from the first cycle on, and tmax = 20 ps
-* gives the same charge as 5 ps within 1 %.
-* Droop: the integral pump's switches set from fixed levels (mode 1), its
-* output held at v by vinit, which reads the current.
+* The PFD drives the integral pump xcpi (code 8, 3.75 uA bias, C_I = 6.7 pF) and the
+* proportional pump xcpp (code 8, 12.5 uA bias, R_P || C_P to vref) directly, as in the loop.
+* Per control level v (0.3, 0.5, 0.7 VDD): a transient from the operating point, where .ic
+* holds vi at v and the detector at rest, with 2 settling and 4 measured reference cycles at
+* fb offsets of -60 and +60 ps; the zero of the net change on C_I is the static phase error
+* at v. The net charge per cycle is the same from the first cycle on; tmax = 20 ps gives the
+* charge of 5 ps within 1 %. cpi_supply_ua and cpp_supply_ua: xcpi's and xcpp's supplies at
+* vmid, both pumps at rest, 1 ns before the third reference edge. Droop: a second integral
+* pump xcpd, driven by kit inverters from DC levels, its output held at v by vdro, which
+* reads the current.
 
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .option method=trap klu
@@ -29,42 +30,40 @@ xf2 fb fbb vdd vss sg13g2_inv_1
 
 xpfd vdd vss ref fb up upb dn dnb pfd
 
-* bias: bench PMOS mirrors from reference currents
+* bias: bench PMOS mirrors from reference currents, one output per pump
 iri bri 0 3.75u
 xmi1 bri bri vdd vdd sg13_lv_pmos w=4u l=1u ng=2
 xmi2 ibi bri vdd vdd sg13_lv_pmos w=4u l=1u ng=2
+xmi3 ibd bri vdd vdd sg13_lv_pmos w=4u l=1u ng=2
 irp brp 0 12.5u
 xmp1 brp brp vdd vdd sg13_lv_pmos w=4u l=1u ng=2
 xmp2 ibp brp vdd vdd sg13_lv_pmos w=4u l=1u ng=2
 
-* integral pump, code 8, into C_I (held at vinit until 1 ns)
-xcpi vddi vss ui uib di dib vi ibi vss vss vss vdd vdd cp
+* integral pump, code 8, into C_I
+xcpi vddi vss up upb dn dnb vi ibi vss vss vss vdd vdd cp
 xci vi vss cap_cmim w=66.83e-6 l=66.83e-6
-vinit vset 0 {vinit}
-vhold hold 0 pwl(0 1 1n 1 1.01n 0)
-shold vi vset hold 0 swon
-* switch drive: from the PFD (mode 0) or from fixed levels (mode 1)
-vmode mode 0 0
-vmodeb modeb 0 1
-s1 ui up modeb 0 swon
-s2 uib upb modeb 0 swon
-s3 di dn modeb 0 swon
-s4 dib dnb modeb 0 swon
-s5 ui su mode 0 swon
-s6 uib sub mode 0 swon
-s7 di sd mode 0 swon
-s8 dib sdb mode 0 swon
-vsu su 0 0
-vsub sub 0 {vdd}
-vsd sd 0 0
-vsdb sdb 0 {vdd}
-.model swon sw vt=0.5 vh=0 ron=10 roff=1e12
+* held in the operating point only: vi at vinit (the op gives the plate behind the cap's
+* 55 mohm the same level), and the detector's state latches at rest (y high, q low), which
+* left free stop on their unstable mid-rail point
+.ic v(vi)={vinit} v(xpfd.yu)={vdd} v(xpfd.yd)={vdd} v(xpfd.qu)=0 v(xpfd.qd)=0
 
 * proportional pump, code 8, R_P || C_P to vref
 xcpp vddp vss up upb dn dnb vp ibp vss vss vss vdd vdd cp
 rp vp vref 21k
 cp vp vref 0.45p
 vref vref 0 {0.5*vdd}
+
+* droop pump, code 8: each kit inverter gives the inverse of its DC level (both off here)
+vsu su 0 {vdd}
+vsub sub 0 0
+vsd sd 0 {vdd}
+vsdb sdb 0 0
+xdu du su vdd vss sg13g2_inv_1
+xdub dub sub vdd vss sg13g2_inv_1
+xdd dd sd vdd vss sg13g2_inv_1
+xddb ddb sdb vdd vss sg13g2_inv_1
+xcpd vdd vss du dub dd ddb vo ibd vss vss vss vdd vdd cp
+vdro vo 0 {0.5*vdd}
 
 .control
 set num_threads=1
@@ -81,6 +80,7 @@ let offs[1] = 60e-12
 let tr = 16.6667e-9
 let t1 = 3e-9 + 2*tr + tr/4
 let t2 = 3e-9 + 6*tr + tr/4
+let tq = 3e-9 + 2*tr - 1e-9
 let tstop = t2 + 0.2e-9
 let bad = 0
 let iup = vector(3)
@@ -88,47 +88,36 @@ let idn = vector(3)
 let dv = vector(2)
 let pe = vector(3)
 let rstw = 0
+let isti = 0
+let istp = 0
 
-* --- droop: switches from fixed levels, output held at v by vinit ---
-alter vmode dc = 1
-alter vmodeb dc = 0
-alter vsu dc = $&vd
-alter vsub dc = 0
+* --- droop: xcpd's up on, then dn on, output held at v by vdro ---
+alter vsu dc = 0
+alter vsub dc = $&vd
 let il = 0
 dowhile il < 3
   let vv = lev[il]
-  alter vinit dc = $&vv
+  alter vdro dc = $&vv
   op
-  set xs = "$&i(vinit)"
+  set xs = "$&i(vdro)"
   setplot const
   let iup[il] = $xs
   let il = il + 1
 end
-alter vsu dc = 0
-alter vsub dc = $&vd
-alter vsd dc = $&vd
-alter vsdb dc = 0
+alter vsu dc = $&vd
+alter vsub dc = 0
+alter vsd dc = 0
+alter vsdb dc = $&vd
 let il = 0
 dowhile il < 3
   let vv = lev[il]
-  alter vinit dc = $&vv
+  alter vdro dc = $&vv
   op
-  set xs = "$&i(vinit)"
+  set xs = "$&i(vdro)"
   setplot const
   let idn[il] = -($xs)
   let il = il + 1
 end
-* static supply current, both switches off (current through the dummy)
-alter vsd dc = 0
-alter vsdb dc = $&vd
-let vv = lev[1]
-alter vinit dc = $&vv
-op
-set xs = "$&i(vddi)"
-set ys = "$&i(vddp)"
-setplot const
-let isti = -($xs)
-let istp = -($ys)
 
 * --- static phase error: 3 levels x 2 offsets ---
 let il = 0
@@ -143,26 +132,54 @@ dowhile il < 3
     tran 2p $&tstop 0 $&tmx
     let va = 1e9
     let vb = 1e9
+    let v0 = 1e9
     meas tran va find v(vi) at=$&const.t1
     meas tran vb find v(vi) at=$&const.t2
+    meas tran v0 find v(vi) at=0
+    let u0 = 1e9
+    let d0 = 1e9
+    meas tran u0 find v(up) at=0
+    meas tran d0 find v(dn) at=0
     set xs = "$&va"
     set ys = "$&vb"
+    set zs = "$&v0"
+    set u0s = "$&u0"
+    set d0s = "$&d0"
     let tw1 = 1e9
     let tw2 = 1e9
+    * reset pulse: the fall after the 4th rise, whatever state the detector starts in
     meas tran tw1 when v(up)=$&const.vd/2 rise=4
-    meas tran tw2 when v(up)=$&const.vd/2 fall=4
+    meas tran tw2 when v(up)=$&const.vd/2 fall=1 td=$&tw1
     set w1s = "$&tw1"
     set w2s = "$&tw2"
+    * static supplies, both pumps at rest since the last edge
+    let is1 = 1e9
+    let is2 = 1e9
+    meas tran is1 find i(vddi) at=$&const.tq
+    meas tran is2 find i(vddp) at=$&const.tq
+    set s1s = "$&is1"
+    set s2s = "$&is2"
     setplot const
-    if ($xs > 1e8) | ($ys > 1e8)
+    if ($xs > 1e8) | ($ys > 1e8) | ($zs > 1e8)
+      let bad = bad + 1
+    end
+    * vi must start at the level, the detector at rest
+    if abs($zs - vv) > 1e-3
+      echo "vi starts at $zs, not at $&vv"
+      let bad = bad + 1
+    end
+    if ($u0s > 0.1*vd) | ($d0s > 0.1*vd)
+      echo "detector starts with up at $u0s, dn at $d0s"
       let bad = bad + 1
     end
     let dv[io] = $ys - $xs
     if (il = 1) & (io = 0)
-      if ($w1s > 1e8) | ($w2s > 1e8)
+      if ($w1s > 1e8) | ($w2s > 1e8) | ($s1s > 1e8) | ($s2s > 1e8)
         let bad = bad + 1
       end
       let rstw = ($w2s - $w1s)*1e12
+      let isti = -($s1s)
+      let istp = -($s2s)
     end
     let io = io + 1
   end

@@ -77,10 +77,10 @@ C {devices/lab_pin.sym} 2260 -1630 0 1 {name=l1029 lab=au}
 C {devices/lab_pin.sym} 2220 -1600 0 0 {name=l1030 lab=abu}
 C {devices/lab_pin.sym} 2260 -1570 0 1 {name=l1031 lab=vss}
 C {devices/lab_pin.sym} 2260 -1600 0 1 {name=l1032 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -1400 0 0 {name=MPA1u l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -1400 0 0 {name=MPA1u l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-T {1u: arm latch, series pair} 40 -1360 0 0 0.2 0.2 {}
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+T {min: light load on rst} 40 -1360 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 -1370 0 1 {name=l1033 lab=kau}
 C {devices/lab_pin.sym} -20 -1400 0 0 {name=l1034 lab=rst}
 C {devices/lab_pin.sym} 20 -1430 0 1 {name=l1035 lab=vdd}
@@ -157,10 +157,10 @@ C {devices/lab_pin.sym} 340 -1230 0 1 {name=l1069 lab=qu}
 C {devices/lab_pin.sym} 300 -1200 0 0 {name=l1070 lab=yu}
 C {devices/lab_pin.sym} 340 -1170 0 1 {name=l1071 lab=vss}
 C {devices/lab_pin.sym} 340 -1200 0 1 {name=l1072 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 -1200 0 0 {name=MPQ1u l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 -1200 0 0 {name=MPQ1u l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-T {1u: state latch, series pair} 680 -1160 0 0 0.2 0.2 {}
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+T {min: light load on rst} 680 -1160 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 660 -1170 0 1 {name=l1073 lab=kqu}
 C {devices/lab_pin.sym} 620 -1200 0 0 {name=l1074 lab=rst}
 C {devices/lab_pin.sym} 660 -1230 0 1 {name=l1075 lab=vdd}
@@ -237,10 +237,10 @@ C {devices/lab_pin.sym} 980 -1030 0 1 {name=l1109 lab=ad}
 C {devices/lab_pin.sym} 940 -1000 0 0 {name=l1110 lab=abd}
 C {devices/lab_pin.sym} 980 -970 0 1 {name=l1111 lab=vss}
 C {devices/lab_pin.sym} 980 -1000 0 1 {name=l1112 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 -1000 0 0 {name=MPA1d l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 -1000 0 0 {name=MPA1d l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-T {1u: arm latch, series pair} 1320 -960 0 0 0.2 0.2 {}
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+T {min: light load on rst} 1320 -960 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1300 -970 0 1 {name=l1113 lab=kad}
 C {devices/lab_pin.sym} 1260 -1000 0 0 {name=l1114 lab=rst}
 C {devices/lab_pin.sym} 1300 -1030 0 1 {name=l1115 lab=vdd}
@@ -317,10 +317,10 @@ C {devices/lab_pin.sym} 1620 -830 0 1 {name=l1149 lab=qd}
 C {devices/lab_pin.sym} 1580 -800 0 0 {name=l1150 lab=yd}
 C {devices/lab_pin.sym} 1620 -770 0 1 {name=l1151 lab=vss}
 C {devices/lab_pin.sym} 1620 -800 0 1 {name=l1152 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1920 -800 0 0 {name=MPQ1d l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1920 -800 0 0 {name=MPQ1d l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-T {1u: state latch, series pair} 1960 -760 0 0 0.2 0.2 {}
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+T {min: light load on rst} 1960 -760 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1940 -770 0 1 {name=l1153 lab=kqd}
 C {devices/lab_pin.sym} 1900 -800 0 0 {name=l1154 lab=rst}
 C {devices/lab_pin.sym} 1940 -830 0 1 {name=l1155 lab=vdd}
@@ -557,18 +557,18 @@ C {sg13g2_pr/cap_cpara.sym} 1600 1000 0 0 {name=CWdnb model=cparasitic C=10f spi
 T {wire 10f} 1640 1040 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1600 970 0 0 {name=l155 lab=dnb}
 C {devices/lab_pin.sym} 1600 1030 0 0 {name=l156 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1920 1000 0 0 {name=MPR1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1920 1000 0 0 {name=MPR1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-T {NOR of y: both set} 1960 1040 0 0 0.2 0.2 {}
+as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+T {2u: NOR of y, series pair} 1960 1040 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1940 1030 0 1 {name=l157 lab=r1}
 C {devices/lab_pin.sym} 1900 1000 0 0 {name=l158 lab=yu}
 C {devices/lab_pin.sym} 1940 970 0 1 {name=l159 lab=vdd}
 C {devices/lab_pin.sym} 1940 1000 0 1 {name=l160 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2240 1000 0 0 {name=MPR2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 2240 1000 0 0 {name=MPR2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-T {NOR of y: both set} 2280 1040 0 0 0.2 0.2 {}
+as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+T {2u: NOR of y, series pair} 2280 1040 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2260 1030 0 1 {name=l161 lab=r0}
 C {devices/lab_pin.sym} 2220 1000 0 0 {name=l162 lab=yd}
 C {devices/lab_pin.sym} 2260 970 0 1 {name=l163 lab=r1}
@@ -576,7 +576,7 @@ C {devices/lab_pin.sym} 2260 1000 0 1 {name=l164 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=MNR1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-T {NOR of y: both set} 40 1240 0 0 0.2 0.2 {}
+T {min: NOR of y} 40 1240 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 1170 0 1 {name=l165 lab=r0}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=l166 lab=yu}
 C {devices/lab_pin.sym} 20 1230 0 1 {name=l167 lab=vss}
@@ -584,7 +584,7 @@ C {devices/lab_pin.sym} 20 1200 0 1 {name=l168 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 1200 0 0 {name=MNR2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-T {NOR of y: both set} 360 1240 0 0 0.2 0.2 {}
+T {min: NOR of y} 360 1240 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 340 1170 0 1 {name=l169 lab=r0}
 C {devices/lab_pin.sym} 300 1200 0 0 {name=l170 lab=yd}
 C {devices/lab_pin.sym} 340 1230 0 1 {name=l171 lab=vss}
@@ -592,7 +592,7 @@ C {devices/lab_pin.sym} 340 1200 0 1 {name=l172 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 1200 0 0 {name=MND0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-T {1u/1.6u: reset ~255 ps} 680 1240 0 0 0.2 0.2 {}
+T {1u/1.6u: reset about 180 ps} 680 1240 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 660 1170 0 1 {name=l173 lab=r2}
 C {devices/lab_pin.sym} 620 1200 0 0 {name=l174 lab=r0}
 C {devices/lab_pin.sym} 660 1230 0 1 {name=l175 lab=vss}
@@ -600,23 +600,23 @@ C {devices/lab_pin.sym} 660 1200 0 1 {name=l176 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 960 1200 0 0 {name=MPD0 l=0.13u w=1.6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.544p ad=0.304p ps=4.56u pd=2.36u}
-T {1u/1.6u: reset ~255 ps} 1000 1240 0 0 0.2 0.2 {}
+T {1u/1.6u: reset about 180 ps} 1000 1240 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 980 1230 0 1 {name=l177 lab=r2}
 C {devices/lab_pin.sym} 940 1200 0 0 {name=l178 lab=r0}
 C {devices/lab_pin.sym} 980 1170 0 1 {name=l179 lab=vdd}
 C {devices/lab_pin.sym} 980 1200 0 1 {name=l180 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 1200 0 0 {name=MND1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 1200 0 0 {name=MND1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-T {1u/1.6u: reset ~255 ps} 1320 1240 0 0 0.2 0.2 {}
+as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+T {2u/3.2u: drives the eight gates on rst} 1320 1240 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1300 1170 0 1 {name=l181 lab=rst}
 C {devices/lab_pin.sym} 1260 1200 0 0 {name=l182 lab=r2}
 C {devices/lab_pin.sym} 1300 1230 0 1 {name=l183 lab=vss}
 C {devices/lab_pin.sym} 1300 1200 0 1 {name=l184 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1200 0 0 {name=MPD1 l=0.13u w=1.6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1200 0 0 {name=MPD1 l=0.13u w=3.2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.544p ad=0.304p ps=4.56u pd=2.36u}
-T {1u/1.6u: reset ~255 ps} 1640 1240 0 0 0.2 0.2 {}
+as=1.088p ad=0.608p ps=7.76u pd=3.96u}
+T {2u/3.2u: drives the eight gates on rst} 1640 1240 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1620 1230 0 1 {name=l185 lab=rst}
 C {devices/lab_pin.sym} 1580 1200 0 0 {name=l186 lab=r2}
 C {devices/lab_pin.sym} 1620 1170 0 1 {name=l187 lab=vdd}
