@@ -10,7 +10,7 @@ CELLS := vco_core vco_buf tspc_div2 pfd cp loop_filter bias
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 BLOCK_BENCHES := bias_zout lf_switch div_range bank_bit cp_droop loop_gain vco_drift
 
-.PHONY: all netlist loop bands pfd-cp blocks test check plots bist model budget layout datasheet corner-ok
+.PHONY: all netlist loop loop-locked loop-behavioural bands pfd-cp blocks test check plots bist model budget layout datasheet corner-ok
 all: netlist
 
 # Leaf cells: xschem to SPICE
@@ -30,6 +30,12 @@ corner-ok:
 loop: corner-ok netlist
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
+loop-locked: corner-ok netlist
+	signoff sim $(CONFIG) loop_locked --corner $(CORNER)
+
+loop-behavioural: corner-ok netlist
+	signoff sim $(CONFIG) loop_behavioural --corner $(CORNER)
+
 bands: corner-ok netlist
 	signoff sim $(CONFIG) vco_bands --corner $(CORNER)
 
@@ -43,6 +49,7 @@ blocks: corner-ok netlist
 RUN ?= build/signoff/ferband
 plots:
 	$(PYTHON) docs/plots/plot_tuning.py $(RUN) -o docs/plots/tuning-curves.png
+	$(PYTHON) docs/plots/plot_lock.py $(RUN)/spec/loop/tt/lock_trace.csv -o docs/plots/lock-transient.png
 
 # Tests of the measurement code, then the configuration
 test:

@@ -168,8 +168,11 @@ def clock_pwl(rising_edges, vdd, frequency, edge=100e-12):
     return "pwl(" + " ".join(f"{t:.6e} {v:.4f}" for t, v in points) + ")"
 
 
-def save_trace(env, filename, reference_edges, offsets):
-    """Write each reference edge's time and its feedback offset, for plots."""
-    lines = ["time_s,offset_s"]
-    lines += [f"{t:.6e},{o:.6e}" for t, o in zip(reference_edges, offsets)]
+def save_trace(env, filename, reference_edges, offsets, **columns):
+    """Write each reference edge's time, its feedback offset and any further columns, for plots."""
+    names = list(columns)
+    lines = [",".join(["time_s", "offset_s"] + [f"{name}_v" for name in names])]
+    for index, (edge, offset) in enumerate(zip(reference_edges, offsets)):
+        values = [f"{edge:.6e}", f"{offset:.6e}"] + [f"{columns[name][index]:.6f}" for name in names]
+        lines.append(",".join(values))
     (env.folder / filename).write_text("\n".join(lines) + "\n")

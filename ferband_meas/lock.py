@@ -71,3 +71,11 @@ def settled_after(offsets, bound):
     values = vector("offsets", offsets, minimum=1)
     outside = numpy.flatnonzero(numpy.abs(values) > bound)
     return int(outside[-1] + 1) if outside.size else 0
+
+
+def drift(offsets):
+    """Change of the least-squares line through the offsets from the first to the last (signed)."""
+    values = vector("offsets", offsets, minimum=3)
+    index = numpy.arange(values.size) - (values.size - 1) / 2.0
+    slope = numpy.sum(index * (values - values.mean())) / numpy.sum(index * index)
+    return float(slope * (values.size - 1))

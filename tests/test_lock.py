@@ -99,3 +99,20 @@ def test_settled_after_counts_to_the_last_large_offset():
 def test_settled_after_refuses_nan():
     with pytest.raises(MeasureError):
         lock.settled_after([1e-12, float("nan")], 50e-12)
+
+
+def test_drift_of_a_ramp_keeps_its_sign():
+    rising = 5.0 + 0.5 * numpy.arange(21)
+    assert lock.drift(rising * PS) / PS == pytest.approx(10.0)
+    assert lock.drift(rising[::-1] * PS) / PS == pytest.approx(-10.0)
+
+
+def test_drift_ignores_a_constant_offset_and_alternation():
+    flat = 40.0 + numpy.tile([1.0, -1.0], 11)[:21]
+    assert lock.drift(flat * PS) / PS == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("garbled", [[], [1e-12, 2e-12], [1e-12, float("nan"), 3e-12], "fast"])
+def test_drift_refuses_garbled_input(garbled):
+    with pytest.raises(MeasureError):
+        lock.drift(garbled)

@@ -1,7 +1,8 @@
-# Oscillator drift after power-up: does every bias node settle inside the loop bench's free run?
+# Oscillator drift after power-up: how long do the bias nodes take to settle?
 # The whole PLL deck of the loop bench starts from power-up with the pumps off and no
-# reference, at a middle band and vi at vmid, and runs to the end of that bench's first free
-# run. The oscillator's frequency is read from the feedback (divided by 16) edges as the loop
+# reference, at a middle band and vi at vmid, and runs to 600 ns. The loop bench itself
+# starts from its operating point, so this drift reaches the chip's sequencer only, which
+# waits 64 reference cycles after power-up. The oscillator's frequency is read from the feedback (divided by 16) edges as the loop
 # bench reads it: the mean feedback period over the 4.5 reference cycles before a time.
 
 import sys
@@ -18,7 +19,8 @@ from ferband_meas.checks import trapezoid  # noqa: E402
 
 BAND = 12
 WINDOW = 4.5 / loop.F_REF        # the loop bench's edge window, 75 ns
-READ_AT = list(numpy.linspace(loop.FREE_RUN, loop.DRIFT_RUN, 5))    # windows ending 300 to 600 ns
+POWER_UP_RUN = 600e-9
+READ_AT = list(numpy.linspace(300e-9, POWER_UP_RUN, 5))    # windows ending 300 to 600 ns
 # the oscillator's bias nodes inside the PLL, and the controls that the filter holds
 BIAS_NODES = ["xpll.ibias_vco", "xpll.xvco.pb", "xpll.xvco.cm", "xpll.xvco.vbva", "xpll.xvco.vbvb",
               "xpll.vi", "xpll.vp"]
@@ -36,11 +38,11 @@ def main():
     env = spicerun.Environment.from_signoff()
     vi = 0.5 * env.vdd
     print(f"vco_drift: corner {env.corner}, band {BAND}, vi {vi:.3f} V, pumps off, "
-          f"power-up to {loop.DRIFT_RUN * 1e9:.0f} ns at {loop.STEP * 1e12:.0f} ps", flush=True)
+          f"power-up to {POWER_UP_RUN * 1e9:.0f} ns at {loop.STEP * 1e12:.0f} ps", flush=True)
 
-    body, saves = loop.loop_deck(env, BAND, vi, [], None, loop.DRIFT_RUN)
+    body, saves = loop.loop_deck(env, BAND, vi, [], None, power_up=True)
     saves += " " + " ".join(f"v({node})" for node in BIAS_NODES if f"v({node})" not in saves)
-    data = spicerun.transient(env, "vco_drift", body, loop.DRIFT_RUN, loop.STEP, saves, power_up=True)
+    data = spicerun.transient(env, "vco_drift", body, POWER_UP_RUN, loop.STEP, saves, power_up=True)
     time_axis = data["time"]
     feedback_edges = edges.crossings(time_axis, data["v(fb)"], 0.5 * env.vdd, "rise")
 
