@@ -25,7 +25,8 @@ STEP = 20e-12                # settling run: about 50 points a cycle at 960 MHz
 FINE_STEP = 5e-12            # locked run: about 200 points a cycle
 SETTLE_CYCLES = 80
 MEASURED_CYCLES = 20
-LEAD_CYCLES = 4              # locked run: cycles before its measured window
+LEAD_CYCLES = 40             # locked run: cycles before its measured window (the first pulses after
+                             # the pumps are enabled disturb the loop for some 30 cycles, note 023)
 DRIFT_KEPT = 1e-12           # a locked window is kept only while its offset drifts less
 # Pump codes: with K_P about 90 MHz/V at vref the proportional code 8 (about 100 uA) puts
 # f_c near 1.9 MHz; K_I at vmid is about 300 MHz/V, so the integral code 4 (about 16 uA)

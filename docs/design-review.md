@@ -1,6 +1,6 @@
 # Design review
 
-The plan was reviewed before design work, and again after the first transistor loop, by
+The plan was reviewed before design work, after the first transistor loop and after the loop at three corners, by
 reading it against the specification with hand arithmetic on concrete cases. This table
 keeps each fault that held, its severity, how the design was changed, and the test or run
 that would fail if the fault came back. Where the covering part is not built yet, the case
@@ -28,14 +28,20 @@ stands in `signoff/pending` under the key given here.
 | id | failing case | severity | fix | covered by |
 |---|---|---|---|---|
 | R1 | The CMOS-inverter transconductor on a PMOS tail is too slow at 1.14 V: the top band reaches 862 MHz at ss, and the core runs at R2 = 3·R1 because it did not start at 2·R1. | high | An NMOS cross-coupled pair on PMOS current sources, chosen by the loop-gain bench against the first cut and a tail-less CMOS pair at the same filter (`docs/notes/017-transconductor-choice.md`). R2 = 2·R1_eff and C1 = C2 at vmid in every band. | Bench `vco_bands` at tt, ss and ff (rows band_low, band_high, band_overlap); block bench `loop_gain` (G and f0 by candidate). |
-| R2 | The oscillator's frequency kept moving for several hundred ns after power-up, and the closed loop chased it (vi moved by 0.1 V during the lock run at tt). | high | The varactor bias divider in `vco_core` is stiff, 100 µA through 12 kohm of rppd with taps at 0.92 and 0.70 VDD, where the first cut's 10 µA through 120 kohm had charged the coupling capacitors with a time constant of about 80 ns (`docs/notes/013-vco-slow-settling-after-enable.md`). | Block bench `vco_drift`: from power-up with the pumps off, the frequency at 300 and 600 ns and the drift between them, at every corner; bench `loop` prints `free_drift_ppm` over the same span. At ss the bias current still settles after 300 ns (`docs/notes/019-vco-drift-at-ss.md`): pending as `r2_bias_settling_ss`. |
-| R3 | The transistor loop run did not fit CI, and 60 reference cycles did not reach settling. | high | The closed run settles at a 20 ps step (about 50 points a cycle) over 100 reference cycles (`docs/notes/014-loop-run-cost.md`). | Bench `loop` prints step, points and run time. Pending (`r3_locked_run`): jitter and the spur are still read in the settling run, not in a separate locked run at 200 points a cycle, and CI does not yet print the benches' summed run time. |
+| R2 | The oscillator's frequency kept moving for several hundred ns after power-up, and the closed loop chased it (vi moved by 0.1 V during the lock run at tt). | high | The varactor bias divider in `vco_core` is stiff, 100 µA through 12 kohm of rppd with taps at 0.92 and 0.70 VDD, where the first cut's 10 µA through 120 kohm had charged the coupling capacitors with a time constant of about 80 ns (`docs/notes/013-vco-slow-settling-after-enable.md`). The loop bench now starts from its operating point (R12), where every bias node is settled. | Bench `loop` prints `free_drift_ppm`, the frequency change over the last 50 ns of its 200 ns free run from the operating point. Block bench `vco_drift` keeps the power-up case: the frequency at 300 and 600 ns after power-up with the pumps off, at every corner. At ss the bias current still settles after 300 ns (`docs/notes/019-vco-drift-at-ss.md`): pending as `r2_bias_settling_ss`. |
+| R3 | The transistor loop run did not fit CI, and 60 reference cycles did not reach settling. | high | The loop starts from its operating point (R12): two free runs of 200 ns, then the settling run at a 20 ps step (about 50 points a cycle) over 100 reference cycles, whose last 20 give every loop row (`docs/notes/014-loop-run-cost.md`, `docs/notes/023-loop-from-operating-point.md`). Jitter and the spur are checked once at 200 points a cycle by `make loop-locked` (R21). | Bench `loop` logs step, points and wall time of each run and prints them for the settling run; `.ci/run` prints its wall time and the benches' summed processor time; the README records both. |
 | R4 | The review table and the notes lived in two folders. | low | One `docs/` folder, with this table. | — |
 | R5 | The loop-gain need was the seed paper's form, which holds only for R1 = R2. | high | The corrected equations are code, `ferband_meas/rcosc.py`. | `tests/test_rcosc.py`: 10.0 mS at 1061 MHz for R1 = 250 ohm, R2 = 500 ohm, C1 = C2 = 300 fF, Cp = 150 fF, away from the 9.0 mS of the R1 = R2 form; block bench `loop_gain`, where the equation's G from the port-by-port filter matches the broken loop's within 5 % for every candidate. |
 | R6 | The pair's gate-drain capacitance also acts as a negative C2, so counting it once in Cp and once in C1 predicts the top band 3 to 4 % high. | high | `ferband_meas/rcosc.py` splits a cross capacitance (+2·Cx in Cp and C1, −Cx in C2); `benches/core_ac.py` reads C1, C2 and Cp port by port, so each capacitance enters by the net at its other end. | `tests/test_rcosc.py` checks the split against the full differential network and catches the count-once form; bench `vco_bands` prints the equation's frequency beside the transient at bands 0, 16 and 31 at vlo and vhi. |
 | R7 | The drawn R1 is not the filter's R1: the varactor bias resistors and the devices' output conductance load `out`. | high | R1 is sized so that R2 = 2·R1_eff, with R1_eff the real part of the admittance at `out` (160 ohm drawn; 106.8 ohm effective at tt at the top band, block bench `loop_gain`, schematic). | Bench `vco_bands` prints R2/R1_eff at bands 0, 16 and 31; block bench `loop_gain` prints it at the top band. |
 | R8 | With an NMOS pair's common mode, the bank's C2 switches starve. | medium | Each C2 unit is built like the C1 unit: two cap_cmim of twice the unit with the switch between them, both plates at ground when on. | Block bench `bank_bit` at every corner: each on-switch's least Vgs − Vth over a cycle and each bit's step against the equation; `band_overlap` at every corner. |
 | R9 | The plan's bank span misses its own targets at ss and ff. | medium | The bank is sized against the schematic targets, top band at vhi ≥ 1050 MHz at ss and bottom band at vlo ≤ 860 MHz at ff. With the varactors on `out` the top band's C is about 3.4·Cp, not 2·Cp, so a capacitance ratio near 1.6 covers what 2.03 covered in the plan. | Bench `vco_bands` at ss and ff (fmax, fmin) and its `bank_c1_ratio`. |
-| R10 | The detector-and-pump bench joins the two blocks through ideal switches. | medium | The detector drives the pump directly; the droop measurement gets its own pump instance driven by kit inverters. | Pending (`r10_pfd_cp_switches`): `pfd_cp` as rewritten. |
+| R10 | The detector-and-pump bench joined the two blocks through ideal switches. | medium | The detector drives both pumps directly, and each run starts from its operating point with vi held by `.ic`; the droop measurement has its own pump instance driven by kit inverters (`docs/notes/021-pfd-cp-bench-without-switches.md`). | Bench `pfd_cp` at tt, ss and ff and over 20 mismatch samples (rows static_phase_error, static_phase_error_mismatch). |
 | R11 | The integral span is thin at some bands (±2.56 % at tt), and the bank's steps are uneven. | medium | The integral varactor sized for a least half-span of ±3.5 % in the running oscillator, whose swing smears the C-V step (`docs/notes/018-vco-span-under-large-signal.md`); bank units weighted for their switches' residue. | Bench `vco_bands` prints the least half-span, the largest step, the bands where they fall and their ratio, at every corner. |
-| R12 | The loop has no DC operating point, because the detector's flip-flops are dynamic, so every closed-loop run starts from power-up. | medium | A detector with a DC path on every node. | Pending (`r12_pfd_dc_path`): `pfd_cp` and the loop starting from an operating point without ngspice's transient fallback. |
+| R12 | The loop had no DC operating point, because the detector's flip-flops were dynamic, so every closed-loop run started from power-up. | medium | The detector has static arm and state latches, a DC path on every node, and a reset path resized for their load (`docs/notes/022-pfd-static-reset-width.md`). The loop bench and `pfd_cp` start from their operating points. | The logs of `pfd_cp` and of the loop bench's runs at every corner: the operating points converge by gmin or source stepping, with no transient fallback. |
+
+## Review of the loop at three corners
+
+| id | failing case | severity | fix | covered by |
+|---|---|---|---|---|
+| R21 | A locked run at 200 points a cycle cannot start in lock from a 50-point settling run: trapezoidal integration lowers the oscillator's frequency by about 0.13 % at 50 points a cycle, so the fine run would start with a frequency step and a phase offset that decays over 12 to 19 reference cycles. | medium | `det_jitter` and `ref_spur` are read in the settling run's last 20 cycles. `make loop-locked` adds a locked run at 5 ps once: the trap shift is measured by two free runs from the same vi, one at each step, the fine run starts with vi moved by it and the reference at the settling run's last offset, and its window is kept only while the offset drifts under 1 ps. | `make loop-locked` at tt, ss and ff, recorded in `docs/notes/023-loop-from-operating-point.md`; it prints `locked_drift_ps` and `locked_kept`. |
