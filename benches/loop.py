@@ -160,10 +160,10 @@ xpll vdd 0 ref clk_out fb b0 b1 b2 b3 b4 ci0 ci1 ci2 ci3 cpp0 cpp1 cpp2 cpp3
     return body, saves
 
 
-def timed_run(env, name, body, stop, step, saves, power_up=False):
-    """One transient, logged with its step, points and wall time."""
+def timed_run(env, name, body, stop, step, saves):
+    """One transient from the operating point, logged with its step, points and wall time."""
     started = time.monotonic()
-    data = spicerun.transient(env, name, body, stop, step, saves, power_up=power_up)
+    data = spicerun.transient(env, name, body, stop, step, saves)
     wall = time.monotonic() - started
     points = len(data["time"])
     log(f"run {name}: step {step * 1e12:.1f} ps, {points} points, {wall:.0f} s "

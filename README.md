@@ -27,23 +27,25 @@ port by port.
 ## Results
 
 Figures from the schematic: transistors with junction areas and estimated wire loads; no
-layout is drawn yet. They come from one `.ci/run` of commit f4fbe94 in a fresh clone with
+layout is drawn yet. They come from one `.ci/run` of commit 45cb541 in a fresh clone with
 an empty HOME, whose `signoff run signoff/ferband.toml` ran every bench at tt, ss and ff,
-with 20 mismatch samples at tt (verdict SIGNOFF OPEN, exit 0, 1,957 s on eight cores).
-Each row names its bench. Open rows are listed, with their reasons, in `signoff/pending`.
+with 20 mismatch samples at tt (verdict SIGNOFF OPEN, exit 0). The whole run took 1,744 s
+on eight cores, with one other single-threaded simulation sharing the machine, and its
+benches used 165 core-minutes of processor time (9,945 s), as `.ci/run` prints them. Each
+row names its bench. Open rows are listed, with their reasons, in `signoff/pending`.
 
 | row | limit | tt | ss | ff | bench (schematic) |
 |---|---|---|---|---|---|
 | band_low | ≤ 900 MHz | 735.95 | 667.75 | 836.98 | `vco_bands` |
 | band_high | ≥ 1000 MHz | 1261.84 | 1151.11 | 1418.48 | `vco_bands` |
 | band_overlap | ≥ 0.25 steps | 6.804 | 6.145 | 8.432 | `vco_bands` |
-| static_phase_error | ±150 ps | −13.5 | 21.3 | −26.4 | `pfd_cp` |
-| static_phase_error_mismatch | ±150 ps | −82.3 to 49.1 | | | `pfd_cp`, 20 samples at tt |
-| lock_typical | ≤ 50 ps | 2.14 | | | `loop` |
-| lock | ≤ 50 ps | 2.14 | 14.54 | 7.46 | `loop` |
-| det_jitter | ≤ 12 ps pp | 1.28 | 1.97 | 1.17 | `loop` |
-| ref_spur | ≤ −35 dBc | −61.03 | −57.50 | −64.89 | `loop` |
-| power | ≤ 16 mW | 9.22 | | | `loop` |
+| static_phase_error | ±150 ps | −13.4 | 18.4 | −25.1 | `pfd_cp` |
+| static_phase_error_mismatch | ±150 ps | −75.9 to 58.5 | | | `pfd_cp`, 20 samples at tt |
+| lock_typical | ≤ 50 ps | 1.45 | | | `loop`, settling run |
+| lock | ≤ 50 ps | 1.45 | 11.43 | 11.18 | `loop`, settling run |
+| det_jitter | ≤ 12 ps pp | 1.38 | 2.16 | 1.20 | `loop`, settling run |
+| ref_spur | ≤ −35 dBc | −61.72 | −57.55 | −64.72 | `loop`, settling run |
+| power | ≤ 16 mW | 9.23 | | | `loop`, settling run |
 
 The stretch row for power (8 mW) is missed: the oscillator core alone draws 6.70 mA at tt
 and 7.04 mA at ss (block bench `loop_gain`, operating point) for a small-signal loop gain of
@@ -64,15 +66,38 @@ the aim of 2 % is missed at vhi, where the swing smears the varactors' C-V step
 (`docs/notes/018-vco-span-under-large-signal.md`). The tuning curves are in
 `docs/plots/tuning-curves.png`, drawn from this run's logs by `make plots`.
 
-The closed loop locks on transistors at tt, ss and ff. After the 1 ns phase step it
-settles inside 50 ps after cycle 28, 22 and 36 of 100 (tt/ss/ff), with a largest offset of
-2.14, 14.54 and 7.46 ps over the last 20 cycles. It ran at band 13, 7 and 23 with K_I
-293.8, 309.4 and 275.9 MHz/V and K_P 80.4, 78.4 and 74.4 MHz/V (loop bench, at the preset
-vi and at vref), the integral pump at code 4 and the proportional at code 8. Jitter and
-the spur are read in the same run as the lock rows, at its fixed 20 ps step (about 50
-points a cycle). The closed runs took 1,127 s (tt, 115,503 points), 888 s (ss) and 1,177 s
-(ff), 8.8 to 9.8 ms a point with the corners running in parallel
-(`docs/notes/014-loop-run-cost.md`).
+The detector (`pfd`) is built of static latches, so every node has a DC path and the
+whole PLL has an operating point. Its reset pulse is 182 ps at tt, 260 ps at ss and 129 ps
+at ff (`pfd_cp`, same run; `docs/notes/022-pfd-static-reset-width.md`). `pfd_cp` joins the
+detector to both pumps directly and starts each run from its operating point with vi held
+by `.ic`; every operating point of that bench converged by gmin stepping.
+
+The closed loop locks on transistors at tt, ss and ff. Each of its runs starts from the
+operating point with vi at the preset; the loop's operating point converged by source
+stepping at every corner, with no transient fallback. Two free runs of 200 ns trim vi and
+time the feedback edges, and the settling run then applies the 1 ns phase step and runs
+100 reference cycles at one fixed step of 20 ps (about 50 points a cycle). The offset
+settles inside 50 ps after cycle 26, 18 and 34 of 100 (tt/ss/ff), and every loop row is
+read over the last 20 cycles of that run. It ran at band 13, 7 and 23 with K_I 293.8,
+309.4 and 275.9 MHz/V and K_P 80.4, 78.4 and 74.4 MHz/V (loop bench, at the preset vi and
+at vref), the integral pump at code 4 and the proportional at code 8. The settling runs
+took 1,194 s (tt, 109,077 points), 971 s (ss, 95,371) and 1,273 s (ff, 116,651), 10.2 to
+10.9 ms a point with the corners in parallel, and each free run about 2.5 minutes. The lock
+transient at tt is `docs/plots/lock-transient.png`, drawn from this run's trace by `make
+plots`.
+
+Jitter and the spur are not yet confirmed at 200 points a cycle. `make loop-locked` adds a
+locked run at 5 ps, started in lock from the settling run with the trapezoidal shift of
+the oscillator taken out; with 4 lead cycles the first pulses of the newly enabled pumps
+left the offset drifting by 51 to 66 ps across its window, so no window was kept
+(`docs/notes/023-loop-from-operating-point.md`, pending as `r3_locked_run`).
+
+The fallback that the specification allows where a corner's transistor loop runs over 30
+minutes is ready as `make loop-behavioural`: the same settling run with a behavioural
+oscillator and divider whose f0, K_P and K_I come from the oscillator runs of that bench at
+its corner. One run of it at each corner (the tree of f364c10, schematic) settled
+inside 50 ps after cycle 31, 24 and 36 with lock errors of 2.80, 11.19 and 11.85 ps, each
+settling run taking about 280 s. No corner needs it today.
 
 ## Running it
 
@@ -84,7 +109,10 @@ make check             # netlists from xschem, the measurement tests, the config
 ```
 
 `make bands`, `make pfd-cp` and `make blocks` run the oscillator bands, the detector and
-pump bench and the block benches at one corner. `make bist`, `model`, `budget`, `layout`
+pump bench and the block benches at one corner. `make loop-locked` runs the loop bench and
+then its locked run at 5 ps (about an hour a corner), and `make loop-behavioural` the
+fallback settling run. `make plots` draws the tuning curves and the lock transient from the
+last whole sign-off run. `make bist`, `model`, `budget`, `layout`
 and `datasheet` are not built yet and say so.
 
 ## Tools
@@ -102,7 +130,7 @@ off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pendin
 |---|---|
 | `xschem/` | leaf cells: `vco_core`, `vco_buf`, `tspc_div2`, `pfd`, `cp`, `loop_filter`, `bias` |
 | `spice/` | levels above the leaf cells: `div16.spice`, `ferband.spice` |
-| `benches/` | ngspice decks and the command bench `loop.py`; `blocks/` holds block benches, `behavioural/` the bench-only behavioural oscillator and divider |
+| `benches/` | ngspice decks and the command benches `loop.py` and `vco_bands.py`; `blocks/` holds block benches, `behavioural/` the fallback settling bench with its bench-only behavioural oscillator and divider |
 | `ferband_meas/` | measurement code (edges, TIE, lock error, spur, power, raw files, logs, fits), tested in `tests/` |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `docs/` | design review table (`design-review.md`), logic rules, design notes (`notes/`) and plots (`plots/`, drawn by the scripts beside them: `make plots`) |
