@@ -35,3 +35,11 @@ def slope_at(levels, values, level):
         raise MeasureError(f"level {level:.6g} outside {levels[0]:.6g}..{levels[-1]:.6g}")
     index = min(int(numpy.searchsorted(levels, level, side="right")) - 1, len(levels) - 2)
     return float((values[index + 1] - values[index]) / (levels[index + 1] - levels[index]))
+
+
+def value_at(levels, values, level):
+    """Value of the curve at a level inside it (linear between points)."""
+    levels, values = _curve(levels, values)
+    if not levels[0] <= level <= levels[-1]:
+        raise MeasureError(f"level {level:.6g} outside {levels[0]:.6g}..{levels[-1]:.6g}")
+    return float(numpy.interp(level, levels, values))

@@ -8,20 +8,20 @@ import numpy
 import pytest
 
 from benches.behavioural import loop_behavioural as bench
-from ferband_meas import MeasureError, edges, rawfile
+from ferband_meas import MeasureError, edges, fits, rawfile
 
 LEVELS = [0.36, 0.48, 0.60, 0.72, 0.84]
 CURVE = [909e6, 930e6, 957e6, 993e6, 1016e6]
 
 
 def test_frequency_between_points():
-    assert bench.frequency_at(LEVELS, CURVE, 0.63) == pytest.approx(957e6 + 0.25 * 36e6)
-    assert bench.frequency_at(LEVELS, CURVE, 0.36) == pytest.approx(909e6)
-    assert bench.frequency_at(LEVELS, CURVE, 0.84) == pytest.approx(1016e6)
+    assert fits.value_at(LEVELS, CURVE, 0.63) == pytest.approx(957e6 + 0.25 * 36e6)
+    assert fits.value_at(LEVELS, CURVE, 0.36) == pytest.approx(909e6)
+    assert fits.value_at(LEVELS, CURVE, 0.84) == pytest.approx(1016e6)
 
 
 def test_falling_curve():
-    assert bench.frequency_at(LEVELS, CURVE[::-1], 0.63) == pytest.approx(957e6 - 0.25 * 27e6)
+    assert fits.value_at(LEVELS, CURVE[::-1], 0.63) == pytest.approx(957e6 - 0.25 * 27e6)
 
 
 @pytest.mark.parametrize("levels, values, level", [
@@ -35,7 +35,7 @@ def test_falling_curve():
 ])
 def test_garbled_curve_fails(levels, values, level):
     with pytest.raises(MeasureError):
-        bench.frequency_at(levels, values, level)
+        fits.value_at(levels, values, level)
 
 
 MODEL_DECK = """behavioural oscillator alone

@@ -4,16 +4,13 @@ import sys
 import time
 from pathlib import Path
 
-import numpy
-
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 sys.path.insert(0, str(ROOT))
 
 from benches import loop, spicerun  # noqa: E402
 from ferband_meas import MeasureError  # noqa: E402
-from ferband_meas import edges, lock  # noqa: E402
-from ferband_meas.checks import vector  # noqa: E402
+from ferband_meas import edges, fits, lock  # noqa: E402
 
 SETTLE_BOUND = 50e-12
 # The divider's output and the reference start three feedback periods in. In that time vi
@@ -24,19 +21,6 @@ QUIET_PERIODS = 3
 
 def log(message):
     print(f"loop_behavioural: {message}", flush=True)
-
-
-def frequency_at(levels, values, level):
-    """Frequency of a measured curve at a level inside it (linear between points)."""
-    levels = vector("levels", levels, minimum=2)
-    values = vector("values", values, minimum=2)
-    if levels.size != values.size:
-        raise MeasureError(f"{levels.size} levels against {values.size} values")
-    if numpy.any(numpy.diff(levels) <= 0):
-        raise MeasureError("the curve's levels must increase")
-    if not levels[0] <= level <= levels[-1]:
-        raise MeasureError(f"level {level:.4f} V outside the curve's {levels[0]:.4f}..{levels[-1]:.4f} V")
-    return float(numpy.interp(level, levels, values))
 
 
 def settling_deck(env, f0, kp, ki, vi, vref, reference_edges, quiet_until):
@@ -72,7 +56,7 @@ def main():
     log(f"K_P {kp / 1e6:.1f} MHz/V at vref")
 
     # read f0 off the vi curve that set the preset
-    f0 = frequency_at(levels, values, vi)
+    f0 = fits.value_at(levels, values, vi)
     log(f"f0 {f0 / 1e6:.3f} MHz at vi {vi:.4f} V and vref (band {band} vi curve)")
 
     # place the first feedback edge QUIET_PERIODS in and the reference PHASE_STEP ahead of it
