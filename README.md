@@ -86,11 +86,13 @@ took 1,194 s (tt, 109,077 points), 971 s (ss, 95,371) and 1,273 s (ff, 116,651),
 transient at tt is `docs/plots/lock-transient.png`, drawn from this run's trace by `make
 plots`.
 
-Jitter and the spur are not yet confirmed at 200 points a cycle. `make loop-locked` adds a
-locked run at 5 ps, started in lock from the settling run with the trapezoidal shift of
-the oscillator taken out; with 4 lead cycles the first pulses of the newly enabled pumps
-left the offset drifting by 51 to 66 ps across its window, so no window was kept
-(`docs/notes/023-loop-from-operating-point.md`, pending as `r3_locked_run`).
+Jitter and the spur are checked at 200 points a cycle by `make loop-locked`, which adds a
+locked run at 5 ps started in lock from the settling run, with the trapezoidal shift of the
+oscillator taken out, and keeps its 20-cycle window only if the offset drifts less than
+1 ps across it. At tt (commit 45cb541, schematic) it led in over 40 cycles, drifted
+0.79 ps, and read a TIE of 0.87 ps pp, a spur of −61.30 dBc and a largest offset of
+0.60 ps. The check has not been run at ss and ff with that lead in (pending as
+`r3_locked_run`, `docs/notes/023-loop-from-operating-point.md`).
 
 The fallback that the specification allows where a corner's transistor loop runs over 30
 minutes is ready as `make loop-behavioural`: the same settling run with a behavioural

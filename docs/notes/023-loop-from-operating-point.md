@@ -56,4 +56,21 @@ tt and ss the offset was back inside ±5 ps after 13 cycles; at ff it was −13 
 24 and still falling by about 0.5 ps a cycle.
 
 Fix, partly run: the locked run now leads in over 40 cycles before its 20-cycle window.
-The run of that change at tt is recorded below; ss and ff have not been run with it.
+One `make loop-locked` at tt on commit 45cb541 (run as `signoff sim signoff/ferband.toml
+loop_locked --corner tt`, for its first half beside CI's run, schematic) gave:
+
+| figure | locked run, 5 ps | settling run, 20 ps |
+|---|---|---|
+| offset drift across the window | 0.79 ps (kept) | |
+| largest offset, last 20 cycles | 0.60 ps | 1.45 ps |
+| TIE | 0.87 ps pp | 1.38 ps pp |
+| reference spur | −61.30 dBc | −61.72 dBc |
+| power | 9.228 mW | 9.229 mW |
+| cost | 236,301 points, 1,703 s, 7.21 ms a point | 109,077 points, 1,194 s |
+
+The offset followed the 4-lead run to cycle 24 (the same deck up to there), was −0.76 ps
+at cycle 40, and then stayed within ±0.6 ps. At tt the settling run's jitter and spur are
+therefore confirmed at 200 points a cycle, the finer step lowering the TIE by 0.5 ps. The
+whole make target takes about 65 minutes a corner. ss and ff have not been run with the
+40-cycle lead in; at ff the 4-lead run was still falling by 0.5 ps a cycle at cycle 24, so
+40 cycles may not be enough there.
