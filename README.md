@@ -31,8 +31,9 @@ layout is drawn yet. They come from one `.ci/run` of commit 45cb541 in a fresh c
 an empty HOME, whose `signoff run signoff/ferband.toml` ran every bench at tt, ss and ff,
 with 20 mismatch samples at tt (verdict SIGNOFF OPEN, exit 0). The whole run took 1,744 s
 on eight cores, with one other single-threaded simulation sharing the machine, and its
-benches used 165 core-minutes of processor time (9,945 s), as `.ci/run` prints them. Each
-row names its bench. Open rows are listed, with their reasons, in `signoff/pending`.
+benches used 165 core-minutes of processor time (9,945 s), as `.ci/run` prints them. A
+second `.ci/run` of commit 37c42c7, with two other simulations sharing the machine, gave
+the same figures in 2,036 s and 180 core-minutes. Each row names its bench. Open rows are listed, with their reasons, in `signoff/pending`.
 
 | row | limit | tt | ss | ff | bench (schematic) |
 |---|---|---|---|---|---|
