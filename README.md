@@ -92,7 +92,8 @@ locked run at 5 ps started in lock from the settling run, with the trapezoidal s
 oscillator taken out, and keeps its 20-cycle window only if the offset drifts less than
 1 ps across it. At tt (commit 45cb541, schematic) it led in over 40 cycles, drifted
 0.79 ps, and read a TIE of 0.87 ps pp, a spur of −61.30 dBc and a largest offset of
-0.60 ps. The check has not been run at ss and ff with that lead in (pending as
+0.60 ps. At ss (commit 37c42c7) the offset still drifted 1.76 ps across the window, so it
+was not kept (TIE 1.52 ps pp, spur −57.36 dBc), and at ff no run has finished (pending as
 `r3_locked_run`, `docs/notes/023-loop-from-operating-point.md`).
 
 The fallback that the specification allows where a corner's transistor loop runs over 30

@@ -71,6 +71,12 @@ loop_locked --corner tt`, for its first half beside CI's run, schematic) gave:
 The offset followed the 4-lead run to cycle 24 (the same deck up to there), was −0.76 ps
 at cycle 40, and then stayed within ±0.6 ps. At tt the settling run's jitter and spur are
 therefore confirmed at 200 points a cycle, the finer step lowering the TIE by 0.5 ps. The
-whole make target takes about 65 minutes a corner. ss and ff have not been run with the
-40-cycle lead in; at ff the 4-lead run was still falling by 0.5 ps a cycle at cycle 24, so
-40 cycles may not be enough there.
+whole make target takes about 65 minutes a corner.
+
+The same make target at ss (commit 37c42c7, beside CI's second run, schematic) kept no
+window: the offset drifted 1.76 ps across it, over the 1 ps bound, with a TIE of 1.52 ps
+pp, a spur of −57.36 dBc and a largest offset of 10.13 ps (236,592 points, 1,609 s). The
+run at ff had not finished when these figures were written. At ff the 4-lead run was still
+falling by 0.5 ps a cycle at cycle 24, so 40 cycles may not be enough there either. A
+longer lead in costs about 30 s of simulation a cycle, so the next step is to remove the
+first-pulse disturbance at its source, in the pumps.
