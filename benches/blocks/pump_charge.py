@@ -1,0 +1,481 @@
+# The pumps' charge per event, the proportional node's response, and the first-cycle prediction
+#
+# The detector (pfd) is driven from kit inverters (sg13g2_inv_1, two on ref and two on fb, from
+# sources with 100 ps edges) and drives both pumps (cp) as spice/ferband.spice joins them: the
+# integral pump into C_I, the proportional pump into R_P || C_P to vref (loop_filter), with
+# vref, vmid, the pump bias currents and the oscillator's bias current from the bias cell, and
+# the top level's estimated wire loads. Each pump output reaches its node through a 0 V
+# ammeter, whose current integrated over an event window is the event's charge (positive into
+# the filter). The oscillator's bias output is loaded by a replica of the core's input diode.
+# Every transient starts from the operating point with vi held there by .ic and the
+# detector's state latches cleared, as the loop bench starts.
+#
+# Events: ref leading (p) and fb leading (m) alternate at each offset of 0.1, 0.2, 0.5, 1 and
+# 2 ns, so that vi stays near its start, one event every two reference cycles (the cycle
+# after an event carries no edges). What is left of the previous event on vp is fitted as an
+# exponential over the 8 ns before an event and taken out of ∫(vp - vref)dt (vp_before shows
+# it). The first-event run, at the codes that the chip's table (rtl/pump_table.svh) gives
+# the band that the loop bench would choose, has the oscillator on vp and vi at that band,
+# and reproduces the loop bench's start: pumps disabled in the operating point, 135 ns
+# of fb edges with no reference (dn held on), a clearing reference edge 2 ns after a fb edge,
+# the pumps enabled 3 ns later, then events of +1, -1 and +1 ns three cycles apart.
+#
+# Oscillator: band and preset vi by benches/loop.py's find_presets, then one run of eleven vp
+# levels (vref - 0.45 .. vref + 0.45 V) at that vi for f(vp): K_P over vref +- 50 mV and +- 0.2 V.
+# predicted_first_cycle feeds the first event's vp and vi through f(vp) and K_I up to the next
+# feedback edge (docs/notes/024-pump-charge-and-loop-gain.md).
+#
+# Cost a corner (working tree of 2026-12-23, one ngspice at a time, 20 ps largest step):
+# 20 operating points (4 s); 5 transients of 17,481 points (46 to 55 s each); the loop
+# bench's 7 preset oscillator runs and the f(vp) run (about 150 s); the first-event run,
+# 15,223 to 18,616 points (148 to 183 s). In all 536 to 590 s, 9 to 10 core-minutes (tt, ss,
+# ff), over the 5 aimed at: the sweep needs 10 events of two cycles each at five codes, and
+# the first-event run carries the oscillator.
+
+import math
+import sys
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+from benches import loop, oscillator, spicerun  # noqa: E402
+from ferband_meas import MeasureError, edges, events, fits  # noqa: E402
+
+F_REF = loop.F_REF
+T_REF = 1.0 / F_REF
+F_OUT = loop.N_DIV * F_REF
+CODES = [1, 2, 4, 8, 15]
+OFFSETS = [0.1e-9, 0.2e-9, 0.5e-9, 1e-9, 2e-9]
+STEP = 20e-12                # largest step (against 10 ps: 0.3 % on a 1 ns event's charge, 2 % at 0.1 ns; tt)
+LEAD = 10e-9                 # operating point to the first edge
+WINDOW_BEFORE = 1e-9         # event window: from this before the first edge ...
+WINDOW_AFTER = 5e-9          # ... to this after the second (the reset and the switches settle)
+SPACING = 2                  # reference cycles from one event to the next
+QUIET = 4e-9                 # levels before an event and vi after its cycle: means over this
+TAIL_FIT = 8e-9              # the previous event's tail is fitted over this before an event ...
+TAIL_FLOOR = 1e-3            # ... unless it stays under this (V): 1 mV holds the enable's residue and ripple
+HOLD_CYCLES = 9              # first-event run: fb edges with dn held on (135 ns, as in the loop bench)
+CLEAR_AFTER = 2e-9           # as loop.reference_plan: clearing edge after a fb edge,
+ENABLE_AFTER = 3e-9          # and the pumps enabled this long after it
+FIRST_OFFSETS = [1e-9, -1e-9, 1e-9]      # first event after enable, and a later one at its offset
+# f(vp) levels about vref (V): the first event after enable at proportional code 15 lifts vp
+# by 0.37 V at ff (loop bench), so the curve reaches +-0.45 V
+VP_SPAN = [-0.45, -0.3, -0.2, -0.1, -0.05, 0.0, 0.05, 0.1, 0.2, 0.3, 0.45]
+
+
+def log(message):
+    print(f"pump_charge: {message}", flush=True)
+
+
+@dataclass
+class EventRecord:
+    """One pump event and the reference cycle after it (SI units; charges signed into the filter)."""
+    offset: float            # nominal, signed: positive with the reference leading
+    offset_at_pfd: float     # fb edge minus ref edge at the detector's inputs
+    start: float             # the earlier edge at the detector
+    qi: float                # integral pump's charge
+    qp: float                # proportional pump's charge
+    vpint: float             # integral of (vp - vref) over the cycle from start, the previous tail taken out
+    vpint_raw: float         # the same with the previous event's tail left in
+    tail: float              # that tail's extrapolated integral over the cycle
+    vref_excursion: float    # vref's largest excursion from its level before the event, same cycle
+    dvi: float               # vi's step over the cycle
+    vp_before: float         # vp - vref before the event (the previous event's tail)
+    vp_base: float           # vp before the event, the previous event's tail taken out
+    vi_base: float           # vi before the event
+    vrefint: float           # integral of vref's move from its level before the event, same cycle
+    spill: float             # integral of (vp - vref) over the cycle after that one
+    trace: dict = field(repr=False, default_factory=dict)   # time, vp, vi, vref, vp_alone around the event
+
+
+def code_sources(code_integral, code_proportional, vdd):
+    lines = [f"vci{index} ci{index} 0 {vdd * bit}" for index, bit in enumerate(oscillator.bits(code_integral, 4))]
+    lines += [f"vcpp{index} cpp{index} 0 {vdd * bit}"
+              for index, bit in enumerate(oscillator.bits(code_proportional, 4))]
+    return "\n".join(lines)
+
+
+def oscillator_load(env, band):
+    """The oscillator on vp and vi as the chip has it: core at `band`, buffer, divider, serializer clock.
+
+    The divider's output drives the first of the top level's two feedback inverters and no more.
+    """
+    vdd = env.vdd
+    bands = "\n".join(f"vb{index} b{index} 0 {vdd * bit}" for index, bit in enumerate(oscillator.bits(band, 5)))
+    return f"""* the oscillator as the next stage of vp and vi, at band {band}
+{bands}
+xvco vdd 0 outp outn vp vi b0 b1 b2 b3 b4 ibias_vco en vco_core
+xbuf vdd 0 outp outn clk_out clk_div vco_buf
+xdiv vdd 0 clk_div fbd div16
+xfbb1 fbm fbd vdd 0 sg13g2_inv_1
+xw_outp outp 0 cparasitic C=5f
+xw_outn outn 0 cparasitic C=5f
+xw_clkdiv clk_div 0 cparasitic C=5f
+{spicerun.serializer_clock_equivalent("clk_out", "vddb")}"""
+
+
+def surroundings(env, with_filter=True, band=None):
+    """Bias cell, loop filter and the top level's wire loads, as spice/ferband.spice has them.
+
+    With a band, the oscillator loads vp, vi and the bias cell; without, a replica of the core's
+    bias diode loads the bias cell's oscillator output.
+    """
+    loop_filter = """* integral capacitor, proportional RC to vref, preset and self-test switches open
+xlf vdd 0 vi vp vref vmid vlo vhi preset force_lo force_hi loop_filter
+xw_vi vi 0 cparasitic C=10f
+xw_vp vp 0 cparasitic C=10f""" if with_filter else ""
+    load = oscillator_load(env, band) if band is not None else """* the oscillator's bias input as the core's own diode (XMB1) takes it
+xdvco ibias_vco ibias_vco 0 0 sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u"""
+    return f"""* the chip's bias cell
+xbias vdd 0 en ibias_vco ibias_cpi ibias_cpp vref vmid vlo vhi bias
+{load}
+{loop_filter}
+* estimated wire loads of the nets between blocks (spice/ferband.spice)
+xw_vref vref 0 cparasitic C=20f
+xw_vmid vmid 0 cparasitic C=20f
+xw_vlo vlo 0 cparasitic C=20f
+xw_vhi vhi 0 cparasitic C=20f
+xw_ivco ibias_vco 0 cparasitic C=20f
+xw_icpi ibias_cpi 0 cparasitic C=20f
+xw_icpp ibias_cpp 0 cparasitic C=20f
+xw_up up 0 cparasitic C=5f
+xw_upb upb 0 cparasitic C=5f
+xw_dn dn 0 cparasitic C=5f
+xw_dnb dnb 0 cparasitic C=5f
+vpreset preset 0 0
+vflo force_lo 0 0
+vfhi force_hi 0 0"""
+
+
+@dataclass
+class Schedule:
+    ref_edges: list
+    fb_edges: list
+    anchors: list            # the earlier edge of each event, at the sources
+    enable_time: float       # None: pumps enabled throughout
+    stop: float
+
+
+def schedule(offsets, first_after_enable, spacing=SPACING, hold_cycles=HOLD_CYCLES):
+    """Source edge times: one event every `spacing` reference cycles, after the enable sequence if asked."""
+    ref_edges, fb_edges = [], []
+    enable_time = None
+    start = LEAD
+    if first_after_enable:
+        # fb edges with no reference hold dn on while the pumps are disabled, as the loop's
+        # free-running divider does; a reference edge 2 ns after the last clears the detector
+        fb_edges += [LEAD + index * T_REF for index in range(hold_cycles)]
+        clearing = fb_edges[-1] + CLEAR_AFTER
+        ref_edges.append(clearing)
+        enable_time = clearing + ENABLE_AFTER
+        start = fb_edges[-1] + T_REF - max(0.0, offsets[0])
+    anchors = []
+    for index, offset in enumerate(offsets):
+        anchor = start + spacing * index * T_REF
+        anchors.append(anchor)
+        if offset >= 0:
+            ref_edges.append(anchor)
+            fb_edges.append(anchor + offset)
+        else:
+            fb_edges.append(anchor)
+            ref_edges.append(anchor - offset)
+    stop = anchors[-1] + 2 * T_REF + 1.5e-9    # the last event's cycle and the one after it
+    return Schedule(ref_edges, fb_edges, anchors, enable_time, stop)
+
+
+def event_deck(env, code_integral, code_proportional, plan, vi, band=None):
+    vdd = env.vdd
+    if plan.enable_time is None:
+        enable = f"vcpen cp_en 0 {vdd}"
+    else:
+        enable = f"vcpen cp_en 0 pwl(0 0 {plan.enable_time:.5e} 0 {plan.enable_time + 100e-12:.5e} {vdd})"
+    return f"""
+vdd vdd 0 {vdd}
+vbench vddb 0 {vdd}
+ven en 0 {vdd}
+{enable}
+{code_sources(code_integral, code_proportional, vdd)}
+* ref and fb: sources with 100 ps edges through two kit inverters each (bench supply)
+vrs rs 0 {spicerun.clock_pwl(plan.ref_edges, vdd, F_REF)}
+vfs fs 0 {spicerun.clock_pwl(plan.fb_edges, vdd, F_REF)}
+xr1 rb rs vddb 0 sg13g2_inv_1
+xr2 ref rb vddb 0 sg13g2_inv_1
+xf1 fbb fs vddb 0 sg13g2_inv_1
+xf2 fb fbb vddb 0 sg13g2_inv_1
+xpfd vdd 0 ref fb up upb dn dnb pfd
+* the two pumps as the top level joins them, each through a 0 V ammeter
+xcpi vdd 0 up upb dn dnb vi_cp ibias_cpi ci0 ci1 ci2 ci3 cp_en cp
+vami vi_cp vi 0
+xcpp vdd 0 up upb dn dnb vp_cp ibias_cpp cpp0 cpp1 cpp2 cpp3 cp_en cp
+vamp vp_cp vp 0
+{surroundings(env, band=band)}
+* start from the operating point: vi and C_I's inner plate held, the state latches cleared
+.ic v(vi)={vi:.5f} v(xlf.xci.1)={vi:.5f} v(xpfd.qu)=0 v(xpfd.qd)=0
+"""
+
+
+SAVES = "v(ref) v(fb) v(vi) v(vp) v(vref) i(vami) i(vamp)"
+
+
+def event_response(env, name, code_integral, code_proportional, offsets, first_after_enable=True, vi=None,
+                   band=None, spacing=SPACING, hold_cycles=HOLD_CYCLES, step=STEP):
+    """Run the events at the given signed offsets (s) and return one EventRecord each.
+
+    With first_after_enable the pumps are disabled in the operating point and enabled as the
+    loop bench enables them, so the first record is the first event after enable.
+    vi: the integral node's start (default vmid). band: load vp and vi with the oscillator at
+    that band (default: the bias diode's replica only). spacing: reference cycles from one
+    event to the next. hold_cycles: fb edges while the pumps are disabled (dn held on).
+    """
+    offsets = list(offsets)
+    if not offsets:
+        raise MeasureError("no offsets")
+    vi = 0.5 * env.vdd if vi is None else vi
+    plan = schedule(offsets, first_after_enable, spacing, hold_cycles)
+    body = event_deck(env, code_integral, code_proportional, plan, vi, band)
+    # a stop on the step's grid ends in "timestep too small" at the stop (ngspice 45, this deck)
+    stop = (math.floor(plan.stop / step) + 0.5) * step
+    started = time.monotonic()
+    data = spicerun.transient(env, name, body, stop, step, SAVES)
+    wall = time.monotonic() - started
+    log(f"run {name}: codes {code_integral}/{code_proportional}, {len(offsets)} events, "
+        f"{len(data['time'])} points, {wall:.1f} s")
+    t = data["time"]
+    half = 0.5 * env.vdd
+    ref_at = edges.crossings(t, data["v(ref)"], half, "rise")
+    fb_at = edges.crossings(t, data["v(fb)"], half, "rise")
+    above = data["v(vp)"] - data["v(vref)"]
+    records = []
+    for anchor, offset in zip(plan.anchors, offsets):
+        ref = nearest(ref_at, anchor + max(0.0, -offset), "reference")
+        fb = nearest(fb_at, anchor + max(0.0, offset), "feedback")
+        start = min(ref, fb)
+        end = max(ref, fb)
+        qi, = events.charges(t, data["i(vami)"], [(start - WINDOW_BEFORE, end + WINDOW_AFTER)])
+        qp, = events.charges(t, data["i(vamp)"], [(start - WINDOW_BEFORE, end + WINDOW_AFTER)])
+        # levels before the event, over a few of the oscillator's ripple cycles
+        before = (start - QUIET - 0.2e-9, start - 0.2e-9)
+        vref_before = events.mean_over(t, data["v(vref)"], *before)
+        vp_before = events.mean_over(t, above, *before)
+        vi_before = events.mean_over(t, data["v(vi)"], *before)
+        cycle_end = start + T_REF
+        raw = events.integral(t, above, start, cycle_end)
+        # what is left of the previous event decays on: its extrapolation is taken out
+        fit_stop = start - 0.2e-9
+        tail, tau, amplitude = events.exponential_tail(t, above, fit_stop - TAIL_FIT, fit_stop, start, cycle_end,
+                                                       TAIL_FLOOR)
+        # vp without that tail, for the prediction
+        vp_alone = data["v(vp)"] - (amplitude * numpy.exp(-(t - fit_stop) / tau) if amplitude else 0.0)
+        excursion = events.largest_excursion(t, data["v(vref)"], start, cycle_end, vref_before)
+        vrefint = events.integral(t, data["v(vref)"], start, cycle_end, baseline=vref_before)
+        spill = events.integral(t, above, cycle_end, cycle_end + T_REF)
+        dvi = events.mean_over(t, data["v(vi)"], cycle_end - QUIET, cycle_end) - vi_before
+        keep = (t >= start - WINDOW_BEFORE) & (t <= cycle_end + abs(offset) + WINDOW_AFTER)
+        trace = {key: data[key][keep] for key in ("time", "v(vp)", "v(vi)", "v(vref)")}
+        trace["vp_alone"] = vp_alone[keep]
+        vp_base = events.mean_over(t, vp_alone, *before)
+        records.append(EventRecord(offset, fb - ref, start, qi, qp, raw - tail, raw, tail, excursion, dvi,
+                                   vp_before, vp_base, vi_before, vrefint, spill, trace))
+    return records
+
+
+def nearest(times, target, label):
+    """The edge nearest target; it must lie within 0.5 ns of it."""
+    if len(times) == 0:
+        raise MeasureError(f"no {label} edges at the detector")
+    index = int(numpy.argmin(numpy.abs(times - target)))
+    if abs(times[index] - target) > 0.5e-9:
+        raise MeasureError(f"no {label} edge within 0.5 ns of {target * 1e9:.3f} ns "
+                           f"(nearest {times[index] * 1e9:.3f} ns)")
+    return float(times[index])
+
+
+def predicted_correction(record, vp_levels, vp_frequencies, ki, f_out, interval):
+    """Fraction of the event's offset by which the next feedback edge, `interval` after the event, moves.
+
+    From the record's vp (the previous event's tail taken out) and vi after the event, the
+    oscillator's f(vp) at the preset vi and K_I.
+    """
+    trace = record.trace
+    advance = events.phase_advance(trace["time"], trace["vp_alone"], trace["v(vi)"], record.start,
+                                   record.start + interval, record.vp_base, record.vi_base,
+                                   vp_levels, vp_frequencies, ki, f_out)
+    return advance / record.offset_at_pfd
+
+
+def dc_currents(env):
+    """Each pump's current at every code, its switches held (up, then dn) and its output at vmid."""
+    vdd = env.vdd
+    body = f"""
+vdd vdd 0 {vdd}
+vbench vddb 0 {vdd}
+ven en 0 {vdd}
+vcpen cp_en 0 {vdd}
+{code_sources(1, 1, vdd)}
+* switch levels from kit inverters on DC inputs, each the inverse of its input
+vsu su 0 0
+vsub sub 0 {vdd}
+vsd sd 0 {vdd}
+vsdb sdb 0 0
+xiu up su vddb 0 sg13g2_inv_1
+xiub upb sub vddb 0 sg13g2_inv_1
+xid dn sd vddb 0 sg13g2_inv_1
+xidb dnb sdb vddb 0 sg13g2_inv_1
+xcpi vdd 0 up upb dn dnb vi_cp ibias_cpi ci0 ci1 ci2 ci3 cp_en cp
+vami vi_cp vi 0
+xcpp vdd 0 up upb dn dnb vp_cp ibias_cpp cpp0 cpp1 cpp2 cpp3 cp_en cp
+vamp vp_cp vph 0
+* both outputs held at vmid
+vhi_ vi 0 {0.5 * vdd}
+vhp vph 0 {0.5 * vdd}
+{surroundings(env, with_filter=False)}
+"""
+    lines = []
+    names = []
+    for code in CODES:
+        for index, bit in enumerate(oscillator.bits(code, 4)):
+            lines.append(f"alter vci{index} dc = {vdd * bit}")
+            lines.append(f"alter vcpp{index} dc = {vdd * bit}")
+        # inputs of the inverters that give up, upb, dn and dnb: up on, then dn on
+        for direction, levels in (("up", (0, vdd, vdd, 0)), ("dn", (vdd, 0, 0, vdd))):
+            su, sub, sd, sdb = levels
+            lines += [f"alter vsu dc = {su}", f"alter vsub dc = {sub}", f"alter vsd dc = {sd}",
+                      f"alter vsdb dc = {sdb}", "op"]
+            for pump, source in (("ii", "vami"), ("ip", "vamp")):
+                label = f"{pump}_dc_{direction}_a_c{code:02d}"
+                names.append(label)
+                lines.append(f'echo "{label} = $&i({source})"')
+            lines.append("destroy all")
+    values = spicerun.printed(env, "pc_dc", body, "\n".join(lines), names)
+    result = {}
+    for code in CODES:
+        for pump in ("ii", "ip"):
+            up = values[f"{pump}_dc_up_a_c{code:02d}"]
+            down = values[f"{pump}_dc_dn_a_c{code:02d}"]
+            if not (up > 0 > down):
+                raise MeasureError(f"{pump} at code {code}: up {up:.4g} A, dn {down:.4g} A; "
+                                   "up must source and dn sink")
+            result[(pump, code)] = (up, -down)
+    return result
+
+
+def sweep_offsets():
+    """Signed offsets, ref leading then fb leading at each offset."""
+    return [sign * offset for offset in OFFSETS for sign in (1, -1)]
+
+
+def tag(offset):
+    return f"o{'p' if offset > 0 else 'm'}{round(abs(offset) * 1e12):04d}"
+
+
+def vp_curve(env, band, vi):
+    """The oscillator's f(vp) at vi, over vref - 0.45 .. vref + 0.45 V, from one run: levels and Hz.
+
+    A first level at vref is held and not read, while the oscillator starts.
+    """
+    vref = 0.5 * env.vdd
+    levels = [vref + delta for delta in VP_SPAN]
+    curve = loop.oscillator_frequencies(env, band, [vi] * (len(levels) + 1), [vref] + levels,
+                                        name="pc_vp_curve")[1:]
+    log("vp curve: " + ", ".join(f"{v:.3f} V {f / 1e6:.2f} MHz" for v, f in zip(levels, curve)))
+    return levels, curve
+
+
+def print_event(label, record):
+    print(f"qi_fc_{label} = {record.qi * 1e15:.4f}")
+    print(f"qp_fc_{label} = {record.qp * 1e15:.4f}")
+    print(f"vpint_vns_{label} = {record.vpint * 1e9:.5f}")
+    print(f"vpint_raw_vns_{label} = {record.vpint_raw * 1e9:.5f}")
+    print(f"spill_vns_{label} = {record.spill * 1e9:.5f}")
+    print(f"vref_mv_{label} = {record.vref_excursion * 1e3:.3f}")
+    print(f"vrefint_vns_{label} = {record.vrefint * 1e9:.5f}")
+    print(f"dvi_mv_{label} = {record.dvi * 1e3:.4f}")
+    print(f"vp_before_mv_{label} = {record.vp_before * 1e3:.3f}")
+    print(f"offset_pfd_ps_{label} = {record.offset_at_pfd * 1e12:.2f}")
+
+
+def sweep(env, dc):
+    """Both pumps at each code pair over the offsets: figures per event and slopes per code."""
+    for code in CODES:
+        records = event_response(env, f"pc_c{code:02d}", code, code, sweep_offsets(), first_after_enable=False)
+        for record in records:
+            print_event(f"c{code:02d}_{tag(record.offset)}", record)
+        offsets = [record.offset_at_pfd for record in records]
+        ii, qi0 = events.slope(offsets, [record.qi for record in records])
+        ip, qp0 = events.slope(offsets, [record.qp for record in records])
+        iprp, vp0 = events.slope(offsets, [record.vpint for record in records])
+        print(f"ii_eff_ua_c{code:02d} = {ii * 1e6:.4f}")
+        print(f"ip_eff_ua_c{code:02d} = {ip * 1e6:.4f}")
+        print(f"iprp_eff_v_c{code:02d} = {iprp:.4f}")
+        print(f"qi_zero_fc_c{code:02d} = {qi0 * 1e15:.4f}")
+        print(f"qp_zero_fc_c{code:02d} = {qp0 * 1e15:.4f}")
+        print(f"vpint_zero_vns_c{code:02d} = {vp0 * 1e9:.5f}")
+        for pump in ("ii", "ip"):
+            up, down = dc[(pump, code)]
+            print(f"{pump}_dc_ua_c{code:02d} = {0.5 * (up + down) * 1e6:.4f}")
+            print(f"{pump}_dc_up_ua_c{code:02d} = {up * 1e6:.4f}")
+            print(f"{pump}_dc_dn_ua_c{code:02d} = {down * 1e6:.4f}")
+        sys.stdout.flush()
+
+
+def main():
+    env = spicerun.Environment.from_signoff()
+    started = time.monotonic()
+    log(f"corner {env.corner}, vdd {env.vdd} V, step {STEP * 1e12:.0f} ps")
+    dc = dc_currents(env)
+    sweep(env, dc)
+
+    band, vi, ki, _ = loop.find_presets(env)
+    levels, curve = vp_curve(env, band, vi)
+    vref = 0.5 * env.vdd
+    f_vref = fits.value_at(levels, curve, vref)
+    kp = (fits.value_at(levels, curve, vref + 0.05) - fits.value_at(levels, curve, vref - 0.05)) / 0.1
+    kp_wide = (fits.value_at(levels, curve, vref + 0.2) - fits.value_at(levels, curve, vref - 0.2)) / 0.4
+    print(f"band = {band}")
+    print(f"vi_preset_v = {vi:.4f}")
+    print(f"f_vref_mhz = {f_vref / 1e6:.3f}")
+    print(f"kp_mhz_per_v = {kp / 1e6:.2f}")
+    print(f"kp_wide_mhz_per_v = {kp_wide / 1e6:.2f}")
+    print(f"ki_mhz_per_v = {ki / 1e6:.2f}")
+
+    # the loop's start at its codes, with the oscillator on vp and vi; three cycles apart, so
+    # that the later event starts with little of the one before it
+    codes = loop.pump_codes(band)               # the chip's table entry for the band
+    print(f"first_code_integral = {codes[0]}")
+    print(f"first_code_proportional = {codes[1]}")
+    records = event_response(env, "pc_first", codes[0], codes[1], FIRST_OFFSETS,
+                             first_after_enable=True, vi=vi, band=band, spacing=3)
+    first, later = records[0], records[-1]
+    linear = ([vref - 0.5, vref + 0.5], [f_vref - 0.5 * kp, f_vref + 0.5 * kp])
+    for label, record in (("first", first), ("later", later)):
+        print(f"{label}_qi_fc = {record.qi * 1e15:.4f}")
+        print(f"{label}_qp_fc = {record.qp * 1e15:.4f}")
+        print(f"{label}_vpint_vns = {record.vpint * 1e9:.5f}")
+        print(f"{label}_spill_vns = {record.spill * 1e9:.5f}")
+        print(f"{label}_vrefint_vns = {record.vrefint * 1e9:.5f}")
+        print(f"{label}_vref_mv = {record.vref_excursion * 1e3:.3f}")
+        print(f"{label}_dvi_mv = {record.dvi * 1e3:.4f}")
+        print(f"{label}_vp_before_mv = {record.vp_before * 1e3:.3f}")
+        interval = T_REF + record.offset_at_pfd
+        whole = predicted_correction(record, levels, curve, ki, F_OUT, interval)
+        proportional = predicted_correction(record, levels, curve, 0.0, F_OUT, interval)
+        straight = predicted_correction(record, *linear, ki, F_OUT, interval)
+        name = "predicted_first_cycle" if label == "first" else "predicted_later_cycle"
+        print(f"{name} = {whole:.4f}")
+        print(f"{name}_vp_part = {proportional:.4f}")
+        print(f"{name}_vi_part = {whole - proportional:.4f}")
+        print(f"{name}_kp_linear = {straight:.4f}")
+    print(f"bench_run_s = {time.monotonic() - started:.0f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasureError, spicerun.SimulationError) as error:
+        print(f"pump_charge: failed: {error}", file=sys.stderr)
+        sys.exit(1)
