@@ -1,19 +1,37 @@
 pfd_cp: static phase error of detector and integral pump over the control range
-* The PFD drives the integral pump xcpi (code 8, 3.75 uA bias, C_I = 6.7 pF) and the
-* proportional pump xcpp (code 8, 12.5 uA bias, R_P || C_P to vref) directly, as in the loop.
+* The PFD drives the integral pump xcpi (3.75 uA bias, C_I = 6.7 pF) and the proportional
+* pump xcpp (12.5 uA bias, R_P || C_P to vref) directly, as in the loop. Codes: the rows'
+* figures run both pumps at the smallest codes of the chip's table, integral 3 and
+* proportional 7; code 8 of both runs beside them at vmid (phase_error_c8_mid_ps), so
+* that an error that is a time (the same at both codes) and one that is a charge (growing
+* as 1/I) separate.
 * Per control level v (0.3, 0.5, 0.7 VDD): a transient from the operating point, where .ic
 * holds vi at v and the detector at rest, with 2 settling and 4 measured reference cycles at
 * fb offsets of -60 and +60 ps; the zero of the net change on C_I is the static phase error
 * at v. The net charge per cycle is the same from the first cycle on; tmax = 20 ps gives the
 * charge of 5 ps within 1 %. cpi_supply_ua and cpp_supply_ua: xcpi's and xcpp's supplies at
 * vmid, both pumps at rest, 1 ns before the third reference edge. Droop: a second integral
-* pump xcpd, driven by kit inverters from DC levels, its output held at v by vdro, which
-* reads the current.
+* pump xcpd at code 8, driven by kit inverters from DC levels, its output held at v by vdro,
+* which reads the current.
+* Cost: 8 transients of 106 ns and 6 operating points, about 4 core-minutes a corner or
+* sample (measured: 3 minutes for the 6 transients before code 8 was added).
 
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .option method=trap klu
 
 .param tref=16.6667n td0=3n dt=0 vinit={0.5*vdd}
+* Pump codes: the smallest integral and proportional codes of the chip's table
+* (rtl/pump_table.svh; tests/test_pfd_cp_codes.py holds the two equal), then code 8
+* of both beside them. Each code bit is a level on its pin, c0 the least.
+.param ci=3 cpc=7
+vci0 ci0 0 {vdd*(ci-2*floor(ci/2))}
+vci1 ci1 0 {vdd*(floor(ci/2)-2*floor(ci/4))}
+vci2 ci2 0 {vdd*(floor(ci/4)-2*floor(ci/8))}
+vci3 ci3 0 {vdd*floor(ci/8)}
+vcp0 cp0 0 {vdd*(cpc-2*floor(cpc/2))}
+vcp1 cp1 0 {vdd*(floor(cpc/2)-2*floor(cpc/4))}
+vcp2 cp2 0 {vdd*(floor(cpc/4)-2*floor(cpc/8))}
+vcp3 cp3 0 {vdd*floor(cpc/8)}
 .csparam vd={vdd}
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -39,16 +57,16 @@ irp brp 0 12.5u
 xmp1 brp brp vdd vdd sg13_lv_pmos w=4u l=1u ng=2
 xmp2 ibp brp vdd vdd sg13_lv_pmos w=4u l=1u ng=2
 
-* integral pump, code 8, into C_I
-xcpi vddi vss up upb dn dnb vi ibi vss vss vss vdd vdd cp
+* integral pump at code ci, into C_I
+xcpi vddi vss up upb dn dnb vi ibi ci0 ci1 ci2 ci3 vdd cp
 xci vi vss cap_cmim w=66.83e-6 l=66.83e-6
 * held in the operating point only: vi at vinit (the op gives the plate behind the cap's
 * 55 mohm the same level), and the detector's state latches at rest (y high, q low), which
 * left free stop on their unstable mid-rail point
 .ic v(vi)={vinit} v(xpfd.yu)={vdd} v(xpfd.yd)={vdd} v(xpfd.qu)=0 v(xpfd.qd)=0
 
-* proportional pump, code 8, R_P || C_P to vref
-xcpp vddp vss up upb dn dnb vp ibp vss vss vss vdd vdd cp
+* proportional pump at code cpc, R_P || C_P to vref
+xcpp vddp vss up upb dn dnb vp ibp cp0 cp1 cp2 cp3 vdd cp
 rp vp vref 21k
 cp vp vref 0.45p
 vref vref 0 {0.5*vdd}
@@ -188,6 +206,32 @@ dowhile il < 3
   let pe[il] = offs[0] - dv[0]*(offs[1]-offs[0])/(dv[1]-dv[0])
   let il = il + 1
 end
+* --- code 8 of both pumps beside them, at vmid ---
+alterparam ci = 8
+alterparam cpc = 8
+let io = 0
+dowhile io < 2
+  let vv = lev[1]
+  let oo = offs[io]
+  alterparam vinit = $&vv
+  alterparam dt = $&oo
+  reset
+  tran 2p $&tstop 0 $&tmx
+  let va = 1e9
+  let vb = 1e9
+  meas tran va find v(vi) at=$&const.t1
+  meas tran vb find v(vi) at=$&const.t2
+  set xs = "$&va"
+  set ys = "$&vb"
+  setplot const
+  if ($xs > 1e8) | ($ys > 1e8)
+    let bad = bad + 1
+  end
+  let dv[io] = $ys - $xs
+  let io = io + 1
+end
+echo "code 8, level 1: dv = $&dv"
+let pe8 = 1e12*(offs[0] - dv[0]*(offs[1]-offs[0])/(dv[1]-dv[0]))
 let pe = pe*1e12
 let pw = pe[0]
 if abs(pe[1]) > abs(pw)
@@ -204,6 +248,7 @@ if bad = 0
   echo "phase_error_mid_ps = $&x"
   let x = pe[2]
   echo "phase_error_hi_ps = $&x"
+  echo "phase_error_c8_mid_ps = $&pe8"
   let x = 100*(iup[0]/iup[1] - 1)
   echo "droop_up_lo_pct = $&x"
   let x = 100*(idn[0]/idn[1] - 1)
