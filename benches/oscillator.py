@@ -14,6 +14,7 @@ class Level:
     band: int
     vi: float
     vp: float
+    vdd: float | None = None     # the chip's supply in this level; None holds the corner's
 
 
 def bits(code, width):
@@ -38,14 +39,19 @@ def pwl(spans, values):
     return "pwl(" + " ".join(f"{t:.4e} {v:.5f}" for t, v in points) + ")"
 
 
-def surroundings(vdd):
-    """Supply, bias block, buffer with the serializer clock input, and divider around xvco."""
+def surroundings(vdd, supply=None):
+    """Supply, bias block, buffer with the serializer clock input, and divider around xvco.
+
+    supply, a source value such as a PWL, replaces the constant vdd on the supply, the
+    serializer's supply and the enable (all on the chip's VDD).
+    """
+    level = vdd if supply is None else supply
     return f"""
-vdd vdd 0 {vdd}
-vload vddl 0 {vdd}
+vdd vdd 0 {level}
+vload vddl 0 {level}
 * Enabled from the operating point: the core starts from its own imbalance and its bias
 * needs no settling, where a late enable leaves the frequency drifting for 100 ns.
-ven en 0 {vdd}
+ven en 0 {level}
 xbias vdd 0 en ibias ibias_cpi ibias_cpp vref vmid vlo vhi bias
 * the pumps' reference inputs, as their own diodes take them
 xdcpi ibias_cpi ibias_cpi 0 0 sg13_lv_nmos w=2u l=1u ng=1
@@ -60,18 +66,22 @@ def deck(env, levels, hold, warm_up=START_TIME, cm_start=None):
     """Bias, oscillator, buffer with the serializer clock input, and divider; levels in turn.
 
     cm_start, a share of vdd, sets a start for the core's common-mode node in the operating point.
+    A level with its own vdd moves the supply, and the band bits that the chip's register
+    drives from it, to that level; the deck is unchanged where no level has one.
     """
     vdd = env.vdd
     nodeset = "" if cm_start is None else f".nodeset v(xvco.cm)={cm_start * vdd:.3f}"
     spans = windows(len(levels), hold, warm_up)
+    supplies = [vdd if level.vdd is None else level.vdd for level in levels]
+    stepped = any(level.vdd is not None for level in levels)
     band_sources = "\n".join(
-        f"vb{index} b{index} 0 {pwl(spans, [vdd * bits(level.band, 5)[index] for level in levels])}"
+        f"vb{index} b{index} 0 {pwl(spans, [supply * bits(level.band, 5)[index] for supply, level in zip(supplies, levels)])}"
         for index in range(5))
     body = f"""
 vvi vi 0 {pwl(spans, [level.vi for level in levels])}
 vvp vp 0 {pwl(spans, [level.vp for level in levels])}
 {band_sources}
-{surroundings(vdd)}
+{surroundings(vdd, pwl(spans, supplies) if stepped else None)}
 xvco vdd 0 outp outn vp vi b0 b1 b2 b3 b4 ibias en vco_core
 {nodeset}
 """

@@ -1,4 +1,10 @@
 # Oscillator band bench
+#
+# Supply pushing (R15) adds one transient at the band nearest 960 MHz: the supply at
+# VDD + 20 mV from the operating point through the warm-up, then at VDD - 20 mV, held five
+# times, 355 ns at 20 ps: 20,862, 18,115 and 21,741 points at tt, ss and ff, 75 to 80 s of
+# one core each (about 1.3 core-minutes a corner, measured with other runs sharing the
+# machine), against 843 to 1,070 s for the whole bench.
 
 import sys
 from pathlib import Path
@@ -25,6 +31,13 @@ EXTRA_HOLDS = {3: 1, 4: 2}
 STEP = 20e-12                    # 50 points a cycle at 1 GHz
 DELTA = 0.05
 EQUATION_CODES = (0, 16, 31)   # top, middle and bottom bands: the equation beside the transient
+# Supply pushing: VDD +- 20 mV. After a supply step the frequency settles with a time
+# constant near 15 ns at tt (the varactor gates' and bank plates' bias RCs): 2.8, 0.45 and
+# 0.09 MHz short of its final value in the first three holds, of a 14 MHz step. The lower
+# level is held five times; the last hold is read and the change from the hold before it
+# is printed as pushing_settle_pct, a share of the step.
+PUSH_DELTA = 0.02
+PUSH_HOLDS = 5
 
 
 def extra_holds(before, after):
@@ -131,6 +144,30 @@ def main():
     top, bottom = at_mid[EQUATION_CODES[0]], at_mid[EQUATION_CODES[-1]]
     print(f"bank_c1_ratio = {bottom.c1 / top.c1:.3f}")
     print(f"bank_c2_ratio = {bottom.c2 / top.c2:.3f}")
+    pushing(env, near)
+
+
+def pushing(env, band):
+    """Supply pushing at band: f at VDD + PUSH_DELTA and VDD - PUSH_DELTA, slope in MHz/V.
+
+    On the chip vi is held by C_I against ground, so it stays at vmid of the nominal supply;
+    vp is held at vref, VDD/2 of each supply. Everything that the chip supplies from VDD
+    moves with it: the core, the bias cell and its taps, the buffer, the divider, the
+    serializer's clock input, the enable and the band bits (oscillator.deck).
+    """
+    vdd = env.vdd
+    vmid = 0.5 * vdd
+    high, low = vdd + PUSH_DELTA, vdd - PUSH_DELTA
+    levels = [oscillator.Level(band, vmid, high / 2, high)]
+    levels += [oscillator.Level(band, vmid, low / 2, low)] * PUSH_HOLDS
+    measured = oscillator.frequencies(env, "pushing", levels, HOLD, SETTLE, STEP, WARM_UP)
+    f_high, f_low = measured[0], measured[-1]
+    settle = abs(measured[-1] - measured[-2]) / abs(f_high - f_low) * 100
+    print(f"pushing_band = {band}")
+    print(f"pushing_f_lo_mhz = {f_low / 1e6:.3f}")
+    print(f"pushing_f_hi_mhz = {f_high / 1e6:.3f}")
+    print(f"pushing_mhz_per_v = {(f_high - f_low) / (2 * PUSH_DELTA) / 1e6:.2f}")
+    print(f"pushing_settle_pct = {settle:.2f}")
 
 
 if __name__ == "__main__":
