@@ -8,9 +8,9 @@ CORNERS := tt ss ff
 CORNER ?= tt
 CELLS := vco_core vco_buf tspc_div2 pfd cp loop_filter bias
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-BLOCK_BENCHES := bias_zout lf_switch div_range bank_bit cp_droop loop_gain vco_drift
+BLOCK_BENCHES := bias_zout lf_switch div_range bank_bit cp_droop loop_gain vco_drift pump_charge pushing_split buf_duty
 
-.PHONY: all netlist loop loop-locked loop-behavioural bands pfd-cp blocks test check plots bist model budget layout datasheet corner-ok
+.PHONY: all netlist pump-table loop loop-locked loop-behavioural bands pfd-cp blocks crossings test check plots bist model budget layout datasheet corner-ok
 all: netlist
 
 # Leaf cells: xschem to SPICE
@@ -44,6 +44,16 @@ pfd-cp: corner-ok netlist
 
 blocks: corner-ok netlist
 	@for bench in $(BLOCK_BENCHES); do signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; done
+
+# The band bench once at five crossings of the slow and fast corners (outside CI; note 026)
+crossings: netlist
+	$(PYTHON) benches/crossings.py
+
+# The pump-current table by band (rtl/pump_table.svh, a generated file, committed): the band
+# and pump benches at tt, ss and ff, then the generator
+pump-table: netlist
+	signoff sim $(CONFIG) vco_bands pump_charge --corner tt,ss,ff --out build/signoff/pump_table
+	$(PYTHON) benches/pump_table.py --bands build/signoff/pump_table --pumps build/signoff/pump_table
 
 # Plots from the last whole `signoff run signoff/ferband.toml` (generated files, committed)
 RUN ?= build/signoff/ferband

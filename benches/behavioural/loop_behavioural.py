@@ -23,14 +23,14 @@ def log(message):
     print(f"loop_behavioural: {message}", flush=True)
 
 
-def settling_deck(env, f0, kp, ki, vi, vref, reference_edges, quiet_until):
+def settling_deck(env, f0, kp, ki, vi, vref, reference_edges, quiet_until, codes):
     vdd = env.vdd
     # Pumps enabled from the operating point: their bias has settled there, and the detector
     # gets no edge until the reference starts.
     body = f"""
 .include {HERE / 'vco_div16.spice'}
 .include {HERE / 'ferband_behav.spice'}
-{loop.controls(env, reference_edges, f"vcpen cp_en 0 {vdd}")}
+{loop.controls(env, reference_edges, f"vcpen cp_en 0 {vdd}", codes)}
 * The divider's output is held low until a quarter period before its first edge: a lone
 * feedback edge would leave dn on until the first reference edge.
 xpll vdd 0 ref fb ci0 ci1 ci2 ci3 cpp0 cpp1 cpp2 cpp3 cp_en preset force_lo force_hi en ferband_behav
@@ -53,7 +53,8 @@ def main():
     # measure the oscillator: band, preset vi and K_I by the search, K_P at vref
     band, vi, ki, (levels, values) = loop.find_presets(env)
     kp = loop.proportional_gain(env, band, vi)
-    log(f"K_P {kp / 1e6:.1f} MHz/V at vref")
+    codes = loop.pump_codes(band)
+    log(f"K_P {kp / 1e6:.1f} MHz/V at vref; pump codes I {codes[0]}, P {codes[1]} (entry {band >> 2})")
 
     # read f0 off the vi curve that set the preset
     f0 = fits.value_at(levels, values, vi)
@@ -69,7 +70,7 @@ def main():
     log(f"reference: first edge {first_edge * 1e9:.2f} ns, {cycles} cycles to {stop * 1e9:.0f} ns")
 
     # run the loop from its operating point with the 1 ns phase step
-    body, saves = settling_deck(env, f0, kp, ki, vi, vref, reference_edges, quiet_until)
+    body, saves = settling_deck(env, f0, kp, ki, vi, vref, reference_edges, quiet_until, codes)
     started = time.monotonic()
     data = spicerun.transient(env, "loop_behavioural", body, stop, loop.STEP, saves)
     wall = time.monotonic() - started
@@ -95,6 +96,8 @@ def main():
     print(f"kp_mhz_per_v = {kp / 1e6:.2f}")
     print(f"ki_mhz_per_v = {ki / 1e6:.2f}")
     print(f"band = {band}")
+    print(f"code_integral = {codes[0]}")
+    print(f"code_proportional = {codes[1]}")
     print(f"vi_preset_v = {vi:.4f}")
     print(f"vref_v = {data['v(xpll.vref)'][0]:.4f}")
     print(f"initial_error_ps = {offsets[0] * 1e12:.1f}")

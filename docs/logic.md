@@ -25,9 +25,35 @@ integral span of that end band (D12). The model's lock-time bench must fail whil
 
 ## Lock detection
 
-`lock` sets on two consecutive 256-cycle counts within one count of 256. It clears, and
-`lost_lock` rises, on a count three or more away in 256 cycles or two away in 64 cycles,
-and also when vi stays outside vlo..vhi, as seen by two comparators on vi (D11). A held
-frequency does not prove a held loop: once vi rails, the proportional path alone keeps the
-count at 256 with a large static phase error. `lost_lock` starts a new search when that is
-enabled.
+Two free-running 12-bit counters, one on feedback edges and one on reference edges, are
+never reset while the loop runs. Their difference d = fb_count − ref_count is taken modulo
+4096 and read as a signed number, sampled in the reference domain once a reference cycle
+(the feedback counter crosses through a synchroniser of Gray code). A locked loop holds d
+still: it can move by one count as an edge pair straddles a sample.
+
+- `lock` sets when d stays within ±1 of its value at the start of a 512-cycle window for
+  the whole window. The value at that start is kept as d_lock.
+- `lock` clears, and `lost_lock` rises, when d moves two counts or more from d_lock, and
+  also when vi stays outside vlo..vhi, as seen by two comparators on vi (D11).
+- `lost_lock` starts a new search when that is enabled.
+
+The window compares edges, not counts of fixed windows, so it sees any slip in time: a
+loop 0.5 % off moves d by one count every 200 reference cycles and never stays within ±1
+over 512 cycles; a loop 0.1 % off may set `lock` for a window but moves d by 2 within
+2,000 cycles and raises `lost_lock`. Two windows of a fixed count each within one count of
+256, the rule of the plan, set `lock` on a loop 0.5 % fast (257.28 edges a window read 257
+or 258) and never clear it. A held frequency does not prove a held loop either: once vi
+rails, the proportional path alone keeps the counts level with a large static phase error,
+which is why the vi comparators stay.
+
+The logic bench runs these cases around the model, and until it does they stand in
+`signoff/pending` under `r18_lock_rule`:
+
+| case | expected |
+|---|---|
+| reference 0.5 % above the locked frequency, loop open | `lock` never sets |
+| reference 0.1 % above the locked frequency, loop open | `lock` does not stay set: `lost_lock` rises within 2,100 reference cycles of any `lock` |
+| locked loop, then two feedback edges swallowed (the loop slips two cycles) | `lost_lock` rises within 512 reference cycles of the second |
+| locked loop, one feedback edge swallowed | d moves by one, inside the ±1 band: `lock` holds (one slip alone is not told from an edge pair straddling a sample) |
+| locked loop, held 20,000 reference cycles | `lock` sets within 2 windows and never clears |
+| the counters wrap (4096) while locked | `lock` holds across the wrap |
