@@ -29,7 +29,10 @@
 # AC decks, 10.7 to 14.1 minutes wall and about 13 core-minutes each; the five crossings
 # took 27.6 minutes wall and 51.0 core-minutes (slow_cold stops at its operating point in
 # 20 s, docs/notes/026-vco-bands-at-crossings.md). The five deck benches: one ngspice run
-# each per crossing, DECK_COST.
+# each per crossing, about 6 core-minutes a crossing (pfd_cp 2.6 to 3.8 minutes, div_range
+# 0.3 to 1.7, bias_zout 0.5 to 2.0, lf_switch 0.5, cp_droop under 0.2); at the five
+# crossings they took 28.3 core-minutes, one run at a time in 28.4 minutes wall
+# (docs/notes/028-blocks-at-crossings.md).
 #
 # Exit status: 0 when every run finished and met every row, 1 when a row is missed, 2 when
 # a run failed or its figures could not be read.
@@ -72,7 +75,8 @@ ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation
                    r"Unable to open input file|Message: .*(failed to|cannot open|mismatched)|"
                    r"^Too (few|many) parameters for subcircuit")
 FAILED_MEASURE = re.compile(r"\s*(?:error: measure\s+(\S+)|\.?meas(?:ure)?\s+\w+\s+(\S+).*failed!)", re.I)
-WARNING = re.compile(r"(?m)^Warning(?: from checkvalid: (.*)|: ((?:upper|lower) limit .*)| : (IC on non-existent node .*))")
+WARNING = re.compile(r"(?m)^Warning(?: from checkvalid: (.*)|: ((?:upper|lower) limit .*)|"
+                     r" : (IC on non-existent node .*))")
 FOLLOW_ON = re.compile(r"RHS .* invalid|no such variable|is not available|Can't evaluate|Undefined parameter")
 VALUE = re.compile(r"\s*(?:(?:const|[a-z]+\d+)\.)?([A-Za-z_]\w*)\s*=\s*(\S*)(.*)")
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
@@ -313,7 +317,8 @@ def deck_cells_netlist(config, name, cells, root=ROOT, kit=None):
 def deck_text(corner, body, kit=None):
     """run.sp: the crossing's header (its first line is the title), the cells, the deck, then vdd."""
     spares = ".param " + " ".join(f"signoff_spare{number}=0" for number in range(100))
-    return header(corner, kit) + "\n".join([".include cells.spice", body, f".param vdd={corner['vdd']}", spares]) + "\n.end\n"
+    lines = [".include cells.spice", body, f".param vdd={corner['vdd']}", spares]
+    return header(corner, kit) + "\n".join(lines) + "\n.end\n"
 
 
 def prepare_deck(corner, config, name, out=OUT):
@@ -348,7 +353,8 @@ def failed_measures(text):
 def log_errors(text):
     """The lines of an ngspice log that void its run (a failed measure is not among them)."""
     follow_on = {f"undefined parameter [{name}]" for name in failed_measures(text)}
-    text = re.sub(r"(?m)^(Error on line.*)\n(.*)\n(.*)", lambda match: f"Error: {match[3].strip()}: {match[2].strip()}", text)
+    text = re.sub(r"(?m)^(Error on line.*)\n(.*)\n(.*)",
+                  lambda match: f"Error: {match[3].strip()}: {match[2].strip()}", text)
     return [line.strip()[:200] for line in text.split("\n")
             if ERROR.search(line) and not FAILED_MEASURE.match(line) and line.strip().lower() not in follow_on]
 
@@ -359,7 +365,8 @@ def deck_fault(text, body, temp):
     failed = failed_measures(text)
     reused = [name for name in failed if len(re.findall(rf"(?i)(?<![\w.]){re.escape(name)}\b", body)) > 1]
     temperatures = {float(value) for value in re.findall(r"Doing analysis at TEMP = (\S+)", text)}
-    causes = [line for line in errors if not FOLLOW_ON.search(line)] + re.findall(r"(?m)^Error: (measure.*no such vector.*)", text)
+    causes = [line for line in errors if not FOLLOW_ON.search(line)]
+    causes += re.findall(r"(?m)^Error: (measure.*no such vector.*)", text)
     if causes or (errors and not reused):
         return "ngspice: " + "; ".join((causes or errors)[:2])
     if reused:
@@ -425,7 +432,7 @@ def read_deck_run(folder, body, temp, patterns, deck_rows):
 
 
 def bench_rows(limits, bench):
-    """The rows that one run of a bench at a crossing stands for: its figures' rows less mismatch and corner-bound ones."""
+    """The rows that one run of a bench at a crossing stands for, less mismatch and corner-bound ones."""
     result = []
     for spec in limits.get("spec", []):
         owner, _, figure = spec.get("figure", "").partition(".")

@@ -115,8 +115,9 @@ make check             # netlists from xschem, the measurement tests, the config
 `make bands`, `make pfd-cp` and `make blocks` run the oscillator bands, the detector and
 pump bench and the block benches at one corner. `make pump-table` runs the band bench and
 the pumps' block bench `pump_charge` at tt, ss and ff and regenerates the pump-current
-table by band, `rtl/pump_table.svh`, from them. `make crossings` runs the band bench at the
-crossings of process, supply, temperature and passives outside the locked corners. `make loop-locked` runs the loop bench and
+table by band, `rtl/pump_table.svh`, from them. `make crossings` runs the band bench and the
+block decks at the crossings of process, supply, temperature and passives outside the
+locked corners (notes 026 and 028). `make loop-locked` runs the loop bench and
 then its locked run at 5 ps (about an hour a corner), and `make loop-behavioural` the
 fallback settling run. `make plots` draws the tuning curves and the lock transient from the
 last whole sign-off run. `make bist`, `model`, `budget`, `layout`

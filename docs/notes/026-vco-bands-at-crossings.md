@@ -157,3 +157,7 @@ The crossings therefore do not follow from the locked corners, and the crossing 
 their reason. After a fix, `make crossings` has to run again: the five crossings, with
 slow_cold running without a shunt. A crossing that a block cannot meet has to be kept as a
 row or listed.
+
+The other blocks' shortest benches (`pfd_cp`, `div_range`, `bias_zout`, `lf_switch`,
+`cp_droop`) ran at the same five crossings. Their figures and faults are in
+`028-blocks-at-crossings.md`.
