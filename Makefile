@@ -45,7 +45,8 @@ pfd-cp: corner-ok netlist
 blocks: corner-ok netlist
 	@for bench in $(BLOCK_BENCHES); do signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; done
 
-# The band bench once at five crossings of the slow and fast corners (outside CI; note 026)
+# The band bench and the block decks at the crossings: slow and cold, fast and hot at low
+# supply, passives against transistors (outside CI; notes 026 and 028)
 crossings: netlist
 	$(PYTHON) benches/crossings.py
 
