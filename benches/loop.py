@@ -1,4 +1,12 @@
 # Closed-loop bench on transistors
+#
+# The band search and the oscillator's gains (eight short oscillator runs), two free runs of
+# 200 ns, the settling run (a 1 ns phase step, 100 reference cycles at 20 ps), then the
+# first-cycle prediction: pump_charge's first event at the loop's codes and offset with the
+# oscillator on vp and vi, and the oscillator's f(vp) at the preset vi.
+# Cost a corner (CI run of 1cc8af0, schematic): the settling run 95,000 to 117,000 points in
+# 820 to 1,150 s; the prediction 10,000 to 12,300 points and about 65 s of f(vp), 170 to 210
+# s; 22 to 30 minutes a corner in all, on one core with the other benches sharing the machine.
 
 import argparse
 import sys

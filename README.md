@@ -27,26 +27,49 @@ port by port.
 ## Results
 
 Figures from the schematic: transistors with junction areas and estimated wire loads; no
-layout is drawn yet. They come from one `.ci/run` of commit 45cb541 in a fresh clone with
-an empty HOME, whose `signoff run signoff/ferband.toml` ran every bench at tt, ss and ff,
-with 20 mismatch samples at tt (verdict SIGNOFF OPEN, exit 0). The whole run took 1,744 s
-on eight cores, with one other single-threaded simulation sharing the machine, and its
-benches used 165 core-minutes of processor time (9,945 s), as `.ci/run` prints them. A
-second `.ci/run` of commit 37c42c7, with two other simulations sharing the machine, gave
-the same figures in 2,036 s and 180 core-minutes. Each row names its bench. Open rows are listed, with their reasons, in `signoff/pending`.
+layout is drawn yet. They come from one `.ci/run` of commit 1cc8af0 in a fresh clone with
+an empty HOME, whose `signoff run signoff/ferband.toml` ran every bench with a row at tt,
+ss and ff, with 20 mismatch samples at tt (verdict SIGNOFF OPEN, exit 0). The whole run
+took 1,792 s on eight cores, with other simulations sharing the machine for its first
+quarter hour, and its benches used 187 core-minutes of processor time (11,249 s), as
+`.ci/run` prints them. Each row names its bench. Open rows are listed, with their reasons,
+in `signoff/pending`. Every row with a figure is met.
 
 | row | limit | tt | ss | ff | bench (schematic) |
 |---|---|---|---|---|---|
 | band_low | ≤ 900 MHz | 735.95 | 667.75 | 836.98 | `vco_bands` |
 | band_high | ≥ 1000 MHz | 1261.84 | 1151.11 | 1418.48 | `vco_bands` |
 | band_overlap | ≥ 0.25 steps | 6.804 | 6.145 | 8.432 | `vco_bands` |
-| static_phase_error | ±150 ps | −13.4 | 18.4 | −25.1 | `pfd_cp` |
-| static_phase_error_mismatch | ±150 ps | −75.9 to 58.5 | | | `pfd_cp`, 20 samples at tt |
-| lock_typical | ≤ 50 ps | 1.45 | | | `loop`, settling run |
-| lock | ≤ 50 ps | 1.45 | 11.43 | 11.18 | `loop`, settling run |
-| det_jitter | ≤ 12 ps pp | 1.38 | 2.16 | 1.20 | `loop`, settling run |
-| ref_spur | ≤ −35 dBc | −61.72 | −57.55 | −64.72 | `loop`, settling run |
-| power | ≤ 16 mW | 9.23 | | | `loop`, settling run |
+| static_phase_error | ±150 ps | −66.7 | 79.0 | −71.6 | `pfd_cp`, pump codes 3 and 7 |
+| static_phase_error_mismatch | ±150 ps | −118.8 to 98.3 | | | `pfd_cp`, codes 3 and 7, 20 samples at tt |
+| lock_typical | ≤ 50 ps | 1.02 | | | `loop`, settling run |
+| lock | ≤ 50 ps | 1.02 | 9.44 | 12.63 | `loop`, settling run |
+| det_jitter | ≤ 12 ps pp | 1.98 | 2.13 | 1.66 | `loop`, settling run |
+| ref_spur | ≤ −35 dBc | −57.21 | −56.04 | −59.26 | `loop`, settling run |
+| power | ≤ 16 mW | 9.27 | | | `loop`, settling run |
+
+Figures that no row gates, from the same run:
+
+| figure | tt | ss | ff | bench (schematic) |
+|---|---|---|---|---|
+| supply pushing, band nearest 960 MHz (`pushing_mhz_per_v`) | −356.86 MHz/V (band 12) | −385.68 (band 8) | −226.90 (band 24) | `vco_bands` |
+| clk_out duty over the locked window (`duty_pct`) | 49.07 % | 49.25 % | 49.56 % | `loop` |
+| high half less low half (`duty_error_ps`) | −19.46 ps | −15.59 ps | −9.08 ps | `loop` |
+| first-cycle correction of the 1 ns step (`first_cycle_correction`) | 0.2851 | 0.2170 | 0.3215 | `loop` |
+| the same predicted by the pump bench's event (`first_cycle_predicted`) | 0.2892 | 0.2260 | 0.3168 | `loop` (`pump_charge`'s functions) |
+| static phase error at pump code 8, vmid (`phase_error_c8_mid_ps`) | 10.2 ps | 18.4 ps | 1.0 ps | `pfd_cp` |
+
+What the benches cost (one core each; CI's from the files of the run above, the others from
+their own runs, as their headers state them):
+
+| bench | where it runs | cost |
+|---|---|---|
+| `loop` | CI, tt/ss/ff | 22 to 30 minutes a corner: a settling run of 95,000 to 117,000 points, then about 3 minutes of first-cycle prediction |
+| `vco_bands` | CI, tt/ss/ff | 12.6 to 17 minutes a corner; the supply pushing adds about 1.3 of them |
+| `pfd_cp` | CI, tt/ss/ff and 20 samples at tt | about 3.3 minutes a run, 8 transients; 76 core-minutes in all |
+| `pump_charge` | `make pump-table`, `make blocks` | 9 to 10 core-minutes a corner |
+| `pushing_split`, `buf_duty` | `make blocks` | 4.5 to 6, and about 10.5 core-minutes a corner |
+| `make crossings` | outside CI | about 51 core-minutes for the band bench at five crossings, about 28 for the five block decks |
 
 The stretch row for power (8 mW) is missed: the oscillator core alone draws 6.70 mA at tt
 and 7.04 mA at ss (block bench `loop_gain`, operating point) for a small-signal loop gain of
@@ -64,44 +87,80 @@ at ff. The design equations (`ferband_meas/rcosc.py`, with R, C, R1_eff and Cp r
 operating point by `benches/core_ac.py`) give the simulated frequency within −3.57 to
 +0.15 % at vlo and +0.34 to +4.59 % at vhi, over bands 0, 16 and 31 at the three corners:
 the aim of 2 % is missed at vhi, where the swing smears the varactors' C-V step
-(`docs/notes/018-vco-span-under-large-signal.md`). The tuning curves are in
-`docs/plots/tuning-curves.png`, drawn from this run's logs by `make plots`.
+(`docs/notes/018-vco-span-under-large-signal.md`; pending as `r14_equation_vhi`). The
+tuning curves are in `docs/plots/tuning-curves.png`, drawn from this run's logs by `make
+plots`. The supply pushes the oscillator harder than vi tunes it at tt and ss; the
+varactor bias taps, fractions of VDD, give 83 % of it at tt and the core's current sources
+most of the rest (block bench `pushing_split`, `docs/notes/025-vco-supply-pushing.md`).
+
+At the crossings outside the locked corners (`make crossings`, outside CI, schematic,
+notes 026 and 028) two faults stand open: band_low is missed with bcs passives at 125 °C
+and 1.14 V (910.16 MHz at fast MOS, 911.28 at slow MOS), because the bands rise with
+temperature and the bank was sized at ff, which is cold; and at slow MOS, 1.14 V, −40 °C
+the oscillator, divider and detector benches find no operating point, because the
+divider's TSPC stages and the pump bench's vi have no DC path there. Both are in
+`signoff/pending`.
+
+The pumps (`pump_charge`, block bench, run at tt, ss and ff outside CI on the working tree
+of 2026-12-23 on ef41575, its first event at codes 4 and 8, schematic;
+`docs/notes/024-pump-charge-and-loop-gain.md`; the bench now takes its band's table entry). A steady event carries
+0.62 to 0.81 of I·Δt into vp and 0.90 to 1.03 into vi, and vp decays with about 15 ns with
+the oscillator's varactors on it. The first event after the pumps are enabled carries about
+twice the charge of a later one (153.7 against 74.7 fC into vp at 1 ns, tt): the steering
+follows the detector while the output switches are open. That fault, pending as
+`r20_first_event_after_enable`, is why the loop's first cycle takes out more of its step
+than the DC currents predict; the loop bench's first cycle agrees with the pump bench's
+prediction within 4.2 % at every corner.
+
+The pump currents come from the chip's table by band[4:2], `rtl/pump_table.svh`, the
+register block's reset values, generated by `benches/pump_table.py` from the band bench's
+K_I and K_P at every fourth band and the pump bench's steady events at tt, ss and ff (runs
+of the working tree of 2026-12-23 on ef41575, schematic). On the loop's linear equations
+(`ferband_meas/pll_linear.py`) every entry places the closed-loop −3 dB between 2.23 and
+3.53 MHz with 56° or more of phase margin at both its bands at every corner, near 3 MHz at
+tt; these are predictions from fitted figures, not the model bench's rows, which are not
+built yet. The integral code is 3 or more: at code 2 the static phase error reached
+−140.2 ps over the 20 mismatch samples (`pfd_cp` at tt with proportional code 4, working tree of 2026-12-23 on ef41575) and
++151.5 ps at fast MOS, 1.26 V, 125 °C (`make crossings`), against ±150 ps.
 
 The detector (`pfd`) is built of static latches, so every node has a DC path and the
 whole PLL has an operating point. Its reset pulse is 182 ps at tt, 260 ps at ss and 129 ps
 at ff (`pfd_cp`, same run; `docs/notes/022-pfd-static-reset-width.md`). `pfd_cp` joins the
 detector to both pumps directly and starts each run from its operating point with vi held
-by `.ic`; every operating point of that bench converged by gmin stepping.
+by `.ic`.
 
 The closed loop locks on transistors at tt, ss and ff. Each of its runs starts from the
-operating point with vi at the preset; the loop's operating point converged by source
-stepping at every corner, with no transient fallback. Two free runs of 200 ns trim vi and
-time the feedback edges, and the settling run then applies the 1 ns phase step and runs
-100 reference cycles at one fixed step of 20 ps (about 50 points a cycle). The offset
-settles inside 50 ps after cycle 26, 18 and 34 of 100 (tt/ss/ff), and every loop row is
-read over the last 20 cycles of that run. It ran at band 13, 7 and 23 with K_I 293.8,
-309.4 and 275.9 MHz/V and K_P 80.4, 78.4 and 74.4 MHz/V (loop bench, at the preset vi and
-at vref), the integral pump at code 4 and the proportional at code 8. The settling runs
-took 1,194 s (tt, 109,077 points), 971 s (ss, 95,371) and 1,273 s (ff, 116,651), 10.2 to
-10.9 ms a point with the corners in parallel, and each free run about 2.5 minutes. The lock
-transient at tt is `docs/plots/lock-transient.png`, drawn from this run's trace by `make
-plots`.
+operating point with vi at the preset. Two free runs of 200 ns trim vi and time the
+feedback edges, and the settling run then applies the 1 ns phase step and runs 100
+reference cycles at one fixed step of 20 ps (about 50 points a cycle). The offset settles
+inside 50 ps after cycle 20, 14 and 26 of 100 (tt/ss/ff), and every loop row is read over
+the last 20 cycles of that run. It ran at band 13, 7 and 23 with the table's codes
+(integral 4, 3 and 4; proportional 11, 8 and 15), K_I 293.8, 309.4 and 275.9 MHz/V and
+K_P 87.6, 88.0 and 78.9 MHz/V (loop bench, at the preset vi and at vref). The settling runs
+took 1,085 s (tt, 108,974 points), 822 s (ss, 95,365) and 1,154 s (ff, 116,581), and the
+first-cycle prediction about 3 minutes a corner. clk_out's duty error comes from the
+core's single-ended even harmonic, which the buffer slices on one side, not from the buffer's
+thresholds or the serializer load (block bench `buf_duty`, `docs/notes/027-vco-buf-duty.md`).
+The lock transient at tt is `docs/plots/lock-transient.png`, drawn from this run's trace
+by `make plots`.
 
 Jitter and the spur are checked at 200 points a cycle by `make loop-locked`, which adds a
 locked run at 5 ps started in lock from the settling run, with the trapezoidal shift of the
 oscillator taken out, and keeps its 20-cycle window only if the offset drifts less than
-1 ps across it. At tt (commit 45cb541, schematic) it led in over 40 cycles, drifted
-0.79 ps, and read a TIE of 0.87 ps pp, a spur of −61.30 dBc and a largest offset of
-0.60 ps. At ss (commit 37c42c7) the offset still drifted 1.76 ps across the window, so it
-was not kept (TIE 1.52 ps pp, spur −57.36 dBc), and at ff no run has finished (pending as
-`r3_locked_run`, `docs/notes/023-loop-from-operating-point.md`).
+1 ps across it. At tt (commit 45cb541, pump codes 4 and 8, schematic) it led in over 40
+cycles, drifted 0.79 ps, and read a TIE of 0.87 ps pp, a spur of −61.30 dBc and a largest
+offset of 0.60 ps. At ss (commit 37c42c7) the offset still drifted 1.76 ps across the
+window, so it was not kept (TIE 1.52 ps pp, spur −57.36 dBc), and at ff no run has
+finished (pending as `r3_locked_run`, `docs/notes/023-loop-from-operating-point.md`). It
+has not been run at the table's codes.
 
 The fallback that the specification allows where a corner's transistor loop runs over 30
 minutes is ready as `make loop-behavioural`: the same settling run with a behavioural
 oscillator and divider whose f0, K_P and K_I come from the oscillator runs of that bench at
-its corner. One run of it at each corner (the tree of f364c10, schematic) settled
-inside 50 ps after cycle 31, 24 and 36 with lock errors of 2.80, 11.19 and 11.85 ps, each
-settling run taking about 280 s. No corner needs it today.
+its corner. One run of it at each corner (the tree of f364c10, pump codes 4 and 8,
+schematic) settled inside 50 ps after cycle 31, 24 and 36 with lock errors of 2.80, 11.19
+and 11.85 ps, each settling run taking about 280 s. No corner needs it today, and it has
+not been run at the table's codes.
 
 ## Running it
 
