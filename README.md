@@ -33,7 +33,9 @@ ss and ff, with 20 mismatch samples at tt (verdict SIGNOFF OPEN, exit 0). The wh
 took 1,792 s on eight cores, with other simulations sharing the machine for its first
 quarter hour, and its benches used 187 core-minutes of processor time (11,249 s), as
 `.ci/run` prints them. Each row names its bench. Open rows are listed, with their reasons,
-in `signoff/pending`. Every row with a figure is met.
+in `signoff/pending`. Every row with a figure is met. A second `.ci/run`, of commit 372066c
+(README, pending list, the crossings script and comments changed since 1cc8af0), gave the
+same figures in 2,183 s and 211 core-minutes, with `make loop-locked` running beside it.
 
 | row | limit | tt | ss | ff | bench (schematic) |
 |---|---|---|---|---|---|
