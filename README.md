@@ -153,8 +153,10 @@ oscillator taken out, and keeps its 20-cycle window only if the offset drifts le
 cycles, drifted 0.79 ps, and read a TIE of 0.87 ps pp, a spur of −61.30 dBc and a largest
 offset of 0.60 ps. At ss (commit 37c42c7) the offset still drifted 1.76 ps across the
 window, so it was not kept (TIE 1.52 ps pp, spur −57.36 dBc), and at ff no run has
-finished (pending as `r3_locked_run`, `docs/notes/023-loop-from-operating-point.md`). It
-has not been run at the table's codes.
+finished (pending as `r3_locked_run`, `docs/notes/023-loop-from-operating-point.md`). At
+tt with the table's codes (integral 4, proportional 11; tree of 372066c) the offset drifted
+1.50 ps across the window, so it was not kept (TIE 1.41 ps pp, spur −56.87 dBc, largest
+offset 1.89 ps, duty 49.06 %); it has not been run at ss or ff at those codes.
 
 The fallback that the specification allows where a corner's transistor loop runs over 30
 minutes is ready as `make loop-behavioural`: the same settling run with a behavioural
