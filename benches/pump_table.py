@@ -17,12 +17,10 @@ import subprocess
 import sys
 from pathlib import Path
 
-import numpy
-
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from ferband_meas import MeasureError, logparse, pumptable  # noqa: E402
+from ferband_meas import MeasureError, events, logparse, pumptable  # noqa: E402
 
 CORNERS = ("tt", "ss", "ff")
 GAIN_BANDS = range(0, 32, 4)
@@ -50,7 +48,7 @@ def slope(values, label, code):
     """Least-squares slope of a figure against the signed offset, both signs, every offset."""
     offsets = [sign * offset * 1e-12 for sign in (1, -1) for offset in OFFSETS_PS]
     figures = [values[f"{label}_c{code:02d}_o{sign}{offset:04d}"] for sign in "pm" for offset in OFFSETS_PS]
-    return float(numpy.polyfit(offsets, figures, 1)[0])
+    return events.slope(offsets, figures)[0]
 
 
 def pump_gains(path):
