@@ -698,3 +698,19 @@ C {sg13g2_pr/cap_cpara.sym} 0 2200 0 0 {name=CWvbpc model=cparasitic C=3f spicep
 T {wire 3f} 40 2240 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 0 2170 0 0 {name=l339 lab=vbpc}
 C {devices/lab_pin.sym} 0 2230 0 0 {name=l340 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 2200 0 0 {name=MPHO l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.36p ad=0.76p ps=9.36u pd=4.76u}
+T {en low: osp held at dum, so no charge is parked for the enable; 4u carries the code-15 current} 360 2240 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 340 2170 0 1 {name=l341 lab=osp}
+C {devices/lab_pin.sym} 300 2200 0 0 {name=l342 lab=en}
+C {devices/lab_pin.sym} 340 2230 0 1 {name=l343 lab=dum}
+C {devices/lab_pin.sym} 340 2200 0 1 {name=l344 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 2200 0 0 {name=MNHO l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.36p ad=0.76p ps=9.36u pd=4.76u}
+T {en low: osn held at dum, as osp} 680 2240 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 660 2170 0 1 {name=l345 lab=osn}
+C {devices/lab_pin.sym} 620 2200 0 0 {name=l346 lab=enb}
+C {devices/lab_pin.sym} 660 2230 0 1 {name=l347 lab=dum}
+C {devices/lab_pin.sym} 660 2200 0 1 {name=l348 lab=vss}
