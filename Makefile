@@ -6,11 +6,11 @@ PYTHON ?= python3
 CONFIG := signoff/ferband.toml
 CORNERS := tt ss ff
 CORNER ?= tt
-CELLS := vco_core vco_buf tspc_div2 pfd cp loop_filter bias
+CELLS := vco_core vco_buf tspc_div2 pfd cp loop_filter bias vi_mon
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-BLOCK_BENCHES := bias_zout lf_switch div_range bank_bit cp_droop loop_gain vco_drift pump_charge pushing_split buf_duty
+BLOCK_BENCHES := bias_zout lf_switch div_range bank_bit cp_droop loop_gain vco_drift pump_charge pushing_split buf_duty vi_mon
 
-.PHONY: all netlist pump-table loop loop-locked loop-behavioural bands pfd-cp blocks crossings test check plots bist model budget layout datasheet corner-ok
+.PHONY: all netlist pump-table loop loop-locked loop-behavioural bands pfd-cp blocks crossings test check plots budget layout datasheet corner-ok
 all: netlist
 
 # Leaf cells: xschem to SPICE
@@ -69,6 +69,9 @@ test:
 check: netlist test
 	signoff validate $(CONFIG)
 
+# Logic, model and their benches (mk/*.mk)
+include $(wildcard mk/*.mk)
+
 # Later parts
-bist model budget layout datasheet:
+budget layout datasheet:
 	@echo "make $@: not built yet"; exit 1

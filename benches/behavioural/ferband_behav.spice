@@ -1,9 +1,9 @@
 * Ferband loop with behavioural oscillator and divider (bench only)
 
 * spice/ferband.spice with vco_core, vco_buf and div16 replaced by vco_div16_behav; bias,
-* detector, pumps, filter and the wire loads between them are the same.
+* detector, pumps, filter, the vi comparators and the wire loads between them are the same.
 .subckt ferband_behav vdd vss ref fb ci0 ci1 ci2 ci3 cpp0 cpp1 cpp2 cpp3
-+ cp_en preset force_lo force_hi en f0=960e6 kp=90e6 ki=280e6 vp0=0.6 vi0=0.6 tstart=0
++ cp_en preset force_lo force_hi en vi_low vi_high f0=960e6 kp=90e6 ki=280e6 vp0=0.6 vi0=0.6 tstart=0
 
 * references and bias currents
 xbias vdd vss en ibias_vco ibias_cpi ibias_cpp vref vmid vlo vhi bias
@@ -27,6 +27,9 @@ xcpp vdd vss up upb dn dnb vp ibias_cpp cpp0 cpp1 cpp2 cpp3 cp_en cp
 * integral capacitor, proportional RC and the preset and self-test switches
 xlf vdd vss vi vp vref vmid vlo vhi preset force_lo force_hi loop_filter
 
+* vi below vlo and above vhi, for the lock detector, which synchronises both
+xmon vdd vss vi vlo vhi en vi_low vi_high vi_mon
+
 * estimated wire loads of the nets between blocks, as in spice/ferband.spice
 xw_vi vi vss cparasitic C=10f
 xw_vp vp vss cparasitic C=10f
@@ -41,4 +44,9 @@ xw_up up vss cparasitic C=5f
 xw_upb upb vss cparasitic C=5f
 xw_dn dn vss cparasitic C=5f
 xw_dnb dnb vss cparasitic C=5f
+xw_mvi vi vss cparasitic C=5f
+xw_mvlo vlo vss cparasitic C=5f
+xw_mvhi vhi vss cparasitic C=5f
+xw_vilow vi_low vss cparasitic C=20f
+xw_vihigh vi_high vss cparasitic C=20f
 .ends ferband_behav

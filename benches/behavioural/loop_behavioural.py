@@ -33,8 +33,11 @@ def settling_deck(env, f0, kp, ki, vi, vref, reference_edges, quiet_until, codes
 {loop.controls(env, reference_edges, f"vcpen cp_en 0 {vdd}", codes)}
 * The divider's output is held low until a quarter period before its first edge: a lone
 * feedback edge would leave dn on until the first reference edge.
-xpll vdd 0 ref fb ci0 ci1 ci2 ci3 cpp0 cpp1 cpp2 cpp3 cp_en preset force_lo force_hi en ferband_behav
-+ f0={f0:.6e} kp={kp:.6e} ki={ki:.6e} vp0={vref:.5f} vi0={vi:.5f} tstart={quiet_until:.5e}
+xpll vdd 0 ref fb ci0 ci1 ci2 ci3 cpp0 cpp1 cpp2 cpp3 cp_en preset force_lo force_hi en vi_low vi_high
++ ferband_behav f0={f0:.6e} kp={kp:.6e} ki={ki:.6e} vp0={vref:.5f} vi0={vi:.5f} tstart={quiet_until:.5e}
+* vi_low and vi_high into a kit inverter each, for the logic's flip-flop D inputs
+xlowld lowld vi_low vddb 0 sg13g2_inv_1
+xhighld highld vi_high vddb 0 sg13g2_inv_1
 * Presets, held through the operating point and released at t = 0: vi and the inner plate
 * of C_I (after the kit's 55 mohm) at the preset, the detector's state latches cleared.
 * vp needs none, as it sits at vref through R_P there.
