@@ -1,0 +1,221 @@
+# Model
+
+The model is real-number SystemVerilog for Icarus Verilog 13 (`iverilog -g2012`,
+`timescale 1ns/1fs`): the detector, both pumps, the loop filter, the oscillator, the
+divider and the vi monitor, one block a file in `model/`, around the real logic
+(`rtl/ferband_logic.sv`) in `model/ferband_model.sv`. Every block reads one table file per
+corner, made from block benches. Its figures are the model's, never the transistors'.
+
+## Blocks and their equations
+
+Times are in seconds inside the blocks; `$realtime` is in ns.
+
+| file | ports | what it does |
+|---|---|---|
+| `pfd_model.sv` | in `ref_clk`, `fb_clk`; out `up`, `dn`, `reset`, `ref_time`, `fb_time` | tristate detector |
+| `charge_pump_model.sv` | parameter `PATH` (`"integral"` or `"proportional"`); in `up`, `dn`, `en`, `code[3:0]`, `sample`; out `current` (A, positive into the filter) | one pump |
+| `loop_filter_model.sv` | in `i_integral`, `i_proportional`, `preset`, `force_lo`, `force_hi` | C_I; R_P ‖ C_P to vref; switches |
+| `oscillator_model.sv` | in `en`, `band[4:0]`; out `clk` | phase accumulator |
+| `divider_model.sv` | in `clk`; out `out` | ÷16 |
+| `vi_monitor_model.sv` | out `vi_low`, `vi_high` | two comparators on vi |
+| `ferband_model.sv` | in `ref_clk`, `rst_n`, `addr`, `wdata`, `we`; out `rdata`, `clk_out`, `fb_clk`, and the logic's outputs | the chip, with assertions |
+| `model_table.svh` | | the table reader, included in every block |
+
+The pumps, the oscillator and the monitor read vi and vp through the functions of the
+filter instance named `filter` in the same enclosing module.
+
+**Detector.** A reference edge sets `up`, a feedback edge sets `dn`; once both are set
+they clear together after `t_reset_s`. Edges that arrive during the reset are lost.
+`ref_time` and `fb_time` hold the edges that set `up` and `dn`; the falling edge of
+`reset` marks a finished pair.
+
+**Pumps.** With I_up(code) and I_dn(code) the table's effective currents (the charge per
+event over the event's width; note 024), linear between measured codes, zero at code 0 and
+along the last measured segment above it:
+
+    i = up · D_up(v_out) · I_up(code) − dn · D_dn(v_out) · I_dn(code)      while en = 1, else 0
+    D_up(v) = D(v) above vmid, 1 at and below it
+    D_dn(v) = D(v) below vmid, 1 at and above it
+
+D is the table's droop factor, linear between its levels, zero outside them and at 0 V and
+VDD. It scales the direction that drives the output (vi or vp) towards its nearer rail,
+which is the direction the model bench measures it on (`benches/model_fit.py`,
+`droop_fit`); the other direction keeps its current at vmid, so a node at a rail is never
+held there by its own pump. The factor follows the output voltage: it is taken at each
+switching moment of `up`, `dn`, `en` or the code, at each edge of `sample` (the
+oscillator's clock, one a half cycle) while `up` or `dn` is on, and where the output
+reaches the first or the last droop level, where the direction driving it there stops
+(the pump wakes on the 1 fs grid just short of that level). Between these moments the
+current is constant, so the filter's solution stays exact and event-driven, and no pump
+drives a node beyond the droop levels, which lie inside 0..VDD.
+
+Near a rail the sampled factor acts as a conductance I·|dD/dv| on the node. A half cycle h
+taken with a constant current follows it where h·I·|dD/dv|/C stays under 1, and overshoots
+and converges, alternating, up to 2. On the case table, with the steepest droop segment
+(0 to 24 mV, 11.0 per volt), C_P 0.70 pF and each entry's codes of `rtl/pump_table.svh` at
+its slowest band's half cycle at vlo, it is 0.49 to 0.96 on vp for bands 0 to 19 and 1.13
+to 1.23 for bands 20 to 31 (code 15, 115.4 µA), and 0.02 or less on vi. A table with a much
+smaller C_P or a steeper droop would ring near a rail; the end stop still keeps the node
+inside the levels.
+
+**Filter.** Between events every input is constant and each node obeys
+
+    C_I dvi/dt = i_I + G_I (v_target − vi)
+    C_P dvp/dt = i_P + (vref − vp)/R_P + G_pre (vref − vp)
+
+G_I and v_target come from the closed switches, each `1/r_switch_ohm`: preset to vmid,
+force_lo to vlo, force_hi to vhi; G_pre is the preset switch on vp. Both are solved exactly,
+`v(t) = v_∞ + (v0 − v_∞) e^{−(t − t0) G/C}`, or a ramp where nothing is closed. At every
+change of an input the state is carried to that moment and a new segment starts; `segment`
+counts them. `vi_at(t)`, `vp_at(t)`, `vi_area_at(t)` and `vp_area_at(t)` (the exact
+integrals of vi and of vp − vref) and `state_at` give the state at any time, and read the
+same value either side of an update at the same moment, so there is no race.
+`vi_time_to(t, level)` and `vp_time_to(t, level)` give the time until a node reaches a
+level inside the present segment (−1 if it does not).
+
+**Oscillator.**
+
+    f = F(band, vi) + K_P(band) · (vp − vref)
+
+F is linear in vi between the table's five levels and extended along the end segments.
+The clock toggles every half cycle. At each edge the phase gained since the last edge is
+taken exactly from the filter's integrals,
+`Δφ = F(vi0)·Δt + F′(vi0)·(∫vi dt − vi0·Δt) + K_P·∫(vp − vref) dt`, and the next edge is
+placed where the phase reaches the next half cycle at this moment's frequency; what that
+estimate misses when a pump switches inside a half cycle moves the following edge, so no
+error accumulates (note 031). The oscillator stops low while `en` is low and starts 20 ns
+after `en` rises, at phase zero. One event per half cycle, no fixed time step.
+
+**Divider.** The feedback clock toggles on every eighth rising edge, with no delay.
+
+**vi monitor.** `vi_low` rises below vlo and falls above vlo + 5 mV; `vi_high` rises above
+vhi and falls below vhi − 5 mV. At each filter segment the monitor solves for the next
+crossing and waits for it or for the next segment.
+
+**Chip.** `ferband_model` joins the logic to the blocks with one `ref_clk` for the
+detector and the logic. Its capacitors start discharged. Its assertions, each firing
+counted and printed, and summed by `report(firings)` at the end of a bench:
+
+| assertion | fires when |
+|---|---|
+| `x_or_z` | a logic output is X or Z once `rst_n` has been released |
+| `vi_vp_range` | vi or vp leaves 0..vdd (checked at every segment boundary; each segment is monotonic) |
+| `lock_offset` | `lock` is high while the loop is closed once the detector's offset has stayed above 1 ns for 64 consecutive reference cycles; one firing a reference cycle |
+
+For `lock_offset` the offset of a reference edge is the distance to its nearest feedback
+edge at the detector's inputs, before or after it, not the detector's pair, whose edges can
+lie a cycle apart after a slip: a reference cycle is near when a feedback edge lies within
+1 ns of its edge, judged at the feedback edge or 1 ns after the reference edge. The loop is
+closed while both pumps' `en` are high as the pump instances see them, so a testbench that
+forces `pump_integral.en` and `pump_proportional.en` low opens it, and the count of far
+cycles starts again. The first firing of each run of firings is printed as an error line;
+`report` prints the counts, and the least and greatest vi and vp while both pumps were on.
+`tests/cases/tb_lock_offset.sv` drives the assertion with `lock` forced high and a feedback
+clock forced at a set offset (`tests/test_model_sim.py`).
+
+## Table
+
+Text, one file a corner, read at time 0 from `+table=PATH`. A line whose first character
+other than a blank is `#` is a comment; every other line is a key and numbers, whitespace
+apart, SI units. A missing, repeated, unknown or garbled line stops the run, in the model
+and in `read_table`.
+
+| key | numbers | meaning |
+|---|---|---|
+| `corner` | NAME | the corner |
+| `vdd`, `vref`, `vmid`, `vlo`, `vhi` | V | supply, the proportional node's return, and the bias taps |
+| `ci_f`, `cp_f` | F | C_I; C_P (τ_P / R_P) |
+| `rp_ohm` | Ω | R_P, vref's output resistance included |
+| `t_reset_s` | s | detector reset delay |
+| `r_switch_ohm` | Ω | preset and force switches |
+| `integral`, `proportional` | CODE UP_A DN_A | effective currents at a measured code (1..15), output at vmid |
+| `droop` | V FACTOR | both pumps' current against output voltage, relative to vmid, of the direction towards the nearer rail; at least three points, levels increasing inside 0..vdd from vlo or below to vhi or above, factors not negative, the factor at vmid above zero |
+| `vi_level` | K V | K = 0..4, increasing |
+| `f` | BAND K HZ | frequency at band BAND (all 32), vi level K, vp = vref |
+| `kp` | BAND HZ_PER_V | K_P at vref (all 32 bands) |
+
+`tests/cases/model_table_tt.txt` is the committed case table for the logic bench and
+`make bist`, generated by `benches/model/case_table.py` from one `vco_bands`, one
+`pump_charge` and one model bench run at tt (runs of the working tree of 2026-12-23,
+schematic). The model bench's run gives the droop (15 levels from 0 V to VDD), the
+detector's reset pulse (230.08 ps) and the preset switch (3772.4 Ω); its header says how
+the unmeasured points are filled.
+
+## Running it
+
+```
+make model-sim          # compile tb_step, tb_lock and tb_bist into build/model
+make bist REF_MHZ=57    # the self-test on the case table
+```
+
+`make bist` takes a reference of 40 to 63.75 MHz in steps of 0.25 MHz (the `ref_freq`
+register's step) and refuses anything else; `mk/model.mk` says why. It prints the counts
+at vlo and vhi of every band, the frequencies they mean and the table's own beside them,
+the status flags, and the first failing band with its causes.
+
+From Python, `benches/model_sim.py`:
+
+| function | what it does |
+|---|---|
+| `Table`, `write_table(table, path)`, `read_table(path)` | the table file |
+| `droop_factor(table, voltage)` | D as the pumps take it |
+| `compile(tb, out_dir, top=None)` | iverilog into `out_dir`; raises with the compiler's output; `top` names the file of a chip bench outside `benches/model/` |
+| `step_run(table, ref_hz, band, code_i, code_p, vi0, step_s, cycles, out_dir)` | the analog model alone from the transistor loop bench's start |
+| `lock_run(table, ref_hz, out_dir, stop_s)` | the whole chip from reset |
+
+Each run returns a `Run` with `ref_edges` and `fb_edges` (s, one pair a detector event),
+`events` (`(time_s, name, value)`) and `wall_s`, `step_run`'s also `ranges` (vi's and
+vp's least and greatest values, V), and raises `MeasureError` on a failed, garbled or
+unfinished simulation.
+
+The benches' plusargs:
+
+| bench | plusargs | writes |
+|---|---|---|
+| `benches/model/tb_step.sv` | `table`, `ref_mhz`, `band`, `code_i`, `code_p`, `vi0`, `step_ps`, `cycles`, `edges` | `ref_s,fb_s`, from the first reference edge; vi's and vp's least and greatest values on the console, and a failed run where either leaves 0..vdd |
+| `benches/model/tb_lock.sv` | `table`, `ref_mhz`, `stop_us`, `edges`, `events` | every detector pair; `time_s,event,value` for `search_done` (band), `preset_released` (band), `lock`, `lock_cleared`, `lost_lock`, `search_fail`, `end` (assertion firings) |
+| `benches/model/tb_bist.sv` | `table`, `ref_mhz` | the band table and flags on the console |
+
+`tb_step` starts as `benches/loop.py` does: vi at `vi0`, vp at vref, pumps disabled, the
+oscillator free; a clearing reference edge 2 ns after a feedback edge, the pumps enabled
+3 ns later, and the first reference edge `step_ps` before the next feedback edge (positive:
+the feedback edge lags). `tb_lock` releases reset at 100 ns and keeps the registers' reset
+values. `tb_bist` writes control = 0 and `ref_freq`, waits for the sequencer to idle and
+starts the self-test.
+
+## Cost
+
+Runs of the working tree of 2026-12-23 on the case table of the three runs above (model),
+with the pumps' droop followed at every half cycle, on one core (vvp alone; compiling adds
+about 0.1 s a bench):
+
+| run | simulated | events | wall |
+|---|---|---|---|
+| `tb_step`, band 13, codes 4/11, 1 ns step, 300 cycles | 5.06 µs | 9,679 half cycles | 0.18 to 0.19 s |
+| `tb_lock` at 60 MHz, 30 µs | 30 µs | 57,391 half cycles | 0.92 to 1.07 s |
+| `tb_bist` at 57 MHz, the whole self-test (`make bist REF_MHZ=57`) | 1,189 µs | 2,246,362 half cycles | 31.3 s |
+
+In the `tb_lock` run at 60 MHz the search kept band 13, the preset was released at
+12.617 µs, the offset stayed inside 50 ps from 13.40 µs (0.78 µs after the release), and
+`lock` rose at 21.167 µs; with both pumps on, vi stayed within 0.5816 to 0.6000 V and vp
+within 0.3038 to 0.6585 V, and no assertion fired. Runs of the same bench at 56.25 and
+62.5 MHz kept bands 18 and 10 and locked at 22.578 and 20.336 µs, vp least 0.2293 and
+0.3032 V. The `tb_bist` run at 57 MHz found no failing band; its counts give every band's
+frequency at vlo and vhi within 0.81 MHz of the table's, inside one count (0.89 MHz at 57 MHz).
+
+## What it leaves out
+
+- Device noise: every run is noiseless, so no jitter or phase noise comes from it.
+- The first pump event after the pumps are enabled, which carries about twice the charge
+  of a later event on transistors (note 024, `r20_first_event_after_enable`): the model's
+  first event is a steady one, so its first cycle answers to the pump bench's later events,
+  not to the transistor loop's first cycle.
+- The oscillator's start-up: it starts at full amplitude and its settled frequency 20 ns
+  after `en`, with none of the drift of the first 150 ns (note 023).
+- The pumps' up/down mismatch and the reset pulse's net charge. Their compliance is the
+  model bench's DC droop of the direction towards the nearer rail, taken at the switching
+  moments and once a half cycle; the other direction keeps its current at vmid, which the
+  model bench does not measure near the rails.
+- K_P's fall-off over vp's excursion (note 024) and vref's own movement: K_P is a constant
+  a band, vref a constant.
+- Supply pushing, temperature and the divider's delay.
