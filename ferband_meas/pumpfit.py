@@ -1,0 +1,108 @@
+"""Pump and filter figures for the model: currents, areas, time constants, droop
+
+From steady pump events (benches/blocks/pump_charge.event_response) at signed offsets,
+positive with the reference leading: the up current is the slope of the charge per event
+over the positive offsets and the down current over the negative ones, so that the reset
+pulse's overlap drops out. The proportional node's area per event over the event's cycle
+falls as exp(-T/tau) into the next cycle for an exponential decay, whatever the pulse.
+"""
+
+import math
+
+import numpy
+
+from ferband_meas import events
+from ferband_meas.checks import MeasureError, number, same_length, vector
+
+
+def direction_currents(offsets, charges):
+    """(up, down) currents in A from the charge per event against the signed offset (s).
+
+    Each side needs two distinct offsets. Both currents come out positive for a pump that
+    sources on up and sinks on down; anything else is a swapped edge or sign, and fails.
+    """
+    offsets = vector("offsets", offsets, minimum=4)
+    charges = vector("charges", charges, minimum=4)
+    same_length(offsets=offsets, charges=charges)
+    result = []
+    for label, side in (("up", offsets > 0), ("down", offsets < 0)):
+        if numpy.unique(offsets[side]).size < 2:
+            raise MeasureError(f"{label}: fewer than two distinct offsets on that side")
+        gain, _ = events.slope(offsets[side], charges[side])
+        if gain <= 0:
+            raise MeasureError(f"{label}: the charge falls with the offset ({gain:.4g} A): swapped edge or sign")
+        result.append(gain)
+    return tuple(result)
+
+
+def tau_from_share(period, first, second):
+    """tau (s) from the areas of an exponential decay over two successive periods: second/first = exp(-T/tau)."""
+    period = number("period", period, positive=True)
+    first = number("first", first)
+    second = number("second", second)
+    if first == 0 or not 0 < second / first < 1:
+        raise MeasureError(f"areas {first:.4g} then {second:.4g}: not a decay of one sign")
+    return -period / math.log(second / first)
+
+
+def tau_from_tail(t, values, start, stop, floor=1e-4):
+    """tau (s) of the decay that values shows over [start, stop] (block means fitted, ripple averaged)."""
+    start = number("start", start)
+    stop = number("stop", stop)
+    # the fit ends just before stop, where a nominal area window has to start
+    fit_stop = stop - 1e-3 * (stop - start)
+    _, tau, _ = events.exponential_tail(t, values, start, fit_stop, fit_stop, stop, floor)
+    if not math.isfinite(tau):
+        raise MeasureError(f"no decay above {floor:g} between {start:.4g} and {stop:.4g} s")
+    return tau
+
+
+def total_area(area, tau, span):
+    """The whole area of an exponential decay from its area over the first `span` seconds."""
+    area = number("area", area)
+    tau = number("tau", tau, positive=True)
+    span = number("span", span, positive=True)
+    return area / (1.0 - math.exp(-span / tau))
+
+
+def step_charge(t, current, before, after):
+    """Charge (C) that a source delivers across a level change, from its current (positive into it).
+
+    before and after are (start, stop) windows at the end of the old level and of the new one;
+    the cumulative charge is averaged over each, so that a ripple faster than a window drops out.
+    """
+    t = vector("t", t, minimum=2)
+    current = vector("current", current, minimum=2)
+    same_length(t=t, current=current)
+    (b0, b1), (a0, a1) = before, after
+    if not (t[0] <= b0 < b1 <= a0 < a1 <= t[-1]):
+        raise MeasureError("windows must lie in the record, the old level's before the new one's")
+    steps = numpy.diff(t) * 0.5 * (current[1:] + current[:-1])
+    charge = -numpy.concatenate(([0.0], numpy.cumsum(steps)))      # delivered to the circuit
+    return events.mean_over(t, charge, a0, a1) - events.mean_over(t, charge, b0, b1)
+
+
+def node_capacitance(charges, steps):
+    """Capacitance (F) of a node from the charges that its source delivered at each voltage step."""
+    charges = vector("charges", charges, minimum=1)
+    steps = vector("steps", steps, minimum=1)
+    same_length(charges=charges, steps=steps)
+    if numpy.any(steps == 0):
+        raise MeasureError("a level change of 0 V")
+    each = charges / steps
+    if numpy.any(each <= 0):
+        raise MeasureError(f"a capacitance of {each.min():.4g} F: charge against the step's sign")
+    return float(numpy.mean(each))
+
+
+def droop(levels, currents, middle):
+    """Current at each output level over the current at `middle` (which must be among the levels)."""
+    levels = vector("levels", levels, minimum=2)
+    currents = vector("currents", currents, minimum=2)
+    same_length(levels=levels, currents=currents)
+    if numpy.any(currents <= 0):
+        raise MeasureError("currents must be magnitudes above zero")
+    at = numpy.flatnonzero(numpy.isclose(levels, number("middle", middle), rtol=0, atol=1e-9))
+    if at.size != 1:
+        raise MeasureError(f"the middle level {middle} is not among the levels once")
+    return currents / currents[at[0]]
