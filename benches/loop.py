@@ -3,10 +3,16 @@
 # The band search and the oscillator's gains (eight short oscillator runs), two free runs of
 # 200 ns, the settling run (a 1 ns phase step, 100 reference cycles at 20 ps), then the
 # first-cycle prediction: pump_charge's first event at the loop's codes and offset with the
-# oscillator on vp and vi, and the oscillator's f(vp) at the preset vi.
+# oscillator on vp and vi, and the oscillator's f(vp) at the preset vi. Then the model at the
+# loop's own band (R22): the model bench's block runs for that band and its codes (bias
+# levels, bands 0 and 31 and the loop's band at vmid, its vi curve and K_P, one run of eight
+# pump events, the pumps' droop and the detector's reset), the model's table, and the model
+# from the same presets and step (benches/model_sim.step_run), compared cycle by cycle.
 # Cost a corner (CI run of 1cc8af0, schematic): the settling run 95,000 to 117,000 points in
 # 820 to 1,150 s; the prediction 10,000 to 12,300 points and about 65 s of f(vp), 170 to 210
 # s; 22 to 30 minutes a corner in all, on one core with the other benches sharing the machine.
+# The model's block runs add 133 to 144 s at tt (about 30,000 points, working tree of
+# 2026-12-23 with vi_mon in the top level, whose settling run took 1,268 s for 109,149 points).
 
 import argparse
 import sys
@@ -19,7 +25,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from ferband_meas import MeasureError  # noqa: E402
-from ferband_meas import duty, edges, lock, power, pumptable, spur, tie  # noqa: E402
+from ferband_meas import agreement, duty, edges, lock, power, pumptable, spur, tie  # noqa: E402
 from benches import spicerun  # noqa: E402
 from ferband_meas import fits  # noqa: E402
 from ferband_meas.checks import trapezoid  # noqa: E402
@@ -119,6 +125,39 @@ def first_cycle_prediction(env, band, vi, ki, codes, offset):
     return pump_charge.predicted_correction(record, levels, curve, ki, F_TARGET, 1 / F_REF + record.offset_at_pfd)
 
 
+def model_comparison(env, band, codes, offsets):
+    """The model at the loop's band, codes and step against the transistors' offsets.
+
+    The model starts at its own vi for 16 f_ref (the transistor run's vi is trimmed to that
+    frequency by its free runs), with the step that the transistors' detector saw.
+    """
+    from benches import model_fit, model_sim    # the model bench's block runs and runner
+    started = time.monotonic()
+    bias = model_fit.bias_fit(env)
+    at_vmid, _ = model_fit.search_frequencies(env, "loop_model_vmid", {0, 31, band}, bias.vref)
+    curves, _ = model_fit.curve_fit(env, "loop_model_curve", {band}, bias.vref)
+    pumps = model_fit.pump_fit(env, *codes)
+    droop = model_fit.droop_fit(env, [codes])
+    t_reset = model_fit.reset_fit(env)
+    comments = [f"Ferband model table, corner {env.corner}: benches/loop.py (bench loop) at its band {band}, "
+                "schematic.",
+                f"Pumps from steady events at codes {codes[0]}/{codes[1]} (filter only)."]
+    table, _ = model_fit.table_from(env.corner, env.vdd, bias, at_vmid, curves, [pumps], droop, t_reset, comments)
+    model_sim.write_table(table, env.folder / f"loop_model_table_{env.corner}.txt")
+    blocks_wall = time.monotonic() - started
+    vi0 = fits.level_for(table.vi_level, table.f[band], F_TARGET)
+    step = float(offsets[0])
+    run = model_sim.step_run(table, F_REF, band, codes[0], codes[1], vi0, step, len(offsets),
+                             env.folder / "loop_model_step")
+    model_offsets = lock.nearest_offsets(run.ref_edges, run.fb_edges)
+    result = agreement.compare(offsets, model_offsets, step)
+    log(f"model: blocks {blocks_wall:.0f} s, step run {run.wall_s:.1f} s; largest difference "
+        f"{result.trace_pct:.2f} % of the step at cycle {result.worst_cycle}, settling "
+        f"{result.settle_transistor:.2f} cycles (transistors) against {result.settle_model:.2f} (model)")
+    spicerun.save_trace(env, "model_trace.csv", run.ref_edges, model_offsets)
+    return result, model_offsets, vi0, blocks_wall
+
+
 def last_edges(feedback_edges, by):
     """The feedback edges in the 4.5 reference cycles before `by`; at least four are needed."""
     late = feedback_edges[(feedback_edges > by - 4.5 / F_REF) & (feedback_edges <= by)]
@@ -186,7 +225,10 @@ def loop_deck(env, band, vi, reference_edges, enable_time, power_up=False):
 {controls(env, reference_edges, cp_en, pump_codes(band))}
 {bands}
 xpll vdd 0 ref clk_out fb b0 b1 b2 b3 b4 ci0 ci1 ci2 ci3 cpp0 cpp1 cpp2 cpp3
-+ cp_en preset force_lo force_hi en ferband
++ cp_en preset force_lo force_hi en vi_low vi_high ferband
+* vi_low and vi_high into a kit inverter each, for the logic's flip-flop D inputs
+xlowld lowld vi_low vddb 0 sg13g2_inv_1
+xhighld highld vi_high vddb 0 sg13g2_inv_1
 {spicerun.serializer_clock_equivalent("clk_out", "vddb")}
 {start}
 """
@@ -363,6 +405,7 @@ def main():
     vi_settled = mean_over(data, "v(xpll.vi)", reference_at_pfd[-MEASURED_CYCLES], reference_at_pfd[-1])
     predicted = first_cycle_prediction(env, band, vi, ki, codes, abs(float(offsets[0])))
     window = reference_at_pfd[-1] - reference_at_pfd[-MEASURED_CYCLES] + 1 / F_REF
+    agreed, model_offsets, model_vi, model_blocks_s = model_comparison(env, band, codes, offsets)
 
     print(f"band = {band}")
     print(f"code_integral = {codes[0]}")
@@ -389,6 +432,16 @@ def main():
     print(f"run_s = {wall:.0f}")
     print(f"cost_ms_per_point = {1e3 * wall / points:.3f}")
     print(f"window_ns = {window * 1e9:.1f}")
+    # the model from the same presets and step, against this run
+    print(f"model_error_pct = {agreed.error_pct:.2f}")
+    print(f"model_trace_error_pct = {agreed.trace_pct:.2f}")
+    print(f"model_worst_cycle = {agreed.worst_cycle}")
+    print(f"model_settle_error_pct = {agreed.settle_pct:.2f}")
+    print(f"settle_time_cycles = {agreed.settle_transistor:.2f}")
+    print(f"model_settle_time_cycles = {agreed.settle_model:.2f}")
+    print(f"model_first_cycle_correction = {1 - model_offsets[1] / model_offsets[0]:.4f}")
+    print(f"model_vi_preset_v = {model_vi:.4f}")
+    print(f"model_blocks_s = {model_blocks_s:.0f}")
 
     if arguments.locked:
         settled_offset = float(offsets[-MEASURED_CYCLES:].mean())

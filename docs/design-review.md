@@ -11,18 +11,18 @@ stands in `signoff/pending` under the key given here.
 
 | id | failing case | severity | fix | covered by |
 |---|---|---|---|---|
-| D1 | A floor search ("count > 64 keeps the bit") keeps a band up to one count plus one local step above target, which the integral span cannot pull back at ss and 56.25 MHz. A bank on C1 alone made the step uneven. | high | The bank switches C1 and C2 together. After the binary steps the codes c and c+1 are counted over 128 cycles and the nearer is kept. The integral span is sized from the worst local step. | Bench `vco_bands` (rows band_overlap, band_low, band_high). The `loop` bench runs the same floor search and then keeps the nearer of c and c+1. Pending (`logic`, `model`): the logic's own case and the model's search at every corner. |
+| D1 | A floor search ("count > 64 keeps the bit") keeps a band up to one count plus one local step above target, which the integral span cannot pull back at ss and 56.25 MHz. A bank on C1 alone made the step uneven. | high | The bank switches C1 and C2 together. After the binary steps the codes c and c+1 are counted over 128 cycles and the nearer is kept. The integral span is sized from the worst local step. | Bench `vco_bands` (rows band_overlap, band_low, band_high). The logic counts both feedback edges, so a binary step resolves 0.78 % against a bank step of 1.26 to 1.52 % (`docs/logic.md`). The logic bench's cases: the search keeps the nearer band at 56.25, 60 and 62.5 MHz, and at 61.93 MHz (`search_next_band`) the floor code's neighbour, the nearer one. The model bench's search at 56.25, 60 and 62.5 MHz at every corner (its printed bands and `lock_time`). |
 | D2 | A varactor DC-coupled to the filter nodes has its C-V step outside vlo..vhi, so K_P and K_I at the operating point are a small part of plan and the phase margin collapses while the band rows still pass. | high | Each varactor group is AC-coupled through cap_cmim with its gate biased through rppd. K_P and K_I are measured at vref and vmid. | Bench `vco_bands` prints K_P at vref and K_I at vmid for every fourth band. Bench `loop` prints the K_P and K_I of its preset band. |
 | D3 | A resistive tap as vref adds kilohms to R_P: bandwidth above 5 MHz at ff, the pole is lost, the spur rises and the taps are dragged by the pump. | high | A buffer in `bias` drives vref with at most 300 ohm up to 20 MHz. Its output resistance counts in R_P. | Block bench `bias_zout` prints vref's output impedance at 1 and 20 MHz and its ripple under pump pulses. |
 | D4 | Cp of the transconductor was taken too small, so the top band could not reach 1000 MHz at ss. | high | The pair is sized first, and its operating-point Cp and drain capacitance are carried into R, C and the bank (`benches/core_ac.py` reads them port by port). | Bench `vco_bands` at ss (row band_high); the equation beside the transient at bands 0, 16 and 31 in the same bench. |
 | D5 | Pump headroom at vlo and vhi at ss: a 40 % current drop gives up to 167 ps of static phase error. | high | vlo and vhi at 0.3 and 0.7 VDD from the pump's compliance. | Bench `pfd_cp` at vlo, vmid and vhi at every corner and over 20 mismatch samples, with the pump droop printed. |
-| D6 | A 64-cycle count lets `lock` set on a slipping loop, and a drift that rails vi leaves `lock` high. | high | Lock on two 256-cycle counts within one count. `lost_lock` on three counts off in 256 cycles or two in 64. | Pending (`logic`): the logic bench cases for a slipping loop and a drift after lock. |
-| D7 | A missing reference or feedback clock freezes the flags or hangs the search. | medium | Handshake time-out in the reference domain, a feedback-clocked watchdog, asynchronous reset of both domains. | Pending (`logic`): the logic bench cases. |
+| D6 | A 64-cycle count lets `lock` set on a slipping loop, and a drift that rails vi leaves `lock` high. | high | Lock on two 256-cycle counts within one count. `lost_lock` on three counts off in 256 cycles or two in 64. | Replaced by R18's rule. The logic bench's cases `slip_0_5_percent`, `slip_0_1_percent`, the swallowed-edge cases and `drift_relock` (`make logic-bench`, row logic_bench). |
+| D7 | A missing reference or feedback clock freezes the flags or hangs the search. | medium | Handshake time-out in the reference domain, a feedback-clocked watchdog, asynchronous reset of both domains. | The logic bench's cases `feedback_stuck` (the counter's time-out raises `search_fail`) and `reference_stop` (`ref_lost` rises and `lock` clears); the Icarus reset test (row logic_reset). |
 | D8 | Off bank plates biased at ground turn the off switch partly on during negative swings. | medium | Off plates pulled to VDD and on plates to ground through rppd. | Block bench `bank_bit` (off-switch current over a cycle at ss, top band) and `vco_bands` at ss. |
-| D9 | The divider and buffer were budgeted narrower than the self-test's sweep, and the self-test could not see a bank short of 1000 MHz. | medium | Divider and buffer benched at 0.5 and 1.8 GHz, a 12-bit counter, and a self-test that also checks that the sweep reaches 900 and 1000 MHz. | Block bench `div_range` at every corner. Pending (`logic`): the logic case with a short top band. |
+| D9 | The divider and buffer were budgeted narrower than the self-test's sweep, and the self-test could not see a bank short of 1000 MHz. | medium | Divider and buffer benched at 0.5 and 1.8 GHz, a 12-bit counter, and a self-test that also checks that the sweep reaches 900 and 1000 MHz. | Block bench `div_range` at every corner. The logic bench's self-test cases: a good table passes, and a table with a non-monotonic code, one with an overlap under a quarter step and one whose top band misses 1000 MHz each raise `bist_fail` with the expected first failing band and cause; `make bist REF_MHZ=57`. |
 | D10 | The transistor loop run does not fit its time budget, and a run started in lock drifts. | medium | One fixed step for the whole run, presets from the oscillator at the same step, and the cost per point measured on the first typical run. | Bench `loop` prints its step, points, run time and cost per point (`docs/notes/014-loop-run-cost.md`). |
-| D11 | Locked at 960 MHz with vi near vhi, a temperature drift of 1 % rails vi. The proportional path alone then holds frequency as a type I loop with about 0.76 ns of phase error and a spur near −27 dBc, while every 256-cycle count stays at 256 and `lock` stays high. | high | `lock` is also cleared, and `lost_lock` raised, when vi stays outside vlo..vhi, as seen by two comparators on vi. | Pending (`d11_lock_integral_range`): the comparators and the logic bench's drift-after-lock case. |
-| D12 | At ss with a 62.5 MHz reference, code 0 may sit at 990 MHz at vmid but reach 1018 MHz at vhi. The search ends at code 0 with 126 or 127 counts against 128, "still on the wrong side", and raises `search_fail` for a reference that the loop can lock to. ff mirrors it at 56.25 MHz and code 31. | medium | At codes 0 and 31, `search_fail` rises only when the error exceeds what vi can correct within vlo..vhi. The lock-time measurement fails while `search_fail` is high. | Pending (`d12_search_end_band`): the logic and the model's lock-time bench. |
+| D11 | Locked at 960 MHz with vi near vhi, a temperature drift of 1 % rails vi. The proportional path alone then holds frequency as a type I loop with about 0.76 ns of phase error and a spur near −27 dBc, while every 256-cycle count stays at 256 and `lock` stays high. | high | `lock` is also cleared, and `lost_lock` raised, when vi stays outside vlo..vhi, as seen by two comparators on vi. | The comparator cell `vi_mon` in `spice/ferband.spice` (block bench `vi_mon` at tt, ss, ff, `docs/notes/029-vi-mon.md`) and the logic bench's case `drift_relock`: vi rails, `lost_lock` rises from the comparators, a new search runs and the loop locks again. |
+| D12 | At ss with a 62.5 MHz reference, code 0 may sit at 990 MHz at vmid but reach 1018 MHz at vhi. The search ends at code 0 with 126 or 127 counts against 128, "still on the wrong side", and raises `search_fail` for a reference that the loop can lock to. ff mirrors it at 56.25 MHz and code 31. | medium | At codes 0 and 31, `search_fail` rises only when the error exceeds what vi can correct within vlo..vhi. The lock-time measurement fails while `search_fail` is high. | The logic bench's unreachable references at both ends (`search_fail`, and the pumps held off with the preset). The model bench's `lock_time` fails while `search_fail` is raised at any reference. |
 
 ## Review of the first transistor loop
 
@@ -45,13 +45,13 @@ stands in `signoff/pending` under the key given here.
 
 | id | failing case | severity | fix | covered by |
 |---|---|---|---|---|
-| R13 | One pump code pair (integral 4, proportional 8) served all 32 bands while K_I runs 155 to 463 MHz/V and K_P 50 to 154 MHz/V at every fourth band over the bands and corners (`vco_bands`), and the bandwidth sat near the specification's upper limit at ss. | high | A pump-current table by band[4:2], the register block's reset values: `rtl/pump_table.svh`, generated by `benches/pump_table.py` (`make pump-table`) from `vco_bands`' K_I and K_P at every fourth band and `pump_charge`'s gains per event at tt, ss and ff, on the linear equations of `ferband_meas/pll_linear.py`. Each entry holds the closed-loop −3 dB in 1.8–4.2 MHz with 50° or more at both its bands at every corner, near 3 MHz at tt with the integral zero near a quarter of the crossover. The loop bench and its behavioural fallback lock with their band's entry. | The generator's printed figures (in the file's header); the loop bench prints `code_integral` and `code_proportional`; `tests/test_pumptable.py`, `tests/test_pll_linear.py`. The model bench's `bw_mhz` and `pm_deg` (pending: `ferband:spec:bandwidth`, `ferband:spec:phase_margin`). |
+| R13 | One pump code pair (integral 4, proportional 8) served all 32 bands while K_I runs 155 to 463 MHz/V and K_P 50 to 154 MHz/V at every fourth band over the bands and corners (`vco_bands`), and the bandwidth sat near the specification's upper limit at ss. | high | A pump-current table by band[4:2], the register block's reset values: `rtl/pump_table.svh`, generated by `benches/pump_table.py` (`make pump-table`) from `vco_bands`' K_I and K_P at every fourth band and `pump_charge`'s gains per event at tt, ss and ff, on the linear equations of `ferband_meas/pll_linear.py`. Each entry holds the closed-loop −3 dB in 1.8–4.2 MHz with 50° or more at both its bands at every corner, near 3 MHz at tt with the integral zero near a quarter of the crossover. The loop bench and its behavioural fallback lock with their band's entry. | The generator's printed figures (in the file's header); the loop bench prints `code_integral` and `code_proportional`; `tests/test_pumptable.py`, `tests/test_pll_linear.py`. The model bench's `bw_mhz` and `pm_deg` at the bands of 56.25, 60 and 62.5 MHz at every corner (rows bandwidth and phase_margin). |
 | R14 | The design equations miss the running oscillator by up to +4.59 % at vhi (aim 2 %), and the miss was on no list. | medium | Listed, with its figure and note 018's reading (the swing smears the varactors' C-V step), until the layout report compares shifts. | `vco_bands`' equation figures at 3 bands × 3 corners; pending `r14_equation_vhi`. |
 | R15 | Supply pushing was unmeasured: about −357 MHz/V at tt, larger than K_I, so 10 mV of supply noise at 10 MHz is about 58 ps of peak TIE. | medium | Measured and split by cause; reducing it is design work after the specification stands. The varactor bias taps give 83 % of it at tt, the current sources most of the rest (`docs/notes/025-vco-supply-pushing.md`). | `vco_bands` prints `pushing_mhz_per_v` at the band nearest 960 MHz at every corner; block bench `pushing_split`. |
 | R16 | clk_out's duty was unmeasured; each half period is one bit of the half-rate serializer (about 49.1 % at tt, 19 ps between the halves). | medium | Measured. The error comes from the core's single-ended second harmonic, sliced on one side by the buffer, not from the buffer's thresholds or the serializer load (`docs/notes/027-vco-buf-duty.md`); a differential slicer is the fix, later work with the duty-cycle monitor. | The loop bench prints `duty_pct` and `duty_error_ps` over its window at every corner (`ferband_meas/duty.py`, `tests/test_duty.py`); block bench `buf_duty`. |
 | R17 | The crossing runs stood as an unbuilt part. | medium | `make crossings` runs `vco_bands` at five crossings from the kit's corner files. The review's reading that the locked ss and ff corners are the band rows' extremes does not hold: the bands rise with temperature, so band_low is missed with bcs passives at 125 °C and 1.14 V (910.16 and 911.28 MHz), and at slow MOS, −40 °C the divider's dynamic nodes leave the bench with no operating point (`docs/notes/026-vco-bands-at-crossings.md`). | `make crossings` (outside CI); pending `crossing_band_low_hot_bcs`, `crossing_slow_cold_op`. |
-| R18 | The plan's lock rule (two 256-cycle counts within ±1) sets `lock` on a loop 0.5 % off and never clears it. | high | `docs/logic.md` takes free-running feedback and reference counters whose difference must stay within ±1 over 512 reference cycles; `lost_lock` when it moves by 2 from its value at lock; D11's comparators stay. | The logic bench's cases listed in `docs/logic.md`; pending `r18_lock_rule` until the logic runs them. |
+| R18 | The plan's lock rule (two 256-cycle counts within ±1) sets `lock` on a loop 0.5 % off and never clears it. | high | `docs/logic.md` takes free-running feedback and reference counters whose difference must stay within ±1 over 512 reference cycles; `lost_lock` when it moves by 2 from its value at lock; D11's comparators stay. | The logic bench's cases for every row of the table in `docs/logic.md` (row logic_bench). The swallowed-edge rows run with the loop open, where their premise holds; the closed loop wins a swallowed cycle back (`docs/notes/033-logic-fail-hold-and-swallow.md`). |
 | R19 | `static_phase_error` was measured at integral code 8, while the chip runs lower codes. | medium | `pfd_cp` runs both pumps at the table's smallest codes for the rows' figures and code 8 beside them at vmid. At integral code 2 the 20 mismatch samples reached −140.2 ps of ±150 (a charge-type error at vlo), so the table keeps the integral code at 3 or more. | `pfd_cp` at tt, ss and ff and its 20 mismatch samples; `tests/test_pfd_cp_codes.py` holds its codes to the table's. |
-| R20 | The loop's first cycle took out 0.256 of its step where the pumps' DC currents predict about 0.15. | high | Explained by runs (`docs/notes/024-pump-charge-and-loop-gain.md`): the first event after the pumps are enabled carries about twice the charge of a later one (a circuit fault: the steering follows up and dn while the output switches are open), K_P was under-read by the loop bench (its first level was read during start-up; now held and not read), a later event carries 0.62–0.81 of I·Δt into vp, and vp decays with 15 ns rather than 9.3 ns. vref is not a cause. The table is built on the later events' figures. | Block bench `pump_charge` at tt, ss and ff; the loop bench prints `first_cycle_correction` beside `first_cycle_predicted`; pending `r20_first_event_after_enable` for the circuit fault. |
+| R20 | The loop's first cycle took out 0.256 of its step where the pumps' DC currents predict about 0.15. | high | Explained by runs (`docs/notes/024-pump-charge-and-loop-gain.md`): the first event after the pumps are enabled carries about twice the charge of a later one (a circuit fault: the steering follows up and dn while the output switches are open), K_P was under-read by the loop bench (its first level was read during start-up; now held and not read), a later event carries 0.62–0.81 of I·Δt into vp, and vp decays with 15 ns rather than 9.3 ns. vref is not a cause. The table is built on the later events' figures. | Block bench `pump_charge` at tt, ss and ff; the loop bench prints `first_cycle_correction` beside `first_cycle_predicted`. The circuit fault is mended: each pump holds its output branch at its dummy branch while disabled (`docs/notes/035-cp-charge-parked-while-disabled.md`), and the first event after enable now carries the charge of a later one. The model's pumps are fitted from events at ±0.1 to ±0.5 ns; row model_agreement (`docs/notes/036-model-against-transistors.md`). |
 | R21 | A locked run at 200 points a cycle cannot start in lock from a 50-point settling run: trapezoidal integration lowers the oscillator's frequency by about 0.13 % at 50 points a cycle, so the fine run would start with a frequency step and a phase offset that decays over 12 to 19 reference cycles. | medium | `det_jitter` and `ref_spur` are read in the settling run's last 20 cycles. `make loop-locked` adds a locked run at 5 ps once: the trap shift is measured by two free runs from the same vi, one at each step, the fine run starts with vi moved by it and the reference at the settling run's last offset, and its window is kept only while the offset drifts under 1 ps. | `make loop-locked` at tt, ss and ff, recorded in `docs/notes/023-loop-from-operating-point.md`; it prints `locked_drift_ps` and `locked_kept`. |
-| R22 | CI's time grows past what new benches can share, and no bench had a budget. | medium | Each new bench states its cost in points and core-minutes in its header; `.ci/run` prints each configuration's processor time, the summed core-minutes and the wall time, which the README records at each landing. | `.ci/run`'s printed times, recorded in README.md. |
+| R22 | CI's time grows past what new benches can share, and no bench had a budget. | medium | Each new bench states its cost in points and core-minutes in its header; `.ci/run` prints each configuration's processor time, the summed core-minutes and the wall time, which the README records at each landing. | `.ci/run`'s printed times, recorded in README.md. The model bench fits only the bands that the search visits, in three oscillator transients at its corner (4 to 8 core-minutes a corner in all); the loop bench compares the model at its own band only (about 2.5 minutes); the circuit fault on the model acts on the bias cell's pump mirrors, which the model bench's pump runs measure. |
