@@ -212,7 +212,15 @@ def main():
             locks[reference] = LOCK_STOP - RESET_RELEASE
             print(f"lock_us_{name} = {locks[reference] * 1e6:.3f}")
             continue
-        result = lock_time.lock_time(run.ref_edges, run.fb_edges, RESET_RELEASE, run.events)
+        try:
+            result = lock_time.lock_time(run.ref_edges, run.fb_edges, RESET_RELEASE, run.events)
+        except lock_time.NotSettled as error:
+            # a loop that has not settled by the run's end locks no sooner than that end
+            log(f"not settled at {reference / 1e6:g} MHz: {error}; lock_us takes the run's end, from reset's release")
+            print(f"not_settled_{name} = 1")
+            locks[reference] = LOCK_STOP - RESET_RELEASE
+            print(f"lock_us_{name} = {locks[reference] * 1e6:.3f}")
+            continue
         locks[reference] = result.time_s
         print(f"lock_us_{name} = {result.time_s * 1e6:.3f}")
         print(f"lock_flag_us_{name} = {result.flag_s * 1e6:.3f}")

@@ -23,6 +23,10 @@ class Lock:
     latency_s: float         # flag_s - time_s
 
 
+class NotSettled(MeasureError):
+    """The run ends before the offset has stayed inside the bound long enough: a measured outcome."""
+
+
 def lock_time(ref_edges, fb_edges, release_s, flags, bound=BOUND, cycles_after=CYCLES_AFTER):
     """Lock from edge times at the detector (s), reset's release (s) and the flag events.
 
@@ -36,7 +40,7 @@ def lock_time(ref_edges, fb_edges, release_s, flags, bound=BOUND, cycles_after=C
     offsets = lock.nearest_offsets(ref, fb_edges)
     edge = lock.settled_after(offsets, bound)
     if edge > ref.size - cycles_after:
-        raise MeasureError(f"the offset stays inside {bound * 1e12:.0f} ps only over the last {ref.size - edge} "
+        raise NotSettled(f"the offset stays inside {bound * 1e12:.0f} ps only over the last {ref.size - edge} "
                            f"reference cycles, {cycles_after} needed: the run is too short or the loop not settled")
     rises = [time for time, name, _ in flags if name == "lock"]
     if not rises:

@@ -54,11 +54,13 @@ def test_a_late_excursion_moves_the_lock_time():
 
 def test_unsettled_or_short_runs_fail():
     values = offsets(settle_at=29e-6)
-    with pytest.raises(MeasureError, match="too short"):
+    with pytest.raises(lock_time.NotSettled, match="too short"):
         lock_time.lock_time(REF, REF + values, RELEASE, FLAGS)
+    # a late flag on a settled run is a short run, not an unsettled loop
     late_flag = FLAGS[:2] + [(29.5e-6, "lock", 1)]
-    with pytest.raises(MeasureError, match="after the lock flag"):
+    with pytest.raises(MeasureError, match="after the lock flag") as raised:
         lock_time.lock_time(REF, REF + offsets(), RELEASE, late_flag)
+    assert not isinstance(raised.value, lock_time.NotSettled)
 
 
 def test_missing_or_cleared_flag_fails():
