@@ -378,30 +378,8 @@ def droop_fit(env, codes):
     vdd = env.vdd
     levels = tuple(share * vdd for share in DROOP_SHARES)
     middle = 0.5 * vdd
-    body = f"""
-vdd vdd 0 {vdd}
-vbench vddb 0 {vdd}
-ven en 0 {vdd}
-vcpen cp_en 0 {vdd}
-{pump_charge.code_sources(1, 1, vdd)}
-* switch levels from kit inverters on DC inputs, each the inverse of its input
-vsu su 0 0
-vsub sub 0 {vdd}
-vsd sd 0 {vdd}
-vsdb sdb 0 0
-xiu up su vddb 0 sg13g2_inv_1
-xiub upb sub vddb 0 sg13g2_inv_1
-xid dn sd vddb 0 sg13g2_inv_1
-xidb dnb sdb vddb 0 sg13g2_inv_1
-xcpi vdd 0 up upb dn dnb vi_cp ibias_cpi ci0 ci1 ci2 ci3 cp_en cp
-vami vi_cp vi 0
-xcpp vdd 0 up upb dn dnb vp_cp ibias_cpp cpp0 cpp1 cpp2 cpp3 cp_en cp
-vamp vp_cp vph 0
-* both outputs held at the level under test
-vhi_ vi 0 {middle}
-vhp vph 0 {middle}
-{pump_charge.surroundings(env, with_filter=False)}
-"""
+    # the output sources start at vmid and are moved to each level
+    body = pump_charge.dc_deck(env)
     lines, names = [], []
     for code_i, code_p in codes:
         for index, bit in enumerate(oscillator.bits(code_i, 4)):

@@ -308,10 +308,11 @@ def predicted_correction(record, vp_levels, vp_frequencies, ki, f_out, interval)
     return advance / record.offset_at_pfd
 
 
-def dc_currents(env):
-    """Each pump's current at every code, its switches held (up, then dn) and its output at vmid."""
+def dc_deck(env):
+    """Both pumps with their switches held by kit inverters (sources vsu, vsub, vsd, vsdb) and
+    their outputs held by the sources vhi_ and vhp (at vmid), for DC operating points."""
     vdd = env.vdd
-    body = f"""
+    return f"""
 vdd vdd 0 {vdd}
 vbench vddb 0 {vdd}
 ven en 0 {vdd}
@@ -335,6 +336,12 @@ vhi_ vi 0 {0.5 * vdd}
 vhp vph 0 {0.5 * vdd}
 {surroundings(env, with_filter=False)}
 """
+
+
+def dc_currents(env):
+    """Each pump's current at every code, its switches held (up, then dn) and its output at vmid."""
+    vdd = env.vdd
+    body = dc_deck(env)
     lines = []
     names = []
     for code in CODES:
