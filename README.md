@@ -26,47 +26,74 @@ port by port.
 
 ## Results
 
-Figures from the schematic: transistors with junction areas and estimated wire loads; no
-layout is drawn yet. They come from one `.ci/run` of commit 1cc8af0 in a fresh clone with
-an empty HOME, whose `signoff run signoff/ferband.toml` ran every bench with a row at tt,
-ss and ff, with 20 mismatch samples at tt (verdict SIGNOFF OPEN, exit 0). The whole run
-took 1,792 s on eight cores, with other simulations sharing the machine for its first
-quarter hour, and its benches used 187 core-minutes of processor time (11,249 s), as
-`.ci/run` prints them. Each row names its bench. Open rows are listed, with their reasons,
-in `signoff/pending`. Every row with a figure is met. A second `.ci/run`, of commit 372066c
-(README, pending list, the crossings script and comments changed since 1cc8af0), gave the
-same figures in 2,183 s and 211 core-minutes, with `make loop-locked` running beside it.
+Figures from the schematic (transistors with junction areas and estimated wire loads; no
+layout is drawn yet) and from the model, whose tables are fitted to schematic block runs at
+the same corner. They come from one `.ci/run` of commit e30b6c8 in a fresh clone with an
+empty HOME, whose `signoff run signoff/ferband.toml` ran every bench with a row at tt, ss
+and ff, with 20 mismatch samples at tt, and planted both faults (verdict VERDICT, exit
+EXIT). The whole run took WALL s on eight cores, and its benches used CORE core-minutes of
+processor time, as `.ci/run` prints them. Each row names its bench. Open rows are listed,
+with their reasons, in `signoff/pending`. Every row with a figure is met except
+model_agreement. An earlier `.ci/run` of commit c4ffdc2 gave the same figures; there the
+model bench crashed under the circuit fault at ss, where the faulted loop never settled,
+and that fault was not credited.
 
-| row | limit | tt | ss | ff | bench (schematic) |
+| row | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
-| band_low | ≤ 900 MHz | 735.95 | 667.75 | 836.98 | `vco_bands` |
-| band_high | ≥ 1000 MHz | 1261.84 | 1151.11 | 1418.48 | `vco_bands` |
-| band_overlap | ≥ 0.25 steps | 6.804 | 6.145 | 8.432 | `vco_bands` |
-| static_phase_error | ±150 ps | −66.7 | 79.0 | −71.6 | `pfd_cp`, pump codes 3 and 7 |
-| static_phase_error_mismatch | ±150 ps | −118.8 to 98.3 | | | `pfd_cp`, codes 3 and 7, 20 samples at tt |
-| lock_typical | ≤ 50 ps | 1.02 | | | `loop`, settling run |
-| lock | ≤ 50 ps | 1.02 | 9.44 | 12.63 | `loop`, settling run |
-| det_jitter | ≤ 12 ps pp | 1.98 | 2.13 | 1.66 | `loop`, settling run |
-| ref_spur | ≤ −35 dBc | −57.21 | −56.04 | −59.26 | `loop`, settling run |
-| power | ≤ 16 mW | 9.27 | | | `loop`, settling run |
+| band_low | ≤ 900 MHz | 735.95 | 667.75 | 836.98 | `vco_bands` (schematic) |
+| band_high | ≥ 1000 MHz | 1261.84 | 1151.11 | 1418.48 | `vco_bands` (schematic) |
+| band_overlap | ≥ 0.25 steps | 6.804 | 6.145 | 8.432 | `vco_bands` (schematic) |
+| static_phase_error | ±150 ps | −64.9 | 76.1 | −69.4 | `pfd_cp`, pump codes 3 and 7 (schematic) |
+| static_phase_error_mismatch | ±150 ps | −116.2 to 94.6 | | | `pfd_cp`, codes 3 and 7, 20 samples at tt (schematic) |
+| lock_typical | ≤ 50 ps | 0.72 | | | `loop`, settling run (schematic) |
+| lock | ≤ 50 ps | 0.72 | 9.21 | 12.14 | `loop`, settling run (schematic) |
+| det_jitter | ≤ 12 ps pp | 1.49 | 2.06 | 1.65 | `loop`, settling run (schematic) |
+| ref_spur | ≤ −35 dBc | −57.25 | −56.24 | −59.35 | `loop`, settling run (schematic) |
+| power | ≤ 16 mW | 9.285 | | | `loop`, settling run (schematic) |
+| model_agreement | ≤ 20 % | 114.84 (open) | 85.38 (open) | 106.31 (open) | `loop`: the model at the loop's band against the settling run |
+| bandwidth | 1.5 to 5 MHz | 4.658 | 4.831 | 4.263 | `model`, linear equations at the bands of 56.25, 60 and 62.5 MHz, the one nearest a limit |
+| phase_margin | ≥ 50° | 58.05 | 54.94 | 60.32 | `model`, the least of the three bands |
+| lock_time | ≤ 20 µs | 15.14 | 14.94 | 14.78 | `model`, chip model from reset, worst of three references |
+| logic_bench | 0 failures | 0 | | | `logic`, 19 cases around the model (tt case table) |
+| logic_reset | 0 unknown bits | 0 | | | `logic`, Icarus reset test |
 
 Figures that no row gates, from the same run:
 
-| figure | tt | ss | ff | bench (schematic) |
+| figure | tt | ss | ff | bench |
 |---|---|---|---|---|
-| supply pushing, band nearest 960 MHz (`pushing_mhz_per_v`) | −356.86 MHz/V (band 12) | −385.68 (band 8) | −226.90 (band 24) | `vco_bands` |
-| clk_out duty over the locked window (`duty_pct`) | 49.07 % | 49.25 % | 49.56 % | `loop` |
-| high half less low half (`duty_error_ps`) | −19.46 ps | −15.59 ps | −9.08 ps | `loop` |
-| first-cycle correction of the 1 ns step (`first_cycle_correction`) | 0.2851 | 0.2170 | 0.3215 | `loop` |
-| the same predicted by the pump bench's event (`first_cycle_predicted`) | 0.2892 | 0.2260 | 0.3168 | `loop` (`pump_charge`'s functions) |
-| static phase error at pump code 8, vmid (`phase_error_c8_mid_ps`) | 10.2 ps | 18.4 ps | 1.0 ps | `pfd_cp` |
+| supply pushing, band nearest 960 MHz (`pushing_mhz_per_v`) | −356.86 MHz/V (band 12) | −385.68 (band 8) | −226.90 (band 24) | `vco_bands` (schematic) |
+| clk_out duty over the locked window (`duty_pct`) | 49.07 % | 49.25 % | 49.56 % | `loop` (schematic) |
+| high half less low half (`duty_error_ps`) | −19.42 ps | −15.59 ps | −9.07 ps | `loop` (schematic) |
+| first-cycle correction of the 1 ns step (`first_cycle_correction`) | 0.1576 | 0.1193 | 0.1922 | `loop` (schematic) |
+| the same predicted by the pump bench's event (`first_cycle_predicted`) | 0.1582 | 0.1275 | 0.1869 | `loop` (`pump_charge`'s functions, schematic) |
+| the model's first cycle (`model_first_cycle_correction`) | 0.1407 | 0.1116 | 0.1584 | `loop` (model) |
+| largest trace difference, model against transistors (`model_trace_error_pct`) | 9.63 % | 10.17 % | 12.25 % | `loop` (model and schematic) |
+| settling into 50 ps, transistors / model (cycles) | 12.90 / 27.71 | 11.83 / 21.93 | 16.73 / 34.52 | `loop` |
+| the model's own closed-loop −3 dB at 56.25 / 60 / 62.5 MHz (`bw_model_mhz_*`) | 3.28 / 3.17 / 2.98 MHz | 2.83 / 2.88 / 3.34 | 2.90 / 3.30 / 3.18 | `model` (model) |
+| lock flag after the offset settles (`lock_flag_latency_us_*`, the worst) | 8.38 µs | 7.81 µs | 7.72 µs | `model` (model) |
+| static phase error at pump code 8, vmid (`phase_error_c8_mid_ps`) | 9.7 ps | 17.8 ps | 0.7 ps | `pfd_cp` (schematic) |
+
+The model's pumps take their gains over offsets of 0.1 to 0.5 ns, where the charge per event
+grows faster than over 0.5 to 1 ns; the linear equations of the rows use the same gains.
+The model follows the transistors' phase step within 10 to 12 % of the step, but overshoots
+further and takes longer to settle into 50 ps, so model_agreement, which takes the larger of
+the two differences, is missed (`docs/notes/036-model-against-transistors.md`). The logic
+and its bench are in `docs/logic.md`, the model in `docs/model.md`. Both planted faults are
+caught in the run: the band search's comparison inverted (logic_bench fails), and the two
+pump mirrors of the bias cell drawn with each other's finger counts (phase_margin falls to
+about 20°).
 
 What the benches cost (one core each; CI's from the files of the run above, the others from
 their own runs, as their headers state them):
 
 | bench | where it runs | cost |
 |---|---|---|
-| `loop` | CI, tt/ss/ff | 22 to 30 minutes a corner: a settling run of 95,000 to 117,000 points, then about 3 minutes of first-cycle prediction |
+| `loop` | CI, tt/ss/ff | 24 to 32 minutes a corner: a settling run of 95,000 to 117,000 points (876 to 1,200 s), about 3 minutes of first-cycle prediction, and 124 to 152 s of the model's block runs at the loop's band |
+| `model` | CI, tt/ss/ff | 299 to 397 s a corner: three oscillator transients, one event run of eight events a code pair, DC points, and about 5 s of model runs |
+| `logic` | CI, once | about 2.5 minutes of Icarus: 19 cases and the reset test |
+| faults | CI | two faults: the logic bench once, the model bench at three corners; 435 s in the run of c4ffdc2 |
+| `vi_mon` | `make blocks` | about 1 core-minute a corner |
+| `make bist` | outside CI | about 35 s of Icarus for a whole self-test (1.19 ms simulated) |
 | `vco_bands` | CI, tt/ss/ff | 12.6 to 17 minutes a corner; the supply pushing adds about 1.3 of them |
 | `pfd_cp` | CI, tt/ss/ff and 20 samples at tt | about 3.3 minutes a run, 8 transients; 76 core-minutes in all |
 | `pump_charge` | `make pump-table`, `make blocks` | 9 to 10 core-minutes a corner |
@@ -137,12 +164,13 @@ The closed loop locks on transistors at tt, ss and ff. Each of its runs starts f
 operating point with vi at the preset. Two free runs of 200 ns trim vi and time the
 feedback edges, and the settling run then applies the 1 ns phase step and runs 100
 reference cycles at one fixed step of 20 ps (about 50 points a cycle). The offset settles
-inside 50 ps after cycle 20, 14 and 26 of 100 (tt/ss/ff), and every loop row is read over
+inside 50 ps after cycle 13, 12 and 17 of 100 (tt/ss/ff), and every loop row is read over
 the last 20 cycles of that run. It ran at band 13, 7 and 23 with the table's codes
 (integral 4, 3 and 4; proportional 11, 8 and 15), K_I 293.8, 309.4 and 275.9 MHz/V and
 K_P 87.6, 88.0 and 78.9 MHz/V (loop bench, at the preset vi and at vref). The settling runs
-took 1,085 s (tt, 108,974 points), 822 s (ss, 95,365) and 1,154 s (ff, 116,581), and the
-first-cycle prediction about 3 minutes a corner. clk_out's duty error comes from the
+took 1,137 s (tt, 109,149 points), 876 s (ss, 95,362) and 1,200 s (ff, 116,596), and the
+first-cycle prediction about 3 minutes a corner. The top level now holds the vi comparators
+(`vi_mon`), so the power row includes them. clk_out's duty error comes from the
 core's single-ended even harmonic, which the buffer slices on one side, not from the buffer's
 thresholds or the serializer load (block bench `buf_duty`, `docs/notes/027-vco-buf-duty.md`).
 The lock transient at tt is `docs/plots/lock-transient.png`, drawn from this run's trace

@@ -148,3 +148,12 @@ Not run: the loop bench's comparison with the model at its band, the noise budge
   with it (ss, 62.5 MHz: 4.83 MHz against 4.22 MHz), and the model's own −3 dB with it
   (3.34 against 2.87 MHz); the loop bench's comparison is in
   `docs/notes/036-model-against-transistors.md`.
+- The first `.ci/run` with the circuit fault in the configuration (commit c4ffdc2) did not
+  credit it: at ss the faulted loop (phase margin about 21°) had not settled inside 50 ps
+  by the end of its lock runs, and the lock-time measurement raised, so the bench exited
+  with no figures, and a crash is no catch. Cause: an unsettled loop was treated as a
+  garbled run. Fix: `ferband_meas/lock_time.py` raises `NotSettled` for it, and the bench
+  prints `not_settled_<reference> = 1` and the run's end as that reference's lock time
+  (34.9 µs), as it does after `search_fail`. On a copy with the fault at ss the bench then
+  printed pm_deg 20.66 (limit 50) and lock_us 34.9 (working tree of 2026-12-23 on 903a183,
+  schematic).
