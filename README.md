@@ -30,8 +30,8 @@ Figures from the schematic (transistors with junction areas and estimated wire l
 layout is drawn yet) and from the model, whose tables are fitted to schematic block runs at
 the same corner. They come from one `.ci/run` of commit e30b6c8 in a fresh clone with an
 empty HOME, whose `signoff run signoff/ferband.toml` ran every bench with a row at tt, ss
-and ff, with 20 mismatch samples at tt, and planted both faults (verdict VERDICT, exit
-EXIT). The whole run took WALL s on eight cores, and its benches used CORE core-minutes of
+and ff, with 20 mismatch samples at tt, and planted both faults (verdict SIGNOFF OPEN, exit
+0). The whole run took 2,107 s on eight cores, and its benches used 209 core-minutes of
 processor time, as `.ci/run` prints them. Each row names its bench. Open rows are listed,
 with their reasons, in `signoff/pending`. Every row with a figure is met except
 model_agreement. An earlier `.ci/run` of commit c4ffdc2 gave the same figures; there the
