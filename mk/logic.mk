@@ -6,6 +6,8 @@ LOGIC_INCLUDE := $(LOGIC_BUILD)/include
 IVERILOG ?= iverilog
 VVP ?= vvp
 YOSYS ?= yosys
+# The kit's cells that the logic instantiates (the delay line's) are read as blackboxes
+LOGIC_CELL_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
 .PHONY: logic-synth logic-reset logic-bench
 
@@ -14,7 +16,8 @@ logic-synth: $(LOGIC_SOURCES) rtl/pump_table.svh
 	@mkdir -p $(LOGIC_BUILD)
 	@echo "logic-synth: yosys on $(words $(LOGIC_SOURCES)) files"
 	@! grep -nE '^\s*initial\b' $(LOGIC_SOURCES) || { echo "logic-synth: initial block in rtl/"; exit 1; }
-	@TMPDIR=/tmp $(YOSYS) -q -l $(LOGIC_BUILD)/synth.log -p 'read_slang -I rtl $(LOGIC_SOURCES); synth -top ferband_logic; check -assert; select -assert-none t:$$_DLATCH* t:$$_SR_* t:$$dlatch* t:$$sr; select -assert-none t:$$_DFF_P_ t:$$_DFF_N_ t:$$_DFFE_PP_ t:$$_DFFE_PN_ t:$$_DFFE_NP_ t:$$_DFFE_NN_; tee -q -o $(LOGIC_BUILD)/synth_stat.txt stat' \
+	@test -f "$(LOGIC_CELL_LIB)" || { echo "logic-synth: the kit's liberty $(LOGIC_CELL_LIB) is missing"; exit 1; }
+	@TMPDIR=/tmp $(YOSYS) -q -l $(LOGIC_BUILD)/synth.log -p 'read_liberty -lib $(LOGIC_CELL_LIB); read_slang -I rtl $(LOGIC_SOURCES); synth -top ferband_logic; check -assert; select -assert-count 8 t:sg13g2_dlygate4sd3_1; select -assert-none t:sg13g2_* t:sg13g2_dlygate4sd3_1 %d; select -assert-none t:$$_DLATCH* t:$$_SR_* t:$$dlatch* t:$$sr; select -assert-none t:$$_DFF_P_ t:$$_DFF_N_ t:$$_DFFE_PP_ t:$$_DFFE_PN_ t:$$_DFFE_NP_ t:$$_DFFE_NN_; tee -q -o $(LOGIC_BUILD)/synth_stat.txt stat' \
 	  || { echo "logic-synth: yosys failed; see $(LOGIC_BUILD)/synth.log"; exit 1; }
 	@awk '/^ +[0-9]+ +cells$$/ {cells = $$1} /\$$_(DFF|SDFF|DFFE)/ {flops += $$1} END {if (cells == "") exit 1; print "logic cells = " cells ", flops = " flops + 0}' $(LOGIC_BUILD)/synth_stat.txt \
 	  || { echo "logic-synth: no cell count in $(LOGIC_BUILD)/synth_stat.txt"; exit 1; }

@@ -47,9 +47,10 @@ module ferband_model (
   logic up, dn, pair_reset, vi_low, vi_high;
   real  ref_time, fb_time, i_integral, i_proportional;
 
-  // Logic
+  // Logic, with the detector's up and dn
   ferband_logic logic_core (
     .ref_clk(ref_clk), .fb_clk(fb_clk), .rst_n(rst_n), .vi_low(vi_low), .vi_high(vi_high),
+    .up(up), .dn(dn),
     .addr(addr), .wdata(wdata), .we(we), .rdata(rdata),
     .en(en), .band(band), .code_i(code_i), .code_p(code_p), .cp_en(cp_en),
     .preset(preset), .force_lo(force_lo), .force_hi(force_hi),

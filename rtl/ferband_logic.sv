@@ -7,6 +7,8 @@ module ferband_logic (
   input  logic       rst_n,
   input  logic       vi_low,
   input  logic       vi_high,
+  input  logic       up,
+  input  logic       dn,
   input  logic [3:0] addr,
   input  logic [7:0] wdata,
   input  logic       we,
@@ -40,6 +42,7 @@ module ferband_logic (
   logic [7:0]  ref_freq;
 
   logic        search_start, search_done, search_force_low, search_force_high;
+  logic        search_unclean, probe_start, probe_done, probe_clean;
   logic        search_count_start;
   logic [10:0] search_count_cycles;
   logic [4:0]  search_band;
@@ -53,6 +56,7 @@ module ferband_logic (
   logic [11:0] count_value;
 
   logic        lost_event, lock_enable, busy;
+  logic        pulse_wide, feedback_silent;
 
   // Reset synchronisers, one a domain
   reset_synchroniser reference_reset (
@@ -101,6 +105,8 @@ module ferband_logic (
     .override_band(override_band), .bist_request(bist_request), .bist_taken(bist_taken),
     .clear_flags(clear_flags),
     .search_start(search_start), .search_done(search_done), .search_fail(search_fail),
+    .search_unclean(search_unclean),
+    .probe_start(probe_start), .probe_done(probe_done), .probe_clean(probe_clean),
     .search_band(search_band),
     .search_force_low(search_force_low), .search_force_high(search_force_high),
     .test_start(test_start), .test_done(test_done), .test_band(test_band),
@@ -113,11 +119,14 @@ module ferband_logic (
   // Band search and self-test share one counter
   band_search search (
     .clock(ref_clk), .reset_n(reference_reset_n),
-    .start(search_start), .clear(clear_flags),
-    .done(search_done), .search_fail(search_fail), .band(search_band),
+    .start(search_start), .probe(probe_start), .clear(clear_flags),
+    .reference_lost(reference_lost), .feedback_silent(feedback_silent),
+    .done(search_done), .search_fail(search_fail), .unclean(search_unclean),
+    .probe_done(probe_done), .probe_clean(probe_clean), .band(search_band),
     .force_low(search_force_low), .force_high(search_force_high),
     .count_start(search_count_start), .count_cycles(search_count_cycles),
-    .count_done(count_done && !testing), .count_value(count_value)
+    .count_done(count_done && !testing), .count_value(count_value),
+    .count_timed_out(count_timed_out)
   );
 
   self_test test (
@@ -143,12 +152,21 @@ module ferband_logic (
     .done(count_done), .count(count_value), .timed_out(count_timed_out)
   );
 
+  // Width of the detector's pulses, against the delay line
+  pulse_width_monitor pulse_width (
+    .reference_clock(ref_clk), .reference_reset_n(reference_reset_n),
+    .feedback_clock(fb_clk), .feedback_reset_n(feedback_reset_n),
+    .up(up), .dn(dn), .wide(pulse_wide)
+  );
+
   // Lock detector; lock drops at once while the watchdog sees no reference
   lock_detector detector (
     .reference_clock(ref_clk), .reference_reset_n(reference_reset_n),
     .feedback_clock(fb_clk), .feedback_reset_n(feedback_reset_n),
     .enable(lock_enable), .vi_outside(vi_outside), .reference_lost(reference_lost),
-    .clear(clear_flags), .lock(locked), .lost_lock(lost_lock), .lost_event(lost_event)
+    .pulse_wide(pulse_wide), .clear(clear_flags),
+    .lock(locked), .lost_lock(lost_lock), .lost_event(lost_event),
+    .feedback_silent(feedback_silent)
   );
 
   assign lock = locked && !ref_lost;

@@ -9,13 +9,21 @@ module lock_detector (
   input  logic enable,
   input  logic vi_outside,
   input  logic reference_lost,
+  input  logic pulse_wide,
   input  logic clear,
   output logic lock,
   output logic lost_lock,
-  output logic lost_event
+  output logic lost_event,
+  output logic feedback_silent
 );
   localparam logic [8:0] WINDOW_LAST = 9'd511;    // 512 reference cycles
   localparam logic [4:0] RAIL_CYCLES = 5'd16;
+  // Wide pulses clear lock after 48 consecutive cycles: a closed loop that wins back one
+  // swallowed edge shows at most 32 (docs/logic.md)
+  localparam logic [5:0] WIDE_CYCLES = 6'd48;
+  // The feedback moves the synchronised count at least every second reference cycle while
+  // it runs at 0.55 times the reference or more; four still cycles are a gap
+  localparam logic [2:0] SILENT_CYCLES = 3'd4;
 
   logic [11:0] feedback_edges;
   logic [11:0] feedback_edges_reference;
@@ -26,6 +34,10 @@ module lock_detector (
   logic [8:0]  window_count;
   logic [4:0]  rail_count;
   logic        railed;
+  logic [5:0]  wide_count;
+  logic        held_wide;
+  logic [11:0] feedback_before;
+  logic [2:0]  still_count;
 
   // Free-running feedback edge counter
   always_ff @(posedge feedback_clock or negedge feedback_reset_n)
@@ -70,7 +82,34 @@ module lock_detector (
 
   assign railed = rail_count == RAIL_CYCLES;
 
-  // Set over a quiet window, clear on a move of two or a railed vi
+  // Time consecutive wide pulses
+  always_ff @(posedge reference_clock or negedge reference_reset_n)
+    if (!reference_reset_n) wide_count <= '0;
+    else if (!pulse_wide)   wide_count <= '0;
+    else if (!held_wide)    wide_count <= wide_count + 6'd1;
+
+  assign held_wide = wide_count == WIDE_CYCLES;
+
+  // Time reference cycles in which the feedback count stands still
+  always_ff @(posedge reference_clock or negedge reference_reset_n)
+    if (!reference_reset_n) begin
+      feedback_before <= '0;
+      still_count     <= '0;
+      feedback_silent <= 1'b0;
+    end else begin
+      feedback_before <= feedback_edges_reference;
+      if (feedback_edges_reference != feedback_before) begin
+        still_count     <= '0;
+        feedback_silent <= 1'b0;
+      end else if (still_count == SILENT_CYCLES - 3'd1) begin
+        feedback_silent <= 1'b1;
+      end else begin
+        still_count <= still_count + 3'd1;
+      end
+    end
+
+  // Set over a quiet window with narrow pulses; clear on a move of two, a railed vi or held
+  // wide pulses. lost_lock stays until clear.
   always_ff @(posedge reference_clock or negedge reference_reset_n)
     if (!reference_reset_n) begin
       lock              <= 1'b0;
@@ -87,19 +126,18 @@ module lock_detector (
         window_start <= difference;
         window_count <= '0;
       end else if (lock) begin
-        if (!inside_lock || railed || reference_lost) begin
+        if (!inside_lock || railed || reference_lost || held_wide) begin
           lock         <= 1'b0;
           lost_lock    <= 1'b1;
           lost_event   <= 1'b1;
           window_start <= difference;
           window_count <= '0;
         end
-      end else if (!inside_window || railed || reference_lost) begin
+      end else if (!inside_window || railed || reference_lost || pulse_wide) begin
         window_start <= difference;
         window_count <= '0;
       end else if (window_count == WINDOW_LAST) begin
         lock              <= 1'b1;
-        lost_lock         <= 1'b0;
         locked_difference <= window_start;
       end else begin
         window_count <= window_count + 9'd1;

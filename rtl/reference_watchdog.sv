@@ -8,12 +8,15 @@ module reference_watchdog (
   input  logic feedback_reset_n,
   output logic reference_lost
 );
-  localparam logic [4:0] SILENT_LAST = 5'd31;
+  // Eight feedback cycles without a reference edge: the feedback runs at most 2.4 times the
+  // reference (band 0 at vhi, 96 MHz, against 40 MHz), so a running reference is seen at
+  // least every fourth cycle; a gap of 0.13 us at 60 MHz is flagged
+  localparam logic [2:0] SILENT_LAST = 3'd7;
 
   logic       reference_toggle;
   logic       toggle_feedback;
   logic       toggle_before;
-  logic [4:0] silent_count;
+  logic [2:0] silent_count;
 
   // Toggle once a reference cycle
   always_ff @(posedge reference_clock or negedge reference_reset_n)
@@ -39,7 +42,7 @@ module reference_watchdog (
       end else if (silent_count == SILENT_LAST) begin
         reference_lost <= 1'b1;
       end else begin
-        silent_count <= silent_count + 5'd1;
+        silent_count <= silent_count + 3'd1;
       end
     end
 endmodule

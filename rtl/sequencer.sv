@@ -16,6 +16,10 @@ module sequencer (
   output logic       search_start,
   input  logic       search_done,
   input  logic       search_fail,
+  input  logic       search_unclean,
+  output logic       probe_start,
+  input  logic       probe_done,
+  input  logic       probe_clean,
   input  logic [4:0] search_band,
   input  logic       search_force_low,
   input  logic       search_force_high,
@@ -55,6 +59,8 @@ module sequencer (
   logic [5:0] wait_count;
   logic       overriding;
   logic       failed_hold;
+  logic       clock_wait;
+  logic       probing;
   logic [4:0] band_in_use;
 
   // Walk the sequence
@@ -64,14 +70,19 @@ module sequencer (
       wait_count   <= '0;
       overriding   <= 1'b0;
       failed_hold  <= 1'b0;
+      clock_wait   <= 1'b0;
+      probing      <= 1'b0;
       band_in_use  <= 5'd16;
       search_start <= 1'b0;
+      probe_start  <= 1'b0;
       test_start   <= 1'b0;
       bist_taken   <= 1'b0;
     end else begin
       search_start <= 1'b0;
+      probe_start  <= 1'b0;
       test_start   <= 1'b0;
       bist_taken   <= 1'b0;
+      if (probe_done) probing <= 1'b0;
       case (state)
         OFF: begin
           state      <= BIAS;
@@ -84,6 +95,16 @@ module sequencer (
           // Hold the preset after a failed search until run falls or the flags clear
           if (failed_hold) begin
             if (!run || clear_flags) failed_hold <= 1'b0;
+          end else if (clock_wait) begin
+            // Wait for both clocks: probe counts until one is clean and not zero
+            if (!run)                            clock_wait <= 1'b0;
+            else if (probe_done && probe_clean)  clock_wait <= 1'b0;
+            else if (!probing && !probe_done) begin
+              probe_start <= 1'b1;
+              probing     <= 1'b1;
+            end
+          end else if (probing) begin
+            // A probe still running after run fell: the counter is busy until it ends
           end else if (bist_request) begin
             state      <= BIST;
             test_start <= 1'b1;
@@ -101,8 +122,11 @@ module sequencer (
             else if (run)                    state <= RELEASE;
             else                             state <= IDLE;
           end else if (search_done) begin
+            // A search that failed on clean counts holds; one that gave up on a clock gap
+            // waits for both clocks and searches again
             band_in_use <= search_band;
-            failed_hold <= search_fail;
+            failed_hold <= search_fail && !search_unclean;
+            clock_wait  <= search_fail && search_unclean;
             if (run && !search_fail) state <= RELEASE;
             else                     state <= IDLE;
           end
@@ -116,11 +140,9 @@ module sequencer (
             test_start <= 1'b1;
             bist_taken <= 1'b1;
           end else if (lost_event && relock) begin
-            state        <= SEARCH;
-            overriding   <= band_override;
-            wait_count   <= '0;
-            search_start <= !band_override;
-            if (band_override) band_in_use <= override_band;
+            // Search again once both clocks run
+            state      <= IDLE;
+            clock_wait <= 1'b1;
           end
         BIST:
           if (test_done) state <= IDLE;

@@ -221,8 +221,10 @@ def cases(table):
                    ["+case=search_fail", f"+ref_mhz={high_hz / 1e6:.12g}", "+expect_band=0"], 200))
     listed.append(("unreachable_low", f"reference {low_hz / 1e6:.4f} MHz, 2 % below band 31 at vlo; the hold",
                    ["+case=search_fail", f"+ref_mhz={low_hz / 1e6:.12g}", "+expect_band=31"], 200))
-    listed.append(("feedback_stuck", "feedback held low through the search; the hold",
-                   ["+case=feedback_stuck", "+ref_mhz=60"], 100))
+    band_60 = nearest_band(table, ref)
+    listed.append(("feedback_stuck", "feedback held low through the search and 2,000 cycles of the wait; "
+                   f"then running: a new search, lock on band {band_60}",
+                   ["+case=feedback_stuck", "+ref_mhz=60", f"+expect_band={band_60}"], 200))
     for slip, cycles in ((0.005, 8000), (0.001, 8000)):
         listed.append((f"slip_{slip * 100:g}_percent".replace(".", "_"),
                        f"loop open at band {open_band}, reference {slip * 100:g} % above {open_hz / 1e6:.4f} MHz",
@@ -240,6 +242,32 @@ def cases(table):
                    ["+case=drift", "+ref_mhz=60", "+drift_percent=-6", "+ramp_us=60"], 400))
     listed.append(("reference_stop", "reference stopped after lock",
                    ["+case=reference_stop", "+ref_mhz=60"], 200))
+    # Clock gaps at each phase of the search and in lock, each ending locked on its band
+    # with no register write; the end band at a reference that band 0 reaches only with vi
+    # above vmid (halfway from vmid to vhi)
+    end_hz = (frequency(table, 0, table.vmid) + frequency(table, 0, table.vhi)) / (2 * DIVIDE)
+    gaps = [("gap_reference_binary", "reference stopped 2 us, 20 cycles into the first binary step",
+             60e6, band_60, "reference", "binary", 2000, 20),
+            ("gap_reference_final", "reference stopped 0.2 us, 40 cycles into the final pair's floor count",
+             60e6, band_60, "reference", "final", 200, 40),
+            ("gap_feedback_binary", "feedback held low 1 us from 50 cycles into the first binary step, "
+             "over its window's close", 60e6, band_60, "feedback", "binary", 1000, 50),
+            ("gap_feedback_final", "feedback held low 1 us, 40 cycles into the final pair's floor count",
+             60e6, band_60, "feedback", "final", 1000, 40),
+            ("gap_reference_end_band", f"reference {end_hz / 1e6:.4f} MHz (band 0 at vmid..vhi): reference "
+             "stopped 0.2 us, 40 cycles into the end-band count", end_hz, 0, "reference", "end_band", 200, 40),
+            ("gap_feedback_end_band", f"reference {end_hz / 1e6:.4f} MHz: feedback held low 1 us, 40 cycles "
+             "into the end-band count", end_hz, 0, "feedback", "end_band", 1000, 40),
+            ("gap_reference_lock", "reference stopped 2 us while locked", 60e6, band_60, "reference", "lock", 2000, 0),
+            ("gap_oscillator_lock", "oscillator output held low 5 us while locked", 60e6, band_60, "oscillator",
+             "lock", 5000, 0)]
+    for name, what, hz, band, clock, phase, gap_ns, into in gaps:
+        listed.append((name, what, ["+case=gap", f"+ref_mhz={hz / 1e6:.12g}", f"+expect_band={band}",
+                                    f"+clock={clock}", f"+phase={phase}", f"+gap_ns={gap_ns}", f"+into={into}"],
+                       300))
+    listed.append(("vi_stuck_far", "locked, vi comparators held inactive, relock cleared, reference +16 %: "
+                   "vi rails, lock never again, lost_lock stays",
+                   ["+case=vi_stuck", "+ref_mhz=60", "+step_percent=16", "+cycles=8000"], 400))
     return listed
 
 

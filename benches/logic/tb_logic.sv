@@ -5,12 +5,14 @@
 //
 //   search           +ref_mhz +expect_band [+expect_floor]   the search keeps the nearer band
 //   search_fail      +ref_mhz +expect_band                   an unreachable reference, the hold after it
-//   feedback_stuck   +ref_mhz                                feedback held low through the search
+//   feedback_stuck   +ref_mhz +expect_band                   feedback held low through the search and the wait
 //   open_loop        +ref_mhz +band +cycles +slip            pumps held off at a band override
 //   swallow          +ref_mhz +edges +loop=open|closed       feedback edges swallowed after lock
 //   locked_long      +ref_mhz +cycles                        lock held, counters wrapping
 //   drift            +ref_mhz +drift_percent +ramp_us        the oscillator drifts after lock
 //   reference_stop   +ref_mhz                                the reference stops after lock
+//   gap              +ref_mhz +expect_band +clock +phase +gap_ns +into   a clock gap in the search or in lock
+//   vi_stuck         +ref_mhz +step_percent +cycles          comparators inactive, reference stepped
 //   bist             +ref_mhz +expect_fail +expect_band +expect_cause
 //
 // Each check prints 'check NAME: pass' or 'check NAME: FAIL (what was seen)'; the model's
@@ -47,6 +49,7 @@ module tb_logic;
   string   label;
   real     ref_mhz, limit_us;
   realtime period_ns;
+  realtime next_period_ns = 0.0;
   realtime release_time;
   logic    ref_running = 1'b1;
   int      checks = 0;
@@ -70,6 +73,13 @@ module tb_logic;
         @(posedge ref_running);
         origin = $realtime;
         index = 0;
+      end
+      // A new period takes over from the last rising edge, on the same grid
+      if (next_period_ns > 0.0) begin
+        origin = origin + index * period_ns;
+        index = 0;
+        period_ns = next_period_ns;
+        next_period_ns = 0.0;
       end
       index++;
       #(origin + index * period_ns - $realtime);
@@ -100,10 +110,14 @@ module tb_logic;
   realtime lock_rise [0:EVENTS-1];
   realtime lock_fall [0:EVENTS-1];
   realtime lost_rise [0:EVENTS-1];
+  realtime loss_at [0:EVENTS-1];
   realtime search_ends [0:EVENTS-1];
   int      lock_rises = 0;
   int      lock_falls = 0;
   int      lost_rises = 0;
+  int      losses = 0;
+  int      retaken_counts = 0;
+  int      probes = 0;
   int      search_starts = 0;
   int      searches_done = 0;
   int      count_timeouts = 0;
@@ -118,6 +132,13 @@ module tb_logic;
   always @(posedge lock) if (rst_n === 1'b1 && lock_rises < EVENTS) lock_rise[lock_rises++] = $realtime;
   always @(negedge lock) if (rst_n === 1'b1 && lock_falls < EVENTS) lock_fall[lock_falls++] = $realtime;
   always @(posedge lost_lock) if (lost_rises < EVENTS) lost_rise[lost_rises++] = $realtime;
+  // Each loss of lock; lost_lock itself stays high until clear_flags
+  always @(posedge chip.logic_core.lost_event) if (losses < EVENTS) loss_at[losses++] = $realtime;
+  always @(posedge chip.logic_core.probe_start) probes++;
+  always @(posedge ref_clk)
+    if (chip.logic_core.search_count_start === 1'b1 && chip.logic_core.search.retakes !== 2'd0
+        && chip.logic_core.search.stage !== 3'd4)
+      retaken_counts++;
   always @(posedge chip.logic_core.search_start) search_starts++;
   always @(posedge chip.logic_core.search_done) if (searches_done < EVENTS) search_ends[searches_done++] = $realtime;
   always @(posedge ref_clk) if (chip.logic_core.count_done === 1'b1 && chip.logic_core.count_timed_out === 1'b1)
@@ -383,21 +404,38 @@ module tb_logic;
     check("pumps_never_enabled", pump_enables == 0, $sformatf("cp_en rose %0d times", pump_enables));
   endtask
 
-  // Feedback held low from the search's start to its end, then the hold with it running
+  // Feedback held low from the search's start: every count times out, the search gives up
+  // with search_fail and waits for the clocks (pumps off, preset held, search_fail high, not
+  // busy) while the feedback stays low; once it runs again, a new search starts by itself and
+  // the loop locks on the nearest band, with no register write
   task automatic case_feedback_stuck();
+    int expect_band;
     bit seen;
+    expect_band = integer_argument("expect_band");
     wait (chip.logic_core.search_start === 1'b1);
     $display("feedback forced low at %0.3f us", $realtime / 1000.0);
     force chip.detector.fb_clk = 1'b0;
     wait_search_end(60000.0, seen);
-    release chip.detector.fb_clk;
-    check("search_finished", seen, $sformatf("search done at %0.3f us, %0d counts timed out",
-                                             $realtime / 1000.0, count_timeouts));
-    if (!seen) return;
+    check("search_finished", seen, $sformatf("search done at %0.3f us, %0d counts timed out, %0d retaken",
+                                             $realtime / 1000.0, count_timeouts, retaken_counts));
+    if (!seen) begin
+      release chip.detector.fb_clk;
+      return;
+    end
     check("counts_timed_out", count_timeouts > 0, $sformatf("%0d counts timed out", count_timeouts));
     check("search_fail", search_fail === 1'b1, $sformatf("search_fail %b", search_fail));
     check_hold("hold_after_fail", 2000);
     check("pumps_never_enabled", pump_enables == 0, $sformatf("cp_en rose %0d times", pump_enables));
+    check("probed_while_stuck", probes > 0 && search_starts == 1,
+          $sformatf("%0d probe counts, %0d searches started", probes, search_starts));
+    chip.divider.out = 1'b0;
+    release chip.detector.fb_clk;
+    $display("feedback released at %0.3f us", $realtime / 1000.0);
+    wait_flag(LOCK, 1'b1, 80000.0, seen);
+    check("locked_after_release", seen && band == expect_band && search_fail === 1'b0 && search_starts == 2,
+          pick(seen, $sformatf("lock at %0.3f us, band %0d (nearest %0d), search_fail %b, %0d searches",
+                               $realtime / 1000.0, band, expect_band, search_fail, search_starts),
+               "no lock within 80 us of the release"));
   endtask
 
   // Loop open at a band override: pumps held off, vi at vmid, the reference off frequency
@@ -431,18 +469,18 @@ module tb_logic;
       if (cycles_between(lock_rise[index], $realtime) < 2100.0) continue;
       judged++;
       found = 0;
-      for (int lost = 0; lost < lost_rises; lost++)
-        if (lost_rise[lost] > lock_rise[index] && cycles_between(lock_rise[index], lost_rise[lost]) <= 2100.0)
+      for (int lost = 0; lost < losses; lost++)
+        if (loss_at[lost] > lock_rise[index] && cycles_between(lock_rise[index], loss_at[lost]) <= 2100.0)
           found = 1;
       if (!found) late++;
     end
-    $display("open loop: %0d lock rises, %0d lost_lock rises over %0.0f cycles", lock_rises, lost_rises,
+    $display("open loop: %0d lock rises, %0d losses of lock over %0.0f cycles", lock_rises, losses,
              cycles_between(start, $realtime));
     if (slip >= 0.004)
       check("lock_never_sets", lock_rises == 0, $sformatf("%0d lock rises", lock_rises));
     else
       check("lock_does_not_stay", late == 0,
-            $sformatf("%0d of %0d locks without lost_lock within 2,100 cycles (%0d rose in the last 2,100)",
+            $sformatf("%0d of %0d locks not lost within 2,100 cycles (%0d rose in the last 2,100)",
                       late, judged, lock_rises - judged));
     release chip.pump_integral.en;
     release chip.pump_proportional.en;
@@ -490,7 +528,7 @@ module tb_logic;
     end
     @(negedge ref_clk);
     slip_counting = 1;
-    lost_before = lost_rises;
+    lost_before = losses;
     falls_before = lock_falls;
     largest_ps = 0.0;
     longest_over_ns = 0;
@@ -515,14 +553,15 @@ module tb_logic;
       check("net_slip", slip == edges, $sformatf("%0d feedback edges fewer than reference edges, %0d swallowed",
                                                  slip, edges));
       if (edges >= 2) begin
-        first_lost = lost_rises > lost_before ? lost_rise[lost_before] : 0.0;
-        check("lost_lock_within_512", lost_rises > lost_before && cycles_between(swallowed, first_lost) <= 512.0,
-              pick(lost_rises > lost_before, $sformatf("lost_lock %0.0f cycles after the last swallowed edge",
+        first_lost = losses > lost_before ? loss_at[lost_before] : 0.0;
+        check("lost_lock_within_512", losses > lost_before && cycles_between(swallowed, first_lost) <= 512.0 &&
+              lost_lock === 1'b1,
+              pick(losses > lost_before, $sformatf("lost_lock %0.0f cycles after the last swallowed edge",
                                                        cycles_between(swallowed, first_lost)), "lost_lock never rose"));
       end else begin
-        check("lock_holds", lock === 1'b1 && lock_falls == falls_before && lost_rises == lost_before,
-              $sformatf("lock %b, %0d lock falls, %0d lost_lock rises", lock, lock_falls - falls_before,
-                        lost_rises - lost_before));
+        check("lock_holds", lock === 1'b1 && lock_falls == falls_before && losses == lost_before,
+              $sformatf("lock %b, %0d lock falls, %0d losses of lock", lock, lock_falls - falls_before,
+                        losses - lost_before));
       end
     end else begin
       settle_cycles = last_unsettled > swallowed ? cycles_between(swallowed, last_unsettled) : 0.0;
@@ -532,9 +571,9 @@ module tb_logic;
       check("offset_back_inside_50ps", quiet_cycles >= 1000.0,
             $sformatf("offset inside %0.0f ps from %0.0f cycles after the swallowed edge, %0.0f cycles to the end",
                       SETTLED_PS, settle_cycles, quiet_cycles));
-      $display("record: lock %s through the slip (%0d lock falls, %0d lost_lock rises); largest offset %0.1f ps; longest run of pairs over 1 ns: %0d",
+      $display("record: lock %s through the slip (%0d lock falls, %0d losses of lock); largest offset %0.1f ps; longest run of pairs over 1 ns: %0d",
                pick(lock === 1'b1 && lock_falls == falls_before, "held", "not held"), lock_falls - falls_before,
-               lost_rises - lost_before, largest_ps, longest_over_ns);
+               losses - lost_before, largest_ps, longest_over_ns);
     end
   endtask
 
@@ -562,7 +601,7 @@ module tb_logic;
       if (chip.logic_core.detector.reference_edges < previous && lock === 1'b1) wraps++;
       previous = chip.logic_core.detector.reference_edges;
     end
-    check("lock_held", lock === 1'b1 && lock_falls == 0 && lost_rises == 0,
+    check("lock_held", lock === 1'b1 && lock_falls == 0 && lost_rises == 0 && losses == 0,
           $sformatf("%0d cycles after lock: lock %b, %0d lock falls, %0d lost_lock rises, settled since %0.3f us",
                     cycles, lock, lock_falls, lost_rises, last_unsettled / 1000.0));
     check("counters_wrapped", wraps >= 4 && lock_falls == 0,
@@ -618,6 +657,164 @@ module tb_logic;
           pick(seen, $sformatf("lock again at %0.3f us, %0.1f us after lost_lock, band %0d, search_fail %b",
                                $realtime / 1000.0, ($realtime - lost_at) / 1000.0, band, search_fail),
                "no lock after the new search"));
+    if (!seen) return;
+    // lost_lock stays through the relock until clear_flags
+    check("lost_lock_survives_relock", lost_lock === 1'b1,
+          $sformatf("lost_lock %b with lock %b after the relock", lost_lock, lock));
+    write_register(4'd0, 8'h13);
+    repeat (4) @(posedge ref_clk);
+    #0.001;
+    check("clear_flags_clears_lost_lock", lost_lock === 1'b0 && lock === 1'b1,
+          $sformatf("lost_lock %b, lock %b after clear_flags", lost_lock, lock));
+  endtask
+
+  // A gap of one clock: the reference stopped, the feedback held low (the divider's output)
+  // or the oscillator's output held low, for +gap_ns, +into cycles into a count of the
+  // search's phase +phase (binary: the first binary step; final: the floor count of the final
+  // pair; end_band: the end-band count) or 500 cycles after lock (+phase=lock). The case ends
+  // locked on +expect_band with search_fail low and no register write; a gap in the search
+  // leaves at least one count taken again; a gap in lock leaves lost_lock high through the relock.
+  task automatic gap_clock(input string clock, input realtime gap_ns);
+    $display("%s gap of %0.1f ns from %0.3f us", clock, gap_ns, $realtime / 1000.0);
+    if (clock == "reference") begin
+      @(negedge ref_clk);
+      ref_running = 1'b0;
+      #(gap_ns);
+      ref_running = 1'b1;
+    end else if (clock == "feedback") begin
+      @(negedge fb_clk);
+      force chip.divider.out = 1'b0;
+      #(gap_ns);
+      chip.divider.out = 1'b0;
+      release chip.divider.out;
+    end else begin
+      @(negedge clk_out);
+      force chip.oscillator.clk = 1'b0;
+      #(gap_ns);
+      chip.oscillator.clk = 1'b0;
+      release chip.oscillator.clk;
+    end
+  endtask
+
+  task automatic case_gap();
+    string   clock, phase;
+    int      expect_band, into, stage;
+    real     gap_ns;
+    bit      seen, in_lock;
+    realtime gap_at;
+    int      lost_before, starts_before;
+    expect_band = integer_argument("expect_band");
+    into = integer_argument("into");
+    gap_ns = real_argument("gap_ns");
+    if (!$value$plusargs("clock=%s", clock) || (clock != "reference" && clock != "feedback" && clock != "oscillator"))
+      $fatal(1, "tb_logic: case %s needs +clock=reference, feedback or oscillator", case_name);
+    if (!$value$plusargs("phase=%s", phase)
+        || (phase != "binary" && phase != "final" && phase != "end_band" && phase != "lock"))
+      $fatal(1, "tb_logic: case %s needs +phase=binary, final, end_band or lock", case_name);
+    in_lock = phase == "lock";
+    if (in_lock) begin
+      wait_flag(LOCK, 1'b1, 80000.0, seen);
+      check("locked", seen, pick(seen, $sformatf("lock at %0.3f us, band %0d", $realtime / 1000.0, band),
+                                 "no lock within 80 us"));
+      if (!seen) return;
+      run_cycles(500);
+    end else begin
+      // The count's window opens on the search's count_start in the wanted stage
+      stage = phase == "binary" ? 0 : phase == "final" ? 1 : 3;
+      seen = 0;
+      fork
+        begin : wait_stage
+          forever begin
+            @(posedge ref_clk);
+            #0.001;
+            if (chip.logic_core.search_count_start === 1'b1 && chip.logic_core.search.stage == stage) begin
+              seen = 1;
+              disable wait_stage;
+            end
+          end
+        end
+        begin : stage_limit
+          #(60000.0);
+          disable wait_stage;
+        end
+      join_any
+      disable fork;
+      check("phase_reached", seen, pick(seen, $sformatf("%s count started at %0.3f us, band %0d", phase,
+                                                        $realtime / 1000.0, chip.logic_core.search.band),
+                                        $sformatf("no %s count within 60 us", phase)));
+      if (!seen) return;
+      run_cycles(into);
+    end
+    lost_before = losses;
+    starts_before = search_starts;
+    gap_at = $realtime;
+    gap_clock(clock, gap_ns);
+    $display("%s running again at %0.3f us", clock, $realtime / 1000.0);
+    if (in_lock) begin
+      // The loss, which the reference domain takes two cycles after the reference returns,
+      // then the relock once both clocks run
+      wait_flag(LOCK, 1'b0, 2000.0, seen);
+      run_cycles(8);
+      check("lock_lost", losses > lost_before && lost_lock === 1'b1,
+            $sformatf("%0d losses of lock, lost_lock %b, lock %b", losses - lost_before, lost_lock, lock));
+      wait_search_end(80000.0, seen);
+      check("searched_again", seen && search_starts > starts_before,
+            pick(seen, $sformatf("search %0d done at %0.3f us, %0.1f us after the gap began, %0d probe counts",
+                                 search_starts, $realtime / 1000.0, ($realtime - gap_at) / 1000.0, probes),
+                 "no new search"));
+    end
+    wait_flag(LOCK, 1'b1, 80000.0, seen);
+    if (seen) run_cycles(200);
+    check("locked_on_band", seen && lock === 1'b1 && band == expect_band && search_fail === 1'b0,
+          pick(seen, $sformatf("lock at %0.3f us, band %0d (expected %0d), search_fail %b, %0d searches, %0d counts timed out, %0d retaken",
+                               $realtime / 1000.0, band, expect_band, search_fail, search_starts, count_timeouts,
+                               retaken_counts), "no lock within 80 us"));
+    if (in_lock)
+      check("lost_lock_survives_relock", lost_lock === 1'b1,
+            $sformatf("lost_lock %b after the relock", lost_lock));
+    else
+      check("count_taken_again", retaken_counts > 0 && search_starts == 1,
+            $sformatf("%0d counts taken again, %0d searches", retaken_counts, search_starts));
+  endtask
+
+  // The vi comparators held inactive, relock cleared, then the reference stepped +step_percent
+  // after lock: vi rails, and lock must not show again to the end (+cycles after the step);
+  // lost_lock rises and stays
+  task automatic case_vi_stuck();
+    real     step_percent;
+    int      cycles, rises_before;
+    bit      seen;
+    realtime stepped;
+    real     vi;
+    step_percent = real_argument("step_percent");
+    cycles = integer_argument("cycles");
+    wait_flag(LOCK, 1'b1, 80000.0, seen);
+    check("locked", seen, pick(seen, $sformatf("lock at %0.3f us", $realtime / 1000.0), "no lock within 80 us"));
+    if (!seen) return;
+    run_cycles(500);
+    write_register(4'd0, 8'h01);
+    // At the synchroniser's input: in Icarus 13 a force on the port nets would also force the
+    // monitor model's own variables, which then never see their crossing happen
+    force chip.logic_core.vi_crossing.level_in = 2'b00;
+    @(negedge ref_clk);
+    next_period_ns = period_ns / (1.0 + step_percent / 100.0);
+    rises_before = lock_rises;
+    @(posedge ref_clk);
+    stepped = $realtime;
+    largest_ps = 0.0;
+    $display("comparators held inactive, relock cleared; reference %+0.1f %% from %0.3f us", step_percent,
+             stepped / 1000.0);
+    run_cycles(cycles);
+    vi = chip.filter.vi_at($realtime * 1e-9);
+    check("vi_railed", vi > chip.table_vhi || vi < chip.table_vlo,
+          $sformatf("vi %0.4f V against vlo %0.3f and vhi %0.3f V", vi, chip.table_vlo, chip.table_vhi));
+    check("lock_never_again", lock_rises == rises_before && lock === 1'b0,
+          $sformatf("%0d lock rises in %0d cycles after the step, lock %b; largest offset %0.1f ps",
+                    lock_rises - rises_before, cycles, lock, largest_ps));
+    check("lost_lock_stays", lost_rises == 1 && lost_lock === 1'b1 && losses == 1,
+          $sformatf("lost_lock %b, %0d rises, %0d losses of lock, the first %0.0f cycles after the step",
+                    lost_lock, lost_rises, losses, losses > 0 ? cycles_between(stepped, loss_at[0]) : -1.0));
+    release chip.logic_core.vi_crossing.level_in;
   endtask
 
   // Reference stopped after lock: ref_lost rises and lock clears
@@ -691,6 +888,8 @@ module tb_logic;
     else if (case_name == "drift")          case_drift();
     else if (case_name == "reference_stop") case_reference_stop();
     else if (case_name == "bist")           case_bist();
+    else if (case_name == "gap")            case_gap();
+    else if (case_name == "vi_stuck")       case_vi_stuck();
     else                                    $fatal(1, "tb_logic: unknown case %s", case_name);
     finish_run();
   end

@@ -11,6 +11,8 @@ module tb_reset;
   logic       rst_n;
   logic       vi_low = 1'b0;
   logic       vi_high = 1'b0;
+  logic       up = 1'b0;
+  logic       dn = 1'b0;
   logic [3:0] addr = 4'd0;
   logic [7:0] wdata = 8'd0;
   logic       we = 1'b0;
