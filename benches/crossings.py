@@ -22,7 +22,12 @@
 # signoff's spare parameters; cells.spice holds the cells that the deck instantiates (the
 # library's schematic netlists and the kit's standard cells); ngspice runs it in batch into
 # run.log and its faults are read as signoff reads them. Every figure that the deck echoes
-# is printed; pfd_cp's phase_error_ps is held to static_phase_error (+-150 ps).
+# is printed; pfd_cp's phase_error_ps is held to static_phase_error (+-150 ps). --out puts
+# the runs in another folder.
+#
+# The benches set their own starts, the same at every corner and crossing: the divider's
+# TSPC nodes and pfd_cp's vi are held by .ic in each transient's operating point
+# (docs/notes/040-divider-and-pump-start.md). An operating point alone cannot hold them.
 #
 # Cost, measured (working tree of 2026-12-23, two runs at once, other runs sharing the
 # machine): one vco_bands run per crossing, its transients and 18 small operating-point and
@@ -215,8 +220,8 @@ def prepare(corner, config, bench, out=OUT):
     return folder, environment
 
 
-def start(corner, config, bench):
-    folder, environment = prepare(corner, config, bench)
+def start(corner, config, bench, out=OUT):
+    folder, environment = prepare(corner, config, bench, out)
     log = open(folder / "command.log", "w")
     process = subprocess.Popen(["bash", "-e", "-o", "pipefail", "-c", bench["command"]], cwd=ROOT,
                                env=environment, stdout=log, stderr=subprocess.STDOUT, start_new_session=True)
@@ -336,8 +341,8 @@ def prepare_deck(corner, config, name, out=OUT):
     return folder, environment
 
 
-def start_deck(corner, config, name):
-    folder, environment = prepare_deck(corner, config, name)
+def start_deck(corner, config, name, out=OUT):
+    folder, environment = prepare_deck(corner, config, name, out)
     log = open(folder / "run.log", "w")
     process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", "run.sp"], cwd=folder, env=environment,
                                stdout=log, stderr=subprocess.STDOUT, start_new_session=True)
@@ -490,7 +495,14 @@ def judge(figures, band_rows):
 
 
 def read_run(folder, band_rows):
-    """The band figures printed by a finished run's command.log."""
+    """The band figures printed by a finished run's command.log; a run that says it failed has none."""
+    try:
+        text = (folder / "command.log").read_text(errors="replace")
+    except OSError as error:
+        raise CrossingError(f"{folder / 'command.log'}: cannot read ({error.strerror})") from None
+    stopped = re.search(rf"(?m)^{BENCH}: failed: .*", text)
+    if stopped:
+        raise CrossingError(stopped[0].strip()[:200])
     try:
         return logparse.read_figures(folder / "command.log", [figure for _, figure, *_ in band_rows])
     except MeasureError as error:
@@ -513,7 +525,7 @@ def bench_list(words):
     return [name for name in BENCHES if name in named]
 
 
-def run_all(tasks, chosen, config, jobs):
+def run_all(tasks, chosen, config, jobs, out=OUT):
     """Run each (bench, crossing), at most jobs at once; return {task: failure or None} and wall times."""
     waiting, running, failures, times = list(tasks), {}, {}, {}
     while waiting or running:
@@ -521,8 +533,8 @@ def run_all(tasks, chosen, config, jobs):
             task = waiting.pop(0)
             bench, name = task
             print(f"{bench} at {name}: {describe(chosen[name])}", flush=True)
-            running[task] = (start(chosen[name], config, bench_settings(config)) if bench == BENCH
-                             else start_deck(chosen[name], config, bench))
+            running[task] = (start(chosen[name], config, bench_settings(config), out) if bench == BENCH
+                             else start_deck(chosen[name], config, bench, out))
         time.sleep(0.5)
         for task, run in list(running.items()):
             code = poll(run)
@@ -538,9 +550,14 @@ def run_all(tasks, chosen, config, jobs):
     return failures, times
 
 
-def report_bands(name, chosen, band_rows, failure, wall, missed, failed):
-    folder = OUT / name
-    print(f"{name}: {describe(chosen[name])} ({folder.relative_to(ROOT)}{wall})")
+def shown(folder):
+    """A run folder as printed: within the tree, from its root."""
+    return folder.relative_to(ROOT) if folder.is_relative_to(ROOT) else folder
+
+
+def report_bands(name, chosen, band_rows, failure, wall, missed, failed, out=OUT):
+    folder = out / name
+    print(f"{name}: {describe(chosen[name])} ({shown(folder)}{wall})")
     try:
         if failure:
             raise CrossingError(failure)
@@ -555,9 +572,9 @@ def report_bands(name, chosen, band_rows, failure, wall, missed, failed):
             missed.append(f"{name}:{row}")
 
 
-def report_deck(bench, name, chosen, config, limits, failure, wall, missed, failed):
-    folder = OUT / bench / name
-    print(f"{bench} at {name}: {describe(chosen[name])} ({folder.relative_to(ROOT)}{wall})")
+def report_deck(bench, name, chosen, config, limits, failure, wall, missed, failed, out=OUT):
+    folder = out / bench / name
+    print(f"{bench} at {name}: {describe(chosen[name])} ({shown(folder)}{wall})")
     try:
         body, _ = read_deck(ROOT / deck_settings(config, bench)["deck"], config.get("library", {}).get("cells", []))
         figures, verdicts, faults, notes = read_deck_run(folder, body, chosen[name]["temp"], echoed(body),
@@ -586,6 +603,7 @@ def main(argv=None):
                         help="run these benches, with commas between them (default: " + ", ".join(BENCHES) + ")")
     parser.add_argument("--jobs", type=int, default=2, help="runs at once (default 2, at most 2)")
     parser.add_argument("--report", action="store_true", help="read the last runs' logs, run nothing")
+    parser.add_argument("--out", type=Path, default=OUT, help=f"folder of the runs (default {OUT.relative_to(ROOT)})")
     arguments = parser.parse_args(argv)
     config, limits = load_config()
     benches = bench_list(arguments.benches)
@@ -595,6 +613,7 @@ def main(argv=None):
             deck_settings(config, bench)
     chosen = crossings(limits.get("corner", []))
     names = arguments.only or list(chosen)
+    out = arguments.out.resolve()
     tasks = [(bench, name) for name in names for bench in benches]
 
     failures, times = {task: None for task in tasks}, {}
@@ -602,16 +621,16 @@ def main(argv=None):
         if shutil.which("ngspice") is None:
             raise CrossingError("ngspice not found")
         cpu_before = _children_cpu()
-        failures, times = run_all(tasks, chosen, config, min(2, max(1, arguments.jobs)))
+        failures, times = run_all(tasks, chosen, config, min(2, max(1, arguments.jobs)), out)
         print(f"processor time of the runs: {(_children_cpu() - cpu_before) / 60:.1f} core-minutes", flush=True)
 
     missed, failed = [], []
     for bench, name in tasks:
         wall = f", {times[(bench, name)] / 60:.1f} min wall" if (bench, name) in times else ""
         if bench == BENCH:
-            report_bands(name, chosen, band_rows, failures[(bench, name)], wall, missed, failed)
+            report_bands(name, chosen, band_rows, failures[(bench, name)], wall, missed, failed, out)
         else:
-            report_deck(bench, name, chosen, config, limits, failures[(bench, name)], wall, missed, failed)
+            report_deck(bench, name, chosen, config, limits, failures[(bench, name)], wall, missed, failed, out)
     if failed:
         print("crossings: no figures from " + ", ".join(failed) + (", missed " + ", ".join(missed) if missed else ""))
         return 2

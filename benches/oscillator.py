@@ -39,6 +39,28 @@ def pwl(spans, values):
     return "pwl(" + " ".join(f"{t:.4e} {v:.5f}" for t, v in points) + ")"
 
 
+# The divider's start (docs/notes/040-divider-and-pump-start.md). Each TSPC stage of div16
+# holds its state on nodes that no device holds at DC: at slow MOS and -40 C their leakage
+# is too small to pose the operating point. A transient's operating point holds them (.ic)
+# in one state of the divider, its count at zero with every clock low: q low, so qb high,
+# n1 low (MN1 on), n2 precharged high (MP3 on), x3 low (MN5 on), x1 at n1 through MP2 and
+# x2 low from the last evaluate phase; the transient releases them at its start. An
+# operating point alone (the small-signal decks) cannot hold them: .ic acts in a
+# transient's operating point only, and a .nodeset, released before the solution, does not
+# pose them (note 040).
+DIVIDER_STAGES = ("xs1", "xs2", "xs3", "xs4")
+DIVIDER_START = {"qb": 1.0, "n1": 0.0, "n2": 1.0, "x1": 0.0, "x2": 0.0, "x3": 0.0}   # shares of vdd
+DIVIDER_CLOCKS = ("d2", "d4", "d8")      # the q of stages 1 to 3, the clocks of stages 2 to 4: low
+
+
+def divider_start(vdd, instance="xdiv"):
+    """.ic lines that start the divider instance in its zero state."""
+    held = [f"v({instance}.{stage}.{node})={share * vdd:.4f}"
+            for stage in DIVIDER_STAGES for node, share in DIVIDER_START.items()]
+    held += [f"v({instance}.{node})=0" for node in DIVIDER_CLOCKS]
+    return "\n".join(".ic " + " ".join(held[index:index + 6]) for index in range(0, len(held), 6))
+
+
 def surroundings(vdd, supply=None):
     """Supply, bias block, buffer with the serializer clock input, and divider around xvco.
 
@@ -58,6 +80,7 @@ xdcpi ibias_cpi ibias_cpi 0 0 sg13_lv_nmos w=2u l=1u ng=1
 xdcpp ibias_cpp ibias_cpp 0 0 sg13_lv_nmos w=2u l=1u ng=1
 xbuf vdd 0 outp outn clk_out clk_div vco_buf
 xdiv vdd 0 clk_div fb div16
+{divider_start(vdd)}
 {spicerun.serializer_clock_equivalent("clk_out", "vddl")}
 """
 

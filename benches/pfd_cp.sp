@@ -12,9 +12,11 @@ pfd_cp: static phase error of detector and integral pump over the control range
 * charge of 5 ps within 1 %. cpi_supply_ua and cpp_supply_ua: xcpi's and xcpp's supplies at
 * vmid, both pumps at rest, 1 ns before the third reference edge. Droop: a second integral
 * pump xcpd at code 8, driven by kit inverters from DC levels, its output held at v by vdro,
-* which reads the current.
-* Cost: 8 transients of 106 ns and 6 operating points, about 4 core-minutes a corner or
-* sample (measured: 3 minutes for the 6 transients before code 8 was added).
+* which reads the current in the operating point of a transient of one step, so that the
+* .ic below holds vi and the detector there too: in an op alone vi is held by nothing but
+* the off switches' leakage, about 1 pA at ss and -40 C (docs/notes/040).
+* Cost: 8 transients of 106 ns and 6 droop transients of one 1 ps step, about 4 core-minutes
+* a corner or sample (measured: 3 minutes for the 6 transients before code 8 was added).
 
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .option method=trap klu
@@ -116,8 +118,9 @@ let il = 0
 dowhile il < 3
   let vv = lev[il]
   alter vdro dc = $&vv
-  op
-  set xs = "$&i(vdro)"
+  tran 1p 1p
+  let idr = i(vdro)[0]
+  set xs = "$&idr"
   setplot const
   let iup[il] = $xs
   let il = il + 1
@@ -130,8 +133,9 @@ let il = 0
 dowhile il < 3
   let vv = lev[il]
   alter vdro dc = $&vv
-  op
-  set xs = "$&i(vdro)"
+  tran 1p 1p
+  let idr = i(vdro)[0]
+  set xs = "$&idr"
   setplot const
   let idn[il] = -($xs)
   let il = il + 1
@@ -219,12 +223,20 @@ dowhile io < 2
   tran 2p $&tstop 0 $&tmx
   let va = 1e9
   let vb = 1e9
+  let v0 = 1e9
   meas tran va find v(vi) at=$&const.t1
   meas tran vb find v(vi) at=$&const.t2
+  meas tran v0 find v(vi) at=0
   set xs = "$&va"
   set ys = "$&vb"
+  set zs = "$&v0"
   setplot const
-  if ($xs > 1e8) | ($ys > 1e8)
+  if ($xs > 1e8) | ($ys > 1e8) | ($zs > 1e8)
+    let bad = bad + 1
+  end
+  * vi must start at the level here too
+  if abs($zs - vv) > 1e-3
+    echo "code 8: vi starts at $zs, not at $&vv"
     let bad = bad + 1
   end
   let dv[io] = $ys - $xs

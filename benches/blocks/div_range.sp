@@ -25,6 +25,16 @@ csn inn 0 {csrc}
 
 xbuf vddbuf 0 inp inn clk_out clk_div vco_buf
 xdiv vdddiv 0 clk_div fb div16
+* The divider's start (docs/notes/040): its TSPC stages hold their state on nodes that no
+* device holds at DC, and at slow MOS and -40 C their leakage is too small to pose the
+* operating point. Each transient's operating point holds them in one state of the divider,
+* its count at zero with every clock low (q low, qb high, n1 low, n2 precharged high, x3 low,
+* x1 at n1, x2 low from the last evaluate), and releases them at its start.
+.ic v(xdiv.xs1.qb)={vdd} v(xdiv.xs1.n1)=0 v(xdiv.xs1.n2)={vdd} v(xdiv.xs1.x1)=0 v(xdiv.xs1.x2)=0 v(xdiv.xs1.x3)=0
+.ic v(xdiv.xs2.qb)={vdd} v(xdiv.xs2.n1)=0 v(xdiv.xs2.n2)={vdd} v(xdiv.xs2.x1)=0 v(xdiv.xs2.x2)=0 v(xdiv.xs2.x3)=0
+.ic v(xdiv.xs3.qb)={vdd} v(xdiv.xs3.n1)=0 v(xdiv.xs3.n2)={vdd} v(xdiv.xs3.x1)=0 v(xdiv.xs3.x2)=0 v(xdiv.xs3.x3)=0
+.ic v(xdiv.xs4.qb)={vdd} v(xdiv.xs4.n1)=0 v(xdiv.xs4.n2)={vdd} v(xdiv.xs4.x1)=0 v(xdiv.xs4.x2)=0 v(xdiv.xs4.x3)=0
+.ic v(xdiv.d2)=0 v(xdiv.d4)=0 v(xdiv.d8)=0
 
 * serializer clock input
 xf0 q0 qn0 clk_out vdd vdd vdd 0 sg13g2_dfrbp_1

@@ -161,3 +161,6 @@ row or listed.
 The other blocks' shortest benches (`pfd_cp`, `div_range`, `bias_zout`, `lf_switch`,
 `cp_droop`) ran at the same five crossings. Their figures and faults are in
 `028-blocks-at-crossings.md`.
+
+Failure 1 is mended in the benches' start, but for the band bench's small-signal decks:
+`040-divider-and-pump-start.md`.

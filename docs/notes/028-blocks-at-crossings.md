@@ -268,3 +268,7 @@ resistor corner against the temperature. The detector and pump meet their row at
 present codes, with 22 ps left at fast_hot_low. After the divider and the pump bench are
 mended, run `make crossings` again with all six benches, and run the loop bench at
 slow_cold.
+
+Failure 1 is mended in the benches' start (`040-divider-and-pump-start.md`). There
+`div_range`'s 1.8 GHz run reads the buffer, not the divider, as the part that stops at
+slow_cold.
