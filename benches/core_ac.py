@@ -121,6 +121,10 @@ def core_deck(env, cell, ports, inside, band, vi, vp, transconductor=None, broke
 {core}
 {sources(env.vdd, band, vi, vp)}
 {oscillator.surroundings(env.vdd)}
+* The divider's TSPC nodes have no DC path, and at slow MOS, -40 C their leakage is too small
+* to hold them in an operating point alone; 1 Tohm to ground on every node (1 pS) gives them
+* one and changes no figure of the core's ports.
+.option rshunt=1e12
 xvco vddcore 0 outp outn vp vi b0 b1 b2 b3 b4 ibias en {" ".join(ports + [cell])}
 vcore vdd vddcore 0
 """

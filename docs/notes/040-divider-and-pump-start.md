@@ -190,12 +190,15 @@ the cause. ngspice's transient fallback starts from uic and 0 V. The decks' 1 F 
 AC shorts cannot settle in it, so it cannot give these decks their operating point. A
 start from a short transient therefore does not serve them either.
 
-Fix, not made here (`benches/core_ac.py` is the oscillator's small-signal code): build the
-small-signal decks without the divider, or give the divider's nodes a DC path. Without the
-divider, the deck above read Re Y(out) = 8.172734 mS. The divider sits behind the buffer's
-five stages, and its load on `clk_div` cannot reach the core's ports. Until then
-`vco_bands` at slow_cold exits 1 after it has printed its band figures. `make crossings`
-reads that as a failed run and prints no band figures for slow_cold.
+Fix: every small-signal deck of `core_ac` carries `.option rshunt=1e12`, a conductance of
+1 pS from every node to ground, which gives the divider's nodes the DC path that their
+leakage alone cannot give at slow MOS and -40 C. It is a solver aid like gmin, the same at
+every corner, and it cannot reach the core's ports at 1 GHz (1 pS against Re Y(out) of about
+8 mS). With it, `vco_bands` at slow_cold (`python3 benches/crossings.py --only slow_cold
+--benches vco_bands`, working tree of 2026-12-23 on 923396e with the filtered oscillator
+bias of note 037 not yet committed, schematic, 8.8 minutes) finished with exit 0: band_low
+634.99 MHz, band_high 1134.61 MHz, band_overlap 7.267 steps, every row met, the design
+equations within -2.50 to +1.59 % of the transients, supply pushing -430.36 MHz/V at band 4.
 
 ## Failed attempts
 
