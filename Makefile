@@ -8,7 +8,7 @@ CORNERS := tt ss ff
 CORNER ?= tt
 CELLS := vco_core vco_buf tspc_div2 pfd cp loop_filter bias vi_mon
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-BLOCK_BENCHES := bias_zout lf_switch div_range bank_bit cp_droop loop_gain vco_drift pump_charge pushing_split buf_duty vi_mon
+BLOCK_BENCHES := bias_zout lf_switch div_range bank_bit cp_droop loop_gain vco_drift pump_charge pushing_split buf_duty vi_mon pb_noise
 
 .PHONY: all netlist pump-table loop loop-locked loop-behavioural bands pfd-cp blocks crossings test check plots budget layout datasheet corner-ok
 all: netlist

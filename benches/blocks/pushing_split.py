@@ -8,7 +8,8 @@
 #   plates   the bank's bit inverters (XMI*, XMJ*) and the band bits that drive them: an off
 #            bit's plates sit at VDD, an on bit's switch gates at VDD
 #   sources  the core's PMOS current sources and their diode (XMSP, XMSN, XMB4, XMB5), each
-#            with its source and n-well together
+#            with its source and n-well together, the sources' gate filter cap (XCF*) and
+#            its bypass and the inverters that time it (XMBYP, XMEP, XMD*P)
 #   bias     the bias cell that feeds ibias to the sources' diode, and the enable
 #   vp       the proportional control, held by vref at VDD/2
 #   load     the buffer, the divider and the serializer's clock input
@@ -55,7 +56,7 @@ PARTS = ["taps", "plates", "sources", "bias", "vp", "load"]
 CORE_PARTS = {
     "taps": r"XRD1",
     "plates": r"XM[IJ][0-4][NP]",
-    "sources": r"XMSP|XMSN|XMB4|XMB5",
+    "sources": r"XMSP|XMSN|XMB4|XMB5|XCF[0-3]|XMBYP|XMEP|XMD[0-2]P",
 }
 CORE_SUPPLIES = {"taps": "vdd_tap", "plates": "vdd_bank", "sources": "vdd_src"}
 SOURCE = "@n.xvco.xmsp.nsg13_lv_pmos"     # one of the two current sources, as PSP names it
