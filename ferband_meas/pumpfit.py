@@ -106,3 +106,24 @@ def droop(levels, currents, middle):
     if at.size != 1:
         raise MeasureError(f"the middle level {middle} is not among the levels once")
     return currents / currents[at[0]]
+
+
+def match_pct(up, down):
+    """Up against down current in % of their mean: 100 (up - down) / ((up + down) / 2).
+
+    Both are magnitudes above zero (A); a current at or under zero is a swapped sign, and fails.
+    """
+    up = number("up", up, positive=True)
+    down = number("down", down, positive=True)
+    return 200.0 * (up - down) / (up + down)
+
+
+def worst_match(ups, downs):
+    """The match (match_pct) of largest magnitude over pairs of up and down currents, sign kept,
+    and its index."""
+    ups = vector("ups", ups, minimum=1)
+    downs = vector("downs", downs, minimum=1)
+    same_length(ups=ups, downs=downs)
+    matches = [match_pct(up, down) for up, down in zip(ups, downs)]
+    index = int(numpy.argmax(numpy.abs(matches)))
+    return matches[index], index

@@ -102,3 +102,31 @@ def test_droop_relative_to_the_middle():
         pumpfit.droop([0.36, 0.84], [14.5e-6, 14.9e-6], 0.6)
     with pytest.raises(MeasureError):
         pumpfit.droop([0.36, 0.6, 0.84], [14.5e-6, -15.3e-6, 14.9e-6], 0.6)
+
+
+def test_match_in_percent_of_the_mean():
+    assert pumpfit.match_pct(97.9e-6, 109.3e-6) == pytest.approx(-11.004, abs=1e-3)
+    assert pumpfit.match_pct(109.3e-6, 97.9e-6) == pytest.approx(11.004, abs=1e-3)
+    assert pumpfit.match_pct(100e-6, 100e-6) == 0.0
+    # a factor of two is 66.7 %, not 100 % or 50 %
+    assert pumpfit.match_pct(200e-6, 100e-6) == pytest.approx(66.667, abs=1e-3)
+    for bad in ((-100e-6, 100e-6), (100e-6, 0.0), (float("nan"), 1e-6), ("1e-6", 1e-6)):
+        with pytest.raises(MeasureError):
+            pumpfit.match_pct(*bad)
+
+
+def test_worst_match_keeps_its_sign_in_both_orders():
+    ups = [100e-6, 95e-6, 104e-6]
+    downs = [100e-6, 100e-6, 100e-6]
+    worst, index = pumpfit.worst_match(ups, downs)
+    assert (worst, index) == (pytest.approx(-5.128, abs=1e-3), 1)
+    worst, index = pumpfit.worst_match(ups[::-1], downs[::-1])
+    assert (worst, index) == (pytest.approx(-5.128, abs=1e-3), 1)
+    worst, index = pumpfit.worst_match([100e-6, 106e-6], [100e-6, 100e-6])
+    assert (worst, index) == (pytest.approx(5.825, abs=1e-3), 1)
+    with pytest.raises(MeasureError):
+        pumpfit.worst_match([1e-6, 2e-6], [1e-6])
+    with pytest.raises(MeasureError):
+        pumpfit.worst_match([], [])
+    with pytest.raises(MeasureError):
+        pumpfit.worst_match([1e-6, -2e-6], [1e-6, 2e-6])

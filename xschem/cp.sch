@@ -18,18 +18,18 @@ C {devices/ipin.sym} -400 -120 0 0 {name=p10 lab=c1}
 C {devices/ipin.sym} -400 -80 0 0 {name=p11 lab=c2}
 C {devices/ipin.sym} -400 -40 0 0 {name=p12 lab=c3}
 C {devices/ipin.sym} -400 0 0 0 {name=p13 lab=en}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MN1r l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MN1r l=1u w=4.2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.36p ad=0.76p ps=9.36u pd=4.76u}
-T {ibias input, wide-swing: 4u/1u, Vov ~0.1 V, matching} 40 40 0 0 0.2 0.2 {}
+as=1.428p ad=0.798p ps=9.76u pd=4.96u}
+T {ibias input, wide-swing: 4.2u/1u, so every 4u unit carries 0.95 of ibias: the events' charge, higher since the cascodes stay saturated, back under the ss bandwidth limit} 40 40 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=anr}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=ibias}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 0 0 0 {name=MN2r l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 0 0 0 {name=MN2r l=0.5u w=4.2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.36p ad=0.76p ps=9.36u pd=4.76u}
-T {ibias input, wide-swing: 4u/0.5u cascode, Vdsat ~0.1 V} 360 40 0 0 0.2 0.2 {}
+as=1.428p ad=0.798p ps=9.76u pd=4.96u}
+T {ibias input, wide-swing: 4.2u/0.5u cascode, the diode's current density} 360 40 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 340 -30 0 1 {name=l5 lab=ibias}
 C {devices/lab_pin.sym} 300 0 0 0 {name=l6 lab=vbnc}
 C {devices/lab_pin.sym} 340 30 0 1 {name=l7 lab=anr}
@@ -58,10 +58,10 @@ C {devices/lab_pin.sym} 1300 30 0 1 {name=l17 lab=apr}
 C {devices/lab_pin.sym} 1260 0 0 0 {name=l18 lab=vbp}
 C {devices/lab_pin.sym} 1300 -30 0 1 {name=l19 lab=vdd}
 C {devices/lab_pin.sym} 1300 0 0 1 {name=l20 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=MP2r l=0.5u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=MP2r l=0.5u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.12p ad=1.52p ps=14.12u pd=9.52u}
-T {PMOS ref, wide-swing: 8u/0.5u cascode} 1640 40 0 0 0.2 0.2 {}
+as=3.64p ad=3.04p ps=23.64u pd=19.04u}
+T {PMOS ref, wide-swing: 16u/0.5u cascode, as the outputs'} 1640 40 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1620 30 0 1 {name=l21 lab=vbp}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l22 lab=vbpc}
 C {devices/lab_pin.sym} 1620 -30 0 1 {name=l23 lab=apr}
@@ -74,10 +74,10 @@ C {devices/lab_pin.sym} 1940 30 0 1 {name=l25 lab=apb3}
 C {devices/lab_pin.sym} 1900 0 0 0 {name=l26 lab=vbp}
 C {devices/lab_pin.sym} 1940 -30 0 1 {name=l27 lab=vdd}
 C {devices/lab_pin.sym} 1940 0 0 1 {name=l28 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2240 0 0 0 {name=MP2b3 l=0.5u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 2240 0 0 0 {name=MP2b3 l=0.5u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.12p ad=1.52p ps=14.12u pd=9.52u}
-T {unit into vbnc diode: 8u/0.5u cascode} 2280 40 0 0 0.2 0.2 {}
+as=3.64p ad=3.04p ps=23.64u pd=19.04u}
+T {unit into vbnc diode: 16u/0.5u cascode, as the outputs'} 2280 40 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2260 30 0 1 {name=l29 lab=vbnc}
 C {devices/lab_pin.sym} 2220 0 0 0 {name=l30 lab=vbpc}
 C {devices/lab_pin.sym} 2260 -30 0 1 {name=l31 lab=apb3}
@@ -106,10 +106,10 @@ C {devices/lab_pin.sym} 660 170 0 1 {name=l41 lab=vbpc}
 C {devices/lab_pin.sym} 620 200 0 0 {name=l42 lab=vbnc}
 C {devices/lab_pin.sym} 660 230 0 1 {name=l43 lab=anb4}
 C {devices/lab_pin.sym} 660 200 0 1 {name=l44 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 200 0 0 {name=MPBD l=1u w=1.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 200 0 0 {name=MPBD l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.476p ad=0.476p ps=3.48u pd=3.48u}
-T {1.4u/1u: src Vsd ~0.16 V} 1000 240 0 0 0.2 0.2 {}
+as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+T {4u/1u: up sources' Vsd ~0.15..0.2 V, headroom left for cascode and switches at vref+0.2 V} 1000 240 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 980 230 0 1 {name=l45 lab=vbpc}
 C {devices/lab_pin.sym} 940 200 0 0 {name=l46 lab=vbpc}
 C {devices/lab_pin.sym} 980 170 0 1 {name=l47 lab=vdd}
@@ -138,18 +138,18 @@ C {devices/lab_pin.sym} 1940 230 0 1 {name=l57 lab=enb}
 C {devices/lab_pin.sym} 1900 200 0 0 {name=l58 lab=en}
 C {devices/lab_pin.sym} 1940 170 0 1 {name=l59 lab=vdd}
 C {devices/lab_pin.sym} 1940 200 0 1 {name=l60 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2240 200 0 0 {name=MNEN l=0.13u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 2240 200 0 0 {name=MNEN l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=3.18p ad=2.28p ps=20.12u pd=13.52u}
-T {en low: output off, bias kept} 2280 240 0 0 0.2 0.2 {}
+as=4.24p ad=3.04p ps=26.12u pd=17.52u}
+T {en low: output off, bias kept; 16u with MPENn: 30 mV at 210 uA at vref-0.2 V (ss), where the down side's headroom ends} 2280 240 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2260 170 0 1 {name=l61 lab=out}
 C {devices/lab_pin.sym} 2220 200 0 0 {name=l62 lab=en}
 C {devices/lab_pin.sym} 2260 230 0 1 {name=l63 lab=osn}
 C {devices/lab_pin.sym} 2260 200 0 1 {name=l64 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=MPEN l=0.13u w=12u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=MPEN l=0.13u w=24u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=3.18p ad=2.28p ps=20.12u pd=13.52u}
-T {en low: output off, bias kept} 40 440 0 0 0.2 0.2 {}
+as=5.46p ad=4.56p ps=33.64u pd=27.04u}
+T {en low: output off, bias kept; 24u with MNENp: 50 mV at 210 uA at vref+0.2 V (ss), where the up side's headroom ends} 40 440 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 430 0 1 {name=l65 lab=out}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l66 lab=enb}
 C {devices/lab_pin.sym} 20 370 0 1 {name=l67 lab=osp}
@@ -242,10 +242,10 @@ C {devices/lab_pin.sym} 980 630 0 1 {name=l109 lab=ap0}
 C {devices/lab_pin.sym} 940 600 0 0 {name=l110 lab=gp0}
 C {devices/lab_pin.sym} 980 570 0 1 {name=l111 lab=vdd}
 C {devices/lab_pin.sym} 980 600 0 1 {name=l112 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 600 0 0 {name=MP20 l=0.5u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 600 0 0 {name=MP20 l=0.5u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.12p ad=1.52p ps=14.12u pd=9.52u}
-T {bit 0, 1 units: 8u/0.5u cascode} 1320 640 0 0 0.2 0.2 {}
+as=3.64p ad=3.04p ps=23.64u pd=19.04u}
+T {bit 0, 1 units: 16u/0.5u cascode, Vdsat ~0.1 V at the ss current} 1320 640 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1300 630 0 1 {name=l113 lab=cp}
 C {devices/lab_pin.sym} 1260 600 0 0 {name=l114 lab=vbpc}
 C {devices/lab_pin.sym} 1300 570 0 1 {name=l115 lab=ap0}
@@ -338,10 +338,10 @@ C {devices/lab_pin.sym} 2260 830 0 1 {name=l157 lab=ap1}
 C {devices/lab_pin.sym} 2220 800 0 0 {name=l158 lab=gp1}
 C {devices/lab_pin.sym} 2260 770 0 1 {name=l159 lab=vdd}
 C {devices/lab_pin.sym} 2260 800 0 1 {name=l160 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1000 0 0 {name=MP21 l=0.5u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1000 0 0 {name=MP21 l=0.5u w=32u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=3.64p ad=3.04p ps=23.64u pd=19.04u}
-T {bit 1, 2 units: 8u/0.5u cascode} 40 1040 0 0 0.2 0.2 {}
+as=6.68p ad=6.08p ps=42.68u pd=38.08u}
+T {bit 1, 2 units: 16u/0.5u cascode} 40 1040 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 1030 0 1 {name=l161 lab=cp}
 C {devices/lab_pin.sym} -20 1000 0 0 {name=l162 lab=vbpc}
 C {devices/lab_pin.sym} 20 970 0 1 {name=l163 lab=ap1}
@@ -434,10 +434,10 @@ C {devices/lab_pin.sym} 980 1230 0 1 {name=l205 lab=ap2}
 C {devices/lab_pin.sym} 940 1200 0 0 {name=l206 lab=gp2}
 C {devices/lab_pin.sym} 980 1170 0 1 {name=l207 lab=vdd}
 C {devices/lab_pin.sym} 980 1200 0 1 {name=l208 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 1200 0 0 {name=MP22 l=0.5u w=32u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 1200 0 0 {name=MP22 l=0.5u w=64u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=6.68p ad=6.08p ps=42.68u pd=38.08u}
-T {bit 2, 4 units: 8u/0.5u cascode} 1320 1240 0 0 0.2 0.2 {}
+as=12.76p ad=12.16p ps=80.76u pd=76.16u}
+T {bit 2, 4 units: 16u/0.5u cascode} 1320 1240 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1300 1230 0 1 {name=l209 lab=cp}
 C {devices/lab_pin.sym} 1260 1200 0 0 {name=l210 lab=vbpc}
 C {devices/lab_pin.sym} 1300 1170 0 1 {name=l211 lab=ap2}
@@ -530,25 +530,25 @@ C {devices/lab_pin.sym} 2260 1430 0 1 {name=l253 lab=ap3}
 C {devices/lab_pin.sym} 2220 1400 0 0 {name=l254 lab=gp3}
 C {devices/lab_pin.sym} 2260 1370 0 1 {name=l255 lab=vdd}
 C {devices/lab_pin.sym} 2260 1400 0 1 {name=l256 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1600 0 0 {name=MP23 l=0.5u w=64u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1600 0 0 {name=MP23 l=0.5u w=128u ng=64 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=12.76p ad=12.16p ps=80.76u pd=76.16u}
-T {bit 3, 8 units: 8u/0.5u cascode} 40 1640 0 0 0.2 0.2 {}
+as=24.92p ad=24.32p ps=156.9u pd=152.3u}
+T {bit 3, 8 units: 16u/0.5u cascode} 40 1640 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 1630 0 1 {name=l257 lab=cp}
 C {devices/lab_pin.sym} -20 1600 0 0 {name=l258 lab=vbpc}
 C {devices/lab_pin.sym} 20 1570 0 1 {name=l259 lab=ap3}
 C {devices/lab_pin.sym} 20 1600 0 1 {name=l260 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 1600 0 0 {name=MPSO l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 1600 0 0 {name=MPSO l=0.13u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.04p ad=1.14p ps=13.36u pd=6.76u}
-T {6u: <40 mV at 100 uA} 360 1640 0 0 0.2 0.2 {}
+as=3.4p ad=1.9p ps=21.36u pd=10.76u}
+T {10u: 0.1 V at 210 uA (ss, code 15, vref+0.2 V) against 0.14 V at 6u: headroom for the up cascode} 360 1640 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 340 1630 0 1 {name=l261 lab=osp}
 C {devices/lab_pin.sym} 300 1600 0 0 {name=l262 lab=upb}
 C {devices/lab_pin.sym} 340 1570 0 1 {name=l263 lab=cp}
 C {devices/lab_pin.sym} 340 1600 0 1 {name=l264 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 1600 0 0 {name=MPSD l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 1600 0 0 {name=MPSD l=0.13u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.04p ad=1.14p ps=13.36u pd=6.76u}
+as=3.4p ad=1.9p ps=21.36u pd=10.76u}
 T {dummy, matches out switch} 680 1640 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 660 1630 0 1 {name=l265 lab=dum}
 C {devices/lab_pin.sym} 620 1600 0 0 {name=l266 lab=up}
@@ -557,7 +557,7 @@ C {devices/lab_pin.sym} 660 1600 0 1 {name=l268 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 960 1600 0 0 {name=MNSO l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=2.04p ad=1.14p ps=13.36u pd=6.76u}
-T {6u: same gate load as up} 1000 1640 0 0 0.2 0.2 {}
+T {6u: the down side has headroom; kept, so the detector's dn load is unchanged} 1000 1640 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 980 1570 0 1 {name=l269 lab=osn}
 C {devices/lab_pin.sym} 940 1600 0 0 {name=l270 lab=dn}
 C {devices/lab_pin.sym} 980 1630 0 1 {name=l271 lab=cn}
@@ -570,18 +570,18 @@ C {devices/lab_pin.sym} 1300 1570 0 1 {name=l273 lab=dum}
 C {devices/lab_pin.sym} 1260 1600 0 0 {name=l274 lab=dnb}
 C {devices/lab_pin.sym} 1300 1630 0 1 {name=l275 lab=cn}
 C {devices/lab_pin.sym} 1300 1600 0 1 {name=l276 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1600 0 0 {name=MN1tn l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1600 0 0 {name=MN1tn l=1u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.36p ad=0.76p ps=9.36u pd=4.76u}
-T {NMOS OTA tail: 4u/1u, Vov ~0.1 V, matching} 1640 1640 0 0 0.2 0.2 {}
+as=3.64p ad=3.04p ps=23.64u pd=19.04u}
+T {NMOS OTA tail: 4 units, so dum follows out while a direction is steered away} 1640 1640 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1620 1570 0 1 {name=l277 lab=antn}
 C {devices/lab_pin.sym} 1580 1600 0 0 {name=l278 lab=ibias}
 C {devices/lab_pin.sym} 1620 1630 0 1 {name=l279 lab=vss}
 C {devices/lab_pin.sym} 1620 1600 0 1 {name=l280 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1920 1600 0 0 {name=MN2tn l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1920 1600 0 0 {name=MN2tn l=0.5u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.36p ad=0.76p ps=9.36u pd=4.76u}
-T {NMOS OTA tail: 4u/0.5u cascode, Vdsat ~0.1 V} 1960 1640 0 0 0.2 0.2 {}
+as=3.64p ad=3.04p ps=23.64u pd=19.04u}
+T {NMOS OTA tail: 4 units, 4u/0.5u cascode each} 1960 1640 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1940 1570 0 1 {name=l281 lab=tn}
 C {devices/lab_pin.sym} 1900 1600 0 0 {name=l282 lab=vbnc}
 C {devices/lab_pin.sym} 1940 1630 0 1 {name=l283 lab=antn}
@@ -618,18 +618,18 @@ C {devices/lab_pin.sym} 660 1830 0 1 {name=l297 lab=dum}
 C {devices/lab_pin.sym} 620 1800 0 0 {name=l298 lab=bn1}
 C {devices/lab_pin.sym} 660 1770 0 1 {name=l299 lab=vdd}
 C {devices/lab_pin.sym} 660 1800 0 1 {name=l300 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 1800 0 0 {name=MP1tp l=1u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 1800 0 0 {name=MP1tp l=1u w=32u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.12p ad=1.52p ps=14.12u pd=9.52u}
-T {PMOS OTA tail: 8u/1u, 2x NMOS width} 1000 1840 0 0 0.2 0.2 {}
+as=6.68p ad=6.08p ps=42.68u pd=38.08u}
+T {PMOS OTA tail: 4 units, as the NMOS tail} 1000 1840 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 980 1830 0 1 {name=l301 lab=aptp}
 C {devices/lab_pin.sym} 940 1800 0 0 {name=l302 lab=vbp}
 C {devices/lab_pin.sym} 980 1770 0 1 {name=l303 lab=vdd}
 C {devices/lab_pin.sym} 980 1800 0 1 {name=l304 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 1800 0 0 {name=MP2tp l=0.5u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 1800 0 0 {name=MP2tp l=0.5u w=64u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.12p ad=1.52p ps=14.12u pd=9.52u}
-T {PMOS OTA tail: 8u/0.5u cascode} 1320 1840 0 0 0.2 0.2 {}
+as=12.76p ad=12.16p ps=80.76u pd=76.16u}
+T {PMOS OTA tail: 4 units, 16u/0.5u cascode each} 1320 1840 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1300 1830 0 1 {name=l305 lab=tp}
 C {devices/lab_pin.sym} 1260 1800 0 0 {name=l306 lab=vbpc}
 C {devices/lab_pin.sym} 1300 1770 0 1 {name=l307 lab=aptp}
@@ -666,8 +666,8 @@ C {devices/lab_pin.sym} 20 1970 0 1 {name=l321 lab=dum}
 C {devices/lab_pin.sym} -20 2000 0 0 {name=l322 lab=bp1}
 C {devices/lab_pin.sym} 20 2030 0 1 {name=l323 lab=vss}
 C {devices/lab_pin.sym} 20 2000 0 1 {name=l324 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 320 2000 0 0 {name=CD model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
-T {dummy hold, 0.29 pF} 360 2040 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 320 2000 0 0 {name=CD model=cap_cmim w=28e-6 l=28e-6 m=1 spiceprefix=X}
+T {dummy hold, 1.2 pF: a 0.5 ns event at code 15 moves dum by 0.1 V at most, the 4-unit followers restore it} 360 2040 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 320 1970 0 0 {name=l325 lab=dum}
 C {devices/lab_pin.sym} 320 2030 0 0 {name=l326 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 640 2000 0 0 {name=CWcn model=cparasitic C=5f spiceprefix=X}
@@ -714,3 +714,19 @@ C {devices/lab_pin.sym} 660 2170 0 1 {name=l345 lab=osn}
 C {devices/lab_pin.sym} 620 2200 0 0 {name=l346 lab=enb}
 C {devices/lab_pin.sym} 660 2230 0 1 {name=l347 lab=dum}
 C {devices/lab_pin.sym} 660 2200 0 1 {name=l348 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2400 0 0 {name=MNENp l=0.13u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=3.18p ad=2.28p ps=20.12u pd=13.52u}
+T {NMOS half of the up enable gate: carries the up current when vp is low} 40 2440 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 20 2370 0 1 {name=l349 lab=out}
+C {devices/lab_pin.sym} -20 2400 0 0 {name=l350 lab=en}
+C {devices/lab_pin.sym} 20 2430 0 1 {name=l351 lab=osp}
+C {devices/lab_pin.sym} 20 2400 0 1 {name=l352 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 2400 0 0 {name=MPENn l=0.13u w=24u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=5.46p ad=4.56p ps=33.64u pd=27.04u}
+T {PMOS half of the down enable gate: carries the down current when vp is high} 360 2440 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 340 2430 0 1 {name=l353 lab=out}
+C {devices/lab_pin.sym} 300 2400 0 0 {name=l354 lab=enb}
+C {devices/lab_pin.sym} 340 2370 0 1 {name=l355 lab=osn}
+C {devices/lab_pin.sym} 340 2400 0 1 {name=l356 lab=vdd}

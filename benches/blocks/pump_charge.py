@@ -25,12 +25,21 @@
 # predicted_first_cycle feeds the first event's vp and vi through f(vp) and K_I up to the next
 # feedback edge (docs/notes/024-pump-charge-and-loop-gain.md).
 #
+# Up/down match (DC, operating points of dc_deck): each pump's up and down currents at five
+# output levels, the proportional pump at vref - 0.2 .. vref + 0.2 V and the integral pump at
+# 0.3 .. 0.7 VDD (vlo..vhi), at every code 1 to 15; their match, 100 (up - down) / mean, as
+# the worst over levels at each code (cpp_match_pct_cNN, cpi_match_pct_cNN) and over codes
+# and levels (cpp_match_pct, cpi_match_pct); the currents themselves at the sweep's codes.
+# zero_qp_fc and zero_qi_fc: the charge of a zero-offset event at the table's codes (filter
+# only), which the detector's reset overlap leaves in each node.
+#
 # Cost a corner (working tree of 2026-12-23, one ngspice at a time, 20 ps largest step):
-# 20 operating points (4 s); 5 transients of 17,481 points (46 to 55 s each); the loop
-# bench's 7 preset oscillator runs and the f(vp) run (about 150 s); the first-event run,
-# 15,223 to 18,616 points (148 to 183 s). In all 536 to 590 s, 9 to 10 core-minutes (tt, ss,
-# ff), over the 5 aimed at: the sweep needs 10 events of two cycles each at five codes, and
-# the first-event run carries the oscillator.
+# 20 operating points (4 s) and 150 for the match (about 10 s); 5 transients of 17,481
+# points (46 to 55 s each); the loop bench's 7 preset oscillator runs and the f(vp) run
+# (about 150 s); the zero-offset run (16 s); the first-event run, 15,223 to 18,616 points
+# (148 to 183 s). In all 556 to 643 s, 9 to 11 core-minutes (tt, ss, ff, three side by
+# side), over the 5 aimed at: the sweep needs 10 events of two cycles each at five codes,
+# and the first-event run carries the oscillator.
 
 import math
 import sys
@@ -44,7 +53,7 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from benches import loop, oscillator, spicerun  # noqa: E402
-from ferband_meas import MeasureError, edges, events, fits  # noqa: E402
+from ferband_meas import MeasureError, edges, events, fits, pumpfit  # noqa: E402
 
 F_REF = loop.F_REF
 T_REF = 1.0 / F_REF
@@ -66,6 +75,12 @@ FIRST_OFFSETS = [1e-9, -1e-9, 1e-9]      # first event after enable, and a later
 # f(vp) levels about vref (V): the first event after enable at proportional code 15 lifts vp
 # by 0.37 V at ff (loop bench), so the curve reaches +-0.45 V
 VP_SPAN = [-0.45, -0.3, -0.2, -0.1, -0.05, 0.0, 0.05, 0.1, 0.2, 0.3, 0.45]
+# Up/down match (DC): the proportional pump over vp's range, vref +- 0.2 V, the integral pump
+# over vlo..vhi (0.3..0.7 VDD), at every code
+MATCH_VP = [-0.2, -0.1, 0.0, 0.1, 0.2]
+MATCH_VI = [0.3, 0.4, 0.5, 0.6, 0.7]
+MATCH_CODES = list(range(1, 16))
+ZERO_EVENTS = [0.0, 0.0]     # zero-offset events at the table's codes: the reset overlap's charge
 
 
 def log(message):
@@ -371,6 +386,65 @@ def dc_currents(env):
     return result
 
 
+def dc_match(env):
+    """Each pump's DC up and down currents at its output levels and every code (switches held by
+    kit inverters, outputs held by sources): {(pump, code): ([levels], [up], [down])} in V and A.
+
+    pump "cpp": the proportional pump at vref + MATCH_VP; "cpi": the integral pump at MATCH_VI
+    shares of VDD (vlo..vhi).
+    """
+    vdd = env.vdd
+    vref = 0.5 * vdd
+    levels = {"cpp": [vref + delta for delta in MATCH_VP], "cpi": [share * vdd for share in MATCH_VI]}
+    body = dc_deck(env)
+    lines, names = [], []
+    for code in MATCH_CODES:
+        for index, bit in enumerate(oscillator.bits(code, 4)):
+            lines.append(f"alter vci{index} dc = {vdd * bit}")
+            lines.append(f"alter vcpp{index} dc = {vdd * bit}")
+        for position in range(len(MATCH_VP)):
+            lines += [f"alter vhp dc = {levels['cpp'][position]:.5f}", f"alter vhi_ dc = {levels['cpi'][position]:.5f}"]
+            for direction, (su, sub, sd, sdb) in (("up", (0, vdd, vdd, 0)), ("dn", (vdd, 0, 0, vdd))):
+                lines += [f"alter vsu dc = {su}", f"alter vsub dc = {sub}", f"alter vsd dc = {sd}",
+                          f"alter vsdb dc = {sdb}", "op"]
+                for pump, source in (("cpi", "vami"), ("cpp", "vamp")):
+                    label = f"{pump}_{direction}_c{code:02d}_l{position}"
+                    names.append(label)
+                    lines.append(f'echo "{label} = $&i({source})"')
+                lines.append("destroy all")
+    values = spicerun.printed(env, "pc_match", body, "\n".join(lines), names)
+    result = {}
+    for code in MATCH_CODES:
+        for pump in ("cpi", "cpp"):
+            ups = [values[f"{pump}_up_c{code:02d}_l{position}"] for position in range(len(MATCH_VP))]
+            downs = [-values[f"{pump}_dn_c{code:02d}_l{position}"] for position in range(len(MATCH_VP))]
+            if min(ups) <= 0 or min(downs) <= 0:
+                raise MeasureError(f"{pump} at code {code}: up {min(ups):.4g} A, dn {-min(downs):.4g} A; "
+                                   "up must source and dn sink")
+            result[(pump, code)] = (levels[pump], ups, downs)
+    return result
+
+
+def print_match(match):
+    """Currents and match at each level of the sweep's codes, the worst over levels at every code,
+    and the worst over codes and levels of each pump."""
+    for pump in ("cpp", "cpi"):
+        worst_all, where_all = 0.0, None
+        for code in MATCH_CODES:
+            levels, ups, downs = match[(pump, code)]
+            if code in CODES:
+                for level, up, down in zip(levels, ups, downs):
+                    mv = round(level * 1e3)
+                    print(f"{pump}_up_ua_c{code:02d}_{mv}mv = {up * 1e6:.4f}")
+                    print(f"{pump}_dn_ua_c{code:02d}_{mv}mv = {down * 1e6:.4f}")
+            worst, index = pumpfit.worst_match(ups, downs)
+            print(f"{pump}_match_pct_c{code:02d} = {worst:.3f}")
+            if where_all is None or abs(worst) > abs(worst_all):
+                worst_all, where_all = worst, (code, levels[index])
+        print(f"{pump}_match_pct = {worst_all:.3f}")
+        log(f"{pump}: worst up/down match {worst_all:.2f} % at code {where_all[0]}, {where_all[1]:.3f} V")
+
+
 def sweep_offsets():
     """Signed offsets, ref leading then fb leading at each offset."""
     return [sign * offset for offset in OFFSETS for sign in (1, -1)]
@@ -435,6 +509,7 @@ def main():
     started = time.monotonic()
     log(f"corner {env.corner}, vdd {env.vdd} V, step {STEP * 1e12:.0f} ps")
     dc = dc_currents(env)
+    print_match(dc_match(env))
     sweep(env, dc)
 
     band, vi, ki, _ = loop.find_presets(env)
@@ -455,6 +530,10 @@ def main():
     codes = loop.pump_codes(band)               # the chip's table entry for the band
     print(f"first_code_integral = {codes[0]}")
     print(f"first_code_proportional = {codes[1]}")
+    # zero-offset events at those codes (filter only): the reset overlap's charge
+    zero = event_response(env, "pc_zero", codes[0], codes[1], ZERO_EVENTS, first_after_enable=False)
+    print(f"zero_qp_fc = {numpy.mean([record.qp for record in zero]) * 1e15:.4f}")
+    print(f"zero_qi_fc = {numpy.mean([record.qi for record in zero]) * 1e15:.4f}")
     records = event_response(env, "pc_first", codes[0], codes[1], FIRST_OFFSETS,
                              first_after_enable=True, vi=vi, band=band, spacing=3)
     first, later = records[0], records[-1]
