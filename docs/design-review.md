@@ -1,8 +1,9 @@
 # Design review
 
-The plan was reviewed before design work, after the first transistor loop, and after the
-oscillator at the specified ratio and the loop at three corners, by
-reading it against the specification with hand arithmetic on concrete cases. This table
+The plan was reviewed before design work, after the first transistor loop, after the
+oscillator at the specified ratio and the loop at three corners, and after the logic, the
+model and the pump table, by reading it against the specification with hand arithmetic on
+concrete cases. This table
 keeps each fault that held, its severity, how the design was changed, and the test or run
 that would fail if the fault came back. Where the covering part is not built yet, the case
 stands in `signoff/pending` under the key given here.
@@ -29,7 +30,7 @@ stands in `signoff/pending` under the key given here.
 | id | failing case | severity | fix | covered by |
 |---|---|---|---|---|
 | R1 | The CMOS-inverter transconductor on a PMOS tail is too slow at 1.14 V: the top band reaches 862 MHz at ss, and the core runs at R2 = 3·R1 because it did not start at 2·R1. | high | An NMOS cross-coupled pair on PMOS current sources, chosen by the loop-gain bench against the first cut and a tail-less CMOS pair at the same filter (`docs/notes/017-transconductor-choice.md`). R2 = 2·R1_eff and C1 = C2 at vmid in every band. | Bench `vco_bands` at tt, ss and ff (rows band_low, band_high, band_overlap); block bench `loop_gain` (G and f0 by candidate). |
-| R2 | The oscillator's frequency kept moving for several hundred ns after power-up, and the closed loop chased it (vi moved by 0.1 V during the lock run at tt). | high | The varactor bias divider in `vco_core` is stiff, 100 µA through 12 kohm of rppd with taps at 0.92 and 0.70 VDD, where the first cut's 10 µA through 120 kohm had charged the coupling capacitors with a time constant of about 80 ns (`docs/notes/013-vco-slow-settling-after-enable.md`). The loop bench now starts from its operating point (R12), where every bias node is settled. | Bench `loop` prints `free_drift_ppm`, the frequency change over the last 50 ns of its 200 ns free run from the operating point. Block bench `vco_drift` keeps the power-up case: the frequency at 300 and 600 ns after power-up with the pumps off, at every corner. At ss the bias current still settles after 300 ns (`docs/notes/019-vco-drift-at-ss.md`): pending as `r2_bias_settling_ss`. |
+| R2 | The oscillator's frequency kept moving for several hundred ns after power-up, and the closed loop chased it (vi moved by 0.1 V during the lock run at tt). | high | The varactor bias divider in `vco_core` is stiff, 100 µA through 12 kohm of rppd with taps at 0.92 and 0.70 VDD, where the first cut's 10 µA through 120 kohm had charged the coupling capacitors with a time constant of about 80 ns (`docs/notes/013-vco-slow-settling-after-enable.md`). The loop bench now starts from its operating point (R12), where every bias node is settled. | Bench `loop` prints `free_drift_ppm`, the frequency change over the last 50 ns of its 200 ns free run from the operating point. Block bench `vco_drift` keeps the power-up case: the frequency at 300 and 600 ns after power-up with the pumps off, at every corner. With the pb filter (R32) it follows power-up through the filter's bypass to the search's first count: over that count the frequency moves −11 ppm at tt and +86 ppm at ss against the search's resolution of 3,906 ppm (`docs/notes/037-vco-pb-filter.md`; the earlier late settling at ss is `docs/notes/019-vco-drift-at-ss.md`). |
 | R3 | The transistor loop run did not fit CI, and 60 reference cycles did not reach settling. | high | The loop starts from its operating point (R12): two free runs of 200 ns, then the settling run at a 20 ps step (about 50 points a cycle) over 100 reference cycles, whose last 20 give every loop row (`docs/notes/014-loop-run-cost.md`, `docs/notes/023-loop-from-operating-point.md`). Jitter and the spur are checked once at 200 points a cycle by `make loop-locked` (R21). | Bench `loop` logs step, points and wall time of each run and prints them for the settling run; `.ci/run` prints its wall time and the benches' summed processor time; the README records both. |
 | R4 | The review table and the notes lived in two folders. | low | One `docs/` folder, with this table. | — |
 | R5 | The loop-gain need was the seed paper's form, which holds only for R1 = R2. | high | The corrected equations are code, `ferband_meas/rcosc.py`. | `tests/test_rcosc.py`: 10.0 mS at 1061 MHz for R1 = 250 ohm, R2 = 500 ohm, C1 = C2 = 300 fF, Cp = 150 fF, away from the 9.0 mS of the R1 = R2 form; block bench `loop_gain`, where the equation's G from the port-by-port filter matches the broken loop's within 5 % for every candidate. |
@@ -49,9 +50,24 @@ stands in `signoff/pending` under the key given here.
 | R14 | The design equations miss the running oscillator by up to +4.59 % at vhi (aim 2 %), and the miss was on no list. | medium | Listed, with its figure and note 018's reading (the swing smears the varactors' C-V step), until the layout report compares shifts. | `vco_bands`' equation figures at 3 bands × 3 corners; pending `r14_equation_vhi`. |
 | R15 | Supply pushing was unmeasured: about −357 MHz/V at tt, larger than K_I, so 10 mV of supply noise at 10 MHz is about 58 ps of peak TIE. | medium | Measured and split by cause; reducing it is design work after the specification stands. The varactor bias taps give 83 % of it at tt, the current sources most of the rest (`docs/notes/025-vco-supply-pushing.md`). | `vco_bands` prints `pushing_mhz_per_v` at the band nearest 960 MHz at every corner; block bench `pushing_split`. |
 | R16 | clk_out's duty was unmeasured; each half period is one bit of the half-rate serializer (about 49.1 % at tt, 19 ps between the halves). | medium | Measured. The error comes from the core's single-ended second harmonic, sliced on one side by the buffer, not from the buffer's thresholds or the serializer load (`docs/notes/027-vco-buf-duty.md`); a differential slicer is the fix, later work with the duty-cycle monitor. | The loop bench prints `duty_pct` and `duty_error_ps` over its window at every corner (`ferband_meas/duty.py`, `tests/test_duty.py`); block bench `buf_duty`. |
-| R17 | The crossing runs stood as an unbuilt part. | medium | `make crossings` runs `vco_bands` at five crossings from the kit's corner files. The review's reading that the locked ss and ff corners are the band rows' extremes does not hold: the bands rise with temperature, so band_low is missed with bcs passives at 125 °C and 1.14 V (910.16 and 911.28 MHz), and at slow MOS, −40 °C the divider's dynamic nodes leave the bench with no operating point (`docs/notes/026-vco-bands-at-crossings.md`). | `make crossings` (outside CI); pending `crossing_band_low_hot_bcs`, `crossing_slow_cold_op`. |
+| R17 | The crossing runs stood as an unbuilt part. | medium | `make crossings` runs `vco_bands` at five crossings from the kit's corner files. The review's reading that the locked ss and ff corners are the band rows' extremes does not hold: the bands rise with temperature, so band_low is missed with bcs passives at 125 °C and 1.14 V (910.16 and 911.28 MHz), and at slow MOS, −40 °C the divider's dynamic nodes leave the bench with no operating point (`docs/notes/026-vco-bands-at-crossings.md`). The benches now hold the divider's TSPC nodes and pfd_cp's vi by `.ic` in each transient's operating point, and the small-signal decks carry 1 pS from every node to ground, so every bench runs there and the band rows are met at slow MOS, −40 °C (`docs/notes/040-divider-and-pump-start.md`). | `make crossings` (outside CI); pending `crossing_band_low_hot_bcs` and `crossing_slow_cold_buf_1g8` (the buffer drops edges from 1.4 GHz there). |
 | R18 | The plan's lock rule (two 256-cycle counts within ±1) sets `lock` on a loop 0.5 % off and never clears it. | high | `docs/logic.md` takes free-running feedback and reference counters whose difference must stay within ±1 over 512 reference cycles; `lost_lock` when it moves by 2 from its value at lock; D11's comparators stay. | The logic bench's cases for every row of the table in `docs/logic.md` (row logic_bench). The swallowed-edge rows run with the loop open, where their premise holds; the closed loop wins a swallowed cycle back (`docs/notes/033-logic-fail-hold-and-swallow.md`). |
 | R19 | `static_phase_error` was measured at integral code 8, while the chip runs lower codes. | medium | `pfd_cp` runs both pumps at the table's smallest codes for the rows' figures and code 8 beside them at vmid. At integral code 2 the 20 mismatch samples reached −140.2 ps of ±150 (a charge-type error at vlo), so the table keeps the integral code at 3 or more. | `pfd_cp` at tt, ss and ff and its 20 mismatch samples; `tests/test_pfd_cp_codes.py` holds its codes to the table's. |
 | R20 | The loop's first cycle took out 0.256 of its step where the pumps' DC currents predict about 0.15. | high | Explained by runs (`docs/notes/024-pump-charge-and-loop-gain.md`): the first event after the pumps are enabled carries about twice the charge of a later one (a circuit fault: the steering follows up and dn while the output switches are open), K_P was under-read by the loop bench (its first level was read during start-up; now held and not read), a later event carries 0.62–0.81 of I·Δt into vp, and vp decays with 15 ns rather than 9.3 ns. vref is not a cause. The table is built on the later events' figures. | Block bench `pump_charge` at tt, ss and ff; the loop bench prints `first_cycle_correction` beside `first_cycle_predicted`. The circuit fault is mended: each pump holds its output branch at its dummy branch while disabled (`docs/notes/035-cp-charge-parked-while-disabled.md`), and the first event after enable now carries the charge of a later one. The model's pumps are fitted from events at ±0.1 to ±0.5 ns; row model_agreement (`docs/notes/036-model-against-transistors.md`). |
 | R21 | A locked run at 200 points a cycle cannot start in lock from a 50-point settling run: trapezoidal integration lowers the oscillator's frequency by about 0.13 % at 50 points a cycle, so the fine run would start with a frequency step and a phase offset that decays over 12 to 19 reference cycles. | medium | `det_jitter` and `ref_spur` are read in the settling run's last 20 cycles. `make loop-locked` adds a locked run at 5 ps once: the trap shift is measured by two free runs from the same vi, one at each step, the fine run starts with vi moved by it and the reference at the settling run's last offset, and its window is kept only while the offset drifts under 1 ps. | `make loop-locked` at tt, ss and ff, recorded in `docs/notes/023-loop-from-operating-point.md`; it prints `locked_drift_ps` and `locked_kept`. |
 | R22 | CI's time grows past what new benches can share, and no bench had a budget. | medium | Each new bench states its cost in points and core-minutes in its header; `.ci/run` prints each configuration's processor time, the summed core-minutes and the wall time, which the README records at each landing. | `.ci/run`'s printed times, recorded in README.md. The model bench fits only the bands that the search visits, in three oscillator transients at its corner (4 to 8 core-minutes a corner in all); the loop bench compares the model at its own band only (about 2.5 minutes); the circuit fault on the model acts on the bias cell's pump mirrors, which the model bench's pump runs measure. |
+
+## Review of the logic, the real-number model and the pump table
+
+| id | failing case | severity | fix | covered by |
+|---|---|---|---|---|
+| R23 | The model's pumps drop the charge that an event carries at zero offset and miss the oscillator's load on vp, so the model settles into 50 ps in 27.7 cycles against the transistors' 12.9 at tt, band 13 (`model_agreement` 114.8 %). The extra charge on vi of note 036 was vi read at the reference edge's instant, which carries the oscillator's ripple. | high | Open. Each pump is to be fitted as charge per event against offset, intercept kept, from events with the oscillator loading vp and vi over about ±20 ps to ±2 ns, and the model's pumps are to deliver that charge; the loop bench's trace is to read vi and vp as means over whole oscillator cycles. | Row model_agreement at tt, ss and ff (pending with its figures); pending `r23_pump_charge_per_event`. |
+| R24 | The loop's bandwidth is known three ways that disagree by 40 % (pump table 3.2 MHz, linear equations 4.42 MHz, the model's own −3 dB 3.17 MHz at tt, 60 MHz), and a sampled fit of the transistors' step gives 4.42 MHz, near the top of the specification's range. | high | Open. One set of pump gains (R23's charge per event) for the table's generator, the model and the linear equations in sampled form; the model bench to print its own −3 dB as the row; the loop bench to print a sampled type-II fit of its trace; the table regenerated for 1.8 to 4.2 MHz at every band and corner. | Rows bandwidth, phase_margin and model_agreement; pending `r24_one_bandwidth`. |
+| R25 | The proportional pump's up and down differed by 11 % in its events (model bench, tt, codes 4/11: 97.9 against 109.3 µA), over the plan's 5 %: each event at zero offset left −4.8 fC in vp, vp sat 6.2 mV under vref in lock, and the spur rose from −61 to −57 dBc. | high | The DC currents were matched; the events were not, because the up cascodes ran in triode as cp followed vp and the dummy followers could not hold the dummy node (`docs/notes/038-cp-up-down-match.md`). PMOS cascodes twice as wide with vbpc higher, wider up steering switches, transmission-gate enable switches, dummy followers of four units on 1.2 pF, and the reference at 0.95 of ibias a unit. The model bench now fits 89.85/93.19 µA at tt (−3.6 %) and 78.44/81.55 µA at ss (−3.9 %). At ss, code 15, vref + 0.2 V the DC match is still −5.63 %. | Block bench `pump_charge` prints each pump's DC match at every code and its zero-offset charge (`cpp_match_pct`, `cpi_match_pct`, `zero_qp_fc`) at tt, ss and ff; the model bench's pump fit; rows static_phase_error, static_phase_error_mismatch and ref_spur; pending `r25_cp_match_ss` and `r25_pump_mean`. |
+| R26 | A reference or feedback gap during the band search parked the PLL for good: at 60 MHz a 0.2 µs reference gap in the final pair's count ended the search at band 12 with `search_fail`, and the preset was still held with the pumps off 150 µs later on a clean reference; the same for a 2 µs reference gap in the first binary step and a 1 µs feedback gap, and the oscillator dead for 5 µs while locked ended on band 2. Only `clear_flags` recovered. | high | A count whose window saw `ref_lost`, a feedback gap or a time-out is discarded and taken again, at most four times; the watchdog raises `ref_lost` after 8 feedback cycles, and a feedback count that stands still for 4 reference cycles is a feedback gap. Only a search that failed on clean counts holds; otherwise, and after a loss with `relock`, the sequencer waits with the pumps off and takes probe counts until one is clean and non-zero, then searches (`docs/logic.md`, Clock gaps; `docs/notes/039-logic-clock-gaps-and-narrow-lock.md`). | The logic bench's cases `gap_reference_binary`, `gap_reference_final`, `gap_reference_end_band`, `gap_feedback_binary`, `gap_feedback_final`, `gap_feedback_end_band`, `gap_reference_lock` and `gap_oscillator_lock`, each ending locked on the right band with no register write, and `feedback_stuck` (row logic_bench). |
+| R27 | `lock` stood on a railed loop when a vi comparator was wrong: with the comparators held inactive and the reference 16 % high, vi railed, the proportional path held the frequency with up to 14.6 ns of static offset, and `lock` set again and stayed; `lost_lock` fell when `lock` set again, so a status read missed the loss. | high | `lock` also needs every `up` pulse sampled at the reference edge delayed by four of the kit's delay cells, and every `dn` pulse at the delayed feedback edge, to be low over the whole window (a pulse under 0.93 ns always passes and one over 2.23 ns is always seen, over the kit's fast, typical and slow libraries); `lost_lock` holds until `clear_flags`. | The logic bench's cases `vi_stuck_far` (`lock` never sets again, `lost_lock` holds) and `drift_relock` (`lost_lock` still high after the relock, cleared by `clear_flags`) (row logic_bench); `make logic-synth` counts the eight delay cells. |
+| R28 | Capacitance-only extraction lowers every band, so the layout's margin belongs at the top band, not the bottom: the tightest band_high is the crossing fast MOS, 1.26 V, −40 °C with wcs passives (1058.99 MHz, schematic, about 1006 MHz after 5 %), and growing the switched units 1.35 times for band_low at hot bcs would take that top band to about 989 MHz. | high | Open until the core is drawn. Draw and extract first, rerun `make crossings` on the extracted core, size any band_low repair still needed on the MIMs rather than the switches, and keep the layout margin at the top only. | `signoff/vco.toml` on the extracted core alone (rows core_top_band and core_bottom_band at tt, ss, ff and the locked crossings cold_wcs and hot_bcs), not built yet: pending `layout`, `r28_layout_margin` and `crossing_band_low_hot_bcs`. |
+| R29 | The layout report's frequency shift cannot tell wiring from device changes: the extracted netlist simulates RF devices finger by finger with more gate capacitance, and the rfmode=1 varactors alone could move band 0 by up to −3 %. | medium | Open until the core is drawn. Predict the shift with `core_ac`'s filter read on both netlists, split into wiring and device parts, and settle R14 by its own run of the varactors' cycle-averaged capacitance at the measured swing. | `docs/layout.md`'s table at three bands and three corners, not built yet: pending `layout`, `r29_layout_shift_split` and `r14_equation_vhi`. |
+| R30 | Kicks at one node weight the RC filter's noise sources wrongly: the phase sensitivity at g is 2.83 times that at out, 45° apart, for the known-answer filter, so a budget that kicks only out reads the resistors 4.1 dB low. | medium | Open until the budget is built. Kick outp/outn and gp/gn differentially and single-ended, apply each source's own node's sensitivity, and test the code on the linear known answer (2.83, −45°). | The budget's known-answer test and row random_jitter, not built yet: pending `budget`, `r30_isf_kicks` and `ferband:spec:random_jitter`. |
+| R31 | The flow would time the feedback clock at the wrong period or fail on two unrelated clocks: the search and self-test run the feedback clock from band 0 at vhi (88.7 MHz at ff, 96 MHz at the slow bcs 125 °C crossing). | medium | Open until the flow is built. The constraints name the feedback clock at the fastest band over the crossings plus margin (10 ns or less), the two clocks asynchronous, the Gray and held-count buses bounded by one feedback period, and false paths from the reset and the comparators. | The flow bench's `setup_slack_ns` and `hold_slack_ns` at slow and fast, not built yet: pending `flow` and `r31_flow_clocks`. |
+| R32 | The PMOS sources' shared gate pb was the bias diode's node with no filter: 191 nV/√Hz at 100 kHz from the bias cell's and the core's mirrors, and −282 MHz/V (tt) and −838 MHz/V (ss) from pb to the frequency, so pb's share of L(f) was −94.3 dBc/Hz at 1 MHz at tt and −85.2 at ss, 21.6 and 31.0 dB over the line of −110 dBc/Hz at 1 MHz at 100 kHz. | high | pb reaches the diode through 1.8 MΩ of rppd and is held to vdd by 60 pF of cap_cmim (corner about 1.5 kHz); the diode branch carries four times the current on four times the area; a switch across the resistor, timed from `en` inside the core, bypasses it for 0.55 to 0.95 µs after each enable (`docs/notes/037-vco-pb-filter.md`). pb's share now lies 15.99, 4.60 and 38.44 dB under that line from 100 kHz up at tt, ss and ff. Supply pushing above the corner rose with it (pending `r32_pushing_filtered`). | Block bench `pb_noise` at tt, ss and ff (pb's noise density, `k_pb_mhz_per_v`, pb's share of L(f) and `pb_margin_db`; `ferband_meas/phase_noise.py`, `tests/test_phase_noise.py`); block bench `vco_drift` follows the bypass and the first count (R2); rows band_low, band_high and band_overlap; later row random_jitter. |

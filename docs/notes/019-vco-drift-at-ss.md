@@ -13,4 +13,6 @@ ending at 300 and 600 ns, while vbva, vbvb, cm, vi and vp move less than 0.15 mV
 node of the bias block sets that time has not been found yet.
 Not fixed. The closed loop at ss still locks (lock error 14.5 ps over the last 20 of 100
 cycles, settled after cycle 22; `loop` at ss), because the drift is over before the
-measured window; it stands in `signoff/pending` as `r2_bias_settling_ss`.
+measured window. It stood in `signoff/pending` as `r2_bias_settling_ss` until the sources'
+gate was filtered with a timed bypass; the drift over the search's first count is now −11 ppm
+at tt and +86 ppm at ss (`docs/notes/037-vco-pb-filter.md`).
