@@ -21,6 +21,7 @@ PAIR = {"XMN1": ("gp", "tp", "outn", "cpn"), "XMN2": ("gn", "tn", "outp", "cpp")
 SWEEP_POINTS = 400                 # points a decade of the open-loop sweep
 BIG_C = 1.0                        # F: an AC short that leaves the operating point alone
 BIG_L = 1e3                        # H: a DC short that leaves the AC alone
+SHUNT = "\n.option rshunt=1e12\n"   # the retry's shunt (printed)
 PRODUCT_TRANSCONDUCTOR = ("XMN1", "XMN2", "XMSP", "XMSN")    # the pair and its PMOS sources
 
 
@@ -121,13 +122,27 @@ def core_deck(env, cell, ports, inside, band, vi, vp, transconductor=None, broke
 {core}
 {sources(env.vdd, band, vi, vp)}
 {oscillator.surroundings(env.vdd)}
-* The divider's TSPC nodes have no DC path, and at slow MOS, -40 C their leakage is too small
-* to hold them in an operating point alone; 1 Tohm to ground on every node (1 pS) gives them
-* one and changes no figure of the core's ports.
-.option rshunt=1e12
 xvco vddcore 0 outp outn vp vi b0 b1 b2 b3 b4 ibias en {" ".join(ports + [cell])}
 vcore vdd vddcore 0
 """
+
+
+def printed(env, name, body, control, names):
+    """spicerun.printed, tried again with a shunt where the deck has no operating point.
+
+    The divider's TSPC nodes have no DC path, and at slow MOS, -40 C their leakage is too
+    small to hold them in an operating point; 1 Tohm from every node to ground (1 pS, nothing
+    against the core's ports) gives them one. The shunt is added only after a failed
+    operating point, because at tt it kept the same deck from converging (eq_c00_lo_a of
+    vco_bands); each retry is printed.
+    """
+    try:
+        return spicerun.printed(env, name, body, control, names)
+    except spicerun.SimulationError as error:
+        if "op failed" not in str(error) and "operating point" not in str(error):
+            raise
+    print(f"{name}: no operating point, again with 1 Tohm from every node to ground", flush=True)
+    return spicerun.printed(env, name, body + SHUNT, control, names)
 
 
 def open_loop(env, name, band, vi, vp, f_low=0.3e9, f_high=3.0e9, transconductor=None):
@@ -156,7 +171,7 @@ let gain = mag(loop)
 meas ac f0_{name} when phase=0 cross=1
 meas ac g0_{name} find gain at=f0_{name}
 """
-    values = spicerun.printed(env, name, body, control, [f"f0_{name}", f"g0_{name}"])
+    values = printed(env, name, body, control, [f"f0_{name}", f"g0_{name}"])
     return values[f"f0_{name}"], values[f"g0_{name}"]
 
 
@@ -190,7 +205,7 @@ def filter_at(env, name, band, vi, vp, frequency, transconductor=None):
                 names.append(f"{label}_{part}")
                 lines.append(f"let {names[-1]} = {part}({label})")
         lines.append("print " + " ".join(names))
-        read.update(spicerun.printed(env, f"{name}_{run}", body, "\n".join(lines), names))
+        read.update(printed(env, f"{name}_{run}", body, "\n".join(lines), names))
     c2 = read["ig_imag"] / omega
     c1 = read["yo_imag"] / omega - c2
     cp = read["yg_imag"] / omega - c2
@@ -205,7 +220,7 @@ def supply_current(env, name, band, vi, vp, transconductor=None):
     """The core's supply current (A) at its operating point, with the product's or a candidate transconductor."""
     body = core_deck(env, "vco_core_supply", [], [], band, vi, vp, transconductor)
     label = f"icore_{name}"
-    values = spicerun.printed(env, name, body, f"op\nlet {label} = i(vcore)\nprint {label}", [label])
+    values = printed(env, name, body, f"op\nlet {label} = i(vcore)\nprint {label}", [label])
     if not values[label] > 0:
         raise spicerun.SimulationError(f"{name}: core supply current {values[label]:.4g} A is not positive")
     return values[label]

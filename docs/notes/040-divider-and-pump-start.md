@@ -190,11 +190,14 @@ the cause. ngspice's transient fallback starts from uic and 0 V. The decks' 1 F 
 AC shorts cannot settle in it, so it cannot give these decks their operating point. A
 start from a short transient therefore does not serve them either.
 
-Fix: every small-signal deck of `core_ac` carries `.option rshunt=1e12`, a conductance of
-1 pS from every node to ground, which gives the divider's nodes the DC path that their
-leakage alone cannot give at slow MOS and -40 C. It is a solver aid like gmin, the same at
-every corner, and it cannot reach the core's ports at 1 GHz (1 pS against Re Y(out) of about
-8 mS). With it, `vco_bands` at slow_cold (`python3 benches/crossings.py --only slow_cold
+Fix: a small-signal deck of `core_ac` whose operating point fails is run again with
+`.option rshunt=1e12`, a conductance of 1 pS from every node to ground, which gives the
+divider's nodes the DC path that their leakage alone cannot give at slow MOS and -40 C; the
+retry is printed. It is a solver aid like gmin, and it cannot reach the core's ports at 1 GHz
+(1 pS against Re Y(out) of about 8 mS). It is a retry and not in every deck, because at tt the
+shunt kept `eq_c00_lo_a` from converging at all (a whole `.ci/run` on 490fc5c, where every
+deck carried it: gmin and source stepping and the transient start all failed), while the same
+deck without it converged by dynamic gmin stepping; ss and ff converged with it. With the shunt in every deck, `vco_bands` at slow_cold (`python3 benches/crossings.py --only slow_cold
 --benches vco_bands`, working tree of 2026-12-23 on 923396e with the filtered oscillator
 bias of note 037 not yet committed, schematic, 8.8 minutes) finished with exit 0: band_low
 634.99 MHz, band_high 1134.61 MHz, band_overlap 7.267 steps, every row met, the design
