@@ -202,6 +202,10 @@ deck without it converged by dynamic gmin stepping; ss and ff converged with it.
 bias of note 037 not yet committed, schematic, 8.8 minutes) finished with exit 0: band_low
 634.99 MHz, band_high 1134.61 MHz, band_overlap 7.267 steps, every row met, the design
 equations within -2.50 to +1.59 % of the transients, supply pushing -430.36 MHz/V at band 4.
+With the shunt as a retry (working tree of 2026-12-23 on 490fc5c with the retry, the same
+command), all 18 small-signal decks failed their first operating point at slow_cold and
+converged on the retry; the run took 16.7 minutes, exit 0, band_low 634.99 MHz, band_high
+1134.61 MHz, band_overlap 7.266 steps, every row met.
 
 ## Failed attempts
 
