@@ -32,8 +32,9 @@
 # Cost, measured (working tree of 2026-12-23, two runs at once, other runs sharing the
 # machine): one vco_bands run per crossing, its transients and 18 small operating-point and
 # AC decks, 10.7 to 14.1 minutes wall and about 13 core-minutes each; the five crossings
-# took 27.6 minutes wall and 51.0 core-minutes (slow_cold stops at its operating point in
-# 20 s, docs/notes/026-vco-bands-at-crossings.md). The five deck benches: one ngspice run
+# took 27.6 minutes wall and 51.0 core-minutes while slow_cold still stopped at its operating
+# point in 20 s (docs/notes/026-vco-bands-at-crossings.md); slow_cold alone now takes 16.7
+# minutes, its 18 small-signal decks each retried with the shunt (docs/notes/040). The five deck benches: one ngspice run
 # each per crossing, about 6 core-minutes a crossing (pfd_cp 2.6 to 3.8 minutes, div_range
 # 0.3 to 1.7, bias_zout 0.5 to 2.0, lf_switch 0.5, cp_droop under 0.2); at the five
 # crossings they took 28.3 core-minutes, one run at a time in 28.4 minutes wall
