@@ -155,10 +155,11 @@ table's codes) shows what the matched pump does in lock. The reference spur fell
 −57.25, −56.24 and −59.35 dBc to −77.82, −61.85 and −69.00 dBc (tt, ss, ff), and the TIE
 over the window to 0.52, 1.16 and 1.43 ps pp. The lock error (the largest offset over the
 last 20 cycles) rose from 0.72, 9.21 and 12.14 ps to 20.69, 39.35 and 4.05 ps, against the
-specification's 50 ps: with the net charge at zero offset smaller, the loop now settles where
-the detector's own asymmetry (dn about 40 ps wider than up at the switches) and the larger up
-switches' load put it, as `pfd_cp` shows (85.2 and 137.5 ps at vhi at tt and ss). The lock
-error at ss is the row with the least margin that this change left. The model bench fits the
+specification's 50 ps. Its cause has not been run apart. The static phase error of `pfd_cp`
+moved the same way (−64.9 to 85.2 ps at tt and 76.1 to 137.5 ps at ss, at vhi), which points
+at the detector's own asymmetry (dn about 40 ps wider than up at the switches) and the larger
+up switches' load on it, no longer offset by the old pump's net charge. The lock error at ss
+and the static phase error at ss are the rows with the least margin that this change left. The model bench fits the
 pumps 3.6 to 4.5 % apart at every corner's codes, and `model_agreement` grew from 114.84,
 85.38 and 106.31 % to 225.05, 182.74 and 566.99 %: the transistors now settle into 50 ps in
 11.4, 11.6 and 6.1 cycles, the model in 37.2, 32.7 and 40.9 (review R23 is its cause; the
