@@ -28,57 +28,59 @@ port by port.
 
 Figures from the schematic (transistors with junction areas and estimated wire loads; no
 layout is drawn yet) and from the model, whose tables are fitted to schematic block runs at
-the same corner. They come from one `.ci/run` of commit e30b6c8 in a fresh clone with an
+the same corner. They come from one `.ci/run` of commit 088718b in a fresh clone with an
 empty HOME, whose `signoff run signoff/ferband.toml` ran every bench with a row at tt, ss
 and ff, with 20 mismatch samples at tt, and planted both faults (verdict SIGNOFF OPEN, exit
-0). The whole run took 2,107 s on eight cores, and its benches used 209 core-minutes of
-processor time, as `.ci/run` prints them. Each row names its bench. Open rows are listed,
-with their reasons, in `signoff/pending`. Every row with a figure is met except
-model_agreement. An earlier `.ci/run` of commit c4ffdc2 gave the same figures; there the
-model bench crashed under the circuit fault at ss, where the faulted loop never settled,
-and that fault was not credited.
+0). The whole run took 2,221 s on eight cores, and its benches used 212 core-minutes of
+processor time, as `.ci/run` prints them. The commits after it change only documents, the
+pending list's reasons and a comment. Each row names its bench. Open rows are listed, with
+their reasons, in `signoff/pending`. Every row with a figure is met except model_agreement.
 
 | row | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
-| band_low | ≤ 900 MHz | 735.95 | 667.75 | 836.98 | `vco_bands` (schematic) |
-| band_high | ≥ 1000 MHz | 1261.84 | 1151.11 | 1418.48 | `vco_bands` (schematic) |
-| band_overlap | ≥ 0.25 steps | 6.804 | 6.145 | 8.432 | `vco_bands` (schematic) |
-| static_phase_error | ±150 ps | −64.9 | 76.1 | −69.4 | `pfd_cp`, pump codes 3 and 7 (schematic) |
-| static_phase_error_mismatch | ±150 ps | −116.2 to 94.6 | | | `pfd_cp`, codes 3 and 7, 20 samples at tt (schematic) |
-| lock_typical | ≤ 50 ps | 0.72 | | | `loop`, settling run (schematic) |
-| lock | ≤ 50 ps | 0.72 | 9.21 | 12.14 | `loop`, settling run (schematic) |
-| det_jitter | ≤ 12 ps pp | 1.49 | 2.06 | 1.65 | `loop`, settling run (schematic) |
-| ref_spur | ≤ −35 dBc | −57.25 | −56.24 | −59.35 | `loop`, settling run (schematic) |
-| power | ≤ 16 mW | 9.285 | | | `loop`, settling run (schematic) |
-| model_agreement | ≤ 20 % | 114.84 (open) | 85.38 (open) | 106.31 (open) | `loop`: the model at the loop's band against the settling run |
-| bandwidth | 1.5 to 5 MHz | 4.658 | 4.831 | 4.263 | `model`, linear equations at the bands of 56.25, 60 and 62.5 MHz, the one nearest a limit |
-| phase_margin | ≥ 50° | 58.05 | 54.94 | 60.32 | `model`, the least of the three bands |
-| lock_time | ≤ 20 µs | 15.14 | 14.94 | 14.78 | `model`, chip model from reset, worst of three references |
-| logic_bench | 0 failures | 0 | | | `logic`, 19 cases around the model (tt case table) |
+| band_low | ≤ 900 MHz | 734.92 | 665.77 | 837.57 | `vco_bands` (schematic) |
+| band_high | ≥ 1000 MHz | 1264.81 | 1151.41 | 1424.80 | `vco_bands` (schematic) |
+| band_overlap | ≥ 0.25 steps | 6.503 | 6.030 | 8.300 | `vco_bands` (schematic) |
+| static_phase_error | ±150 ps | 85.2 | 137.5 | 55.9 | `pfd_cp`, pump codes 3 and 7 (schematic) |
+| static_phase_error_mismatch | ±150 ps | −94.4 to 130.3 | | | `pfd_cp`, codes 3 and 7, 20 samples at tt (schematic) |
+| lock_typical | ≤ 50 ps | 20.69 | | | `loop`, settling run (schematic) |
+| lock | ≤ 50 ps | 20.69 | 39.35 | 4.05 | `loop`, settling run (schematic) |
+| det_jitter | ≤ 12 ps pp | 0.52 | 1.16 | 1.43 | `loop`, settling run (schematic) |
+| ref_spur | ≤ −35 dBc | −77.82 | −61.85 | −69.00 | `loop`, settling run (schematic) |
+| power | ≤ 16 mW | 9.624 | | | `loop`, settling run (schematic) |
+| model_agreement | ≤ 20 % | 225.05 (open) | 182.74 (open) | 566.99 (open) | `loop`: the model at the loop's band against the settling run |
+| bandwidth | 1.5 to 5 MHz | 4.522 | 4.917 | 4.496 | `model`, linear equations at the bands of 56.25, 60 and 62.5 MHz, the one nearest a limit |
+| phase_margin | ≥ 50° | 56.46 | 52.65 | 57.60 | `model`, the least of the three bands |
+| lock_time | ≤ 20 µs | 14.94 | 14.80 | 14.69 | `model`, chip model from reset, worst of three references |
+| logic_bench | 0 failures | 0 | | | `logic`, 28 cases around the model (tt case table) |
 | logic_reset | 0 unknown bits | 0 | | | `logic`, Icarus reset test |
 
 Figures that no row gates, from the same run:
 
 | figure | tt | ss | ff | bench |
 |---|---|---|---|---|
-| supply pushing, band nearest 960 MHz (`pushing_mhz_per_v`) | −356.86 MHz/V (band 12) | −385.68 (band 8) | −226.90 (band 24) | `vco_bands` (schematic) |
-| clk_out duty over the locked window (`duty_pct`) | 49.07 % | 49.25 % | 49.56 % | `loop` (schematic) |
-| high half less low half (`duty_error_ps`) | −19.42 ps | −15.59 ps | −9.07 ps | `loop` (schematic) |
-| first-cycle correction of the 1 ns step (`first_cycle_correction`) | 0.1576 | 0.1193 | 0.1922 | `loop` (schematic) |
-| the same predicted by the pump bench's event (`first_cycle_predicted`) | 0.1582 | 0.1275 | 0.1869 | `loop` (`pump_charge`'s functions, schematic) |
-| the model's first cycle (`model_first_cycle_correction`) | 0.1407 | 0.1116 | 0.1584 | `loop` (model) |
-| largest trace difference, model against transistors (`model_trace_error_pct`) | 9.63 % | 10.17 % | 12.25 % | `loop` (model and schematic) |
-| settling into 50 ps, transistors / model (cycles) | 12.90 / 27.71 | 11.83 / 21.93 | 16.73 / 34.52 | `loop` |
-| the model's own closed-loop −3 dB at 56.25 / 60 / 62.5 MHz (`bw_model_mhz_*`) | 3.28 / 3.17 / 2.98 MHz | 2.83 / 2.88 / 3.34 | 2.90 / 3.30 / 3.18 | `model` (model) |
-| lock flag after the offset settles (`lock_flag_latency_us_*`, the worst) | 8.38 µs | 7.81 µs | 7.72 µs | `model` (model) |
-| static phase error at pump code 8, vmid (`phase_error_c8_mid_ps`) | 9.7 ps | 17.8 ps | 0.7 ps | `pfd_cp` (schematic) |
+| supply pushing, band nearest 960 MHz (`pushing_mhz_per_v`) | −396.57 MHz/V (band 12) | −604.34 (band 8) | −234.81 (band 24) | `vco_bands` (schematic) |
+| clk_out duty over the locked window (`duty_pct`) | 49.02 % | 49.13 % | 49.56 % | `loop` (schematic) |
+| high half less low half (`duty_error_ps`) | −20.51 ps | −18.04 ps | −9.09 ps | `loop` (schematic) |
+| first-cycle correction of the 1 ns step (`first_cycle_correction`) | 0.1315 | 0.1050 | 0.1468 | `loop` (schematic) |
+| the same predicted by the pump bench's event (`first_cycle_predicted`) | 0.1545 | 0.1410 | 0.1670 | `loop` (`pump_charge`'s functions, schematic) |
+| the model's first cycle (`model_first_cycle_correction`) | 0.1341 | 0.1206 | 0.1348 | `loop` (model) |
+| largest trace difference, model against transistors (`model_trace_error_pct`) | 10.89 % | 11.00 % | 9.74 % | `loop` (model and schematic) |
+| settling into 50 ps, transistors / model (cycles) | 11.44 / 37.20 | 11.55 / 32.66 | 6.14 / 40.93 | `loop` |
+| the model's own closed-loop −3 dB at 56.25 / 60 / 62.5 MHz (`bw_model_mhz_*`) | 3.43 / 3.27 / 2.95 MHz | 3.29 / 3.29 / 3.83 | 2.73 / 3.06 / 3.43 | `model` (model) |
+| lock flag after the offset settles (`lock_flag_latency_us_*`, the worst) | 7.72 µs | 7.97 µs | 7.93 µs | `model` (model) |
+| static phase error at pump code 8, vmid (`phase_error_c8_mid_ps`) | 19.4 ps | 29.4 ps | 6.4 ps | `pfd_cp` (schematic) |
 
 The model's pumps take their gains over offsets of 0.1 to 0.5 ns, where the charge per event
 grows faster than over 0.5 to 1 ns; the linear equations of the rows use the same gains.
-The model follows the transistors' phase step within 10 to 12 % of the step, but overshoots
-further and takes longer to settle into 50 ps, so model_agreement, which takes the larger of
-the two differences, is missed (`docs/notes/036-model-against-transistors.md`). The logic
-and its bench are in `docs/logic.md`, the model in `docs/model.md`. Both planted faults are
+The model follows the transistors' phase step within 9.7 to 11.0 % of the step, but takes
+three to seven times as long to settle into 50 ps, so model_agreement, which takes the
+larger of the two differences, is missed. The review found the cause (R23 in
+`docs/design-review.md`): the model's pumps drop the charge that an event carries at zero
+offset and miss the oscillator's load on vp (`docs/notes/036-model-against-transistors.md`,
+pending `r23_pump_charge_per_event`). With the matched pump the transistors settle sooner
+and the gap grew from 85 to 115 % to 183 to 567 % (`docs/notes/038-cp-up-down-match.md`).
+The logic and its bench are in `docs/logic.md`, the model in `docs/model.md`. Both planted faults are
 caught in the run: the band search's comparison inverted (logic_bench fails), and the two
 pump mirrors of the bias cell drawn with each other's finger counts (phase_margin falls to
 about 20°).
@@ -88,47 +90,69 @@ their own runs, as their headers state them):
 
 | bench | where it runs | cost |
 |---|---|---|
-| `loop` | CI, tt/ss/ff | 24 to 32 minutes a corner: a settling run of 95,000 to 117,000 points (876 to 1,200 s), about 3 minutes of first-cycle prediction, and 124 to 152 s of the model's block runs at the loop's band |
-| `model` | CI, tt/ss/ff | 299 to 397 s a corner: three oscillator transients, one event run of eight events a code pair, DC points, and about 5 s of model runs |
-| `logic` | CI, once | about 2.5 minutes of Icarus: 19 cases and the reset test |
-| faults | CI | two faults: the logic bench once, the model bench at three corners; 435 s in the run of c4ffdc2 |
+| `loop` | CI, tt/ss/ff | 24 to 32 minutes a corner: a settling run of 95,000 to 115,000 points (911 to 1,217 s), about 3 minutes of first-cycle prediction, and 108 to 133 s of the model's block runs at the loop's band |
+| `model` | CI, tt/ss/ff | 264 to 361 s a corner: three oscillator transients, one event run of eight events a code pair, DC points, and about 5 s of model runs |
+| `logic` | CI, once | 153 s of Icarus: 28 cases and the reset test |
+| faults | CI | two faults: the logic bench once, the model bench at three corners; 324 s |
 | `vi_mon` | `make blocks` | about 1 core-minute a corner |
+| `pb_noise` | `make blocks` | about 3 core-minutes a corner: `.noise` at the operating point and two 300 ns oscillator transients |
+| `vco_drift` | `make blocks` | 19 to 23 minutes a corner: power-up through the bias filter's bypass to the search's first count, 2.7 µs |
 | `make bist` | outside CI | about 35 s of Icarus for a whole self-test (1.19 ms simulated) |
-| `vco_bands` | CI, tt/ss/ff | 12.6 to 17 minutes a corner; the supply pushing adds about 1.3 of them |
+| `vco_bands` | CI, tt/ss/ff | 12.6 to 17 minutes a corner; the supply pushing adds about 1.3 of them; 16.7 minutes at slow MOS, −40 °C, where every small-signal deck is retried with a shunt |
 | `pfd_cp` | CI, tt/ss/ff and 20 samples at tt | about 3.3 minutes a run, 8 transients; 76 core-minutes in all |
 | `pump_charge` | `make pump-table`, `make blocks` | 9 to 10 core-minutes a corner |
 | `pushing_split`, `buf_duty` | `make blocks` | 4.5 to 6, and about 10.5 core-minutes a corner |
-| `make crossings` | outside CI | about 51 core-minutes for the band bench at five crossings, about 28 for the five block decks |
+| `make crossings` | outside CI | about 51 core-minutes for the band bench at five crossings (measured while slow and cold still stopped early), about 28 for the five block decks |
 
-The stretch row for power (8 mW) is missed: the oscillator core alone draws 6.70 mA at tt
-and 7.04 mA at ss (block bench `loop_gain`, operating point) for a small-signal loop gain of
-1.39 at the top band at ss (`docs/notes/017-transconductor-choice.md`). The stretch rows for
+The stretch row for power (8 mW) is missed: the oscillator core alone draws 7.29 mA at ss,
+0.4 mA of it in the diode branch of its filtered bias, for a small-signal loop gain of 1.39
+at the top band at ss (block bench `loop_gain`, operating point, working tree of 2026-12-23
+on 4743c26 with the filtered bias; `docs/notes/017-transconductor-choice.md`). The stretch rows for
 jitter and the spur are met. A stretch row gates nothing.
 
-The oscillator (`vco_bands`, same run). The bands reach 735.95 to 1261.84 MHz at tt,
-667.75 to 1151.11 at ss and 836.98 to 1418.48 at ff, against the schematic targets of
+The oscillator (`vco_bands`, same run). The bands reach 734.92 to 1264.81 MHz at tt,
+665.77 to 1151.41 at ss and 837.57 to 1424.80 at ff, against the schematic targets of
 1050 MHz at ss and 860 MHz at ff that keep 5 % for the layout. vi's least half-span over
-vlo..vhi is ±4.36/4.14/5.01 % (tt/ss/ff, band 31), and the bank's largest step 1.75/1.84/
-1.59 % (band 0), 0.40/0.45/0.32 of that half-span. K_I at vmid and K_P at vref at the band
-nearest 960 MHz: 281.2 and 93.4 MHz/V (tt, band 12), 282.8 and 89.0 (ss, band 8), 231.5 and
-78.8 (ff, band 24). R2/R1_eff is 1.95 to 2.00 at tt, 2.08 to 2.14 at ss and 1.87 to 1.92
+vlo..vhi is ±4.23/4.09/4.95 % (tt/ss/ff, band 31), and the bank's largest step 1.77/1.86/
+1.60 % (band 0), 0.42/0.45/0.32 of that half-span. K_I at vmid and K_P at vref at the band
+nearest 960 MHz: 277.9 and 92.8 MHz/V (tt, band 12), 284.1 and 89.5 (ss, band 8), 227.6 and
+78.1 (ff, band 24). R2/R1_eff is 1.94 to 2.00 at tt, 2.08 to 2.13 at ss and 1.86 to 1.92
 at ff. The design equations (`ferband_meas/rcosc.py`, with R, C, R1_eff and Cp read at the
-operating point by `benches/core_ac.py`) give the simulated frequency within −3.57 to
-+0.15 % at vlo and +0.34 to +4.59 % at vhi, over bands 0, 16 and 31 at the three corners:
+operating point by `benches/core_ac.py`) give the simulated frequency within −3.58 to
++0.13 % at vlo and +0.13 to +4.88 % at vhi, over bands 0, 16 and 31 at the three corners:
 the aim of 2 % is missed at vhi, where the swing smears the varactors' C-V step
 (`docs/notes/018-vco-span-under-large-signal.md`; pending as `r14_equation_vhi`). The
 tuning curves are in `docs/plots/tuning-curves.png`, drawn from this run's logs by `make
-plots`. The supply pushes the oscillator harder than vi tunes it at tt and ss; the
-varactor bias taps, fractions of VDD, give 83 % of it at tt and the core's current sources
+plots`. The supply
+pushes the oscillator harder than vi tunes it at tt and ss; before the bias filter the
+varactor bias taps, fractions of VDD, gave 83 % of it at tt and the core's current sources
 most of the rest (block bench `pushing_split`, `docs/notes/025-vco-supply-pushing.md`).
 
+The current sources' shared gate pb is filtered inside the core: it reaches the bias
+diode through 1.8 MΩ of rppd and is held to VDD by 60 pF of cap_cmim (40,000 µm²), a corner
+near 1.5 kHz, and a switch timed from `en` inside the core bypasses the resistor for 0.55 to
+0.95 µs after each enable, inside the sequencer's 64-cycle wait for the bias
+(`docs/notes/037-vco-pb-filter.md`). The block bench `pb_noise` (`.noise` at the operating
+point and the frequency's gain from pb; runs outside CI on the working tree of 2026-12-23 on
+4743c26, schematic) reads pb at 3.59/3.21/3.84 nV/√Hz at 100 kHz (tt/ss/ff; 191 nV/√Hz at tt
+before), a gain of −197.6/−820.5/−13.9 MHz/V, and pb's share of the phase noise 15.99, 4.60
+and 38.44 dB under the line of −110 dBc/Hz at 1 MHz, −20 dB a decade, from 100 kHz up (21.6
+and 31.0 dB over it at tt and ss before). The filter raised the supply pushing above its
+corner, because pb no longer lets the bias current follow VDD (pending
+`r32_pushing_filtered`). Over the search's first count the frequency moves −11 ppm at tt and
++86 ppm at ss after power-up, against the count's resolution of 3,906 ppm (`vco_drift`, same
+tree).
+
 At the crossings outside the locked corners (`make crossings`, outside CI, schematic,
-notes 026 and 028) two faults stand open: band_low is missed with bcs passives at 125 °C
-and 1.14 V (910.16 MHz at fast MOS, 911.28 at slow MOS), because the bands rise with
-temperature and the bank was sized at ff, which is cold; and at slow MOS, 1.14 V, −40 °C
-the oscillator, divider and detector benches find no operating point, because the
-divider's TSPC stages and the pump bench's vi have no DC path there. Both are in
-`signoff/pending`.
+notes 026, 028 and 040) band_low is missed with bcs passives at 125 °C and 1.14 V (910.16
+MHz at fast MOS, 911.28 at slow MOS), because the bands rise with temperature and the bank
+was sized at ff, which is cold. At slow MOS, 1.14 V, −40 °C the benches now start the
+divider's TSPC nodes and pfd_cp's vi from a defined state held by `.ic` in each transient's
+operating point, and a small-signal deck that finds no operating point is run again with 1
+pS from every node to ground: there the bands reach 634.99 to 1134.61 MHz with 7.266 steps
+of overlap, the static phase error is −36.81 ps, and the divider divides at 0.5 and 1 GHz;
+at 1.8 GHz the buffer drops edges from 1.4 GHz (the divider alone divides up to 2.2 GHz,
+the oscillator reaches 1.13 GHz there). The two open cases are in `signoff/pending`.
 
 The pumps (`pump_charge`, block bench, run at tt, ss and ff outside CI on the working tree
 of 2026-12-23 on ef41575, schematic; `docs/notes/024-pump-charge-and-loop-gain.md`). A
@@ -142,11 +166,28 @@ and parked charge on the output branch. Each pump now holds that branch at its d
 disabled (`docs/notes/035-cp-charge-parked-while-disabled.md`): the first event carries
 100.86 fC into vp and 14.68 fC into vi against 101.60 and 14.89 fC for a later one
 (`pump_charge` at tt, working tree of 2026-12-23 on 742064f, codes 4 and 11, schematic).
+Those figures are of the pump before its up and down were matched.
+
+The proportional pump's up and down currents were matched in its events. Its DC currents
+were already within 2.4 % at tt, but during an up event the up cascodes ran in triode as the
+output rose, and the dummy branch's followers could not hold the dummy node, so the model
+bench fitted up 97.9 against down 109.3 µA at tt, codes 4/11 (`docs/notes/038-cp-up-down-match.md`).
+With wider PMOS cascodes and their bias higher, wider up switches, transmission-gate enable
+switches, followers of four units on 1.2 pF and the reference at 0.95 of ibias a unit, the
+model bench of the CI run above fits 89.85/93.19 µA at tt (−3.6 %), 78.44/81.55 at ss
+(−3.9 %) and 105.77/109.87 at ff (−3.7 %, codes 4/15), and the integral pump within 3.8 %.
+The pump bench's DC match over vref ± 0.2 V and every code is 0.91/−5.63/1.31 % (tt/ss/ff),
+missed at ss at code 15, vref + 0.2 V, and the charge of an event at zero offset fell from
+−4.7 to −2.65 fC at tt (`pump_charge`, working tree of 2026-12-23 on 4743c26 with this pump,
+schematic; pending `r25_cp_match_ss`). The spur fell by 6 to 20 dB, and the lock error and
+the static phase error rose (rows above; note 038).
 
 The pump currents come from the chip's table by band[4:2], `rtl/pump_table.svh`, the
 register block's reset values, generated by `benches/pump_table.py` from the band bench's
 K_I and K_P at every fourth band and the pump bench's steady events at tt, ss and ff (runs
-of the working tree of 2026-12-23 on ef41575, schematic). On the loop's linear equations
+of the working tree of 2026-12-23 on ef41575, schematic), before the pump was matched, so
+it is to be regenerated on the matched pump's charges (pending `r24_one_bandwidth` and
+`r25_pump_mean`). On the loop's linear equations
 (`ferband_meas/pll_linear.py`) every entry places the closed-loop −3 dB between 2.23 and
 3.53 MHz with 56° or more of phase margin at both its bands at every corner, near 3 MHz at
 tt, with the pumps' gains over 0.1 to 2 ns. The model bench, which takes the gains over 0.1
@@ -155,7 +196,7 @@ to 0.5 ns, reads the bandwidth higher (rows bandwidth and phase_margin above). T
 +151.5 ps at fast MOS, 1.26 V, 125 °C (`make crossings`), against ±150 ps.
 
 The detector (`pfd`) is built of static latches, so every node has a DC path and the
-whole PLL has an operating point. Its reset pulse is 182 ps at tt, 260 ps at ss and 129 ps
+whole PLL has an operating point. Its reset pulse is 168 ps at tt, 242 ps at ss and 119 ps
 at ff (`pfd_cp`, same run; `docs/notes/022-pfd-static-reset-width.md`). `pfd_cp` joins the
 detector to both pumps directly and starts each run from its operating point with vi held
 by `.ic`.
@@ -164,11 +205,11 @@ The closed loop locks on transistors at tt, ss and ff. Each of its runs starts f
 operating point with vi at the preset. Two free runs of 200 ns trim vi and time the
 feedback edges, and the settling run then applies the 1 ns phase step and runs 100
 reference cycles at one fixed step of 20 ps (about 50 points a cycle). The offset settles
-inside 50 ps after cycle 13, 12 and 17 of 100 (tt/ss/ff), and every loop row is read over
+inside 50 ps after cycle 12, 12 and 7 of 100 (tt/ss/ff), and every loop row is read over
 the last 20 cycles of that run. It ran at band 13, 7 and 23 with the table's codes
-(integral 4, 3 and 4; proportional 11, 8 and 15), K_I 293.8, 309.4 and 275.9 MHz/V and
-K_P 87.6, 88.0 and 78.9 MHz/V (loop bench, at the preset vi and at vref). The settling runs
-took 1,137 s (tt, 109,149 points), 876 s (ss, 95,362) and 1,200 s (ff, 116,596), and the
+(integral 4, 3 and 4; proportional 11, 8 and 15), K_I 287.2, 309.7 and 268.2 MHz/V and
+K_P 86.9, 88.8 and 78.0 MHz/V (loop bench, at the preset vi and at vref). The settling runs
+took 1,146 s (tt, 109,240 points), 911 s (ss, 95,366) and 1,217 s (ff, 114,657), and the
 first-cycle prediction about 3 minutes a corner. The top level now holds the vi comparators
 (`vi_mon`), so the power row includes them. clk_out's duty error comes from the
 core's single-ended even harmonic, which the buffer slices on one side, not from the buffer's
@@ -186,7 +227,8 @@ window, so it was not kept (TIE 1.52 ps pp, spur −57.36 dBc), and at ff no run
 finished (pending as `r3_locked_run`, `docs/notes/023-loop-from-operating-point.md`). At
 tt with the table's codes (integral 4, proportional 11; tree of 372066c) the offset drifted
 1.50 ps across the window, so it was not kept (TIE 1.41 ps pp, spur −56.87 dBc, largest
-offset 1.89 ps, duty 49.06 %); it has not been run at ss or ff at those codes.
+offset 1.89 ps, duty 49.06 %); it has not been run at ss or ff at those codes, nor at all
+with the filtered oscillator bias and the matched pump.
 
 The fallback that the specification allows where a corner's transistor loop runs over 30
 minutes is ready as `make loop-behavioural`: the same settling run with a behavioural
@@ -195,6 +237,22 @@ its corner. One run of it at each corner (the tree of f364c10, pump codes 4 and 
 schematic) settled inside 50 ps after cycle 31, 24 and 36 with lock errors of 2.80, 11.19
 and 11.85 ps, each settling run taking about 280 s. No corner needs it today, and it has
 not been run at the table's codes.
+
+The logic recovers from clock gaps by itself (`docs/logic.md`, Clock gaps;
+`docs/notes/039-logic-clock-gaps-and-narrow-lock.md`). A search count whose window saw the
+watchdog's flag, a feedback gap or a time-out is discarded and taken again, at most four
+times. Only a search that failed on clean counts holds the preset until a register write;
+after any other failure, and after a loss of lock with `relock`, the sequencer takes probe
+counts with the pumps off until both clocks run, then searches. `lock` also needs the
+detector's up and dn pulses narrow over its whole window, sampled at the reference and
+feedback edges delayed by four of the kit's delay cells (a pulse under 0.93 ns always
+passes and one over 2.23 ns is always seen, from the kit's fast, typical and slow
+libraries), and `lost_lock` holds until `clear_flags`. The logic bench's 28 cases include
+reference and feedback gaps in each phase of the search and in lock, each ending locked on
+the right band with no register write, and a stuck vi comparator with vi railed, which never
+shows `lock` (CI run above; 153 s). Yosys gives 3,158 cells and 499 flops with eight delay
+cells and no latch (`make logic-synth`). The model's lock flag comes 6.9 to 8.0 µs after the
+offset settles, 6 to 7 reference cycles later than before.
 
 ## Running it
 
@@ -211,7 +269,8 @@ table needs, bandwidth and phase margin, and lock from reset at 56.25, 60 and 62
 tt table (`tests/cases/model_table_tt.txt`) and prints the band table and its flags; it
 refuses a reference outside 40 to 63.75 MHz or off the register's 0.25 MHz grid.
 `make logic-bench` runs the logic's self-checking bench and its Icarus reset test, and
-`make logic-synth` (part of `make check`) synthesises the logic in Yosys.
+`make logic-synth` (part of `make check`) synthesises the logic in Yosys, reading the kit's
+typical liberty for its delay cell.
 
 `make bands`, `make pfd-cp` and `make blocks` run the oscillator bands, the detector and
 pump bench and the block benches at one corner. `make pump-table` runs the band bench and
@@ -240,7 +299,7 @@ off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pendin
 | `xschem/` | leaf cells: `vco_core`, `vco_buf`, `tspc_div2`, `pfd`, `cp`, `loop_filter`, `bias`, `vi_mon` |
 | `spice/` | levels above the leaf cells: `div16.spice`, `ferband.spice` |
 | `benches/` | ngspice decks and the command benches `loop.py`, `vco_bands.py` and `model.py`; `blocks/` holds block benches, `behavioural/` the fallback settling bench with its bench-only behavioural oscillator and divider, `logic/` the logic's bench and reset test, `model/` the model's test benches |
-| `ferband_meas/` | measurement code (edges, TIE, lock error, spur, power, duty, pump events, raw files, logs, fits) and the loop's linear equations with the pump table's choice, tested in `tests/` |
+| `ferband_meas/` | measurement code (edges, TIE, lock error, spur, power, duty, pump events, phase noise from a noise density and a gain, raw files, logs, fits) and the loop's linear equations with the pump table's choice, tested in `tests/` |
 | `rtl/` | the logic, one module a file with `ferband_logic` on top (`docs/logic.md`); `pump_table.svh`, the pump-current table by band, the register block's reset values (generated by `benches/pump_table.py`) |
 | `model/` | the real-number model of the loop around the logic (`docs/model.md`); its benches are in `benches/model/`, its runner `benches/model_sim.py`, the model bench `benches/model.py` |
 | `mk/` | make rules of the logic, the model and the model bench, included by the Makefile |
