@@ -33,7 +33,8 @@ empty HOME, whose `signoff run signoff/ferband.toml` ran every bench with a row 
 and ff, with 20 mismatch samples at tt, and planted both faults (verdict SIGNOFF OPEN, exit
 0). The whole run took 2,221 s on eight cores, and its benches used 212 core-minutes of
 processor time, as `.ci/run` prints them. The commits after it change only documents, the
-pending list's reasons and a comment. Each row names its bench. Open rows are listed, with
+pending list's reasons, a comment and the plots, and a `.ci/run` of 54666df in a fresh clone
+gave the same figures in 2,188 s and 215 core-minutes. Each row names its bench. Open rows are listed, with
 their reasons, in `signoff/pending`. Every row with a figure is met except model_agreement.
 
 | row | limit | tt | ss | ff | bench |
