@@ -241,8 +241,8 @@ not been run at the table's codes.
 
 The logic recovers from clock gaps by itself (`docs/logic.md`, Clock gaps;
 `docs/notes/039-logic-clock-gaps-and-narrow-lock.md`). A search count whose window saw the
-watchdog's flag, a feedback gap or a time-out is discarded and taken again, at most four
-times. Only a search that failed on clean counts holds the preset until a register write;
+watchdog's flag, a feedback gap or a time-out is discarded and taken again, up to three
+times (four takes in all). Only a search that failed on clean counts holds the preset until a register write;
 after any other failure, and after a loss of lock with `relock`, the sequencer takes probe
 counts with the pumps off until both clocks run, then searches. `lock` also needs the
 detector's up and dn pulses narrow over its whole window, sampled at the reference and

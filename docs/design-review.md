@@ -64,7 +64,7 @@ stands in `signoff/pending` under the key given here.
 | R23 | The model's pumps drop the charge that an event carries at zero offset and miss the oscillator's load on vp, so the model settles into 50 ps in 27.7 cycles against the transistors' 12.9 at tt, band 13 (`model_agreement` 114.8 %). The extra charge on vi of note 036 was vi read at the reference edge's instant, which carries the oscillator's ripple. | high | Open. Each pump is to be fitted as charge per event against offset, intercept kept, from events with the oscillator loading vp and vi over about ±20 ps to ±2 ns, and the model's pumps are to deliver that charge; the loop bench's trace is to read vi and vp as means over whole oscillator cycles. | Row model_agreement at tt, ss and ff (pending with its figures); pending `r23_pump_charge_per_event`. |
 | R24 | The loop's bandwidth is known three ways that disagree by 40 % (pump table 3.2 MHz, linear equations 4.42 MHz, the model's own −3 dB 3.17 MHz at tt, 60 MHz), and a sampled fit of the transistors' step gives 4.42 MHz, near the top of the specification's range. | high | Open. One set of pump gains (R23's charge per event) for the table's generator, the model and the linear equations in sampled form; the model bench to print its own −3 dB as the row; the loop bench to print a sampled type-II fit of its trace; the table regenerated for 1.8 to 4.2 MHz at every band and corner. | Rows bandwidth, phase_margin and model_agreement; pending `r24_one_bandwidth`. |
 | R25 | The proportional pump's up and down differed by 11 % in its events (model bench, tt, codes 4/11: 97.9 against 109.3 µA), over the plan's 5 %: each event at zero offset left −4.8 fC in vp, vp sat 6.2 mV under vref in lock, and the spur rose from −61 to −57 dBc. | high | The DC currents were matched; the events were not, because the up cascodes ran in triode as cp followed vp and the dummy followers could not hold the dummy node (`docs/notes/038-cp-up-down-match.md`). PMOS cascodes twice as wide with vbpc higher, wider up steering switches, transmission-gate enable switches, dummy followers of four units on 1.2 pF, and the reference at 0.95 of ibias a unit. The model bench now fits 89.85/93.19 µA at tt (−3.6 %) and 78.44/81.55 µA at ss (−3.9 %). At ss, code 15, vref + 0.2 V the DC match is still −5.63 %. | Block bench `pump_charge` prints each pump's DC match at every code and its zero-offset charge (`cpp_match_pct`, `cpi_match_pct`, `zero_qp_fc`) at tt, ss and ff; the model bench's pump fit; rows static_phase_error, static_phase_error_mismatch and ref_spur; pending `r25_cp_match_ss` and `r25_pump_mean`. |
-| R26 | A reference or feedback gap during the band search parked the PLL for good: at 60 MHz a 0.2 µs reference gap in the final pair's count ended the search at band 12 with `search_fail`, and the preset was still held with the pumps off 150 µs later on a clean reference; the same for a 2 µs reference gap in the first binary step and a 1 µs feedback gap, and the oscillator dead for 5 µs while locked ended on band 2. Only `clear_flags` recovered. | high | A count whose window saw `ref_lost`, a feedback gap or a time-out is discarded and taken again, at most four times; the watchdog raises `ref_lost` after 8 feedback cycles, and a feedback count that stands still for 4 reference cycles is a feedback gap. Only a search that failed on clean counts holds; otherwise, and after a loss with `relock`, the sequencer waits with the pumps off and takes probe counts until one is clean and non-zero, then searches (`docs/logic.md`, Clock gaps; `docs/notes/039-logic-clock-gaps-and-narrow-lock.md`). | The logic bench's cases `gap_reference_binary`, `gap_reference_final`, `gap_reference_end_band`, `gap_feedback_binary`, `gap_feedback_final`, `gap_feedback_end_band`, `gap_reference_lock` and `gap_oscillator_lock`, each ending locked on the right band with no register write, and `feedback_stuck` (row logic_bench). |
+| R26 | A reference or feedback gap during the band search parked the PLL for good: at 60 MHz a 0.2 µs reference gap in the final pair's count ended the search at band 12 with `search_fail`, and the preset was still held with the pumps off 150 µs later on a clean reference; the same for a 2 µs reference gap in the first binary step and a 1 µs feedback gap, and the oscillator dead for 5 µs while locked ended on band 2. Only `clear_flags` recovered. | high | A count whose window saw `ref_lost`, a feedback gap or a time-out is discarded and taken again, up to three times (four takes in all); the watchdog raises `ref_lost` after 8 feedback cycles, and a feedback count that stands still for 4 reference cycles is a feedback gap. Only a search that failed on clean counts holds; otherwise, and after a loss with `relock`, the sequencer waits with the pumps off and takes probe counts until one is clean and non-zero, then searches (`docs/logic.md`, Clock gaps; `docs/notes/039-logic-clock-gaps-and-narrow-lock.md`). | The logic bench's cases `gap_reference_binary`, `gap_reference_final`, `gap_reference_end_band`, `gap_feedback_binary`, `gap_feedback_final`, `gap_feedback_end_band`, `gap_reference_lock` and `gap_oscillator_lock`, each ending locked on the right band with no register write, and `feedback_stuck` (row logic_bench). |
 | R27 | `lock` stood on a railed loop when a vi comparator was wrong: with the comparators held inactive and the reference 16 % high, vi railed, the proportional path held the frequency with up to 14.6 ns of static offset, and `lock` set again and stayed; `lost_lock` fell when `lock` set again, so a status read missed the loss. | high | `lock` also needs every `up` pulse sampled at the reference edge delayed by four of the kit's delay cells, and every `dn` pulse at the delayed feedback edge, to be low over the whole window (a pulse under 0.93 ns always passes and one over 2.23 ns is always seen, over the kit's fast, typical and slow libraries); `lost_lock` holds until `clear_flags`. | The logic bench's cases `vi_stuck_far` (`lock` never sets again, `lost_lock` holds) and `drift_relock` (`lost_lock` still high after the relock, cleared by `clear_flags`) (row logic_bench); `make logic-synth` counts the eight delay cells. |
 | R28 | Capacitance-only extraction lowers every band, so the layout's margin belongs at the top band, not the bottom: the tightest band_high is the crossing fast MOS, 1.26 V, −40 °C with wcs passives (1058.99 MHz, schematic, about 1006 MHz after 5 %), and growing the switched units 1.35 times for band_low at hot bcs would take that top band to about 989 MHz. | high | Open until the core is drawn. Draw and extract first, rerun `make crossings` on the extracted core, size any band_low repair still needed on the MIMs rather than the switches, and keep the layout margin at the top only. | `signoff/vco.toml` on the extracted core alone (rows core_top_band and core_bottom_band at tt, ss, ff and the locked crossings cold_wcs and hot_bcs), not built yet: pending `layout`, `r28_layout_margin` and `crossing_band_low_hot_bcs`. |
 | R29 | The layout report's frequency shift cannot tell wiring from device changes: the extracted netlist simulates RF devices finger by finger with more gate capacitance, and the rfmode=1 varactors alone could move band 0 by up to −3 %. | medium | Open until the core is drawn. Predict the shift with `core_ac`'s filter read on both netlists, split into wiring and device parts, and settle R14 by its own run of the varactors' cycle-averaged capacitance at the measured swing. | `docs/layout.md`'s table at three bands and three corners, not built yet: pending `layout`, `r29_layout_shift_split` and `r14_equation_vhi`. |

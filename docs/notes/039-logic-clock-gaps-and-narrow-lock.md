@@ -29,7 +29,7 @@ Fix (`rtl/band_search.sv`, `rtl/sequencer.sv`, `rtl/lock_detector.sv`,
   at vhi against the self-test's slowest 40 MHz reference). The lock detector raises a
   feedback gap when its synchronised feedback count stands still for 4 reference cycles.
 - A search count that saw `ref_lost`, a feedback gap or a time-out is discarded and taken
-  again after its settling time, at most four times. The fourth spoiled count ends the
+  again after its settling time, up to three times (four takes in all). The fourth spoiled count ends the
   search with `search_fail`, marked not clean.
 - Only a search that failed on clean counts holds. After one that gave up, and after a loss
   of lock with `relock`, the sequencer waits in IDLE (preset held, pumps off, not busy) and
