@@ -31,7 +31,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches import loop, model_fit, model_sim, spicerun  # noqa: E402
+from benches import model_fit, model_sim, pll, spicerun  # noqa: E402
 from ferband_meas import MeasureError, bandsearch, closed_loop, fits, lock_time, pll_linear, rows  # noqa: E402
 
 REFERENCES = (56.25e6, 60e6, 62.5e6)
@@ -79,12 +79,12 @@ def search_rounds(env, vref):
 
 def linear_figures(reference, band, table, curve, fit):
     """pll_linear's bandwidth (Hz) and phase margin (deg) at a reference's band."""
-    vi, ki = model_fit.vi_for(curve, loop.N_DIV * reference)
+    vi, ki = model_fit.vi_for(curve, pll.N_DIV * reference)
     # the oscillator's load on vp and vi: C_P and C_I as the table has them
     tau = table.rp_ohm * table.cp_f
     charge_i = fit.gi_v_per_s * fit.ci_f
     loop_model = pll_linear.Loop(ap_v=fit.ap_total_v, tau_p_s=tau, ii_a=charge_i / table.ci_f, ci_f=1.0,
-                                 kp_hz_per_v=curve.kp, ki_hz_per_v=ki, n=loop.N_DIV, f_ref_hz=reference)
+                                 kp_hz_per_v=curve.kp, ki_hz_per_v=ki, n=pll.N_DIV, f_ref_hz=reference)
     return (pll_linear.bandwidth_hz(loop_model), pll_linear.phase_margin_deg(loop_model), vi, ki, tau,
             pll_linear.zero_hz(loop_model) / pll_linear.crossover_hz(loop_model))
 
@@ -117,7 +117,7 @@ def main():
 
     # pumps at the table's codes of the kept bands
     pump_started = time.monotonic()
-    pairs = sorted({loop.pump_codes(band) for band in kept.values()})
+    pairs = sorted({pll.pump_codes(band) for band in kept.values()})
     fits_by_pair = {pair: model_fit.pump_fit(env, *pair) for pair in pairs}
     droop = model_fit.droop_fit(env, pairs)
     t_reset = model_fit.reset_fit(env)
@@ -164,7 +164,7 @@ def main():
     model_started = time.monotonic()
     for reference in REFERENCES:
         band = kept[reference]
-        pair = loop.pump_codes(band)
+        pair = pll.pump_codes(band)
         bw, pm, vi, ki, tau, zero = linear_figures(reference, band, table, curves[band], fits_by_pair[pair])
         bandwidths[reference], margins[reference] = bw, pm
         name = tag(reference)
@@ -177,7 +177,7 @@ def main():
         print(f"bw_mhz_{name} = {bw / 1e6:.4f}")
         print(f"pm_deg_{name} = {pm:.2f}")
         print(f"zero_over_crossover_{name} = {zero:.3f}")
-        vi0 = fits.level_for(table.vi_level, table.f[band], loop.N_DIV * reference)
+        vi0 = fits.level_for(table.vi_level, table.f[band], pll.N_DIV * reference)
         run = model_sim.step_run(table, reference, band, pair[0], pair[1], vi0, PHASE_STEP, STEP_CYCLES,
                                  env.folder / f"model_step_{name}")
         measured = closed_loop.bandwidth_hz(run.ref_edges, run.fb_edges, PHASE_STEP, reference)

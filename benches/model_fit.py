@@ -1,6 +1,6 @@
 # Block measurements and fits for the model's table
 #
-# The oscillator at the loop's step (loop.STEP, D10): frequencies at vmid at the bands that
+# The oscillator at the loop's step (pll.STEP, D10): frequencies at vmid at the bands that
 # the band search counts, and at the bands it keeps a vi curve over five levels with K_P
 # and the charge that vp and vi take (the oscillator's load on the filter). The pumps: one
 # short run of steady events a code pair (pump_charge.event_response), their DC currents
@@ -22,11 +22,11 @@ import numpy
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches import loop, model_sim, oscillator, spicerun  # noqa: E402
+from benches import model_sim, oscillator, pll, spicerun  # noqa: E402
 from benches.blocks import pump_charge  # noqa: E402
 from ferband_meas import MeasureError, edges, events, fits, osctable, pumpfit  # noqa: E402
 
-STEP = loop.STEP                         # the transistor loop's step (D10)
+STEP = pll.STEP                         # the transistor loop's step (D10)
 VI_SHARES = (0.3, 0.4, 0.5, 0.6, 0.7)    # vi levels as shares of VDD: vlo to vhi
 KP_DELTA = 0.05                          # vp about vref for K_P
 READ = 8e-9                              # each level's frequency: its last 8 ns, 7 or more cycles

@@ -8,7 +8,7 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches import loop, spicerun  # noqa: E402
+from benches import loop, pll, spicerun  # noqa: E402
 from ferband_meas import MeasureError  # noqa: E402
 from ferband_meas import edges, fits, lock  # noqa: E402
 
@@ -30,7 +30,7 @@ def settling_deck(env, f0, kp, ki, vi, vref, reference_edges, quiet_until, codes
     body = f"""
 .include {HERE / 'vco_div16.spice'}
 .include {HERE / 'ferband_behav.spice'}
-{loop.controls(env, reference_edges, f"vcpen cp_en 0 {vdd}", codes)}
+{pll.controls(env, reference_edges, f"vcpen cp_en 0 {vdd}", codes)}
 * The divider's output is held low until a quarter period before its first edge: a lone
 * feedback edge would leave dn on until the first reference edge.
 xpll vdd 0 ref fb ci0 ci1 ci2 ci3 cpp0 cpp1 cpp2 cpp3 cp_en preset force_lo force_hi en vi_low vi_high
@@ -51,12 +51,12 @@ xhighld highld vi_high vddb 0 sg13g2_inv_1
 def main():
     env = spicerun.Environment.from_signoff()
     vref = 0.5 * env.vdd
-    log(f"corner {env.corner}, vdd {env.vdd} V, step {loop.STEP * 1e12:.1f} ps")
+    log(f"corner {env.corner}, vdd {env.vdd} V, step {pll.STEP * 1e12:.1f} ps")
 
     # measure the oscillator: band, preset vi and K_I by the search, K_P at vref
-    band, vi, ki, (levels, values) = loop.find_presets(env)
-    kp = loop.proportional_gain(env, band, vi)
-    codes = loop.pump_codes(band)
+    band, vi, ki, (levels, values) = pll.find_presets(env)
+    kp = pll.proportional_gain(env, band, vi)
+    codes = pll.pump_codes(band)
     log(f"K_P {kp / 1e6:.1f} MHz/V at vref; pump codes I {codes[0]}, P {codes[1]} (entry {band >> 2})")
 
     # read f0 off the vi curve that set the preset
@@ -64,18 +64,18 @@ def main():
     log(f"f0 {f0 / 1e6:.3f} MHz at vi {vi:.4f} V and vref (band {band} vi curve)")
 
     # place the first feedback edge QUIET_PERIODS in and the reference PHASE_STEP ahead of it
-    feedback_period = loop.N_DIV / f0
+    feedback_period = pll.N_DIV / f0
     quiet_until = (QUIET_PERIODS - 0.25) * feedback_period
     first_edge = QUIET_PERIODS * feedback_period - loop.PHASE_STEP
     cycles = loop.SETTLE_CYCLES + loop.MEASURED_CYCLES
-    stop = first_edge + (cycles + 0.5) / loop.F_REF
-    reference_edges = [first_edge + index / loop.F_REF for index in range(cycles + 1)]
+    stop = first_edge + (cycles + 0.5) / pll.F_REF
+    reference_edges = [first_edge + index / pll.F_REF for index in range(cycles + 1)]
     log(f"reference: first edge {first_edge * 1e9:.2f} ns, {cycles} cycles to {stop * 1e9:.0f} ns")
 
     # run the loop from its operating point with the 1 ns phase step
     body, saves = settling_deck(env, f0, kp, ki, vi, vref, reference_edges, quiet_until, codes)
     started = time.monotonic()
-    data = spicerun.transient(env, "loop_behavioural", body, stop, loop.STEP, saves)
+    data = spicerun.transient(env, "loop_behavioural", body, stop, pll.STEP, saves)
     wall = time.monotonic() - started
     points = len(data["time"])
     log(f"settling run: {points} points in {wall:.0f} s")
@@ -108,7 +108,7 @@ def main():
     print(f"lock_error_ps = {abs(lock_error) * 1e12:.2f}")
     print(f"lock_offset_ps = {lock_error * 1e12:.2f}")
     print(f"vi_final_v = {data['v(xpll.vi)'][-1]:.4f}")
-    print(f"step_ps = {loop.STEP * 1e12:.2f}")
+    print(f"step_ps = {pll.STEP * 1e12:.2f}")
     print(f"points = {points}")
     print(f"run_s = {wall:.0f}")
 

@@ -2,7 +2,7 @@
 #
 # The core drives the buffer (vco_buf) with its own outputs, as spice/ferband.spice joins
 # them: bias block, core at the band nearest 960 MHz and the loop bench's preset vi (its
-# own search, loop.find_presets) with vp at vdd/2 (vref), buffer with the ÷16 on clk_div,
+# own search, pll.find_presets) with vp at vdd/2 (vref), buffer with the ÷16 on clk_div,
 # and the top level's wire loads. clk_out goes through six inversions from the slicer's
 # gate gp1: four AC-coupled stages biased at the replica's vb (gp1..gp4), then ap4 -> ap5
 # -> clk_out.
@@ -34,7 +34,7 @@ import numpy
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from benches import loop, oscillator, spicerun  # noqa: E402
+from benches import oscillator, pll, spicerun  # noqa: E402
 from ferband_meas import MeasureError, duty, edges  # noqa: E402
 from ferband_meas.checks import trapezoid  # noqa: E402
 
@@ -281,7 +281,7 @@ def main():
     log(f"corner {env.corner}, vdd {env.vdd} V, step {STEP * 1e12:.0f} ps, run {RUN * 1e9:.0f} ns")
     read = thresholds(env)
     trips = {stage: read[f"vm_{stage}_v"] for stage in DEVICES}
-    band, vi, _, _ = loop.find_presets(env)
+    band, vi, _, _ = pll.find_presets(env)
     log(f"band {band}, vi {vi:.4f} V")
     print(f"band = {band}")
     print(f"vi_v = {vi:.4f}")

@@ -20,7 +20,7 @@
 # of fb edges with no reference (dn held on), a clearing reference edge 2 ns after a fb edge,
 # the pumps enabled 3 ns later, then events of +1, -1 and +1 ns three cycles apart.
 #
-# Oscillator: band and preset vi by benches/loop.py's find_presets, then one run of eleven vp
+# Oscillator: band and preset vi by benches/pll.py's find_presets, then one run of eleven vp
 # levels (vref - 0.45 .. vref + 0.45 V) at that vi for f(vp): K_P over vref +- 50 mV and +- 0.2 V.
 # predicted_first_cycle feeds the first event's vp and vi through f(vp) and K_I up to the next
 # feedback edge (docs/notes/024-pump-charge-and-loop-gain.md).
@@ -52,12 +52,12 @@ import numpy
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from benches import loop, oscillator, spicerun  # noqa: E402
+from benches import oscillator, pll, spicerun  # noqa: E402
 from ferband_meas import MeasureError, edges, events, fits, pumpfit  # noqa: E402
 
-F_REF = loop.F_REF
+F_REF = pll.F_REF
 T_REF = 1.0 / F_REF
-F_OUT = loop.N_DIV * F_REF
+F_OUT = pll.N_DIV * F_REF
 CODES = [1, 2, 4, 8, 15]
 OFFSETS = [0.1e-9, 0.2e-9, 0.5e-9, 1e-9, 2e-9]
 STEP = 20e-12                # largest step (against 10 ps: 0.3 % on a 1 ns event's charge, 2 % at 0.1 ns; tt)
@@ -461,7 +461,7 @@ def vp_curve(env, band, vi):
     """
     vref = 0.5 * env.vdd
     levels = [vref + delta for delta in VP_SPAN]
-    curve = loop.oscillator_frequencies(env, band, [vi] * (len(levels) + 1), [vref] + levels,
+    curve = pll.oscillator_frequencies(env, band, [vi] * (len(levels) + 1), [vref] + levels,
                                         name="pc_vp_curve")[1:]
     log("vp curve: " + ", ".join(f"{v:.3f} V {f / 1e6:.2f} MHz" for v, f in zip(levels, curve)))
     return levels, curve
@@ -512,7 +512,7 @@ def main():
     print_match(dc_match(env))
     sweep(env, dc)
 
-    band, vi, ki, _ = loop.find_presets(env)
+    band, vi, ki, _ = pll.find_presets(env)
     levels, curve = vp_curve(env, band, vi)
     vref = 0.5 * env.vdd
     f_vref = fits.value_at(levels, curve, vref)
@@ -527,7 +527,7 @@ def main():
 
     # the loop's start at its codes, with the oscillator on vp and vi; three cycles apart, so
     # that the later event starts with little of the one before it
-    codes = loop.pump_codes(band)               # the chip's table entry for the band
+    codes = pll.pump_codes(band)               # the chip's table entry for the band
     print(f"first_code_integral = {codes[0]}")
     print(f"first_code_proportional = {codes[1]}")
     # zero-offset events at those codes (filter only): the reset overlap's charge

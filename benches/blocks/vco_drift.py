@@ -21,15 +21,15 @@ import numpy
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from benches import loop, spicerun  # noqa: E402
+from benches import loop, pll, spicerun  # noqa: E402
 from ferband_meas import MeasureError, edges  # noqa: E402
 from ferband_meas.checks import trapezoid  # noqa: E402
 
 BAND = 12
-WINDOW = 4.5 / loop.F_REF        # the loop bench's edge window, 75 ns
-BIAS_WAIT = 64 / loop.F_REF      # the sequencer's wait after en
-COUNT_START = BIAS_WAIT + 8 / loop.F_REF
-COUNT_END = COUNT_START + 64 / loop.F_REF
+WINDOW = 4.5 / pll.F_REF        # the loop bench's edge window, 75 ns
+BIAS_WAIT = 64 / pll.F_REF      # the sequencer's wait after en
+COUNT_START = BIAS_WAIT + 8 / pll.F_REF
+COUNT_END = COUNT_START + 64 / pll.F_REF
 SEARCH_CYCLES = 5 * (8 + 64) + 2 * (8 + 128)
 RESOLUTION_PPM = 1e6 / 256       # one edge of a binary count (both edges over 64 cycles)
 EN_RISE = 300e-9                 # en low before it: supplies up, core and bias off
@@ -57,15 +57,15 @@ def main():
     env = spicerun.Environment.from_signoff()
     vi = 0.5 * env.vdd
     print(f"vco_drift: corner {env.corner}, band {BAND}, vi {vi:.3f} V, pumps off, en at "
-          f"{EN_RISE * 1e9:.0f} ns, power-up to {POWER_UP_RUN * 1e9:.0f} ns at {loop.STEP * 1e12:.0f} ps", flush=True)
+          f"{EN_RISE * 1e9:.0f} ns, power-up to {POWER_UP_RUN * 1e9:.0f} ns at {pll.STEP * 1e12:.0f} ps", flush=True)
 
-    body, saves = loop.loop_deck(env, BAND, vi, [], None, power_up=True)
+    body, saves = pll.loop_deck(env, BAND, vi, [], None, power_up=True)
     enable = f"ven en 0 {env.vdd}"
     if body.count(enable) != 1:
         raise MeasureError(f"the loop deck has no line '{enable}' to delay")
     body = body.replace(enable, f"ven en 0 pwl(0 0 {EN_RISE:.4e} 0 {EN_RISE + 100e-12:.4e} {env.vdd})")
     saves += " " + " ".join(f"v({node})" for node in BIAS_NODES + [BYPASS_GATE] if f"v({node})" not in saves)
-    data = spicerun.transient(env, "vco_drift", body, POWER_UP_RUN, loop.STEP, saves, power_up=True)
+    data = spicerun.transient(env, "vco_drift", body, POWER_UP_RUN, pll.STEP, saves, power_up=True)
     report(env, data)
 
 
