@@ -127,3 +127,23 @@ def worst_match(ups, downs):
     matches = [match_pct(up, down) for up, down in zip(ups, downs)]
     index = int(numpy.argmax(numpy.abs(matches)))
     return matches[index], index
+
+
+def charge_slope(offsets, charges, span=200e-12):
+    """(slope A, intercept C) of the charge per event against the signed offset (s) over |offset| <= span.
+
+    A least-squares line with its intercept kept, zero offset among the points: a pump's
+    small-signal gain and the charge it leaves at zero offset. Three distinct offsets in the
+    span are needed; a slope at or under zero is a swapped edge or sign, and fails.
+    """
+    offsets = vector("offsets", offsets, minimum=3)
+    charges = vector("charges", charges, minimum=3)
+    same_length(offsets=offsets, charges=charges)
+    span = number("span", span, positive=True)
+    inside = numpy.abs(offsets) <= span * (1 + 1e-9)
+    if numpy.unique(offsets[inside]).size < 3:
+        raise MeasureError(f"fewer than three distinct offsets within {span * 1e12:.0f} ps")
+    slope, intercept = events.slope(offsets[inside], charges[inside])
+    if slope <= 0:
+        raise MeasureError(f"the charge falls with the offset ({slope:.4g} A): swapped edge or sign")
+    return float(slope), float(intercept)

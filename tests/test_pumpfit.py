@@ -130,3 +130,24 @@ def test_worst_match_keeps_its_sign_in_both_orders():
         pumpfit.worst_match([], [])
     with pytest.raises(MeasureError):
         pumpfit.worst_match([1e-6, -2e-6], [1e-6, 2e-6])
+
+
+def test_charge_slope_keeps_intercept():
+    offsets = [-2e-9, -200e-12, -100e-12, -20e-12, 0.0, 20e-12, 100e-12, 200e-12, 2e-9]
+    # 90 uA with -4.8 fC at zero offset; the +-2 ns events lie outside the span and are bent
+    charges = [90e-6 * o - 4.8e-15 + (30e-15 if abs(o) > 1e-9 else 0.0) for o in offsets]
+    slope, intercept = pumpfit.charge_slope(offsets, charges)
+    assert slope == pytest.approx(90e-6, rel=1e-6)
+    assert intercept == pytest.approx(-4.8e-15, rel=1e-6)
+    # the points in either order
+    slope_back, _ = pumpfit.charge_slope(offsets[::-1], charges[::-1])
+    assert slope_back == pytest.approx(slope)
+
+
+def test_charge_slope_fails():
+    with pytest.raises(MeasureError):
+        pumpfit.charge_slope([-1e-9, 0.0, 1e-9], [-1e-13, 0.0, 1e-13])          # two offsets in the span
+    with pytest.raises(MeasureError):
+        pumpfit.charge_slope([-1e-10, 0.0, 1e-10], [1e-14, 0.0, -1e-14])        # falls: swapped sign
+    with pytest.raises(MeasureError):
+        pumpfit.charge_slope([-1e-10, 0.0, 1e-10], [1e-14, 0.0])
