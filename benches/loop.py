@@ -1,20 +1,26 @@
 # Closed-loop bench on transistors
 #
-# The band search and the oscillator's gains (eight short oscillator runs), two free runs of
-# 200 ns, the settling run (a 1 ns phase step, 100 reference cycles at 20 ps), then the
-# first-cycle prediction: pump_charge's first event at the loop's codes and offset with the
-# oscillator on vp and vi, and the oscillator's f(vp) at the preset vi. Then the model at the
-# loop's own band (R22): the model bench's block runs for that band and its codes (bias
-# levels, bands 0 and 31 and the loop's band at vmid, its vi curve and K_P, one run of eight
-# pump events, the pumps' droop and the detector's reset), the model's table, and the model
-# from the same presets and step (benches/model_sim.step_run), compared cycle by cycle.
-# Cost a corner (CI run of 1cc8af0, schematic): the settling run 95,000 to 117,000 points in
-# 820 to 1,150 s; the prediction 10,000 to 12,300 points and about 65 s of f(vp), 170 to 210
-# s; 22 to 30 minutes a corner in all, on one core with the other benches sharing the machine.
-# The model's block runs add 133 to 144 s at tt (about 30,000 points, working tree of
-# 2026-12-23 with vi_mon in the top level, whose settling run took 1,268 s for 109,149 points).
+# The band search and the oscillator's gains (eight short oscillator runs) and two free runs
+# of 200 ns. Then the model at the loop's own band (R22): the model bench's block runs for
+# that band and its codes (bias levels, bands 0 and 31 and the loop's band at vmid, its vi
+# curve and K_P, the pumps' events at the preset vi, their droop and the detector's reset),
+# the model's table, and a 300-cycle model step of 1 ns from the same presets
+# (benches/model_sim.step_run). Its settling into 50 ps sizes the transistors' settling run:
+# 1.5 times the model's settling, the 20 measured cycles and 4 more, 40 to 100 cycles at
+# 20 ps from a 1 ns phase step. Then the first-cycle prediction (pump_charge's first event at
+# the loop's codes and offset with the oscillator on vp and vi, and the oscillator's f(vp) at
+# the preset vi), the model rerun with the step that the transistors' detector saw and
+# compared cycle by cycle, and a sampled type-II loop fitted to both traces
+# (ferband_meas/sampled_loop.py) beside the model's own closed-loop -3 dB.
+# Cost at tt (schematic, one core with other benches sharing the machine): the settling run
+# of 100 cycles took 109,240 points in 1,155 s on 3cd2c5b; sized from the model at 82 cycles
+# it took 91,405 points in 859 s (docs/notes/042-loop-settling-run.md). The prediction is
+# 11,452 points and the vp curve, about 170 s; the model's block runs 122 to 144 s. The
+# bench prints the run's cycles, points and wall time as settle_run_cycles, points, run_s.
 
 import argparse
+import inspect
+import math
 import sys
 import time
 from pathlib import Path
@@ -25,7 +31,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from ferband_meas import MeasureError  # noqa: E402
-from ferband_meas import agreement, duty, edges, fits, lock, power, spur, tie  # noqa: E402
+from ferband_meas import agreement, closed_loop, duty, edges, fits, lock, power, sampled_loop, spur, tie  # noqa: E402
 from ferband_meas.checks import trapezoid  # noqa: E402
 from benches import model_fit, model_sim, pll, spicerun  # noqa: E402
 from benches.blocks import pump_charge  # noqa: E402
@@ -33,8 +39,16 @@ from benches.pll import F_REF, N_DIV, F_TARGET, STEP  # noqa: E402
 
 PHASE_STEP = 1e-9
 FINE_STEP = 5e-12            # locked run: about 200 points a cycle
-SETTLE_CYCLES = 80
+SETTLE_BOUND = 50e-12
 MEASURED_CYCLES = 20
+# The settling run: the model's settling with half again as margin, the measured cycles and
+# four more, within these bounds
+SETTLE_MARGIN = 1.5
+SPARE_CYCLES = 4
+LEAST_CYCLES = 40
+MOST_CYCLES = 100
+MODEL_CYCLES = 300           # the model's step for its own -3 dB, as the model bench runs it
+MEAN_PERIODS = 4             # vi and vp read as means over this many oscillator periods
 LEAD_CYCLES = 40             # locked run: cycles before its measured window (the first pulses after
                              # the pumps are enabled disturb the loop for some 30 cycles, note 023)
 DRIFT_KEPT = 1e-12           # a locked window is kept only while its offset drifts less
@@ -63,36 +77,68 @@ def first_cycle_prediction(env, band, vi, ki, codes, offset):
     return pump_charge.predicted_correction(record, levels, curve, ki, F_TARGET, 1 / F_REF + record.offset_at_pfd)
 
 
-def model_comparison(env, band, codes, offsets):
-    """The model at the loop's band, codes and step against the transistors' offsets.
+def settle_run_cycles(model_settle):
+    """Reference cycles of the transistors' settling run, from the model's settling (cycles)."""
+    if not (isinstance(model_settle, (int, float)) and math.isfinite(model_settle) and model_settle >= 0):
+        raise MeasureError(f"the model's settling reads {model_settle!r} cycles")
+    cycles = math.ceil(SETTLE_MARGIN * model_settle) + MEASURED_CYCLES + SPARE_CYCLES
+    return min(max(cycles, LEAST_CYCLES), MOST_CYCLES)
 
-    The model starts at its own vi for 16 f_ref (the transistor run's vi is trimmed to that
-    frequency by its free runs), with the step that the transistors' detector saw.
+
+def check_settled(offsets):
+    """The cycle after which every offset stays inside the bound; fails unless MEASURED_CYCLES follow it."""
+    settle_cycle = lock.settled_after(offsets, SETTLE_BOUND)
+    left = len(offsets) - settle_cycle
+    if left < MEASURED_CYCLES:
+        raise MeasureError(f"the loop settled into {SETTLE_BOUND * 1e12:.0f} ps after cycle {settle_cycle}, "
+                           f"{left} cycles before the run's end of {len(offsets)}; {MEASURED_CYCLES} are needed")
+    return settle_cycle
+
+
+def pumps_at(env, codes, band, vi):
+    """The model's pumps at the loop's codes, at its band and preset vi where pump_fit takes them.
+
+    Returns the fit and the table's comments on it (table_from describes the events itself
+    where they carry the oscillator).
     """
+    parameters = inspect.signature(model_fit.pump_fit).parameters
+    if "band" in parameters and "vi" in parameters:
+        return model_fit.pump_fit(env, codes[0], codes[1], band=band, vi=vi), []
+    return model_fit.pump_fit(env, *codes), [f"Pumps from steady events at codes {codes[0]}/{codes[1]} (filter only)."]
+
+
+def model_table(env, band, codes, vi):
+    """The model's table at the loop's band and codes from the model bench's block runs, and its preset vi."""
     started = time.monotonic()
     bias = model_fit.bias_fit(env)
     at_vmid, _ = model_fit.search_frequencies(env, "loop_model_vmid", {0, 31, band}, bias.vref)
     curves, _ = model_fit.curve_fit(env, "loop_model_curve", {band}, bias.vref)
-    pumps = model_fit.pump_fit(env, *codes)
+    pumps, pumps_comments = pumps_at(env, codes, band, vi)
     droop = model_fit.droop_fit(env, [codes])
     t_reset = model_fit.reset_fit(env)
     comments = [f"Ferband model table, corner {env.corner}: benches/loop.py (bench loop) at its band {band}, "
-                "schematic.",
-                f"Pumps from steady events at codes {codes[0]}/{codes[1]} (filter only)."]
+                "schematic."] + pumps_comments
     table, _ = model_fit.table_from(env.corner, env.vdd, bias, at_vmid, curves, [pumps], droop, t_reset, comments)
     model_sim.write_table(table, env.folder / f"loop_model_table_{env.corner}.txt")
-    blocks_wall = time.monotonic() - started
     vi0 = fits.level_for(table.vi_level, table.f[band], F_TARGET)
-    step = float(offsets[0])
-    run = model_sim.step_run(table, F_REF, band, codes[0], codes[1], vi0, step, len(offsets),
-                             env.folder / "loop_model_step")
-    model_offsets = lock.nearest_offsets(run.ref_edges, run.fb_edges)
-    result = agreement.compare(offsets, model_offsets, step)
-    log(f"model: blocks {blocks_wall:.0f} s, step run {run.wall_s:.1f} s; largest difference "
-        f"{result.trace_pct:.2f} % of the step at cycle {result.worst_cycle}, settling "
-        f"{result.settle_transistor:.2f} cycles (transistors) against {result.settle_model:.2f} (model)")
-    spicerun.save_trace(env, "model_trace.csv", run.ref_edges, model_offsets)
-    return result, model_offsets, vi0, blocks_wall
+    return table, vi0, time.monotonic() - started
+
+
+def model_step(env, table, band, codes, vi0, step, cycles, name):
+    """The model from its own preset vi with a phase step: the run and its offsets at the detector."""
+    run = model_sim.step_run(table, F_REF, band, codes[0], codes[1], vi0, step, cycles, env.folder / name)
+    return run, lock.nearest_offsets(run.ref_edges, run.fb_edges)
+
+
+def sampled_fit(name, offsets):
+    """A sampled type-II loop fitted to a step trace: the fit, its -3 dB (Hz) and phase margin (deg)."""
+    fit = sampled_loop.fit_trace(offsets, F_REF)
+    bandwidth = sampled_loop.bandwidth_hz(fit.gains)
+    margin = sampled_loop.phase_margin_deg(fit.gains)
+    log(f"{name} fit: alpha {fit.gains.alpha:.4f}, tau_P {fit.gains.tau_p_s * 1e9:.2f} ns, beta "
+        f"{fit.gains.beta:.5f}, settled {fit.settled_s * 1e12:.2f} ps, rms {fit.rms_s * 1e12:.2f} ps over "
+        f"{fit.cycles} cycles; -3 dB {bandwidth / 1e6:.3f} MHz, PM {margin:.1f} deg")
+    return fit, bandwidth, margin
 
 
 def last_edges(feedback_edges, by):
@@ -194,10 +240,15 @@ def mean_over(data, name, start, end):
     return float(trapezoid(data[name][inside], times) / (times[-1] - times[0]))
 
 
-def controls_at(data, times):
-    """vi and vp at the given times."""
-    return (numpy.interp(times, data["time"], data["v(xpll.vi)"]),
-            numpy.interp(times, data["time"], data["v(xpll.vp)"]))
+def controls_before(env, data, times):
+    """vi and vp as means over the last MEAN_PERIODS whole periods of clk_out that end by each time.
+
+    At a reference edge's instant they carry the oscillator's ripple (about 2-3 mV on vi and
+    10-15 mV on vp at tt), which the means over whole periods take out.
+    """
+    clock = edges.crossings(data["time"], data["v(clk_out)"], 0.5 * env.vdd, "rise")
+    return tuple(lock.cycle_means(data["time"], data[name], clock, times, MEAN_PERIODS)
+                 for name in ("v(xpll.vi)", "v(xpll.vp)"))
 
 
 def locked_run(env, band, vi_trimmed, coarse, settled, kp, ki):
@@ -224,7 +275,7 @@ def locked_run(env, band, vi_trimmed, coarse, settled, kp, ki):
     drift = lock.drift(offsets[-MEASURED_CYCLES:])
     lock_error, tie_pp, spur_dbc, power_mw, (duty_pct, duty_error) = window_figures(
         env, data, reference_at_pfd, feedback_at_pfd, kp, ki)
-    vi_trace, vp_trace = controls_at(data, reference_at_pfd)
+    vi_trace, vp_trace = controls_before(env, data, reference_at_pfd)
     spicerun.save_trace(env, "locked_trace.csv", reference_at_pfd, offsets, vi=vi_trace, vp=vp_trace)
 
     print(f"locked_trap_shift_ppm = {shift / coarse_frequency * 1e6:.1f}")
@@ -266,19 +317,42 @@ def main():
     late, frequency, earlier, vi_end = free_run(env, "loop_free1", band, vi, STEP)
     drift = frequency / earlier - 1
 
+    # the model at the loop's band and codes: its settling from the nominal step sizes the run
+    table, model_vi, model_blocks_s = model_table(env, band, codes, vi)
+    sized, sized_offsets = model_step(env, table, band, codes, model_vi, PHASE_STEP, MODEL_CYCLES, "loop_model_sized")
+    model_settle = agreement.settling_time(sized_offsets, SETTLE_BOUND)
+    model_bw = closed_loop.bandwidth_hz(sized.ref_edges, sized.fb_edges, PHASE_STEP, F_REF)
+    run_cycles = settle_run_cycles(model_settle)
+    log(f"model: blocks {model_blocks_s:.0f} s, {MODEL_CYCLES}-cycle step {sized.wall_s:.1f} s; settles into "
+        f"{SETTLE_BOUND * 1e12:.0f} ps in {model_settle:.2f} cycles, -3 dB {model_bw / 1e6:.3f} MHz; "
+        f"settling run of {run_cycles} cycles")
+    _, model_long_bw, _ = sampled_fit(f"model ({MODEL_CYCLES} cycles)", sized_offsets)
+
     # closed loop from the presets with a 1 ns phase step
     data, reference_at_pfd, feedback_at_pfd, points, wall, delay = closed_run(
-        env, "loop_closed", band, vi, late, PHASE_STEP, SETTLE_CYCLES + MEASURED_CYCLES, STEP)
+        env, "loop_closed", band, vi, late, PHASE_STEP, run_cycles, STEP)
     offsets = lock.nearest_offsets(reference_at_pfd, feedback_at_pfd)
+    vi_trace, vp_trace = controls_before(env, data, reference_at_pfd)
+    spicerun.save_trace(env, "lock_trace.csv", reference_at_pfd, offsets, vi=vi_trace, vp=vp_trace)
+    settle_cycle = check_settled(offsets)
     lock_error, tie_pp, spur_dbc, power_mw, (duty_pct, duty_error) = window_figures(
         env, data, reference_at_pfd, feedback_at_pfd, kp, ki)
-    settle_cycle = lock.settled_after(offsets, 50e-12)
-    vi_trace, vp_trace = controls_at(data, reference_at_pfd)
-    spicerun.save_trace(env, "lock_trace.csv", reference_at_pfd, offsets, vi=vi_trace, vp=vp_trace)
     vi_settled = mean_over(data, "v(xpll.vi)", reference_at_pfd[-MEASURED_CYCLES], reference_at_pfd[-1])
     predicted = first_cycle_prediction(env, band, vi, ki, codes, abs(float(offsets[0])))
     window = reference_at_pfd[-1] - reference_at_pfd[-MEASURED_CYCLES] + 1 / F_REF
-    agreed, model_offsets, model_vi, model_blocks_s = model_comparison(env, band, codes, offsets)
+
+    # the model again with the step that the transistors' detector saw, cycle by cycle against them
+    step = float(offsets[0])
+    compared, model_offsets = model_step(env, table, band, codes, model_vi, step, len(offsets), "loop_model_step")
+    agreed = agreement.compare(offsets, model_offsets, step)
+    log(f"model: step run {compared.wall_s:.1f} s; largest difference {agreed.trace_pct:.2f} % of the step at "
+        f"cycle {agreed.worst_cycle}, settling {agreed.settle_transistor:.2f} cycles (transistors) against "
+        f"{agreed.settle_model:.2f} (model)")
+    spicerun.save_trace(env, "model_trace.csv", compared.ref_edges, model_offsets)
+
+    # sampled type-II loops fitted to both traces
+    fitted, fit_bw, fit_pm = sampled_fit("transistor", offsets)
+    _, model_fit_bw, _ = sampled_fit("model", model_offsets)
 
     print(f"band = {band}")
     print(f"code_integral = {codes[0]}")
@@ -315,6 +389,21 @@ def main():
     print(f"model_first_cycle_correction = {1 - model_offsets[1] / model_offsets[0]:.4f}")
     print(f"model_vi_preset_v = {model_vi:.4f}")
     print(f"model_blocks_s = {model_blocks_s:.0f}")
+    # the run's length from the model's settling of the nominal step
+    print(f"model_sizing_settle_cycles = {model_settle:.2f}")
+    print(f"settle_run_cycles = {run_cycles}")
+    print(f"settled_cycles_left = {len(offsets) - settle_cycle}")
+    # the sampled type-II loop fitted to the transistors' trace, and the model's -3 dB at the band
+    print(f"fit_alpha = {fitted.gains.alpha:.4f}")
+    print(f"fit_tau_p_ns = {fitted.gains.tau_p_s * 1e9:.2f}")
+    print(f"fit_beta = {fitted.gains.beta:.5f}")
+    print(f"fit_settled_ps = {fitted.settled_s * 1e12:.2f}")
+    print(f"fit_rms_ps = {fitted.rms_s * 1e12:.2f}")
+    print(f"fit_bw_mhz = {fit_bw / 1e6:.4f}")
+    print(f"fit_pm_deg = {fit_pm:.2f}")
+    print(f"model_bw_mhz = {model_bw / 1e6:.4f}")
+    print(f"model_fit_bw_mhz = {model_fit_bw / 1e6:.4f}")
+    print(f"model_long_fit_bw_mhz = {model_long_bw / 1e6:.4f}")
 
     if arguments.locked:
         settled_offset = float(offsets[-MEASURED_CYCLES:].mean())

@@ -2,7 +2,7 @@
 
 import numpy
 
-from ferband_meas.checks import MeasureError, count, increasing, vector
+from ferband_meas.checks import MeasureError, count, increasing, same_length, vector
 
 
 def edge_offsets(ref_edges, fb_edges):
@@ -79,3 +79,43 @@ def drift(offsets):
     index = numpy.arange(values.size) - (values.size - 1) / 2.0
     slope = numpy.sum(index * (values - values.mean())) / numpy.sum(index * index)
     return float(slope * (values.size - 1))
+
+
+def cycle_means(time, values, clock_edges, at, periods=4, spread=0.25):
+    """Mean of a sampled signal over the last `periods` whole clock periods that end at or before each time in `at`.
+
+    A control line that carries the oscillator's ripple reads its mean this way, not its
+    value at an instant. The window's periods must each lie within `spread` of the clock's
+    median period: a longer one is a missing edge, a shorter one a spurious edge.
+    """
+    time = vector("time", time, minimum=2)
+    values = vector("values", values, minimum=2)
+    same_length(time=time, values=values)
+    increasing("time", time)
+    clock = edge_list("clock edges", clock_edges, minimum=periods + 1)
+    at = vector("times", at, minimum=1)
+    periods = count("periods", periods)
+    period = float(numpy.median(numpy.diff(clock)))
+    last = numpy.searchsorted(clock, at, side="right") - 1
+    early = numpy.flatnonzero(last < periods)
+    if early.size:
+        raise MeasureError(f"fewer than {periods} whole clock periods before {at[early[0]]:.6g} s")
+    first = last - periods
+    starts, ends = clock[first], clock[last]
+    if starts.min() < time[0] or ends.max() > time[-1]:
+        raise MeasureError("a clock window reaches beyond the sampled signal")
+    for index in range(at.size):
+        window = numpy.diff(clock[first[index]:last[index] + 1])
+        odd = numpy.flatnonzero(numpy.abs(window / period - 1) > spread)
+        if odd.size:
+            raise MeasureError(f"a clock period of {window[odd[0]]:.4g} s against {period:.4g} s in the window "
+                               f"before {at[index]:.6g} s: a missing or spurious edge")
+    return (running_integral(time, values, ends) - running_integral(time, values, starts)) / (ends - starts)
+
+
+def running_integral(time, values, at):
+    """Trapezoid integral of the linearly interpolated signal from time[0] to each time in `at`."""
+    cumulative = numpy.concatenate(([0.0], numpy.cumsum(0.5 * (values[1:] + values[:-1]) * numpy.diff(time))))
+    index = numpy.clip(numpy.searchsorted(time, at, side="right") - 1, 0, time.size - 2)
+    value_at = numpy.interp(at, time, values)
+    return cumulative[index] + 0.5 * (values[index] + value_at) * (at - time[index])

@@ -116,3 +116,70 @@ def test_drift_ignores_a_constant_offset_and_alternation():
 def test_drift_refuses_garbled_input(garbled):
     with pytest.raises(MeasureError):
         lock.drift(garbled)
+
+
+OSC = 1 / 957.3e6
+SAMPLES = numpy.arange(0, 400e-9, 20e-12)
+CLOCK = 0.37 * OSC + OSC * numpy.arange(int(399e-9 / OSC))
+
+
+def rippled(mean, slope=0.0):
+    """A level (and ramp) with the oscillator's ripple and its second harmonic on it."""
+    phase = 2 * numpy.pi * (SAMPLES - 0.37 * OSC) / OSC
+    return mean + slope * SAMPLES + 3e-3 * numpy.sin(phase + 0.4) + 1e-3 * numpy.cos(2 * phase)
+
+
+def test_cycle_means_give_the_mean_not_the_instant():
+    at = 100e-9 + PERIOD * numpy.arange(15) + 0.31 * OSC
+    values = rippled(0.6)
+    means = lock.cycle_means(SAMPLES, values, CLOCK, at)
+    assert means == pytest.approx(numpy.full(at.size, 0.6), abs=2e-5)
+    instant = numpy.interp(at, SAMPLES, values)
+    assert numpy.max(numpy.abs(instant - 0.6)) > 2e-3
+
+
+def test_cycle_means_of_a_ramp_read_its_window_centre():
+    at = numpy.array([150e-9, 250e-9])
+    means = lock.cycle_means(SAMPLES, rippled(0.5, slope=1e5), CLOCK, at)
+    last = numpy.searchsorted(CLOCK, at, side="right") - 1
+    centres = 0.5 * (CLOCK[last] + CLOCK[last - 4])
+    assert means == pytest.approx(0.5 + 1e5 * centres, abs=2e-5)
+    # four periods, not two: a shorter window has another centre
+    assert not numpy.allclose(means, 0.5 + 1e5 * 0.5 * (CLOCK[last] + CLOCK[last - 2]), atol=2e-5)
+
+
+def test_cycle_means_end_at_or_before_the_edge():
+    values = numpy.where(SAMPLES < CLOCK[100], 0.5, 0.7)
+    assert lock.cycle_means(SAMPLES, values, CLOCK, [CLOCK[100]])[0] == pytest.approx(0.5, abs=1e-3)
+    assert lock.cycle_means(SAMPLES, values, CLOCK, [CLOCK[100] - 1e-12])[0] == pytest.approx(0.5, abs=1e-3)
+    assert lock.cycle_means(SAMPLES, values, CLOCK, [CLOCK[104]])[0] == pytest.approx(0.7, abs=1e-3)
+
+
+def test_cycle_means_fail_on_a_missing_edge():
+    clock = numpy.delete(CLOCK, 98)
+    with pytest.raises(MeasureError, match="missing or spurious"):
+        lock.cycle_means(SAMPLES, rippled(0.6), clock, [CLOCK[100] + 0.1e-9])
+    assert lock.cycle_means(SAMPLES, rippled(0.6), clock, [CLOCK[110]])[0] == pytest.approx(0.6, abs=2e-5)
+
+
+def test_cycle_means_fail_without_four_periods_before():
+    with pytest.raises(MeasureError, match="fewer than 4"):
+        lock.cycle_means(SAMPLES, rippled(0.6), CLOCK, [CLOCK[3] + 0.1e-9])
+
+
+@pytest.mark.parametrize("case", ["nan", "short", "empty_at", "backwards"])
+def test_cycle_means_refuse_garbled_input(case):
+    values = rippled(0.6)
+    clock = CLOCK
+    at = [200e-9]
+    if case == "nan":
+        values = values.copy()
+        values[5000] = numpy.nan
+    elif case == "short":
+        values = values[:-1]
+    elif case == "empty_at":
+        at = []
+    elif case == "backwards":
+        clock = CLOCK[::-1]
+    with pytest.raises(MeasureError):
+        lock.cycle_means(SAMPLES, values, clock, at)

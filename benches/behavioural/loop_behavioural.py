@@ -12,7 +12,7 @@ from benches import loop, pll, spicerun  # noqa: E402
 from ferband_meas import MeasureError  # noqa: E402
 from ferband_meas import edges, fits, lock  # noqa: E402
 
-SETTLE_BOUND = 50e-12
+SETTLE_BOUND = loop.SETTLE_BOUND
 # The divider's output and the reference start three feedback periods in. In that time vi
 # moves by under 20 uV after its .ic is released (at ss, by leakage) and vp not at all, so
 # the wait is margin, and it costs 2 % of the run.
@@ -67,7 +67,8 @@ def main():
     feedback_period = pll.N_DIV / f0
     quiet_until = (QUIET_PERIODS - 0.25) * feedback_period
     first_edge = QUIET_PERIODS * feedback_period - loop.PHASE_STEP
-    cycles = loop.SETTLE_CYCLES + loop.MEASURED_CYCLES
+    # the transistor run's longest length: this run has no model to size it
+    cycles = loop.MOST_CYCLES
     stop = first_edge + (cycles + 0.5) / pll.F_REF
     reference_edges = [first_edge + index / pll.F_REF for index in range(cycles + 1)]
     log(f"reference: first edge {first_edge * 1e9:.2f} ns, {cycles} cycles to {stop * 1e9:.0f} ns")

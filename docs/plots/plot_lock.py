@@ -7,8 +7,8 @@ TRACE is the lock_trace.csv that the loop bench writes in its run folder; the de
 build/signoff/ferband/spec/loop/tt/lock_trace.csv, where the last `signoff run
 signoff/ferband.toml` left it. Its columns are time_s, offset_s, vi_v and vp_v, one row a
 reference edge at the detector. The PNG (default docs/plots/lock-transient.png) shows the
-feedback offset per reference cycle against the lock limit, and vi and vp at each
-reference edge. A missing file, a missing column, a garbled or non-finite value, or
+feedback offset per reference cycle against the lock limit, and vi and vp before each
+reference edge (means over the four oscillator periods that end by it). A missing file, a missing column, a garbled or non-finite value, or
 reference edges that do not rise stops it with a message and no picture.
 """
 
