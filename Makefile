@@ -51,9 +51,9 @@ crossings: netlist
 	$(PYTHON) benches/crossings.py
 
 # The pump-current table by band (rtl/pump_table.svh, a generated file, committed): the band
-# and pump benches at tt, ss and ff, then the generator
+# and pump benches at tt, ss and ff, then the generator on the sampled loop (note 043)
 pump-table: netlist
-	signoff sim $(CONFIG) vco_bands pump_charge --corner tt,ss,ff --out build/signoff/pump_table
+	signoff sim $(CONFIG) vco_bands pump_charge --corner tt,ss,ff -j 3 --out build/signoff/pump_table
 	$(PYTHON) benches/pump_table.py --bands build/signoff/pump_table --pumps build/signoff/pump_table
 
 # Plots from the last whole `signoff run signoff/ferband.toml` (generated files, committed)

@@ -10,11 +10,25 @@
 # Every transient starts from the operating point with vi held there by .ic and the
 # detector's state latches cleared, as the loop bench starts.
 #
-# Events: ref leading (p) and fb leading (m) alternate at each offset of 0.1, 0.2, 0.5, 1 and
-# 2 ns, so that vi stays near its start, one event every two reference cycles (the cycle
-# after an event carries no edges). What is left of the previous event on vp is fitted as an
-# exponential over the 8 ns before an event and taken out of ∫(vp - vref)dt (vp_before shows
-# it). The first-event run, at the codes that the chip's table (rtl/pump_table.svh) gives
+# Sweep: the loop's band and preset vi (benches/pll.py's find_presets), the oscillator on vp
+# and vi at that band, free-running, as in the loop. At each code (both pumps alike, one
+# transient a code) an event every reference cycle: zero offset, then ref leading (p) and fb
+# leading (m) in turn at 20, 50, 100, 200, 500, 1000 and 2000 ps, so that vi stays near its
+# start, after 40 ns for the oscillator to start. What is left of the earlier events on vp
+# is fitted as an exponential over the eight oscillator cycles before an event and taken
+# out of its ∫(vp - vref)dt (vp_before shows it); levels are means over four whole
+# oscillator cycles, so its ripple on vp and vi drops out. Per code, the small-signal
+# charge per event per second of offset (gi_ua_cNN, gp_ua_cNN) and the charge at zero offset
+# (qi0_fc_cNN, qp0_fc_cNN) are least-squares lines over |offset| <= 200 ps with the
+# intercept kept (pumpfit.charge_slope); ii_eff_ua_cNN and ip_eff_ua_cNN are the slopes over
+# every offset. From the events of 500 ps or more: vp's decay (tau_p_ns), fitted over the
+# end of each event's cycle; vp's whole area per event (vpwhole_vns), the cycle's area with
+# that decay carried on beyond it; R_P (rp_kohm), the slope of that area against the
+# event's charge; C_I (ci_pf), the slope of the integral pump's charge against vi's step.
+# reset_ps: the detector's reset pulse, the shorter of up and dn at each event. Each is
+# printed per code and over every code.
+#
+# The first-event run, at the codes that the chip's table (rtl/pump_table.svh) gives
 # the band that the loop bench would choose, has the oscillator on vp and vi at that band,
 # and reproduces the loop bench's start: pumps disabled in the operating point, 135 ns
 # of fb edges with no reference (dn held on), a clearing reference edge 2 ns after a fb edge,
@@ -33,13 +47,13 @@
 # zero_qp_fc and zero_qi_fc: the charge of a zero-offset event at the table's codes (filter
 # only), which the detector's reset overlap leaves in each node.
 #
-# Cost a corner (working tree of 2026-12-23, one ngspice at a time, 20 ps largest step):
-# 20 operating points (4 s) and 150 for the match (about 10 s); 5 transients of 17,481
-# points (46 to 55 s each); the loop bench's 7 preset oscillator runs and the f(vp) run
-# (about 150 s); the zero-offset run (16 s); the first-event run, 15,223 to 18,616 points
-# (148 to 183 s). In all 556 to 643 s, 9 to 11 core-minutes (tt, ss, ff, three side by
-# side), over the 5 aimed at: the sweep needs 10 events of two cycles each at five codes,
-# and the first-event run carries the oscillator.
+# Cost a corner (working tree of 2026-12-24 on 3cd2c5b, tt and ff side by side with other
+# runs on the machine, 20 ps largest step): about 15 s of operating points for the currents
+# and the match; the loop's 7 preset oscillator runs and the f(vp) run (about 150 s); 5 sweep
+# transients of 18,300 to 19,100 points with the oscillator on (149 to 192 s each, 834 to
+# 856 s in all); the zero-offset run (10 s); the first-event run, 17,375 to 18,120 points
+# (152 to 170 s). In all 1,185 s at tt and 1,232 s at ff, about 20 core-minutes a corner,
+# over the 5 aimed at: the sweep's 15 events a code carry the oscillator.
 
 import math
 import sys
@@ -59,7 +73,6 @@ F_REF = pll.F_REF
 T_REF = 1.0 / F_REF
 F_OUT = pll.N_DIV * F_REF
 CODES = [1, 2, 4, 8, 15]
-OFFSETS = [0.1e-9, 0.2e-9, 0.5e-9, 1e-9, 2e-9]
 STEP = 20e-12                # largest step (against 10 ps: 0.3 % on a 1 ns event's charge, 2 % at 0.1 ns; tt)
 LEAD = 10e-9                 # operating point to the first edge
 WINDOW_BEFORE = 1e-9         # event window: from this before the first edge ...
@@ -81,6 +94,14 @@ MATCH_VP = [-0.2, -0.1, 0.0, 0.1, 0.2]
 MATCH_VI = [0.3, 0.4, 0.5, 0.6, 0.7]
 MATCH_CODES = list(range(1, 16))
 ZERO_EVENTS = [0.0, 0.0]     # zero-offset events at the table's codes: the reset overlap's charge
+# Sweep with the oscillator on vp and vi: offsets (either sign, and zero) one event every
+# reference cycle, as in the loop
+SWEEP_OFFSETS = [20e-12, 50e-12, 100e-12, 200e-12, 500e-12, 1e-9, 2e-9]
+SWEEP_LEAD = 40e-9           # the oscillator starts from the operating point within about 15 ns
+OSC_QUIET = 4 / F_OUT        # four of the oscillator's cycles at the preset, so its ripple averages out
+OSC_TAIL_FIT = 8 / F_OUT     # tails fitted over eight of them, in blocks of two
+SLOPE_SPAN = 200e-12         # the pumps' small-signal slopes over |offset| <= this, zero included
+LONG_OFFSET = 500e-12        # R_P, C_I and vp's decay from events at this or more: their tails stand over the ripple
 
 
 def log(message):
@@ -106,6 +127,10 @@ class EventRecord:
     vrefint: float           # integral of vref's move from its level before the event, same cycle
     spill: float             # integral of (vp - vref) over the cycle after that one
     trace: dict = field(repr=False, default_factory=dict)   # time, vp, vi, vref, vp_alone around the event
+    up_width: float = math.nan       # the detector's up and dn pulses at the event
+    dn_width: float = math.nan
+    vp_whole: float = math.nan       # vpint with the event's own tail beyond its cycle added (whole_area runs)
+    tau_own: float = math.nan        # that tail's decay, fitted over the end of the event's cycle
 
 
 def code_sources(code_integral, code_proportional, vdd):
@@ -176,15 +201,15 @@ class Schedule:
     stop: float
 
 
-def schedule(offsets, first_after_enable, spacing=SPACING, hold_cycles=HOLD_CYCLES):
+def schedule(offsets, first_after_enable, spacing=SPACING, hold_cycles=HOLD_CYCLES, lead=LEAD):
     """Source edge times: one event every `spacing` reference cycles, after the enable sequence if asked."""
     ref_edges, fb_edges = [], []
     enable_time = None
-    start = LEAD
+    start = lead
     if first_after_enable:
         # fb edges with no reference hold dn on while the pumps are disabled, as the loop's
         # free-running divider does; a reference edge 2 ns after the last clears the detector
-        fb_edges += [LEAD + index * T_REF for index in range(hold_cycles)]
+        fb_edges += [lead + index * T_REF for index in range(hold_cycles)]
         clearing = fb_edges[-1] + CLEAR_AFTER
         ref_edges.append(clearing)
         enable_time = clearing + ENABLE_AFTER
@@ -234,11 +259,12 @@ vamp vp_cp vp 0
 """
 
 
-SAVES = "v(ref) v(fb) v(vi) v(vp) v(vref) i(vami) i(vamp)"
+SAVES = "v(ref) v(fb) v(up) v(dn) v(vi) v(vp) v(vref) i(vami) i(vamp)"
 
 
 def event_response(env, name, code_integral, code_proportional, offsets, first_after_enable=True, vi=None,
-                   band=None, spacing=SPACING, hold_cycles=HOLD_CYCLES, step=STEP):
+                   band=None, spacing=SPACING, hold_cycles=HOLD_CYCLES, step=STEP, lead=LEAD, quiet=QUIET,
+                   tail_fit=TAIL_FIT, whole_from=None):
     """Run the events at the given signed offsets (s) and return one EventRecord each.
 
     With first_after_enable the pumps are disabled in the operating point and enabled as the
@@ -246,12 +272,15 @@ def event_response(env, name, code_integral, code_proportional, offsets, first_a
     vi: the integral node's start (default vmid). band: load vp and vi with the oscillator at
     that band (default: the bias diode's replica only). spacing: reference cycles from one
     event to the next. hold_cycles: fb edges while the pumps are disabled (dn held on).
+    lead: operating point to the first edge. quiet and tail_fit: the level windows and the
+    tails' fit windows (whole oscillator cycles where the oscillator ripples on vp and vi).
+    whole_from: for events at this offset or more (either sign), vp_whole and tau_own.
     """
     offsets = list(offsets)
     if not offsets:
         raise MeasureError("no offsets")
     vi = 0.5 * env.vdd if vi is None else vi
-    plan = schedule(offsets, first_after_enable, spacing, hold_cycles)
+    plan = schedule(offsets, first_after_enable, spacing, hold_cycles, lead)
     body = event_deck(env, code_integral, code_proportional, plan, vi, band)
     # a stop on the step's grid ends in "timestep too small" at the stop (ngspice 45, this deck)
     stop = (math.floor(plan.stop / step) + 0.5) * step
@@ -265,6 +294,8 @@ def event_response(env, name, code_integral, code_proportional, offsets, first_a
     ref_at = edges.crossings(t, data["v(ref)"], half, "rise")
     fb_at = edges.crossings(t, data["v(fb)"], half, "rise")
     above = data["v(vp)"] - data["v(vref)"]
+    pulses = {node: (edges.crossings(t, data[node], half, "rise"), edges.crossings(t, data[node], half, "fall"))
+              for node in ("v(up)", "v(dn)")}
     records = []
     for anchor, offset in zip(plan.anchors, offsets):
         ref = nearest(ref_at, anchor + max(0.0, -offset), "reference")
@@ -274,7 +305,7 @@ def event_response(env, name, code_integral, code_proportional, offsets, first_a
         qi, = events.charges(t, data["i(vami)"], [(start - WINDOW_BEFORE, end + WINDOW_AFTER)])
         qp, = events.charges(t, data["i(vamp)"], [(start - WINDOW_BEFORE, end + WINDOW_AFTER)])
         # levels before the event, over a few of the oscillator's ripple cycles
-        before = (start - QUIET - 0.2e-9, start - 0.2e-9)
+        before = (start - quiet - 0.2e-9, start - 0.2e-9)
         vref_before = events.mean_over(t, data["v(vref)"], *before)
         vp_before = events.mean_over(t, above, *before)
         vi_before = events.mean_over(t, data["v(vi)"], *before)
@@ -282,21 +313,47 @@ def event_response(env, name, code_integral, code_proportional, offsets, first_a
         raw = events.integral(t, above, start, cycle_end)
         # what is left of the previous event decays on: its extrapolation is taken out
         fit_stop = start - 0.2e-9
-        tail, tau, amplitude = events.exponential_tail(t, above, fit_stop - TAIL_FIT, fit_stop, start, cycle_end,
+        tail, tau, amplitude = events.exponential_tail(t, above, fit_stop - tail_fit, fit_stop, start, cycle_end,
                                                        TAIL_FLOOR)
         # vp without that tail, for the prediction
         vp_alone = data["v(vp)"] - (amplitude * numpy.exp(-(t - fit_stop) / tau) if amplitude else 0.0)
         excursion = events.largest_excursion(t, data["v(vref)"], start, cycle_end, vref_before)
         vrefint = events.integral(t, data["v(vref)"], start, cycle_end, baseline=vref_before)
         spill = events.integral(t, above, cycle_end, cycle_end + T_REF)
-        dvi = events.mean_over(t, data["v(vi)"], cycle_end - QUIET, cycle_end) - vi_before
+        dvi = events.mean_over(t, data["v(vi)"], cycle_end - quiet, cycle_end) - vi_before
         keep = (t >= start - WINDOW_BEFORE) & (t <= cycle_end + abs(offset) + WINDOW_AFTER)
         trace = {key: data[key][keep] for key in ("time", "v(vp)", "v(vi)", "v(vref)")}
         trace["vp_alone"] = vp_alone[keep]
         vp_base = events.mean_over(t, vp_alone, *before)
-        records.append(EventRecord(offset, fb - ref, start, qi, qp, raw - tail, raw, tail, excursion, dvi,
-                                   vp_before, vp_base, vi_before, vrefint, spill, trace))
+        up_width, dn_width = (pulse_width(*pulses[node], start, abs(offset), node) for node in ("v(up)", "v(dn)"))
+        record = EventRecord(offset, fb - ref, start, qi, qp, raw - tail, raw, tail, excursion, dvi,
+                             vp_before, vp_base, vi_before, vrefint, spill, trace, up_width, dn_width)
+        if whole_from is not None and abs(offset) >= whole_from:
+            # the event's own decay over the end of its cycle, on vp with the earlier tails taken out,
+            # carried on beyond the cycle
+            own_stop = cycle_end - 0.2e-9
+            _, own_tau, own_amplitude = events.exponential_tail(t, vp_alone - data["v(vref)"], own_stop - tail_fit,
+                                                                own_stop, own_stop, cycle_end, TAIL_FLOOR)
+            if not math.isfinite(own_tau):
+                raise MeasureError(f"{name}: the event at {offset * 1e12:.0f} ps leaves no decay above "
+                                   f"{TAIL_FLOOR * 1e3:.0f} mV at its cycle's end")
+            beyond = own_amplitude * own_tau * math.exp(-(cycle_end - own_stop) / own_tau)
+            record.vp_whole = record.vpint + beyond
+            record.tau_own = own_tau
+        records.append(record)
     return records
+
+
+def pulse_width(rises, falls, start, offset, label):
+    """Width (s) of the one pulse that rises within 0.5 ns before and 1 ns after the event's edges (the
+    detector's delay reaches 0.52 ns at ss) and falls after it."""
+    rise = rises[(rises > start - 0.5e-9) & (rises < start + offset + 1e-9)]
+    if rise.size != 1:
+        raise MeasureError(f"{label}: {rise.size} rising edges at the event at {start * 1e9:.3f} ns, one expected")
+    fall = falls[(falls > rise[0]) & (falls < rise[0] + offset + 2e-9)]
+    if fall.size == 0:
+        raise MeasureError(f"{label}: no fall within {offset * 1e12 + 2000:.0f} ps of its rise at {rise[0] * 1e9:.3f} ns")
+    return float(fall[0] - rise[0])
 
 
 def nearest(times, target, label):
@@ -446,12 +503,16 @@ def print_match(match):
 
 
 def sweep_offsets():
-    """Signed offsets, ref leading then fb leading at each offset."""
-    return [sign * offset for offset in OFFSETS for sign in (1, -1)]
+    """Signed offsets: zero, then ref leading and fb leading at each offset in turn."""
+    result = [0.0]
+    for offset in SWEEP_OFFSETS:
+        result += [offset, -offset]
+    return result
 
 
 def tag(offset):
-    return f"o{'p' if offset > 0 else 'm'}{round(abs(offset) * 1e12):04d}"
+    sign = "p" if offset > 0 else "m" if offset < 0 else "z"
+    return f"o{sign}{round(abs(offset) * 1e12):04d}"
 
 
 def vp_curve(env, band, vi):
@@ -480,28 +541,72 @@ def print_event(label, record):
     print(f"offset_pfd_ps_{label} = {record.offset_at_pfd * 1e12:.2f}")
 
 
-def sweep(env, dc):
-    """Both pumps at each code pair over the offsets: figures per event and slopes per code."""
+def filter_figures(records, label):
+    """R_P (ohm), C_I (F), vp's decay (s) and the detector's reset pulse (s) from a set of events.
+
+    R_P: the slope of vp's whole area per event against its charge, C_I: of the charge into vi
+    against vi's step, both over the long events with the intercept kept; the decay: the mean
+    of their tails' fits; the reset pulse: the shorter of up and dn, the mean over every event.
+    """
+    long = [record for record in records if abs(record.offset) >= LONG_OFFSET]
+    rp, _ = events.slope([record.qp for record in long], [record.vp_whole for record in long])
+    step_per_charge, _ = events.slope([record.qi for record in long], [record.dvi for record in long])
+    taus = [record.tau_own for record in long]
+    reset = float(numpy.mean([min(record.up_width, record.dn_width) for record in records]))
+    if not (rp > 0 and step_per_charge > 0 and reset > 0):
+        raise MeasureError(f"{label}: R_P {rp:.4g} ohm, C_I {1 / step_per_charge:.4g} F, reset pulse "
+                           f"{reset:.4g} s: each must be above zero")
+    log(f"{label}: R_P {rp / 1e3:.2f} kohm, C_I {1e12 / step_per_charge:.3f} pF, vp's decay "
+        f"{min(taus) * 1e9:.1f} to {max(taus) * 1e9:.1f} ns over {len(long)} events, reset {reset * 1e12:.1f} ps")
+    return rp, 1.0 / step_per_charge, float(numpy.mean(taus)), reset
+
+
+def sweep(env, dc, band, vi):
+    """Both pumps at each code over the offsets, every reference cycle, with the oscillator at the
+    loop's band and preset vi on vp and vi: figures per event, small-signal slopes and the filter's
+    figures per code, and the filter's figures over every code."""
+    every = []
     for code in CODES:
-        records = event_response(env, f"pc_c{code:02d}", code, code, sweep_offsets(), first_after_enable=False)
+        records = event_response(env, f"pc_c{code:02d}", code, code, sweep_offsets(), first_after_enable=False,
+                                 vi=vi, band=band, spacing=1, lead=SWEEP_LEAD, quiet=OSC_QUIET,
+                                 tail_fit=OSC_TAIL_FIT, whole_from=LONG_OFFSET)
+        every += records
         for record in records:
-            print_event(f"c{code:02d}_{tag(record.offset)}", record)
+            label = f"c{code:02d}_{tag(record.offset)}"
+            print_event(label, record)
+            print(f"up_ps_{label} = {record.up_width * 1e12:.2f}")
+            print(f"dn_ps_{label} = {record.dn_width * 1e12:.2f}")
+            if abs(record.offset) >= LONG_OFFSET:
+                print(f"vpwhole_vns_{label} = {record.vp_whole * 1e9:.5f}")
+                print(f"tau_ns_{label} = {record.tau_own * 1e9:.3f}")
         offsets = [record.offset_at_pfd for record in records]
-        ii, qi0 = events.slope(offsets, [record.qi for record in records])
-        ip, qp0 = events.slope(offsets, [record.qp for record in records])
-        iprp, vp0 = events.slope(offsets, [record.vpint for record in records])
+        gi, qi0 = pumpfit.charge_slope(offsets, [record.qi for record in records], SLOPE_SPAN)
+        gp, qp0 = pumpfit.charge_slope(offsets, [record.qp for record in records], SLOPE_SPAN)
+        print(f"gi_ua_c{code:02d} = {gi * 1e6:.4f}")
+        print(f"gp_ua_c{code:02d} = {gp * 1e6:.4f}")
+        print(f"qi0_fc_c{code:02d} = {qi0 * 1e15:.4f}")
+        print(f"qp0_fc_c{code:02d} = {qp0 * 1e15:.4f}")
+        # slopes over every offset, as the model's case table takes them
+        ii, _ = events.slope(offsets, [record.qi for record in records])
+        ip, _ = events.slope(offsets, [record.qp for record in records])
         print(f"ii_eff_ua_c{code:02d} = {ii * 1e6:.4f}")
         print(f"ip_eff_ua_c{code:02d} = {ip * 1e6:.4f}")
-        print(f"iprp_eff_v_c{code:02d} = {iprp:.4f}")
-        print(f"qi_zero_fc_c{code:02d} = {qi0 * 1e15:.4f}")
-        print(f"qp_zero_fc_c{code:02d} = {qp0 * 1e15:.4f}")
-        print(f"vpint_zero_vns_c{code:02d} = {vp0 * 1e9:.5f}")
+        rp, ci, tau, reset = filter_figures(records, f"code {code}")
+        print(f"rp_kohm_c{code:02d} = {rp / 1e3:.4f}")
+        print(f"ci_pf_c{code:02d} = {ci * 1e12:.4f}")
+        print(f"tau_p_ns_c{code:02d} = {tau * 1e9:.3f}")
+        print(f"reset_ps_c{code:02d} = {reset * 1e12:.2f}")
         for pump in ("ii", "ip"):
             up, down = dc[(pump, code)]
             print(f"{pump}_dc_ua_c{code:02d} = {0.5 * (up + down) * 1e6:.4f}")
             print(f"{pump}_dc_up_ua_c{code:02d} = {up * 1e6:.4f}")
             print(f"{pump}_dc_dn_ua_c{code:02d} = {down * 1e6:.4f}")
         sys.stdout.flush()
+    rp, ci, tau, reset = filter_figures(every, "every code")
+    print(f"rp_kohm = {rp / 1e3:.4f}")
+    print(f"ci_pf = {ci * 1e12:.4f}")
+    print(f"tau_p_ns = {tau * 1e9:.3f}")
+    print(f"reset_ps = {reset * 1e12:.2f}")
 
 
 def main():
@@ -510,7 +615,6 @@ def main():
     log(f"corner {env.corner}, vdd {env.vdd} V, step {STEP * 1e12:.0f} ps")
     dc = dc_currents(env)
     print_match(dc_match(env))
-    sweep(env, dc)
 
     band, vi, ki, _ = pll.find_presets(env)
     levels, curve = vp_curve(env, band, vi)
@@ -524,6 +628,7 @@ def main():
     print(f"kp_mhz_per_v = {kp / 1e6:.2f}")
     print(f"kp_wide_mhz_per_v = {kp_wide / 1e6:.2f}")
     print(f"ki_mhz_per_v = {ki / 1e6:.2f}")
+    sweep(env, dc, band, vi)
 
     # the loop's start at its codes, with the oscillator on vp and vi; three cycles apart, so
     # that the later event starts with little of the one before it
