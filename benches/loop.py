@@ -14,9 +14,11 @@
 # (ferband_meas/sampled_loop.py) beside the model's own closed-loop -3 dB.
 # Cost at tt (schematic, one core with other benches sharing the machine): the settling run
 # of 100 cycles took 109,240 points in 1,155 s on 3cd2c5b; sized from the model at 82 cycles
-# it took 91,405 points in 859 s (docs/notes/042-loop-settling-run.md). The prediction is
-# 11,452 points and the vp curve, about 170 s; the model's block runs 122 to 144 s. The
-# bench prints the run's cycles, points and wall time as settle_run_cycles, points, run_s.
+# it took 91,405 points in 859 s, and at 48 cycles, with the model's pumps fitted with the
+# oscillator on vp and vi, 57,744 points in 589 s (docs/notes/042-loop-settling-run.md). The
+# prediction is 11,452 points and the vp curve, about 170 s; the model's block runs 122 to
+# 257 s. The bench prints the run's cycles, points and wall time as settle_run_cycles,
+# points and run_s.
 
 import argparse
 import inspect
@@ -393,6 +395,8 @@ def main():
     print(f"model_sizing_settle_cycles = {model_settle:.2f}")
     print(f"settle_run_cycles = {run_cycles}")
     print(f"settled_cycles_left = {len(offsets) - settle_cycle}")
+    # how far the offset still moves across the measured window (the integral path's slow tail)
+    print(f"window_drift_ps = {lock.drift(offsets[-MEASURED_CYCLES:]) * 1e12:.2f}")
     # the sampled type-II loop fitted to the transistors' trace, and the model's -3 dB at the band
     print(f"fit_alpha = {fitted.gains.alpha:.4f}")
     print(f"fit_tau_p_ns = {fitted.gains.tau_p_s * 1e9:.2f}")

@@ -2,8 +2,8 @@
 
 The loop bench's settling run was 100 reference cycles at 20 ps from a 1 ns phase step at
 every corner, 820 to 1,150 s a corner and the longest bench in CI. The transistors settle
-into 50 ps in about 12 cycles at tt, so most of that run only held lock. The run is now as
-long as the loop needs, measured by the model before it starts.
+into 50 ps in about 12 cycles at tt, so most of that run only held lock. The run's length
+now follows the model's settling, measured before it starts.
 
 ## How the run is sized
 
@@ -26,57 +26,86 @@ saw, as before.
 `lock_trace.csv` and `locked_trace.csv` now give vi and vp as means over the last four whole
 periods of `clk_out` (rising edges) that end at or before each reference edge at the
 detector (`lock.cycle_means`). At the edge's instant they carry the oscillator's ripple.
-Over the same 83 cycles, the instant value minus the mean spans −3.35 to +2.96 mV on vi
-and −16.31 to +7.74 mV on vp (tt, schematic, the two runs below, whose offsets are equal
-to the trace file's precision). Over cycles 0 to 4 the mean of vi rises 5.5 mV, and it
-peaks 6.5 mV up at cycle 7.
+Over the same 83 cycles, the instant value minus the mean spans −3.35 to +2.96 mV on vi and
+−16.31 to +7.74 mV on vp (tt, schematic, the runs "before" and "after, old pumps" below,
+whose offsets are equal to the trace file's precision). Over cycles 0 to 4 the mean of vi
+rises 5.5 mV, and it peaks 6.5 mV up at cycle 7.
 
 ## Cost, before and after
 
-Both runs are `signoff sim signoff/ferband.toml loop --corner tt`, schematic, one core with
-other simulations sharing the machine. "Before" is commit 3cd2c5b. "After" is 3cd2c5b with
-this bench, with the model's pumps still fitted from events on the filter alone.
+Every run here is `signoff sim signoff/ferband.toml loop --corner tt`, schematic, one core
+with other simulations sharing the machine. "Before" is commit 3cd2c5b. "After, old pumps"
+is 3cd2c5b with this bench, the model's pumps still fitted as slopes from events on the
+filter alone. "After, new pumps" is the same bench on a copy of the working tree of
+2026-12-24 00:30 in which the model's pumps were fitted as charge per event against offset,
+with the oscillator on vp and vi, not yet committed (`model_fit.pump_fit` with band and vi).
 
-| | before | after |
-|---|---|---|
-| settling run | 100 cycles, 109,240 points, 1,155 s | 82 cycles, 91,405 points, 859 s |
-| model's settling that sized it | — | 38.39 cycles (1 ns step, 300 cycles) |
-| whole bench | 30.2 min | 25.2 min |
-| lock_error_ps | 20.69 | 19.73 |
-| tie_pp_ps | 0.52 | 1.08 |
-| spur_dbc | −77.82 | −75.23 |
-| power_mw | 9.624 | 9.624 |
-| model_error_pct | 225.05 | 225.05 |
+| | before | after, old pumps | after, new pumps |
+|---|---|---|---|
+| model's settling that sized the run | — | 38.39 cycles | 15.62 cycles |
+| settling run | 100 cycles, 109,240 points, 1,155 s | 82 cycles, 91,405 points, 859 s | 48 cycles, 57,744 points, 589 s |
+| model's block runs | 122 s | 130 s | 257 s |
+| whole bench | 30.2 min | 25.2 min | 23.0 min |
+| settle_cycles (into 50 ps) | 12 | 12 | 12 |
+| lock_error_ps | 20.69 | 19.73 | 13.53 |
+| offset's drift across the measured window | 0.69 ps | 2.57 ps | 10.37 ps |
+| tie_pp_ps | 0.52 | 1.08 | 2.65 |
+| spur_dbc | −77.82 | −75.23 | −64.83 |
+| power_mw | 9.624 | 9.624 | 9.624 |
+| model_error_pct (trace / settling, cycles) | 225.05 (10.89 %; 11.44 / 37.20) | 225.05 (same) | 30.19 (3.29 %; 11.44 / 14.90) |
 
-The saving is small while the model settles three times slower than the transistors (37.2
-against 11.4 cycles). A model that settles as the transistors do would give the run's
-floor of 40 cycles or a little over, about half the points of the 100-cycle run.
+The settling run halves with the new pumps, but the new pumps' event run doubles the
+model's block runs, so the whole bench shortens by 7 minutes, not 9.
 
-The shorter run moves the measured window from cycles 81–100 to 63–82. The transistors'
-offset is still creeping there, from −62 ps at cycle 9 to +19 ps at cycle 82, so TIE and
-the spur read a little worse, both far inside their limits (12 ps and −35 dBc).
+The measured window is not still in the shorter runs. After the loop crosses into 50 ps
+at cycle 12, its offset creeps on, from −62 ps at cycle 9 to +19 ps by cycle 82 and 20.7
+ps by cycle 100, at the pace of the integral path (beta near 0.006 an event in the fits below, against
+alpha near 0.3). A window at cycles 29 to 48
+reads the offset while it still moves 10 ps, so `lock_error_ps` reads 13.53 ps where the
+100-cycle run reads 20.69, and TIE and the spur read the loop's motion (2.65 ps and
+−64.83 dBc, against 0.52 ps and −77.82 dBc). Where the tail approaches the static offset
+from below, as at tt, a shorter window reads the lock row low. The bench prints the
+window's drift (`lock.drift` of its 20 offsets) as `window_drift_ps`; the figures in the
+table were taken from the runs' traces with the same function, as the runs above did not
+print it yet. The run's length does not yet wait for the tail.
 
 ## The sampled fit
 
 `ferband_meas/sampled_loop.fit_trace` fits a sampled dual-path type-II loop to the whole
 trace (alpha, the share of an offset that one event's vp takes out; vp's decay τ_P; beta,
 the share that one event's vi step takes out in each later cycle; and the settled offset).
+The model's own closed-loop −3 dB is `closed_loop.bandwidth_hz` of its 1 ns step over 300
+cycles (`model_bw_mhz`).
 
-| trace (same run as "after") | alpha | τ_P (ns) | beta | settled (ps) | rms (ps) | −3 dB (MHz) | PM (°) |
+| trace | alpha | τ_P (ns) | beta | settled (ps) | rms (ps) | −3 dB (MHz) | PM (°) |
 |---|---|---|---|---|---|---|---|
-| transistors, 83 cycles | 0.2985 | 28.62 | 0.00503 | 35.56 | 2.68 | 4.373 | 60.3 |
-| model, same step and cycles | 0.2264 | 21.35 | 0.00832 | −2.70 | 0.79 | 3.458 | 64.1 |
-| model, 1 ns over 300 cycles | 0.2268 | 21.40 | 0.00827 | −4.47 | 1.18 | 3.464 | 64.1 |
+| transistors, 83 cycles (run with old pumps) | 0.2985 | 28.62 | 0.00503 | 35.56 | 2.68 | 4.373 | 60.3 |
+| model, old pumps, same step and cycles | 0.2264 | 21.35 | 0.00832 | −2.70 | 0.79 | 3.458 | 64.1 |
+| model, old pumps, 1 ns over 300 cycles | 0.2268 | 21.40 | 0.00827 | −4.47 | 1.18 | 3.464 | 64.1 |
+| transistors, 49 cycles (run with new pumps) | 0.2962 | 28.17 | 0.00567 | 38.77 | 2.90 | 4.374 | 60.2 |
+| model, new pumps, same step and cycles | 0.2739 | 24.25 | 0.00899 | 40.78 | 2.80 | 4.219 | 61.1 |
+| model, new pumps, 1 ns over 300 cycles | 0.2861 | 26.93 | 0.00609 | 26.51 | 6.46 | 4.263 | 61.1 |
 
-The model's own closed-loop −3 dB from its 300-cycle step (`closed_loop.bandwidth_hz`) is
-3.428 MHz, within 1 % of the fits to its traces, so the fit reads a loop's bandwidth
-faithfully. The transistors' −3 dB is 28 % above the model's. Their proportional path takes
-out 32 % more an event and their vp decays more slowly, while their integral path reads
-40 % weaker, with a settled offset of 35.6 ps that the trace has not reached by its end.
-The model here has the committed tree's pumps (slopes from events on the filter alone, with
-no charge at zero offset), which the design review (R23) found to be why it settles late.
+| −3 dB (MHz) | old pumps | new pumps |
+|---|---|---|
+| transistors' fit (`fit_bw_mhz`) | 4.373 | 4.374 |
+| model's own (`model_bw_mhz`) | 3.428 | 4.055 |
+| fit of the model's trace (`model_fit_bw_mhz`) | 3.458 | 4.219 |
+
+The transistors' fit is the same in both runs (4.37 MHz, PM 60°), so 49 cycles pin it as
+well as 83. With the old pumps the model's −3 dB is 22 % under the transistors' fit, and
+the fit of its trace agrees with its own −3 dB within 1 %. With the new pumps the model's
+−3 dB is 7.3 % under the transistors' fit and the fit of its trace 3.5 % under, both inside
+10 %. The fit of the new model's 300-cycle trace is poorer (rms 6.46 ps) and reads 5 %
+above its own −3 dB. That model's charge is not linear in the offset, and it keeps a charge
+at zero offset, which the sampled loop has no term for.
+
+The fitted settled offset is not the run's static offset. The transistors' window reads
+18.4 to 20.7 ps at cycles 81 to 100 and drifts 0.69 ps there, while the fits put it at 36
+to 39 ps. The fit's one slow mode takes the creep of the tail for a longer path still to run.
 
 ## Not run
 
-The bench was not run at ss or ff, nor with the model's pumps fitted from events with the
-oscillator on vp and vi, and `--locked` was not run.
+The bench was not run at ss or ff, where the 100-cycle runs read the lock row at 39.35 and
+4.05 ps, and `--locked` was not run. The run with the new pumps used another part's
+uncommitted model fit.
