@@ -38,7 +38,7 @@ BW_LIMIT = 4.2e6                    # a fifth inside its 5 MHz
 # An allowance for the prediction's error against the transistors' own step. At tt, band
 # 13, codes 4/11 it reads 4.72 MHz where the sampled fit to the loop bench's transistor step
 # reads 4.37 MHz (note 043), high and so on the safe side; the figures it is built from
-# scatter by about 2 % between codes (R_P, tau_P, C_I), and K_I and K_P are read at vmid and
+# scatter by up to 2.5 % between codes (R_P, tau_P, C_I), and K_I and K_P are read at vmid and
 # vref, not at the locked vi. 5 % is an estimate; the ceiling keeps that much under BW_LIMIT.
 GUARD = 0.05
 BW_HIGH = BW_LIMIT / (1 + GUARD)
