@@ -104,8 +104,28 @@ The fitted settled offset is not the run's static offset. The transistors' windo
 18.4 to 20.7 ps at cycles 81 to 100 and drifts 0.69 ps there, while the fits put it at 36
 to 39 ps. The fit's one slow mode takes the creep of the tail for a longer path still to run.
 
+## At the re-centred pump table
+
+The pump table of 1dfb52d gives band 13 codes 3 and 7. The same bench on a copy of the
+working tree of 2026-12-24 00:55 (1dfb52d, this bench, and the model's uncommitted fit of
+charge per event with the oscillator on vp and vi), tt, schematic, took 26.1 minutes:
+
+| figure | value |
+|---|---|
+| model's settling that sized the run | 29.72 cycles |
+| settling run | 69 cycles, 78,480 points, 773 s; model's block runs 294 s |
+| settle_cycles, settled_cycles_left | 20, 50 |
+| lock_error_ps, window_drift_ps | 17.18, 3.99 |
+| tie_pp_ps, spur_dbc, power_mw | 1.62, −69.03, 9.562 |
+| model_error_pct (trace / settling, cycles) | 46.42 (5.91 %; 19.72 / 28.87) |
+| transistors' fit | alpha 0.2011, τ_P 34.78 ns, beta 0.00453, rms 4.52 ps; −3 dB 3.038 MHz, PM 61.0° |
+| model_bw_mhz, model_fit_bw_mhz | 2.662, 2.866 |
+
+The model's −3 dB is 12.4 % under the transistors' fit there, and the fit of its trace
+5.7 % under.
+
 ## Not run
 
 The bench was not run at ss or ff, where the 100-cycle runs read the lock row at 39.35 and
-4.05 ps, and `--locked` was not run. The run with the new pumps used another part's
+4.05 ps, and `--locked` was not run. The runs with the new pumps used another part's
 uncommitted model fit.
