@@ -8,21 +8,29 @@
 #    band each reference keeps: five vi levels (0.3 to 0.7 VDD) at vp = vref, K_P from
 #    vref -+ 50 mV at vmid, and the charge that vp and vi take (the oscillator's load on the
 #    filter). Other bands are interpolated (the table's header says how).
-# 2. The pumps at the table's codes of those bands (rtl/pump_table.svh): one run of eight
-#    steady events (+-0.1 to +-1 ns) a code pair, gains over +-0.1 to +-0.5 ns (the settling
-#    loop's offsets after its first cycles), vp's decay from the longer events; their DC currents from 0 V to VDD
-#    (droop); the detector's reset pulse; the bias cell's levels and the filter's switches.
-# 3. bw_mhz and pm_deg from the loop's linear equations (ferband_meas/pll_linear.py) at
-#    each reference's band, and beside them the model's own closed-loop -3 dB from a 1 ns
-#    step over 300 cycles (benches/model_sim.step_run, ferband_meas/closed_loop.py).
+# 2. The pumps at the table's codes of those bands (rtl/pump_table.svh): one run a code pair
+#    of fifteen steady events one reference cycle apart, at zero and +-20 ps to +-2 ns, with
+#    the oscillator at the pair's band and lock vi on vp and vi (model_fit.pump_fit): the
+#    charge per event against the offset, which the model's pumps deliver, and R_P, C_P and
+#    C_I from the same events; their DC currents from 0 V to VDD (droop); the detector's
+#    reset pulse; the bias cell's levels and the filter's switches.
+# 3. At each reference's band: the model's own closed-loop -3 dB from a 1 ns step over 300
+#    cycles (benches/model_sim.step_run, ferband_meas/closed_loop.py), bw_mhz_<ref>; beside
+#    it the sampled linear equations (ferband_meas/sampled_loop.from_charges, with g_P and
+#    g_I the table's charges' slopes over +-200 ps, pumpfit.charge_slope, R_P, tau_P =
+#    R_P C_P and C_I as the table has them, K_P and K_I at the lock vi, the reset pulse as
+#    the charge's lag), bw_linear_mhz_<ref> and pm_linear_deg_<ref>; and a sampled fit to
+#    the model's own step trace (sampled_loop.fit_trace), bw_fit_mhz_<ref>, pm_fit_deg_<ref>.
+#    bw_mhz takes the model's own -3 dB nearest a limit, pm_deg the least linear margin.
 # 4. lock_us: the whole chip model from reset, band search included, at each reference
 #    (model_sim.lock_run), settled inside 50 ps to the run's end (ferband_meas/lock_time.py);
 #    search_fail in any run fails the row (D12).
-# Cost a corner (working tree of 2026-12-23, one core, schematic): the oscillator's three
-# transients 56,975 to 69,913 points in 189 to 265 s (ss, ff, tt); two or three event runs of
-# 7,347 points, 60 to 90 DC operating points and the reset run, 64 to 104 s; the model's six
-# runs about 5 s; 255 to 372 s, 4.3 to 6.2 core-minutes, in all. The bench prints its points
-# and wall time as oscillator_*, pump_*, model_run_s and bench_run_s.
+# Cost a corner (working tree of 2026-12-24 on 1dfb52d, one core, two benches side by side,
+# schematic): the oscillator's three transients 54,634 to 67,717 points in 170 to 230 s (ss,
+# ff, tt); two or three loaded event runs of 19,011 to 22,625 points, 146 to 214 s each, 60 to
+# 90 DC operating points and the reset run, 322 to 615 s; the model's six runs about 7 s;
+# 497 to 839 s, 8 to 14 core-minutes, in all. The bench prints its points and wall time as
+# oscillator_*, pump_*, model_run_s and bench_run_s.
 
 import sys
 import time
@@ -32,7 +40,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from benches import model_fit, model_sim, pll, spicerun  # noqa: E402
-from ferband_meas import MeasureError, bandsearch, closed_loop, fits, lock_time, pll_linear, rows  # noqa: E402
+from ferband_meas import MeasureError, bandsearch, closed_loop, fits, lock, lock_time, pumpfit, rows  # noqa: E402
+from ferband_meas import sampled_loop  # noqa: E402
 
 REFERENCES = (56.25e6, 60e6, 62.5e6)
 ROUND_DEPTH = 3              # decisions a round looks ahead
@@ -77,16 +86,19 @@ def search_rounds(env, vref):
     return measured, runs, left
 
 
-def linear_figures(reference, band, table, curve, fit):
-    """pll_linear's bandwidth (Hz) and phase margin (deg) at a reference's band."""
+def linear_figures(reference, band, table, curve, codes):
+    """The sampled linear equations at a reference's band: (Gains, g_I, g_P, vi, K_I).
+
+    g_P and g_I: the small-signal slopes of the table's charges at the band's codes;
+    R_P, tau_P = R_P C_P and C_I as the table has them; K_P and K_I at the lock vi.
+    """
     vi, ki = model_fit.vi_for(curve, pll.N_DIV * reference)
-    # the oscillator's load on vp and vi: C_P and C_I as the table has them
-    tau = table.rp_ohm * table.cp_f
-    charge_i = fit.gi_v_per_s * fit.ci_f
-    loop_model = pll_linear.Loop(ap_v=fit.ap_total_v, tau_p_s=tau, ii_a=charge_i / table.ci_f, ci_f=1.0,
-                                 kp_hz_per_v=curve.kp, ki_hz_per_v=ki, n=pll.N_DIV, f_ref_hz=reference)
-    return (pll_linear.bandwidth_hz(loop_model), pll_linear.phase_margin_deg(loop_model), vi, ki, tau,
-            pll_linear.zero_hz(loop_model) / pll_linear.crossover_hz(loop_model))
+    code_i, code_p = codes
+    gi, _ = pumpfit.charge_slope(table.offsets, model_sim.pump_curve(table, "integral", code_i))
+    gp, _ = pumpfit.charge_slope(table.offsets, model_sim.pump_curve(table, "proportional", code_p))
+    gains = sampled_loop.from_charges(gp, table.rp_ohm, table.rp_ohm * table.cp_f, gi, table.ci_f, curve.kp, ki,
+                                      pll.N_DIV, reference, lag_s=table.t_reset_s)
+    return gains, gi, gp, vi, ki
 
 
 def main():
@@ -115,10 +127,18 @@ def main():
     curves, curve_run = model_fit.curve_fit(env, "model_curves", set(kept.values()), bias.vref)
     oscillator_runs = search_runs + [curve_run]
 
-    # pumps at the table's codes of the kept bands
+    # pumps at the table's codes of the kept bands, read once, each pair at the first reference's band that takes it
     pump_started = time.monotonic()
-    pairs = sorted({pll.pump_codes(band) for band in kept.values()})
-    fits_by_pair = {pair: model_fit.pump_fit(env, *pair) for pair in pairs}
+    codes = {reference: pll.pump_codes(kept[reference]) for reference in REFERENCES}
+    where = {}
+    for reference in REFERENCES:
+        where.setdefault(codes[reference], (kept[reference], reference))
+    pairs = sorted(where)
+    fits_by_pair = {}
+    for pair in pairs:
+        band, reference = where[pair]
+        vi, _ = model_fit.vi_for(curves[band], pll.N_DIV * reference)
+        fits_by_pair[pair] = model_fit.pump_fit(env, *pair, band, vi)
     droop = model_fit.droop_fit(env, pairs)
     t_reset = model_fit.reset_fit(env)
     pump_wall = time.monotonic() - pump_started
@@ -127,7 +147,7 @@ def main():
     # the model's table
     comments = [f"Ferband model table, corner {env.corner}: benches/model.py (bench model), schematic.",
                 f"Oscillator at {model_fit.STEP * 1e12:.0f} ps; pumps from steady events at codes "
-                + ", ".join(f"{code_i}/{code_p}" for code_i, code_p in pairs) + " (filter only)."]
+                + ", ".join(f"{code_i}/{code_p}" for code_i, code_p in pairs) + " (oscillator on vp and vi)."]
     table, filled = model_fit.table_from(env.corner, env.vdd, bias, at_vmid, curves, list(fits_by_pair.values()),
                                          droop, t_reset, comments)
     table_path = model_sim.write_table(table, env.folder / f"model_table_{env.corner}.txt")
@@ -143,15 +163,24 @@ def main():
     print(f"tau_p_ns = {table.rp_ohm * table.cp_f * 1e9:.3f}")
     for (code_i, code_p), fit in fits_by_pair.items():
         label = f"i{code_i:02d}_p{code_p:02d}"
-        print(f"ii_up_ua_{label} = {fit.integral[0] * 1e6:.4f}")
-        print(f"ii_dn_ua_{label} = {fit.integral[1] * 1e6:.4f}")
-        print(f"ip_up_ua_{label} = {fit.proportional[0] * 1e6:.4f}")
-        print(f"ip_dn_ua_{label} = {fit.proportional[1] * 1e6:.4f}")
-        print(f"ap_v_{label} = {fit.ap_v:.4f}")
-        print(f"ap_whole_v_{label} = {fit.ap_total_v:.4f}")
-        print(f"gi_v_per_us_{label} = {fit.gi_v_per_s / 1e6:.4f}")
-        print(f"tau_filter_ns_{label} = {fit.tau_p_s * 1e9:.3f}")
-        print(f"tau_share_ns_{label} = {fit.tau_share_s * 1e9:.3f}")
+        print(f"pump_band_{label} = {fit.band}")
+        print(f"pump_vi_v_{label} = {fit.vi:.4f}")
+        for offset, measured, qi, qp in zip(fit.offsets, fit.measured_offsets, fit.integral, fit.proportional):
+            name = f"{label}_o{'p' if offset > 0 else 'm' if offset < 0 else 'z'}{round(abs(offset) * 1e12):04d}"
+            print(f"offset_pfd_ps_{name} = {measured * 1e12:.2f}")
+            print(f"qi_fc_{name} = {qi * 1e15:.4f}")
+            print(f"qp_fc_{name} = {qp * 1e15:.4f}")
+        print(f"gi_ua_{label} = {fit.gi_a * 1e6:.4f}")
+        print(f"qi0_fc_{label} = {fit.qi0_c * 1e15:.4f}")
+        print(f"gp_ua_{label} = {fit.gp_a * 1e6:.4f}")
+        print(f"qp0_fc_{label} = {fit.qp0_c * 1e15:.4f}")
+        for direction, current in zip(("up", "dn"), model_sim.lead_currents(table, "integral", code_i)):
+            print(f"ii_{direction}_ua_{label} = {current * 1e6:.4f}")
+        for direction, current in zip(("up", "dn"), model_sim.lead_currents(table, "proportional", code_p)):
+            print(f"ip_{direction}_ua_{label} = {current * 1e6:.4f}")
+        print(f"rp_kohm_{label} = {fit.rp_ohm / 1e3:.3f}")
+        print(f"tau_p_ns_{label} = {fit.tau_p_s * 1e9:.3f}")
+        print(f"ci_pf_{label} = {fit.ci_f * 1e12:.4f}")
     for level, factor in zip(droop.levels, droop.factors):
         print(f"droop_{round(level * 1000):04d}mv = {factor:.4f}")
     for band, curve in sorted(curves.items()):
@@ -159,14 +188,15 @@ def main():
         print(f"c_vp_ff_b{band:02d} = {curve.c_vp * 1e15:.2f}")
         print(f"c_vi_ff_b{band:02d} = {curve.c_vi * 1e15:.2f}")
 
-    # linear figures at each reference's band, and the model's own -3 dB
+    # at each reference's band: the model's own -3 dB, the sampled linear equations, a sampled fit to the model
     bandwidths, margins = {}, {}
     model_started = time.monotonic()
     for reference in REFERENCES:
         band = kept[reference]
-        pair = pll.pump_codes(band)
-        bw, pm, vi, ki, tau, zero = linear_figures(reference, band, table, curves[band], fits_by_pair[pair])
-        bandwidths[reference], margins[reference] = bw, pm
+        pair = codes[reference]
+        gains, gi, gp, vi, ki = linear_figures(reference, band, table, curves[band], pair)
+        bw_linear, pm_linear = sampled_loop.bandwidth_hz(gains), sampled_loop.phase_margin_deg(gains)
+        margins[reference] = pm_linear
         name = tag(reference)
         print(f"band_{name} = {band}")
         print(f"code_integral_{name} = {pair[0]}")
@@ -174,16 +204,32 @@ def main():
         print(f"vi_lock_v_{name} = {vi:.4f}")
         print(f"ki_mhz_per_v_{name} = {ki / 1e6:.2f}")
         print(f"kp_mhz_per_v_{name} = {curves[band].kp / 1e6:.2f}")
-        print(f"bw_mhz_{name} = {bw / 1e6:.4f}")
-        print(f"pm_deg_{name} = {pm:.2f}")
-        print(f"zero_over_crossover_{name} = {zero:.3f}")
+        print(f"gi_ua_{name} = {gi * 1e6:.4f}")
+        print(f"gp_ua_{name} = {gp * 1e6:.4f}")
+        print(f"alpha_linear_{name} = {gains.alpha:.4f}")
+        print(f"decay_linear_{name} = {gains.decay:.4f}")
+        print(f"beta_linear_{name} = {gains.beta:.5f}")
         vi0 = fits.level_for(table.vi_level, table.f[band], pll.N_DIV * reference)
         run = model_sim.step_run(table, reference, band, pair[0], pair[1], vi0, PHASE_STEP, STEP_CYCLES,
                                  env.folder / f"model_step_{name}")
-        measured = closed_loop.bandwidth_hz(run.ref_edges, run.fb_edges, PHASE_STEP, reference)
-        print(f"bw_model_mhz_{name} = {measured / 1e6:.4f}")
-        log(f"step run at {reference / 1e6:g} MHz: {run.wall_s:.1f} s; -3 dB {measured / 1e6:.3f} MHz "
-            f"against {bw / 1e6:.3f} MHz from the linear equations")
+        own = closed_loop.bandwidth_hz(run.ref_edges, run.fb_edges, PHASE_STEP, reference)
+        bandwidths[reference] = own
+        fitted = sampled_loop.fit_trace(lock.nearest_offsets(run.ref_edges, run.fb_edges), reference,
+                                        lag=table.t_reset_s * reference)
+        bw_fit, pm_fit = sampled_loop.bandwidth_hz(fitted.gains), sampled_loop.phase_margin_deg(fitted.gains)
+        print(f"bw_mhz_{name} = {own / 1e6:.4f}")
+        print(f"bw_linear_mhz_{name} = {bw_linear / 1e6:.4f}")
+        print(f"bw_fit_mhz_{name} = {bw_fit / 1e6:.4f}")
+        print(f"pm_linear_deg_{name} = {pm_linear:.2f}")
+        print(f"pm_fit_deg_{name} = {pm_fit:.2f}")
+        print(f"alpha_fit_{name} = {fitted.gains.alpha:.4f}")
+        print(f"decay_fit_{name} = {fitted.gains.decay:.4f}")
+        print(f"beta_fit_{name} = {fitted.gains.beta:.5f}")
+        print(f"fit_rms_ps_{name} = {fitted.rms_s * 1e12:.3f}")
+        log(f"at {reference / 1e6:g} MHz, band {band}, codes {pair[0]}/{pair[1]}: -3 dB {own / 1e6:.3f} MHz (the "
+            f"model's step), {bw_linear / 1e6:.3f} MHz (sampled linear equations), {bw_fit / 1e6:.3f} MHz (sampled "
+            f"fit to the model's step, rms {fitted.rms_s * 1e12:.2f} ps); phase margin {pm_linear:.1f} deg (linear), "
+            f"{pm_fit:.1f} deg (fit); step run {run.wall_s:.1f} s")
         sys.stdout.flush()
     _, bw_worst = rows.nearest_limit(bandwidths, *BW_LIMITS)
     _, pm_least = rows.least(margins)

@@ -3,13 +3,20 @@
 # The oscillator at the loop's step (pll.STEP, D10): frequencies at vmid at the bands that
 # the band search counts, and at the bands it keeps a vi curve over five levels with K_P
 # and the charge that vp and vi take (the oscillator's load on the filter). The pumps: one
-# short run of steady events a code pair (pump_charge.event_response), their DC currents
-# against the output voltage from 0 V to VDD, and the detector's reset pulse. The bias
-# cell's levels and the filter's switches at the operating point. table_from joins them
-# into the model's table (benches/model_sim.Table).
+# run of steady events a code pair, one every reference cycle at zero and +-20 ps to +-2 ns,
+# with the oscillator at the pair's band loading vp and vi (pump_charge.event_response): the
+# charge per event against the offset, and R_P, C_P and C_I as the loop sees them; the
+# pumps' DC currents against the output voltage from 0 V to VDD, and the detector's reset
+# pulse. The bias cell's levels and the filter's switches at the operating point.
+# table_from joins them into the model's table (benches/model_sim.Table).
 #
-# The loop bench can take the same functions for its own band: search_frequencies,
-# curve_fit, pump_fit, droop_fit, table_from.
+# Cost of pump_fit at tt (model bench runs of the working tree of 2026-12-24 on 1dfb52d,
+# schematic, one core, two benches side by side): 15 events and the 100 ns lead, 350 ns at
+# a 20 ps largest step, 21,463 to 21,793 points in 187 to 203 s a code pair (ss 19,011 to
+# 19,091 points, 146 to 158 s; ff 22,568 to 22,625 points, 200 to 214 s).
+#
+# The loop bench can take the same functions for its own band: bias_fit,
+# search_frequencies, curve_fit, pump_fit, droop_fit, reset_fit, table_from.
 
 import math
 import sys
@@ -41,18 +48,18 @@ SETTLE_VP = 20e-9
 SEARCH_HOLD, SEARCH_WARM_UP = 14e-9, 30e-9
 CURVE_HOLD, CURVE_WARM_UP = 10e-9, 50e-9
 GAP = 1e-9                               # oscillator.windows: between holds
-EVENT_OFFSETS = (0.1e-9, -0.1e-9, 0.2e-9, -0.2e-9, 0.5e-9, -0.5e-9, 1e-9, -1e-9)
-# The charge per event grows faster than the offset below about 0.5 ns (at tt, code 15, 0.1 to
-# 0.5 ns gives 1.24 and 1.16 times the up and down slopes of 0.5 to 1 ns), and the settling
-# loop spends all but its first cycles there: gains are taken over these offsets
-SMALL_SIGNAL = 0.5e-9
-TAIL_OFFSET = 0.5e-9                     # vp's tail is fitted on the events this long and longer
+# The events start this long after the operating point: the oscillator's start lifts vp by
+# about 4.3 mV at 12 ns, decaying with about 20 ns, and vi drifts by 3 mV over the first 40 ns
+# (tt, bands 13 and 18); after 40 ns vp still sat 2.2 mV above vref, and the first event's
+# tail on that residue did not decay (note 041). At 100 ns the residue is under 0.1 mV.
+EVENTS_LEAD = 100e-9
+WINDOW_BEFORE = pump_charge.WINDOW_BEFORE   # an event's charge: from its running charge this long before
+WINDOW_AFTER = pump_charge.WINDOW_AFTER     # its first edge to this long after its second
+# The pumps' small-signal slopes, printed beside the table's charges: over |offset| <= this
+SMALL_SIGNAL = pump_charge.SLOPE_SPAN
 # droop: output levels as shares of VDD, vlo..vhi and on towards the rails
 DROOP_SHARES = (0.0, 0.02, 0.05, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 0.95, 0.98, 1.0)
 DROOP_FLOOR = 1e-3
-T_EVENTS = pump_charge.T_REF             # the event runs' reference period
-TAIL_START = 5e-9                        # vp's tail is fitted from this after an event ...
-TAIL_STOP = T_EVENTS                     # ... to one reference cycle after it
 SWITCH_CURRENT = 10e-6                   # into vi, either way, for the switches' resistance
 
 
@@ -270,69 +277,179 @@ itest 0 vi 0
 class PumpFit:
     code_i: int
     code_p: int
-    integral: tuple          # (up, down) A, charge per event per second of offset
+    band: int                # the oscillator's band on vp and vi
+    vi: float                # vi's start (V)
+    offsets: tuple           # the nominal grid (s), signed, zero among them
+    integral: tuple          # charge per event (C, into the filter) at each offset, on the grid
     proportional: tuple
-    ap_v: float              # ∫(vp - vref)dt over the event's cycle and the next, per second of offset
-    ap_total_v: float        # the whole area, from ap_v and tau_p_s
-    gi_v_per_s: float        # vi's step per second of offset (I_I / C_I, filter only)
-    tau_p_s: float           # vp's decay, the filter only (tails fitted)
-    tau_share_s: float       # the same from the share of the area in the next cycle
-    rp_ohm: float            # the area per charge
+    measured_offsets: tuple  # each event's offset at the detector (s), in the grid's order
+    gi_a: float              # small-signal slopes (A) and zero-offset charges (C): pumpfit.charge_slope
+    qi0_c: float
+    gp_a: float
+    qp0_c: float
+    rp_ohm: float            # vp's whole area per charge, the long events (loaded_filter)
+    ci_f: float              # the integral charge per vi step, the long events
+    tau_p_s: float           # vp's own decay after the long events
     cp_f: float              # tau_p_s / rp_ohm
-    ci_f: float              # the integral charge per vi step
     points: int
     wall_s: float
 
 
-def pump_fit(env, code_i, code_p):
-    """The pumps at a code pair from one run of eight steady events (filter only, no oscillator).
+def on_grid(measured, charges, grid):
+    """Charges at measured offsets carried to the grid's offsets: linear between measured offsets,
+    along the end segments beyond them. The measured offsets must all differ."""
+    measured = numpy.asarray(measured, dtype=float)
+    charges = numpy.asarray(charges, dtype=float)
+    grid = numpy.asarray(grid, dtype=float)
+    if measured.shape != charges.shape or measured.size < 2 or not numpy.all(numpy.isfinite(measured)) \
+            or not numpy.all(numpy.isfinite(charges)):
+        raise MeasureError(f"{measured.size} offsets and {charges.size} charges: two or more finite pairs needed")
+    order = numpy.argsort(measured)
+    x, y = measured[order], charges[order]
+    if numpy.any(numpy.diff(x) <= 0):
+        raise MeasureError("two events at the same measured offset")
+    index = numpy.clip(numpy.searchsorted(x, grid), 1, x.size - 1)
+    low, high = index - 1, index
+    return y[low] + (y[high] - y[low]) * (grid - x[low]) / (x[high] - x[low])
 
-    Currents and gains are the slopes over the small-signal offsets (up to SMALL_SIGNAL);
-    vp's decay comes from the longer events' tails.
+
+def event_charges(t, current, starts, ends, average):
+    """Charge (C) that a current (A) carries across each event, from the running charge's means
+    over `average` seconds ending WINDOW_BEFORE before the event's first edge (starts) and
+    starting WINDOW_AFTER after its second (ends).
+
+    With `average` a whole number of the oscillator's cycles its ripple drops out: the pump's
+    running charge carries the oscillator's ripple (3.4 fC peak to peak on the proportional
+    pump, 1.0 fC on the integral one at tt, band 13), which a window with sharp ends would
+    take at two arbitrary phases.
+    """
+    charges = []
+    for start, end in zip(starts, ends):
+        before = (start - WINDOW_BEFORE - average, start - WINDOW_BEFORE)
+        after = (end + WINDOW_AFTER, end + WINDOW_AFTER + average)
+        # step_charge counts a current as delivered by a source into the circuit; the
+        # ammeter's current runs from the pump into the filter
+        charges.append(-pumpfit.step_charge(t, current, before, after))
+    return charges
+
+
+@dataclass
+class LoadedEvent:
+    """One event of a loaded run (SI units, charges into the filter)."""
+    offset: float            # nominal, signed
+    offset_at_pfd: float     # fb edge minus ref edge at the detector's inputs
+    start: float             # the earlier edge
+    qi: float                # ripple-free charges (event_charges)
+    qp: float
+    vp_whole: float          # vp's whole area, the previous tail taken out, own tail carried on (long events)
+    tau_own: float           # vp's decay over the end of its cycle (long events)
+    dvi: float               # vi's step over the cycle (long events)
+
+
+def loaded_events(data, plan, offsets, vdd, quiet=pump_charge.OSC_QUIET, tail_fit=pump_charge.OSC_TAIL_FIT,
+                  long_offset=pump_charge.LONG_OFFSET):
+    """Each event of a run of steady events with the oscillator on vp and vi.
+
+    Charges from the running charge with ripple-free ends (event_charges). For the events of
+    long_offset or more, whose tails stand well over the oscillator's ripple: vp's whole
+    area, its own decay and vi's step, with the previous event's tail (fitted over tail_fit
+    before the event, in blocks of two oscillator cycles) taken out; the tails of the short
+    events, about 1 mV under a ripple of 10 to 15 mV, are not fitted.
+    """
+    t = data["time"]
+    half = 0.5 * vdd
+    ref_at = edges.crossings(t, data["v(ref)"], half, "rise")
+    fb_at = edges.crossings(t, data["v(fb)"], half, "rise")
+    above = data["v(vp)"] - data["v(vref)"]
+    found = []
+    for anchor, offset in zip(plan.anchors, offsets):
+        ref = pump_charge.nearest(ref_at, anchor + max(0.0, -offset), "reference")
+        fb = pump_charge.nearest(fb_at, anchor + max(0.0, offset), "feedback")
+        found.append((offset, fb - ref, min(ref, fb), max(ref, fb)))
+    starts, ends = [item[2] for item in found], [item[3] for item in found]
+    charges_i = event_charges(t, data["i(vami)"], starts, ends, quiet)
+    charges_p = event_charges(t, data["i(vamp)"], starts, ends, quiet)
+    result = []
+    for (offset, seen, start, _), qi, qp in zip(found, charges_i, charges_p):
+        whole = tau = dvi = math.nan
+        if abs(offset) >= long_offset:
+            cycle_end = start + pump_charge.T_REF
+            fit_stop = start - 0.2e-9
+            _, tau_before, amplitude = events.exponential_tail(t, above, fit_stop - tail_fit, fit_stop, start, cycle_end,
+                                                               pump_charge.TAIL_FLOOR)
+            alone = above - (amplitude * numpy.exp(-(t - fit_stop) / tau_before) if amplitude else 0.0)
+            own_stop = cycle_end - 0.2e-9
+            _, tau, own = events.exponential_tail(t, alone, own_stop - tail_fit, own_stop, own_stop, cycle_end,
+                                                  pump_charge.TAIL_FLOOR)
+            if not math.isfinite(tau):
+                raise MeasureError(f"the event at {offset * 1e12:.0f} ps leaves no decay above "
+                                   f"{pump_charge.TAIL_FLOOR * 1e3:.0f} mV at its cycle's end")
+            whole = events.integral(t, alone, start, cycle_end) + own * tau * math.exp(-(cycle_end - own_stop) / tau)
+            vi_before = events.mean_over(t, data["v(vi)"], start - quiet - 0.2e-9, start - 0.2e-9)
+            dvi = events.mean_over(t, data["v(vi)"], cycle_end - quiet, cycle_end) - vi_before
+        result.append(LoadedEvent(offset, seen, start, qi, qp, whole, tau, dvi))
+    return result
+
+
+def loaded_filter(found, label):
+    """R_P (ohm), C_I (F) and vp's decay (s) from the long events of loaded_events.
+
+    R_P: the slope of vp's whole area against the proportional charge; C_I: of the integral
+    charge against vi's step; both with the intercept kept. The decay: the mean of the tails' fits.
+    """
+    long = [event for event in found if math.isfinite(event.vp_whole)]
+    if len(long) < 3:
+        raise MeasureError(f"{label}: {len(long)} long events, at least 3 needed for R_P and C_I")
+    rp, _ = events.slope([event.qp for event in long], [event.vp_whole for event in long])
+    step_per_charge, _ = events.slope([event.qi for event in long], [event.dvi for event in long])
+    if not (rp > 0 and step_per_charge > 0):
+        raise MeasureError(f"{label}: R_P {rp:.4g} ohm, vi's step per charge {step_per_charge:.4g} V/C: "
+                           "each must be above zero")
+    taus = [event.tau_own for event in long]
+    return rp, 1.0 / step_per_charge, float(numpy.mean(taus))
+
+
+def pump_fit(env, code_i, code_p, band, vi):
+    """Both pumps' charge per event against the offset at a code pair, and the filter as the loop sees it.
+
+    One transient of steady events, one every reference cycle (the pump bench's schedule and
+    deck, spacing 1), at zero and +-20 ps to +-2 ns (pump_charge.sweep_offsets), with the
+    oscillator at `band` loading vp and vi from `vi`, EVENTS_LEAD after the operating point.
+    Each event's charges are taken with ripple-free ends (event_charges) and stand at the
+    offset the detector saw; they are carried to the nominal offsets, linear between the
+    measured ones. R_P, C_I and vp's decay come from the long events of the same run
+    (loaded_filter), so C_P = tau_P / R_P and C_I hold the oscillator's load on vp and vi as
+    the loop has it.
     """
     started = time.monotonic()
     name = f"model_events_i{code_i:02d}_p{code_p:02d}"
-    records = pump_charge.event_response(env, name, code_i, code_p, list(EVENT_OFFSETS), first_after_enable=False)
+    grid = pump_charge.sweep_offsets()
+    plan = pump_charge.schedule(grid, False, 1, lead=EVENTS_LEAD)
+    body = pump_charge.event_deck(env, code_i, code_p, plan, vi, band)
+    # a stop on the step's grid ends in "timestep too small" at the stop (ngspice 45, this deck)
+    stop = (math.floor(plan.stop / pump_charge.STEP) + 0.5) * pump_charge.STEP
+    data = spicerun.transient(env, name, body, stop, pump_charge.STEP, pump_charge.SAVES)
     wall = time.monotonic() - started
-    small = [record for record in records if abs(record.offset) <= SMALL_SIGNAL + 1e-12]
-    offsets = [record.offset_at_pfd for record in small]
-    integral = pumpfit.direction_currents(offsets, [record.qi for record in small])
-    proportional = pumpfit.direction_currents(offsets, [record.qp for record in small])
-    ap, _ = events.slope(offsets, [record.vpint + record.spill for record in small])
-    first, _ = events.slope(offsets, [record.vpint for record in small])
-    second, _ = events.slope(offsets, [record.spill for record in small])
-    gi, _ = events.slope(offsets, [record.dvi for record in small])
-    charge_i, _ = events.slope(offsets, [record.qi for record in small])
-    charge_p, _ = events.slope(offsets, [record.qp for record in small])
-    # vp's decay after each longer event, from after the pulse and vref's recovery to a cycle on
-    taus = []
-    for record in (record for record in records if abs(record.offset) >= TAIL_OFFSET - 1e-12):
-        trace = record.trace
-        above = trace["vp_alone"] - trace["v(vref)"]
-        taus.append(pumpfit.tau_from_tail(trace["time"], above, record.start + TAIL_START, record.start + TAIL_STOP))
-    tau = float(numpy.median(taus))
-    tau_share = pumpfit.tau_from_share(T_EVENTS, first, second)
-    total = pumpfit.total_area(ap, tau, 2 * T_EVENTS)
-    if not (ap > 0 and gi > 0 and charge_i > 0 and charge_p > 0):
-        raise MeasureError(f"codes {code_i}/{code_p}: a gain at or under zero (A_P {ap:.4g} V, dvi/dt {gi:.4g} V/s)")
-    rp = total / charge_p
-    fit = PumpFit(code_i, code_p, integral, proportional, ap, total, gi, tau, tau_share, rp, tau / rp,
-                  charge_i / gi, _points(env, name), wall)
-    log(f"pumps {code_i}/{code_p}: I_I {integral[0] * 1e6:.2f}/{integral[1] * 1e6:.2f} uA, "
-        f"I_P {proportional[0] * 1e6:.2f}/{proportional[1] * 1e6:.2f} uA (up/dn), A_P {ap:.4f} V "
-        f"(whole {total:.4f}), I_I/C_I {gi / 1e6:.3f} V/us, tau_P {tau * 1e9:.2f} ns "
-        f"(share {tau_share * 1e9:.2f}), R_P {rp / 1e3:.2f} kohm, C_P {tau / rp * 1e15:.1f} fF, "
-        f"C_I {charge_i / gi * 1e12:.3f} pF")
+    found = loaded_events(data, plan, grid, env.vdd)
+    measured = [event.offset_at_pfd for event in found]
+    charges_i = [event.qi for event in found]
+    charges_p = [event.qp for event in found]
+    order = numpy.argsort(grid)
+    offsets = tuple(float(grid[index]) for index in order)
+    integral = on_grid(measured, charges_i, offsets)
+    proportional = on_grid(measured, charges_p, offsets)
+    gi, qi0 = pumpfit.charge_slope(measured, charges_i, SMALL_SIGNAL)
+    gp, qp0 = pumpfit.charge_slope(measured, charges_p, SMALL_SIGNAL)
+    rp, ci, tau = loaded_filter(found, f"codes {code_i}/{code_p}")
+    shift = max(abs(value - nominal) for value, nominal in zip(measured, grid))
+    fit = PumpFit(code_i, code_p, band, vi, offsets, tuple(float(value) for value in integral),
+                  tuple(float(value) for value in proportional), tuple(float(measured[index]) for index in order),
+                  gi, qi0, gp, qp0, rp, ci, tau, tau / rp, len(data["time"]), wall)
+    log(f"pumps {code_i}/{code_p} at band {band}, vi {vi:.4f} V: g_I {gi * 1e6:.2f} uA, q_I(0) {qi0 * 1e15:.2f} fC, "
+        f"g_P {gp * 1e6:.2f} uA, q_P(0) {qp0 * 1e15:.2f} fC (over +-{SMALL_SIGNAL * 1e12:.0f} ps); R_P "
+        f"{rp / 1e3:.2f} kohm, tau_P {tau * 1e9:.2f} ns, C_P {tau / rp * 1e15:.1f} fF, C_I {ci * 1e12:.3f} pF; "
+        f"offsets at the detector within {shift * 1e12:.2f} ps of nominal; {fit.points} points, {wall:.0f} s")
     return fit
-
-
-def _points(env, name):
-    """Points of a run, from its raw file's header as ngspice wrote it."""
-    text = (env.folder / f"{name}.log").read_text(errors="replace")
-    for line in text.splitlines():
-        if line.startswith("No. of Data Rows"):
-            return int(line.split(":")[1])
-    raise MeasureError(f"{name}.log: no 'No. of Data Rows' line")
 
 
 def reset_fit(env):
@@ -429,24 +546,29 @@ def vi_for(curve, target):
 def table_from(corner, vdd, bias, at_vmid, curves, pumps, droop, t_reset, comments=()):
     """The model's Table, and the filled oscillator table behind it.
 
-    The filter takes the oscillator's load: C_P and C_I are the event runs' (filter only)
-    plus the charge that the oscillator's vp and vi take per volt, the mean over the bands
-    with curves. R_P and the pumps' currents are the event runs'. Pump codes measured more
-    than once (two code pairs sharing one) take their mean.
+    The pumps' charges per event at the nominal offsets, each measured code's curve the mean
+    over the code pairs that measured it. R_P, C_P (tau_P / R_P) and C_I are the means over
+    the event runs, which had the oscillator on vp and vi: the oscillator's load is in them,
+    and the curve run's c_vp and c_vi are printed in the header beside them, not added.
     """
     filled = osctable.fill(at_vmid, {band: curve.f for band, curve in curves.items()},
                            {band: curve.kp for band, curve in curves.items()})
+    grids = {fit.offsets for fit in pumps}
+    if len(grids) != 1:
+        raise MeasureError(f"the pump fits stand on {len(grids)} different offset grids")
+    offsets = list(grids.pop())
     c_vp = float(numpy.mean([curve.c_vp for curve in curves.values()]))
     c_vi = float(numpy.mean([curve.c_vi for curve in curves.values()]))
     rp = float(numpy.mean([fit.rp_ohm for fit in pumps]))
-    cp = float(numpy.mean([fit.cp_f for fit in pumps])) + c_vp
-    ci = float(numpy.mean([fit.ci_f for fit in pumps])) + c_vi
+    cp = float(numpy.mean([fit.cp_f for fit in pumps]))
+    ci = float(numpy.mean([fit.ci_f for fit in pumps]))
     integral, proportional = {}, {}
     for fit in pumps:
         integral.setdefault(fit.code_i, []).append(fit.integral)
         proportional.setdefault(fit.code_p, []).append(fit.proportional)
-    mean = {code: tuple(float(value) for value in numpy.mean(pairs, axis=0)) for code, pairs in integral.items()}
-    mean_p = {code: tuple(float(value) for value in numpy.mean(pairs, axis=0)) for code, pairs in proportional.items()}
+    mean = {code: [float(value) for value in numpy.mean(each, axis=0)] for code, each in integral.items()}
+    mean_p = {code: [float(value) for value in numpy.mean(each, axis=0)] for code, each in proportional.items()}
+    shift = max(abs(measured - nominal) for fit in pumps for measured, nominal in zip(fit.measured_offsets, fit.offsets))
     header = list(comments) + [
         "Bands with a vi curve and K_P: " + ", ".join(str(band) for band in sorted(curves)) + ".",
         "Bands measured at vmid only: "
@@ -454,12 +576,21 @@ def table_from(corner, vdd, bias, at_vmid, curves, pumps, droop, t_reset, commen
         "Every other band's frequency at vmid is interpolated in band between measured ones",
         "(geometrically); the vi curve's shape and K_P of bands without a curve follow the bands",
         "with curves, piecewise in log f between them and by a power law of f beyond them.",
-        f"C_P and C_I include the oscillator's load on vp and vi ({c_vp * 1e15:.1f} and {c_vi * 1e15:.1f} fF).",
+        "Pumps: the charge per event (C, into the filter) of steady events one reference cycle",
+        "apart with the oscillator on vp and vi, at each code pair's band and vi: "
+        + ", ".join(f"{fit.code_i}/{fit.code_p} at band {fit.band}, {fit.vi:.4f} V" for fit in pumps) + ".",
+        "Each event's charge stands at the offset its detector saw; each code's curve is carried",
+        f"to the nominal offsets linearly between the measured ones (they lie within {shift * 1e12:.2f} ps",
+        "of nominal). A code measured in more than one pair takes the mean of its curves.",
+        "R_P: the slope of vp's whole area per event against its charge; C_I: the integral charge",
+        "against vi's step; C_P: vp's own decay after each event over R_P; all from the events of",
+        "0.5 ns and more of the same runs, the mean over the pairs. The oscillator's load is in them:",
+        f"the curve run's c_vp and c_vi, {c_vp * 1e15:.1f} and {c_vi * 1e15:.1f} fF, are not added.",
     ]
     table = model_sim.Table(
         corner=corner, vdd=vdd, vref=bias.vref, vmid=bias.vmid, vlo=bias.vlo, vhi=bias.vhi,
         ci_f=ci, cp_f=cp, rp_ohm=rp, t_reset_s=t_reset, r_switch_ohm=bias.r_preset,
-        integral=mean, proportional=mean_p,
+        offsets=offsets, integral=mean, proportional=mean_p,
         droop=list(zip(droop.levels, droop.factors)),
         vi_level=[share * vdd for share in VI_SHARES],
         f={band: list(filled.frequencies[band]) for band in range(osctable.BANDS)},

@@ -27,6 +27,7 @@ BENCHES = ROOT / "benches" / "model"
 RTL = ROOT / "rtl"
 BANDS = 32
 LEVELS = 5
+MAX_OFFSETS = 32             # model_table.svh's TABLE_OFFSETS
 CODES = range(1, 16)
 BLOCKS = ["pfd_model", "charge_pump_model", "loop_filter_model", "oscillator_model", "divider_model",
           "vi_monitor_model"]
@@ -42,7 +43,7 @@ def log(message):
 
 @dataclass
 class Table:
-    """One corner's model table; currents in A, frequencies in Hz, voltages in V."""
+    """One corner's model table; charges in C, frequencies in Hz, voltages in V."""
     corner: str
     vdd: float
     vref: float
@@ -54,7 +55,8 @@ class Table:
     rp_ohm: float
     t_reset_s: float
     r_switch_ohm: float
-    integral: dict                  # code -> (up A, dn A), the measured codes
+    offsets: list                   # s, signed (fb minus ref at the detector), increasing, zero among them
+    integral: dict                  # code -> charge per event (C, into the filter) at each offset, measured codes
     proportional: dict
     droop: list                     # [(V, factor)], increasing V
     vi_level: list                  # five increasing V
@@ -74,15 +76,21 @@ class Table:
                 raise MeasureError(f"table: {name} must be above zero, not {value!r}")
         if not self.vlo < self.vmid < self.vhi:
             raise MeasureError(f"table: vlo {self.vlo} < vmid {self.vmid} < vhi {self.vhi} does not hold")
+        self.check_offsets()
         for name in ("integral", "proportional"):
             pump = getattr(self, name)
             if not pump:
-                raise MeasureError(f"table: no {name} pump currents")
-            for code, currents in pump.items():
+                raise MeasureError(f"table: no {name} pump charges")
+            for code, charges in pump.items():
                 if code not in CODES:
                     raise MeasureError(f"table: {name} code {code!r} outside 1..15")
-                if len(currents) != 2 or not all(_positive(value) for value in currents):
-                    raise MeasureError(f"table: {name} code {code} needs two currents above zero, not {currents!r}")
+                if len(charges) != len(self.offsets) or not all(_finite(value) for value in charges):
+                    raise MeasureError(f"table: {name} code {code} needs {len(self.offsets)} charges, "
+                                       f"not {charges!r}")
+                up, dn = _lead_slopes(self.offsets, charges)
+                if not (up > 0 and dn > 0):
+                    raise MeasureError(f"table: {name} code {code}: the charge must rise with the offset over "
+                                       f"each side's two largest offsets (up {up:.4g} A, dn {dn:.4g} A)")
         self.check_droop()
         if len(self.vi_level) != LEVELS or any(b <= a for a, b in zip(self.vi_level, self.vi_level[1:])):
             raise MeasureError(f"table: {LEVELS} increasing vi levels needed, not {self.vi_level!r}")
@@ -100,6 +108,20 @@ class Table:
             raise MeasureError(f"table: bands {sorted(extra)} outside 0..31")
         return self
 
+
+    def check_offsets(self):
+        """Raise unless the offsets increase, hold zero, have two or more either side of it, and fit the model."""
+        offsets = self.offsets
+        if not (isinstance(offsets, (list, tuple)) and all(_finite(value) for value in offsets)):
+            raise MeasureError(f"table: offsets must be numbers, not {offsets!r}")
+        if len(offsets) > MAX_OFFSETS:
+            raise MeasureError(f"table: {len(offsets)} offsets, the model takes {MAX_OFFSETS} at most")
+        if any(b <= a for a, b in zip(offsets, offsets[1:])):
+            raise MeasureError(f"table: offsets must increase, not {offsets!r}")
+        if 0.0 not in offsets:
+            raise MeasureError("table: zero offset must be among the offsets")
+        if sum(value < 0 for value in offsets) < 2 or sum(value > 0 for value in offsets) < 2:
+            raise MeasureError(f"table: at least two offsets either side of zero are needed, not {offsets!r}")
 
     def check_droop(self):
         """Raise unless the droop's levels increase inside 0..vdd from vlo or below to vhi or
@@ -120,6 +142,52 @@ class Table:
             raise MeasureError(f"table: droop factors must not be negative: {negative!r}")
         if not droop_factor(self, self.vmid) > 0:
             raise MeasureError("table: the droop factor at vmid must be above zero")
+
+
+def _lead_slopes(offsets, charges):
+    """(up, dn) slopes (A) of a charge curve over its two largest positive and its two most negative offsets."""
+    up = (charges[-1] - charges[-2]) / (offsets[-1] - offsets[-2])
+    dn = (charges[1] - charges[0]) / (offsets[1] - offsets[0])
+    return up, dn
+
+
+def pump_curve(table, name, code):
+    """A pump's charge per event (C) at the table's offsets at any code 0..15, as the model fills it:
+    linear in code between measured codes at each offset, zero at code 0, along the last measured
+    segment above the last measured code."""
+    measured = getattr(table, name)
+    if code not in range(16):
+        raise MeasureError(f"code {code!r} outside 0..15")
+    if code == 0:
+        return [0.0] * len(table.offsets)
+    if code in measured:
+        return list(measured[code])
+    codes = sorted(measured)
+    points = [0] + codes
+    curves = {0: [0.0] * len(table.offsets), **measured}
+    if code > codes[-1]:
+        low, high = points[-2], points[-1]
+    else:
+        high = min(value for value in codes if value > code)
+        low = max(value for value in points if value < code)
+    share = (code - low) / (high - low)
+    return [a + (b - a) * share for a, b in zip(curves[low], curves[high])]
+
+
+def pump_charge(table, name, code, offset):
+    """Q_code(offset) (C): linear between the tabulated offsets, along the end segments beyond them."""
+    curve = pump_curve(table, name, code)
+    offsets = table.offsets
+    index = 1
+    while index < len(offsets) - 1 and offset > offsets[index]:
+        index += 1
+    low, high = index - 1, index
+    return curve[low] + (curve[high] - curve[low]) * (offset - offsets[low]) / (offsets[high] - offsets[low])
+
+
+def lead_currents(table, name, code):
+    """(I_up, I_dn) in A at a code: the currents that flow before an event's second edge."""
+    return _lead_slopes(table.offsets, pump_curve(table, name, code))
 
 
 def droop_factor(table, voltage):
@@ -149,10 +217,10 @@ def render_table(table):
     lines = [f"# {line}" if line else "#" for line in table.comments]
     lines.append(f"corner {table.corner}")
     lines += [f"{name} {number(getattr(table, name))}" for name in SCALARS]
+    lines.append("offsets_s " + " ".join(number(value) for value in table.offsets))
     for name in ("integral", "proportional"):
         for code in sorted(getattr(table, name)):
-            up, dn = getattr(table, name)[code]
-            lines.append(f"{name} {code} {number(up)} {number(dn)}")
+            lines.append(f"{name} {code} " + " ".join(number(value) for value in getattr(table, name)[code]))
     lines += [f"droop {number(voltage)} {number(factor)}" for voltage, factor in table.droop]
     lines += [f"vi_level {level} {number(voltage)}" for level, voltage in enumerate(table.vi_level)]
     for band in range(BANDS):
@@ -173,8 +241,6 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 INTEGER = r"\d+"
 FORMS = {
     "corner": [r"\S+"],
-    "integral": [INTEGER, NUMBER, NUMBER],
-    "proportional": [INTEGER, NUMBER, NUMBER],
     "droop": [NUMBER, NUMBER],
     "vi_level": [INTEGER, NUMBER],
     "f": [INTEGER, INTEGER, NUMBER],
@@ -191,6 +257,7 @@ def read_table(path):
     except OSError as error:
         raise MeasureError(f"{path}: cannot read the model table ({error.strerror})") from None
     comments, scalars, pumps, droop, levels, f, kp = [], {}, {"integral": {}, "proportional": {}}, [], {}, {}, {}
+    offsets = None
     for number, line in enumerate(text.splitlines(), start=1):
         stripped = line.strip()
         if not stripped:
@@ -200,6 +267,25 @@ def read_table(path):
             continue
         key, *words = stripped.split()
         where = f"{path} line {number}"
+        if key == "offsets_s":
+            if offsets is not None:
+                raise MeasureError(f"{where}: offsets_s given twice")
+            if not words or not all(re.fullmatch(NUMBER, word) for word in words):
+                raise MeasureError(f"{where}: cannot read {stripped!r}")
+            offsets = [float(word) for word in words]
+            continue
+        if key in pumps:
+            if offsets is None:
+                raise MeasureError(f"{where}: a pump line before offsets_s")
+            if (len(words) != len(offsets) + 1 or not re.fullmatch(INTEGER, words[0])
+                    or not all(re.fullmatch(NUMBER, word) for word in words[1:])):
+                raise MeasureError(f"{where}: cannot read {stripped!r}: '{key} CODE' and {len(offsets)} charges "
+                                   "expected")
+            code = int(words[0])
+            if code in pumps[key]:
+                raise MeasureError(f"{where}: {key} code {code} given twice")
+            pumps[key][code] = [float(word) for word in words[1:]]
+            continue
         if key not in FORMS:
             raise MeasureError(f"{where}: unknown key {key!r}")
         form = FORMS[key]
@@ -209,11 +295,6 @@ def read_table(path):
             if key in scalars:
                 raise MeasureError(f"{where}: {key} given twice")
             scalars[key] = words[0] if key == "corner" else float(words[0])
-        elif key in pumps:
-            code = int(words[0])
-            if code in pumps[key]:
-                raise MeasureError(f"{where}: {key} code {code} given twice")
-            pumps[key][code] = (float(words[1]), float(words[2]))
         elif key == "droop":
             droop.append((float(words[0]), float(words[1])))
         elif key == "vi_level":
@@ -232,6 +313,8 @@ def read_table(path):
                 raise MeasureError(f"{where}: kp {band} given twice")
             kp[band] = float(words[1])
     missing = [name for name in ("corner",) + SCALARS if name not in scalars]
+    if offsets is None:
+        missing.append("offsets_s")
     if missing:
         raise MeasureError(f"{path}: no {', '.join(missing)}")
     if sorted(levels) != list(range(LEVELS)):
@@ -244,7 +327,7 @@ def read_table(path):
         if band not in kp:
             raise MeasureError(f"{path}: no kp for band {band}")
     table = Table(corner=scalars["corner"], **{name: scalars[name] for name in SCALARS},
-                  integral=pumps["integral"], proportional=pumps["proportional"], droop=droop,
+                  offsets=offsets, integral=pumps["integral"], proportional=pumps["proportional"], droop=droop,
                   vi_level=[levels[level] for level in range(LEVELS)],
                   f={band: [f[band][level] for level in range(LEVELS)] for band in f},
                   kp=kp, comments=comments)
@@ -257,6 +340,7 @@ def read_table(path):
 # Benches and the sources each needs
 SOURCES = {
     "tb_step": [MODEL / f"{block}.sv" for block in BLOCKS if block != "vi_monitor_model"],
+    "tb_pump": [MODEL / f"{block}.sv" for block in ("pfd_model", "charge_pump_model", "loop_filter_model")],
     "tb_lock": None,
     "tb_bist": None,
 }
@@ -420,6 +504,32 @@ def step_run(table, ref_hz, band, code_i, code_p, vi0, step_s, cycles, out_dir):
         raise MeasureError("step: the bench did not report its end")
     ref, fb = read_edges(edges, cycles)
     return Run(ref, fb, [], wall, text, read_ranges(text))
+
+
+PUMP_EVENT = re.compile(rf"^tb_pump: event (\d+) offset ({NUMBER}) s integral ({NUMBER}) C proportional ({NUMBER}) C$",
+                        re.MULTILINE)
+
+
+def pump_events(table, code_i, code_p, offsets, out_dir):
+    """The model's pumps alone, one event at each signed offset (s): [(offset the detector saw, q_I, q_P)] in s and C.
+
+    The charges are each pump's current integrated over the event, vi at vmid and vp at vref.
+    """
+    out_dir = Path(out_dir)
+    offsets = list(offsets)
+    if not offsets:
+        raise MeasureError("no offsets")
+    vvp = compile("tb_pump", out_dir)
+    table_path = write_table(table, out_dir / "pump_table.txt")
+    arguments = [f"+table={table_path}", f"+code_i={code_i}", f"+code_p={code_p}", f"+events={len(offsets)}"]
+    arguments += [f"+offset{index}_ps={offset * 1e12:.9g}" for index, offset in enumerate(offsets)]
+    text, _ = simulate(vvp, arguments, out_dir, "pump", TIMEOUT_FLOOR_S)
+    if "tb_pump: done" not in text:
+        raise MeasureError("pump: the bench did not report its end")
+    found = PUMP_EVENT.findall(text)
+    if [int(event[0]) for event in found] != list(range(len(offsets))):
+        raise MeasureError(f"pump: {len(found)} event lines, {len(offsets)} expected in order")
+    return [(float(event[1]), float(event[2]), float(event[3])) for event in found]
 
 
 def read_ranges(text):

@@ -1,13 +1,28 @@
 // Charge pump model
 //
 // One pump, integral (PATH "integral", output vi) or proportional (PATH "proportional",
-// output vp). Its currents are the table's effective currents: the charge an event
-// delivers per second of its width. Between measured codes they are linear, code 0 gives
-// none, and above the last measured code they follow the last measured segment. Up
-// sources and dn sinks. The direction that drives the output towards its nearer rail (dn
-// below vmid, up above it) is scaled by the table's droop factor at the output voltage,
-// zero outside the droop levels and at 0 V and vdd; the other direction keeps its current
-// at vmid. While en is low the output is open.
+// output vp). It delivers the table's measured charge per event, Q_code(e), at the event's
+// signed offset e (fb edge minus ref edge at the detector, positive with the reference
+// leading), up sourcing and dn sinking:
+//
+//   first of up, dn rises at t1:  i = +I_up(code)  (up first)   or  -I_dn(code)  (dn first)
+//   second rises at t2:           e = +(t2 - t1) or -(t2 - t1),
+//                                 i = (Q_code(e) - q_flowed) / t_reset   until both fall
+//   then                          i = 0
+//
+// I_up and I_dn are the slopes of the code's charge curve over its two largest positive
+// and its two most negative offsets; q_flowed is what the leading current has delivered
+// since t1; t_reset is the table's reset pulse, the time the detector holds both on. Q is
+// linear between the tabulated offsets and along the end segments beyond them. A lone
+// pulse whose other edge never comes keeps its leading current. Each code's curve is
+// linear in code between measured codes at every offset, zero at code 0, and along the
+// last measured segment above the last measured code.
+//
+// Droop: the current is scaled by D_up(v) where it sources and D_dn(v) where it sinks, the
+// table's droop factor at the output voltage for the direction that drives the output
+// towards its nearer rail (sourcing above vmid, sinking below it), 1 for the other; zero
+// outside the droop levels and at 0 V and vdd. q_flowed counts the current before the
+// factor, so the factor scales the whole event. While en is low the output is open.
 //
 // The factor follows the output voltage: it is taken at each switching moment, at each
 // edge of `sample` (the oscillator's clock, a half cycle apart) while up or dn is on, and
@@ -34,22 +49,22 @@ module charge_pump_model #(
 
   bit    ready = 0;
   string path = PATH;
-  real   source_a [0:15];
-  real   sink_a [0:15];
+  real   curve_c [0:15][0:TABLE_OFFSETS-1];     // each code's charge per event at the table's offsets
 
-  // Measured currents of this pump, zero where not measured
+  // Measured charges of this pump
   function automatic bit measured(input int code_index);
     return path == "integral" ? table_integral_given[code_index] : table_proportional_given[code_index];
   endfunction
 
-  function automatic real measured_a(input int code_index, input bit source);
-    if (path == "integral") return source ? table_integral_up[code_index] : table_integral_dn[code_index];
-    return source ? table_proportional_up[code_index] : table_proportional_dn[code_index];
+  function automatic real measured_c(input int code_index, input int offset_index);
+    return path == "integral" ? table_integral_q[code_index][offset_index]
+                              : table_proportional_q[code_index][offset_index];
   endfunction
 
-  // Fill every code: linear between measured codes, from zero at code 0
-  task automatic fill_codes(input bit source);
-    int code_index, low, high, last, before_last;
+  // Fill every code at every offset: linear between measured codes, from zero at code 0
+  task automatic fill_codes();
+    int code_index, low, high, last, before_last, offset_index;
+    real low_c, high_c;
     last = 0;
     before_last = 0;
     for (code_index = 1; code_index < 16; code_index++)
@@ -58,7 +73,6 @@ module charge_pump_model #(
         last = code_index;
       end
     for (code_index = 0; code_index < 16; code_index++) begin
-      real low_a, high_a;
       if (code_index > last) begin
         low = before_last;
         high = last;
@@ -70,20 +84,46 @@ module charge_pump_model #(
           for (low = code_index - 1; low > 0 && !measured(low); low--) ;
         end
       end
-      low_a = low == 0 ? 0.0 : measured_a(low, source);
-      high_a = high == 0 ? 0.0 : measured_a(high, source);
-      if (low == high) begin
-        if (source) source_a[code_index] = high_a; else sink_a[code_index] = high_a;
-      end else begin
-        real value;
-        value = low_a + (high_a - low_a) * (code_index - low) / (high - low);
-        if (source) source_a[code_index] = value; else sink_a[code_index] = value;
+      for (offset_index = 0; offset_index < table_offset_count; offset_index++) begin
+        low_c = low == 0 ? 0.0 : measured_c(low, offset_index);
+        high_c = high == 0 ? 0.0 : measured_c(high, offset_index);
+        curve_c[code_index][offset_index] = low == high ? high_c
+                                             : low_c + (high_c - low_c) * (code_index - low) / (high - low);
       end
     end
   endtask
 
+  // Q_code(e): linear between tabulated offsets, along the end segments beyond them
+  function automatic real charge_at(input int code_index, input real offset);
+    int index;
+    for (index = 1; index < table_offset_count - 1 && offset > table_offsets[index]; index++) ;
+    return curve_c[code_index][index - 1] + (curve_c[code_index][index] - curve_c[code_index][index - 1])
+           * (offset - table_offsets[index - 1]) / (table_offsets[index] - table_offsets[index - 1]);
+  endfunction
+
+  // I_up (source) or I_dn (sink), positive: the slope over that side's two largest offsets
+  function automatic real lead_a(input int code_index, input bit source);
+    int low;
+    low = source ? table_offset_count - 2 : 0;
+    return (curve_c[code_index][low + 1] - curve_c[code_index][low]) / (table_offsets[low + 1] - table_offsets[low]);
+  endfunction
+
   localparam int LOW_END = 1;
   localparam int HIGH_END = 2;
+  localparam int IDLE = 0;
+  localparam int LEAD_UP = 1;
+  localparam int LEAD_DN = 2;
+  localparam int REST = 3;
+
+  // The event: its phase, the first edge, the charge before droop delivered so far, and
+  // the current before droop and en (signed, into the filter)
+  int  phase = IDLE;
+  real lead_start_s = 0.0;
+  real flowed_c = 0.0;
+  real nominal_a = 0.0;
+  real flowing_a = 0.0;          // nominal_a while en is high, else 0
+  real last_s = 0.0;
+  real event_offset_s = 0.0;     // the last finished pair's offset, for benches
 
   // Read the output voltage and the time until it reaches a level
   function automatic real output_at(input real t);
@@ -99,31 +139,71 @@ module charge_pump_model #(
     if (path != "integral" && path != "proportional")
       $fatal(1, "charge_pump_model: PATH must be integral or proportional, not %s", path);
     read_model_table();
-    fill_codes(1);
-    fill_codes(0);
+    fill_codes();
     ready = 1;
     update(0);
   end
 
-  // Net output current from the switch states; at_end stops the direction at that end
+  // The event's phase and current before droop from up and dn
+  task automatic follow_event(input real t);
+    if (up !== 1'b1 && dn !== 1'b1) begin
+      phase = IDLE;
+      nominal_a = 0.0;
+      flowed_c = 0.0;
+    end else if (phase == IDLE || (phase == LEAD_UP && up !== 1'b1) || (phase == LEAD_DN && dn !== 1'b1)) begin
+      // a new event (or a leading pulse that fell alone, which starts one afresh)
+      flowed_c = 0.0;
+      lead_start_s = t;
+      if (up === 1'b1 && dn === 1'b1) begin
+        event_offset_s = 0.0;
+        phase = REST;
+        nominal_a = charge_at(code, 0.0) / table_t_reset_s;
+      end else if (up === 1'b1) begin
+        phase = LEAD_UP;
+        nominal_a = lead_a(code, 1);
+      end else begin
+        phase = LEAD_DN;
+        nominal_a = -lead_a(code, 0);
+      end
+    end else if ((phase == LEAD_UP && dn === 1'b1) || (phase == LEAD_DN && up === 1'b1)) begin
+      // the second edge: the offset is known, the rest of its charge flows over the reset pulse
+      event_offset_s = phase == LEAD_UP ? t - lead_start_s : lead_start_s - t;
+      phase = REST;
+      nominal_a = (charge_at(code, event_offset_s) - flowed_c) / table_t_reset_s;
+    end else if (phase == LEAD_UP) begin
+      nominal_a = lead_a(code, 1);           // a code change while leading
+    end else if (phase == LEAD_DN) begin
+      nominal_a = -lead_a(code, 0);
+    end
+  endtask
+
+  // Output current from the switch states; at_end stops the direction at that end
   task automatic update(input int at_end);
-    real voltage, up_factor, dn_factor;
+    real t, voltage, factor;
     if (!ready) return;
-    // an unknown input at time 0, before the logic's reset has acted, leaves the pump off
+    t = $realtime * 1e-9;
+    flowed_c += flowing_a * (t - last_s);
+    last_s = t;
+    // an unknown input at time 0, before the logic's reset has acted, leaves the pump off;
+    // while en is low the event is followed, and nothing flows
     if (en === 1'b0 || ((^{up, dn, en, code}) === 1'bx && $realtime == 0)) begin
+      if ((^{up, dn, code}) !== 1'bx) follow_event(t);
+      flowing_a = 0.0;
       current = 0.0;
       return;
     end
     if ((^{up, dn, en, code}) === 1'bx)
       $fatal(1, "charge_pump_model %s: unknown input (up %b dn %b en %b code %b) at %0.3f ns",
              path, up, dn, en, code, $realtime);
-    voltage = output_at($realtime * 1e-9);
-    // Scale the direction towards the nearer rail
-    up_factor = voltage > table_vmid ? table_droop(voltage) : 1.0;
-    dn_factor = voltage < table_vmid ? table_droop(voltage) : 1.0;
-    if (at_end == LOW_END) dn_factor = 0.0;
-    if (at_end == HIGH_END) up_factor = 0.0;
-    current = (up ? up_factor * source_a[code] : 0.0) - (dn ? dn_factor * sink_a[code] : 0.0);
+    follow_event(t);
+    flowing_a = nominal_a;
+    voltage = output_at(t);
+    // Scale the direction towards the nearer rail, and stop the one that reached an end
+    factor = 1.0;
+    if (nominal_a > 0.0 && voltage > table_vmid) factor = table_droop(voltage);
+    if (nominal_a < 0.0 && voltage < table_vmid) factor = table_droop(voltage);
+    if ((at_end == LOW_END && nominal_a < 0.0) || (at_end == HIGH_END && nominal_a > 0.0)) factor = 0.0;
+    current = factor * nominal_a;
   endtask
 
   always @(up or dn or en or code) update(0);

@@ -8,17 +8,21 @@
   localparam int TABLE_LEVELS = 5;
   localparam int TABLE_CODES = 16;
   localparam int TABLE_DROOP_POINTS = 16;
+  localparam int TABLE_OFFSETS = 32;
+  localparam int TABLE_WORDS = TABLE_OFFSETS + 2;
 
   string table_path;
   string table_corner;
   real   table_vdd, table_vref, table_vmid, table_vlo, table_vhi;
   real   table_ci_f, table_cp_f, table_rp_ohm, table_t_reset_s, table_r_switch_ohm;
-  real   table_integral_up [0:TABLE_CODES-1];
-  real   table_integral_dn [0:TABLE_CODES-1];
+  real   table_offsets [0:TABLE_OFFSETS-1];          // s, increasing, zero among them
+  int    table_offset_count;
+  real   table_integral_q [0:TABLE_CODES-1][0:TABLE_OFFSETS-1];       // C at each offset
   bit    table_integral_given [0:TABLE_CODES-1];
-  real   table_proportional_up [0:TABLE_CODES-1];
-  real   table_proportional_dn [0:TABLE_CODES-1];
+  real   table_proportional_q [0:TABLE_CODES-1][0:TABLE_OFFSETS-1];
   bit    table_proportional_given [0:TABLE_CODES-1];
+  string table_word [0:TABLE_WORDS-1];
+  int    table_word_count;
   real   table_droop_v [0:TABLE_DROOP_POINTS-1];
   real   table_droop_factor [0:TABLE_DROOP_POINTS-1];
   int    table_droop_count;
@@ -49,28 +53,92 @@
     given = 1;
   endtask
 
-  // Read one pump line: code, up and down current
-  task automatic table_pump(input string line, input int line_number, input bit integral);
-    string key, extra;
-    int code;
-    real up_a, dn_a;
-    if ($sscanf(line, "%s %d %f %f %s", key, code, up_a, dn_a, extra) != 4
-        || !table_finite(up_a) || !table_finite(dn_a))
-      table_fail(line_number, {"expected '", key, " CODE UP_A DN_A'"});
-    if (code < 1 || code > 15) table_fail(line_number, $sformatf("code %0d outside 1..15", code));
-    if (up_a <= 0.0 || dn_a <= 0.0) table_fail(line_number, "pump currents must be above zero");
-    if (integral) begin
-      if (table_integral_given[code]) table_fail(line_number, $sformatf("integral code %0d given twice", code));
-      table_integral_up[code] = up_a;
-      table_integral_dn[code] = dn_a;
-      table_integral_given[code] = 1;
-    end else begin
-      if (table_proportional_given[code]) table_fail(line_number, $sformatf("proportional code %0d given twice", code));
-      table_proportional_up[code] = up_a;
-      table_proportional_dn[code] = dn_a;
-      table_proportional_given[code] = 1;
+  // Split a line into its whitespace-separated words (table_word, table_word_count); a line
+  // of more than TABLE_WORDS words fails
+  function automatic bit table_blank(input byte character);
+    // space, tab, line feed, carriage return
+    return character == 8'd32 || character == 8'd9 || character == 8'd10 || character == 8'd13;
+  endfunction
+
+  task automatic table_split(input string line, input int line_number);
+    int index, first;
+    table_word_count = 0;
+    index = 0;
+    while (index < line.len()) begin
+      while (index < line.len() && table_blank(line[index])) index++;
+      if (index >= line.len()) break;
+      first = index;
+      while (index < line.len() && !table_blank(line[index])) index++;
+      if (table_word_count == TABLE_WORDS) table_fail(line_number, "too many numbers on the line");
+      table_word[table_word_count] = line.substr(first, index - 1);
+      table_word_count++;
     end
   endtask
+
+  // One word as a finite number, or the line fails
+  function automatic real table_number(input int index, input int line_number);
+    real value;
+    string word, extra;
+    word = table_word[index];
+    if ($sscanf(word, "%f%s", value, extra) != 1 || !table_finite(value))
+      table_fail(line_number, {"'", table_word[index], "' is not a number"});
+    return value;
+  endfunction
+
+  // The signed offsets (s) at which every pump line gives its charge
+  task automatic table_offset_line(input string line, input int line_number);
+    int index;
+    bit zero;
+    table_split(line, line_number);
+    if (table_offset_count != 0) table_fail(line_number, "offsets_s given twice");
+    if (table_word_count - 1 > TABLE_OFFSETS) table_fail(line_number, "too many offsets");
+    zero = 0;
+    for (index = 1; index < table_word_count; index++) begin
+      table_offsets[index - 1] = table_number(index, line_number);
+      if (index > 1 && table_offsets[index - 1] <= table_offsets[index - 2])
+        table_fail(line_number, "offsets must increase");
+      if (table_offsets[index - 1] == 0.0) zero = 1;
+    end
+    table_offset_count = table_word_count - 1;
+    if (!zero) table_fail(line_number, "zero offset must be among the offsets");
+    if (table_offset_count < 5 || table_offsets[1] >= 0.0 || table_offsets[table_offset_count - 2] <= 0.0)
+      table_fail(line_number, "at least two offsets either side of zero are needed");
+  endtask
+
+  // Read one pump line: code, then the charge per event (C, into the filter) at each offset
+  task automatic table_pump(input string line, input int line_number, input bit integral);
+    int code, index;
+    string word, extra;
+    table_split(line, line_number);
+    if (table_offset_count == 0) table_fail(line_number, "a pump line before offsets_s");
+    if (table_word_count - 2 != table_offset_count)
+      table_fail(line_number, $sformatf("expected '%s CODE' and %0d charges", table_word[0], table_offset_count));
+    word = table_word[1];
+    if ($sscanf(word, "%d%s", code, extra) != 1 || word.len() > 2)
+      table_fail(line_number, {"'", table_word[1], "' is not a code"});
+    if (code < 1 || code > 15) table_fail(line_number, $sformatf("code %0d outside 1..15", code));
+    if (integral ? table_integral_given[code] : table_proportional_given[code])
+      table_fail(line_number, $sformatf("%s code %0d given twice", table_word[0], code));
+    for (index = 0; index < table_offset_count; index++)
+      if (integral) table_integral_q[code][index] = table_number(index + 2, line_number);
+      else table_proportional_q[code][index] = table_number(index + 2, line_number);
+    if (integral) table_integral_given[code] = 1; else table_proportional_given[code] = 1;
+    // each direction's own current, the slope over its side's two largest offsets, must flow its way
+    if (table_lead_slope(integral, code, 1) <= 0.0 || table_lead_slope(integral, code, 0) <= 0.0)
+      table_fail(line_number, "the charge must rise with the offset over each side's two largest offsets");
+  endtask
+
+  // Slope (A) of a measured code's charge over its side's two largest offsets: up (source)
+  // over the two largest positive offsets, dn over the two most negative ones
+  function automatic real table_lead_slope(input bit integral, input int code, input bit source);
+    int low, high;
+    low = source ? table_offset_count - 2 : 0;
+    high = low + 1;
+    if (integral)
+      return (table_integral_q[code][high] - table_integral_q[code][low]) / (table_offsets[high] - table_offsets[low]);
+    return (table_proportional_q[code][high] - table_proportional_q[code][low])
+           / (table_offsets[high] - table_offsets[low]);
+  endfunction
 
   // Droop factor at a voltage: linear between the table's levels, zero outside them and at
   // 0 V and vdd
@@ -104,6 +172,7 @@
     end
     for (level = 0; level < TABLE_LEVELS; level++) table_vi_level_given[level] = 0;
     table_droop_count = 0;
+    table_offset_count = 0;
     line_number = 0;
 
     // Parse line by line
@@ -128,6 +197,7 @@
       else if (key == "rp_ohm") table_scalar(line, line_number, table_rp_ohm, rp_given);
       else if (key == "t_reset_s") table_scalar(line, line_number, table_t_reset_s, reset_given);
       else if (key == "r_switch_ohm") table_scalar(line, line_number, table_r_switch_ohm, switch_given);
+      else if (key == "offsets_s") table_offset_line(line, line_number);
       else if (key == "integral") table_pump(line, line_number, 1);
       else if (key == "proportional") table_pump(line, line_number, 0);
       else if (key == "droop") begin

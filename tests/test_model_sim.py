@@ -31,12 +31,20 @@ RAIL_DROOP = [(0.0, 0.0), (0.024, 0.2649), (0.06, 0.5554), (0.12, 0.8251), (0.24
               (VDD, 0.0)]
 
 
+OFFSETS = [-2e-9, -1e-9, -0.5e-9, -0.1e-9, 0.0, 0.1e-9, 0.5e-9, 1e-9, 2e-9]
+
+
+def linear(current):
+    """Charges of a pump that carries `current` over the offset and nothing at zero offset."""
+    return [current * offset for offset in OFFSETS]
+
+
 def known_table(**changes):
     """One band's worth of figures, the same at every band: F(vi) = 960 MHz + K_I (vi - 0.6 V)."""
     figures = dict(
         corner="known", vdd=VDD, vref=0.6, vmid=0.6, vlo=0.36, vhi=0.84, ci_f=C_I, cp_f=TAU_P / R_P,
-        rp_ohm=R_P, t_reset_s=180e-12, r_switch_ohm=2e3,
-        integral={8: (I_I, I_I)}, proportional={8: (I_P, I_P)},
+        rp_ohm=R_P, t_reset_s=180e-12, r_switch_ohm=2e3, offsets=list(OFFSETS),
+        integral={8: linear(I_I)}, proportional={8: linear(I_P)},
         droop=list(FLAT_DROOP), vi_level=list(LEVELS),
         f={band: [N * F_REF + KI * (level - 0.6) for level in LEVELS] for band in range(32)},
         kp={band: KP for band in range(32)}, comments=["a hand-made table with known gains"])
@@ -61,7 +69,9 @@ def test_missing_line_fails(tmp_path, prefix):
 
 
 @pytest.mark.parametrize("line", ["f 3 2 9.6e8x", "vdd 1.2 1.3", "kp 3", "t_reset 1e-10", "vlo 0.36 # low",
-                                  "integral 16 1e-6 1e-6", "f 3 5 9e8", "kp 3 nan", "rp_ohm 21.4k"])
+                                  "integral 16 " + " ".join(["1e-15"] * 9), "f 3 5 9e8", "kp 3 nan", "rp_ohm 21.4k",
+                                  "integral 4 " + " ".join(["1e-15"] * 8), "proportional 4 " + " ".join(["1e-15"] * 10),
+                                  "integral 4 " + " ".join(["1e-15"] * 8) + " 1e-15x", "offsets_s 0 1e-9"])
 def test_garbled_line_fails(tmp_path, line):
     path = tmp_path / "table.txt"
     path.write_text(model_sim.render_table(known_table()) + line + "\n")
@@ -76,7 +86,10 @@ def test_table_without_a_band_fails():
         table.check()
 
 
-@pytest.mark.parametrize("line", ["vdd 1.2 extra", "kp 3 9e7x", "droop 0.5"])
+@pytest.mark.parametrize("line", ["vdd 1.2 extra", "kp 3 9e7x", "droop 0.5", "integral 4 " + " ".join(["1e-15"] * 8),
+                                  "proportional 4 " + " ".join(["1e-15"] * 8) + " 1e-15x",
+                                  "integral 4 " + " ".join(["1e-15"] * 10), "integral 8 " + " ".join(["1e-15"] * 9),
+                                  "offsets_s -2e-9 -1e-9 0 1e-9 2e-9", "integral 1x " + " ".join(["1e-15"] * 9)])
 def test_model_refuses_a_garbled_table(tmp_path, line):
     # the simulator's own reader is as strict as the Python one
     vvp = model_sim.compile("tb_step", tmp_path)
@@ -84,8 +97,92 @@ def test_model_refuses_a_garbled_table(tmp_path, line):
     path.write_text(model_sim.render_table(known_table()) + line + "\n")
     arguments = [f"+table={path}", "+ref_mhz=60", "+band=3", "+code_i=8", "+code_p=8", "+vi0=0.6",
                  "+step_ps=1000", "+cycles=10", f"+edges={tmp_path / 'edges.csv'}"]
-    with pytest.raises(MeasureError, match="simulation failed"):
+    with pytest.raises(MeasureError, match="model table .* line"):
         model_sim.simulate(vvp, arguments, tmp_path, "garbled", 60)
+
+
+# A pump with a charge at zero offset and unequal sides: into the filter at +offsets, out at
+# -offsets, with a bend at 0.5 ns
+SHAPED_OFFSETS = [-2e-9, -0.5e-9, -0.05e-9, 0.0, 0.05e-9, 0.5e-9, 2e-9]
+SHAPED_P = [-212e-15, -60e-15, -9.5e-15, -4.8e-15, 0.9e-15, 52e-15, 190e-15]
+SHAPED_I = [-30e-15, -8e-15, -0.9e-15, 0.3e-15, 1.1e-15, 7.5e-15, 27e-15]
+
+
+def shaped_table():
+    return known_table(offsets=list(SHAPED_OFFSETS), integral={4: [q / 2 for q in SHAPED_I], 8: list(SHAPED_I)},
+                       proportional={8: list(SHAPED_P)})
+
+
+def test_pump_charge_known_answers():
+    table = shaped_table()
+    # at, between and beyond the tabulated offsets
+    assert model_sim.pump_charge(table, "proportional", 8, 0.0) == pytest.approx(-4.8e-15, rel=1e-12)
+    assert model_sim.pump_charge(table, "proportional", 8, 0.275e-9) == pytest.approx(0.5 * (0.9 + 52) * 1e-15)
+    assert model_sim.pump_charge(table, "proportional", 8, -1.25e-9) == pytest.approx(-136e-15)
+    # 1 ns beyond +2 ns along the last segment, 138 fC over 1.5 ns
+    assert model_sim.pump_charge(table, "proportional", 8, 3e-9) == pytest.approx(190e-15 + 138e-15 / 1.5)
+    assert model_sim.pump_charge(table, "proportional", 8, -3e-9) == pytest.approx(-212e-15 - 152e-15 / 1.5)
+    # leading currents: the slopes over each side's two largest offsets
+    assert model_sim.lead_currents(table, "proportional", 8) == pytest.approx((138e-15 / 1.5e-9, 152e-15 / 1.5e-9))
+    # codes: 6 halfway between 4 and 8, 2 halfway to zero, 12 along the last segment
+    assert model_sim.pump_charge(table, "integral", 6, 2e-9) == pytest.approx(0.75 * 27e-15)
+    assert model_sim.pump_charge(table, "integral", 2, -2e-9) == pytest.approx(-0.25 * 30e-15)
+    assert model_sim.pump_charge(table, "integral", 12, 0.0) == pytest.approx(1.5 * 0.3e-15)
+    assert model_sim.pump_charge(table, "integral", 0, 1e-9) == 0.0
+
+
+def test_table_with_a_falling_end_fails():
+    charges = list(SHAPED_P)
+    charges[-1] = charges[-2] - 1e-15
+    with pytest.raises(MeasureError, match="rise with the offset"):
+        known_table(offsets=list(SHAPED_OFFSETS), integral={8: list(SHAPED_I)}, proportional={8: charges}).check()
+    with pytest.raises(MeasureError, match="zero offset"):
+        known_table(offsets=[-2e-9, -1e-9, 0.1e-9, 1e-9, 2e-9], integral={8: [1e-15] * 5},
+                    proportional={8: [1e-15] * 5}).check()
+
+
+def test_pump_line_before_the_offsets_fails(tmp_path):
+    text = model_sim.render_table(known_table()).splitlines()
+    at = next(index for index, line in enumerate(text) if line.startswith("offsets_s"))
+    moved = text[:at] + [text[at + 1], text[at]] + text[at + 2:]
+    path = tmp_path / "table.txt"
+    path.write_text("\n".join(moved) + "\n")
+    with pytest.raises(MeasureError, match="before offsets_s"):
+        model_sim.read_table(path)
+    vvp = model_sim.compile("tb_pump", tmp_path)
+    with pytest.raises(MeasureError, match="before offsets_s"):
+        model_sim.simulate(vvp, [f"+table={path}", "+code_i=8", "+code_p=8", "+events=1", "+offset0_ps=0"],
+                           tmp_path, "order", 60)
+
+
+# Offsets of the known events: tabulated (+0.5 ns, -2 ns, 0), between (+0.275 ns, -0.2 ns,
+# +20 ps), beyond the ends (+3 ns, -3.5 ns)
+EVENT_OFFSETS = [0.5e-9, -2e-9, 0.0, 0.275e-9, -0.2e-9, 20e-12, 3e-9, -3.5e-9]
+
+
+@pytest.mark.parametrize("code_i, code_p", [(8, 8), (6, 12)])
+def test_model_delivers_the_tabulated_charge(tmp_path, code_i, code_p):
+    # each event's charge, the pump's current integrated, equals the table's within 0.1 %
+    table = shaped_table()
+    print(f"test_model_sim: {len(EVENT_OFFSETS)} pump events at codes {code_i}/{code_p} on the shaped table")
+    events = model_sim.pump_events(table, code_i, code_p, EVENT_OFFSETS, tmp_path)
+    for offset, (seen, qi, qp) in zip(EVENT_OFFSETS, events):
+        assert seen == pytest.approx(offset, abs=1e-15)
+        want_i = model_sim.pump_charge(table, "integral", code_i, offset)
+        want_p = model_sim.pump_charge(table, "proportional", code_p, offset)
+        assert qi == pytest.approx(want_i, rel=1e-3), (offset, qi, want_i)
+        assert qp == pytest.approx(want_p, rel=1e-3), (offset, qp, want_p)
+    # the signs: out of the filter at -2 ns and at zero offset (proportional), into it at +0.5 ns
+    assert events[1][2] < 0 and events[2][2] < 0 and events[0][2] > 0
+
+
+def test_model_keeps_the_leading_current_of_a_lone_pulse(tmp_path):
+    # a reference edge 9.5 ns before its feedback edge: the proportional pump's leading
+    # current carries the event along the last segment
+    table = shaped_table()
+    [(seen, qi, qp)] = model_sim.pump_events(table, 8, 8, [9.5e-9], tmp_path)
+    up, _ = model_sim.lead_currents(table, "proportional", 8)
+    assert qp == pytest.approx(190e-15 + up * 7.5e-9, rel=1e-3)
 
 
 def droop_lines(table, replace):
@@ -168,7 +265,7 @@ def test_hard_step_keeps_vp_inside_the_supply(tmp_path, step_s):
     # 100 uA for about 8 ns on 0.7 pF would move vp by 1.1 V; the droop holds it where the
     # drooped current balances R_P, short of the rail
     hard = 100e-6
-    table = known_table(proportional={8: (hard, hard)}, cp_f=15e-9 / R_P, kp={band: 95e6 for band in range(32)},
+    table = known_table(proportional={8: linear(hard)}, cp_f=15e-9 / R_P, kp={band: 95e6 for band in range(32)},
                         droop=list(RAIL_DROOP))
     print(f"test_model_sim: step of {step_s * 1e9:+.0f} ns on a table of one band's figures, 30 cycles")
     run = model_sim.step_run(table, F_REF, 3, 8, 8, 0.6, step_s, 30, tmp_path)
@@ -250,7 +347,7 @@ def test_chip_locks_on_the_case_table(tmp_path, cases):
 def test_codes_between_measured_ones_interpolate(tmp_path, step):
     # proportional pump measured at codes 4 (half) and 8: code 6 gives three quarters
     _, offsets = step
-    table = known_table(proportional={4: (I_P / 2, I_P / 2), 8: (I_P, I_P)})
+    table = known_table(proportional={4: linear(I_P / 2), 8: linear(I_P)})
     run = model_sim.step_run(table, F_REF, 3, 8, 6, 0.6, 1e-9, 10, tmp_path)
     between = lock.nearest_offsets(run.ref_edges, run.fb_edges)
     ratio = (1 - between[1] / between[0]) / (1 - offsets[1] / offsets[0])
@@ -304,7 +401,9 @@ def test_case_table_from_known_logs(tmp_path):
     assert math.isclose(table.rp_ohm, 20e3, rel_tol=1e-4)
     assert math.isclose(table.ci_f, 7e-12, rel_tol=1e-4)
     assert math.isclose(table.cp_f, 15e-9 / 20e3, rel_tol=1e-4)
-    assert table.proportional[8] == (80e-6, 80e-6) and table.integral[15] == (60e-6, 60e-6)
+    assert model_sim.lead_currents(table, "proportional", 8) == pytest.approx((80e-6, 80e-6), rel=1e-9)
+    assert model_sim.lead_currents(table, "integral", 15) == pytest.approx((60e-6, 60e-6), rel=1e-9)
+    assert model_sim.pump_charge(table, "integral", 15, 0.0) == 0.0
     # band 4 measured: f(vmid) and f(vmid) -/+ 50 mV K_I
     assert numpy.allclose(table.f[4], [860e6, 918e6 - 0.05 * 304e6, 918e6, 918e6 + 0.05 * 304e6, 980e6])
     # band 2 between bands 0 and 4: vmid's place and K_I halfway, K_P halfway

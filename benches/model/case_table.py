@@ -32,6 +32,9 @@ DELTA = 0.05                 # K_I's levels about vmid in the band bench (benche
 # vp's decay after an event with the oscillator's varactors on it, 14.6 to 16.3 ns at tt
 # (docs/notes/024-pump-charge-and-loop-gain.md), against R_P·C_P = 9.3 ns drawn
 TAU_P = 15e-9
+# The table's offsets: the pump bench's of the run it was made from (0.1 to 2 ns), both signs, and zero
+OFFSETS_PS = (100, 200, 500, 1000, 2000)
+OFFSETS = tuple(sorted([-value * 1e-12 for value in OFFSETS_PS] + [0.0] + [value * 1e-12 for value in OFFSETS_PS]))
 DROOP_NAME = re.compile(r"^\s*(droop_(\d{4})mv)\s*=", re.MULTILINE)
 SWITCHES = re.compile(r"^model: .*; switches ([0-9.]+), ([0-9.]+), ([0-9.]+) ohm$", re.MULTILINE)
 
@@ -138,10 +141,10 @@ def build(bands_log, pumps_log, model_log):
     currents = logparse.read_figures(pumps_log, [f"{kind}_eff_ua_c{code:02d}" for code in PUMP_CODES
                                                  for kind in ("ii", "ip")])
     gains = pump_gains(pumps_log)
-    integral = {code: (rounded(currents[f"ii_eff_ua_c{code:02d}"] * 1e-6),) * 2 for code in PUMP_CODES}
-    proportional = {code: (rounded(currents[f"ip_eff_ua_c{code:02d}"] * 1e-6),) * 2 for code in PUMP_CODES}
-    rp_by_code = [area / proportional[code][0] for code, area in zip(gains.codes, gains.ap_v)]
-    ci_by_code = [integral[code][0] / step for code, step in zip(gains.codes, gains.gi_v_per_s)]
+    integral = {code: rounded(currents[f"ii_eff_ua_c{code:02d}"] * 1e-6) for code in PUMP_CODES}
+    proportional = {code: rounded(currents[f"ip_eff_ua_c{code:02d}"] * 1e-6) for code in PUMP_CODES}
+    rp_by_code = [area / proportional[code] for code, area in zip(gains.codes, gains.ap_v)]
+    ci_by_code = [integral[code] / step for code, step in zip(gains.codes, gains.gi_v_per_s)]
     rp = rounded(float(numpy.mean(rp_by_code)), 5)
     ci = rounded(float(numpy.mean(ci_by_code)), 5)
     log(f"{band_corner}: R_P {', '.join(f'{value / 1e3:.2f}' for value in rp_by_code)} kohm by code, "
@@ -162,7 +165,9 @@ def build(bands_log, pumps_log, model_log):
         "K_P at vref (kp_cNN) is linear in band between fourth bands, and along the line",
         "through bands 24 and 28 beyond band 28.",
         "Pumps: effective currents per event (ii_eff_ua_cNN, ip_eff_ua_cNN), up and dn alike,",
-        "output at vmid; their up/dn mismatch and the reset pulse's charge are left out.",
+        "output at vmid, as charges per event: the current times the offset at each of the",
+        "pump bench's offsets, none at zero offset; their up/dn mismatch and the reset pulse's",
+        "charge are left out.",
         f"droop: the model bench's droop_NNNNmv, {len(droop)} levels from {droop[0][0]:.3f} to "
         f"{droop[-1][0]:.3f} V: the DC current",
         "of the direction that drives the output towards its nearer rail over its current at",
@@ -182,8 +187,10 @@ def build(bands_log, pumps_log, model_log):
     table = model_sim.Table(
         corner=band_corner, vdd=vdd, vref=rounded(vmid), vmid=rounded(vmid), vlo=rounded(vlo), vhi=rounded(vhi),
         ci_f=ci, cp_f=rounded(TAU_P / rp, 5),
-        rp_ohm=rp, t_reset_s=rounded(t_reset), r_switch_ohm=rounded(switch_ohm), integral=integral,
-        proportional=proportional, droop=[(rounded(level), factor) for level, factor in droop],
+        rp_ohm=rp, t_reset_s=rounded(t_reset), r_switch_ohm=rounded(switch_ohm), offsets=list(OFFSETS),
+        integral={code: [rounded(current * offset) for offset in OFFSETS] for code, current in integral.items()},
+        proportional={code: [rounded(current * offset) for offset in OFFSETS] for code, current in proportional.items()},
+        droop=[(rounded(level), factor) for level, factor in droop],
         vi_level=[rounded(level) for level in levels],
         f=f, kp=kp, comments=comments)
     return table.check()

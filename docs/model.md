@@ -29,13 +29,27 @@ they clear together after `t_reset_s`. Edges that arrive during the reset are lo
 `ref_time` and `fb_time` hold the edges that set `up` and `dn`; the falling edge of
 `reset` marks a finished pair.
 
-**Pumps.** With I_up(code) and I_dn(code) the table's effective currents (the charge per
-event over the event's width; note 024), linear between measured codes, zero at code 0 and
-along the last measured segment above it:
+**Pumps.** Each pump delivers the table's measured charge per event Q_code(e) at the
+event's signed offset e (fb edge minus ref edge at the detector, positive with the
+reference leading). When the first of `up` and `dn` rises, at t1, that direction's current
+flows; when the second rises, at t2, the offset is known, and over the detector's reset
+pulse the pump delivers the rest of that offset's charge at a constant current:
 
-    i = up · D_up(v_out) · I_up(code) − dn · D_dn(v_out) · I_dn(code)      while en = 1, else 0
+    t1 .. t2:          i0 = +I_up(code) (up first)  or  −I_dn(code) (dn first)
+    t2 .. t2 + t_reset: i0 = (Q_code(e) − ∫ i0 dt from t1) / t_reset,   e = ±(t2 − t1)
+    otherwise:         i0 = 0
+    i = D_up(v_out) · i0 where i0 > 0,  D_dn(v_out) · i0 where i0 < 0,   while en = 1, else 0
     D_up(v) = D(v) above vmid, 1 at and below it
     D_dn(v) = D(v) below vmid, 1 at and above it
+
+I_up and I_dn are the slopes of the code's charge curve over its two largest positive and
+its two most negative offsets; t_reset is the table's `t_reset_s`, which is also the time
+the detector model holds both on. Q_code(e) is linear between the tabulated offsets and
+along the end segments beyond them, so a long event carries the end segment's charge; a
+lone pulse whose other edge never comes keeps its leading current. Between measured codes
+each offset's charge is linear in code, code 0 gives none, and above the last measured
+code it follows the last measured segment. The charge counted since t1 is i0's, before
+the droop factor, so the factor scales the whole event.
 
 D is the table's droop factor, linear between its levels, zero outside them and at 0 V and
 VDD. It scales the direction that drives the output (vi or vp) towards its nearer rail,
@@ -128,7 +142,8 @@ and in `read_table`.
 | `rp_ohm` | Ω | R_P, vref's output resistance included |
 | `t_reset_s` | s | detector reset delay |
 | `r_switch_ohm` | Ω | preset and force switches |
-| `integral`, `proportional` | CODE UP_A DN_A | effective currents at a measured code (1..15), output at vmid |
+| `offsets_s` | S S … | the signed offsets (fb edge minus ref edge at the detector) of every pump line: increasing, zero among them, at least two either side of it, 32 at most; before the pump lines |
+| `integral`, `proportional` | CODE Q Q … | charge per event (C, into the filter) at a measured code (1..15), one at each offset; over each side's two largest offsets the charge must rise with the offset |
 | `droop` | V FACTOR | both pumps' current against output voltage, relative to vmid, of the direction towards the nearer rail; at least three points, levels increasing inside 0..vdd from vlo or below to vhi or above, factors not negative, the factor at vmid above zero |
 | `vi_level` | K V | K = 0..4, increasing |
 | `f` | BAND K HZ | frequency at band BAND (all 32), vi level K, vp = vref |
@@ -139,12 +154,14 @@ and in `read_table`.
 `pump_charge` and one model bench run at tt (runs of the working tree of 2026-12-23,
 schematic). The model bench's run gives the droop (15 levels from 0 V to VDD), the
 detector's reset pulse (230.08 ps) and the preset switch (3772.4 Ω); its header says how
-the unmeasured points are filled.
+the unmeasured points are filled. Its pumps are the pump bench's effective currents as
+charges, current times offset at 0, ±0.1, ±0.2, ±0.5, ±1 and ±2 ns, none at zero offset
+(the table of note 024's runs, carried to this format; note 041).
 
 ## Running it
 
 ```
-make model-sim          # compile tb_step, tb_lock and tb_bist into build/model
+make model-sim          # compile tb_step, tb_pump, tb_lock and tb_bist into build/model
 make bist REF_MHZ=57    # the self-test on the case table
 ```
 
@@ -159,6 +176,8 @@ From Python, `benches/model_sim.py`:
 |---|---|
 | `Table`, `write_table(table, path)`, `read_table(path)` | the table file |
 | `droop_factor(table, voltage)` | D as the pumps take it |
+| `pump_curve(table, name, code)`, `pump_charge(table, name, code, offset)`, `lead_currents(table, name, code)` | a pump's charges at the table's offsets at any code, Q_code(e), and (I_up, I_dn), as the model takes them |
+| `pump_events(table, code_i, code_p, offsets, out_dir)` | the model's detector and pumps alone, one event at each offset: the offset the detector saw and each pump's charge |
 | `compile(tb, out_dir, top=None)` | iverilog into `out_dir`; raises with the compiler's output; `top` names the file of a chip bench outside `benches/model/` |
 | `step_run(table, ref_hz, band, code_i, code_p, vi0, step_s, cycles, out_dir)` | the analog model alone from the transistor loop bench's start |
 | `lock_run(table, ref_hz, out_dir, stop_s)` | the whole chip from reset |
@@ -175,6 +194,7 @@ The benches' plusargs:
 | `benches/model/tb_step.sv` | `table`, `ref_mhz`, `band`, `code_i`, `code_p`, `vi0`, `step_ps`, `cycles`, `edges` | `ref_s,fb_s`, from the first reference edge; vi's and vp's least and greatest values on the console, and a failed run where either leaves 0..vdd |
 | `benches/model/tb_lock.sv` | `table`, `ref_mhz`, `stop_us`, `edges`, `events` | every detector pair; `time_s,event,value` for `search_done` (band), `preset_released` (band), `lock`, `lock_cleared`, `lost_lock`, `search_fail`, `end` (assertion firings) |
 | `benches/model/tb_bist.sv` | `table`, `ref_mhz` | the band table and flags on the console |
+| `benches/model/tb_pump.sv` | `table`, `code_i`, `code_p`, `events`, `offset0_ps`, `offset1_ps`, … | each event's offset and both pumps' charges (their currents integrated) on the console |
 
 `tb_step` starts as `benches/loop.py` does: vi at `vi0`, vp at vref, pumps disabled, the
 oscillator free; a clearing reference edge 2 ns after a feedback edge, the pumps enabled
@@ -212,10 +232,13 @@ frequency at vlo and vhi within 0.81 MHz of the table's, inside one count (0.89 
   not to the transistor loop's first cycle.
 - The oscillator's start-up: it starts at full amplitude and its settled frequency 20 ns
   after `en`, with none of the drift of the first 150 ns (note 023).
-- The pumps' up/down mismatch and the reset pulse's net charge. Their compliance is the
-  model bench's DC droop of the direction towards the nearer rail, taken at the switching
-  moments and once a half cycle; the other direction keeps its current at vmid, which the
-  model bench does not measure near the rails.
+- The charge per event is measured with the output near its operating point (vi at the
+  band's lock vi, vp about vref, the oscillator at that band on both), at one code pair a
+  band; its compliance is the model bench's DC droop of the direction towards the nearer
+  rail, taken at the switching moments and once a half cycle; the other direction keeps
+  its current at vmid, which the model bench does not measure near the rails. How the
+  charge is spread in time inside an event (the leading current, then the rest over the
+  reset pulse) is the model's, not measured; the detector's reset pulse is one figure.
 - K_P's fall-off over vp's excursion (note 024) and vref's own movement: K_P is a constant
   a band, vref a constant.
 - Supply pushing, temperature and the divider's delay.
