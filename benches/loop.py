@@ -5,9 +5,11 @@
 # that band and its codes (bias levels, bands 0 and 31 and the loop's band at vmid, its vi
 # curve and K_P, the pumps' events at the preset vi, their droop and the detector's reset),
 # the model's table, and a 300-cycle model step of 1 ns from the same presets
-# (benches/model_sim.step_run). Its settling into 50 ps sizes the transistors' settling run:
-# 1.5 times the model's settling, the 20 measured cycles and 4 more, 40 to 100 cycles at
-# 20 ps from a 1 ns phase step. Then the first-cycle prediction (pump_charge's first event at
+# (benches/model_sim.step_run). Its settling sizes the transistors' settling run: the later of
+# 1.5 times the model's settling into 50 ps and the cycle from which the model stays within
+# 5 ps of its final offset (the integral path's tail, so that the measured window does not
+# read a drifting offset), then the 20 measured cycles and 4 more, 40 to 100 cycles at 20 ps
+# from a 1 ns phase step. Then the first-cycle prediction (pump_charge's first event at
 # the loop's codes and offset with the oscillator on vp and vi, and the oscillator's f(vp) at
 # the preset vi), the model rerun with the step that the transistors' detector saw and
 # compared cycle by cycle, and a sampled type-II loop fitted to both traces
@@ -47,6 +49,12 @@ MEASURED_CYCLES = 20
 # four more, within these bounds
 SETTLE_MARGIN = 1.5
 SPARE_CYCLES = 4
+# The measured window starts where the model's offset stays within this of its final value
+# (its last 32 cycles' mean): a tenth of the lock bound. At tt, codes 3/7, the 20 cycles read
+# after the 50 ps crossing alone drifted 4 to 10 ps and read the lock row up to 7 ps low
+# (docs/notes/042).
+TAIL_BOUND = 5e-12
+FINAL_CYCLES = 32
 LEAST_CYCLES = 40
 MOST_CYCLES = 100
 MODEL_CYCLES = 300           # the model's step for its own -3 dB, as the model bench runs it
@@ -79,11 +87,26 @@ def first_cycle_prediction(env, band, vi, ki, codes, offset):
     return pump_charge.predicted_correction(record, levels, curve, ki, F_TARGET, 1 / F_REF + record.offset_at_pfd)
 
 
-def settle_run_cycles(model_settle):
-    """Reference cycles of the transistors' settling run, from the model's settling (cycles)."""
-    if not (isinstance(model_settle, (int, float)) and math.isfinite(model_settle) and model_settle >= 0):
-        raise MeasureError(f"the model's settling reads {model_settle!r} cycles")
-    cycles = math.ceil(SETTLE_MARGIN * model_settle) + MEASURED_CYCLES + SPARE_CYCLES
+def tail_cycles(offsets):
+    """The cycle from which a step trace stays within TAIL_BOUND of its final offset (its last
+    FINAL_CYCLES cycles' mean); the trace must end with FINAL_CYCLES cycles inside it."""
+    values = numpy.asarray(offsets, dtype=float)
+    if values.size < 2 * FINAL_CYCLES or not numpy.all(numpy.isfinite(values)):
+        raise MeasureError(f"a model trace of {values.size} cycles: {2 * FINAL_CYCLES} finite ones are needed")
+    cycle = lock.settled_after(values - values[-FINAL_CYCLES:].mean(), TAIL_BOUND)
+    if cycle > values.size - FINAL_CYCLES:
+        raise MeasureError(f"the model's trace is still moving by more than {TAIL_BOUND * 1e12:.0f} ps "
+                           f"in its last {FINAL_CYCLES} cycles")
+    return cycle
+
+
+def settle_run_cycles(model_settle, model_tail=0):
+    """Reference cycles of the transistors' settling run, from the model's settling into the lock
+    bound and its tail (cycles)."""
+    for name, value in (("settling", model_settle), ("tail", model_tail)):
+        if not (isinstance(value, (int, float)) and math.isfinite(value) and value >= 0):
+            raise MeasureError(f"the model's {name} reads {value!r} cycles")
+    cycles = max(math.ceil(SETTLE_MARGIN * model_settle), math.ceil(model_tail)) + MEASURED_CYCLES + SPARE_CYCLES
     return min(max(cycles, LEAST_CYCLES), MOST_CYCLES)
 
 
@@ -323,10 +346,12 @@ def main():
     table, model_vi, model_blocks_s = model_table(env, band, codes, vi)
     sized, sized_offsets = model_step(env, table, band, codes, model_vi, PHASE_STEP, MODEL_CYCLES, "loop_model_sized")
     model_settle = agreement.settling_time(sized_offsets, SETTLE_BOUND)
+    model_tail = tail_cycles(sized_offsets)
     model_bw = closed_loop.bandwidth_hz(sized.ref_edges, sized.fb_edges, PHASE_STEP, F_REF)
-    run_cycles = settle_run_cycles(model_settle)
+    run_cycles = settle_run_cycles(model_settle, model_tail)
     log(f"model: blocks {model_blocks_s:.0f} s, {MODEL_CYCLES}-cycle step {sized.wall_s:.1f} s; settles into "
-        f"{SETTLE_BOUND * 1e12:.0f} ps in {model_settle:.2f} cycles, -3 dB {model_bw / 1e6:.3f} MHz; "
+        f"{SETTLE_BOUND * 1e12:.0f} ps in {model_settle:.2f} cycles, within {TAIL_BOUND * 1e12:.0f} ps of its "
+        f"final offset from cycle {model_tail}, -3 dB {model_bw / 1e6:.3f} MHz; "
         f"settling run of {run_cycles} cycles")
     _, model_long_bw, _ = sampled_fit(f"model ({MODEL_CYCLES} cycles)", sized_offsets)
 
@@ -393,6 +418,7 @@ def main():
     print(f"model_blocks_s = {model_blocks_s:.0f}")
     # the run's length from the model's settling of the nominal step
     print(f"model_sizing_settle_cycles = {model_settle:.2f}")
+    print(f"model_tail_cycles = {model_tail}")
     print(f"settle_run_cycles = {run_cycles}")
     print(f"settled_cycles_left = {len(offsets) - settle_cycle}")
     # how far the offset still moves across the measured window (the integral path's slow tail)

@@ -57,6 +57,19 @@ WINDOW_BEFORE = pump_charge.WINDOW_BEFORE   # an event's charge: from its runnin
 WINDOW_AFTER = pump_charge.WINDOW_AFTER     # its first edge to this long after its second
 # The pumps' small-signal slopes, printed beside the table's charges: over |offset| <= this
 SMALL_SIGNAL = pump_charge.SLOPE_SPAN
+
+
+def settling_order():
+    """The pump fit's offsets in the order a settling loop meets them: each sign in a run of
+    shrinking offsets, the largest first, zero between the runs.
+
+    A proportional event carries more charge after an event of its own sign than after one of
+    the other sign: at tt, codes 3/7, band 13, about 32 % more at +-200 ps and 11 % at +-1 ns
+    (docs/notes/044). A loop settling from a phase step meets runs of one sign, so the model,
+    which is judged on that step, takes its charges from such runs.
+    """
+    ordered = sorted(pump_charge.SWEEP_OFFSETS, reverse=True)
+    return ordered + [0.0] + [-offset for offset in ordered]
 # droop: output levels as shares of VDD, vlo..vhi and on towards the rails
 DROOP_SHARES = (0.0, 0.02, 0.05, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 0.95, 0.98, 1.0)
 DROOP_FLOOR = 1e-3
@@ -413,7 +426,7 @@ def pump_fit(env, code_i, code_p, band, vi):
     """Both pumps' charge per event against the offset at a code pair, and the filter as the loop sees it.
 
     One transient of steady events, one every reference cycle (the pump bench's schedule and
-    deck, spacing 1), at zero and +-20 ps to +-2 ns (pump_charge.sweep_offsets), with the
+    deck, spacing 1), at zero and +-20 ps to +-2 ns in the settling loop's order (settling_order), with the
     oscillator at `band` loading vp and vi from `vi`, EVENTS_LEAD after the operating point.
     Each event's charges are taken with ripple-free ends (event_charges) and stand at the
     offset the detector saw; they are carried to the nominal offsets, linear between the
@@ -423,7 +436,7 @@ def pump_fit(env, code_i, code_p, band, vi):
     """
     started = time.monotonic()
     name = f"model_events_i{code_i:02d}_p{code_p:02d}"
-    grid = pump_charge.sweep_offsets()
+    grid = settling_order()
     plan = pump_charge.schedule(grid, False, 1, lead=EVENTS_LEAD)
     body = pump_charge.event_deck(env, code_i, code_p, plan, vi, band)
     # a stop on the step's grid ends in "timestep too small" at the stop (ngspice 45, this deck)

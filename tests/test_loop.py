@@ -20,10 +20,36 @@ def test_run_follows_the_model_within_bounds(model_settle, cycles):
     assert loop.settle_run_cycles(model_settle) == cycles
 
 
+@pytest.mark.parametrize("model_settle, model_tail, cycles", [
+    (19.0, 67, 91),    # the tail is later than 1.5 x 19 = 28.5: 67 + 24
+    (30.0, 40, 69),    # the other way round: ceil(45) + 24
+    (19.0, 90, 100),
+])
+def test_run_waits_for_the_later_of_settling_and_tail(model_settle, model_tail, cycles):
+    assert loop.settle_run_cycles(model_settle, model_tail) == cycles
+
+
 @pytest.mark.parametrize("garbled", [float("nan"), -1.0, None, "20", float("inf")])
 def test_run_refuses_a_garbled_settling(garbled):
     with pytest.raises(MeasureError):
         loop.settle_run_cycles(garbled)
+    with pytest.raises(MeasureError):
+        loop.settle_run_cycles(20.0, garbled)
+
+
+def test_tail_is_where_the_trace_stays_near_its_end():
+    # a trace that ends at +14 ps, last 5 ps or more away from it at cycle 66 (index 66 reads 8 ps)
+    offsets = numpy.full(300, 14e-12)
+    offsets[:67] = numpy.linspace(1e-9, 8e-12, 67)
+    assert loop.tail_cycles(offsets) == 67
+    # the same trace upside down
+    assert loop.tail_cycles(-offsets) == 67
+    # still moving in its last 32 cycles, too short, or garbled: fails
+    moving = offsets.copy()
+    moving[-10:] = 40e-12
+    for bad in (moving, offsets[:40], numpy.append(offsets, numpy.nan)):
+        with pytest.raises(MeasureError):
+            loop.tail_cycles(bad)
 
 
 def decaying(cycles, last_outside):

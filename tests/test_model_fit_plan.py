@@ -114,6 +114,10 @@ def test_pump_fit_puts_each_event_at_its_offset(monkeypatch, tmp_path):
     monkeypatch.setattr(pump_charge, "event_deck", lambda env, code_i, code_p, plan, vi, band: f"{band} {vi}")
     fit = model_fit.pump_fit(env, 4, 11, 13, 0.61)
     assert list(fit.offsets) == sorted(pump_charge.sweep_offsets()) and 0.0 in fit.offsets
+    # the run meets them as a settling loop does: +2 ns down to +20 ps, zero, -2 ns up to -20 ps
+    order = model_fit.settling_order()
+    assert order[0] == 2e-9 and order[6] == 20e-12 and order[7] == 0.0 and order[8] == -2e-9 and order[-1] == -20e-12
+    assert sorted(order) == sorted(pump_charge.sweep_offsets())
     for offset, qi, qp in zip(fit.offsets, fit.integral, fit.proportional):
         assert qi == pytest.approx(up_i * (offset - 1e-12), abs=1e-21)
         assert qp == pytest.approx(up_p * (offset - 1e-12) + zero_p, abs=1e-21)

@@ -28,20 +28,30 @@ comparison on that trace.
   (`benches/model_fit.py`). That took the trace difference from 14.9 to 9.6 % and raised
   the linear bandwidth by about 12 % (`model` at ss: 4.83 MHz at 62.5 MHz, limit 5).
 - The settling time still differs. The model undershoots to −89 ps and returns slowly; the
-  transistors undershoot to −70 ps and cross 50 ps at cycle 12.9. Over the first five
-  cycles the transistors' vi rises 10.7 mV, where their integral pump's charge over those
-  cycles (about 42 fC into 7.7 pF) gives 5.4 mV, and it falls back by 3 mV as vp returns.
-  The model's vi follows its charge. A static coupling from vp to vi through the oscillator
-  was looked for in the loop bench's curve run for the model (the vi source's charge at
-  each vp step, vi held) and is under 0.1 pF, 1 % of C_I, too small to give it.
+  transistors undershoot to −70 ps and cross 50 ps at cycle 12.9. The reading of vi given
+  here first (a 10.7 mV rise over the first five cycles, twice what the integral pump's charge
+  gives) was wrong: see the correction below.
 - Starting the model with the transistors' own distance from their final vi (−3 to
   −5.4 mV, as if their preset carried a frequency error) brings the settling near but leaves
   the trace 15 to 20 % apart; the row stays unmet either way, and the model starts at its own
   vi for 16·f_ref.
 
+## Correction: vi carries no extra charge
+
+The 10.7 mV was vi read at the reference edge's instant, when it carries ±2–3 mV of the
+oscillator's ripple (vp ±10–15 mV). The loop bench now traces vi and vp as means over the
+last four whole oscillator periods before each reference edge (note 042). On the same start
+(tt, band 13, codes 4/11, the loop bench on the working tree of 2026-12-24 with the model's
+new pump fit, `build/signoff/lpb_loop_tt_wt`, schematic), vi's mean rises 6.10 mV from
+cycle 0 to cycle 5, where the instant readings of the same cycles in the run of cbbe2f3 rise
+8.55 mV. The integral pump's charge over events 0 to 4, read off the charge-per-event curve
+that the model bench measures with the oscillator on vp and vi (47.6 fC at the trace's
+offsets), over that run's C_I with the oscillator's load (7.35 pF) gives 6.47 mV: the pump's
+charge accounts for vi's whole rise within 6 %. The review's own run, with a 0 V source on
+every branch of vi, found the same (46.0 fC, 6.03 mV; finding R23). The model settled late
+because its pumps were given the wrong charge: fitted slopes with the intercept dropped, from
+events with the filter alone. Note 041 gives the model the measured charge per event.
+
 ## Still open
 
-`model_agreement` stands in `signoff/pending` with its figure. The next step is a run of
-the loop bench that saves vi's and vp's pump currents and the oscillator's bias nodes, to
-find where vi's extra charge in the first cycles comes from, and a model of it if it is the
-oscillator's.
+`model_agreement` stands in `signoff/pending` with its figures (notes 041 and 044).
