@@ -129,3 +129,23 @@ The model's −3 dB is 12.4 % under the transistors' fit there, and the fit of i
 The bench was not run at ss or ff, where the 100-cycle runs read the lock row at 39.35 and
 4.05 ps, and `--locked` was not run. The runs with the new pumps used another part's
 uncommitted model fit.
+
+## The measured window waits for the integral tail
+
+Sized on the 50 ps crossing alone, the 20 measured cycles fell in the integral path's slow
+tail: at tt, codes 4/11, a 48-cycle run's offset drifted 10.37 ps across the window and read
+the lock row at 13.53 ps, where the 100-cycle run reads 20.69 ps; at codes 3/7, a 69-cycle
+run drifted 3.99 ps, and at ss (tree of c38c567, codes 3/5, 62 cycles) 10.20 ps. The run is
+now sized on the later of 1.5 times the model's settling into 50 ps and the cycle from which
+the model's 300-cycle step stays within 5 ps of its final offset (`loop.tail_cycles`,
+`model_tail_cycles`), a tenth of the lock bound, then the 20 measured cycles and 4 more.
+
+| corner | codes | model tail (cycles) | run (cycles) | points, run_s | window_drift_ps | lock_error_ps |
+|---|---|---|---|---|---|---|
+| tt | 3/7 | 67 | 91 | 100,261, 1,153 | 1.36 | 18.83 |
+| ss | 3/5 | 70 | 94 | 90,190, 929 | 0.98 | 40.77 |
+| ff | 5/10 | 52 | 76 | 89,848, 1,038 | 1.22 | 5.66 |
+
+Runs: `signoff sim signoff/ferband.toml loop --corner tt,ss,ff` on 0203d64 (/work/i21f,
+schematic, three corners side by side). The settling run saves 6 to 24 % of the 100-cycle
+run's length where the tail is long; CI's time is the README's.

@@ -11,6 +11,7 @@ Each attempt below changed the model's pumps; the transistor trace is the loop b
 | 1 | charge per event against offset, intercept kept, oscillator on vp and vi, ripple-free (note 041); events alternate in sign | tt, codes 4/11 (`lpb_loop_tt_wt`, tree of 00:30) | 30.19 % (3.29 %; 14.90/11.44) |
 | 1 | the same at the re-centred table's codes 3/7 (note 043) | tt (`lpb_loop_tt_wt2`, tree of 00:55) | 46.42 % (5.91 %; 28.87/19.72) |
 | 2 | the same events run in the order a settling loop meets them: each sign a run of shrinking offsets | tt, codes 3/7, same trace | 6.29 % (3.67 %; 20.96/19.72) |
+| 2 | the same, in the loop bench at tt/ss/ff, codes 3/7, 3/5, 5/10 | `signoff sim ... loop --corner tt,ss,ff` on 0203d64 | 6.37/4.50/4.03 % (3.66/4.50/4.03 %; tt 20.97/19.72, ss 19.43/20.09, ff 25.99/25.64) |
 
 Every run is schematic; the figures of attempts 1 and 2 on the same trace come from the
 model's step run against the saved transistor trace of `lpb_loop_tt_wt2`, the model's table
@@ -48,4 +49,10 @@ loop settling from a step meets runs of one sign, so `model_fit.pump_fit` now ru
   agreed with the transistors' fitted −3 dB within 5 % at tt (note 043). The model takes
   the charges of a settling loop, the table those of a locked one; a model with both, the
   charge chosen by the previous event's sign, is not built.
-- Attempt 2's figures at ss and ff come from the loop bench runs named in the README.
+- The closed-loop −3 dB at the loop bench's band (same runs): the transistors' sampled fit
+  3.047/3.036/3.259 MHz at tt/ss/ff (PM 61.1/56.9/59.8°), the model's own 2.986/3.073/3.182
+  MHz, a fit of the model's trace 3.172/3.212/3.388 MHz. The model bench's sampled linear
+  equations read 21 to 30 % higher (tt, 60 MHz: 3.68 against the model's own 2.86 MHz;
+  `signoff sim ... model --corner tt,ss` on 4803461 and `--corner ff` on 0203d64): they take
+  the charge's slope over ±200 ps, where the charge per event rises faster than over a
+  1 ns step's offsets (note 041).
