@@ -31,7 +31,7 @@ stands in `signoff/pending` under the key given here.
 |---|---|---|---|---|
 | R1 | The CMOS-inverter transconductor on a PMOS tail is too slow at 1.14 V: the top band reaches 862 MHz at ss, and the core runs at R2 = 3·R1 because it did not start at 2·R1. | high | An NMOS cross-coupled pair on PMOS current sources, chosen by the loop-gain bench against the first cut and a tail-less CMOS pair at the same filter (`docs/notes/017-transconductor-choice.md`). R2 = 2·R1_eff and C1 = C2 at vmid in every band. | Bench `vco_bands` at tt, ss and ff (rows band_low, band_high, band_overlap); block bench `loop_gain` (G and f0 by candidate). |
 | R2 | The oscillator's frequency kept moving for several hundred ns after power-up, and the closed loop chased it (vi moved by 0.1 V during the lock run at tt). | high | The varactor bias divider in `vco_core` is stiff, 100 µA through 12 kohm of rppd with taps at 0.92 and 0.70 VDD, where the first cut's 10 µA through 120 kohm had charged the coupling capacitors with a time constant of about 80 ns (`docs/notes/013-vco-slow-settling-after-enable.md`). The loop bench now starts from its operating point (R12), where every bias node is settled. | Bench `loop` prints `free_drift_ppm`, the frequency change over the last 50 ns of its 200 ns free run from the operating point. Block bench `vco_drift` keeps the power-up case: the frequency at 300 and 600 ns after power-up with the pumps off, at every corner. With the pb filter (R32) it follows power-up through the filter's bypass to the search's first count: over that count the frequency moves −11 ppm at tt and +86 ppm at ss against the search's resolution of 3,906 ppm (`docs/notes/037-vco-pb-filter.md`; the earlier late settling at ss is `docs/notes/019-vco-drift-at-ss.md`). |
-| R3 | The transistor loop run did not fit CI, and 60 reference cycles did not reach settling. | high | The loop starts from its operating point (R12): two free runs of 200 ns, then the settling run at a 20 ps step (about 50 points a cycle) over 100 reference cycles, whose last 20 give every loop row (`docs/notes/014-loop-run-cost.md`, `docs/notes/023-loop-from-operating-point.md`). Jitter and the spur are checked once at 200 points a cycle by `make loop-locked` (R21). | Bench `loop` logs step, points and wall time of each run and prints them for the settling run; `.ci/run` prints its wall time and the benches' summed processor time; the README records both. |
+| R3 | The transistor loop run did not fit CI, and 60 reference cycles did not reach settling. | high | The loop starts from its operating point (R12): two free runs of 200 ns, then the settling run at a 20 ps step (about 50 points a cycle), sized from the model's step at the loop's band: the later of 1.5 times its settling into 50 ps and the cycle from which it stays within 5 ps of its final offset, then the 20 measured cycles that give every loop row and 4 more, 40 to 100 cycles (76 to 94 at tt/ss/ff on 0203d64); the bench fails unless 20 settled cycles end the run (`docs/notes/014-loop-run-cost.md`, `docs/notes/023-loop-from-operating-point.md`, `docs/notes/042-loop-settling-run.md`). Jitter and the spur are checked once at 200 points a cycle by `make loop-locked` (R21). | Bench `loop` logs step, points and wall time of each run and prints them for the settling run; `.ci/run` prints its wall time and the benches' summed processor time; the README records both. |
 | R4 | The review table and the notes lived in two folders. | low | One `docs/` folder, with this table. | — |
 | R5 | The loop-gain need was the seed paper's form, which holds only for R1 = R2. | high | The corrected equations are code, `ferband_meas/rcosc.py`. | `tests/test_rcosc.py`: 10.0 mS at 1061 MHz for R1 = 250 ohm, R2 = 500 ohm, C1 = C2 = 300 fF, Cp = 150 fF, away from the 9.0 mS of the R1 = R2 form; block bench `loop_gain`, where the equation's G from the port-by-port filter matches the broken loop's within 5 % for every candidate. |
 | R6 | The pair's gate-drain capacitance also acts as a negative C2, so counting it once in Cp and once in C1 predicts the top band 3 to 4 % high. | high | `ferband_meas/rcosc.py` splits a cross capacitance (+2·Cx in Cp and C1, −Cx in C2); `benches/core_ac.py` reads C1, C2 and Cp port by port, so each capacitance enters by the net at its other end. | `tests/test_rcosc.py` checks the split against the full differential network and catches the count-once form; bench `vco_bands` prints the equation's frequency beside the transient at bands 0, 16 and 31 at vlo and vhi. |
@@ -61,8 +61,8 @@ stands in `signoff/pending` under the key given here.
 
 | id | failing case | severity | fix | covered by |
 |---|---|---|---|---|
-| R23 | The model's pumps drop the charge that an event carries at zero offset and miss the oscillator's load on vp, so the model settles into 50 ps in 27.7 cycles against the transistors' 12.9 at tt, band 13 (`model_agreement` 114.8 %). The extra charge on vi of note 036 was vi read at the reference edge's instant, which carries the oscillator's ripple. | high | Open. Each pump is to be fitted as charge per event against offset, intercept kept, from events with the oscillator loading vp and vi over about ±20 ps to ±2 ns, and the model's pumps are to deliver that charge; the loop bench's trace is to read vi and vp as means over whole oscillator cycles. | Row model_agreement at tt, ss and ff (pending with its figures); pending `r23_pump_charge_per_event`. |
-| R24 | The loop's bandwidth is known three ways that disagree by 40 % (pump table 3.2 MHz, linear equations 4.42 MHz, the model's own −3 dB 3.17 MHz at tt, 60 MHz), and a sampled fit of the transistors' step gives 4.42 MHz, near the top of the specification's range. | high | Open. One set of pump gains (R23's charge per event) for the table's generator, the model and the linear equations in sampled form; the model bench to print its own −3 dB as the row; the loop bench to print a sampled type-II fit of its trace; the table regenerated for 1.8 to 4.2 MHz at every band and corner. | Rows bandwidth, phase_margin and model_agreement; pending `r24_one_bandwidth`. |
+| R23 | The model's pumps dropped the charge that an event carries at zero offset and missed the oscillator's load on vp, so the model settled into 50 ps in 27.7 cycles against the transistors' 12.9 at tt, band 13 (`model_agreement` 114.8 %; 225.05/182.74/566.99 % at tt/ss/ff in the CI run of 088718b). The extra charge on vi of note 036 was vi read at the reference edge's instant, which carries the oscillator's ripple. | high | The model's pumps deliver the measured charge per event (a table of charges at signed offsets from 0 to ±2 ns, intercept kept: the leading current, then the rest over the reset pulse), fitted from one run of events with the oscillator on vp and vi, ripple-free, R_P, C_P and C_I from the same events (`docs/notes/041-model-charge-per-event.md`). A proportional event carries 11 to 32 % more charge after one of its own sign, so the events run in the order a settling loop meets them (`docs/notes/044-model-agreement-event-order.md`). The loop bench traces vi and vp as means over four oscillator periods before each edge; on that trace the integral pump's charge over cycles 0 to 4 (47.6 fC over 7.35 pF, 6.47 mV) accounts for vi's mean rise of 6.10 mV (note 036, corrected). Loop bench at tt/ss/ff on 0203d64, schematic: `model_agreement` 6.37/4.50/4.03 % (trace 3.66/4.50/4.03 %). | Row model_agreement at tt, ss and ff; `tests/test_model_sim.py` (the model's charge against the table's), `tests/test_model_fit_plan.py` (the fit's offsets and order); pending `r24_event_order` for one pump model of both orders. |
+| R24 | The loop's bandwidth was known three ways that disagreed by 40 % (pump table 3.2 MHz, linear equations 4.42 MHz, the model's own −3 dB 3.17 MHz at tt, 60 MHz), and a sampled fit of the transistors' step gave 4.42 MHz, near the top of the specification's range. | high | The sampled loop (`ferband_meas/sampled_loop.py`: the recursion per reference cycle, L(z), its −3 dB and phase margin, and a least-squares fit of a step trace). The model bench prints the model's own −3 dB as `bandwidth` with the sampled linear equations and a fit of its trace beside it; the loop bench prints the sampled fit of its transistor trace beside the model's own at its band. The pump table is regenerated on the sampled loop with the pumps' charges measured with the oscillator on, 1.8 to 4.0 MHz and 55° at the bands that lock at each corner (`docs/notes/043-pump-table-recentred.md`). Loop bench on 0203d64: transistors' fit 3.047/3.036/3.259 MHz, PM 61.1/56.9/59.8° at tt/ss/ff; the model's own 2.986/3.073/3.182 MHz. The linear equations read 21 to 30 % higher: they take the charge's slope over ±200 ps, where the charge rises faster than over a 1 ns step (notes 041, 044). | Rows bandwidth, phase_margin and model_agreement; the loop bench's `fit_bw_mhz` beside `model_bw_mhz`; `tests/test_sampled_loop.py` (first-order known answer, the trace's own −3 dB, the fit's recovery of known gains); pending `pump_table_entry0_margin` (54.4° at ss, bands 1–3). |
 | R25 | The proportional pump's up and down differed by 11 % in its events (model bench, tt, codes 4/11: 97.9 against 109.3 µA), over the plan's 5 %: each event at zero offset left −4.8 fC in vp, vp sat 6.2 mV under vref in lock, and the spur rose from −61 to −57 dBc. | high | The DC currents were matched; the events were not, because the up cascodes ran in triode as cp followed vp and the dummy followers could not hold the dummy node (`docs/notes/038-cp-up-down-match.md`). PMOS cascodes twice as wide with vbpc higher, wider up steering switches, transmission-gate enable switches, dummy followers of four units on 1.2 pF, and the reference at 0.95 of ibias a unit. The model bench now fits 89.85/93.19 µA at tt (−3.6 %) and 78.44/81.55 µA at ss (−3.9 %). At ss, code 15, vref + 0.2 V the DC match is still −5.63 %. | Block bench `pump_charge` prints each pump's DC match at every code and its zero-offset charge (`cpp_match_pct`, `cpi_match_pct`, `zero_qp_fc`) at tt, ss and ff; the model bench's pump fit; rows static_phase_error, static_phase_error_mismatch and ref_spur; pending `r25_cp_match_ss` and `r25_pump_mean`. |
 | R26 | A reference or feedback gap during the band search parked the PLL for good: at 60 MHz a 0.2 µs reference gap in the final pair's count ended the search at band 12 with `search_fail`, and the preset was still held with the pumps off 150 µs later on a clean reference; the same for a 2 µs reference gap in the first binary step and a 1 µs feedback gap, and the oscillator dead for 5 µs while locked ended on band 2. Only `clear_flags` recovered. | high | A count whose window saw `ref_lost`, a feedback gap or a time-out is discarded and taken again, up to three times (four takes in all); the watchdog raises `ref_lost` after 8 feedback cycles, and a feedback count that stands still for 4 reference cycles is a feedback gap. Only a search that failed on clean counts holds; otherwise, and after a loss with `relock`, the sequencer waits with the pumps off and takes probe counts until one is clean and non-zero, then searches (`docs/logic.md`, Clock gaps; `docs/notes/039-logic-clock-gaps-and-narrow-lock.md`). | The logic bench's cases `gap_reference_binary`, `gap_reference_final`, `gap_reference_end_band`, `gap_feedback_binary`, `gap_feedback_final`, `gap_feedback_end_band`, `gap_reference_lock` and `gap_oscillator_lock`, each ending locked on the right band with no register write, and `feedback_stuck` (row logic_bench). |
 | R27 | `lock` stood on a railed loop when a vi comparator was wrong: with the comparators held inactive and the reference 16 % high, vi railed, the proportional path held the frequency with up to 14.6 ns of static offset, and `lock` set again and stayed; `lost_lock` fell when `lock` set again, so a status read missed the loss. | high | `lock` also needs every `up` pulse sampled at the reference edge delayed by four of the kit's delay cells, and every `dn` pulse at the delayed feedback edge, to be low over the whole window (a pulse under 0.93 ns always passes and one over 2.23 ns is always seen, over the kit's fast, typical and slow libraries); `lost_lock` holds until `clear_flags`. | The logic bench's cases `vi_stuck_far` (`lock` never sets again, `lost_lock` holds) and `drift_relock` (`lost_lock` still high after the relock, cleared by `clear_flags`) (row logic_bench); `make logic-synth` counts the eight delay cells. |
