@@ -28,31 +28,33 @@ port by port.
 
 Figures from the schematic (transistors with junction areas and estimated wire loads; no
 layout is drawn yet) and from the model, whose tables are fitted to schematic block runs at
-the same corner. They come from one `.ci/run` of commit 088718b in a fresh clone with an
+the same corner. They come from one `.ci/run` of commit d40c966 in a fresh clone with an
 empty HOME, whose `signoff run signoff/ferband.toml` ran every bench with a row at tt, ss
 and ff, with 20 mismatch samples at tt, and planted both faults (verdict SIGNOFF OPEN, exit
-0). The whole run took 2,221 s on eight cores, and its benches used 212 core-minutes of
-processor time, as `.ci/run` prints them. The commits after it change only documents, the
-pending list's reasons, a comment and the plots, and a `.ci/run` of 54666df in a fresh clone
-gave the same figures in 2,188 s and 215 core-minutes. Each row names its bench. Open rows are listed, with
-their reasons, in `signoff/pending`. Every row with a figure is met except model_agreement.
+0). The whole run took 2,820 s on eight cores, over the 35 minutes aimed at, and its benches
+used 259 core-minutes of processor time, as `.ci/run` prints them: the settling runs wait
+for the integral path's tail (76 to 94 cycles), and the model bench's event runs with the
+oscillator on vp and vi make its three corners, which the planted pump fault runs again,
+take 518 to 836 s. The commits after it change only documents and the plots. Each row
+names its bench. Open rows are listed, with their reasons, in `signoff/pending`. Every row
+with a figure is met; random_jitter and the three routed-logic rows have no bench yet.
 
 | row | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
 | band_low | ≤ 900 MHz | 734.92 | 665.77 | 837.57 | `vco_bands` (schematic) |
 | band_high | ≥ 1000 MHz | 1264.81 | 1151.41 | 1424.80 | `vco_bands` (schematic) |
 | band_overlap | ≥ 0.25 steps | 6.503 | 6.030 | 8.300 | `vco_bands` (schematic) |
-| static_phase_error | ±150 ps | 85.2 | 137.5 | 55.9 | `pfd_cp`, pump codes 3 and 7 (schematic) |
-| static_phase_error_mismatch | ±150 ps | −94.4 to 130.3 | | | `pfd_cp`, codes 3 and 7, 20 samples at tt (schematic) |
-| lock_typical | ≤ 50 ps | 20.69 | | | `loop`, settling run (schematic) |
-| lock | ≤ 50 ps | 20.69 | 39.35 | 4.05 | `loop`, settling run (schematic) |
-| det_jitter | ≤ 12 ps pp | 0.52 | 1.16 | 1.43 | `loop`, settling run (schematic) |
-| ref_spur | ≤ −35 dBc | −77.82 | −61.85 | −69.00 | `loop`, settling run (schematic) |
-| power | ≤ 16 mW | 9.624 | | | `loop`, settling run (schematic) |
-| model_agreement | ≤ 20 % | 225.05 (open) | 182.74 (open) | 566.99 (open) | `loop`: the model at the loop's band against the settling run |
-| bandwidth | 1.5 to 5 MHz | 4.522 | 4.917 | 4.496 | `model`, linear equations at the bands of 56.25, 60 and 62.5 MHz, the one nearest a limit |
-| phase_margin | ≥ 50° | 56.46 | 52.65 | 57.60 | `model`, the least of the three bands |
-| lock_time | ≤ 20 µs | 14.94 | 14.80 | 14.69 | `model`, chip model from reset, worst of three references |
+| static_phase_error | ±150 ps | 84.54 | 136.87 | 55.26 | `pfd_cp`, pump codes 3 and 4 (schematic) |
+| static_phase_error_mismatch | ±150 ps | −94.37 to 129.54 | | | `pfd_cp`, codes 3 and 4, 20 samples at tt (schematic) |
+| lock_typical | ≤ 50 ps | 18.83 | | | `loop`, settling run (schematic) |
+| lock | ≤ 50 ps | 18.83 | 40.77 | 5.66 | `loop`, settling run (schematic) |
+| det_jitter | ≤ 12 ps pp | 0.68 | 0.90 | 0.91 | `loop`, settling run (schematic) |
+| ref_spur | ≤ −35 dBc | −71.06 | −67.27 | −71.92 | `loop`, settling run (schematic) |
+| power | ≤ 16 mW | 9.562 | | | `loop`, settling run (schematic) |
+| model_agreement | ≤ 20 % | 6.37 | 4.50 | 4.03 | `loop`: the model at the loop's band against the settling run |
+| bandwidth | 1.5 to 5 MHz | 3.344 | 3.436 | 3.411 | `model`, the model's own closed-loop −3 dB (1 ns step) at the bands of 56.25, 60 and 62.5 MHz, the one nearest a limit |
+| phase_margin | ≥ 50° | 62.76 | 58.91 | 60.99 | `model`, the sampled linear equations, the least of the three bands |
+| lock_time | ≤ 20 µs | 14.762 | 14.247 | 14.336 | `model`, chip model from reset, worst of three references |
 | logic_bench | 0 failures | 0 | | | `logic`, 28 cases around the model (tt case table) |
 | logic_reset | 0 unknown bits | 0 | | | `logic`, Icarus reset test |
 
@@ -61,27 +63,35 @@ Figures that no row gates, from the same run:
 | figure | tt | ss | ff | bench |
 |---|---|---|---|---|
 | supply pushing, band nearest 960 MHz (`pushing_mhz_per_v`) | −396.57 MHz/V (band 12) | −604.34 (band 8) | −234.81 (band 24) | `vco_bands` (schematic) |
-| clk_out duty over the locked window (`duty_pct`) | 49.02 % | 49.13 % | 49.56 % | `loop` (schematic) |
-| high half less low half (`duty_error_ps`) | −20.51 ps | −18.04 ps | −9.09 ps | `loop` (schematic) |
-| first-cycle correction of the 1 ns step (`first_cycle_correction`) | 0.1315 | 0.1050 | 0.1468 | `loop` (schematic) |
-| the same predicted by the pump bench's event (`first_cycle_predicted`) | 0.1545 | 0.1410 | 0.1670 | `loop` (`pump_charge`'s functions, schematic) |
-| the model's first cycle (`model_first_cycle_correction`) | 0.1341 | 0.1206 | 0.1348 | `loop` (model) |
-| largest trace difference, model against transistors (`model_trace_error_pct`) | 10.89 % | 11.00 % | 9.74 % | `loop` (model and schematic) |
-| settling into 50 ps, transistors / model (cycles) | 11.44 / 37.20 | 11.55 / 32.66 | 6.14 / 40.93 | `loop` |
-| the model's own closed-loop −3 dB at 56.25 / 60 / 62.5 MHz (`bw_model_mhz_*`) | 3.43 / 3.27 / 2.95 MHz | 3.29 / 3.29 / 3.83 | 2.73 / 3.06 / 3.43 | `model` (model) |
-| lock flag after the offset settles (`lock_flag_latency_us_*`, the worst) | 7.72 µs | 7.97 µs | 7.93 µs | `model` (model) |
+| clk_out duty over the locked window (`duty_pct`) | 49.01 % | 49.14 % | 49.56 % | `loop` (schematic) |
+| high half less low half (`duty_error_ps`) | −20.53 ps | −18.01 ps | −9.15 ps | `loop` (schematic) |
+| first-cycle correction of the 1 ns step (`first_cycle_correction`) | 0.0754 | 0.0583 | 0.0923 | `loop` (schematic) |
+| the same predicted by the pump bench's event (`first_cycle_predicted`) | 0.1009 | 0.0926 | 0.1172 | `loop` (`pump_charge`'s functions, schematic) |
+| the model's first cycle (`model_first_cycle_correction`) | 0.1005 | 0.0878 | 0.1141 | `loop` (model) |
+| largest trace difference, model against transistors (`model_trace_error_pct`) | 3.66 % | 4.50 % | 4.03 % | `loop` (model and schematic) |
+| settling into 50 ps, transistors / model (cycles) | 19.72 / 20.97 | 20.09 / 19.43 | 25.64 / 25.99 | `loop` |
+| the settling run's length, the model's tail within 5 ps (cycles) | 91, 67 | 94, 70 | 76, 52 | `loop` |
+| the offset's drift across the measured window (`window_drift_ps`) | 1.36 ps | 0.98 ps | 1.22 ps | `loop` (schematic) |
+| closed-loop −3 dB at the loop's band: the transistors' sampled fit / the model's own (`fit_bw_mhz`, `model_bw_mhz`) | 3.047 / 2.986 MHz | 3.036 / 3.073 | 3.259 / 3.182 | `loop` (schematic and model) |
+| phase margin of the transistors' sampled fit (`fit_pm_deg`) | 61.11° | 56.88° | 59.82° | `loop` (schematic) |
+| the model's own −3 dB at 56.25 / 60 / 62.5 MHz (`bw_mhz_*`) | 3.344 / 2.863 / 2.823 MHz | 3.094 / 2.975 / 3.436 | 3.359 / 3.087 / 3.411 | `model` (model) |
+| the sampled linear equations' −3 dB at the same (`bw_linear_mhz_*`) | 4.331 / 3.678 / 3.688 MHz | 4.004 / 3.853 / 4.460 | 4.403 / 3.770 / 4.300 | `model` (model) |
+| lock flag after the offset settles (`lock_flag_latency_us_*`, the worst) | 7.89 µs | 8.39 µs | 8.27 µs | `model` (model) |
 | static phase error at pump code 8, vmid (`phase_error_c8_mid_ps`) | 19.4 ps | 29.4 ps | 6.4 ps | `pfd_cp` (schematic) |
 
-The model's pumps take their gains over offsets of 0.1 to 0.5 ns, where the charge per event
-grows faster than over 0.5 to 1 ns; the linear equations of the rows use the same gains.
-The model follows the transistors' phase step within 9.7 to 11.0 % of the step, but takes
-three to seven times as long to settle into 50 ps, so model_agreement, which takes the
-larger of the two differences, is missed. The review found the cause (R23 in
-`docs/design-review.md`): the model's pumps drop the charge that an event carries at zero
-offset and miss the oscillator's load on vp (`docs/notes/036-model-against-transistors.md`,
-pending `r23_pump_charge_per_event`). With the matched pump the transistors settle sooner
-and the gap grew from 85 to 115 % to 183 to 567 % (`docs/notes/038-cp-up-down-match.md`).
-The logic and its bench are in `docs/logic.md`, the model in `docs/model.md`. Both planted faults are
+The model's pumps deliver the charge per event that the model bench measures against the
+detector's offset, from 0 to ±2 ns with its intercept kept, in one run of events with the
+oscillator on vp and vi, run in the order that a settling loop meets them
+(`docs/notes/041-model-charge-per-event.md`, `docs/notes/044-model-agreement-event-order.md`).
+It follows the transistors' phase step within 3.7 to 4.5 % of the step and settles into
+50 ps within 6.4 % of their settling, so model_agreement is met at every corner. The
+bandwidth row is the model's own closed-loop −3 dB from a 1 ns step, which the transistors'
+sampled fit at the loop's band matches within 2.6 %; the sampled linear equations
+(`ferband_meas/sampled_loop.py`) read 21 to 30 % higher, because they take the charge's
+slope over ±200 ps, where it rises faster than over a step's larger offsets (note 044). A
+proportional event carries 11 to 32 % more charge after one of its own sign, so the model
+takes runs of one sign and the pump table alternating events; one pump model of both is
+pending (`r24_event_order`). The logic and its bench are in `docs/logic.md`, the model in `docs/model.md`. Both planted faults are
 caught in the run: the band search's comparison inverted (logic_bench fails), and the two
 pump mirrors of the bias cell drawn with each other's finger counts (phase_margin falls to
 about 20°).
@@ -91,17 +101,17 @@ their own runs, as their headers state them):
 
 | bench | where it runs | cost |
 |---|---|---|
-| `loop` | CI, tt/ss/ff | 24 to 32 minutes a corner: a settling run of 95,000 to 115,000 points (911 to 1,217 s), about 3 minutes of first-cycle prediction, and 108 to 133 s of the model's block runs at the loop's band |
-| `model` | CI, tt/ss/ff | 264 to 361 s a corner: three oscillator transients, one event run of eight events a code pair, DC points, and about 5 s of model runs |
+| `loop` | CI, tt/ss/ff | 27 to 32 minutes a corner: the model's block runs at the loop's band and its 300-cycle step (276 to 365 s), a settling run of 76 to 94 cycles, 89,848 to 100,261 points (862 to 1,025 s), and about 3 minutes of first-cycle prediction |
+| `model` | CI, tt/ss/ff | 518 to 836 s a corner: three oscillator transients, one run of 15 events with the oscillator on vp and vi a code pair (two or three pairs, 334 to 603 s), DC points, and the model's runs |
 | `logic` | CI, once | 153 s of Icarus: 28 cases and the reset test |
-| faults | CI | two faults: the logic bench once, the model bench at three corners; 324 s |
+| faults | CI | two faults: the logic bench once, the model bench at three corners; 810 s |
 | `vi_mon` | `make blocks` | about 1 core-minute a corner |
 | `pb_noise` | `make blocks` | about 3 core-minutes a corner: `.noise` at the operating point and two 300 ns oscillator transients |
 | `vco_drift` | `make blocks` | 19 to 23 minutes a corner: power-up through the bias filter's bypass to the search's first count, 2.7 µs |
 | `make bist` | outside CI | about 35 s of Icarus for a whole self-test (1.19 ms simulated) |
 | `vco_bands` | CI, tt/ss/ff | 12.6 to 17 minutes a corner; the supply pushing adds about 1.3 of them; 16.7 minutes at slow MOS, −40 °C, where every small-signal deck is retried with a shunt |
 | `pfd_cp` | CI, tt/ss/ff and 20 samples at tt | about 3.3 minutes a run, 8 transients; 76 core-minutes in all |
-| `pump_charge` | `make pump-table`, `make blocks` | 9 to 10 core-minutes a corner |
+| `pump_charge` | `make pump-table`, `make blocks` | 976 to 1,232 s a corner (16 to 21 core-minutes): five sweeps with the oscillator on vp and vi |
 | `pushing_split`, `buf_duty` | `make blocks` | 4.5 to 6, and about 10.5 core-minutes a corner |
 | `make crossings` | outside CI | about 51 core-minutes for the band bench at five crossings (measured while slow and cold still stopped early), about 28 for the five block decks |
 
@@ -167,7 +177,11 @@ and parked charge on the output branch. Each pump now holds that branch at its d
 disabled (`docs/notes/035-cp-charge-parked-while-disabled.md`): the first event carries
 100.86 fC into vp and 14.68 fC into vi against 101.60 and 14.89 fC for a later one
 (`pump_charge` at tt, working tree of 2026-12-23 on 742064f, codes 4 and 11, schematic).
-Those figures are of the pump before its up and down were matched.
+Those figures are of the pump before its up and down were matched. The pump bench's sweep
+now runs with the oscillator on vp and vi at the loop's band, events one reference cycle
+apart at 0 and ±20 ps to ±2 ns, and prints each pump's small-signal slope over ±200 ps with
+its charge at zero offset, R_P, vp's decay and C_I from the same events (note 043; R_P
+24.58/26.99/22.08 kΩ, τ_P 18.89/21.59/16.88 ns, C_I 7.394/8.027/6.859 pF at tt/ss/ff).
 
 The proportional pump's up and down currents were matched in its events. Its DC currents
 were already within 2.4 % at tt, but during an up event the up cascodes ran in triode as the
@@ -184,17 +198,20 @@ schematic; pending `r25_cp_match_ss`). The spur fell by 6 to 20 dB, and the lock
 the static phase error rose (rows above; note 038).
 
 The pump currents come from the chip's table by band[4:2], `rtl/pump_table.svh`, the
-register block's reset values, generated by `benches/pump_table.py` from the band bench's
-K_I and K_P at every fourth band and the pump bench's steady events at tt, ss and ff (runs
-of the working tree of 2026-12-23 on ef41575, schematic), before the pump was matched, so
-it is to be regenerated on the matched pump's charges (pending `r24_one_bandwidth` and
-`r25_pump_mean`). On the loop's linear equations
-(`ferband_meas/pll_linear.py`) every entry places the closed-loop −3 dB between 2.23 and
-3.53 MHz with 56° or more of phase margin at both its bands at every corner, near 3 MHz at
-tt, with the pumps' gains over 0.1 to 2 ns. The model bench, which takes the gains over 0.1
-to 0.5 ns, reads the bandwidth higher (rows bandwidth and phase_margin above). The integral code is 3 or more: at code 2 the static phase error reached
-−140.2 ps over the 20 mismatch samples (`pfd_cp` at tt with proportional code 4, working tree of 2026-12-23 on ef41575) and
-+151.5 ps at fast MOS, 1.26 V, 125 °C (`make crossings`), against ±150 ps.
+register block's reset values, generated by `benches/pump_table.py` (`make pump-table`) from
+the band bench's K_I and K_P at every fourth band and the pump bench's charge per event with
+the oscillator on vp and vi at tt, ss and ff (runs of the working tree of 2026-12-24 on
+285d6c3, schematic; `docs/notes/043-pump-table-recentred.md`). On the sampled loop each
+entry holds the predicted closed-loop −3 dB in 1.8 to 4.0 MHz (4.2 MHz less 5 % for the
+prediction's error) with 55° or more at its bands that can lock at each corner, the widest
+at tt: codes 3/4, 3/5, 3/6, 3/7, 4/9, 5/10, 6/11 and 5/13 (integral/proportional), 2.94 to
+3.97 MHz predicted. Entry 0 (bands 0–3, which lock only at ss) reaches 54.4°, under the
+aim of 55° and over the specification's 50° (pending `pump_table_entry0_margin`). At the
+loop bench's bands the transistors' sampled fit reads 3.05, 3.04 and 3.26 MHz (tt/ss/ff),
+against predictions of 3.19, 3.52 and 3.69 MHz. The integral code is 3 or more: at code 2
+the static phase error reached −140.2 ps over the 20 mismatch samples (`pfd_cp` at tt
+with proportional code 4, working tree of 2026-12-23 on ef41575) and +151.5 ps at fast
+MOS, 1.26 V, 125 °C (`make crossings`), against ±150 ps.
 
 The detector (`pfd`) is built of static latches, so every node has a DC path and the
 whole PLL has an operating point. Its reset pulse is 168 ps at tt, 242 ps at ss and 119 ps
@@ -204,32 +221,32 @@ by `.ic`.
 
 The closed loop locks on transistors at tt, ss and ff. Each of its runs starts from the
 operating point with vi at the preset. Two free runs of 200 ns trim vi and time the
-feedback edges, and the settling run then applies the 1 ns phase step and runs 100
-reference cycles at one fixed step of 20 ps (about 50 points a cycle). The offset settles
-inside 50 ps after cycle 12, 12 and 7 of 100 (tt/ss/ff), and every loop row is read over
-the last 20 cycles of that run. It ran at band 13, 7 and 23 with the table's codes
-(integral 4, 3 and 4; proportional 11, 8 and 15), K_I 287.2, 309.7 and 268.2 MHz/V and
-K_P 86.9, 88.8 and 78.0 MHz/V (loop bench, at the preset vi and at vref). The settling runs
-took 1,146 s (tt, 109,240 points), 911 s (ss, 95,366) and 1,217 s (ff, 114,657), and the
-first-cycle prediction about 3 minutes a corner. The top level now holds the vi comparators
-(`vi_mon`), so the power row includes them. clk_out's duty error comes from the
-core's single-ended even harmonic, which the buffer slices on one side, not from the buffer's
-thresholds or the serializer load (block bench `buf_duty`, `docs/notes/027-vco-buf-duty.md`).
-The lock transient at tt is `docs/plots/lock-transient.png`, drawn from this run's trace
-by `make plots`.
+feedback edges. The model's step at the loop's band and codes then sizes the settling run
+(`docs/notes/042-loop-settling-run.md`): the later of 1.5 times its settling into 50 ps and
+the cycle from which it stays within 5 ps of its final offset, then the 20 measured cycles
+and 4 more, 40 to 100 cycles. The settling run applies the 1 ns phase step at one fixed
+step of 20 ps (about 50 points a cycle), and the bench fails unless 20 settled cycles end
+it. It ran 91, 94 and 76 cycles (tt/ss/ff); the offset settled inside 50 ps after cycle
+20, 21 and 26, and every loop row is read over the last 20 cycles, across which the offset
+drifted 1.36, 0.98 and 1.22 ps. It ran at band 13, 7 and 23 with the table's codes
+(integral 3, 3 and 5; proportional 7, 5 and 10), K_I 287.2, 309.7 and 268.2 MHz/V and K_P
+86.9, 88.8 and 78.0 MHz/V (loop bench, at the preset vi and at vref). The trace reads vi and
+vp as means over the last four oscillator periods before each reference edge. The top
+level holds the vi comparators (`vi_mon`), so the power row includes them. clk_out's duty
+error comes from the core's single-ended even harmonic, which the buffer slices on one
+side, not from the buffer's thresholds or the serializer load (block bench `buf_duty`,
+`docs/notes/027-vco-buf-duty.md`). The lock transient at tt is
+`docs/plots/lock-transient.png`, drawn from this run's trace by `make plots`.
 
 Jitter and the spur are checked at 200 points a cycle by `make loop-locked`, which adds a
 locked run at 5 ps started in lock from the settling run, with the trapezoidal shift of the
 oscillator taken out, and keeps its 20-cycle window only if the offset drifts less than
-1 ps across it. At tt (commit 45cb541, pump codes 4 and 8, schematic) it led in over 40
-cycles, drifted 0.79 ps, and read a TIE of 0.87 ps pp, a spur of −61.30 dBc and a largest
-offset of 0.60 ps. At ss (commit 37c42c7) the offset still drifted 1.76 ps across the
-window, so it was not kept (TIE 1.52 ps pp, spur −57.36 dBc), and at ff no run has
-finished (pending as `r3_locked_run`, `docs/notes/023-loop-from-operating-point.md`). At
-tt with the table's codes (integral 4, proportional 11; tree of 372066c) the offset drifted
-1.50 ps across the window, so it was not kept (TIE 1.41 ps pp, spur −56.87 dBc, largest
-offset 1.89 ps, duty 49.06 %); it has not been run at ss or ff at those codes, nor at all
-with the filtered oscillator bias and the matched pump.
+1 ps across it. At the re-centred table (tree of c38c567, schematic, 40 lead cycles) it
+kept its window at ff (drift −0.77 ps, lock error 3.92 ps, TIE 0.49 ps pp, spur
+−70.90 dBc) but not at tt (drift −2.61 ps; 20.52 ps, 0.51 ps pp, −72.85 dBc) nor at ss
+(−1.95 ps; 41.84 ps, 0.77 ps pp, −66.93 dBc). Those runs started from settling runs of
+62 to 70 cycles, sized before the window waited for the integral tail (pending
+`r3_locked_run`, `docs/notes/023-loop-from-operating-point.md`).
 
 The fallback that the specification allows where a corner's transistor loop runs over 30
 minutes is ready as `make loop-behavioural`: the same settling run with a behavioural
@@ -299,8 +316,8 @@ off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pendin
 |---|---|
 | `xschem/` | leaf cells: `vco_core`, `vco_buf`, `tspc_div2`, `pfd`, `cp`, `loop_filter`, `bias`, `vi_mon` |
 | `spice/` | levels above the leaf cells: `div16.spice`, `ferband.spice` |
-| `benches/` | ngspice decks and the command benches `loop.py`, `vco_bands.py` and `model.py`; `blocks/` holds block benches, `behavioural/` the fallback settling bench with its bench-only behavioural oscillator and divider, `logic/` the logic's bench and reset test, `model/` the model's test benches |
-| `ferband_meas/` | measurement code (edges, TIE, lock error, spur, power, duty, pump events, phase noise from a noise density and a gain, raw files, logs, fits) and the loop's linear equations with the pump table's choice, tested in `tests/` |
+| `benches/` | ngspice decks and the command benches `loop.py`, `vco_bands.py` and `model.py`, with `pll.py`, the PLL's deck, presets and pump codes that the loop, pump and model benches share; `blocks/` holds block benches, `behavioural/` the fallback settling bench with its bench-only behavioural oscillator and divider, `logic/` the logic's bench and reset test, `model/` the model's test benches |
+| `ferband_meas/` | measurement code (edges, TIE, lock error, spur, power, duty, pump events, phase noise from a noise density and a gain, raw files, logs, fits) and the loop's equations, continuous and sampled (`sampled_loop.py`, with the fit of a step trace), with the pump table's choice, tested in `tests/` |
 | `rtl/` | the logic, one module a file with `ferband_logic` on top (`docs/logic.md`); `pump_table.svh`, the pump-current table by band, the register block's reset values (generated by `benches/pump_table.py`) |
 | `model/` | the real-number model of the loop around the logic (`docs/model.md`); its benches are in `benches/model/`, its runner `benches/model_sim.py`, the model bench `benches/model.py` |
 | `mk/` | make rules of the logic, the model and the model bench, included by the Makefile |
