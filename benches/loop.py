@@ -23,7 +23,6 @@
 # points and run_s.
 
 import argparse
-import inspect
 import math
 import sys
 import time
@@ -120,29 +119,18 @@ def check_settled(offsets):
     return settle_cycle
 
 
-def pumps_at(env, codes, band, vi):
-    """The model's pumps at the loop's codes, at its band and preset vi where pump_fit takes them.
-
-    Returns the fit and the table's comments on it (table_from describes the events itself
-    where they carry the oscillator).
-    """
-    parameters = inspect.signature(model_fit.pump_fit).parameters
-    if "band" in parameters and "vi" in parameters:
-        return model_fit.pump_fit(env, codes[0], codes[1], band=band, vi=vi), []
-    return model_fit.pump_fit(env, *codes), [f"Pumps from steady events at codes {codes[0]}/{codes[1]} (filter only)."]
-
-
 def model_table(env, band, codes, vi):
     """The model's table at the loop's band and codes from the model bench's block runs, and its preset vi."""
     started = time.monotonic()
     bias = model_fit.bias_fit(env)
     at_vmid, _ = model_fit.search_frequencies(env, "loop_model_vmid", {0, 31, band}, bias.vref)
     curves, _ = model_fit.curve_fit(env, "loop_model_curve", {band}, bias.vref)
-    pumps, pumps_comments = pumps_at(env, codes, band, vi)
+    # the pumps at the loop's codes, with the oscillator on vp and vi at its band and preset vi
+    pumps = model_fit.pump_fit(env, codes[0], codes[1], band, vi)
     droop = model_fit.droop_fit(env, [codes])
     t_reset = model_fit.reset_fit(env)
     comments = [f"Ferband model table, corner {env.corner}: benches/loop.py (bench loop) at its band {band}, "
-                "schematic."] + pumps_comments
+                "schematic."]
     table, _ = model_fit.table_from(env.corner, env.vdd, bias, at_vmid, curves, [pumps], droop, t_reset, comments)
     model_sim.write_table(table, env.folder / f"loop_model_table_{env.corner}.txt")
     vi0 = fits.level_for(table.vi_level, table.f[band], F_TARGET)
