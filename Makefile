@@ -4,13 +4,15 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 PYTHON ?= python3
 CONFIG := signoff/ferband.toml
+VCO_CONFIG := signoff/vco.toml
+VCO_CORNERS := tt ss ff cold_wcs hot_bcs
 CORNERS := tt ss ff
 CORNER ?= tt
 CELLS := vco_core vco_buf tspc_div2 pfd cp loop_filter bias vi_mon
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 BLOCK_BENCHES := bias_zout lf_switch div_range bank_bit cp_droop loop_gain vco_drift pump_charge pushing_split buf_duty vi_mon pb_noise
 
-.PHONY: all netlist pump-table loop loop-locked loop-behavioural bands pfd-cp blocks crossings test check plots budget layout datasheet corner-ok
+.PHONY: all netlist layout core pump-table loop loop-locked loop-behavioural bands pfd-cp blocks crossings test check plots budget datasheet corner-ok
 all: netlist
 
 # Leaf cells: xschem to SPICE
@@ -22,6 +24,21 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 	@cd xschem && xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory' -o ../build/netlist $*.sch >/dev/null 2>../build/netlist/$*.log
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt; see build/netlist/$*.log"; exit 1; }
 	@! grep -n 'IS MISSING' $@ || { echo "netlist of $* has missing symbols"; exit 1; }
+
+# Layout: the oscillator core drawn by its Magic script (build/layout/vco_core.mag and the
+# generated device cells beside it), written to GDS with EXTBlock added (layout/extblock.py)
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT_DIR := build/layout
+layout: $(LAYOUT_DIR)/vco_core.gds
+
+$(LAYOUT_DIR)/vco_core.gds: layout/vco_core.tcl layout/extblock.py
+	@rm -rf $(LAYOUT_DIR) && mkdir -p $(LAYOUT_DIR)
+	@echo "layout vco_core"
+	@LAYOUT_DIR=$(abspath $(LAYOUT_DIR)) magic -dnull -noconsole -rcfile $(MAGICRC) layout/vco_core.tcl \
+	    < /dev/null > $(LAYOUT_DIR)/magic.log 2>&1 || { echo "magic failed; see $(LAYOUT_DIR)/magic.log"; exit 1; }
+	@! grep -n 'Error' $(LAYOUT_DIR)/magic.log || { echo "the layout script failed; see $(LAYOUT_DIR)/magic.log"; rm -f $@; exit 1; }
+	@test -s $(LAYOUT_DIR)/vco_core.gds || { echo "no GDS written; see $(LAYOUT_DIR)/magic.log"; exit 1; }
+	@$(PYTHON) layout/extblock.py $(LAYOUT_DIR)/vco_core.gds $(LAYOUT_DIR)/vco_core.gds
 
 # Benches at one corner
 corner-ok:
@@ -45,6 +62,11 @@ pfd-cp: corner-ok netlist
 blocks: corner-ok netlist
 	@for bench in $(BLOCK_BENCHES); do signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; done
 
+# The drawn core alone on its extracted netlist (rows core_top_band, core_bottom_band)
+core: netlist layout
+	@case " $(VCO_CORNERS) " in *" $(CORNER) "*) ;; *) echo "unknown corner '$(CORNER)'; corners: $(VCO_CORNERS)"; exit 2;; esac
+	signoff sim $(VCO_CONFIG) vco_core_top vco_core_bottom --corner $(CORNER) -j 2 --out build/signoff/core_$(CORNER)
+
 # The band bench and the block decks at the crossings: slow and cold, fast and hot at low
 # supply, passives against transistors (outside CI; notes 026 and 028)
 crossings: netlist
@@ -66,12 +88,13 @@ plots:
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: netlist test
+check: netlist layout test
 	signoff validate $(CONFIG)
+	signoff validate $(VCO_CONFIG)
 
 # Logic, model and their benches (mk/*.mk)
 include $(wildcard mk/*.mk)
 
 # Later parts
-budget layout datasheet:
+budget datasheet:
 	@echo "make $@: not built yet"; exit 1

@@ -3,8 +3,8 @@
 #   open_loop    the loop broken at the pair's gates: loop gain G at the zero-phase frequency
 #   filter_at    the half-circuit filter read port by port: C1, C2, Cp, R1_eff, R2_eff, gm
 # Both copy the netlist's vco_core under another name and add test elements inside it. They
-# rely on the core's own names: the pair XMN1 (gate gp, drain outn) and XMN2 (gn, outp), and
-# the nodes outp, outn, gp, gn, cm.
+# rely on the core's own nets: the pair (gate gp, drain outn; gate gn, drain outp), found by
+# its wiring in the schematic or the extracted netlist, and the nodes outp, outn, gp, gn, cm.
 # Either can run with a candidate transconductor (a Transconductor: a subcircuit with ports
 # vdd vss outp outn gp gn pb) in place of the product's XMN1, XMN2, XMSP and XMSN, broken
 # and read the same way; supply_current gives the core's supply current with either.
@@ -17,7 +17,7 @@ from pathlib import Path
 from benches import oscillator, spicerun
 from ferband_meas import rcosc
 
-PAIR = {"XMN1": ("gp", "tp", "outn", "cpn"), "XMN2": ("gn", "tn", "outp", "cpp")}
+PAIR_BY_GATE = {"gp": ("tp", "outn", "cpn"), "gn": ("tn", "outp", "cpp")}    # gate: test node, drain, drain's copy
 SWEEP_POINTS = 400                 # points a decade of the open-loop sweep
 BIG_C = 1.0                        # F: an AC short that leaves the operating point alone
 BIG_L = 1e3                        # H: a DC short that leaves the AC alone
@@ -90,15 +90,23 @@ def variant(subckt, name, ports, lines, replace=None):
 
 
 def broken_pair(line):
-    """The pair's gates moved to the test nodes; a replica of each device keeps the load on g."""
+    """The pair's gates moved to the test nodes; a replica of each device keeps the load on g.
+
+    A pair device is found by its wiring, not its name, so that the extracted core (one
+    device a finger, drain and source in either order) is broken the same way: an NMOS
+    whose gate is gp or gn and whose drain or source is the other side's out.
+    """
     words = line.split()
-    if not words or words[0].upper() not in PAIR:
+    if len(words) < 6 or not words[0].upper().startswith("X") or words[5] != "sg13_lv_nmos":
         return [line]
-    gate, test, drain, copy = PAIR[words[0].upper()]
-    if words[1] != drain or words[2] != gate:
-        raise spicerun.SimulationError(f"vco_core: {words[0]} is not wired {drain} {gate} as expected")
-    replica = [words[0] + "R", copy, gate] + words[3:]
-    return [" ".join([words[0], drain, test] + words[3:]), " ".join(replica)]
+    gate = words[2]
+    if gate not in PAIR_BY_GATE:
+        return [line]
+    test, drain, copy = PAIR_BY_GATE[gate]
+    if drain not in (words[1], words[3]):
+        raise spicerun.SimulationError(f"vco_core: {words[0]} has its gate on {gate} but neither end on {drain}")
+    replica = [words[0] + "R"] + [copy if word == drain else word for word in words[1:4]] + words[4:]
+    return [" ".join([words[0], words[1], test] + words[3:]), " ".join(replica)]
 
 
 def sources(vdd, band, vi, vp):
