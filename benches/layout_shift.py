@@ -10,8 +10,13 @@
 #   schematic    the xschem netlist, with its estimated wire loads (cparasitic)
 #   extracted    Magic's netlist: its devices and its wiring capacitors
 #   wiring       the schematic's devices with the extracted wiring in place of the estimates
-#   bare         the schematic's devices alone
+#   bare         the schematic's devices alone (left out, and the schematic stands in, where
+#                the schematic carries no estimated wire loads)
 #   devices      the extracted devices alone
+# On the wiring core, a capacitor at a joint between two segments of a drawn resistor, a net
+# that the schematic lacks, is put on the segments' nearer end; a capacitor on any other
+# net that the schematic lacks, with no path to ground, leaves the wiring core out and fails
+# the run.
 # The predicted shift is the Cp equation's: the schematic's filter with the extracted
 # wiring added and the estimates taken out, each capacitance at g and out split by the net at
 # its other end (R6). The wiring part is the equation's frequency on the wiring core against
@@ -45,6 +50,14 @@ OUT = ROOT / "build" / "layout_shift"
 CELL = "vco_core"
 NODES = ("gp", "gn", "outp", "outn", "cm")      # the nets that core_ac and the band bench probe
 VARIANTS = ("schematic", "extracted", "wiring", "bare", "devices")
+RESISTORS = ("rppd", "rhigh", "rsil")
+OTHERS_SHOWN = 12                                # nets named in the split's other part
+# Every run of every core uses KLU. With Sparse, the extracted core's 3,386 wiring
+# capacitors (a trial extraction) cost 0.7 s a time point against 20 ms with KLU (tt, 4 ns,
+# 231 points: 171 s against 3.5 s, the same outputs within 71 uV), and one operating point
+# and AC point of the filter read ran over 12 minutes. On the schematic core KLU and Sparse
+# read C1 and Cp 0.4 fF apart (0.06 %), so the five cores are read with one solver.
+SOLVER = ".option klu"
 
 
 class ReportError(RuntimeError):
@@ -58,6 +71,7 @@ class Cores:
     wiring: dict         # extracted wiring capacitance by net pair
     estimates: dict      # the schematic's estimated wire loads by net pair
     nets: set
+    problems: list       # cores that could not be built
 
 
 def joined(block):
@@ -89,6 +103,55 @@ def is_wire(line):
     return bool(words) and words[0][0] in "cC"
 
 
+def nearest_ends(lines, known, wanted):
+    """{net: the schematic net nearest to it along the drawn resistors' segments} for the wanted nets.
+
+    Segments are kit resistor calls (rppd, rhigh, rsil) between two nets; nearest is the
+    fewest segments, the first found on a tie.
+    """
+    links = {}
+    for line in lines:
+        words = line.split()
+        if len(words) > 4 and words[0][0] in "xX" and any(word.lower() in RESISTORS for word in words[3:5]):
+            a, b = words[1], words[2]
+            links.setdefault(a, []).append(b)
+            links.setdefault(b, []).append(a)
+    found = {}
+    for net in sorted(wanted):
+        seen, frontier = {net}, [net]
+        while frontier and net not in found:
+            following = []
+            for node in frontier:
+                for other in links.get(node, []):
+                    if other in known:
+                        found[net] = other
+                        break
+                    if other not in seen:
+                        seen.add(other)
+                        following.append(other)
+                if net in found:
+                    break
+            frontier = following
+    return found
+
+
+def lumped(lines, joints):
+    """(farads moved, the capacitor lines with each joint renamed to its end); one that ends on one net goes."""
+    moved, kept = 0.0, []
+    for line in lines:
+        words = line.split()
+        if words[1] in joints or words[2] in joints:
+            a, b = joints.get(words[1], words[1]), joints.get(words[2], words[2])
+            value = extracted.number(words[3], line)
+            moved += value
+            if a == b:
+                continue
+            words[1:3] = [a, b]
+            line = " ".join(words)
+        kept.append(line)
+    return moved, kept
+
+
 def build_cores(schematic_path, extracted_path):
     """The five cores from the schematic and extracted netlists (see the head of this file)."""
     schematic_caps = extracted.read(schematic_path, CELL)
@@ -107,15 +170,18 @@ def build_cores(schematic_path, extracted_path):
     wires = [line for line in body_e if is_wire(line)]
     if not wires:
         raise ReportError(f"{extracted_path}: no wiring capacitor")
-    # Nets of the wiring that the schematic lacks (floating metal) keep their DC path to ground.
+    # Nets of the wiring that the schematic lacks: the joints between the segments of a drawn
+    # resistor go to the segments' nearer end on a schematic net; floating metal keeps its
+    # DC path to ground.
     wire_nets = {capacitor_net for capacitor in extracted_caps.of_kind("wire")
                  for capacitor_net in (capacitor.a, capacitor.b)}
     foreign = wire_nets - schematic_caps.nets - {"0"}
-    paths = [line for line in body_e if line[:1] in "rR" and set(line.split()[1:3]) & foreign]
-    stranded = sorted(foreign - {net for line in paths for net in line.split()[1:3]})
-    if stranded:
-        raise ReportError(f"{extracted_path}: the wiring reaches nets that the schematic lacks and that have no "
-                          f"path to ground: {', '.join(stranded[:5])}")
+    joints = nearest_ends(body_e, schematic_caps.nets, foreign)
+    paths = [line for line in body_e if line[:1] in "rR" and set(line.split()[1:3]) & (foreign - set(joints))]
+    stranded = sorted(foreign - set(joints) - {net for line in paths for net in line.split()[1:3]})
+    moved, wires = lumped(wires, joints)
+    print(f"layout_shift: {len(joints)} joints of drawn resistors carry {moved * 1e15:.3f} fF of wiring, "
+          "put on the nearer end of each resistor for the wiring core", flush=True)
     head, tail = schematic_lines[0], schematic_lines[-1]
     texts = {
         "schematic": "\n".join(schematic_lines),
@@ -124,8 +190,18 @@ def build_cores(schematic_path, extracted_path):
         "bare": "\n".join([head, *bare, tail]),
         "devices": "\n".join([extracted_lines[0], *[line for line in body_e if not is_wire(line)], extracted_lines[-1]]),
     }
+    problems = []
+    if not any(is_estimate(line) for line in body_s):
+        del texts["bare"]             # the same as the schematic, which stands in for it
+    if stranded:
+        # Device nets that Magic named by place: the extraction does not match the schematic, so
+        # its wiring cannot be put on the schematic's devices. The other cores still run.
+        del texts["wiring"]
+        problems.append(f"no wiring core: the extracted wiring reaches {len(stranded)} nets that the schematic "
+                        f"lacks and that have no path to ground ({', '.join(stranded[:3])}, ...): "
+                        "the extraction does not match the schematic")
     return Cores(texts, extracted.pairs(extracted_caps.of_kind("wire")),
-                 extracted.pairs(schematic_caps.of_kind("estimate")), extracted_caps.nets)
+                 extracted.pairs(schematic_caps.of_kind("estimate")), extracted_caps.nets, problems)
 
 
 def print_split(cores):
@@ -141,7 +217,11 @@ def print_split(cores):
             print(f"wire_{node}_{label}_ff = {value * 1e15:.3f}")
         print(f"wire_{node}_other_ff = {sum(split.other.values()) * 1e15:.3f}")
         print(f"wire_{node}_total_ff = {split.total * 1e15:.3f}")
-        others = ", ".join(f"{net} {value * 1e15:.3f}" for net, value in sorted(split.other.items(), key=lambda item: -item[1]))
+        ranked = sorted(split.other.items(), key=lambda item: -item[1])
+        others = ", ".join(f"{net} {value * 1e15:.3f}" for net, value in ranked[:OTHERS_SHOWN])
+        if len(ranked) > OTHERS_SHOWN:
+            rest = sum(value for _, value in ranked[OTHERS_SHOWN:])
+            others += f" and {len(ranked) - OTHERS_SHOWN} more nets, {rest * 1e15:.3f} in all"
         print(f"  {node}: other nets (fF): {others or 'none'}")
         estimate = extracted.split(cores.estimates, node)
         print(f"estimate_{node}_ff = {sum(estimate.values()) * 1e15:.3f}")
@@ -191,10 +271,10 @@ def environments(corner, config, cores, out):
     bench = crossings.bench_settings(config, "vco_bands")
     others = [crossings.schematic_text(config, cell) for cell in bench["cell"] if cell != CELL]
     found = {}
-    for variant in VARIANTS:
+    for variant in cores.texts:
         netlist = folder / f"cells_{variant}.spice"
         netlist.write_text("\n".join([f"* The cells of the band bench, {CELL} as the {variant} core", *others,
-                                      cores.texts[variant], ""]))
+                                      cores.texts[variant], SOLVER, ""]))
         found[variant] = spicerun.Environment(header, netlist, folder, corner["name"], float(corner["vdd"]))
     found["schematic"].write_spiceinit()
     return found
@@ -257,7 +337,9 @@ def main(argv=None):
     scales = {corner["name"]: estimate_scale(corner) for corner in corners}
     print("estimate_scale: " + ", ".join(f"{name} {value:g}" for name, value in scales.items()), flush=True)
 
-    failures = []
+    failures = list(cores.problems)
+    for problem in cores.problems:
+        print(f"layout_shift: {problem}", flush=True)
     # Transients: the schematic and the extracted core at each corner
     with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
         runs = {(name, variant): pool.submit(attempt, run_transient, envs[name][variant], variant)
@@ -278,7 +360,7 @@ def main(argv=None):
                 continue
             for band in BANDS:
                 frequency = measured[name, "schematic"][band]
-                for variant in VARIANTS:
+                for variant in cores.texts:
                     reads[name, band, variant] = pool.submit(attempt, read_filter, envs[name][variant], variant, band,
                                                              frequency)
     filters = {}
@@ -294,18 +376,19 @@ def main(argv=None):
     for name in names:
         for band in BANDS:
             wanted = [(name, "schematic"), (name, "extracted")]
-            keys = [(name, band, variant) for variant in VARIANTS]
+            keys = [(name, band, variant) for variant in cores.texts]
             if not all(key in measured for key in wanted) or not all(key in filters for key in keys):
                 failures.append(f"{name} band {band}: no row (a run above failed)")
                 continue
             f_s, f_e = measured[name, "schematic"][band], measured[name, "extracted"][band]
             estimates = scaled(cores.estimates, scales[name])
-            equation = {variant: rcosc.frequency(filters[name, band, variant]) for variant in VARIANTS}
+            equation = {variant: rcosc.frequency(filters[name, band, variant]) for variant in cores.texts}
+            equation.setdefault("bare", equation["schematic"])
             row = {
                 "corner": name, "band": band, "f_schematic": f_s / 1e6, "f_extracted": f_e / 1e6,
                 "measured": percent(f_s, f_e),
                 "predicted": extracted.predicted_shift_pct(filters[name, band, "schematic"], cores.wiring, estimates),
-                "wiring": percent(equation["schematic"], equation["wiring"]),
+                "wiring": percent(equation["schematic"], equation["wiring"]) if "wiring" in equation else None,
                 "devices": percent(equation["bare"], equation["devices"]),
                 "filter": percent(equation["schematic"], equation["extracted"]),
                 "equation_error": percent(f_s, equation["schematic"]),
@@ -313,11 +396,11 @@ def main(argv=None):
             rows.append(row)
             tag = f"{name}_c{band:02d}"
             for label, value in row.items():
-                if label not in ("corner", "band"):
+                if label not in ("corner", "band") and value is not None:
                     unit = "mhz" if label.startswith("f_") else "pct"
                     print(f"{label}_{unit}_{tag} = {value:.3f}")
             schematic_filter = filters[name, band, "schematic"]
-            for variant in VARIANTS:
+            for variant in cores.texts:
                 one = filters[name, band, variant]
                 print(f"  {tag} {variant:9s}: C1 {one.c1 * 1e15:7.2f} fF, C2 {one.c2 * 1e15:7.2f} fF, "
                       f"Cp {one.cp * 1e15:7.2f} fF, R1 {one.r1:6.1f} ohm, R2 {one.r2:6.1f} ohm, "
@@ -333,7 +416,8 @@ def main(argv=None):
     print("|---|---|---|---|---|---|---|---|---|")
     for row in rows:
         print(f"| {row['corner']} | {row['band']} | {row['f_schematic']:.2f} | {row['f_extracted']:.2f} | "
-              f"{row['measured']:+.2f} | {row['predicted']:+.2f} | {row['wiring']:+.2f} | {row['devices']:+.2f} | "
+              f"{row['measured']:+.2f} | {row['predicted']:+.2f} | "
+              f"{'n/a' if row['wiring'] is None else format(row['wiring'], '+.2f')} | {row['devices']:+.2f} | "
               f"{row['filter']:+.2f} |")
     print(f"\nlayout_shift: {len(rows)} rows, {len(failures)} failures, {time.monotonic() - started:.0f} s wall", flush=True)
     if failures:

@@ -100,6 +100,16 @@ def parameters(words, where):
     return found
 
 
+def multiplier(values, where):
+    """A kit cell's or capacitor's m: a whole number of at least one (1 where not given)."""
+    if "m" not in values:
+        return 1
+    count = number(values["m"], where)
+    if count < 1 or count != int(count):
+        raise MeasureError(f"{where}: m={values['m']} is not a whole number of at least one")
+    return int(count)
+
+
 def kit_capacitor(words, where):
     """(a, b, farads, kind) of a call of a kit capacitor, or None for another call."""
     models = [index for index, word in enumerate(words) if word.lower() in KIT_CAPACITORS]
@@ -111,18 +121,17 @@ def kit_capacitor(words, where):
     if len(nodes) != KIT_CAPACITORS[model]:
         raise MeasureError(f"{where}: {model} with {len(nodes)} nodes, not {KIT_CAPACITORS[model]}")
     values = parameters(words[index + 1:], where)
+    count = multiplier(values, where)
     if model == "cparasitic":
         if "c" not in values:
             raise MeasureError(f"{where}: cparasitic without c")
-        return nodes[0], nodes[1], number(values["c"], where), "estimate"
+        return nodes[0], nodes[1], count * number(values["c"], where), "estimate"
     missing = [key for key in ("w", "l") if key not in values]
     if missing:
         raise MeasureError(f"{where}: {model} without {', '.join(missing)}")
     width, length = number(values["w"], where), number(values["l"], where)
-    if "m" in values and number(values["m"], where) != 1:
-        raise MeasureError(f"{where}: {model} with m={values['m']}; only m=1 is read")
     farads = MIM_AREA * width * length + MIM_EDGE * 2 * (width + length)
-    return nodes[0], nodes[1], farads, "device"
+    return nodes[0], nodes[1], count * farads, "device"
 
 
 def read(path, cell=None):
@@ -171,10 +180,8 @@ def read(path, cell=None):
                 key, _, value = value.partition("=")
                 if key.lower() not in ("c", "cap", "capacitance") or not value:
                     raise MeasureError(f"{where}: cannot read the value {words[3]!r}")
-            extra = parameters(words[4:], where)
-            if "m" in extra and number(extra["m"], where) != 1:
-                raise MeasureError(f"{where}: a capacitor with m={extra['m']}; only m=1 is read")
-            capacitors.append(Capacitor(words[0], words[1], words[2], number(value, where), "wire"))
+            count = multiplier(parameters(words[4:], where), where)
+            capacitors.append(Capacitor(words[0], words[1], words[2], count * number(value, where), "wire"))
             nets.update(words[1:3])
         elif first[0] == "x":
             found = kit_capacitor(words, where)

@@ -171,14 +171,23 @@ def test_missing_file_cell_and_node_fail(tmp_path):
 
 
 @pytest.mark.parametrize("line", [
-    "Cw0 gp vss -3e-15", "Cw0 gp vss nan", "Cw0 gp vss 3q", "Cw0 gp vss {c0}", "Cw0 gp vss 3f m=2",
-    "X0 gp vss cap_cmim w=2u l=2u m=2", "X0 gp cap_cmim w=2u l=2u", "X0 gp vss cparasitic",
+    "Cw0 gp vss -3e-15", "Cw0 gp vss nan", "Cw0 gp vss 3q", "Cw0 gp vss {c0}", "Cw0 gp vss 3f m=0",
+    "X0 gp vss cap_cmim w=2u l=2u m=1.5", "X0 gp vss cap_cmim w=2u l=2u m=", "X0 gp cap_cmim w=2u l=2u", "X0 gp vss cparasitic",
 ])
 def test_garbled_line_fails(tmp_path, line):
     path = tmp_path / "bad.spice"
     path.write_text(f".subckt vco_core vdd vss gp\nCw9 gp vss 1f\n{line}\n.ends\n")
     with pytest.raises(MeasureError):
         extracted.read(path)
+
+
+def test_multiplier(tmp_path):
+    # m=16 of a 10 um square cap_cmim: 16 * (150 fF + 40 aF/um * 40 um) = 2425.6 fF; m=3 of 2 fF wiring
+    path = tmp_path / "m.spice"
+    path.write_text(".subckt vco_core vdd vss pb\nXCF vdd pb cap_cmim w=10u l=10u m=16\nCw0 pb vss 2f m=3\n.ends\n")
+    netlist = extracted.read(path)
+    assert fF(netlist.of_kind("device")[0].farads) == pytest.approx(2425.6, rel=1e-9)
+    assert fF(netlist.of_kind("wire")[0].farads) == pytest.approx(6.0, rel=1e-12)
 
 
 def test_shift_rejects_bad_frequencies():
@@ -250,3 +259,20 @@ def test_layout_picture_fails_on_bad_input(tmp_path):
         module.draw(gds, tmp_path / "out.png", "vco_core")
     assert module.main([str(tmp_path / "missing.gds"), "-o", str(tmp_path / "out.png")]) == 1
     assert not (tmp_path / "out.png").exists()
+
+
+# ---- the wiring core of benches/layout_shift.py ----
+
+def test_resistor_joints_go_to_the_nearer_end():
+    from benches import layout_shift
+
+    # a drawn R2 in four segments gp - j1 - j2 - j3 - cm, and floating metal f1
+    lines = ["X0 gp j1 vss rppd w=4u l=1u", "X1 j1 j2 vss rppd w=4u l=1u", "X2 j2 j3 vss rppd w=4u l=1u",
+             "X3 j3 cm vss rppd w=4u l=1u", "X4 outn gp vss vss sg13_lv_nmos w=1u l=0.13u", "Rfloat0 f1 0 1e15"]
+    joints = layout_shift.nearest_ends(lines, {"gp", "cm", "outn", "vss"}, {"j1", "j2", "j3", "f1"})
+    assert joints == {"j1": "gp", "j2": "gp", "j3": "cm"}
+    moved, kept = layout_shift.lumped(["Cw0 j1 vss 2e-15", "Cw1 j3 outn 1f", "Cw2 j1 gp 3e-15", "Cw3 f1 vss 1f"],
+                                      joints)
+    # 2 + 1 + 3 fF moved; j1 to gp lands on one net and goes
+    assert moved == pytest.approx(6e-15, rel=1e-12)
+    assert kept == ["Cw0 gp vss 2e-15", "Cw1 cm outn 1f", "Cw3 f1 vss 1f"]
