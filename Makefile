@@ -26,10 +26,13 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 	@! grep -n 'IS MISSING' $@ || { echo "netlist of $* has missing symbols"; exit 1; }
 
 # Layout: the oscillator core drawn by its Magic script (build/layout/vco_core.mag and the
-# generated device cells beside it), written to GDS with EXTBlock added (layout/extblock.py)
+# generated device cells beside it), written to GDS with EXTBlock added (layout/extblock.py);
+# then signoff's extraction (capacitance only) made ready for the benches by layout/sim_netlist.py
+# (each MOS's fingers as one device of m fingers, couplings under 0.1 fF left out or sent to
+# vss at out and g): the netlist that every bench simulates
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT_DIR := build/layout
-layout: $(LAYOUT_DIR)/vco_core.gds
+layout: $(LAYOUT_DIR)/vco_core.extracted.spice
 
 $(LAYOUT_DIR)/vco_core.gds: layout/vco_core.tcl layout/extblock.py
 	@rm -rf $(LAYOUT_DIR) && mkdir -p $(LAYOUT_DIR)
@@ -39,6 +42,11 @@ $(LAYOUT_DIR)/vco_core.gds: layout/vco_core.tcl layout/extblock.py
 	@! grep -n 'Error' $(LAYOUT_DIR)/magic.log || { echo "the layout script failed; see $(LAYOUT_DIR)/magic.log"; rm -f $@; exit 1; }
 	@test -s $(LAYOUT_DIR)/vco_core.gds || { echo "no GDS written; see $(LAYOUT_DIR)/magic.log"; exit 1; }
 	@$(PYTHON) layout/extblock.py $(LAYOUT_DIR)/vco_core.gds $(LAYOUT_DIR)/vco_core.gds
+
+$(LAYOUT_DIR)/vco_core.extracted.spice: $(LAYOUT_DIR)/vco_core.gds layout/sim_netlist.py build/netlist/vco_core.spice
+	@signoff extract $(VCO_CONFIG) vco_core -D core_netlist= --out $(LAYOUT_DIR)/extract > $(LAYOUT_DIR)/extract.log 2>&1 \
+	    || { cat $(LAYOUT_DIR)/extract.log; exit 1; }
+	@$(PYTHON) layout/sim_netlist.py build/extracted/vco_core.spice $@
 
 # Benches at one corner
 corner-ok:
@@ -69,7 +77,7 @@ core: netlist layout
 
 # The band bench and the block decks at the crossings: slow and cold, fast and hot at low
 # supply, passives against transistors (outside CI; notes 026 and 028)
-crossings: netlist
+crossings: netlist layout
 	$(PYTHON) benches/crossings.py
 
 # The pump-current table by band (rtl/pump_table.svh, a generated file, committed): the band

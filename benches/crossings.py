@@ -184,10 +184,28 @@ def schematic_text(config, cell, root=ROOT):
     return text
 
 
+def extracted_text(config, cell, root=ROOT):
+    """A drawn cell's extracted netlist (its [[cell]] entry's `extracted`), or None if not drawn."""
+    entries = [entry for entry in config.get("cell", []) if entry.get("name") == cell]
+    if not entries or not entries[0].get("extracted"):
+        return None
+    path = root / entries[0]["extracted"]
+    try:
+        text = path.read_text(errors="replace")
+    except OSError as error:
+        raise CrossingError(f"{path}: cannot read ({error.strerror}); run make layout") from None
+    if not re.search(rf"(?im)^\.subckt\s+{re.escape(cell)}\s", text):
+        raise CrossingError(f"{path} has no .subckt {cell}")
+    return text
+
+
 def cells_netlist(config, bench, root=ROOT):
-    """The bench's cells, one after the other, from the library's schematic netlists."""
+    """The bench's cells, one after the other: a drawn cell's extracted netlist, the others'
+    schematic netlists, as signoff gives them to the bench."""
     texts = [f"* The cells of bench {bench['name']}"]
-    texts += [schematic_text(config, cell, root) for cell in bench["cell"]]
+    for cell in bench["cell"]:
+        text = extracted_text(config, cell, root)
+        texts.append(text if text is not None else schematic_text(config, cell, root))
     return "\n".join(texts) + "\n"
 
 

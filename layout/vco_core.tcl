@@ -283,7 +283,7 @@ foreach {inst xc} [list MN1A [lindex $XN 0] MN2A [lindex $XN 1] MN2B [lindex $XN
 }
 set xl -22.0; set xr 22.0
 line n_outp [expr {$yN + 4.7}] $xl $xr
-line n_outn [expr {$yN + 5.5}] $xl $xr
+line n_outn [expr {$yN + 6.3}] $xl $xr
 line n_vss  [expr {$yN - 4.7}] $xl $xr
 line n_gp   [expr {$yN - 5.6}] $xl $xr
 line n_gn   [expr {$yN - 6.4}] $xl $xr
@@ -305,7 +305,7 @@ foreach {inst xc} [list MSNA [lindex $XP 0] MSPA [lindex $XP 1] MSPB [lindex $XP
 }
 set pl -28.0; set pr 28.0
 line p_outp [expr {$yP - 4.7}] $pl $pr
-line p_outn [expr {$yP - 5.5}] $pl $pr
+line p_outn [expr {$yP - 6.3}] $pl $pr
 line p_vdd  [expr {$yP + 4.7}] $pl $pr
 line p_pb   [expr {$yP + 5.6}] $pl $pr
 foreach inst {MSNA MSNB} { strap [dict get $srcs $inst] a [ly p_outn] }
@@ -318,16 +318,16 @@ hw m3 $pr [expr {$pr + 1.3}] [ly p_vdd]; stack [expr {$pr + 1.3}] [ly p_vdd] 1 3
 
 # ---- Filter resistors R1 (out to cm, 4 um x 2.192 um) and R2 (g to cm, 4 um x 3.096 um)
 # under the pair, with C2 (22.42 um square, out over g) on each side ----
-set yR -15.0
+set yR -18.0
 set rr {}
 foreach {inst l xc} {XR2P 3.096 -9.0 XR1P 2.192 -3.5 XR1N 2.192 3.5 XR2N 3.096 9.0} {
     dict set rr $inst [res $inst 4 $l $xc $yR]
 }
 set rl -20.0; set rrt 20.0
 line r_gp   [expr {$yR + 4.0}] $rl $rrt
-line r_outp [expr {$yR + 4.8}] $rl $rrt
-line r_outn [expr {$yR + 5.6}] $rl $rrt
-line r_gn   [expr {$yR + 6.4}] $rl $rrt
+line r_outp [expr {$yR + 5.6}] $rl $rrt
+line r_outn [expr {$yR + 7.2}] $rl $rrt
+line r_gn   [expr {$yR + 8.8}] $rl $rrt
 line r_cm   [expr {$yR - 4.0}] -12.0 12.0
 foreach {inst net} {XR2P r_gp XR1P r_outp XR1N r_outn XR2N r_gn} {
     term {*}[dict get $rr $inst r1] [ly $net]
@@ -342,10 +342,10 @@ drop [bottom $C2N -1 -3.0] r_gn
 
 # ---- Trunks of the core (Metal4), joining the rows' lines ----
 set yb [expr {$yR + 3.5}]; set yt [expr {$yP - 4.0}]
-trunk -2.2 $yb $yt r_gp n_gp
-trunk -0.8 $yb $yt r_outp n_outp p_outp
-trunk 0.8 $yb $yt r_outn n_outn p_outn
-trunk 2.2 $yb $yt r_gn n_gn
+trunk -3.4 $yb $yt r_gp n_gp
+trunk -1.6 $yb $yt r_outp n_outp p_outp
+trunk 1.6 $yb $yt r_outn n_outn p_outn
+trunk 3.4 $yb $yt r_gn n_gn
 
 # ---- Varactors: on each side two on vi (cap_cmim 24.49 um to a 56 um MOS, 14 fingers of
 # 4 um at 0.5 um) and two on vp (14.14 um to 16 um, 4 fingers), each gate biased from
@@ -398,10 +398,10 @@ set yT 52.0
 foreach side {-1 1} {
     hw m6 [expr {$side * 94.0}] [expr {$side * 3.0}] $yT
     via 5 [expr {$side * 3.0}] $yT
-    hw m5 [expr {$side * 3.0}] [expr {$side * 2.0}] $yT 0.9
-    via 4 [expr {$side * 2.0}] $yT
-    hw m4 [expr {$side * 2.0}] [expr {$side * 0.8}] $yT
-    vw m4 [expr {$side * 0.8}] [expr {$yP - 4.0}] [expr {$yT + 0.3}]
+    hw m5 [expr {$side * 3.0}] [expr {$side * 2.4}] $yT 0.9
+    via 4 [expr {$side * 2.4}] $yT
+    hw m4 [expr {$side * 2.4}] [expr {$side * 1.6}] $yT
+    vw m4 [expr {$side * 1.6}] [expr {$yP - 4.0}] [expr {$yT + 0.3}]
 }
 
 # ======================================================================================
@@ -418,7 +418,7 @@ set MSW {1 2 4 8 16}
 set MSG {1 1 1 2 4}
 set xCA 9.0; set xCX 27.0; set xCY 47.0
 set RB 76.66
-set ytop -28.5
+set ytop -31.5
 set yd [expr {$ytop + 12.6}]
 set bankrows {}
 for {set i 0} {$i < 5} {incr i} {
@@ -486,18 +486,18 @@ set c00 [expr {[dict get $bankrows 0] + 12.2}]
 set yj [expr {$c00 + 2.3}]
 set ybot [expr {[dict get $bankrows 4] + 12.2 + 2.0}]
 foreach {side} {-1 1} {
-    vw m6 [expr {$side * $xCA}] $ybot [expr {$yj + 0.9}]
-    vw m6 [expr {$side * $xCX}] $ybot [expr {$yj + 0.9}]
+    vw m6 [expr {$side * $xCA}] $ybot [expr {$yj + 0.82}] 1.64
+    vw m6 [expr {$side * $xCX}] $ybot [expr {$yj + 0.82}] 1.64
     hw m6 [expr {$side * ($xCX + 0.9)}] [expr {$side * 3.55}] $yj
     via 5 [expr {$side * 4.0}] $yj
     hw m5 [expr {$side * 4.0}] [expr {$side * 4.9}] $yj 0.9
     via 4 [expr {$side * 4.9}] $yj
     hw m4 [expr {$side * 4.9}] [expr {$side * 5.6}] $yj
     via 3 [expr {$side * 5.6}] $yj
-    hw m3 [expr {$side * 5.6}] [expr {$side * 0.8}] $yj
-    via 3 [expr {$side * 0.8}] $yj
-    vw m4 [expr {$side * 0.8}] [expr {$yj - 0.3}] [expr {$yR + 3.5}]
-    set x [expr {$side * 2.2}]
+    hw m3 [expr {$side * 5.6}] [expr {$side * 1.6}] $yj
+    via 3 [expr {$side * 1.6}] $yj
+    vw m4 [expr {$side * 1.6}] [expr {$yj - 0.3}] [expr {$yR + 3.5}]
+    set x [expr {$side * 3.4}]
     vw m4 $x [expr {[dict get $bankrows 4] + 6.6}] [expr {$yR + 3.5}]
     for {set i 0} {$i < 5} {incr i} { via 3 $x [ly g$i[expr {$side < 0 ? "p" : "n"}]] }
 }
