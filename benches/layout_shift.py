@@ -20,7 +20,9 @@
 # The predicted shift is the Cp equation's: the schematic's filter with the extracted
 # wiring added and the estimates taken out, each capacitance at g and out split by the net at
 # its other end (R6). The wiring part is the equation's frequency on the wiring core against
-# the schematic, the device part the devices core against the bare one (R29).
+# the schematic, the device part the devices core against the bare one (R29); the wiring is
+# also read on the extracted devices (extracted against devices), which needs no core built
+# here.
 #
 # Each corner gets a header written from the kit's corner files as signoff writes one
 # (crossings.header) and runs in build/layout_shift/<corner>/. At most four ngspice runs go
@@ -376,13 +378,14 @@ def main(argv=None):
     for name in names:
         for band in BANDS:
             wanted = [(name, "schematic"), (name, "extracted")]
-            keys = [(name, band, variant) for variant in cores.texts]
+            keys = [(name, band, variant) for variant in cores.texts if variant != "wiring"]
             if not all(key in measured for key in wanted) or not all(key in filters for key in keys):
                 failures.append(f"{name} band {band}: no row (a run above failed)")
                 continue
             f_s, f_e = measured[name, "schematic"][band], measured[name, "extracted"][band]
             estimates = scaled(cores.estimates, scales[name])
-            equation = {variant: rcosc.frequency(filters[name, band, variant]) for variant in cores.texts}
+            equation = {variant: rcosc.frequency(filters[name, band, variant]) for variant in cores.texts
+                        if (name, band, variant) in filters}
             equation.setdefault("bare", equation["schematic"])
             row = {
                 "corner": name, "band": band, "f_schematic": f_s / 1e6, "f_extracted": f_e / 1e6,
@@ -390,6 +393,7 @@ def main(argv=None):
                 "predicted": extracted.predicted_shift_pct(filters[name, band, "schematic"], cores.wiring, estimates),
                 "wiring": percent(equation["schematic"], equation["wiring"]) if "wiring" in equation else None,
                 "devices": percent(equation["bare"], equation["devices"]),
+                "wiring_on_extracted": percent(equation["devices"], equation["extracted"]),
                 "filter": percent(equation["schematic"], equation["extracted"]),
                 "equation_error": percent(f_s, equation["schematic"]),
             }
@@ -400,7 +404,9 @@ def main(argv=None):
                     unit = "mhz" if label.startswith("f_") else "pct"
                     print(f"{label}_{unit}_{tag} = {value:.3f}")
             schematic_filter = filters[name, band, "schematic"]
-            for variant in cores.texts:
+            for variant in equation:
+                if variant == "bare" and "bare" not in cores.texts:
+                    continue
                 one = filters[name, band, variant]
                 print(f"  {tag} {variant:9s}: C1 {one.c1 * 1e15:7.2f} fF, C2 {one.c2 * 1e15:7.2f} fF, "
                       f"Cp {one.cp * 1e15:7.2f} fF, R1 {one.r1:6.1f} ohm, R2 {one.r2:6.1f} ohm, "
@@ -412,13 +418,13 @@ def main(argv=None):
 
     print()
     print("| corner | band | f schematic (MHz) | f extracted (MHz) | measured shift (%) | predicted shift (%) "
-          "| wiring part (%) | device part (%) | filter read, extracted (%) |")
-    print("|---|---|---|---|---|---|---|---|---|")
+          "| wiring part (%) | device part (%) | wiring on extracted devices (%) | filter read, extracted (%) |")
+    print("|---|---|---|---|---|---|---|---|---|---|")
     for row in rows:
         print(f"| {row['corner']} | {row['band']} | {row['f_schematic']:.2f} | {row['f_extracted']:.2f} | "
               f"{row['measured']:+.2f} | {row['predicted']:+.2f} | "
               f"{'n/a' if row['wiring'] is None else format(row['wiring'], '+.2f')} | {row['devices']:+.2f} | "
-              f"{row['filter']:+.2f} |")
+              f"{row['wiring_on_extracted']:+.2f} | {row['filter']:+.2f} |")
     print(f"\nlayout_shift: {len(rows)} rows, {len(failures)} failures, {time.monotonic() - started:.0f} s wall", flush=True)
     if failures:
         for failure in failures:
