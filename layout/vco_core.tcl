@@ -102,14 +102,21 @@ proc at {x y orient dx dy} {
     }
 }
 
-# A MOS of total width W in ng fingers, gate contacts on one side joined in Metal1.
-# Even diffusion columns are strapped by a Metal2 bar on the gate side ("a", beyond the
-# gate contacts), odd columns by one on the other side ("b"); the gate comes out on a
-# Metal2 pad left of column 0, with a Metal2 stub to the "b" side for the row's gate lines.
-# Returns {a {x1 x2 y} b {x1 x2 y} g {x y} top y bottom y}.
+# A MOS of total width W in ng fingers, gate contacts on one side joined in Metal1; the
+# gate comes out on a Metal2 pad left of column 0, with a Metal2 stub to the "b" side for
+# the row's gate lines. Even diffusion columns are one terminal ("a"), odd ones the other
+# ("b"). Fingers of 2 um or more carry Metal1 only: each column takes a via1 in the half
+# of the finger on its terminal's side, where a Metal2 bar across the fingers joins them
+# and runs out right of the device ("a" bar above "b"), so that no column's Metal2 runs
+# beside the other terminal's. Narrower fingers keep the generator's Metal2 on every
+# column, strapped by bars beyond the gate contacts ("a") and on the far side ("b").
+# Returns {a {x1 x2 y} b {x1 x2 y} g {x y} x1 .. x2 ..}: each bar's drop points and end.
 proc mos {inst device W L ng x y {flip 0} {gstub 3.0}} {
     set wf [expr {double($W) / $ng}]
-    set cell [gen $device w [g5 $wf] l $L nf $ng topc 1 botc 0 conn_gates 1 viagate 0 guard 0]
+    set barred [expr {$wf >= 2.0}]
+    set vias [expr {$barred ? 0 : 100}]
+    set cell [gen $device w [g5 $wf] l $L nf $ng topc 1 botc 0 conn_gates 1 viagate 0 guard 0 \
+                  viasrc $vias viadrn $vias]
     put $inst $cell $x $y [expr {$flip ? "v" : "0"}]
     set lab [labels $cell]
     if {$ng == 1} { dict set lab D0 [dict get $lab D]; dict set lab S1 [dict get $lab S] }
@@ -118,23 +125,37 @@ proc mos {inst device W L ng x y {flip 0} {gstub 3.0}} {
     set gy [lindex [dict get $lab G] 1]
     set s [expr {$flip ? -1 : 1}]
     set half [expr {$wf / 2}]
-    # "a" bar beyond the gate contacts, "b" bar on the far side
-    set ya [expr {$y + $s * ($half + 0.95)}]
-    set yb [expr {$y - $s * ($half + 0.95)}]
     set xn [expr {$x0 + $ng * $pitch}]
-    for {set k 0} {$k <= $ng} {incr k} {
-        set xc [expr {$x0 + $k * $pitch}]
-        if {$k % 2 == 0} {
-            vw m2 $xc $y [expr {$ya}] 0.2
-        } else {
-            vw m2 $xc $y [expr {$yb}] 0.2
+    set yb [expr {$y - $s * ($half + 0.95)}]
+    if {$barred} {
+        set q [expr {$half / 2.0}]
+        set ya1 [expr {$y + $s * $q}]; set yb1 [expr {$y - $s * $q}]
+        for {set k 0} {$k <= $ng} {incr k} {
+            set xc [expr {$x0 + $k * $pitch}]
+            set yv [expr {$k % 2 == 0 ? $ya1 : $yb1}]
+            rect m1 [expr {$xc - 0.14}] [expr {$yv - 0.2}] [expr {$xc + 0.14}] [expr {$yv + 0.2}]
+            rect m2 [expr {$xc - 0.19}] [expr {$yv - 0.19}] [expr {$xc + 0.19}] [expr {$yv + 0.19}]
+            rect via1 [expr {$xc - 0.1}] [expr {$yv - 0.1}] [expr {$xc + 0.1}] [expr {$yv + 0.1}]
         }
+        set xav [expr {$xn + 0.8}]; set xbv [expr {$xn + 1.6}]
+        hw m2 [expr {$x0 - 0.2}] [expr {$xav + 0.2}] $ya1 0.4
+        hw m2 [expr {$x0 + $pitch - 0.2}] [expr {$xbv + 0.2}] $yb1 0.4
+        set a [list $xav $xav $ya1]; set b [list $xbv $xbv $yb1]
+        set right [expr {$xbv + 0.5}]
+    } else {
+        set ya [expr {$y + $s * ($half + 0.95)}]
+        for {set k 0} {$k <= $ng} {incr k} {
+            set xc [expr {$x0 + $k * $pitch}]
+            vw m2 $xc $y [expr {$k % 2 == 0 ? $ya : $yb}] 0.2
+        }
+        set xa2 [expr {$x0 + 2 * ($ng / 2) * $pitch}]
+        set xb1 [expr {$x0 + $pitch}]
+        set xb2 [expr {$x0 + (2 * (($ng - 1) / 2) + 1) * $pitch}]
+        rect m2 [expr {$x0 - 0.2}] [expr {$ya - $s * 0.25}] [expr {$xa2 + 0.2}] [expr {$ya + $s * 0.45}]
+        rect m2 [expr {$xb1 - 0.2}] [expr {$yb + $s * 0.25}] [expr {$xb2 + 0.2}] [expr {$yb - $s * 0.45}]
+        set a [list $x0 $xa2 [expr {$ya + $s * 0.1}]]; set b [list $xb1 $xb2 [expr {$yb - $s * 0.1}]]
+        set right [expr {$xn + 0.5}]
     }
-    set xa2 [expr {$x0 + 2 * ($ng / 2) * $pitch}]
-    set xb1 [expr {$x0 + $pitch}]
-    set xb2 [expr {$x0 + (2 * (($ng - 1) / 2) + 1) * $pitch}]
-    rect m2 [expr {$x0 - 0.2}] [expr {$ya - $s * 0.25}] [expr {$xa2 + 0.2}] [expr {$ya + $s * 0.45}]
-    rect m2 [expr {$xb1 - 0.2}] [expr {$yb + $s * 0.25}] [expr {$xb2 + 0.2}] [expr {$yb - $s * 0.45}]
     # gate: the generator's Metal1 bar carried left of column 0, up to Metal2
     set yg [expr {$y + $s * $gy}]
     set xg [expr {$x0 - 0.8}]
@@ -142,8 +163,7 @@ proc mos {inst device W L ng x y {flip 0} {gstub 3.0}} {
     via 1 $xg $yg
     set ygs [expr {$yb - $s * $gstub}]
     vw m2 $xg $yg $ygs 0.3
-    return [list a [list $x0 $xa2 [expr {$ya + $s * 0.1}]] b [list $xb1 $xb2 [expr {$yb - $s * 0.1}]] \
-                g [list $xg $ygs] x1 [expr {$xg - 0.5}] x2 [expr {$xn + 0.5}]]
+    return [list a $a b $b g [list $xg $ygs] x1 [expr {$xg - 0.5}] x2 $right]
 }
 # Drop a strap ("a" or "b" of a mos) to a Metal3 line at height yl with via2s along it
 proc strap {pins side yl} {
@@ -298,12 +318,12 @@ hw m3 $xr [expr {$xr + 1.3}] [ly n_vss]; stack [expr {$xr + 1.3}] [ly n_vss] 1 3
 # 0.26 um (long for flicker), halves of 18 fingers, gate pb, sources on vdd; mirrored in
 # y so that their drains face the pair ----
 set yP 18.0
-set XP {-20.0 -6.8 6.8 20.0}
+set XP {-22.2 -7.4 7.4 22.2}
 set srcs {}
 foreach {inst xc} [list MSNA [lindex $XP 0] MSPA [lindex $XP 1] MSPB [lindex $XP 2] MSNB [lindex $XP 3]] {
     dict set srcs $inst [mos $inst sg13_lv_pmos 90 0.26 18 $xc $yP 1 1.0]
 }
-set pl -28.0; set pr 28.0
+set pl -31.0; set pr 31.0
 line p_outp [expr {$yP - 4.7}] $pl $pr
 line p_outn [expr {$yP - 6.3}] $pl $pr
 line p_vdd  [expr {$yP + 4.7}] $pl $pr
@@ -428,9 +448,8 @@ for {set i 0} {$i < 5} {incr i} {
     set u1 [expr {$yd + 4.6}]; set u2 [expr {$yd + 5.4}]; set u3 [expr {$yd + 6.2}]; set u4 [expr {$yd + 7.0}]
     set l1 [expr {$yd - 4.6}]; set l2 [expr {$yd - 5.4}]; set l3 [expr {$yd - 6.2}]; set l4 [expr {$yd - 7.0}]; set l5 [expr {$yd - 7.8}]
     line x${i}p $u1 -36.0 -0.4;  line x${i}n $u1 0.4 36.0
-    line a${i}p $u2 -12.0 0.0;   line vss$i $u2 36.0 61.9
+    line a${i}p $u2 -12.0 2.2;   line vss$i $u2 36.0 61.9
     line vdd$i $u3 36.0 63.3
-    line g${i}p $u4 -50.0 -2.0;  line g${i}n $u4 2.0 50.0
     line y${i}p $l1 -62.0 -0.4;  line y${i}n $l1 0.4 62.0
     line a${i}n $l2 -2.0 12.0
     line b${i}d $l3 -36.0 52.0
@@ -458,7 +477,6 @@ for {set i 0} {$i < 5} {incr i} {
         }
         drop [bottomdown $capCA [expr {$side * 1.5}] [expr {$c0 - $u2 - 0.5}]] a$i$net
         drop [bottomdown $capCX [expr {$side * 1.5}] [expr {$c0 - $u1 - 0.5}]] x$i$net
-        drop [bottomdown $capCY [expr {$side * 1.5}] [expr {$c0 - $u4 - 0.5}]] g$i$net
         drop [top $capCY $side 0.0 2.5] y$i$net
     }
     # the bit's inverters: b -> b_b -> b_d (NMOS 0.5 um, PMOS 1 um, 0.13 um)
@@ -481,7 +499,7 @@ vw m4 63.0 [expr {$ylow + 6.0}] [ly p_vdd]
 for {set i 0} {$i < 5} {incr i} { via 3 63.0 [ly vdd$i] }
 hw m3 $pr 63.3 [ly p_vdd]; via 3 63.0 [ly p_vdd]
 # the bank's out plates: TopMetal1 bars down the CA and CX columns, joined above row 0 and
-# taken to the out trunks in Metal3; the g trunks run down through every row
+# taken to the out trunks in Metal3
 set c00 [expr {[dict get $bankrows 0] + 12.2}]
 set yj [expr {$c00 + 2.3}]
 set ybot [expr {[dict get $bankrows 4] + 12.2 + 2.0}]
@@ -497,9 +515,11 @@ foreach {side} {-1 1} {
     hw m3 [expr {$side * 5.6}] [expr {$side * 1.6}] $yj
     via 3 [expr {$side * 1.6}] $yj
     vw m4 [expr {$side * 1.6}] [expr {$yj - 0.3}] [expr {$yR + 3.5}]
-    set x [expr {$side * 3.4}]
-    vw m4 $x [expr {[dict get $bankrows 4] + 6.6}] [expr {$yR + 3.5}]
-    for {set i 0} {$i < 5} {incr i} { via 3 $x [ly g$i[expr {$side < 0 ? "p" : "n"}]] }
+    # the CY units' bottom plates (g) joined down their column by a Metal5 bar, which meets
+    # C2's bottom plate (g) above the bank
+    set yc4 [expr {[dict get $bankrows 4] + 12.2 + [lindex $CXY 4] / 2.0 + 0.6}]
+    vw m5 [expr {$side * $xCY}] $yc4 [expr {$yR - 9.0}] 1.0
+    hw m5 [expr {$side * $xCY}] [expr {$side * ($xCY - 4.0)}] [expr {$yR - 9.0}] 1.0
 }
 # the bank's ground: a Metal4 trunk from each row's vss line up to the pair's vss line
 vw m4 61.6 [expr {[dict get $bankrows 4] + 5.0}] [ly n_vss]
