@@ -340,7 +340,7 @@ hw m3 $pr [expr {$pr + 1.3}] [ly p_vdd]; stack [expr {$pr + 1.3}] [ly p_vdd] 1 3
 # under the pair, with C2 (22.42 um square, out over g) on each side ----
 set yR -18.0
 set rr {}
-foreach {inst l xc} {XR2P 3.096 -9.0 XR1P 2.192 -3.5 XR1N 2.192 3.5 XR2N 3.096 9.0} {
+foreach {inst l xc} {XR2P 2.91 -9.0 XR1P 2.06 -3.5 XR1N 2.06 3.5 XR2N 2.91 9.0} {
     dict set rr $inst [res $inst 4 $l $xc $yR]
 }
 set rl -20.0; set rrt 20.0
