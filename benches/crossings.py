@@ -169,19 +169,23 @@ def bench_settings(config, name=BENCH):
     return bench
 
 
+def cell_file(path, cell, make):
+    """A netlist file's text, which must define the cell (make names the target that writes it)."""
+    try:
+        text = path.read_text(errors="replace")
+    except OSError as error:
+        raise CrossingError(f"{path}: cannot read ({error.strerror}); run make {make}") from None
+    if not re.search(rf"(?im)^\.subckt\s+{re.escape(cell)}\s", text):
+        raise CrossingError(f"{path} has no .subckt {cell}")
+    return text
+
+
 def schematic_text(config, cell, root=ROOT):
     """A library cell's schematic netlist, which must define the cell."""
     pattern = config.get("library", {}).get("schematic")
     if not pattern:
         raise CrossingError("the configuration's library names no schematic netlists")
-    path = root / pattern.format(cell=cell)
-    try:
-        text = path.read_text(errors="replace")
-    except OSError as error:
-        raise CrossingError(f"{path}: cannot read ({error.strerror}); run make netlist") from None
-    if not re.search(rf"(?im)^\.subckt\s+{re.escape(cell)}\s", text):
-        raise CrossingError(f"{path} has no .subckt {cell}")
-    return text
+    return cell_file(root / pattern.format(cell=cell), cell, "netlist")
 
 
 def extracted_text(config, cell, root=ROOT):
@@ -189,14 +193,7 @@ def extracted_text(config, cell, root=ROOT):
     entries = [entry for entry in config.get("cell", []) if entry.get("name") == cell]
     if not entries or not entries[0].get("extracted"):
         return None
-    path = root / entries[0]["extracted"]
-    try:
-        text = path.read_text(errors="replace")
-    except OSError as error:
-        raise CrossingError(f"{path}: cannot read ({error.strerror}); run make layout") from None
-    if not re.search(rf"(?im)^\.subckt\s+{re.escape(cell)}\s", text):
-        raise CrossingError(f"{path} has no .subckt {cell}")
-    return text
+    return cell_file(root / entries[0]["extracted"], cell, "layout")
 
 
 def cells_netlist(config, bench, root=ROOT):

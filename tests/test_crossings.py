@@ -320,3 +320,17 @@ def test_read_deck_run_notes_the_transient_fallback(tmp_path):
     folder = write_log(tmp_path, CLEAN + "Note: Transient op finished successfully\nibias_off_ua = 62.3\n")
     figures, _, faults, notes = crossings.read_deck_run(folder, "", -40, patterns, [])
     assert faults == [] and figures == {"ibias_off_ua": [62.3]} and "transient fallback" in notes[0]
+
+
+def test_cells_netlist_takes_a_drawn_cells_extracted_netlist(tmp_path):
+    (tmp_path / "build").mkdir()
+    (tmp_path / "build" / "a.spice").write_text(".subckt a x\n.ends\n")
+    (tmp_path / "build" / "b.spice").write_text(".subckt b x\nR1 x 0 1\n.ends\n")
+    (tmp_path / "b_ext.spice").write_text(".subckt b x\nCw1 x 0 1f\n.ends\n")
+    config = {"library": {"schematic": "build/{cell}.spice"},
+              "cell": [{"name": "b", "extracted": "b_ext.spice"}]}
+    text = crossings.cells_netlist(config, {"name": "t", "cell": ["a", "b"]}, root=tmp_path)
+    assert "Cw1 x 0 1f" in text and "R1 x 0 1" not in text and ".subckt a x" in text
+    (tmp_path / "b_ext.spice").unlink()
+    with pytest.raises(crossings.CrossingError):
+        crossings.cells_netlist(config, {"name": "t", "cell": ["a", "b"]}, root=tmp_path)
