@@ -66,8 +66,8 @@ stands in `signoff/pending` under the key given here.
 | R25 | The proportional pump's up and down differed by 11 % in its events (model bench, tt, codes 4/11: 97.9 against 109.3 µA), over the plan's 5 %: each event at zero offset left −4.8 fC in vp, vp sat 6.2 mV under vref in lock, and the spur rose from −61 to −57 dBc. | high | The DC currents were matched; the events were not, because the up cascodes ran in triode as cp followed vp and the dummy followers could not hold the dummy node (`docs/notes/038-cp-up-down-match.md`). PMOS cascodes twice as wide with vbpc higher, wider up steering switches, transmission-gate enable switches, dummy followers of four units on 1.2 pF, and the reference at 0.95 of ibias a unit. The model bench now fits 89.85/93.19 µA at tt (−3.6 %) and 78.44/81.55 µA at ss (−3.9 %). At ss, code 15, vref + 0.2 V the DC match is still −5.63 %. | Block bench `pump_charge` prints each pump's DC match at every code and its zero-offset charge (`cpp_match_pct`, `cpi_match_pct`, `zero_qp_fc`) at tt, ss and ff; the model bench's pump fit; rows static_phase_error, static_phase_error_mismatch and ref_spur; pending `r25_cp_match_ss` and `r25_pump_mean`. |
 | R26 | A reference or feedback gap during the band search parked the PLL for good: at 60 MHz a 0.2 µs reference gap in the final pair's count ended the search at band 12 with `search_fail`, and the preset was still held with the pumps off 150 µs later on a clean reference; the same for a 2 µs reference gap in the first binary step and a 1 µs feedback gap, and the oscillator dead for 5 µs while locked ended on band 2. Only `clear_flags` recovered. | high | A count whose window saw `ref_lost`, a feedback gap or a time-out is discarded and taken again, up to three times (four takes in all); the watchdog raises `ref_lost` after 8 feedback cycles, and a feedback count that stands still for 4 reference cycles is a feedback gap. Only a search that failed on clean counts holds; otherwise, and after a loss with `relock`, the sequencer waits with the pumps off and takes probe counts until one is clean and non-zero, then searches (`docs/logic.md`, Clock gaps; `docs/notes/039-logic-clock-gaps-and-narrow-lock.md`). | The logic bench's cases `gap_reference_binary`, `gap_reference_final`, `gap_reference_end_band`, `gap_feedback_binary`, `gap_feedback_final`, `gap_feedback_end_band`, `gap_reference_lock` and `gap_oscillator_lock`, each ending locked on the right band with no register write, and `feedback_stuck` (row logic_bench). |
 | R27 | `lock` stood on a railed loop when a vi comparator was wrong: with the comparators held inactive and the reference 16 % high, vi railed, the proportional path held the frequency with up to 14.6 ns of static offset, and `lock` set again and stayed; `lost_lock` fell when `lock` set again, so a status read missed the loss. | high | `lock` also needs every `up` pulse sampled at the reference edge delayed by four of the kit's delay cells, and every `dn` pulse at the delayed feedback edge, to be low over the whole window (a pulse under 0.93 ns always passes and one over 2.23 ns is always seen, over the kit's fast, typical and slow libraries); `lost_lock` holds until `clear_flags`. | The logic bench's cases `vi_stuck_far` (`lock` never sets again, `lost_lock` holds) and `drift_relock` (`lost_lock` still high after the relock, cleared by `clear_flags`) (row logic_bench); `make logic-synth` counts the eight delay cells. |
-| R28 | Capacitance-only extraction lowers every band, so the layout's margin belongs at the top band, not the bottom: the tightest band_high is the crossing fast MOS, 1.26 V, −40 °C with wcs passives (1058.99 MHz, schematic, about 1006 MHz after 5 %), and growing the switched units 1.35 times for band_low at hot bcs would take that top band to about 989 MHz. | high | Open until the core is drawn. Draw and extract first, rerun `make crossings` on the extracted core, size any band_low repair still needed on the MIMs rather than the switches, and keep the layout margin at the top only. | `signoff/vco.toml` on the extracted core alone (rows core_top_band and core_bottom_band at tt, ss, ff and the locked crossings cold_wcs and hot_bcs), not built yet: pending `layout`, `r28_layout_margin` and `crossing_band_low_hot_bcs`. |
-| R29 | The layout report's frequency shift cannot tell wiring from device changes: the extracted netlist simulates RF devices finger by finger with more gate capacitance, and the rfmode=1 varactors alone could move band 0 by up to −3 %. | medium | Open until the core is drawn. Predict the shift with `core_ac`'s filter read on both netlists, split into wiring and device parts, and settle R14 by its own run of the varactors' cycle-averaged capacitance at the measured swing. | `docs/layout.md`'s table at three bands and three corners, not built yet: pending `layout`, `r29_layout_shift_split` and `r14_equation_vhi`. |
+| R28 | Capacitance-only extraction lowers every band, so the layout's margin belongs at the top band, not the bottom: the tightest band_high is the crossing fast MOS, 1.26 V, −40 °C with wcs passives (1058.99 MHz, schematic, about 1006 MHz after 5 %), and growing the switched units 1.35 times for band_low at hot bcs would take that top band to about 989 MHz. | high | Drawn and extracted (docs/layout.md). Extraction took 19 to 24 % off the top band as first drawn, four times the 5 % kept; four layout trims and R1, R2 6 % shorter recovered most of it (note 047). No band_low repair is needed: the extracted core's bottom band at hot_bcs is 837.69 MHz. `make crossings` was not rerun on the extracted core. | `signoff/vco.toml` on the extracted core alone: core_bottom_band met at all five corners, core_top_band 955.95 MHz at cold_wcs (pending `vco:spec:core_top_band`, five attempts, and `r28_layout_margin`). |
+| R29 | The layout report's frequency shift cannot tell wiring from device changes: the extracted netlist simulates RF devices finger by finger with more gate capacitance, and the rfmode=1 varactors alone could move band 0 by up to −3 %. | medium | `benches/layout_shift.py` (`make layout-report`) reads core_ac's filter on the schematic, the extracted core, the schematic's devices with the extracted wiring and the extracted devices alone. The device part is +0.1 to +0.7 %, the wiring part −10.6 to −17.1 % (6de0870). R14's own run of the varactors' cycle-averaged capacitance is not built. | `docs/layout.md`'s table at three bands and three corners; one cell (ss band 0's wiring core) had no operating point: pending `r29_layout_shift_split`, `r6_layout_prediction` and `r14_equation_vhi`. |
 | R30 | Kicks at one node weight the RC filter's noise sources wrongly: the phase sensitivity at g is 2.83 times that at out, 45° apart, for the known-answer filter, so a budget that kicks only out reads the resistors 4.1 dB low. | medium | Open until the budget is built. Kick outp/outn and gp/gn differentially and single-ended, apply each source's own node's sensitivity, and test the code on the linear known answer (2.83, −45°). | The budget's known-answer test and row random_jitter, not built yet: pending `budget`, `r30_isf_kicks` and `ferband:spec:random_jitter`. |
 | R31 | The flow would time the feedback clock at the wrong period or fail on two unrelated clocks: the search and self-test run the feedback clock from band 0 at vhi (88.7 MHz at ff, 96 MHz at the slow bcs 125 °C crossing). | medium | Open until the flow is built. The constraints name the feedback clock at the fastest band over the crossings plus margin (10 ns or less), the two clocks asynchronous, the Gray and held-count buses bounded by one feedback period, and false paths from the reset and the comparators. | The flow bench's `setup_slack_ns` and `hold_slack_ns` at slow and fast, not built yet: pending `flow` and `r31_flow_clocks`. |
 | R32 | The PMOS sources' shared gate pb was the bias diode's node with no filter: 191 nV/√Hz at 100 kHz from the bias cell's and the core's mirrors, and −282 MHz/V (tt) and −838 MHz/V (ss) from pb to the frequency, so pb's share of L(f) was −94.3 dBc/Hz at 1 MHz at tt and −85.2 at ss, 21.6 and 31.0 dB over the line of −110 dBc/Hz at 1 MHz at 100 kHz. | high | pb reaches the diode through 1.8 MΩ of rppd and is held to vdd by 60 pF of cap_cmim (corner about 1.5 kHz); the diode branch carries four times the current on four times the area; a switch across the resistor, timed from `en` inside the core, bypasses it for 0.55 to 0.95 µs after each enable (`docs/notes/037-vco-pb-filter.md`). pb's share now lies 15.99, 4.60 and 38.44 dB under that line from 100 kHz up at tt, ss and ff. Supply pushing above the corner rose with it (pending `r32_pushing_filtered`). | Block bench `pb_noise` at tt, ss and ff (pb's noise density, `k_pb_mhz_per_v`, pb's share of L(f) and `pb_margin_db`; `ferband_meas/phase_noise.py`, `tests/test_phase_noise.py`); block bench `vco_drift` follows the bypass and the first count (R2); rows band_low, band_high and band_overlap; later row random_jitter. |
