@@ -14,8 +14,15 @@ changes, each keeping the circuit:
   the resistor segments' joints), except at the core's out and g nodes, where it goes to
   vss at that end so that out and g keep their whole load: 47 fF of 3.10 pF in the core as
   drawn, 6.3 fF of it at out and g.
-Every other line (resistors, MIM caps, .subckt and .ends) is copied as it is. A device or
-capacitor line that cannot be read stops it.
+- A drawn resistor's straight segments in series (rppd of one width and bulk, each joint
+  a net that only the two segments and wiring capacitors reach) are written as one rppd of
+  their summed length, as LVS compares them, and each joint's wiring capacitors go to the
+  chain's nearer end. The 234 segments' joints had no operating point at zero current in
+  the loop bench's first-event run (singular matrix at the kit model's inner nodes), and
+  they carried a quarter of the transient's time. The segments' extra heads (a few % of
+  each bias resistor) are not modelled, as in the schematic.
+Every other line (MIM caps, .subckt and .ends) is copied as it is. A device or capacitor
+line that cannot be read stops it.
 """
 import re
 import sys
@@ -85,6 +92,91 @@ def small_couplings(lines, ground="vss"):
     return out[:ends[-1]] + added + out[ends[-1]:]
 
 
+def series_resistors(lines):
+    """The lines with each chain of rppd segments written as one rppd (see the head)."""
+    header = next((line for line in lines if line.lower().startswith(".subckt")), None)
+    if header is None:
+        raise MergeError("no .subckt")
+    ports = set(header.split()[2:])
+    resistors = {}
+    use = {}
+    for index, line in enumerate(lines):
+        words = line.split()
+        if not words or words[0].startswith(("*", ".")):
+            continue
+        if words[0].upper().startswith("X") and len(words) >= 5 and words[4] == "rppd":
+            params = dict(word.split("=", 1) for word in words[5:] if "=" in word)
+            if "l" not in params or "w" not in params:
+                raise MergeError(f"{words[0]}: rppd without l or w")
+            resistors[index] = (words[1], words[2], words[3], params)
+            for node in words[1:3]:
+                use.setdefault(node, []).append(("r", index))
+        else:
+            nodes = words[1:3] if words[0].upper().startswith("C") else words[1:]
+            for node in nodes:
+                use.setdefault(node, []).append(("c" if words[0].upper().startswith("C") else "x", index))
+
+    def joint(node, a, b):
+        users = use.get(node, [])
+        rs = [i for kind, i in users if kind == "r"]
+        others = [kind for kind, _ in users if kind not in ("r", "c")]
+        if node in ports or others or len(rs) != 2:
+            return False
+        (_, _, bulk_a, pa), (_, _, bulk_b, pb) = resistors[a], resistors[b]
+        return bulk_a == bulk_b and value(pa["w"]) == value(pb["w"])
+
+    done, moved, dropped = set(), {}, set()
+    merged_lines = {}
+    for start in resistors:
+        if start in done:
+            continue
+        # walk to one end of the chain, then along it
+        chain, node_at = [start], {}
+        for direction in (0, 1):
+            current, node = start, resistors[start][direction]
+            while True:
+                users = [i for kind, i in use.get(node, []) if kind == "r" and i != current]
+                if len(users) != 1 or users[0] in chain or not joint(node, current, users[0]):
+                    break
+                nxt = users[0]
+                node_at[(current, nxt)] = node
+                chain = chain + [nxt] if direction else [nxt] + chain
+                current = nxt
+                node = resistors[nxt][0] if resistors[nxt][1] == node else resistors[nxt][1]
+        done.update(chain)
+        if len(chain) == 1:
+            continue
+        joints = []
+        for a, b in zip(chain, chain[1:]):
+            joints.append(node_at.get((a, b), node_at.get((b, a))))
+        first, last = resistors[chain[0]], resistors[chain[-1]]
+        end_a = first[0] if first[0] not in joints else first[1]
+        end_b = last[0] if last[0] not in joints else last[1]
+        for k, node in enumerate(joints):
+            moved[node] = end_a if k < len(joints) / 2 else end_b
+        total = sum(value(resistors[i][3]["l"]) for i in chain)
+        name = lines[chain[0]].split()[0]
+        merged_lines[chain[0]] = (f"{name} {end_a} {end_b} {first[2]} rppd l={total * 1e6:.6g}u "
+                                  f"w={first[3]['w']}")
+        dropped.update(chain[1:])
+    out = []
+    for index, line in enumerate(lines):
+        if index in dropped:
+            continue
+        if index in merged_lines:
+            out.append(merged_lines[index])
+            continue
+        words = line.split()
+        if words and words[0].upper().startswith("C") and len(words) >= 4 and (words[1] in moved or words[2] in moved):
+            a, b = moved.get(words[1], words[1]), moved.get(words[2], words[2])
+            if a == b:
+                continue
+            out.append(" ".join([words[0], a, b] + words[3:]))
+            continue
+        out.append(line)
+    return out
+
+
 def merge(lines):
     """The lines with parallel fingers merged; returns (lines, fingers, devices)."""
     groups = OrderedDict()
@@ -135,7 +227,7 @@ def main(argv):
     if not any(line.lower().startswith(".subckt") for line in lines):
         raise SystemExit(f"sim_netlist: {argv[1]} holds no .subckt")
     try:
-        merged, fingers, devices = merge(small_couplings(lines))
+        merged, fingers, devices = merge(small_couplings(series_resistors(lines)))
     except MergeError as error:
         raise SystemExit(f"sim_netlist: {argv[1]}: {error}")
     if fingers == 0:

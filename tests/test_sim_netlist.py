@@ -57,3 +57,31 @@ def test_garbled_capacitor_fails():
         sim_netlist.small_couplings([".subckt c a", "Cw1 a b 3x", ".ends"])
     with pytest.raises(sim_netlist.MergeError):
         sim_netlist.small_couplings([".subckt c a", "Cw1 a b", ".ends"])
+
+
+def test_series_segments_become_one_resistor_with_joint_caps_at_the_nearer_end():
+    lines = """.subckt c a b vss
+X1 a j1 vss rppd l=10u w=0.5u
+X2 j1 j2 vss rppd l=10u w=0.5u
+X3 j3 j2 vss rppd l=10u w=0.5u
+X4 j3 b vss rppd l=20u w=0.5u
+X5 a m vss rppd l=5u w=1u
+X6 m b vss rppd l=5u w=0.5u
+X7 m vss vss vss sg13_lv_nmos w=1u l=0.13u
+Cw1 j1 vss 2e-16
+Cw2 j3 vss 3e-16
+Cw3 j1 j3 1e-16
+.ends""".splitlines()
+    out = sim_netlist.series_resistors(lines)
+    resistors = [line for line in out if " rppd " in line]
+    assert len(resistors) == 3                          # X1-X4 as one; X5, X6 kept (m has a MOS)
+    chain = [line for line in resistors if line.startswith("X1 ")][0].split()
+    assert {chain[1], chain[2]} == {"a", "b"} and chain[5] == "l=50u"
+    caps = {line.split()[0]: line.split()[1:3] for line in out if line.startswith("C")}
+    assert caps["Cw1"] == ["a", "vss"] and caps["Cw2"] == ["b", "vss"]
+    assert caps["Cw3"] == ["a", "b"]
+
+
+def test_resistor_without_length_fails():
+    with pytest.raises(sim_netlist.MergeError):
+        sim_netlist.series_resistors([".subckt c a", "X1 a b vss rppd w=1u", ".ends"])

@@ -40,6 +40,16 @@ the zero crossings by 0.003 ps, but made the schematic deck slower (3.83 s), so 
 benches keep the default solver. The netlist is set as `extracted` in both configurations;
 signoff checks that it matches the schematic and holds most of Magic's capacitance.
 
+**The loop bench's first-event run had no operating point** on that netlist (CI of
+6de0870, loop at tt, after its settling run had finished): singular matrices at the kit
+rppd model's inner nodes and at the joints of RF's 80 segments, which carry no current
+while the core is disabled, then "timestep too small" at 0.2 ps. Fix: `sim_netlist.py`
+also writes each chain of series segments as one rppd of their summed length (as LVS
+compares them), with the joints' capacitors at the chain's nearer end: 234 resistors
+become the schematic's 47. The same deck, rerun by hand on the new netlist, found its
+operating point and ran to its end. The segments' extra heads (a few % of each bias
+resistor) are no longer modelled.
+
 ## core_top_band: five attempts
 
 `signoff run signoff/vco.toml -j 5` (top band, vi at vhi; bottom band, vi at vlo; the core
