@@ -26,8 +26,39 @@ port by port.
 
 ## Results
 
-Figures from the schematic (transistors with junction areas and estimated wire loads; no
-layout is drawn yet) and from the model, whose tables are fitted to schematic block runs at
+**The oscillator core is drawn** (`layout/vco_core.tcl`, `make layout`; `docs/layout.md`).
+`signoff/vco.toml` signs off the drawn core alone: zero DRC errors, an LVS match, and its
+two rows on the extracted core at five corners (table below). `signoff/ferband.toml` now
+simulates the extracted core in every bench (capacitance only, through
+`layout/sim_netlist.py`), and the schematic has lost its estimated wire loads. **The whole
+PLL sign-off has not yet finished on the extracted core:** the `.ci/run` of 6de0870
+(fresh clone, empty HOME) was stopped after 60 minutes, when the loop bench at tt had
+finished its settling run but failed in its first-event run (no operating point at the
+drawn resistors' segment joints; fixed in 1d4573c, docs/notes/047). What that run had
+printed on the extracted core: band_low 703.98/633.78/796.42 MHz, band_high
+1118.93/1012.56/1249.75 MHz, band_overlap 7.187/6.855/8.149 steps (`vco_bands` tt/ss/ff,
+all met, with the drawn resistors' segments simulated one by one; since 1d4573c they are
+one rppd each, and the core alone reads 0.8 % lower: its top band at ss is 1000.32 MHz); static_phase_error 84.54/136.87/55.26 ps (`pfd_cp`, unchanged: no core in it);
+the model's bandwidth 2.429/2.514/2.526 MHz and phase margin 54.66/55.36/59.27° (`model`,
+met); the loop at bands 7, 0 and 16 with codes 3/5, 3/4 and 4/9. No loop row, lock_time or
+fault was read. The table below is still the schematic run of d40c966, before the layout.
+
+| row (`signoff/vco.toml`, extracted core alone) | limit | tt | ss | ff | cold_wcs | hot_bcs |
+|---|---|---|---|---|---|---|
+| core_top_band (band 0, vi at vhi) | ≥ 1000 MHz | 1105.68 | 1000.32 | 1235.45 | **948.19** | 1287.47 |
+| core_bottom_band (band 31, vi at vlo) | ≤ 900 MHz | 699.91 | 630.25 | 791.78 | 587.90 | 834.60 |
+
+`signoff run signoff/vco.toml -j 6` on 1d4573c in a fresh clone with an empty HOME, after `make check` (538 tests): SIGNOFF OPEN, DRC and LVS passed, the fault caught, the spec's ten transients in 208 s. core_top_band misses at cold_wcs after five recorded attempts (docs/notes/047;
+pending `vco:spec:core_top_band`): extraction took 19 to 24 % off the top band as first
+drawn, against the 5 % kept for layout; four layout trims and R1/R2 6 % shorter recovered
+most of it. The extracted wiring is 130 fF at out and 55 fF at g; the shift at three bands
+and three corners, split into wiring (−10.6 to −17.1 %) and devices (+0.1 to +0.7 %), is in
+`docs/layout.md`, with the layout picture `docs/plots/layout.png`. The layout fault
+(`layout_c1_switch_via_missing`, the C1 switches' via onto their outn-side plate line left
+out) is caught by LVS.
+
+Figures from the schematic (transistors with junction areas and estimated wire loads,
+before the layout was drawn) and from the model, whose tables are fitted to schematic block runs at
 the same corner. They come from one `.ci/run` of commit d40c966 in a fresh clone with an
 empty HOME, whose `signoff run signoff/ferband.toml` ran every bench with a row at tt, ss
 and ff, with 20 mismatch samples at tt, and planted both faults (verdict SIGNOFF OPEN, exit
@@ -91,10 +122,14 @@ sampled fit at the loop's band matches within 2.6 %; the sampled linear equation
 slope over ±200 ps, where it rises faster than over a step's larger offsets (note 044). A
 proportional event carries 11 to 32 % more charge after one of its own sign, so the model
 takes runs of one sign and the pump table alternating events; one pump model of both is
-pending (`r24_event_order`). The logic and its bench are in `docs/logic.md`, the model in `docs/model.md`. Both planted faults are
-caught in the run: the band search's comparison inverted (logic_bench fails), and the two
+pending (`r24_event_order`). The logic and its bench are in `docs/logic.md`, the model in `docs/model.md`. Both planted faults of that run were
+caught: the band search's comparison inverted (logic_bench fails), and the two
 pump mirrors of the bias cell drawn with each other's finger counts (phase_margin falls to
-about 20°).
+about 20°). Two more are planted since: the pump's bit-1 down sink drawn with bit 2's
+device (`cp_sink_bit1_doubled`, static_phase_error 448.65/637.23/311.31 ps against
+84.54/136.87/55.26, `pfd_cp` on the schematic, run by itself) and the layout fault in
+`signoff/vco.toml` (caught by LVS in the run above); the first two have not been run again
+on the extracted core.
 
 What the benches cost (one core each; CI's from the files of the run above, the others from
 their own runs, as their headers state them):
@@ -298,7 +333,7 @@ block decks at the crossings of process, supply, temperature and passives outsid
 locked corners (notes 026 and 028). `make loop-locked` runs the loop bench and
 then its locked run at 5 ps (about an hour a corner), and `make loop-behavioural` the
 fallback settling run. `make plots` draws the tuning curves and the lock transient from the
-last whole sign-off run. `make budget`, `layout` and `datasheet` are not built yet and say so.
+last whole sign-off run. `make layout` draws the oscillator core (Magic), writes its GDS and the extracted netlist that every bench simulates; `make core CORNER=cold_wcs` runs the drawn core's two rows at one corner of `signoff/vco.toml`; `make layout-report` runs the layout report's shift at three bands and three corners and redraws `docs/plots/layout.png`. `make budget` and `datasheet` are not built yet and say so. The sign-off tool is `signoff` (`signoff run signoff/ferband.toml`, `signoff run signoff/vco.toml`); only its last line SIGNOFF PASS is signed off.
 
 ## Tools
 
@@ -317,6 +352,7 @@ off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pendin
 | `xschem/` | leaf cells: `vco_core`, `vco_buf`, `tspc_div2`, `pfd`, `cp`, `loop_filter`, `bias`, `vi_mon` |
 | `spice/` | levels above the leaf cells: `div16.spice`, `ferband.spice` |
 | `benches/` | ngspice decks and the command benches `loop.py`, `vco_bands.py` and `model.py`, with `pll.py`, the PLL's deck, presets and pump codes that the loop, pump and model benches share; `blocks/` holds block benches, `behavioural/` the fallback settling bench with its bench-only behavioural oscillator and divider, `logic/` the logic's bench and reset test, `model/` the model's test benches |
+| `layout/` | `vco_core.tcl`, the oscillator core's Magic script; `extblock.py` (EXTBlock added to its GDS); `sim_netlist.py` (the extracted netlist the benches simulate); the GDS, the extraction and the netlist go to `build/layout/` |
 | `ferband_meas/` | measurement code (edges, TIE, lock error, spur, power, duty, pump events, phase noise from a noise density and a gain, raw files, logs, fits) and the loop's equations, continuous and sampled (`sampled_loop.py`, with the fit of a step trace), with the pump table's choice, tested in `tests/` |
 | `rtl/` | the logic, one module a file with `ferband_logic` on top (`docs/logic.md`); `pump_table.svh`, the pump-current table by band, the register block's reset values (generated by `benches/pump_table.py`) |
 | `model/` | the real-number model of the loop around the logic (`docs/model.md`); its benches are in `benches/model/`, its runner `benches/model_sim.py`, the model bench `benches/model.py` |

@@ -10,7 +10,7 @@ fingers; couplings under 0.1 fF left out, or sent to vss at out and g). Everythi
 
 ![vco_core as drawn](plots/layout.png)
 
-*Drawn by `docs/plots/plot_layout.py` from `build/layout/vco_core.gds` of 6de0870 (`make
+*Drawn by `docs/plots/plot_layout.py` from `build/layout/vco_core.gds` of 6de0870 (the drawing of 1d4573c) (`make
 layout-report` redraws it).*
 
 ## What is where
@@ -49,14 +49,15 @@ the bias, loop filter, buffer and divider around it are schematics):
 
 | corner | core_top_band (≥ 1000 MHz) | core_bottom_band (≤ 900 MHz) | swing, top band (mV) |
 |---|---|---|---|
-| tt | 1115.69 | 701.67 | 461.7 |
-| ss | 1009.77 | 632.08 | 488.5 |
-| ff | 1246.51 | 793.96 | 376.4 |
-| cold_wcs (fast MOS, 1.26 V, −40 °C, wcs) | **955.95** | 589.24 | 427.0 |
-| hot_bcs (slow MOS, 1.14 V, 125 °C, bcs) | 1300.76 | 837.69 | 173.0 |
+| tt | 1105.68 | 699.91 | 461.8 |
+| ss | 1000.32 | 630.25 | 488.2 |
+| ff | 1235.45 | 791.78 | 375.8 |
+| cold_wcs (fast MOS, 1.26 V, −40 °C, wcs) | **948.19** | 587.90 | 427.6 |
+| hot_bcs (slow MOS, 1.14 V, 125 °C, bcs) | 1287.47 | 834.60 | 163.1 |
 
-Run: `signoff run signoff/vco.toml -j 4` on 6de0870, extracted layout, 7 minutes. The top
-band misses at cold_wcs and stands in `signoff/pending` with its five recorded attempts
+Run: `signoff run signoff/vco.toml -j 6` on 1d4573c in a fresh clone with an empty HOME,
+extracted layout, 208 s for the ten transients (SIGNOFF OPEN). The top band misses at
+cold_wcs and stands in `signoff/pending` with its five recorded attempts
 (docs/notes/047); the layout fault `layout_c1_switch_via_missing` is caught by LVS.
 
 ## Extracted capacitance at g and out

@@ -77,7 +77,7 @@ over about 150 um. The top band at cold_wcs still lacks 4.6 %. Shortening R furt
 the loop gain: at hot_bcs the top band's swing fell from 315 to 173 mV with attempt 5
 (451 mV on the schematic), so another step in R needs more gm and current, which adds Cp;
 that re-sizing, on the extracted netlist with the equations' Cp, is the fix still to make.
-`vco:spec:core_top_band` stays in `signoff/pending` with 955.95 MHz.
+`vco:spec:core_top_band` stays in `signoff/pending`: 955.95 MHz is the best figure; with the drawn resistors' segments simulated as one (below, 1d4573c) the same drawing reads 948.19 MHz at cold_wcs and 1000.32 at ss (fresh clone, `signoff run signoff/vco.toml`).
 
 ## Not run
 
