@@ -28,27 +28,18 @@ port by port.
 
 **The oscillator core is drawn** (`layout/vco_core.tcl`, `make layout`; `docs/layout.md`).
 `signoff/vco.toml` signs off the drawn core alone: zero DRC errors, an LVS match, and its
-two rows on the extracted core at five corners (table below). `signoff/ferband.toml` now
-simulates the extracted core in every bench (capacitance only, through
-`layout/sim_netlist.py`), and the schematic has lost its estimated wire loads. **The whole
-PLL sign-off has not yet finished on the extracted core:** the `.ci/run` of 6de0870
-(fresh clone, empty HOME) was stopped after 60 minutes, when the loop bench at tt had
-finished its settling run but failed in its first-event run (no operating point at the
-drawn resistors' segment joints; fixed in 1d4573c, docs/notes/047). What that run had
-printed on the extracted core: band_low 703.98/633.78/796.42 MHz, band_high
-1118.93/1012.56/1249.75 MHz, band_overlap 7.187/6.855/8.149 steps (`vco_bands` tt/ss/ff,
-all met, with the drawn resistors' segments simulated one by one; since 1d4573c they are
-one rppd each, and the core alone reads 0.8 % lower: its top band at ss is 1000.32 MHz); static_phase_error 84.54/136.87/55.26 ps (`pfd_cp`, unchanged: no core in it);
-the model's bandwidth 2.429/2.514/2.526 MHz and phase margin 54.66/55.36/59.27° (`model`,
-met); the loop at bands 7, 0 and 16 with codes 3/5, 3/4 and 4/9. No loop row, lock_time or
-fault was read. The table below is still the schematic run of d40c966, before the layout.
+two rows on the extracted core at five corners (table below). `signoff/ferband.toml`
+simulates the extracted core in every bench that holds it (capacitance only, through
+`layout/sim_netlist.py`); the other blocks are their schematics, with junction areas and
+estimated wire loads. The first table after this one is the whole PLL
+sign-off on the extracted core, from the `.ci/run` of 7380932 named below it.
 
 | row (`signoff/vco.toml`, extracted core alone) | limit | tt | ss | ff | cold_wcs | hot_bcs |
 |---|---|---|---|---|---|---|
 | core_top_band (band 0, vi at vhi) | ≥ 1000 MHz | 1105.68 | 1000.32 | 1235.45 | **948.19** | 1287.47 |
 | core_bottom_band (band 31, vi at vlo) | ≤ 900 MHz | 699.91 | 630.25 | 791.78 | 587.90 | 834.60 |
 
-`signoff run signoff/vco.toml -j 6` on 1d4573c in a fresh clone with an empty HOME, after `make check` (538 tests): SIGNOFF OPEN, DRC and LVS passed, the fault caught, the spec's ten transients in 208 s. core_top_band misses at cold_wcs after five recorded attempts (docs/notes/047;
+`signoff run signoff/vco.toml -j 6` on 1d4573c in a fresh clone with an empty HOME, after `make check` (538 tests): SIGNOFF OPEN, DRC and LVS passed, the fault caught, the spec's ten transients in 208 s; the `.ci/run` of 7380932 read the same ten figures (SIGNOFF OPEN). core_top_band misses at cold_wcs after five recorded attempts (docs/notes/047;
 pending `vco:spec:core_top_band`): extraction took 19 to 24 % off the top band as first
 drawn, against the 5 % kept for layout; four layout trims and R1/R2 6 % shorter recovered
 most of it. The extracted wiring is 130 fF at out and 55 fF at g; the shift at three bands
@@ -57,39 +48,58 @@ and three corners, split into wiring (−10.6 to −17.1 %) and devices (+0.1 to
 (`layout_c1_switch_via_missing`, the C1 switches' via onto their outn-side plate line left
 out) is caught by LVS.
 
-Figures from the schematic (transistors with junction areas and estimated wire loads,
-before the layout was drawn) and from the model, whose tables are fitted to schematic block runs at
-the same corner. They come from one `.ci/run` of commit d40c966 in a fresh clone with an
-empty HOME, whose `signoff run signoff/ferband.toml` ran every bench with a row at tt, ss
-and ff, with 20 mismatch samples at tt, and planted both faults (verdict SIGNOFF OPEN, exit
-0). The whole run took 2,820 s on eight cores, over the 35 minutes aimed at, and its benches
-used 259 core-minutes of processor time, as `.ci/run` prints them: the settling runs wait
-for the integral path's tail (76 to 94 cycles), and the model bench's event runs with the
-oscillator on vp and vi make its three corners, which the planted pump fault runs again,
-take 518 to 836 s. The commits after it change only documents and the plots. Each row
-names its bench. Open rows are listed, with their reasons, in `signoff/pending`. Every row
-with a figure is met; random_jitter and the three routed-logic rows have no bench yet.
+The whole PLL on the extracted core: one `.ci/run` of 7380932 in a fresh clone with an empty
+HOME (4,777 s on eight cores, 344 core-minutes of benches as
+`.ci/run` prints them). `signoff run signoff/ferband.toml` ran every bench with a row at tt,
+ss and ff, 20 mismatch samples at tt, and planted its three faults: SIGNOFF OPEN, exit 0;
+`signoff/vco.toml` in the same run: SIGNOFF OPEN (the table above). Each row names its
+bench and what it simulates: "extracted" is the drawn core's extracted netlist with the
+other blocks' schematics; "model" is the real-number model whose tables are fitted to
+those same transistor runs at the corner. Open rows stand, with their reasons, in
+`signoff/pending`.
 
 | row | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
-| band_low | ≤ 900 MHz | 734.92 | 665.77 | 837.57 | `vco_bands` (schematic) |
-| band_high | ≥ 1000 MHz | 1264.81 | 1151.41 | 1424.80 | `vco_bands` (schematic) |
-| band_overlap | ≥ 0.25 steps | 6.503 | 6.030 | 8.300 | `vco_bands` (schematic) |
-| static_phase_error | ±150 ps | 84.54 | 136.87 | 55.26 | `pfd_cp`, pump codes 3 and 4 (schematic) |
+| band_low | ≤ 900 MHz | 702.19 | 631.93 | 794.20 | `vco_bands` (extracted) |
+| band_high | ≥ 1000 MHz | 1108.86 | 1003.06 | 1238.60 | `vco_bands` (extracted) |
+| band_overlap | ≥ 0.25 steps | 6.456 | 6.263 | 7.388 | `vco_bands` (extracted) |
+| static_phase_error | ±150 ps | 84.54 | 136.87 | 55.26 | `pfd_cp`, pump codes 3 and 4 (schematic: no core in it) |
 | static_phase_error_mismatch | ±150 ps | −94.37 to 129.54 | | | `pfd_cp`, codes 3 and 4, 20 samples at tt (schematic) |
-| lock_typical | ≤ 50 ps | 18.83 | | | `loop`, settling run (schematic) |
-| lock | ≤ 50 ps | 18.83 | 40.77 | 5.66 | `loop`, settling run (schematic) |
-| det_jitter | ≤ 12 ps pp | 0.68 | 0.90 | 0.91 | `loop`, settling run (schematic) |
-| ref_spur | ≤ −35 dBc | −71.06 | −67.27 | −71.92 | `loop`, settling run (schematic) |
-| power | ≤ 16 mW | 9.562 | | | `loop`, settling run (schematic) |
-| model_agreement | ≤ 20 % | 6.37 | 4.50 | 4.03 | `loop`: the model at the loop's band against the settling run |
-| bandwidth | 1.5 to 5 MHz | 3.344 | 3.436 | 3.411 | `model`, the model's own closed-loop −3 dB (1 ns step) at the bands of 56.25, 60 and 62.5 MHz, the one nearest a limit |
-| phase_margin | ≥ 50° | 62.76 | 58.91 | 60.99 | `model`, the sampled linear equations, the least of the three bands |
-| lock_time | ≤ 20 µs | 14.762 | 14.247 | 14.336 | `model`, chip model from reset, worst of three references |
+| lock_typical | ≤ 50 ps | 16.09 | | | `loop`, settling run (extracted) |
+| lock | ≤ 50 ps | 16.09 | **no figure** | 2.12 | `loop`, settling run (extracted); at ss the bench stops before its transistor run (below) |
+| det_jitter | ≤ 12 ps pp | 0.95 | **no figure** | 1.56 | `loop`, settling run (extracted) |
+| ref_spur | ≤ −35 dBc | −71.88 | **no figure** | −68.84 | `loop`, settling run (extracted) |
+| power | ≤ 16 mW | 9.537 | | | `loop`, settling run (extracted) |
+| model_agreement | ≤ 20 % | 9.73 | **no figure** | 12.14 | `loop`: the model at the loop's band against the settling run |
+| bandwidth | 1.5 to 5 MHz | 2.286 | 2.561 | 2.474 | `model`, the model's own closed-loop −3 dB (1 ns step) at the bands of 56.25, 60 and 62.5 MHz, the one nearest a limit |
+| phase_margin | ≥ 50° | 56.78 | 55.22 | 58.69 | `model`, the sampled linear equations, the least of the three bands |
+| lock_time | ≤ 20 µs | 14.638 | 15.900 | 14.087 | `model`, chip model from reset, worst of three references |
+| random_jitter | ≤ 10 ps | no bench | | | pending: the budget is not built |
 | logic_bench | 0 failures | 0 | | | `logic`, 28 cases around the model (tt case table) |
 | logic_reset | 0 unknown bits | 0 | | | `logic`, Icarus reset test |
+| logic_routed, logic_setup, logic_hold | | no bench | | | pending: the flow is not built |
 
-Figures that no row gates, from the same run:
+**The loop at ss.** The extracted core's top bands are 12 to 13 % lower than the schematic's (band_high),
+so at ss the band search keeps band 0, whose integral-control range ends at 1002.62 MHz;
+the loop locks 960 MHz with vi at 0.647 V. There the integral pump's charge at zero offset
+is −1.37 fC against g_I 18.42 µA (the loop bench's fit), and the model at the loop's band
+settles to a static offset of 59.8 ps, outside the 50 ps lock bound, so the bench stops
+before its transistor run and lock, det_jitter, ref_spur and model_agreement have no figure
+at ss (`docs/notes/048-loop-ss-band0.md`, pending). The model bench fits its ss pumps at
+band 3, vi 0.565 V (−0.78 fC), so its lock_time at ss, 60 and 62.5 MHz (vi 0.647 and
+0.790 V) takes charges from a lower vi than the loop locks at (pending
+`model_pump_vi`). All three planted faults were caught on the extracted core: the band
+search's comparison inverted (logic_bench 33 failures), the pump's bit-1 down sink drawn
+with bit 2's device (`cp_sink_bit1_doubled`, static_phase_error 311.31 to 637.23 ps), and
+the two pump mirrors of the bias cell drawn with each other's finger counts (phase_margin
+17.06 to 19.83°); and the layout fault of `signoff/vco.toml` by LVS.
+
+Before the layout, the schematic run of d40c966 (`.ci/run`, 2,820 s) had band_high
+1264.81/1151.41/1424.80 MHz and the loop met lock at ss (40.77 ps); its other figures are
+in the table that follows and in the notes it names.
+
+Figures that no row gates, from the schematic run of d40c966 (before the layout; not yet
+read again on the extracted core):
 
 | figure | tt | ss | ff | bench |
 |---|---|---|---|---|
@@ -114,32 +124,28 @@ The model's pumps deliver the charge per event that the model bench measures aga
 detector's offset, from 0 to ±2 ns with its intercept kept, in one run of events with the
 oscillator on vp and vi, run in the order that a settling loop meets them
 (`docs/notes/041-model-charge-per-event.md`, `docs/notes/044-model-agreement-event-order.md`).
-It follows the transistors' phase step within 3.7 to 4.5 % of the step and settles into
-50 ps within 6.4 % of their settling, so model_agreement is met at every corner. The
-bandwidth row is the model's own closed-loop −3 dB from a 1 ns step, which the transistors'
-sampled fit at the loop's band matches within 2.6 %; the sampled linear equations
-(`ferband_meas/sampled_loop.py`) read 21 to 30 % higher, because they take the charge's
-slope over ±200 ps, where it rises faster than over a step's larger offsets (note 044). A
-proportional event carries 11 to 32 % more charge after one of its own sign, so the model
-takes runs of one sign and the pump table alternating events; one pump model of both is
-pending (`r24_event_order`). The logic and its bench are in `docs/logic.md`, the model in `docs/model.md`. Both planted faults of that run were
-caught: the band search's comparison inverted (logic_bench fails), and the two
-pump mirrors of the bias cell drawn with each other's finger counts (phase_margin falls to
-about 20°). Two more are planted since: the pump's bit-1 down sink drawn with bit 2's
-device (`cp_sink_bit1_doubled`, static_phase_error 448.65/637.23/311.31 ps against
-84.54/136.87/55.26, `pfd_cp` on the schematic, run by itself) and the layout fault in
-`signoff/vco.toml` (caught by LVS in the run above); the first two have not been run again
-on the extracted core.
+In the schematic run of d40c966 it followed the transistors' phase step within 3.7 to 4.5 %
+of the step and settled into 50 ps within 6.4 % of their settling; on the extracted core
+(7380932) model_agreement is 9.73 % at tt and 12.14 % at ff (settling 28.37 against 29.03
+cycles at tt, 28.00 against 28.82 at ff). The bandwidth row is the model's own closed-loop
+−3 dB from a 1 ns step; on the extracted core the transistors' sampled fit at the loop's
+band reads 2.497 MHz at tt (band 6) and 2.682 at ff (band 16) against the model's 2.521 and
+2.913. The sampled linear equations (`ferband_meas/sampled_loop.py`) read 21 to 30 % higher
+on the schematic run, because they take the charge's slope over ±200 ps, where it rises
+faster than over a step's larger offsets (note 044). A proportional event carries 11 to
+32 % more charge after one of its own sign, so the model takes runs of one sign and the
+pump table alternating events; one pump model of both is pending (`r24_event_order`). The
+logic and its bench are in `docs/logic.md`, the model in `docs/model.md`.
 
-What the benches cost (one core each; CI's from the files of the run above, the others from
-their own runs, as their headers state them):
+What the benches cost (one core each; the `loop`, `model` and faults rows from the extracted run of
+7380932, the others from the schematic run of d40c966 or their own runs, as their headers state them):
 
 | bench | where it runs | cost |
 |---|---|---|
-| `loop` | CI, tt/ss/ff | 27 to 32 minutes a corner: the model's block runs at the loop's band and its 300-cycle step (276 to 365 s), a settling run of 76 to 94 cycles, 89,848 to 100,261 points (862 to 1,025 s), and about 3 minutes of first-cycle prediction |
-| `model` | CI, tt/ss/ff | 518 to 836 s a corner: three oscillator transients, one run of 15 events with the oscillator on vp and vi a code pair (two or three pairs, 334 to 603 s), DC points, and the model's runs |
+| `loop` | CI, tt/ss/ff | 44 to 46 minutes a corner at tt and ff on the extracted core (with the other benches beside it): two free runs (190 s each at tt), the model's block runs at the loop's band (552 s at tt), a settling run of 79 to 83 cycles, 82,566 to 83,588 points (1,282 to 1,289 s, 15.6 ms a point), and about 2 minutes of first-cycle prediction; ss stops after the model's step, at 17 minutes (note 048) |
+| `model` | CI, tt/ss/ff | 484 to 1,208 s a corner on the extracted core (`bench_run_s`): three oscillator transients, one run of 15 events with the oscillator on vp and vi a code pair, DC points, and the model's runs |
 | `logic` | CI, once | 153 s of Icarus: 28 cases and the reset test |
-| faults | CI | two faults: the logic bench once, the model bench at three corners; 810 s |
+| faults | CI | three faults: the logic bench once, the model bench and `pfd_cp` at three corners; 1,670 s on the extracted core (7380932) |
 | `vi_mon` | `make blocks` | about 1 core-minute a corner |
 | `pb_noise` | `make blocks` | about 3 core-minutes a corner: `.noise` at the operating point and two 300 ns oscillator transients |
 | `vco_drift` | `make blocks` | 19 to 23 minutes a corner: power-up through the bias filter's bypass to the search's first count, 2.7 µs |

@@ -26,6 +26,13 @@ the bench: a loop whose static offset is 59.8 ps does not meet `lock` (at most 5
 offset follows from the integral pump's charge at zero offset over its gain, at the band
 and vi where the extracted core puts the loop at ss.
 
+**The model bench at ss** (same CI run) fits the pumps of codes 3/4 once, at band 3 and vi
+0.565 V: q_I(0) -0.78 fC against g_I 18.41 uA, about 43 ps of static offset. Its chip model
+locks 60 and 62.5 MHz at ss with vi at 0.647 and 0.790 V, so `lock_time` there (15.90 us,
+met) takes the pumps' charges from a lower vi than the loop locks at. The two fits together
+read the integral pump's charge at zero offset growing with vi at ss, as `r25_cp_match_ss`
+expects from the up side's headroom; the dependence was not swept.
+
 **Not yet tried** (each is open in `signoff/pending`):
 - raising the top band by re-sizing the core (`vco:spec:core_top_band`), so that ss locks
   on band 1 or 2 at a lower vi;
