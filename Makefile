@@ -110,6 +110,38 @@ check: netlist layout test
 # Logic, model and their benches (mk/*.mk)
 include $(wildcard mk/*.mk)
 
+# The logic through the stock OpenROAD-flow-scripts on ihp-sg13g2 (flow/config.mk), in
+# build/flow, then the routed design timed at each corner alone (flow/corner_report.tcl); the
+# flow bench (benches/flow.py) reads the reports. Two threads; TMPDIR a short folder of its own
+# for abc.
+FLOW_HOME ?= /opt/orfs/flow
+FLOW_WORK := build/flow
+FLOW_THREADS ?= 2
+FLOW_RESULTS := $(FLOW_WORK)/results/ihp-sg13g2/ferband_logic/base
+FLOW_REPORTS := $(FLOW_WORK)/reports/ihp-sg13g2/ferband_logic/base
+FLOW_SLOW_LIB := $(FLOW_HOME)/platforms/ihp-sg13g2/lib/sg13g2_stdcell_slow_1p08V_125C.lib
+FLOW_FAST_LIB := $(FLOW_HOME)/platforms/ihp-sg13g2/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
+
+.PHONY: flow
+flow:
+	@test -f $(FLOW_HOME)/Makefile || { echo "make flow: no OpenROAD-flow-scripts at FLOW_HOME=$(FLOW_HOME)"; exit 1; }
+	@rm -rf $(FLOW_WORK) && mkdir -p $(FLOW_WORK)
+	@echo "flow: ferband_logic through $(FLOW_HOME) on ihp-sg13g2; log $(FLOW_WORK)/flow.log"
+	@tmp=$$(mktemp -d /tmp/ferband_flow.XXXXXX) && start=$$(date +%s) && \
+	  TMPDIR=$$tmp $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(abspath flow/config.mk) \
+	    FERBAND_ROOT=$(CURDIR) WORK_HOME=$(abspath $(FLOW_WORK)) NUM_CORES=$(FLOW_THREADS) finish \
+	    > $(FLOW_WORK)/flow.log 2>&1; status=$$?; \
+	  echo "wall_seconds = $$(( $$(date +%s) - start ))" > $(FLOW_WORK)/wall_time.txt; rm -rf $$tmp; \
+	  test $$status -eq 0 || { tail -n 30 $(FLOW_WORK)/flow.log; echo "make flow: the flow failed; see $(FLOW_WORK)/flow.log"; exit 1; }
+	@for corner in slow fast; do \
+	  case $$corner in slow) lib=$(FLOW_SLOW_LIB);; fast) lib=$(FLOW_FAST_LIB);; esac; \
+	  FERBAND_CORNER=$$corner FERBAND_LIB=$$lib FERBAND_RESULTS=$(abspath $(FLOW_RESULTS)) \
+	    FERBAND_REPORT=$(abspath $(FLOW_REPORTS))/6_corner_$$corner.rpt \
+	    openroad -no_init -no_splash -threads $(FLOW_THREADS) -exit flow/corner_report.tcl \
+	    > $(FLOW_WORK)/corner_$$corner.log 2>&1 \
+	    || { tail -n 20 $(FLOW_WORK)/corner_$$corner.log; echo "make flow: the $$corner corner's report failed"; exit 1; }; \
+	done
+
 # Later parts
 budget datasheet:
 	@echo "make $@: not built yet"; exit 1

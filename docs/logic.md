@@ -371,6 +371,38 @@ unknown bits one bit at a time (`=== 1'bx` or `=== 1'bz`) and tests a whole word
 `(^{...}) === 1'bx`, since Icarus 13's `$isunknown` of a concatenation of nets returns 1
 with every bit known.
 
+## Flow
+
+`make flow` takes `rtl/` through the stock OpenROAD-flow-scripts (`$FLOW_HOME`, ihp-sg13g2)
+to a routed layout in `build/flow`, with `flow/config.mk` and `flow/constraint.sdc`; the flow
+reads the SystemVerilog through its own slang front end (`SYNTH_HDL_FRONTEND = slang`). It
+times and repairs both Liberty corners, slow (1.08 V, 125 °C) and fast (1.32 V, −40 °C), with
+a 5 % derate (early 0.95, late 1.05) and a hold margin of 50 ps, then times the routed
+design once for each corner alone on its extracted parasitics (`flow/corner_report.tcl`).
+The flow bench (`benches/flow.py`, bench `flow`) prints the violations, the setup and hold
+slack at each corner and their worst, both periods, the cell count and the wall time.
+
+The SDC (design review, R31):
+
+- `fb_clk` at 10 ns: the fastest feedback is band 0 at vhi over the corners and crossings,
+  1535/16 = 96 MHz at the slow-MOS, bcs-passive, 125 °C crossing. `ref_clk` at 16 ns.
+- The delay lines' outputs are generated clocks (`ref_late`, `fb_late`) on their last
+  cell's output; the eight delay cells are held `dont_touch` except while the tree is built.
+- The two clocks are asynchronous: every path between them is bounded by one feedback
+  period (`set_max_delay -ignore_clock_latency 10.0`, OpenSTA's form of `-datapath_only`)
+  with no hold check, and the Gray bus and the held counts carry that bound by name. No
+  clock groups: they would remove the bounds (docs/notes/049).
+- False paths from `rst_n` and from `vi_low`, `vi_high`. The route from `up` and `dn` to
+  their sampling flops is bounded at 0.8 ns without the delay line's latency, since it adds
+  to the measured width, and gets no hold repair.
+- Register bus inputs and the outputs at 20 % of the reference period outside; `ref_lost`
+  on the feedback clock.
+
+Routed (working tree on 7380932, bench `flow` through `signoff sim`, extracted parasitics
+of the routed layout): 0 violations; setup slack 0.511 ns slow, 0.683 ns fast; hold slack
+0.213 ns slow, 0.060 ns fast; 4,519 cells at 44 % utilisation; 352 s. docs/notes/049 keeps
+what failed on the way.
+
 ## Logic bench
 
 `make -s logic-bench` runs the reset test, then each case of `benches/logic/tb_logic.sv`
