@@ -77,7 +77,9 @@ those same transistor runs at the corner. Open rows stand, with their reasons, i
 | random_jitter | ≤ 10 ps | no bench | | | pending: the budget is not built |
 | logic_bench | 0 failures | 0 | | | `logic`, 28 cases around the model (tt case table) |
 | logic_reset | 0 unknown bits | 0 | | | `logic`, Icarus reset test |
-| logic_routed, logic_setup, logic_hold | | no bench | | | pending: the flow is not built |
+| logic_routed | 0 violations | 0 | | | `flow` (stock OpenROAD flow, routed; `signoff sim ... flow` on 5b36c6d, not yet in a CI run) |
+| logic_setup | ≥ 0 ns | 0.511 | | | `flow`, worse of slow (0.511) and fast (0.683), 5 % derate, fb 10 ns, ref 16 ns |
+| logic_hold | ≥ 0 ns | 0.060 | | | `flow`, worse of slow (0.213) and fast (0.060) |
 
 **The loop at ss.** The extracted core's top bands are 12 to 13 % lower than the schematic's (band_high),
 so at ss the band search keeps band 0, whose integral-control range ends at 1002.62 MHz;
