@@ -110,6 +110,14 @@ check: netlist layout test
 # Logic, model and their benches (mk/*.mk)
 include $(wildcard mk/*.mk)
 
+# The random-jitter budget alone at one corner (budget/), on the loop that the last model bench
+# run at that corner printed (make model CORNER=...): the model bench's command with
+# FERBAND_BUDGET_FROM set runs the budget's simulations and prints its figures, nothing else
+MODEL_RUN ?= build/signoff/model_$(CORNER)/spec/model/$(CORNER)/command.log
+budget: corner-ok netlist layout
+	@test -f $(MODEL_RUN) || { echo "no model bench run at $(CORNER) in $(MODEL_RUN): make model CORNER=$(CORNER) first"; exit 1; }
+	FERBAND_BUDGET_FROM=$(abspath $(MODEL_RUN)) signoff sim $(CONFIG) model --corner $(CORNER) --out build/signoff/budget_$(CORNER)
+
 # Later parts
-budget datasheet:
+datasheet:
 	@echo "make $@: not built yet"; exit 1

@@ -25,6 +25,11 @@
 # 4. lock_us: the whole chip model from reset, band search included, at each reference
 #    (model_sim.lock_run), settled inside 50 ps to the run's end (ferband_meas/lock_time.py);
 #    search_fail in any run fails the row (D12).
+# 5. rj_ps: the random-jitter budget at 60 MHz's band (budget/run.py), an estimate: the pumps'
+#    and R_P's .noise, the core's impulse sensitivity from kicks and .noise at its cycle's bias
+#    points, shaped by the sampled loop fitted to the model's own step; its phase noise by source
+#    goes to budget_phase_noise.csv. With FERBAND_BUDGET_FROM (make budget) the bench runs the
+#    budget alone, on the loop that an earlier run's log printed.
 # Cost a corner (working tree of 2026-12-24 on 1dfb52d, one core, two benches side by side,
 # schematic): the oscillator's three transients 54,634 to 67,717 points in 170 to 230 s (ss,
 # ff, tt); two or three loaded event runs of 19,011 to 22,625 points, 146 to 214 s each, 60 to
@@ -32,6 +37,7 @@
 # 497 to 839 s, 8 to 14 core-minutes, in all. The bench prints its points and wall time as
 # oscillator_*, pump_*, model_run_s and bench_run_s.
 
+import os
 import sys
 import time
 from pathlib import Path
@@ -42,6 +48,7 @@ sys.path.insert(0, str(ROOT))
 from benches import model_fit, model_sim, pll, spicerun  # noqa: E402
 from ferband_meas import MeasureError, bandsearch, closed_loop, fits, lock, lock_time, pumpfit, rows  # noqa: E402
 from ferband_meas import sampled_loop  # noqa: E402
+from budget import run as budget  # noqa: E402
 
 REFERENCES = (56.25e6, 60e6, 62.5e6)
 ROUND_DEPTH = 3              # decisions a round looks ahead
@@ -104,6 +111,8 @@ def linear_figures(reference, band, table, curve, codes):
 def main():
     env = spicerun.Environment.from_signoff()
     started = time.monotonic()
+    if os.environ.get("FERBAND_BUDGET_FROM"):
+        return budget.alone(env, os.environ["FERBAND_BUDGET_FROM"])
     log(f"corner {env.corner}, vdd {env.vdd} V, step {model_fit.STEP * 1e12:.0f} ps, references "
         + ", ".join(f"{reference / 1e6:g}" for reference in REFERENCES) + " MHz")
 
@@ -217,6 +226,8 @@ def main():
         fitted = sampled_loop.fit_trace(lock.nearest_offsets(run.ref_edges, run.fb_edges), reference,
                                         lag=table.t_reset_s * reference)
         bw_fit, pm_fit = sampled_loop.bandwidth_hz(fitted.gains), sampled_loop.phase_margin_deg(fitted.gains)
+        if reference == budget.REFERENCE_HZ:
+            budget_lock = budget.lock_from_model(reference, band, vi, ki, curves[band].kp, table, pair, fitted.gains)
         print(f"bw_mhz_{name} = {own / 1e6:.4f}")
         print(f"bw_linear_mhz_{name} = {bw_linear / 1e6:.4f}")
         print(f"bw_fit_mhz_{name} = {bw_fit / 1e6:.4f}")
@@ -277,6 +288,9 @@ def main():
     if failed:
         print("search_fail = 1")
     model_wall = time.monotonic() - model_started
+
+    # random-jitter budget at the nominal reference (an estimate)
+    budget.budget_and_report(env, budget_lock)
 
     # cost
     oscillator_points = sum(run.points for run in oscillator_runs)

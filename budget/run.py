@@ -1,0 +1,235 @@
+"""The random-jitter budget at one corner: an estimate
+
+The oscillator's sources (device noise at the filter nodes, white and flicker, and pb)
+through its impulse sensitivity, high-passed by the loop; the pumps' noise and the filter's
+(R_P and vref) low-passed to the output; each source's L(f) and its jitter over 10 kHz to
+30 MHz, and their sum. Sources are taken as uncorrelated, and so are the four filter nodes.
+"""
+
+import math
+import time
+from dataclasses import dataclass
+
+import numpy
+
+from budget import isf, oscillator_noise, shaping, simulate
+from ferband_meas import logparse, sampled_loop
+from ferband_meas.checks import MeasureError, number
+
+N_DIV = 16
+REFERENCE_HZ = 60e6          # the budget's reference: the loop's nominal one
+OFFSETS = {"10k": 1e4, "100k": 1e5, "1m": 1e6, "10m": 1e7}
+SOURCES = ("pump_integral", "pump_proportional", "filter", "osc_out_white", "osc_out_flicker",
+           "osc_g_white", "osc_g_flicker", "pb")
+
+
+def log(message):
+    print(f"budget: {message}", flush=True)
+
+
+@dataclass(frozen=True)
+class Lock:
+    """The locked loop at one reference, as the model bench fitted it."""
+    reference_hz: float
+    band: int
+    vi: float                # lock vi (V)
+    vref: float              # vp at lock (V)
+    code_i: int
+    code_p: int
+    kp_hz_per_v: float
+    ki_hz_per_v: float
+    rp_ohm: float
+    cp_f: float
+    ci_f: float
+    t_reset_s: float         # the detector's reset pulse: both pumps conduct this long each cycle
+    gains: sampled_loop.Gains    # the sampled loop fitted to the model's own step
+
+    @property
+    def f0_hz(self):
+        return N_DIV * self.reference_hz
+
+    @property
+    def duty(self):
+        return self.t_reset_s * self.reference_hz
+
+
+def lock_from_model(reference_hz, band, vi, ki_hz_per_v, kp_hz_per_v, table, codes, gains):
+    """The Lock from the model bench's figures at a reference: its table and the fit to its own step."""
+    return Lock(reference_hz, band, vi, table.vref, codes[0], codes[1], kp_hz_per_v, ki_hz_per_v, table.rp_ohm,
+                table.cp_f, table.ci_f, table.t_reset_s, gains)
+
+
+def core_source(netlist):
+    """'extracted core' or 'schematic core', as the netlist's title of vco_core says."""
+    text = open(netlist, encoding="utf-8", errors="replace").read()
+    start = text.find(".subckt vco_core ")
+    if start < 0:
+        raise MeasureError(f"{netlist}: no vco_core")
+    return "extracted core" if "extracted" in text[max(0, start - 300):start].lower() else "schematic core"
+
+
+def lock_from_log(path, reference_hz=REFERENCE_HZ):
+    """The Lock that a model bench run printed (its log), for the budget alone."""
+    tag = f"{reference_hz / 1e6:g}".replace(".", "p")
+    names = {"band": f"band_{tag}", "vi": f"vi_lock_v_{tag}", "vref": "vref_v", "code_i": f"code_integral_{tag}",
+             "code_p": f"code_proportional_{tag}", "kp": f"kp_mhz_per_v_{tag}", "ki": f"ki_mhz_per_v_{tag}",
+             "rp": "rp_kohm", "cp": "cp_pf", "ci": "ci_pf", "t_reset": "t_reset_ps", "alpha": f"alpha_fit_{tag}",
+             "decay": f"decay_fit_{tag}", "beta": f"beta_fit_{tag}"}
+    values = logparse.read_figures(path, list(names.values()))
+    value = {key: values[name] for key, name in names.items()}
+    t_reset = value["t_reset"] * 1e-12
+    gains = sampled_loop.Gains(alpha=value["alpha"], decay=value["decay"], beta=value["beta"],
+                               lag=t_reset * reference_hz, f_ref_hz=reference_hz)
+    return Lock(reference_hz, int(value["band"]), value["vi"], value["vref"], int(value["code_i"]),
+                int(value["code_p"]), value["kp"] * 1e6, value["ki"] * 1e6, value["rp"] * 1e3, value["cp"] * 1e-12,
+                value["ci"] * 1e-12, t_reset, gains)
+
+
+def gated_density(on, off, duty):
+    """A pump's noise (A^2/Hz) over a cycle in which it conducts for `duty` of the time.
+
+    Its white part (the on-state density at the sweep's top, less the disabled pump's) passes
+    as duty * S_w, its flicker as duty^2 * S_fl: a slow current gated on for a share D of each
+    cycle delivers D of its charge.
+    """
+    duty = number("duty", duty, positive=True)
+    if not duty < 1:
+        raise MeasureError(f"the pumps conduct for {duty:.3f} of the cycle")
+    net = numpy.maximum(numpy.asarray(on, dtype=float) - numpy.asarray(off, dtype=float), 0.0)
+    if not net[-1] > 0:
+        raise MeasureError("the conducting pump is no noisier than the disabled one at the sweep's top")
+    white = net[-1]
+    return duty * white + duty ** 2 * numpy.maximum(net - white, 0.0)
+
+
+def isf_from_kicks(reference, kicked):
+    """NodeIsf of out and g, and the kick fit, from the two kick runs."""
+    times = numpy.concatenate([kicked.kicks[family] for family, _ in simulate.FAMILIES])
+    period = kicked.period_guess_s
+    signal = {}
+    for name, run in (("reference", reference), ("kicked", kicked)):
+        signal[name] = (run.data["time"], run.data["v(outp)"] - run.data["v(outn)"])
+    fit = isf.kick_shifts(signal["reference"], signal["kicked"], times, simulate.SETTLE_CYCLES * period, period,
+                          from_s=0.5 * simulate.KICK_WARM_UP)
+    gamma = isf.phase_per_coulomb(fit.shifts_s, fit.period_s, simulate.KICK_CHARGE)
+    families, start = {}, 0
+    for family, count in simulate.FAMILIES:
+        families[family] = (fit.phases_rad[start:start + count], gamma[start:start + count])
+        start += count
+    out = isf.node_isf(*families["out_diff"], *families["out_single"])
+    g = isf.node_isf(*families["g_diff"], *families["g_single"])
+    return out, g, fit
+
+
+def oscillator_rates(out, g, phases, noise, frequency):
+    """Open-loop S_phi(f) of the oscillator's sources: each filter node with its own ISF."""
+    rates = {}
+    for name, node_isf, p, n in (("out", out, "outp", "outn"), ("g", g, "gp", "gn")):
+        white, flicker = 0.0, 0.0
+        for node, gamma in ((p, node_isf.p(phases)), (n, node_isf.n(phases))):
+            w, f = oscillator_noise.node_rates(gamma, noise.sweep_hz, noise.density[node], simulate.WHITE_HZ,
+                                               simulate.FLICKER_FROM_HZ, frequency)
+            white, flicker = white + w, flicker + f
+        rates[f"osc_{name}_white"] = oscillator_noise.phase_density(numpy.full(frequency.size, white), frequency)
+        rates[f"osc_{name}_flicker"] = oscillator_noise.phase_density(flicker, frequency)
+    return rates
+
+
+@dataclass
+class Budget:
+    frequency_hz: numpy.ndarray
+    ssb: dict                # source -> L(f) at the output (ratio per Hz)
+    jitter_s: dict           # source -> rms over the band
+    rj_s: float
+    figures: dict            # further printed figures
+    run_s: float
+
+
+def run(env, lock):
+    """The budget's runs at the locked band and its figures."""
+    started = time.monotonic()
+    log(f"at {lock.reference_hz / 1e6:g} MHz: band {lock.band}, vi {lock.vi:.4f} V, codes {lock.code_i}/{lock.code_p}, "
+        f"f0 {lock.f0_hz / 1e6:.1f} MHz")
+    reference = simulate.kick_run(env, lock.band, lock.vi, lock.vref, lock.f0_hz, kicked=False)
+    kicked = simulate.kick_run(env, lock.band, lock.vi, lock.vref, lock.f0_hz, kicked=True)
+    out, g, fit = isf_from_kicks(reference, kicked)
+    phases, values = simulate.bias_points(reference)
+    noise = simulate.bias_noise(env, lock.band, lock.vi, lock.vref, phases, values)
+    pb_sweep, pb_density, _ = simulate.pb_noise(env, lock.band, lock.vi, lock.vref)
+    pumps = simulate.pump_noise(env, lock.code_i, lock.code_p, lock.vi, lock.vref)
+    run_s = time.monotonic() - started
+
+    frequency = shaping.offsets_hz()
+    open_loop = oscillator_rates(out, g, phases, noise, frequency)
+    gain_pb = oscillator_noise.frequency_gain(
+        [out.p(phases), out.n(phases), g.p(phases), g.n(phases)],
+        [noise.pb_gain["outp"], noise.pb_gain["outn"], noise.pb_gain["gp"], noise.pb_gain["gn"]])
+    open_loop["pb"] = oscillator_noise.voltage_phase_density(
+        gain_pb, oscillator_noise.densities_at(frequency, pb_sweep, [pb_density])[0], frequency)
+    high = shaping.high_pass(lock.gains, frequency)
+    phase = {name: density * high for name, density in open_loop.items()}
+
+    def at(density):
+        return oscillator_noise.densities_at(frequency, pumps.sweep_hz, [density])[0]
+
+    into_vi = shaping.integral_node(lock.ki_hz_per_v, lock.ci_f, lock.gains, frequency)
+    into_vp = shaping.proportional_node(lock.kp_hz_per_v, lock.rp_ohm, lock.cp_f, lock.gains, frequency)
+    phase["pump_integral"] = into_vi * at(gated_density(pumps.integral_on, pumps.integral_off, lock.duty))
+    phase["pump_proportional"] = into_vp * at(gated_density(pumps.proportional_on, pumps.proportional_off, lock.duty))
+    phase["filter"] = into_vi * at(pumps.integral_off) + into_vp * at(pumps.proportional_off)
+
+    ssb = {name: shaping.single_sideband(phase[name]) for name in SOURCES}
+    jitter = {name: shaping.integrated_jitter_s(frequency, level, lock.f0_hz) for name, level in ssb.items()}
+    total = sum(ssb.values())
+    rj = shaping.integrated_jitter_s(frequency, total, lock.f0_hz)
+    ratio, angle = isf.ratio_and_angle(g.differential.first(), out.differential.first())
+    oscillator_open = shaping.single_sideband(sum(open_loop.values()))
+    figures = {
+        "isf_g_over_out": ratio, "isf_angle_deg": angle,
+        "isf_mean_out_rad_per_fc": out.common.mean() * 1e-15,
+        "isf_mean_g_rad_per_fc": g.common.mean() * 1e-15,
+        "kick_fit_rms_fs": fit.rms_s * 1e15, "kick_period_ps": fit.period_s * 1e12,
+        "k_pb_mhz_per_v": gain_pb / (2 * math.pi) / 1e6,
+        "l_osc_open_1m_dbc": float(shaping.dbc(numpy.interp(1e6, frequency, oscillator_open))),
+        "duty": lock.duty,
+        "kick_points": reference.points + kicked.points,
+    }
+    return Budget(frequency, ssb, jitter, rj, figures, run_s)
+
+
+def report(budget, corner, source_of_core):
+    """The budget's printed figures, and its phase noise by source as CSV text."""
+    for name, value in budget.figures.items():
+        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+    total = sum(budget.ssb.values())
+    for name, level in list(budget.ssb.items()) + [("total", total)]:
+        for label, offset in OFFSETS.items():
+            print(f"l_{name}_{label}_dbc = {float(shaping.dbc(numpy.interp(offset, budget.frequency_hz, level))):.2f}")
+    for name, value in budget.jitter_s.items():
+        print(f"rj_{name}_ps = {value * 1e12:.4f}")
+    print(f"rj_ps = {budget.rj_s * 1e12:.4f}")
+    print(f"budget_run_s = {budget.run_s:.0f}")
+    log(f"random jitter {budget.rj_s * 1e12:.3f} ps rms over 10 kHz to 30 MHz at {corner}: an estimate from pump "
+        f".noise and the oscillator's impulse sensitivity ({source_of_core}), not a noise simulation")
+    rows = ["offset_hz," + ",".join(f"{name}_dbc" for name in list(budget.ssb) + ["total"])]
+    for index, offset in enumerate(budget.frequency_hz):
+        levels = [budget.ssb[name][index] for name in budget.ssb] + [total[index]]
+        rows.append(f"{offset:.6e}," + ",".join(f"{float(shaping.dbc(level)):.3f}" for level in levels))
+    return "\n".join(rows) + "\n"
+
+
+def budget_and_report(env, lock):
+    """Run the budget, print its figures and write its phase noise by source (budget_phase_noise.csv)."""
+    source = core_source(env.netlist)
+    result = run(env, lock)
+    table = report(result, env.corner, source)
+    (env.folder / "budget_phase_noise.csv").write_text(
+        f"# budget at {env.corner}, {lock.reference_hz / 1e6:g} MHz, band {lock.band}: {source}, the model's loop\n"
+        + table)
+    return result
+
+
+def alone(env, log_path):
+    """The budget alone at a corner, on the loop that an earlier model bench run printed (its log)."""
+    log(f"the loop from {log_path}")
+    budget_and_report(env, lock_from_log(log_path))
