@@ -200,7 +200,7 @@ def run(env, lock):
 def report(budget, corner, source_of_core):
     """The budget's printed figures, and its phase noise by source as CSV text."""
     for name, value in budget.figures.items():
-        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+        print(f"{name} = {value:.6g}")
     total = sum(budget.ssb.values())
     for name, level in list(budget.ssb.items()) + [("total", total)]:
         for label, offset in OFFSETS.items():

@@ -223,6 +223,46 @@ within 0.3038 to 0.6585 V, and no assertion fired. Runs of the same bench at 56.
 0.3032 V. The `tb_bist` run at 57 MHz found no failing band; its counts give every band's
 frequency at vlo and vhi within 0.81 MHz of the table's, inside one count (0.89 MHz at 57 MHz).
 
+## Random-jitter budget
+
+The model's runs are noiseless, so the random jitter is estimated beside them by the budget
+(`budget/`, Python), which the model bench runs at the band of the 60 MHz reference and
+prints as `rj_ps`. It is an estimate from simulated sensitivities and device noise, because
+ngspice has no periodic noise analysis. Every source is taken to the output's L(f) and
+integrated from 10 kHz to 30 MHz, and rj = sqrt(2·∫L df)/(2π·f0).
+
+| source | how it is read (`budget/simulate.py`) | how it reaches the output |
+|---|---|---|
+| the integral and proportional pumps | `.noise` of the short-circuit current into vi and vp, both pumps conducting at the band's codes with vi at lock and vp at vref, less the same with the pumps disabled | white part × D, flicker × D², D = t_reset·f_ref; low-passed: 2π·K_I/(s²·C_I) into vi, 2π·K_P·Z_P/s into vp, × 1/(1 + L) |
+| R_P and vref | the disabled pumps' run: the current into vp (and vi) | as the pumps, not gated |
+| the oscillator at out and at g, white and flicker | two 347 ns transients of the running core, one with 48 kicks of 4 fC (16 differential and 8 single-ended at out, the same at g), give each node's ISF (`budget/isf.py`); `.noise` of the short-circuit current into outp and gp at 32 bias points of the cycle, outn and gn half a cycle on | white: mean(Γ²·S) at 1 GHz; flicker: mean(Γ·√S_fl)², S_fl over the 100 MHz density; high-passed by 1/(1 + L) |
+| pb | `.noise` of pb at the core's operating point; pb's transconductance to each node at each bias point (AC, pb held) | K = mean(Σ Γ_k·g_k), high-passed |
+
+L is the sampled loop (`ferband_meas/sampled_loop.py`) fitted to the model's own step at
+that band, which agrees with the transistors' step; K_P, K_I at the lock vi and R_P, C_P,
+C_I are the table's. The sources are taken as uncorrelated, and so are the four filter
+nodes (R1's and R2's noise reaches two nodes through cm). The parametric paths of the
+varactors' bias dividers and the supply are left out. The pumps are gated by the reset
+pulse alone, not by the static phase error. `make budget CORNER=tt` runs the budget alone
+on the loop that the last `make model CORNER=tt` printed. The bench's other rows then read
+"not measured". The phase noise by source goes to `budget_phase_noise.csv` in the run
+folder, and `docs/plots/plot_phase_noise.py` draws it (`docs/plots/phase-noise.png`, tt).
+
+Model bench runs on the working tree on 13a5316 (extracted core, the model's loop):
+
+| figure | tt | ss |
+|---|---|---|
+| `rj_ps` | 3.21 | 3.44 |
+| the oscillator's white part at out / at g (ps) | 2.37 / 1.95 | 2.58 / 1.96 |
+| pumps, integral / proportional, and R_P with vref (ps) | 0.58 / 0.37, 0.64 | 0.69 / 0.46, 0.79 |
+| L(f) at 1 MHz, closed loop / the oscillator open loop (dBc/Hz) | −102.3 / −99.2 | −102.5 / −98.4 |
+| the ISF at g over out, the angle of g's peak after out's | 3.09, −41.4° | 2.89, −44.6° |
+| `budget_run_s` (two transients of 35,649 points, the `.noise` decks) | 354 | 340 |
+
+On R30's linear filter (250/500 Ω, 300/300/150 fF) the kick code reads 2.83 and −45°
+within 3 % and 2° (`tests/test_budget_isf.py`). The kick runs and their fit are in
+`docs/notes/050-budget-kick-fit-drift.md`.
+
 ## What it leaves out
 
 - Device noise: every run is noiseless, so no jitter or phase noise comes from it.
