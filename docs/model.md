@@ -248,16 +248,18 @@ on the loop that the last `make model CORNER=tt` printed. The bench's other rows
 "not measured". The phase noise by source goes to `budget_phase_noise.csv` in the run
 folder, and `docs/plots/plot_phase_noise.py` draws it (`docs/plots/phase-noise.png`, tt).
 
-Model bench runs on the working tree on 13a5316 (extracted core, the model's loop):
+Model bench runs after `make netlist layout` (extracted core, the model's loop): tt and ss on
+the working tree on 7380932 holding the budget of 13a5316, ff on 13a5316. The worst corner,
+ss, gives the row `random_jitter`.
 
-| figure | tt | ss |
-|---|---|---|
-| `rj_ps` | 3.21 | 3.44 |
-| the oscillator's white part at out / at g (ps) | 2.37 / 1.95 | 2.58 / 1.96 |
-| pumps, integral / proportional, and R_P with vref (ps) | 0.58 / 0.37, 0.64 | 0.69 / 0.46, 0.79 |
-| L(f) at 1 MHz, closed loop / the oscillator open loop (dBc/Hz) | −102.3 / −99.2 | −102.5 / −98.4 |
-| the ISF at g over out, the angle of g's peak after out's | 3.09, −41.4° | 2.89, −44.6° |
-| `budget_run_s` (two transients of 35,649 points, the `.noise` decks) | 354 | 340 |
+| figure | tt (band 6) | ss (band 0) | ff (band 16) |
+|---|---|---|---|
+| `rj_ps` | 3.21 | 3.44 | 2.91 |
+| the oscillator's white part at out / at g (ps) | 2.37 / 1.95 | 2.58 / 1.96 | 2.15 / 1.83 |
+| pumps, integral / proportional, and R_P with vref (ps) | 0.58 / 0.37, 0.64 | 0.69 / 0.46, 0.79 | 0.46 / 0.30, 0.39 |
+| L(f) at 1 MHz, closed loop / the oscillator open loop (dBc/Hz) | −102.3 / −99.2 | −102.5 / −98.4 | −104.0 / −99.1 |
+| the ISF at g over out, the angle of g's peak after out's | 3.09, −41.4° | 2.89, −44.6° | 3.17, −39.9° |
+| `budget_run_s` (two transients of about 35,650 points, the `.noise` decks) | 354 | 340 | 359 |
 
 On R30's linear filter (250/500 Ω, 300/300/150 fF) the kick code reads 2.83 and −45°
 within 3 % and 2° (`tests/test_budget_isf.py`). The kick runs and their fit are in
