@@ -52,16 +52,16 @@ $(LAYOUT_DIR)/vco_core.extracted.spice: $(LAYOUT_DIR)/vco_core.gds layout/sim_ne
 corner-ok:
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "unknown corner '$(CORNER)'; corners: $(CORNERS)"; exit 2;; esac
 
-loop: corner-ok netlist
+loop: corner-ok netlist layout
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
-loop-locked: corner-ok netlist
+loop-locked: corner-ok netlist layout
 	signoff sim $(CONFIG) loop_locked --corner $(CORNER)
 
-loop-behavioural: corner-ok netlist
+loop-behavioural: corner-ok netlist layout
 	signoff sim $(CONFIG) loop_behavioural --corner $(CORNER)
 
-bands: corner-ok netlist
+bands: corner-ok netlist layout
 	signoff sim $(CONFIG) vco_bands --corner $(CORNER)
 
 pfd-cp: corner-ok netlist
@@ -142,6 +142,14 @@ flow:
 	    || { tail -n 20 $(FLOW_WORK)/corner_$$corner.log; echo "make flow: the $$corner corner's report failed"; exit 1; }; \
 	done
 
+# The random-jitter budget alone at one corner (budget/), on the loop that the last model bench
+# run at that corner printed (make model CORNER=...): the model bench's command with
+# FERBAND_BUDGET_FROM set runs the budget's simulations and prints its figures, nothing else
+MODEL_RUN ?= build/signoff/model_$(CORNER)/spec/model/$(CORNER)/command.log
+budget: corner-ok netlist layout
+	@test -f $(MODEL_RUN) || { echo "no model bench run at $(CORNER) in $(MODEL_RUN): make model CORNER=$(CORNER) first"; exit 1; }
+	FERBAND_BUDGET_FROM=$(abspath $(MODEL_RUN)) signoff sim $(CONFIG) model --corner $(CORNER) --out build/signoff/budget_$(CORNER)
+
 # Later parts
-budget datasheet:
+datasheet:
 	@echo "make $@: not built yet"; exit 1

@@ -4,5 +4,5 @@
 # lock time (benches/model.py), through signoff sim into build/signoff/model_CORNER.
 
 .PHONY: model
-model: corner-ok netlist
+model: corner-ok netlist layout
 	signoff sim $(CONFIG) model --corner $(CORNER) --out build/signoff/model_$(CORNER)
