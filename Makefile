@@ -99,6 +99,18 @@ plots:
 	$(PYTHON) docs/plots/plot_tuning.py $(RUN) -o docs/plots/tuning-curves.png
 	$(PYTHON) docs/plots/plot_lock.py $(RUN)/spec/loop/tt/lock_trace.csv -o docs/plots/lock-transient.png
 
+# The datasheet (docs/datasheet.md, a generated file, committed) from whole sign-off runs of
+# both configurations, its plots first redrawn from the same run
+VCO_RUN ?= build/signoff/vco
+PHASE_NOISE_PLOT := docs/plots/plot_phase_noise.py
+datasheet:
+	$(MAKE) plots RUN=$(RUN)
+	@if [ -f $(PHASE_NOISE_PLOT) ]; then \
+	    echo "$(PYTHON) $(PHASE_NOISE_PLOT) $(RUN) -o docs/plots/phase-noise.png"; \
+	    $(PYTHON) $(PHASE_NOISE_PLOT) $(RUN) -o docs/plots/phase-noise.png || exit 1; \
+	else echo "datasheet: $(PHASE_NOISE_PLOT) is not built, so the datasheet has no phase-noise plot"; fi
+	$(PYTHON) docs/datasheet.py --run $(CONFIG) $(RUN) --run $(VCO_CONFIG) $(VCO_RUN) -o docs/datasheet.md
+
 # Tests of the measurement code, then the configuration
 test:
 	$(PYTHON) -m pytest -q tests
@@ -111,5 +123,5 @@ check: netlist layout test
 include $(wildcard mk/*.mk)
 
 # Later parts
-budget datasheet:
+budget:
 	@echo "make $@: not built yet"; exit 1

@@ -14,6 +14,7 @@ reference edges that do not rise stops it with a message and no picture.
 
 import argparse
 import csv
+import re
 import sys
 from pathlib import Path
 
@@ -64,7 +65,18 @@ def shown(path):
         return str(path)
 
 
-def draw(trace, output, source):
+def netlist_words(folder):
+    """How the run beside its log simulated the cells, from the cells.spice that signoff left there."""
+    cells = Path(folder) / "cells.spice"
+    if not cells.is_file():
+        return "ngspice; the run's cells.spice is not beside its log, so its netlists are not named"
+    extracted = re.findall(r"^\* (\S+), extracted by the project$", cells.read_text(errors="replace"), re.MULTILINE)
+    if not extracted:
+        return "ngspice on the schematic netlists"
+    return f"ngspice on the extracted layout of {', '.join(extracted)} and the schematics of the other cells"
+
+
+def draw(trace, output, source, netlists="ngspice on the schematic netlists"):
     """One PNG of 800 x 550 px: offset per cycle above, vi and vp below."""
     import matplotlib
     matplotlib.use("Agg")
@@ -97,7 +109,7 @@ def draw(trace, output, source):
     lower.grid(color="0.85", linewidth=0.5)
     figure.text(0.01, 0.015,
                 f"Made by {GENERATOR} from {source}.\n"
-                "Figures are a schematic simulation (ngspice on the schematic netlists), not measurements.",
+                f"Figures are a simulation ({netlists}), not measurements.",
                 fontsize=7, color="0.3", va="bottom")
     output = Path(output)
     output.parent.mkdir(parents=True, exist_ok=True)
@@ -118,7 +130,7 @@ def main(argv=None):
         print(f"plot_lock: {error}", file=sys.stderr)
         return 1
     source = shown(args.trace)
-    draw(trace, args.output, source)
+    draw(trace, args.output, source, netlist_words(Path(args.trace).parent))
     last = numpy.abs(trace["offset_s"][-MEASURED_CYCLES:]).max() * 1e12
     print(f"plot_lock: {trace['time_s'].size} cycles, largest offset {last:.2f} ps over the last {MEASURED_CYCLES}")
     print(f"plot_lock: wrote {args.output} from {source}")

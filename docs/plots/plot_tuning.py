@@ -142,7 +142,18 @@ def shown(path):
         return str(path)
 
 
-def draw(corners, output, source):
+def netlist_words(folder):
+    """How the run beside its log simulated the cells, from the cells.spice that signoff left there."""
+    cells = Path(folder) / "cells.spice"
+    if not cells.is_file():
+        return "ngspice; the run's cells.spice is not beside its log, so its netlists are not named"
+    extracted = re.findall(r"^\* (\S+), extracted by the project$", cells.read_text(errors="replace"), re.MULTILINE)
+    if not extracted:
+        return "ngspice on the schematic netlists"
+    return f"ngspice on the extracted layout of {', '.join(extracted)} and the schematics of the other cells"
+
+
+def draw(corners, output, source, netlists="ngspice on the schematic netlists"):
     """One PNG of 800 x 500 px: a bar per band and corner from f(vlo) to f(vhi), a dot at vhi."""
     import matplotlib
     matplotlib.use("Agg")
@@ -175,7 +186,7 @@ def draw(corners, output, source):
     axes.legend(loc="upper right", fontsize=8, frameon=True)
     figure.text(0.01, 0.015,
                 f"Made by {GENERATOR} from {source}.\n"
-                "Figures are schematic simulations (ngspice on the schematic netlists), not measurements.",
+                f"Figures are simulations ({netlists}), not measurements.",
                 fontsize=7, color="0.3", va="bottom")
     output = Path(output)
     output.parent.mkdir(parents=True, exist_ok=True)
@@ -201,7 +212,7 @@ def main(argv=None):
                                f"not {len(args.inputs)} paths")
         corners = read_run(logs)
         source = source_label(logs)
-        draw(corners, args.output, source)
+        draw(corners, args.output, source, netlist_words(logs[0].parent))
     except MeasureError as error:
         print(f"plot_tuning: {error}", file=sys.stderr)
         return 1
