@@ -64,7 +64,7 @@ domain."""
 # Operating conditions: (quantity, pin, least, typical, greatest, unit, note)
 CONDITIONS = (
     ("supply", "vdd", 1.14, 1.2, 1.26, "V", "1.2 V ±5 %"),
-    ("temperature", "", -40.0, 27.0, 125.0, "°C", "junction"),
+    ("temperature", "", -40.0, 27.0, 125.0, "°C", "device temperature in the simulations"),
     ("reference frequency", "ref", 56.25, 60.0, 62.5, "MHz", "CMOS; the benches drive it with 100 ps edges through two sg13g2_inv_1"),
     ("output frequency", "clk_out", 900.0, 960.0, 1000.0, "MHz", "16 × the reference"),
 )
