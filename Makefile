@@ -99,6 +99,15 @@ plots:
 	$(PYTHON) docs/plots/plot_tuning.py $(RUN) -o docs/plots/tuning-curves.png
 	$(PYTHON) docs/plots/plot_lock.py $(RUN)/spec/loop/tt/lock_trace.csv -o docs/plots/lock-transient.png
 
+# The datasheet (docs/datasheet.md, a generated file, committed) from whole sign-off runs of
+# both configurations, its plots first redrawn from the same run
+VCO_RUN ?= build/signoff/vco
+PHASE_NOISE_PLOT := docs/plots/plot_phase_noise.py
+datasheet:
+	$(MAKE) plots RUN=$(RUN)
+	$(PYTHON) $(PHASE_NOISE_PLOT) $(RUN)/spec/model/tt/budget_phase_noise.csv -o docs/plots/phase-noise.png --run "$(RUN), tt"
+	$(PYTHON) docs/datasheet.py --run $(CONFIG) $(RUN) --run $(VCO_CONFIG) $(VCO_RUN) -o docs/datasheet.md
+
 # Tests of the measurement code, then the configuration
 test:
 	$(PYTHON) -m pytest -q tests
@@ -150,6 +159,3 @@ budget: corner-ok netlist layout
 	@test -f $(MODEL_RUN) || { echo "no model bench run at $(CORNER) in $(MODEL_RUN): make model CORNER=$(CORNER) first"; exit 1; }
 	FERBAND_BUDGET_FROM=$(abspath $(MODEL_RUN)) signoff sim $(CONFIG) model --corner $(CORNER) --out build/signoff/budget_$(CORNER)
 
-# Later parts
-datasheet:
-	@echo "make $@: not built yet"; exit 1
