@@ -32,7 +32,7 @@ two rows on the extracted core at five corners (table below). `signoff/ferband.t
 simulates the extracted core in every bench that holds it (capacitance only, through
 `layout/sim_netlist.py`); the other blocks are their schematics, with junction areas and
 estimated wire loads. The first table after this one is the whole PLL
-sign-off on the extracted core, from the `.ci/run` of 7380932 named below it.
+sign-off on the extracted core, from the `.ci/run` of e615b4f named below it.
 
 | row (`signoff/vco.toml`, extracted core alone) | limit | tt | ss | ff | cold_wcs | hot_bcs |
 |---|---|---|---|---|---|---|
@@ -48,10 +48,10 @@ and three corners, split into wiring (−10.6 to −17.1 %) and devices (+0.1 to
 (`layout_c1_switch_via_missing`, the C1 switches' via onto their outn-side plate line left
 out) is caught by LVS.
 
-The whole PLL on the extracted core: one `.ci/run` of 7380932 in a fresh clone with an empty
-HOME (4,777 s on eight cores, 344 core-minutes of benches as
+The whole PLL on the extracted core: one `.ci/run` of e615b4f in a fresh clone with an empty
+HOME (5,367 s on eight cores, 371 core-minutes of benches as
 `.ci/run` prints them). `signoff run signoff/ferband.toml` ran every bench with a row at tt,
-ss and ff, 20 mismatch samples at tt, and planted its three faults: SIGNOFF OPEN, exit 0;
+ss and ff, 20 mismatch samples at tt, the flow once, and planted its three faults: SIGNOFF OPEN, exit 0;
 `signoff/vco.toml` in the same run: SIGNOFF OPEN (the table above). Each row names its
 bench and what it simulates: "extracted" is the drawn core's extracted netlist with the
 other blocks' schematics; "model" is the real-number model whose tables are fitted to
@@ -74,10 +74,10 @@ those same transistor runs at the corner. Open rows stand, with their reasons, i
 | bandwidth | 1.5 to 5 MHz | 2.286 | 2.561 | 2.474 | `model`, the model's own closed-loop −3 dB (1 ns step) at the bands of 56.25, 60 and 62.5 MHz, the one nearest a limit |
 | phase_margin | ≥ 50° | 56.78 | 55.22 | 58.69 | `model`, the sampled linear equations, the least of the three bands |
 | lock_time | ≤ 20 µs | 14.638 | 15.900 | 14.087 | `model`, chip model from reset, worst of three references |
-| random_jitter | ≤ 10 ps | 3.21 | 3.44 | 2.91 | `model`, the budget (`budget/`) at the 60 MHz band, an estimate: extracted core's kicks and `.noise`, pumps' `.noise`, the model's sampled loop (`signoff sim ... model` on the tree of 7380932 with the budget of 13a5316 at tt and ss, 13a5316 at ff; not yet in a CI run) |
+| random_jitter | ≤ 10 ps | 3.212 | 3.440 | 2.905 | `model`, the budget (`budget/`) at the 60 MHz band, an estimate: the extracted core's kicks and `.noise`, the pumps' `.noise`, the model's sampled loop (`docs/model.md`, `docs/plots/phase-noise.png`) |
 | logic_bench | 0 failures | 0 | | | `logic`, 28 cases around the model (tt case table) |
 | logic_reset | 0 unknown bits | 0 | | | `logic`, Icarus reset test |
-| logic_routed | 0 violations | 0 | | | `flow` (stock OpenROAD flow, routed; `signoff sim ... flow` on 5b36c6d, not yet in a CI run) |
+| logic_routed | 0 violations | 0 | | | `flow` (stock OpenROAD flow, routed: DRC and antenna; 4,519 cells, 44 % utilisation, 427 s) |
 | logic_setup | ≥ 0 ns | 0.511 | | | `flow`, worse of slow (0.511) and fast (0.683), 5 % derate, fb 10 ns, ref 16 ns |
 | logic_hold | ≥ 0 ns | 0.060 | | | `flow`, worse of slow (0.213) and fast (0.060) |
 

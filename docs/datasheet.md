@@ -5,8 +5,8 @@
 
 | configuration | run folder | commit | run date | verdict |
 |---|---|---|---|---|
-| `ferband` | `/work/ci9/build/signoff/ferband` | `738093220a0cc511c634afef7c31b7c61087279e` (HEAD of its clean tree) | 2026-12-24 12:31 UTC | OPEN |
-| `vco` | `/work/ci9/build/signoff/vco` | `738093220a0cc511c634afef7c31b7c61087279e` (HEAD of its clean tree) | 2026-12-24 12:34 UTC | OPEN |
+| `ferband` | `/work/ci10/build/signoff/ferband` | `e615b4fa6b0a0f3f28411d0b690b3bf073b140e4` (HEAD of its clean tree) | 2026-12-24 15:12 UTC | OPEN |
+| `vco` | `/work/ci10/build/signoff/vco` | `e615b4fa6b0a0f3f28411d0b690b3bf073b140e4` (HEAD of its clean tree) | 2026-12-24 15:15 UTC | OPEN |
 
 Ferband is a 1 GHz transmit-clock PLL for the half-rate serializer of a serial-link
 transmitter on IHP SG13G2. It multiplies a 56.25 to 62.5 MHz reference by 16 and drives the
@@ -56,28 +56,28 @@ Each row is the specification's. A value in bold is outside its limit; a pending
 | `band_high` | ≥ 1000 MHz | 1108.86 | 1003.06 | 1238.6 | met | extracted layout of vco_core; schematic of vco_buf, tspc_div2, bias (`vco_bands`) |
 | `band_overlap` | ≥ 0.25 steps | 6.456 | 6.263 | 7.388 | met | extracted layout of vco_core; schematic of vco_buf, tspc_div2, bias (`vco_bands`) |
 | `lock_typical` | ≤ 50 ps | 16.09 |  |  | met | extracted layout of vco_core; schematic of vco_buf, tspc_div2, pfd, cp, loop_filter, bias, vi_mon (`loop`) |
-| `lock` | ≤ 50 ps | no figure | no figure | no figure | pending (no figure at tt, ss, ff; the run: 1 of 3 runs gave no value) | extracted layout of vco_core; schematic of vco_buf, tspc_div2, pfd, cp, loop_filter, bias, vi_mon (`loop`) |
-| `ref_spur` | ≤ −35 dBc | no figure | no figure | no figure | pending (no figure at tt, ss, ff; the run: 1 of 3 runs gave no value) | extracted layout of vco_core; schematic of vco_buf, tspc_div2, pfd, cp, loop_filter, bias, vi_mon (`loop`) |
-| `det_jitter` | ≤ 12 ps | no figure | no figure | no figure | pending (no figure at tt, ss, ff; the run: 1 of 3 runs gave no value) | extracted layout of vco_core; schematic of vco_buf, tspc_div2, pfd, cp, loop_filter, bias, vi_mon (`loop`) |
+| `lock` | ≤ 50 ps | 16.09 (bench log) | no figure | 2.12 (bench log) | pending (no figure at ss; the run: 1 of 3 runs gave no value) | extracted layout of vco_core; schematic of vco_buf, tspc_div2, pfd, cp, loop_filter, bias, vi_mon (`loop`) |
+| `ref_spur` | ≤ −35 dBc | −71.88 (bench log) | no figure | −68.84 (bench log) | pending (no figure at ss; the run: 1 of 3 runs gave no value) | extracted layout of vco_core; schematic of vco_buf, tspc_div2, pfd, cp, loop_filter, bias, vi_mon (`loop`) |
+| `det_jitter` | ≤ 12 ps | 0.95 (bench log) | no figure | 1.56 (bench log) | pending (no figure at ss; the run: 1 of 3 runs gave no value) | extracted layout of vco_core; schematic of vco_buf, tspc_div2, pfd, cp, loop_filter, bias, vi_mon (`loop`) |
 | `power` | ≤ 16 mW | 9.537 |  |  | met | extracted layout of vco_core; schematic of vco_buf, tspc_div2, pfd, cp, loop_filter, bias, vi_mon (`loop`) |
-| `model_agreement` | ≤ 20 % | no figure | no figure | no figure | pending (no figure at tt, ss, ff; the run: 1 of 3 runs gave no value) | model against the transistor loop (extracted layout of vco_core; schematic of vco_buf, tspc_div2, pfd, cp, loop_filter, bias, vi_mon) (`loop`) |
+| `model_agreement` | ≤ 20 % | 9.73 (bench log) | no figure | 12.14 (bench log) | pending (no figure at ss; the run: 1 of 3 runs gave no value) | model against the transistor loop (extracted layout of vco_core; schematic of vco_buf, tspc_div2, pfd, cp, loop_filter, bias, vi_mon) (`loop`) |
 | `static_phase_error` | −150 to 150 ps | 84.5362 | 136.873 | 55.2596 | met | schematic of pfd, cp (`pfd_cp`) |
 | `static_phase_error_mismatch` | −150 to 150 ps | −94.3662 to 129.545 (20 samples) |  |  | met | schematic of pfd, cp (`pfd_cp`) |
 | `bandwidth` | 1.5 to 5 MHz | 2.2855 | 2.5608 | 2.4744 | met | model, fitted to block runs at its corner (extracted layout of vco_core; schematic of vco_buf, tspc_div2, pfd, cp, loop_filter, bias, vi_mon) (`model`) |
 | `phase_margin` | ≥ 50 deg | 56.78 | 55.22 | 58.69 | met | model, fitted to block runs at its corner (extracted layout of vco_core; schematic of vco_buf, tspc_div2, pfd, cp, loop_filter, bias, vi_mon) (`model`) |
 | `lock_time` | ≤ 20 us | 14.638 | 15.9 | 14.087 | met | model, fitted to block runs at its corner (extracted layout of vco_core; schematic of vco_buf, tspc_div2, pfd, cp, loop_filter, bias, vi_mon) (`model`) |
-| `random_jitter` | ≤ 10 ps | no figure | no figure | no figure | pending (no figure at tt, ss, ff; the run: 3 of 3 runs gave no value) | model, fitted to block runs at its corner (extracted layout of vco_core; schematic of vco_buf, tspc_div2, pfd, cp, loop_filter, bias, vi_mon) (`model`) |
+| `random_jitter` | ≤ 10 ps | 3.2118 | 3.4403 | 2.9054 | met | model, fitted to block runs at its corner (extracted layout of vco_core; schematic of vco_buf, tspc_div2, pfd, cp, loop_filter, bias, vi_mon) (`model`) |
 | `logic_bench` | ≤ 0 | 0.0 |  |  | met | the logic's bench (RTL in Icarus around the model) (`logic`) |
 | `logic_reset` | ≤ 0 | 0.0 |  |  | met | the logic's bench (RTL in Icarus around the model) (`logic`) |
-| `logic_routed` | ≤ 0 | no figure |  |  | pending (no figure at tt; the run: there is no [[bench]] named flow yet) | the logic's OpenROAD flow; bench `flow` not built |
-| `logic_setup` | ≥ 0 ns | no figure |  |  | pending (no figure at tt; the run: there is no [[bench]] named flow yet) | the logic's OpenROAD flow; bench `flow` not built |
-| `logic_hold` | ≥ 0 ns | no figure |  |  | pending (no figure at tt; the run: there is no [[bench]] named flow yet) | the logic's OpenROAD flow; bench `flow` not built |
+| `logic_routed` | ≤ 0 | 0.0 |  |  | met | the logic's OpenROAD flow (`flow`) |
+| `logic_setup` | ≥ 0 ns | 0.511 |  |  | met | the logic's OpenROAD flow (`flow`) |
+| `logic_hold` | ≥ 0 ns | 0.06 |  |  | met | the logic's OpenROAD flow (`flow`) |
 
 Stretch rows (printed, they gate nothing):
 
 | row | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
-| `random_jitter_stretch` | ≤ 2 ps | no figure | no figure | no figure | no figure (no figure at tt, ss, ff) |
+| `random_jitter_stretch` | ≤ 2 ps | **3.2118** | **3.4403** | **2.9054** | missed (outside the limit at tt, ss, ff) |
 | `ref_spur_stretch` | ≤ −50 dBc | no figure | no figure | no figure | no figure (no figure at tt, ss, ff) |
 | `det_jitter_stretch` | ≤ 4 ps | no figure | no figure | no figure | no figure (no figure at tt, ss, ff) |
 | `power_stretch` | ≤ 8 mW | **9.537** |  |  | missed (outside the limit at tt) |
@@ -97,22 +97,13 @@ The rows of `signoff/pending`, each reason cut to its first clause; the file has
 
 | key | reason |
 |---|---|
-| `ferband:spec:random_jitter` | the noise budget (pump .noise and the oscillator's impulse sensitivity) is not built |
-| `ferband:spec:logic_routed` | the logic is built |
-| `ferband:spec:logic_setup` | the logic is built |
-| `ferband:spec:logic_hold` | the logic is built |
 | `ferband:spec:lock` | no figure at ss |
 | `ferband:spec:ref_spur` | no figure at ss, as for lock |
 | `ferband:spec:det_jitter` | no figure at ss, as for lock |
 | `ferband:spec:model_agreement` | no figure at ss, as for lock |
 | `vco:spec:core_top_band` | the extracted core's top band (band 0, vi at vhi) reaches 948.19 MHz at cold_wcs (fast MOS, 1.26 V, -40 C, wcs; limit 1000), 1000.32 at ss, 1105.68 at tt, 1235.45 at ff, 1287.47 at hot_bcs (signoff run signoff/vco.toml on 1d4573c in a fresh clone, extracted layout) |
-| `budget` | the random-jitter budget (pump .noise and the oscillator's impulse sensitivity) is not built yet |
-| `flow` | the stock OpenROAD flow script for the logic is not built yet |
 | `r3_locked_run` | jitter and the spur are read in the settling run's last 20 cycles at 20 ps |
-| `datasheet` | the datasheet and its generator (make datasheet) are not built yet |
 | `r14_equation_vhi` | the design equations miss the running oscillator by up to +4.87 % at vhi (band 31, tt; aim 2 %; -3.60 to +0.16 % at vlo), vco_bands with the filtered oscillator bias, schematic |
-| `r30_isf_kicks` | the budget's kicks at out and g with each source's own node's sensitivity, and its known-answer test (2.83, -45 deg), wait for the budget |
-| `r31_flow_clocks` | the flow's constraints (feedback clock at the fastest band, asynchronous clocks, bounded Gray and held-count buses, false paths; and the delay lines' outputs as generated clocks) wait for the flow script |
 | `r32_pushing_filtered` | supply pushing at the band nearest 960 MHz rose with the pb filter |
 | `crossing_slow_cold_buf_1g8` | div_range at slow MOS, 1.14 V, -40 C, wcs passives |
 | `r25_cp_match_ss` | the proportional pump's DC up and down currents differ by -5.63 % at ss, code 15, vref + 0.2 V (code 14: -4.92 %; limit of the plan 5 %; pump_charge at ss, schematic, working tree of 2026-12-23 on 4743c26 with the pump of 5266e45) |
@@ -122,6 +113,7 @@ The rows of `signoff/pending`, each reason cut to its first clause; the file has
 | `r29_layout_shift_split` | docs/layout.md splits the shift at bands 0/15/31 and tt/ss/ff (layout_shift on 6de0870, extracted layout) |
 | `r6_layout_prediction` | the R6 split at g and out predicts 1.6-6.1 points less shift than measured (layout_shift on 6de0870: -11.4 against -17.3 % at band 0) |
 | `pump_table_extracted` | the pump table (rtl/pump_table.svh) was generated on the schematic oscillator before the layout |
+| `model_pump_vi` | the model bench fits each code pair's pumps at one band and vi (ss, codes 3/4: band 3, vi 0.565 V, q_I(0) -0.78 fC) while its chip model locks 60 and 62.5 MHz at ss with vi at 0.647 and 0.790 V, where the loop bench's fit reads q_I(0) -1.37 fC (CI of 7380932, extracted layout) |
 
 ## Power
 
@@ -138,8 +130,6 @@ The split by block is not measured: the loop bench prints only the supply's tota
 The checks leave out: DRC: density rules run only on cells with density = true; DRC: antenna rules are not run.
 
 ## Not covered
-
-Rows with no figure at any corner: `lock`, `ref_spur`, `det_jitter`, `model_agreement`, `random_jitter`, `logic_routed`, `logic_setup`, `logic_hold`.
 
 Every figure is a simulation at the corners above; nothing here was measured on silicon. Random jitter and phase noise, where given, are estimates from simulated sensitivities and device noise, since ngspice's devices are silent in transient. The runs do not cover the crossings of process, supply and temperature between the corners (`make crossings`), nor the block benches that no row gates (`make blocks`); the design notes in `docs/notes/` record those.
 
@@ -238,17 +228,19 @@ Pump-table reset values (`rtl/pump_table.svh`), one entry for each four bands:
 
 ![Tuning curves](plots/tuning-curves.png)
 
-*Drawn by `docs/plots/plot_tuning.py` from `/work/ci9/build/signoff/ferband/spec/vco_bands/{ss,tt,ff}/command.log`.*
+*Drawn by `docs/plots/plot_tuning.py` from `/work/ci10/build/signoff/ferband/spec/vco_bands/{ss,tt,ff}/command.log`.*
 
 ### Lock transient at tt
 
 ![Lock transient at tt](plots/lock-transient.png)
 
-*Drawn by `docs/plots/plot_lock.py` from `/work/ci9/build/signoff/ferband/spec/loop/tt/lock_trace.csv`.*
+*Drawn by `docs/plots/plot_lock.py` from `/work/ci10/build/signoff/ferband/spec/loop/tt/lock_trace.csv`.*
 
 ### Phase noise by source
 
-Not built: its generator `docs/plots/plot_phase_noise.py` is not in the project yet, so the datasheet has no phase-noise plot.
+![Phase noise by source](plots/phase-noise.png)
+
+*Drawn by `docs/plots/plot_phase_noise.py` from `/work/ci10/build/signoff/ferband/spec/model/tt/budget_phase_noise.csv`.*
 
 ### Layout of vco_core
 
