@@ -14,7 +14,6 @@ reference edges that do not rise stops it with a message and no picture.
 
 import argparse
 import csv
-import re
 import sys
 from pathlib import Path
 
@@ -22,6 +21,9 @@ import numpy
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from run_words import netlist_words, shown  # noqa: E402
 
 from ferband_meas import MeasureError  # noqa: E402
 from ferband_meas.checks import increasing, vector  # noqa: E402
@@ -58,22 +60,7 @@ def read_trace(path):
     return trace
 
 
-def shown(path):
-    try:
-        return str(Path(path).resolve().relative_to(ROOT))
-    except ValueError:
-        return str(path)
 
-
-def netlist_words(folder):
-    """How the run beside its log simulated the cells, from the cells.spice that signoff left there."""
-    cells = Path(folder) / "cells.spice"
-    if not cells.is_file():
-        return "ngspice; the run's cells.spice is not beside its log, so its netlists are not named"
-    extracted = re.findall(r"^\* (\S+), extracted by the project$", cells.read_text(errors="replace"), re.MULTILINE)
-    if not extracted:
-        return "ngspice on the schematic netlists"
-    return f"ngspice on the extracted layout of {', '.join(extracted)} and the schematics of the other cells"
 
 
 def draw(trace, output, source, netlists="ngspice on the schematic netlists"):

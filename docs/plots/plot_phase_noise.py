@@ -21,6 +21,9 @@ import numpy
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from run_words import shown  # noqa: E402
 
 from ferband_meas import MeasureError  # noqa: E402
 from ferband_meas.checks import increasing, vector  # noqa: E402
@@ -69,12 +72,6 @@ def read_table(path):
     levels = {name[:-4]: values for name, values in columns.items() if name != "offset_hz"}
     return lines[0][2:], levels, columns["offset_hz"]
 
-
-def shown(path):
-    try:
-        return str(Path(path).resolve().relative_to(ROOT))
-    except ValueError:
-        return str(path)
 
 
 def draw(title, levels, offsets, output, source, run):

@@ -22,6 +22,9 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from run_words import netlist_words, shown  # noqa: E402
 
 from ferband_meas import MeasureError  # noqa: E402
 from ferband_meas.logparse import read_figures  # noqa: E402
@@ -135,22 +138,7 @@ def source_label(logs):
     return f"{BENCH} logs under {shown(Path(os.path.commonpath(resolved)))}"
 
 
-def shown(path):
-    try:
-        return str(path.relative_to(ROOT))
-    except ValueError:
-        return str(path)
 
-
-def netlist_words(folder):
-    """How the run beside its log simulated the cells, from the cells.spice that signoff left there."""
-    cells = Path(folder) / "cells.spice"
-    if not cells.is_file():
-        return "ngspice; the run's cells.spice is not beside its log, so its netlists are not named"
-    extracted = re.findall(r"^\* (\S+), extracted by the project$", cells.read_text(errors="replace"), re.MULTILINE)
-    if not extracted:
-        return "ngspice on the schematic netlists"
-    return f"ngspice on the extracted layout of {', '.join(extracted)} and the schematics of the other cells"
 
 
 def draw(corners, output, source, netlists="ngspice on the schematic netlists"):
