@@ -12,7 +12,7 @@ CELLS := vco_core vco_buf tspc_div2 pfd cp loop_filter bias vi_mon
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 BLOCK_BENCHES := bias_zout lf_switch div_range bank_bit cp_droop loop_gain vco_drift pump_charge pushing_split buf_duty vi_mon pb_noise
 
-.PHONY: all netlist layout core layout-report pump-table loop loop-locked loop-behavioural bands pfd-cp blocks crossings test check plots budget datasheet corner-ok
+.PHONY: all netlist layout core start layout-report pump-table loop loop-locked loop-behavioural bands pfd-cp blocks crossings test check plots budget datasheet corner-ok
 all: netlist
 
 # Leaf cells: xschem to SPICE
@@ -75,11 +75,19 @@ core: netlist layout
 	@case " $(VCO_CORNERS) " in *" $(CORNER) "*) ;; *) echo "unknown corner '$(CORNER)'; corners: $(VCO_CORNERS)"; exit 2;; esac
 	signoff sim $(VCO_CONFIG) vco_core_top vco_core_bottom --corner $(CORNER) -j 2 --out build/signoff/core_$(CORNER)
 
+# Start-up of every band on the extracted core at one corner (bench vco_start: loop gain at
+# all 32 bands, the bands that can lock, their swing, the divider at the end bands)
+start: netlist layout
+	@case " $(VCO_CORNERS) " in *" $(CORNER) "*) ;; *) echo "unknown corner '$(CORNER)'; corners: $(VCO_CORNERS)"; exit 2;; esac
+	signoff sim $(VCO_CONFIG) vco_start --corner $(CORNER) --out build/signoff/start_$(CORNER)
+
 # The layout report's runs: the oscillator on the schematic and the extracted core at bands
 # 0, 15 and 31 and tt, ss, ff, the Cp equation's prediction and the wiring/device split
-# (docs/layout.md), and the layout picture (a generated file, committed)
+# (docs/layout.md), and the layout picture (a generated file, committed); LAYOUT_JOBS ngspice
+# runs at a time (at most 4)
+LAYOUT_JOBS ?= 4
 layout-report: netlist layout
-	$(PYTHON) benches/layout_shift.py
+	$(PYTHON) benches/layout_shift.py --jobs $(LAYOUT_JOBS)
 	$(PYTHON) docs/plots/plot_layout.py $(LAYOUT_DIR)/vco_core.gds -o docs/plots/layout.png
 
 # The band bench and the block decks at the crossings: slow and cold, fast and hot at low

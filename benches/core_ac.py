@@ -109,6 +109,39 @@ def broken_pair(line):
     return [" ".join([words[0], words[1], test] + words[3:]), " ".join(replica)]
 
 
+def current_sources(subckt, gate="pb", outs=("outp", "outn")):
+    """The core's PMOS current sources, found by their wiring: [(instance, out), ...].
+
+    A source is a kit PMOS whose gate is pb, one end on the core's supply (the subcircuit's
+    first port) and the other on outp or outn, drain and source in either order, so that
+    the schematic's XMSP and XMSN and the extracted core's devices (one a side with m, or
+    one a finger) are all found. A PMOS on pb wired otherwise, or a side with none, raises.
+    """
+    lines = subckt.splitlines()
+    header = lines[0].split() if lines else []
+    if len(header) < 3 or header[0].lower() != ".subckt":
+        raise spicerun.SimulationError("no .subckt line to find the current sources in")
+    supply = header[2]
+    found = []
+    for line in lines[1:]:
+        words = line.split()
+        if len(words) < 6 or not words[0].upper().startswith("X") or words[5] != "sg13_lv_pmos":
+            continue
+        if words[2] != gate:
+            continue
+        ends = [words[1], words[3]]
+        if supply not in ends:
+            raise spicerun.SimulationError(f"{header[1]}: {words[0]} has its gate on {gate} but neither end on {supply}")
+        other = ends[1] if ends[0] == supply else ends[0]
+        if other not in outs:
+            raise spicerun.SimulationError(f"{header[1]}: {words[0]} has its gate on {gate} and its drain on {other}")
+        found.append((words[0], other))
+    missing = [out for out in outs if out not in {side for _, side in found}]
+    if missing:
+        raise spicerun.SimulationError(f"{header[1]}: no PMOS from {supply} to {', '.join(missing)} with its gate on {gate}")
+    return found
+
+
 def sources(vdd, band, vi, vp):
     bits = oscillator.bits(band, 5)
     return "\n".join([f"vvi vi 0 {vi:.5f}", f"vvp vp 0 {vp:.5f}"]
@@ -153,16 +186,15 @@ def printed(env, name, body, control, names):
     return spicerun.printed(env, name, body + SHUNT, control, names)
 
 
-def open_loop(env, name, band, vi, vp, f_low=0.3e9, f_high=3.0e9, transconductor=None):
-    """(f0 in Hz, G) of the loop broken at the pair's gates.
+def broken_deck(env, band, vi, vp, transconductor=None):
+    """The core broken at the pair's gates, the test nodes tp and tn driven differentially.
 
-    The gates are driven from test nodes biased at the common mode through an inductor and
-    driven apart by an AC source through a capacitor; replicas of the pair on g carry the
-    drains' copies, so g and out see the loads that they have in the closed loop. With a
-    transconductor, that candidate is broken the same way in place of the product's.
+    The test nodes take their bias from cmo, a copy of cm, through an inductor (a DC short
+    that leaves the AC alone) and the test signal through a capacitor (an AC short); cpp and
+    cpn copy outp and outn for the drains of the replica that keeps the load on g.
     """
     inside = ["Ecpn cpn vss outn vss 1", "Ecpp cpp vss outp vss 1", "Ecmo cmo vss cm vss 1"]
-    body = core_deck(env, "vco_core_open", ["tp", "tn", "cmo"], inside, band, vi, vp,
+    return core_deck(env, "vco_core_open", ["tp", "tn", "cmo"], inside, band, vi, vp,
                      transconductor, broken=True) + f"""
 ltp tp cmo {BIG_L}
 ltn tn cmo {BIG_L}
@@ -171,6 +203,17 @@ ctn tn xtn {BIG_C}
 vtp xtp 0 dc 0 ac 0.5
 vtn xtn 0 dc 0 ac -0.5
 """
+
+
+def open_loop(env, name, band, vi, vp, f_low=0.3e9, f_high=3.0e9, transconductor=None):
+    """(f0 in Hz, G) of the loop broken at the pair's gates.
+
+    The gates are driven from test nodes biased at the common mode through an inductor and
+    driven apart by an AC source through a capacitor; replicas of the pair on g carry the
+    drains' copies, so g and out see the loads that they have in the closed loop. With a
+    transconductor, that candidate is broken the same way in place of the product's.
+    """
+    body = broken_deck(env, band, vi, vp, transconductor)
     control = f"""op
 ac dec {SWEEP_POINTS} {f_low:.4e} {f_high:.4e}
 let loop = (v(xvco.gp) - v(xvco.gn)) / (v(tp) - v(tn))
@@ -181,6 +224,84 @@ meas ac g0_{name} find gain at=f0_{name}
 """
     values = printed(env, name, body, control, [f"f0_{name}", f"g0_{name}"])
     return values[f"f0_{name}"], values[f"g0_{name}"]
+
+
+def open_loop_points(env, name, points, f_low=0.3e9, f_high=3.0e9):
+    """[(f0 in Hz, G)] of the broken loop at each (band, vi, vp) of points, from one deck.
+
+    The deck of open_loop is loaded once; for each point the circuit is reset, the band and
+    control sources altered, and the loop swept. On the drawn core every operating point
+    fails the dynamic and the true gmin stepping before source stepping finds it, which took
+    three quarters of open_loop's time. Here the first point's operating point is found by
+    source stepping alone (gminsteps=0) in a deck of its own, and every node's voltage in it is
+    given to the sweeps as a .nodeset, from which each point's operating point converges
+    directly: 23 s against 64 s for 64 points at tt. Only the divider's nodes that no device
+    holds at DC may settle elsewhere: G read 0.017 % and f0 0.002 % from open_loop's at most
+    (tt, 64 points). reset drops the option and the alterations, so both are set again for
+    each point. Should that deck fail, it is run again without the .nodeset lines (source
+    stepping at each point), then each point by open_loop, with its own retry; each retry is
+    printed.
+    """
+    if not points:
+        raise spicerun.SimulationError(f"{name}: no points")
+    band, vi, vp = points[0]
+    body = broken_deck(env, band, vi, vp)
+    lines = []
+    names = []
+    for index, (band, vi, vp) in enumerate(points):
+        lines += ["reset", "option gminsteps=0", f"alter vvi dc = {vi:.5f}", f"alter vvp dc = {vp:.5f}"]
+        lines += [f"alter vb{bit} dc = {env.vdd * level:.4f}" for bit, level in enumerate(oscillator.bits(band, 5))]
+        lines += [f"ac dec {SWEEP_POINTS} {f_low:.4e} {f_high:.4e}",
+                  "let loop = (v(xvco.gp) - v(xvco.gn)) / (v(tp) - v(tn))",
+                  "let phase = cph(loop)",
+                  "let gain = mag(loop)",
+                  f"meas ac f0_{name}_{index} when phase=0 cross=1",
+                  f"meas ac g0_{name}_{index} find gain at=f0_{name}_{index}"]
+        names += [f"f0_{name}_{index}", f"g0_{name}_{index}"]
+    control = "\n".join(lines)
+    try:
+        start = nodesets(env, f"{name}_op", body)
+        values = spicerun.printed(env, name, body + start, control, names)
+    except spicerun.SimulationError as error:
+        print(f"{name}: {error}; again without the first point's operating point as .nodeset", flush=True)
+        try:
+            values = spicerun.printed(env, f"{name}_plain", body, control, names)
+        except spicerun.SimulationError as error:
+            print(f"{name}: {error}; each point again by open_loop", flush=True)
+            return [open_loop(env, f"{name}_{index}", band, vi, vp, f_low, f_high)
+                    for index, (band, vi, vp) in enumerate(points)]
+    return [(values[f"f0_{name}_{index}"], values[f"g0_{name}_{index}"]) for index in range(len(points))]
+
+
+NODE_VOLTAGE = re.compile(r"^\s*([^\s#()=]+)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+def nodesets(env, name, body):
+    """.nodeset lines holding every node at the deck's operating point (source stepping alone)."""
+    listing = env.folder / f"{name}.txt"
+    if listing.exists():
+        listing.unlink()
+    spicerun.run_deck(env, name, f"""{name}
+{spicerun.includes(env)}
+{body}
+.control
+set num_threads=1
+option gminsteps=0
+op
+print all > {listing.name}
+.endc
+.end
+""")
+    if not listing.is_file():
+        raise spicerun.SimulationError(f"{name}: no operating point written ({listing})")
+    held = []
+    for line in listing.read_text().splitlines():
+        match = NODE_VOLTAGE.match(line)
+        if match:
+            held.append(f".nodeset v({match.group(1)})={float(match.group(2)):.6e}")
+    if len(held) < 10:
+        raise spicerun.SimulationError(f"{name}: {len(held)} node voltages in {listing}")
+    return "\n" + "\n".join(held) + "\n"
 
 
 def filter_at(env, name, band, vi, vp, frequency, transconductor=None):

@@ -2,6 +2,7 @@
 #
 #   python3 benches/layout_shift.py [--schematic build/netlist/vco_core.spice]
 #       [--extracted build/extracted/vco_core.spice] [--out build/layout_shift] [--corners tt,ss,ff]
+#       [--jobs 4]
 #
 # At bands 0, 15 and 31, vi at vmid and vp at vref, and at the locked corners tt, ss and ff,
 # the oscillator runs in the band bench's surroundings (bias block, buffer with the
@@ -26,7 +27,8 @@
 #
 # Each corner gets a header written from the kit's corner files as signoff writes one
 # (crossings.header) and runs in build/layout_shift/<corner>/. At most four ngspice runs go
-# at a time. Exit status: 0 when every run finished and every figure was read, 1 otherwise.
+# at a time (--jobs fewer, on a shared machine). Exit status: 0 when every run finished and
+# every figure was read, 1 otherwise.
 
 import argparse
 import os
@@ -321,7 +323,9 @@ def main(argv=None):
     parser.add_argument("--extracted", type=Path, default=EXTRACTED)
     parser.add_argument("--out", type=Path, default=OUT)
     parser.add_argument("--corners", default=",".join(CORNERS))
+    parser.add_argument("--jobs", type=int, default=PARALLEL, help=f"ngspice runs at once (1 to {PARALLEL})")
     arguments = parser.parse_args(argv)
+    jobs = min(PARALLEL, max(1, arguments.jobs))
     started = time.monotonic()
     os.environ["OPENBLAS_NUM_THREADS"] = "1"
 
@@ -333,7 +337,7 @@ def main(argv=None):
                                                     " (signoff extract signoff/vco.toml vco_core)"))
     cores = build_cores(arguments.schematic, arguments.extracted)
     print(f"layout_shift: {arguments.extracted} against {arguments.schematic}; bands {list(BANDS)} at vmid, "
-          f"corners {', '.join(names)}, {PARALLEL} ngspice at a time", flush=True)
+          f"corners {', '.join(names)}, {jobs} ngspice at a time", flush=True)
     print_split(cores)
     envs = {corner["name"]: environments(corner, config, cores, arguments.out.resolve()) for corner in corners}
     scales = {corner["name"]: estimate_scale(corner) for corner in corners}
@@ -343,7 +347,7 @@ def main(argv=None):
     for problem in cores.problems:
         print(f"layout_shift: {problem}", flush=True)
     # Transients: the schematic and the extracted core at each corner
-    with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
         runs = {(name, variant): pool.submit(attempt, run_transient, envs[name][variant], variant)
                 for name in names for variant in ("schematic", "extracted")}
     measured = {}
@@ -356,7 +360,7 @@ def main(argv=None):
 
     # Filter reads at the schematic's frequency of each band
     reads = {}
-    with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
         for name in names:
             if (name, "schematic") not in measured:
                 continue

@@ -320,6 +320,8 @@ def main():
     env = spicerun.Environment.from_signoff()
     log(f"corner {env.corner}, vdd {env.vdd} V, step {STEP * 1e12:.1f} ps")
     band, vi, ki, _ = pll.find_presets(env)
+    # R36: the band that the search keeps is to put vi inside the middle 60 % of vlo..vhi
+    print(f"vi_preset_share = {(vi - 0.3 * env.vdd) / (0.4 * env.vdd):.3f}", flush=True)
     kp = pll.proportional_gain(env, band, vi)
     codes = pll.pump_codes(band)
     log(f"K_P {kp / 1e6:.1f} MHz/V at vref; pump codes I {codes[0]}, P {codes[1]} (entry {band >> 2})")

@@ -11,7 +11,9 @@ layout for the cells that the configuration draws and a bench simulates, the sch
 the rest, the model, or the logic's own benches. Pins come from the SPICE top and
 docs/logic.md, registers from docs/logic.md and rtl/pump_table.svh. A missing or garbled
 input, a row that the report and the limits judge differently, or a pin without a description
-stops it with a message and no datasheet.
+stops it with a message and no datasheet. A run is named by its commit and its path inside
+the git clone that made it (build/signoff/...), never by a folder of the machine: a run folder
+in no git clone stops it too.
 """
 
 import argparse
@@ -37,6 +39,9 @@ SPICE_TOP = ROOT / "spice" / "ferband.spice"
 LOGIC_DOC = ROOT / "docs" / "logic.md"
 PUMP_TABLE = ROOT / "rtl" / "pump_table.svh"
 PLOTS = ROOT / "docs" / "plots"
+
+sys.path.insert(0, str(PLOTS))
+from run_words import RunPathError, shown  # noqa: E402
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 SAMPLE_WHERE = re.compile(r"^(\S+) sample (\d+)$")
 LOGIC_BENCHES = {"logic": "the logic's bench (RTL in Icarus around the model)",
@@ -146,14 +151,6 @@ class Run:
 
 
 # Inputs
-
-def shown(path):
-    """A path relative to the project's root where it lies inside it."""
-    try:
-        return str(Path(path).resolve().relative_to(ROOT))
-    except ValueError:
-        return str(path)
-
 
 def read_toml(path):
     try:
@@ -748,7 +745,9 @@ def plot_lines(runs, phase_noise_generator, plots):
         if not software:
             raise DatasheetError(f"{path}: names no generator in its PNG text")
         run_folder = shown(ferband.folder)
-        fresh = name == "layout.png" or run_folder in source or str(ferband.folder) in source
+        named = re.search(r"\(commit ([0-9a-f]{7,40})", source)
+        fresh = name == "layout.png" or (run_folder in source and (
+            not named or ferband.commit.startswith(named.group(1))))
         caption = f"Drawn by `{software}` from `{source}`." if source else f"Drawn by `{software}`."
         if name == "layout.png" and fields.get("Description"):
             caption += f" {fields['Description']}."
@@ -900,7 +899,7 @@ def main(argv=None):
             print(f"datasheet: {config} on {folder}")
             runs.append(judge_run(read_configuration(configuration_path(config, folder)), Path(folder), pending))
         text = render(runs, pending, args.phase_noise_generator, args.plots)
-    except DatasheetError as error:
+    except (DatasheetError, RunPathError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
     args.output.parent.mkdir(parents=True, exist_ok=True)
@@ -912,7 +911,7 @@ def main(argv=None):
             counts[key] = counts.get(key, 0) + 1
         summary = ", ".join(f"{count} {status}" for status, count in sorted(counts.items()))
         print(f"datasheet: {run.configuration.name}: {len(run.rows)} rows ({summary}), verdict {run.verdict}")
-    print(f"datasheet: wrote {shown(args.output)}")
+    print(f"datasheet: wrote {args.output}")
     return 0
 
 

@@ -5,18 +5,25 @@ import numpy
 from ferband_meas.checks import MeasureError, same_length, vector
 
 
-def band_summary(f_lo, f_hi):
-    """Return (fmin, fmax, overlap_steps) of a band table indexed by code (code up = lower frequency)."""
-    f_lo = vector("f_lo", f_lo, minimum=2)
-    f_hi = vector("f_hi", f_hi, minimum=2)
+def band_table(f_lo, f_hi, minimum=1):
+    """f_lo and f_hi (vi at vlo, at vhi) by band code as checked arrays: the same length,
+    every f_lo above zero, no f_hi below its f_lo."""
+    f_lo = vector("f_lo", f_lo, minimum=minimum)
+    f_hi = vector("f_hi", f_hi, minimum=minimum)
     same_length(f_lo=f_lo, f_hi=f_hi)
-    low = numpy.flatnonzero(f_lo <= 0)
+    low = numpy.flatnonzero(~(f_lo > 0))
     if low.size:
         raise MeasureError(f"band {low[0]}: frequency {f_lo[low[0]]} Hz not above zero")
     reversed_band = numpy.flatnonzero(f_hi < f_lo)
     if reversed_band.size:
         band = reversed_band[0]
         raise MeasureError(f"band {band}: f_hi {f_hi[band]} below f_lo {f_lo[band]}")
+    return f_lo, f_hi
+
+
+def band_summary(f_lo, f_hi):
+    """Return (fmin, fmax, overlap_steps) of a band table indexed by code (code up = lower frequency)."""
+    f_lo, f_hi = band_table(f_lo, f_hi, minimum=2)
     overlap = pair_overlaps(f_lo, f_hi)
     return float(f_lo.min()), float(f_hi.max()), float(overlap.min())
 

@@ -293,13 +293,13 @@ proc trunk {x y1 y2 args} {
     foreach name $args { via 3 $x [ly $name] }
 }
 
-# ---- NMOS cross-coupled pair XMN1 (gp -> outn) and XMN2 (gn -> outp): W 100 um in
-# 20 fingers of 5 um at 0.13 um, each as two halves of 10 fingers; sources on vss ----
+# ---- NMOS cross-coupled pair XMN1 (gp -> outn) and XMN2 (gn -> outp): W 120 um in
+# 24 fingers of 5 um at 0.13 um, each as two halves of 12 fingers; sources on vss ----
 set yN 0.0
 set XN {-16.5 -5.5 5.5 16.5}
 set pairs {}
 foreach {inst xc} [list MN1A [lindex $XN 0] MN2A [lindex $XN 1] MN2B [lindex $XN 2] MN1B [lindex $XN 3]] {
-    dict set pairs $inst [mos $inst sg13_lv_nmos 50 0.13 10 $xc $yN 0 1.0]
+    dict set pairs $inst [mos $inst sg13_lv_nmos 60 0.13 12 $xc $yN 0 1.0]
 }
 set xl -22.0; set xr 22.0
 line n_outp [expr {$yN + 4.7}] $xl $xr
@@ -336,11 +336,11 @@ rect nwell [expr {$pl - 2.0}] [expr {$yP - 4.3}] [expr {$pr + 2.0}] [expr {$yP +
 hw m3 [expr {$pl - 1.3}] $pl [ly p_vdd]; stack [expr {$pl - 1.3}] [ly p_vdd] 1 3
 hw m3 $pr [expr {$pr + 1.3}] [ly p_vdd]; stack [expr {$pr + 1.3}] [ly p_vdd] 1 3
 
-# ---- Filter resistors R1 (out to cm, 4 um x 2.192 um) and R2 (g to cm, 4 um x 3.096 um)
+# ---- Filter resistors R1 (out to cm, 4 um x 1.8 um) and R2 (g to cm, 4 um x 2.54 um)
 # under the pair, with C2 (22.42 um square, out over g) on each side ----
 set yR -18.0
 set rr {}
-foreach {inst l xc} {XR2P 2.91 -9.0 XR1P 2.06 -3.5 XR1N 2.06 3.5 XR2N 2.91 9.0} {
+foreach {inst l xc} {XR2P 2.54 -9.0 XR1P 1.8 -3.5 XR1N 1.8 3.5 XR2N 2.54 9.0} {
     dict set rr $inst [res $inst 4 $l $xc $yR]
 }
 set rl -20.0; set rrt 20.0
@@ -432,11 +432,11 @@ foreach side {-1 1} {
 # bit's two inverters at the right end, inside a substrate ring. Caps sit above the row's
 # devices; the CA and CX top plates (out) are joined down the bank by TopMetal1 bars.
 # ======================================================================================
-set CA {3.354 4.49 6.177 8.57 12.0}
-set CXY {4.47 6.148 8.591 12.06 16.97}
+set CA {3.82 5.12 7.04 9.77 13.68}
+set CXY {5.1 7.01 9.8 13.75 19.35}
 set MSW {1 2 4 8 16}
 set MSG {1 1 1 2 4}
-set xCA 9.0; set xCX 27.0; set xCY 47.0
+set xCA 9.0; set xCX 27.6; set xCY 49.0
 set RB 76.66
 set ytop -31.5
 set yd [expr {$ytop + 12.6}]
@@ -448,9 +448,9 @@ for {set i 0} {$i < 5} {incr i} {
     set u1 [expr {$yd + 4.6}]; set u2 [expr {$yd + 5.4}]; set u3 [expr {$yd + 6.2}]; set u4 [expr {$yd + 7.0}]
     set l1 [expr {$yd - 4.6}]; set l2 [expr {$yd - 5.4}]; set l3 [expr {$yd - 6.2}]; set l4 [expr {$yd - 7.0}]; set l5 [expr {$yd - 7.8}]
     line x${i}p $u1 -36.0 -0.4;  line x${i}n $u1 0.4 36.0
-    line a${i}p $u2 -12.0 2.2;   line vss$i $u2 36.0 61.9
-    line vdd$i $u3 36.0 63.3
-    line y${i}p $l1 -62.0 -0.4;  line y${i}n $l1 0.4 62.0
+    line a${i}p $u2 -12.0 2.2;   line vss$i $u2 36.0 64.7
+    line vdd$i $u3 36.0 66.1
+    line y${i}p $l1 -63.0 -0.4;  line y${i}n $l1 0.4 63.0
     line a${i}n $l2 -2.0 12.0
     line b${i}d $l3 -36.0 52.0
     line b${i}b $l4 -30.0 52.0
@@ -477,7 +477,7 @@ for {set i 0} {$i < 5} {incr i} {
         }
         drop [bottomdown $capCA [expr {$side * 1.5}] [expr {$c0 - $u2 - 0.5}]] a$i$net
         drop [bottomdown $capCX [expr {$side * 1.5}] [expr {$c0 - $u1 - 0.5}]] x$i$net
-        drop [top $capCY $side 0.0 2.5] y$i$net
+        drop [top $capCY $side 0.0 1.6] y$i$net
     }
     # the bit's inverters: b -> b_b -> b_d (NMOS 0.5 um, PMOS 1 um, 0.13 um)
     foreach {inv xn in out} [list I 38.5 b$i b${i}b J 41.5 b${i}b b${i}d] {
@@ -495,9 +495,9 @@ for {set i 0} {$i < 5} {incr i} {
 }
 # the bank's supply: a Metal4 trunk from each row's vdd line up to the sources' vdd line
 set ylow [dict get $bankrows 4]
-vw m4 63.0 [expr {$ylow + 6.0}] [ly p_vdd]
-for {set i 0} {$i < 5} {incr i} { via 3 63.0 [ly vdd$i] }
-hw m3 $pr 63.3 [ly p_vdd]; via 3 63.0 [ly p_vdd]
+vw m4 65.8 [expr {$ylow + 6.0}] [ly p_vdd]
+for {set i 0} {$i < 5} {incr i} { via 3 65.8 [ly vdd$i] }
+hw m3 $pr 66.1 [ly p_vdd]; via 3 65.8 [ly p_vdd]
 # the bank's out plates: TopMetal1 bars down the CA and CX columns, joined above row 0 and
 # taken to the out trunks in Metal3
 set c00 [expr {[dict get $bankrows 0] + 12.2}]
@@ -519,12 +519,12 @@ foreach {side} {-1 1} {
     # C2's bottom plate (g) above the bank
     set yc4 [expr {[dict get $bankrows 4] + 12.2 + [lindex $CXY 4] / 2.0 + 0.6}]
     vw m5 [expr {$side * $xCY}] $yc4 [expr {$yR - 9.0}] 1.0
-    hw m5 [expr {$side * $xCY}] [expr {$side * ($xCY - 4.0)}] [expr {$yR - 9.0}] 1.0
+    hw m5 [expr {$side * $xCY}] [expr {$side * ($xCY - 6.0)}] [expr {$yR - 9.0}] 1.0
 }
 # the bank's ground: a Metal4 trunk from each row's vss line up to the pair's vss line
-vw m4 61.6 [expr {[dict get $bankrows 4] + 5.0}] [ly n_vss]
-for {set i 0} {$i < 5} {incr i} { via 3 61.6 [ly vss$i] }
-hw m3 $xr 61.9 [ly n_vss]; via 3 61.6 [ly n_vss]
+vw m4 64.4 [expr {[dict get $bankrows 4] + 5.0}] [ly n_vss]
+for {set i 0} {$i < 5} {incr i} { via 3 64.4 [ly vss$i] }
+hw m3 $xr 64.7 [ly n_vss]; via 3 64.4 [ly n_vss]
 
 # ---- The varactors' bias divider, left of the varactors: RD1 (1 x 3.423 um) from vdd to
 # vbva, RD2 (1 x 9.885 um) to vbvb, RD3 (1 x 32.04 um, four segments) to vss, with CDA and
@@ -550,8 +550,8 @@ drop [top $cdb -1 0.0 4.5] v_vbvb
 drop [bottomdown $cda 0.0 1.0] d_vss
 drop [bottom $cdb 1 -4.0] d_vss
 # the varactors' ring (and the divider's ground on it) joined to the vss trunk
-vw m4 61.6 [ly n_vss] 26.1
-stack 60.2 26.1 1 4
+vw m4 64.4 [ly n_vss] 26.1
+stack 63.0 26.1 1 4
 
 # ======================================================================================
 # Bias and enable, under the bank: the mirror MB1/MB2 from ibias, MB3 switched by en, the
@@ -572,12 +572,12 @@ foreach name {ibias nsw pbd pb dly enb d1 d2 byp en} {
 line nb_vss [expr {$yNB - 4.6}] -46.0 97.0
 line nb_nsw [expr {$yNB - 5.4}] -36.0 -10.0
 line nb_pb  [expr {$yNB - 6.2}] -12.0 64.0
-line pb_vdd [expr {$yPB + 4.6}] -42.0 63.3
+line pb_vdd [expr {$yPB + 4.6}] -42.0 66.1
 line pb_pb  [expr {$yPB + 5.4}] -22.0 -12.0
 # NMOS: name W L ng x a b g (a and g on the shared lines, b below)
 foreach {inst W L ng x a b g} {
     XMB1 4 0.5 2 -40.0 ibias vss ibias
-    XMB2 16 0.5 8 -30.0 nsw vss ibias
+    XMB2 22 0.5 11 -30.0 nsw vss ibias
     XMB3 16 0.13 8 -18.0 pbd nsw en
     XMBY 4 0.13 2 -8.0 pbd pb byp
     XMTR 0.5 0.13 1 0.0 dly vss enb
@@ -610,10 +610,10 @@ trunk -24.0 [ly nb_nsw] [ly c_nsw] nb_nsw c_nsw
 trunk -4.0 [ly nb_pb] [ly c_pb] nb_pb c_pb
 trunk -20.0 [ly c_pb] [ly pb_pb] c_pb pb_pb
 # supplies: the bank's vdd and vss trunks carried down to these rows
-vw m4 63.0 [ly pb_vdd] [expr {[dict get $bankrows 4] + 6.0}]
-via 3 63.0 [ly pb_vdd]
-vw m4 61.6 [ly nb_vss] [expr {[dict get $bankrows 4] + 5.0}]
-via 3 61.6 [ly nb_vss]
+vw m4 65.8 [ly pb_vdd] [expr {[dict get $bankrows 4] + 6.0}]
+via 3 65.8 [ly pb_vdd]
+vw m4 64.4 [ly nb_vss] [expr {[dict get $bankrows 4] + 5.0}]
+via 3 64.4 [ly nb_vss]
 
 # RF: pbd to pb, 80 segments of 43.775 um under the NMOS row
 set yRF [expr {$yNB - 9.0 - 22.2}]
@@ -651,10 +651,10 @@ for {set k 0} {$k < 8} {incr k} {
 }
 rect m6 [expr {$cfx - 108.0}] [expr {$cftop + 2.0}] [expr {$cfx + 108.0}] [expr {$cftop + 3.8}]
 rect m5 [expr {$cfx - 108.0}] [expr {$cfbot - 2.0}] [expr {$cfx + 108.0}] [expr {$cfbot - 1.0}]
-via 5 64.5 [expr {$cftop + 2.9}]
-hw m5 63.0 64.5 [expr {$cftop + 2.9}] 0.9
-via 4 63.0 [expr {$cftop + 2.9}]
-vw m4 63.0 [expr {$cftop + 2.9}] [ly pb_vdd]
+via 5 67.3 [expr {$cftop + 2.9}]
+hw m5 65.8 67.3 [expr {$cftop + 2.9}] 0.9
+via 4 65.8 [expr {$cftop + 2.9}]
+vw m4 65.8 [expr {$cftop + 2.9}] [ly pb_vdd]
 via 4 -68.0 [expr {$cfbot - 1.5}]
 vw m4 -68.0 [expr {$cfbot - 1.5}] [ly c_pb]
 

@@ -1,6 +1,7 @@
 """Extracted capacitance tests: reading, summing by net pair, the split at g and out, the Cp equation's shift."""
 
 import math
+import subprocess
 
 import pytest
 
@@ -230,7 +231,9 @@ def test_layout_picture_of_a_known_cell(tmp_path):
     from PIL import Image
 
     module = plot_layout()
-    gds, png = tmp_path / "core_case.gds", tmp_path / "layout.png"
+    subprocess.run(["git", "init", "-q"], cwd=tmp_path, check=True, capture_output=True)
+    (tmp_path / "build" / "layout").mkdir(parents=True)
+    gds, png = tmp_path / "build" / "layout" / "core_case.gds", tmp_path / "layout.png"
     small_gds(gds)
     print("drawing a made-up cell")
     module.draw(gds, png)
@@ -238,11 +241,22 @@ def test_layout_picture_of_a_known_cell(tmp_path):
     image = Image.open(png)
     assert abs(image.width - module.WIDTH_PX) <= 10
     assert image.text["Software"] == "docs/plots/plot_layout.py"
-    assert str(gds) in image.text["Description"]
+    assert image.text["Source"] == "build/layout/core_case.gds"     # inside its clone, no machine folder
+    assert "from build/layout/core_case.gds (drawn layout)" in image.text["Description"]
+    assert str(tmp_path) not in image.text["Description"]
     assert "core_case, 8.5 x 3.5 um" in image.text["Description"]
     layout, cell = module.load(gds)
     assert sorted(name for name in module.layer_paths(layout, cell)) == ["Activ", "GatPoly", "MIM", "Metal1"]
     assert [text for text, _, _ in module.port_labels(layout, cell)] == ["gp", "outp"]
+
+
+def test_layout_picture_of_a_gds_in_no_clone_fails(tmp_path):
+    module = plot_layout()
+    gds = tmp_path / "core_case.gds"
+    small_gds(gds)
+    with pytest.raises(module.LayoutError, match="in no git clone"):
+        module.draw(gds, tmp_path / "layout.png")
+    assert not (tmp_path / "layout.png").exists()
 
 
 def test_layout_picture_fails_on_bad_input(tmp_path):

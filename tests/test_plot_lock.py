@@ -1,7 +1,9 @@
 """Lock-transient plot tests: reading a trace, failing on bad ones, drawing."""
 
 import importlib.util
+import os
 import pathlib
+import subprocess
 import struct
 
 import numpy
@@ -43,13 +45,36 @@ def png_size(path):
     return struct.unpack(">II", header[16:24])
 
 
+def clone(folder):
+    """A git clone with one commit at folder; its commit."""
+    environment = dict(os.environ, GIT_AUTHOR_NAME="case", GIT_AUTHOR_EMAIL="case@localhost",
+                       GIT_COMMITTER_NAME="case", GIT_COMMITTER_EMAIL="case@localhost")
+    for words in (["init", "-q"], ["commit", "-q", "--allow-empty", "-m", "case"]):
+        subprocess.run(["git", *words], cwd=folder, env=environment, check=True, capture_output=True)
+    return subprocess.run(["git", "rev-parse", "HEAD"], cwd=folder, check=True, capture_output=True,
+                          text=True).stdout.strip()
+
+
 def test_reads_and_draws(tmp_path, capsys):
-    trace = write_trace(tmp_path / "lock_trace.csv", decay())
+    head = clone(tmp_path)
+    run = tmp_path / "build" / "signoff" / "ferband" / "spec" / "loop" / "tt"
+    run.mkdir(parents=True)
+    trace = write_trace(run / "lock_trace.csv", decay())
     output = tmp_path / "lock.png"
     assert plot_lock.main([str(trace), "-o", str(output)]) == 0
     assert png_size(output) == (800, 550)
     printed = capsys.readouterr().out
     assert "100 cycles, largest offset 7.25 ps over the last 20" in printed
+    assert f"from build/signoff/ferband/spec/loop/tt/lock_trace.csv (commit {head[:10]})" in printed
+    assert str(tmp_path) not in printed.replace(str(output), "")
+
+
+def test_trace_in_no_clone_fails_with_no_picture(tmp_path, capsys):
+    trace = write_trace(tmp_path / "lock_trace.csv", decay())
+    output = tmp_path / "lock.png"
+    assert plot_lock.main([str(trace), "-o", str(output)]) == 1
+    assert "in no git clone" in capsys.readouterr().err
+    assert not output.exists()
 
 
 def test_columns_keep_their_values(tmp_path):

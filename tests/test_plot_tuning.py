@@ -2,6 +2,7 @@
 
 import importlib.util
 import pathlib
+import re
 import shutil
 import struct
 
@@ -120,7 +121,8 @@ def test_reads_three_logs_in_any_order():
     logs = [log(RUN, "ff"), log(RUN, "tt"), log(RUN, "ss")]
     check_corners(plot_tuning.read_run(logs))
     label = plot_tuning.source_label(logs)
-    assert label == "tests/cases/tuning_run/spec/vco_bands/{ss,tt,ff}/command.log"
+    assert re.fullmatch(r"tests/cases/tuning_run/spec/vco_bands/\{ss,tt,ff\}/command\.log "
+                        r"\(commit [0-9a-f]{10}(, with uncommitted changes)?\)", label), label
 
 
 @pytest.mark.parametrize("corner, name", [("tt", "f_lo_c00"), ("ss", "f_hi_c17"), ("ff", "f_hi_c31")])

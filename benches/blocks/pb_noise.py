@@ -21,7 +21,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from benches import oscillator, spicerun  # noqa: E402
+from benches import core_ac, oscillator, spicerun  # noqa: E402
 from ferband_meas import MeasureError, edges, phase_noise  # noqa: E402
 from ferband_meas.checks import trapezoid  # noqa: E402
 
@@ -38,7 +38,6 @@ HOLD = 100e-9
 STEP = 20e-12
 PB = "xvco.pb"
 DIODE = "xvco.pbd"
-SOURCES = ["@n.xvco.xmsp.nsg13_lv_pmos[ids]", "@n.xvco.xmsn.nsg13_lv_pmos[ids]"]
 
 
 def core_deck(env, band, injection):
@@ -65,9 +64,24 @@ def sweep_index(offset):
     return round(index)
 
 
+def source_currents(env):
+    """The core's PMOS current sources' drain currents, found by their wiring in the netlist.
+
+    The schematic names them XMSP and XMSN; the extracted core names its devices by number,
+    one a side with m (or one a finger). PSP's ids holds m and reads the same whichever end
+    is written first.
+    """
+    found = core_ac.current_sources(core_ac.core_subckt(env))
+    sides = {out: sum(1 for _, side in found if side == out) for out in ("outp", "outn")}
+    print(f"pb_noise: current sources {', '.join(name for name, _ in found)} "
+          f"({sides['outp']} on outp, {sides['outn']} on outn)", flush=True)
+    return [f"@n.xvco.{name.lower()}.nsg13_lv_pmos[ids]" for name, _ in found]
+
+
 def noise_and_operating_point(env, band):
     """pb's noise density at each offset (V/sqrt(Hz)), pb's impedance, and the operating point."""
     body, _ = core_deck(env, band, 0.0)
+    sources = source_currents(env)
     picks = []
     for label, offset in OFFSETS.items():
         index = sweep_index(offset)
@@ -75,7 +89,7 @@ def noise_and_operating_point(env, band):
         picks.append(f"let noise_f_{label} = frequency[{index}]")
     names = [f"pb_noise_{label}" for label in OFFSETS] + [f"noise_f_{label}" for label in OFFSETS]
     control = f"""op
-let core_current = {" + ".join(SOURCES)}
+let core_current = {" + ".join(sources)}
 let pb_v = v({PB})
 let pb_drop = v({PB}) - v({DIODE})
 print core_current pb_v pb_drop

@@ -6,7 +6,8 @@
 The cell (default: the GDS's only top cell) is flattened and each drawn layer is merged and
 filled in the kit's colour, lowest first; the top cell's own labels (its ports) are written
 at their places. The PNG, about 900 pixels wide, carries a caption line and PNG text fields
-that name this script and the GDS it was drawn from. A missing or unreadable GDS, a missing
+that name this script and the GDS it was drawn from, by its path inside the git clone that
+holds it (a GDS in no git clone stops it). A missing or unreadable GDS, a missing
 cell or a cell with nothing on the drawn layers stops it with a message and no picture.
 """
 
@@ -20,6 +21,9 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 from matplotlib.collections import PathCollection  # noqa: E402
 from matplotlib.path import Path as DrawnPath  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from run_words import RunPathError, shown  # noqa: E402
 
 GENERATOR = "docs/plots/plot_layout.py"
 WIDTH_PX = 900
@@ -113,6 +117,10 @@ def caption(gds, cell, box):
 
 def draw(gds, output, cell_name=None):
     layout, cell = load(gds, cell_name)
+    try:
+        gds = shown(gds)
+    except RunPathError as error:
+        raise LayoutError(str(error)) from None
     paths = layer_paths(layout, cell)
     if not paths:
         raise LayoutError(f"{gds}: cell {cell.name} has no shape on the drawn layers "
@@ -149,7 +157,7 @@ def draw(gds, output, cell_name=None):
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     output = Path(output)
     output.parent.mkdir(parents=True, exist_ok=True)
-    metadata = {"Title": f"{cell.name} layout", "Software": GENERATOR, "Source": str(gds),
+    metadata = {"Title": f"{cell.name} layout", "Software": GENERATOR, "Source": gds,
                 "Description": caption(gds, cell, box)}
     figure.savefig(output, dpi=DPI, metadata=metadata)
     plt.close(figure)

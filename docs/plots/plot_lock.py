@@ -23,7 +23,7 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from run_words import netlist_words, shown  # noqa: E402
+from run_words import RunPathError, netlist_words, run_words  # noqa: E402
 
 from ferband_meas import MeasureError  # noqa: E402
 from ferband_meas.checks import increasing, vector  # noqa: E402
@@ -113,10 +113,10 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         trace = read_trace(args.trace)
-    except MeasureError as error:
+        source = run_words(args.trace)
+    except (MeasureError, RunPathError) as error:
         print(f"plot_lock: {error}", file=sys.stderr)
         return 1
-    source = shown(args.trace)
     draw(trace, args.output, source, netlist_words(Path(args.trace).parent))
     last = numpy.abs(trace["offset_s"][-MEASURED_CYCLES:]).max() * 1e12
     print(f"plot_lock: {trace['time_s'].size} cycles, largest offset {last:.2f} ps over the last {MEASURED_CYCLES}")

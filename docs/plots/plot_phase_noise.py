@@ -23,7 +23,7 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from run_words import shown  # noqa: E402
+from run_words import RunPathError, run_words  # noqa: E402
 
 from ferband_meas import MeasureError  # noqa: E402
 from ferband_meas.checks import increasing, vector  # noqa: E402
@@ -116,10 +116,10 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         title, levels, offsets = read_table(args.table)
-    except MeasureError as error:
+        source = run_words(args.table)
+    except (MeasureError, RunPathError) as error:
         print(f"plot_phase_noise: {error}", file=sys.stderr)
         return 1
-    source = shown(args.table)
     draw(title, levels, offsets, args.output, source, args.run)
     at = numpy.interp(1e6, offsets, levels["total"])
     print(f"plot_phase_noise: total {at:.2f} dBc/Hz at 1 MHz")

@@ -24,7 +24,7 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from run_words import netlist_words, shown  # noqa: E402
+from run_words import RunPathError, clone_commit, netlist_words, shown  # noqa: E402
 
 from ferband_meas import MeasureError  # noqa: E402
 from ferband_meas.logparse import read_figures  # noqa: E402
@@ -130,12 +130,20 @@ def read_run(logs):
 
 
 def source_label(logs):
-    """Where the logs came from: the run folder, relative to the project where it lies inside it."""
+    """Where the logs came from: the run folder inside the git clone that made it, and that
+    clone's commit; logs in no git clone raise (RunPathError), as no folder of the machine
+    names a run."""
     resolved = [Path(log).resolve() for log in logs]
     runs = {log.parents[3] for log in resolved if log.parts[-4:-2] == ("spec", BENCH)}
     if len(runs) == 1 and all(log.parts[-4:-2] == ("spec", BENCH) for log in resolved):
-        return f"{shown(runs.pop())}/spec/{BENCH}/{{{','.join(CORNERS)}}}/command.log"
-    return f"{BENCH} logs under {shown(Path(os.path.commonpath(resolved)))}"
+        label = f"{shown(runs.pop())}/spec/{BENCH}/{{{','.join(CORNERS)}}}/command.log"
+    else:
+        label = f"{BENCH} logs under {shown(Path(os.path.commonpath(resolved)))}"
+    commits = {clone_commit(log) for log in resolved}
+    if len(commits) != 1:
+        raise RunPathError(f"the logs lie in clones at {len(commits)} different commits")
+    commit, changed = commits.pop()
+    return f"{label} (commit {commit[:10]}{', with uncommitted changes' if changed else ''})"
 
 
 
@@ -201,7 +209,7 @@ def main(argv=None):
         corners = read_run(logs)
         source = source_label(logs)
         draw(corners, args.output, source, netlist_words(logs[0].parent))
-    except MeasureError as error:
+    except (MeasureError, RunPathError) as error:
         print(f"plot_tuning: {error}", file=sys.stderr)
         return 1
     for name in CORNERS:

@@ -32,69 +32,96 @@ two rows on the extracted core at five corners (table below). `signoff/ferband.t
 simulates the extracted core in every bench that holds it (capacitance only, through
 `layout/sim_netlist.py`); the other blocks are their schematics, with junction areas and
 estimated wire loads. The first table after this one is the whole PLL
-sign-off on the extracted core, from the `.ci/run` of e615b4f named below it.
+sign-off on the extracted core, from the `.ci/run` of 59678f4 named below it.
 
 | row (`signoff/vco.toml`, extracted core alone) | limit | tt | ss | ff | cold_wcs | hot_bcs |
 |---|---|---|---|---|---|---|
-| core_top_band (band 0, vi at vhi) | ≥ 1000 MHz | 1105.68 | 1000.32 | 1235.45 | **948.19** | 1287.47 |
-| core_bottom_band (band 31, vi at vlo) | ≤ 900 MHz | 699.91 | 630.25 | 791.78 | 587.90 | 834.60 |
+| core_top_band (band 0, vi at vhi) | ≥ 1000 MHz | 1216.88 | 1117.92 | 1341.11 | 1022.97 | 1416.02 |
+| core_bottom_band (band 31, vi at vlo) | ≤ 900 MHz | 720.33 | 657.69 | 808.35 | 590.33 | 867.26 |
 
-`signoff run signoff/vco.toml -j 6` on 1d4573c in a fresh clone with an empty HOME, after `make check` (538 tests): SIGNOFF OPEN, DRC and LVS passed, the fault caught, the spec's ten transients in 208 s; the `.ci/run` of 7380932 read the same ten figures (SIGNOFF OPEN). core_top_band misses at cold_wcs after five recorded attempts (docs/notes/047;
-pending `vco:spec:core_top_band`): extraction took 19 to 24 % off the top band as first
-drawn, against the 5 % kept for layout; four layout trims and R1/R2 6 % shorter recovered
-most of it. The extracted wiring is 130 fF at out and 55 fF at g; the shift at three bands
-and three corners, split into wiring (−10.6 to −17.1 %) and devices (+0.1 to +0.7 %), is in
-`docs/layout.md`, with the layout picture `docs/plots/layout.png`. The layout fault
+The core as re-sized in 5477797 (docs/notes/051): `signoff run signoff/vco.toml`,
+`build/signoff/vco_k` on the tree of 5477797, extracted layout, DRC clean, LVS match, the
+fault caught, both rows met at every corner; the cold_wcs bottom band from `signoff sim
+signoff/vco.toml vco_core_bottom --corner cold_wcs` on the same drawing (clone at fc14927,
+`build/signoff/core_cold_wcs_bottom`). The top band keeps 2.3 % over 1000 MHz at cold_wcs
+and the bottom band 3.6 % under 900 MHz at hot_bcs. The extracted wiring is 136 fF at out
+and 60 fF at g; the shift at three bands and three corners, split into wiring and devices,
+is in `docs/layout.md`, with the layout picture `docs/plots/layout.png`. The layout fault
 (`layout_c1_switch_via_missing`, the C1 switches' via onto their outn-side plate line left
 out) is caught by LVS.
 
-The whole PLL on the extracted core: one `.ci/run` of e615b4f in a fresh clone with an empty
-HOME (5,367 s on eight cores, 371 core-minutes of benches as
-`.ci/run` prints them). `signoff run signoff/ferband.toml` ran every bench with a row at tt,
-ss and ff, 20 mismatch samples at tt, the flow once, and planted its three faults: SIGNOFF OPEN, exit 0;
-`signoff/vco.toml` in the same run: SIGNOFF OPEN (the table above). Each row names its
-bench and what it simulates: "extracted" is the drawn core's extracted netlist with the
-other blocks' schematics; "model" is the real-number model whose tables are fitted to
-those same transistor runs at the corner. Open rows stand, with their reasons, in
-`signoff/pending`.
+The configuration's own rows `start_loop_gain` (the least small-signal loop gain over the 32
+bands with vi at vlo and vhi, at least 1.5) and `start_swing_lock` (the least swing over the
+bands that can lock at the corner and one either side, vi at vmid, at least 300 mV) are read
+by the bench `vco_start` (R36, `docs/notes/053-vco-start-every-band.md`). Re-sized core,
+extracted layout, `signoff run signoff/vco.toml -j 5 --out build/signoff/vco_m` on 5d37fd7
+(the bench's own wall time under a loaded machine, 428 to 603 s a corner):
+
+| figure (`vco_start`) | target | tt | ss | ff | cold_wcs | hot_bcs |
+|---|---|---|---|---|---|---|
+| start_loop_gain: g_min (band 0, vi at vlo at every corner) | ≥ 1.5 | **1.2028** | **1.1541** | **1.1269** | **1.2745** | **0.9454** (printed; the bench then stops, below) |
+| bands that can lock (scaled f0; vlo..vhi touching 900–1000 MHz) | | 5–19 | 0–12 | 12–28 | 0–7 | 18–31 |
+| start_swing_lock: swing_lock_min_mv (band) | ≥ 300 mV | 540.6 (4) | 502.0 (0) | 496.0 (11) | 506.5 (0) | **280.0** (17, printed) |
+| swing_end_min_mv (band 0 at vhi, band 31 at vlo) | | 562.3 | 537.2 | 505.2 | 522.0 | 196.4 (band 0) |
+| divider count error at band 0 / band 31 | 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
+| scaling check: largest error of the scaled table against the transient | | 0.140 % | 0.075 % | 0.329 % | 0.274 % | 0.991 % |
+
+At hot_bcs the bench stops on its own check: at band 17 with vi at vlo its scaled table
+reads 1006.38 MHz where the transient runs 996.51 MHz, so the set of bands that can lock is
+not decided and both rows have no value there. On the core before the re-size (8fcbe6c) G
+read 1.1167/1.1186/1.0369/1.1653/0.9380 and the least swing at hot_bcs 125.5 mV. Both rows
+are pending (`vco:spec:start_loop_gain`, `vco:spec:start_swing_lock`): G of 1.5 at hot_bcs
+needs a faster transconductor (`docs/notes/051-core-resized-on-extraction.md`).
+
+The whole PLL on the re-sized extracted core: one `.ci/run` of 59678f4 in a fresh clone with
+an empty HOME (6,276 s on eight cores, 462 core-minutes of benches as `.ci/run` prints
+them; the spec stage of `signoff/ferband.toml` 3,067 s, its faults 2,651 s, `signoff/vco.toml`
+500 s of spec with `vco_start`; over the 75 minutes that CI is to keep, R35, still open). `signoff run signoff/ferband.toml`
+ran every bench with a row at tt, ss and ff, 20 mismatch samples at tt, the flow once, and
+planted its three faults: SIGNOFF OPEN, exit 0 (21 of 31 rows met; the ten rows of the second
+divide ratio and the duty-cycle monitor are not built); `signoff/vco.toml` in the same run:
+SIGNOFF OPEN. Each row names its bench and what it simulates: "extracted" is the drawn core's
+extracted netlist with the other blocks' schematics; "model" is the real-number model whose
+tables are fitted to those same transistor runs at the corner. Open rows stand, with their
+reasons, in `signoff/pending`; the runs are `build/signoff/ferband` and `build/signoff/vco`
+of that clone.
 
 | row | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
-| band_low | ≤ 900 MHz | 702.19 | 631.93 | 794.20 | `vco_bands` (extracted) |
-| band_high | ≥ 1000 MHz | 1108.86 | 1003.06 | 1238.60 | `vco_bands` (extracted) |
-| band_overlap | ≥ 0.25 steps | 6.456 | 6.263 | 7.388 | `vco_bands` (extracted) |
+| band_low | ≤ 900 MHz | 722.36 | 659.15 | 811.34 | `vco_bands` (extracted) |
+| band_high | ≥ 1000 MHz | 1219.74 | 1120.39 | 1344.84 | `vco_bands` (extracted) |
+| band_overlap | ≥ 0.25 steps | 4.482 | 4.833 | 5.195 | `vco_bands` (extracted) |
 | static_phase_error | ±150 ps | 84.54 | 136.87 | 55.26 | `pfd_cp`, pump codes 3 and 4 (schematic: no core in it) |
 | static_phase_error_mismatch | ±150 ps | −94.37 to 129.54 | | | `pfd_cp`, codes 3 and 4, 20 samples at tt (schematic) |
-| lock_typical | ≤ 50 ps | 16.09 | | | `loop`, settling run (extracted) |
-| lock | ≤ 50 ps | 16.09 | **no figure** | 2.12 | `loop`, settling run (extracted); at ss the bench stops before its transistor run (below) |
-| det_jitter | ≤ 12 ps pp | 0.95 | **no figure** | 1.56 | `loop`, settling run (extracted) |
-| ref_spur | ≤ −35 dBc | −71.88 | **no figure** | −68.84 | `loop`, settling run (extracted) |
-| power | ≤ 16 mW | 9.537 | | | `loop`, settling run (extracted) |
-| model_agreement | ≤ 20 % | 9.73 | **no figure** | 12.14 | `loop`: the model at the loop's band against the settling run |
-| bandwidth | 1.5 to 5 MHz | 2.286 | 2.561 | 2.474 | `model`, the model's own closed-loop −3 dB (1 ns step) at the bands of 56.25, 60 and 62.5 MHz, the one nearest a limit |
-| phase_margin | ≥ 50° | 56.78 | 55.22 | 58.69 | `model`, the sampled linear equations, the least of the three bands |
-| lock_time | ≤ 20 µs | 14.638 | 15.900 | 14.087 | `model`, chip model from reset, worst of three references |
-| random_jitter | ≤ 10 ps | 3.212 | 3.440 | 2.905 | `model`, the budget (`budget/`) at the 60 MHz band, an estimate: the extracted core's kicks and `.noise`, the pumps' `.noise`, the model's sampled loop (`docs/model.md`, `docs/plots/phase-noise.png`) |
+| lock_typical | ≤ 50 ps | 11.94 | | | `loop`, settling run (extracted) |
+| lock | ≤ 50 ps | 11.94 | 38.89 | 8.25 | `loop`, settling run (extracted); the search keeps bands 11, 6 and 19 |
+| det_jitter | ≤ 12 ps pp | 1.10 | 0.75 | 0.92 | `loop`, settling run (extracted) |
+| ref_spur | ≤ −35 dBc | −69.74 | −69.19 | −66.51 | `loop`, settling run (extracted) |
+| power | ≤ 16 mW | 12.174 | | | `loop`, settling run (extracted); the core draws 9.09 mA of it |
+| model_agreement | ≤ 20 % | 7.07 | 7.20 | 2.82 | `loop`: the model at the loop's band against the settling run |
+| duty_cycle | 49 to 51 % | 49.19 | 49.46 | 49.57 | `loop`, clk_out's duty over the locked window (extracted) |
+| bandwidth | 1.5 to 5 MHz | 2.208 | 2.871 | 2.368 | `model`, the model's own closed-loop −3 dB (1 ns step) at the bands of 56.25, 60 and 62.5 MHz, the one nearest a limit |
+| phase_margin | ≥ 50° | 60.96 | 55.44 | 58.62 | `model`, the sampled linear equations, the least of the three bands |
+| lock_time | ≤ 20 µs | 13.624 | 14.140 | 14.353 | `model`, chip model from reset, worst of three references |
+| random_jitter | ≤ 10 ps | 2.586 | 2.846 | 2.249 | `model`, the budget (`budget/`) at the 60 MHz band, an estimate: the extracted core's kicks and `.noise`, the pumps' `.noise`, the model's sampled loop (`docs/model.md`, `docs/plots/phase-noise.png`) |
 | logic_bench | 0 failures | 0 | | | `logic`, 28 cases around the model (tt case table) |
 | logic_reset | 0 unknown bits | 0 | | | `logic`, Icarus reset test |
-| logic_routed | 0 violations | 0 | | | `flow` (stock OpenROAD flow, routed: DRC and antenna; 4,519 cells, 44 % utilisation, 427 s) |
-| logic_setup | ≥ 0 ns | 0.511 | | | `flow`, worse of slow (0.511) and fast (0.683), 5 % derate, fb 10 ns, ref 16 ns |
-| logic_hold | ≥ 0 ns | 0.060 | | | `flow`, worse of slow (0.213) and fast (0.060) |
+| logic_routed | 0 violations | 0 | | | `flow` (stock OpenROAD flow, routed: DRC and antenna) |
+| logic_setup | ≥ 0 ns | 0.511 | | | `flow`, worse of slow and fast, 5 % derate, fb 10 ns, ref 16 ns |
+| logic_hold | ≥ 0 ns | 0.060 | | | `flow`, worse of slow and fast |
+| lock_div20 … random_jitter_div20 (eight rows) | as the ÷16 rows | not built | | | `loop_div20`, `model` in ÷20 mode (pending) |
+| duty_monitor_error, duty_monitor_error_mismatch | ≤ 0.5 % | not built | | | `duty_mon` (pending) |
 
-**The loop at ss.** The extracted core's top bands are 12 to 13 % lower than the schematic's (band_high),
-so at ss the band search keeps band 0, whose integral-control range ends at 1002.62 MHz;
-the loop locks 960 MHz with vi at 0.647 V. There the integral pump's charge at zero offset
-is −1.37 fC against g_I 18.42 µA (the loop bench's fit), and the model at the loop's band
-settles to a static offset of 59.8 ps, outside the 50 ps lock bound, so the bench stops
-before its transistor run and lock, det_jitter, ref_spur and model_agreement have no figure
-at ss (`docs/notes/048-loop-ss-band0.md`, pending). The model bench fits its ss pumps at
-band 3, vi 0.565 V (−0.78 fC), so its lock_time at ss, 60 and 62.5 MHz (vi 0.647 and
-0.790 V) takes charges from a lower vi than the loop locks at (pending
-`model_pump_vi`). All three planted faults were caught on the extracted core: the band
-search's comparison inverted (logic_bench 33 failures), the pump's bit-1 down sink drawn
-with bit 2's device (`cp_sink_bit1_doubled`, static_phase_error 311.31 to 637.23 ps), and
-the two pump mirrors of the bias cell drawn with each other's finger counts (phase_margin
-17.06 to 19.83°); and the layout fault of `signoff/vco.toml` by LVS.
+**The loop at ss.** Before the re-size the extracted core's top bands sat so low that at ss
+the band search kept band 0, where the model settled to a static offset of 59.8 ps and the
+loop bench stopped before its transistor run (`docs/notes/048-loop-ss-band0.md`). On the
+re-sized core (note 051) the search keeps band 6 at ss with vi's preset at 0.582 of
+vlo..vhi (0.475 at tt, 0.471 at ff: inside the middle 60 % that R36 asks for), and every
+loop row has a figure at every corner. The pump table is still the one generated on the
+schematic core (pending `pump_table_extracted`). All three planted
+faults of `signoff/ferband.toml` were caught on the re-sized core (faults stage 2,651 s, the
+pump-mirror fault rerunning the model bench at every corner), and the layout fault of
+`signoff/vco.toml` by LVS.
 
 Before the layout, the schematic run of d40c966 (`.ci/run`, 2,820 s) had band_high
 1264.81/1151.41/1424.80 MHz and the loop met lock at ss (40.77 ps); its other figures are
@@ -144,8 +171,8 @@ What the benches cost (one core each; the `loop`, `model` and faults rows from t
 
 | bench | where it runs | cost |
 |---|---|---|
-| `loop` | CI, tt/ss/ff | 44 to 46 minutes a corner at tt and ff on the extracted core (with the other benches beside it): two free runs (190 s each at tt), the model's block runs at the loop's band (552 s at tt), a settling run of 79 to 83 cycles, 82,566 to 83,588 points (1,282 to 1,289 s, 15.6 ms a point), and about 2 minutes of first-cycle prediction; ss stops after the model's step, at 17 minutes (note 048) |
-| `model` | CI, tt/ss/ff | 484 to 1,208 s a corner on the extracted core (`bench_run_s`): three oscillator transients, one run of 15 events with the oscillator on vp and vi a code pair, DC points, and the model's runs |
+| `loop` | CI, tt/ss/ff | about 35 to 43 minutes a corner on the re-sized extracted core in the `.ci/run` of 59678f4 (with the other benches beside it): two free runs (302 to 405 s), the model's block runs at the loop's band (392 to 524 s), a settling run of 86 to 94 cycles, 88,595 to 101,029 points (1,256 to 1,509 s, 14.2 to 15.8 ms a point), and about 2 minutes of first-cycle prediction |
+| `model` | CI, tt/ss/ff | 1,434 to 1,483 s a corner on the re-sized extracted core (`bench_run_s`, `.ci/run` of 59678f4); three oscillator transients, one run of 15 events with the oscillator on vp and vi a code pair, DC points, and the model's runs |
 | `logic` | CI, once | 153 s of Icarus: 28 cases and the reset test |
 | faults | CI | three faults: the logic bench once, the model bench and `pfd_cp` at three corners; 1,670 s on the extracted core (7380932) |
 | `vi_mon` | `make blocks` | about 1 core-minute a corner |
@@ -153,6 +180,7 @@ What the benches cost (one core each; the `loop`, `model` and faults rows from t
 | `vco_drift` | `make blocks` | 19 to 23 minutes a corner: power-up through the bias filter's bypass to the search's first count, 2.7 µs |
 | `make bist` | outside CI | about 35 s of Icarus for a whole self-test (1.19 ms simulated) |
 | `vco_bands` | CI, tt/ss/ff | 12.6 to 17 minutes a corner; the supply pushing adds about 1.3 of them; 16.7 minutes at slow MOS, −40 °C, where every small-signal deck is retried with a shunt |
+| `vco_start` | CI (`signoff/vco.toml`), five corners; `make start CORNER=...` | one AC deck of 64 points and one stepped transient at 20 ps: 31,983 (ss) to 60,602 (ff) points, 571 to 1,083 ns; 232 to 578 s a corner (`wall_s`) in the run of 8fcbe6c on a machine shared with other runs (load about 13), of which the AC deck 28 to 88 s (`ac_s`, 28 to 39 s with the machine otherwise idle) and the transient 195 to 490 s (`tran_s`); the ff corner, where 23 bands can lock and 30 run at vmid, is the longest |
 | `pfd_cp` | CI, tt/ss/ff and 20 samples at tt | about 3.3 minutes a run, 8 transients; 76 core-minutes in all |
 | `pump_charge` | `make pump-table`, `make blocks` | 976 to 1,232 s a corner (16 to 21 core-minutes): five sweeps with the oscillator on vp and vi |
 | `pushing_split`, `buf_duty` | `make blocks` | 4.5 to 6, and about 10.5 core-minutes a corner |
@@ -191,22 +219,29 @@ point and the frequency's gain from pb; runs outside CI on the working tree of 2
 4743c26, schematic) reads pb at 3.59/3.21/3.84 nV/√Hz at 100 kHz (tt/ss/ff; 191 nV/√Hz at tt
 before), a gain of −197.6/−820.5/−13.9 MHz/V, and pb's share of the phase noise 15.99, 4.60
 and 38.44 dB under the line of −110 dBc/Hz at 1 MHz, −20 dB a decade, from 100 kHz up (21.6
-and 31.0 dB over it at tt and ss before). The filter raised the supply pushing above its
+and 31.0 dB over it at tt and ss before). On the extracted core (commit 7481adf, runs
+`build/signoff/pbn_tt`, `build/signoff/pbn_ss`, `build/signoff/pbn_ff`, extracted layout of
+vco_core, at the same bands, which it runs at 892.3/843.6/886.5 MHz) pb reads
+3.55/3.17/3.78 nV/√Hz at 100 kHz, the gain −511.0/−845.8/−352.2 MHz/V, and pb's share lies
+7.85, 4.43 and 10.53 dB under the line. The filter raised the supply pushing above its
 corner, because pb no longer lets the bias current follow VDD (pending
 `r32_pushing_filtered`). Over the search's first count the frequency moves −11 ppm at tt and
 +86 ppm at ss after power-up, against the count's resolution of 3,906 ppm (`vco_drift`, same
 tree).
 
-At the crossings outside the locked corners (`make crossings`, outside CI, schematic,
-notes 026, 028 and 040) band_low is missed with bcs passives at 125 °C and 1.14 V (910.16
-MHz at fast MOS, 911.28 at slow MOS), because the bands rise with temperature and the bank
-was sized at ff, which is cold. At slow MOS, 1.14 V, −40 °C the benches now start the
-divider's TSPC nodes and pfd_cp's vi from a defined state held by `.ic` in each transient's
-operating point, and a small-signal deck that finds no operating point is run again with 1
-pS from every node to ground: there the bands reach 634.99 to 1134.61 MHz with 7.266 steps
-of overlap, the static phase error is −36.81 ps, and the divider divides at 0.5 and 1 GHz;
-at 1.8 GHz the buffer drops edges from 1.4 GHz (the divider alone divides up to 2.2 GHz,
-the oscillator reaches 1.13 GHz there). The two open cases are in `signoff/pending`.
+At the crossings outside the locked corners (`make crossings`, outside CI; on the
+extracted core of 5477797 in the clone at 29464dc, `build/crossings`, docs/notes/052) the
+band rows are met where the band bench finishes: 615.08 to 1068.14 MHz at slow MOS,
+1.14 V, −40 °C, 870.23 and 872.43 MHz at the bottom with fast MOS, bcs and 125 °C, and
+592.79 to 1026.72 MHz with fast MOS, 1.26 V, −40 °C and wcs passives. With slow MOS, 1.14 V, 125 °C and bcs passives (the core's hot_bcs) bands 0
+to 9 stop with vi at vlo (the swing falls from 319.6 mV at band 31 to 12.9 mV at band 10),
+so the bench prints no figure there (pending `crossing_slow_bcs_start`, R36). The static
+phase error is met where `pfd_cp` runs (largest +136.73 ps, slow MOS, 1.14 V, 125 °C,
+bcs); at slow MOS, −40 °C the deck has no operating point at codes 3/4, which 1 pS
+from every node to ground mends in a diagnostic run (+105.74 ps), not yet in the deck
+(pending `crossing_slow_cold_pfd_cp_op`). The divider and buffer count right up to
+1281.8 MHz there, the re-sized core's top band plus 20 %; at 1.8 GHz the buffer drops
+edges from 1.4 GHz (pending `crossing_slow_cold_buf_1g8`).
 
 The pumps (`pump_charge`, block bench, run at tt, ss and ff outside CI on the working tree
 of 2026-12-23 on ef41575, schematic; `docs/notes/024-pump-charge-and-loop-gain.md`). A
@@ -341,7 +376,7 @@ block decks at the crossings of process, supply, temperature and passives outsid
 locked corners (notes 026 and 028). `make loop-locked` runs the loop bench and
 then its locked run at 5 ps (about an hour a corner), and `make loop-behavioural` the
 fallback settling run. `make plots` draws the tuning curves and the lock transient from the
-last whole sign-off run. `make layout` draws the oscillator core (Magic), writes its GDS and the extracted netlist that every bench simulates; `make core CORNER=cold_wcs` runs the drawn core's two rows at one corner of `signoff/vco.toml`; `make layout-report` runs the layout report's shift at three bands and three corners and redraws `docs/plots/layout.png`. `make model CORNER=...` runs the model bench (its block runs, the model, and the random-jitter budget, which writes the phase noise by source); `make budget CORNER=...` reruns the budget alone on the loop of that corner's last model run; `python3 docs/plots/plot_phase_noise.py` draws `docs/plots/phase-noise.png` from it. `make datasheet RUN=build/signoff/ferband VCO_RUN=build/signoff/vco` redraws the plots from a whole sign-off run and writes `docs/datasheet.md` (generated, committed; `docs/datasheet.py`). `make flow` takes the logic through the stock OpenROAD flow (`flow/`, about 6 minutes on two threads) and times the routed design at its slow and fast corners; the bench `flow` reads its reports. The sign-off tool is `signoff` (`signoff run signoff/ferband.toml`, `signoff run signoff/vco.toml`); only its last line SIGNOFF PASS is signed off.
+last whole sign-off run. `make layout` draws the oscillator core (Magic), writes its GDS and the extracted netlist that every bench simulates; `make core CORNER=cold_wcs` runs the drawn core's two rows at one corner of `signoff/vco.toml`; `make start CORNER=hot_bcs` runs its start-up bench `vco_start` (every band's loop gain, the bands that can lock, their swing, the divider at the end bands) at one corner; `make layout-report` runs the layout report's shift at three bands and three corners and redraws `docs/plots/layout.png`. `make model CORNER=...` runs the model bench (its block runs, the model, and the random-jitter budget, which writes the phase noise by source); `make budget CORNER=...` reruns the budget alone on the loop of that corner's last model run; `python3 docs/plots/plot_phase_noise.py` draws `docs/plots/phase-noise.png` from it. `make datasheet RUN=build/signoff/ferband VCO_RUN=build/signoff/vco` redraws the plots from a whole sign-off run and writes `docs/datasheet.md` (generated, committed; `docs/datasheet.py`). `make flow` takes the logic through the stock OpenROAD flow (`flow/`, about 6 minutes on two threads) and times the routed design at its slow and fast corners; the bench `flow` reads its reports. The sign-off tool is `signoff` (`signoff run signoff/ferband.toml`, `signoff run signoff/vco.toml`); only its last line SIGNOFF PASS is signed off.
 
 ## Tools
 

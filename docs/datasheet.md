@@ -5,8 +5,8 @@
 
 | configuration | run folder | commit | run date | verdict |
 |---|---|---|---|---|
-| `ferband` | `/work/ci10/build/signoff/ferband` | `e615b4fa6b0a0f3f28411d0b690b3bf073b140e4` (HEAD of its clean tree) | 2026-12-24 15:12 UTC | OPEN |
-| `vco` | `/work/ci10/build/signoff/vco` | `e615b4fa6b0a0f3f28411d0b690b3bf073b140e4` (HEAD of its clean tree) | 2026-12-24 15:15 UTC | OPEN |
+| `ferband` | `build/signoff/ferband` | `59678f46b1bb4d9945e0af1c5f83238302de367b` (HEAD of its clean tree) | 2026-12-25 00:02 UTC | OPEN |
+| `vco` | `build/signoff/vco` | `59678f46b1bb4d9945e0af1c5f83238302de367b` (HEAD of its clean tree) | 2026-12-25 00:10 UTC | OPEN |
 
 Ferband is a 1 GHz transmit-clock PLL for the half-rate serializer of a serial-link
 transmitter on IHP SG13G2. It multiplies a 56.25 to 62.5 MHz reference by 16 and drives the
@@ -52,44 +52,57 @@ Each row is the specification's. A value in bold is outside its limit; a pending
 
 | row | limit | tt | ss | ff | status | from |
 |---|---|---|---|---|---|---|
-| `band_low` | ≤ 900 MHz | 702.19 | 631.93 | 794.2 | met | extracted layout of vco_core; schematic of vco_buf, tspc_div2, bias (`vco_bands`) |
-| `band_high` | ≥ 1000 MHz | 1108.86 | 1003.06 | 1238.6 | met | extracted layout of vco_core; schematic of vco_buf, tspc_div2, bias (`vco_bands`) |
-| `band_overlap` | ≥ 0.25 steps | 6.456 | 6.263 | 7.388 | met | extracted layout of vco_core; schematic of vco_buf, tspc_div2, bias (`vco_bands`) |
-| `lock_typical` | ≤ 50 ps | 16.09 |  |  | met | extracted layout of vco_core; schematic of vco_buf, tspc_div2, pfd, cp, loop_filter, bias, vi_mon (`loop`) |
-| `lock` | ≤ 50 ps | 16.09 (bench log) | no figure | 2.12 (bench log) | pending (no figure at ss; the run: 1 of 3 runs gave no value) | extracted layout of vco_core; schematic of vco_buf, tspc_div2, pfd, cp, loop_filter, bias, vi_mon (`loop`) |
-| `ref_spur` | ≤ −35 dBc | −71.88 (bench log) | no figure | −68.84 (bench log) | pending (no figure at ss; the run: 1 of 3 runs gave no value) | extracted layout of vco_core; schematic of vco_buf, tspc_div2, pfd, cp, loop_filter, bias, vi_mon (`loop`) |
-| `det_jitter` | ≤ 12 ps | 0.95 (bench log) | no figure | 1.56 (bench log) | pending (no figure at ss; the run: 1 of 3 runs gave no value) | extracted layout of vco_core; schematic of vco_buf, tspc_div2, pfd, cp, loop_filter, bias, vi_mon (`loop`) |
-| `power` | ≤ 16 mW | 9.537 |  |  | met | extracted layout of vco_core; schematic of vco_buf, tspc_div2, pfd, cp, loop_filter, bias, vi_mon (`loop`) |
-| `model_agreement` | ≤ 20 % | 9.73 (bench log) | no figure | 12.14 (bench log) | pending (no figure at ss; the run: 1 of 3 runs gave no value) | model against the transistor loop (extracted layout of vco_core; schematic of vco_buf, tspc_div2, pfd, cp, loop_filter, bias, vi_mon) (`loop`) |
+| `band_low` | ≤ 900 MHz | 722.36 | 659.15 | 811.34 | met | extracted layout of vco_core; schematic of vco_buf, tspc_div2, bias (`vco_bands`) |
+| `band_high` | ≥ 1000 MHz | 1219.74 | 1120.39 | 1344.84 | met | extracted layout of vco_core; schematic of vco_buf, tspc_div2, bias (`vco_bands`) |
+| `band_overlap` | ≥ 0.25 steps | 4.482 | 4.833 | 5.195 | met | extracted layout of vco_core; schematic of vco_buf, tspc_div2, bias (`vco_bands`) |
+| `lock_typical` | ≤ 50 ps | 11.94 |  |  | met | extracted layout of vco_core; schematic of vco_buf, tspc_div2, pfd, cp, loop_filter, bias, vi_mon (`loop`) |
+| `lock` | ≤ 50 ps | 11.94 | 38.89 | 8.25 | met | extracted layout of vco_core; schematic of vco_buf, tspc_div2, pfd, cp, loop_filter, bias, vi_mon (`loop`) |
+| `ref_spur` | ≤ −35 dBc | −69.74 | −69.19 | −66.51 | met | extracted layout of vco_core; schematic of vco_buf, tspc_div2, pfd, cp, loop_filter, bias, vi_mon (`loop`) |
+| `det_jitter` | ≤ 12 ps | 1.1 | 0.75 | 0.92 | met | extracted layout of vco_core; schematic of vco_buf, tspc_div2, pfd, cp, loop_filter, bias, vi_mon (`loop`) |
+| `power` | ≤ 16 mW | 12.174 |  |  | met | extracted layout of vco_core; schematic of vco_buf, tspc_div2, pfd, cp, loop_filter, bias, vi_mon (`loop`) |
+| `model_agreement` | ≤ 20 % | 7.07 | 7.2 | 2.82 | met | model against the transistor loop (extracted layout of vco_core; schematic of vco_buf, tspc_div2, pfd, cp, loop_filter, bias, vi_mon) (`loop`) |
 | `static_phase_error` | −150 to 150 ps | 84.5362 | 136.873 | 55.2596 | met | schematic of pfd, cp (`pfd_cp`) |
 | `static_phase_error_mismatch` | −150 to 150 ps | −94.3662 to 129.545 (20 samples) |  |  | met | schematic of pfd, cp (`pfd_cp`) |
-| `bandwidth` | 1.5 to 5 MHz | 2.2855 | 2.5608 | 2.4744 | met | model, fitted to block runs at its corner (extracted layout of vco_core; schematic of vco_buf, tspc_div2, pfd, cp, loop_filter, bias, vi_mon) (`model`) |
-| `phase_margin` | ≥ 50 deg | 56.78 | 55.22 | 58.69 | met | model, fitted to block runs at its corner (extracted layout of vco_core; schematic of vco_buf, tspc_div2, pfd, cp, loop_filter, bias, vi_mon) (`model`) |
-| `lock_time` | ≤ 20 us | 14.638 | 15.9 | 14.087 | met | model, fitted to block runs at its corner (extracted layout of vco_core; schematic of vco_buf, tspc_div2, pfd, cp, loop_filter, bias, vi_mon) (`model`) |
-| `random_jitter` | ≤ 10 ps | 3.2118 | 3.4403 | 2.9054 | met | model, fitted to block runs at its corner (extracted layout of vco_core; schematic of vco_buf, tspc_div2, pfd, cp, loop_filter, bias, vi_mon) (`model`) |
+| `bandwidth` | 1.5 to 5 MHz | 2.2082 | 2.8708 | 2.3676 | met | model, fitted to block runs at its corner (extracted layout of vco_core; schematic of vco_buf, tspc_div2, pfd, cp, loop_filter, bias, vi_mon) (`model`) |
+| `phase_margin` | ≥ 50 deg | 60.96 | 55.44 | 58.62 | met | model, fitted to block runs at its corner (extracted layout of vco_core; schematic of vco_buf, tspc_div2, pfd, cp, loop_filter, bias, vi_mon) (`model`) |
+| `lock_time` | ≤ 20 us | 13.624 | 14.14 | 14.353 | met | model, fitted to block runs at its corner (extracted layout of vco_core; schematic of vco_buf, tspc_div2, pfd, cp, loop_filter, bias, vi_mon) (`model`) |
+| `random_jitter` | ≤ 10 ps | 2.5859 | 2.8457 | 2.2486 | met | model, fitted to block runs at its corner (extracted layout of vco_core; schematic of vco_buf, tspc_div2, pfd, cp, loop_filter, bias, vi_mon) (`model`) |
 | `logic_bench` | ≤ 0 | 0.0 |  |  | met | the logic's bench (RTL in Icarus around the model) (`logic`) |
 | `logic_reset` | ≤ 0 | 0.0 |  |  | met | the logic's bench (RTL in Icarus around the model) (`logic`) |
 | `logic_routed` | ≤ 0 | 0.0 |  |  | met | the logic's OpenROAD flow (`flow`) |
 | `logic_setup` | ≥ 0 ns | 0.511 |  |  | met | the logic's OpenROAD flow (`flow`) |
 | `logic_hold` | ≥ 0 ns | 0.06 |  |  | met | the logic's OpenROAD flow (`flow`) |
+| `duty_cycle` | 49 to 51 % | 49.19 | 49.46 | 49.57 | met | extracted layout of vco_core; schematic of vco_buf, tspc_div2, pfd, cp, loop_filter, bias, vi_mon (`loop`) |
+| `lock_div20` | ≤ 50 ps | no figure | no figure | no figure | pending (no figure at tt, ss, ff; the run: there is no [[bench]] named loop_div20 yet) | bench `loop_div20` not in the configuration |
+| `ref_spur_div20` | ≤ −35 dBc | no figure | no figure | no figure | pending (no figure at tt, ss, ff; the run: there is no [[bench]] named loop_div20 yet) | bench `loop_div20` not in the configuration |
+| `det_jitter_div20` | ≤ 12 ps | no figure | no figure | no figure | pending (no figure at tt, ss, ff; the run: there is no [[bench]] named loop_div20 yet) | bench `loop_div20` not in the configuration |
+| `model_agreement_div20` | ≤ 20 % | no figure | no figure | no figure | pending (no figure at tt, ss, ff; the run: there is no [[bench]] named loop_div20 yet) | bench `loop_div20` not in the configuration |
+| `bandwidth_div20` | 1.5 to 5 MHz | no figure | no figure | no figure | pending (no figure at tt, ss, ff; the run: 3 of 3 runs gave no value) | model, fitted to block runs at its corner (extracted layout of vco_core; schematic of vco_buf, tspc_div2, pfd, cp, loop_filter, bias, vi_mon) (`model`) |
+| `phase_margin_div20` | ≥ 50 deg | no figure | no figure | no figure | pending (no figure at tt, ss, ff; the run: 3 of 3 runs gave no value) | model, fitted to block runs at its corner (extracted layout of vco_core; schematic of vco_buf, tspc_div2, pfd, cp, loop_filter, bias, vi_mon) (`model`) |
+| `lock_time_div20` | ≤ 20 us | no figure | no figure | no figure | pending (no figure at tt, ss, ff; the run: 3 of 3 runs gave no value) | model, fitted to block runs at its corner (extracted layout of vco_core; schematic of vco_buf, tspc_div2, pfd, cp, loop_filter, bias, vi_mon) (`model`) |
+| `random_jitter_div20` | ≤ 10 ps | no figure | no figure | no figure | pending (no figure at tt, ss, ff; the run: 3 of 3 runs gave no value) | model, fitted to block runs at its corner (extracted layout of vco_core; schematic of vco_buf, tspc_div2, pfd, cp, loop_filter, bias, vi_mon) (`model`) |
+| `duty_monitor_error` | ≤ 0.5 % | no figure | no figure | no figure | pending (no figure at tt, ss, ff; the run: there is no [[bench]] named duty_mon yet) | bench `duty_mon` not in the configuration |
+| `duty_monitor_error_mismatch` | ≤ 0.5 % | no figure |  |  | pending (no figure at tt; the run: there is no [[bench]] named duty_mon yet) | bench `duty_mon` not in the configuration |
 
 Stretch rows (printed, they gate nothing):
 
 | row | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
-| `random_jitter_stretch` | ≤ 2 ps | **3.2118** | **3.4403** | **2.9054** | missed (outside the limit at tt, ss, ff) |
-| `ref_spur_stretch` | ≤ −50 dBc | no figure | no figure | no figure | no figure (no figure at tt, ss, ff) |
-| `det_jitter_stretch` | ≤ 4 ps | no figure | no figure | no figure | no figure (no figure at tt, ss, ff) |
-| `power_stretch` | ≤ 8 mW | **9.537** |  |  | missed (outside the limit at tt) |
-| `lock_time_stretch` | ≤ 10 us | **14.638** | **15.9** | **14.087** | missed (outside the limit at tt, ss, ff) |
-| `model_agreement_stretch` | ≤ 10 % | no figure | no figure | no figure | no figure (no figure at tt, ss, ff) |
+| `random_jitter_stretch` | ≤ 2 ps | **2.5859** | **2.8457** | **2.2486** | missed (outside the limit at tt, ss, ff) |
+| `ref_spur_stretch` | ≤ −50 dBc | −69.74 | −69.19 | −66.51 | met |
+| `det_jitter_stretch` | ≤ 4 ps | 1.1 | 0.75 | 0.92 | met |
+| `power_stretch` | ≤ 8 mW | **12.174** |  |  | missed (outside the limit at tt) |
+| `lock_time_stretch` | ≤ 10 us | **13.624** | **14.14** | **14.353** | missed (outside the limit at tt, ss, ff) |
+| `model_agreement_stretch` | ≤ 10 % | 7.07 | 7.2 | 2.82 | met |
 
 ### `vco` (signoff/vco.toml)
 
 | row | limit | tt | ss | ff | cold_wcs | hot_bcs | status | from |
 |---|---|---|---|---|---|---|---|---|
-| `core_top_band` | ≥ 1000 MHz | 1105.677 | 1000.318 | 1235.453 | **948.191** | 1287.465 | pending (outside the limit at cold_wcs) | extracted layout of vco_core (`vco_core_top`) |
-| `core_bottom_band` | ≤ 900 MHz | 699.914 | 630.247 | 791.779 | 587.903 | 834.604 | met | extracted layout of vco_core (`vco_core_bottom`) |
+| `start_loop_gain` | ≥ 1.5 | **1.2028 (bench log)** | **1.1541 (bench log)** | **1.1269 (bench log)** | **1.2745 (bench log)** | **0.9454 (bench log)** | pending (outside the limit at tt, ss, ff, cold_wcs, hot_bcs) | extracted layout of vco_core (`vco_start`) |
+| `start_swing_lock` | ≥ 300 mV | 540.6 (bench log) | 502.0 (bench log) | 496.0 (bench log) | 506.5 (bench log) | **280.0 (bench log)** | pending (outside the limit at hot_bcs) | extracted layout of vco_core (`vco_start`) |
+| `core_top_band` | ≥ 1000 MHz | 1216.882 | 1117.919 | 1341.107 | 1022.966 | 1416.021 | met | extracted layout of vco_core (`vco_core_top`) |
+| `core_bottom_band` | ≤ 900 MHz | 720.334 | 657.685 | 808.353 | 590.332 | 867.264 | met | extracted layout of vco_core (`vco_core_bottom`) |
 
 ## Open items
 
@@ -97,27 +110,38 @@ The rows of `signoff/pending`, each reason cut to its first clause; the file has
 
 | key | reason |
 |---|---|
-| `ferband:spec:lock` | no figure at ss |
-| `ferband:spec:ref_spur` | no figure at ss, as for lock |
-| `ferband:spec:det_jitter` | no figure at ss, as for lock |
-| `ferband:spec:model_agreement` | no figure at ss, as for lock |
-| `vco:spec:core_top_band` | the extracted core's top band (band 0, vi at vhi) reaches 948.19 MHz at cold_wcs (fast MOS, 1.26 V, -40 C, wcs; limit 1000), 1000.32 at ss, 1105.68 at tt, 1235.45 at ff, 1287.47 at hot_bcs (signoff run signoff/vco.toml on 1d4573c in a fresh clone, extracted layout) |
+| `vco:spec:start_loop_gain` | the least small-signal loop gain over the 32 bands with vi at vlo and vhi is 1.2028 at tt, 1.1541 at ss, 1.1269 at ff, 1.2745 at cold_wcs (limit 1.5), each at band 0 with vi at vlo |
+| `vco:spec:start_swing_lock` | the least swing over the bands that can lock and one either side (vi at vmid) is 540.6 mV at tt, 502.0 at ss, 496.0 at ff and 506.5 at cold_wcs (limit 300, met there) |
 | `r3_locked_run` | jitter and the spur are read in the settling run's last 20 cycles at 20 ps |
 | `r14_equation_vhi` | the design equations miss the running oscillator by up to +4.87 % at vhi (band 31, tt; aim 2 %; -3.60 to +0.16 % at vlo), vco_bands with the filtered oscillator bias, schematic |
 | `r32_pushing_filtered` | supply pushing at the band nearest 960 MHz rose with the pb filter |
 | `crossing_slow_cold_buf_1g8` | div_range at slow MOS, 1.14 V, -40 C, wcs passives |
+| `crossing_slow_bcs_start` | vco_bands at slow MOS, 1.14 V, 125 C, bcs passives (vco.toml's hot_bcs) prints no figure |
+| `crossing_slow_cold_pfd_cp_op` | pfd_cp at slow MOS, 1.14 V, -40 C, wcs passives has no operating point at codes 3/4 (gmin and source stepping fail, the transient fallback stops at the reference's inverters; singular at xcpp.an2, the proportional pump's off units' sources held by off devices only) |
 | `r25_cp_match_ss` | the proportional pump's DC up and down currents differ by -5.63 % at ss, code 15, vref + 0.2 V (code 14: -4.92 %; limit of the plan 5 %; pump_charge at ss, schematic, working tree of 2026-12-23 on 4743c26 with the pump of 5266e45) |
 | `r24_event_order` | the proportional pump's charge per event depends on the sign of the event before it (tt, codes 3/7, band 13: 11 to 32 % more after an event of its own sign, docs/notes/044) |
 | `pump_table_entry0_margin` | entry 0 (bands 0-3) locks only at ss, bands 1-3 |
-| `r28_layout_margin` | extraction took 18.9-23.8 % off the top band as first drawn and 14.0-18.3 % after the layout's four trims (signoff/vco.toml, the core alone, against its schematic at the same five corners) |
-| `r29_layout_shift_split` | docs/layout.md splits the shift at bands 0/15/31 and tt/ss/ff (layout_shift on 6de0870, extracted layout) |
-| `r6_layout_prediction` | the R6 split at g and out predicts 1.6-6.1 points less shift than measured (layout_shift on 6de0870: -11.4 against -17.3 % at band 0) |
+| `r28_layout_margin` | the re-sized core keeps its margin at both ends on the extracted netlist |
+| `r6_layout_prediction` | the R6 split at g and out predicts 0.7-6.1 points less shift than measured on the re-sized drawing (-11.28 against -17.35 % at ss band 0; -11.42 against -16.72 % at tt), where the filter read of the extracted core follows the measured shift within 2.0 points (make layout-report, layout_shift in the clone at fc14927 on the drawing of 5477797, build/layout_shift, extracted layout against schematic) |
 | `pump_table_extracted` | the pump table (rtl/pump_table.svh) was generated on the schematic oscillator before the layout |
 | `model_pump_vi` | the model bench fits each code pair's pumps at one band and vi (ss, codes 3/4: band 3, vi 0.565 V, q_I(0) -0.78 fC) while its chip model locks 60 and 62.5 MHz at ss with vi at 0.647 and 0.790 V, where the loop bench's fit reads q_I(0) -1.37 fC (CI of 7380932, extracted layout) |
+| `ferband:spec:lock_div20` | not built |
+| `ferband:spec:ref_spur_div20` | not built |
+| `ferband:spec:det_jitter_div20` | not built |
+| `ferband:spec:model_agreement_div20` | not built |
+| `ferband:spec:bandwidth_div20` | not built |
+| `ferband:spec:phase_margin_div20` | not built |
+| `ferband:spec:lock_time_div20` | not built |
+| `ferband:spec:random_jitter_div20` | not built |
+| `ferband:spec:duty_monitor_error` | not built |
+| `ferband:spec:duty_monitor_error_mismatch` | not built |
+| `second_divide_ratio` | not built |
+| `duty_cycle_monitor` | not built |
+| `r32_pb_margin` | pb's share of L(f) sits 5.27 dB (tt) and 3.33 dB (ss) under the -110 dBc/Hz-at-1-MHz line at 100 kHz, against the 10 dB R32 asks for (14.52 dB at ff; pb_noise on 496fb04, re-sized core, extracted layout, build/signoff/pbn_new) |
 
 ## Power
 
-Total supply power at tt: 9.537 mW, limit ≤ 16 mW (met; extracted layout of vco_core; schematic of vco_buf, tspc_div2, pfd, cp, loop_filter, bias, vi_mon (`loop`)).
+Total supply power at tt: 12.174 mW, limit ≤ 16 mW (met; extracted layout of vco_core; schematic of vco_buf, tspc_div2, pfd, cp, loop_filter, bias, vi_mon (`loop`)).
 
 The split by block is not measured: the loop bench prints only the supply's total.
 
@@ -125,11 +149,13 @@ The split by block is not measured: the loop bench prints only the supply's tota
 
 | cell | run | area (µm²) | DRC | LVS | extraction |
 |---|---|---|---|---|---|
-| `vco_core` | `vco` | 137,137 | pass: no violation | pass: 161 devices and 13 ports match | pass: 2875 fF and 234 resistors of wiring in build/signoff/vco/netlists/vco_core.spice |
+| `vco_core` | `vco` | 138,735 | pass: no violation | pass: 161 devices and 13 ports match | pass: 2912 fF and 234 resistors of wiring in build/signoff/vco/netlists/vco_core.spice |
 
 The checks leave out: DRC: density rules run only on cells with density = true; DRC: antenna rules are not run.
 
 ## Not covered
+
+Rows with no figure at any corner: `lock_div20`, `ref_spur_div20`, `det_jitter_div20`, `model_agreement_div20`, `bandwidth_div20`, `phase_margin_div20`, `lock_time_div20`, `random_jitter_div20`, `duty_monitor_error`, `duty_monitor_error_mismatch`.
 
 Every figure is a simulation at the corners above; nothing here was measured on silicon. Random jitter and phase noise, where given, are estimates from simulated sensitivities and device noise, since ngspice's devices are silent in transient. The runs do not cover the crossings of process, supply and temperature between the corners (`make crossings`), nor the block benches that no row gates (`make blocks`); the design notes in `docs/notes/` record those.
 
@@ -228,22 +254,22 @@ Pump-table reset values (`rtl/pump_table.svh`), one entry for each four bands:
 
 ![Tuning curves](plots/tuning-curves.png)
 
-*Drawn by `docs/plots/plot_tuning.py` from `/work/ci10/build/signoff/ferband/spec/vco_bands/{ss,tt,ff}/command.log`.*
+*Drawn by `docs/plots/plot_tuning.py` from `build/signoff/ferband/spec/vco_bands/{ss,tt,ff}/command.log (commit 59678f46b1)`.*
 
 ### Lock transient at tt
 
 ![Lock transient at tt](plots/lock-transient.png)
 
-*Drawn by `docs/plots/plot_lock.py` from `/work/ci10/build/signoff/ferband/spec/loop/tt/lock_trace.csv`.*
+*Drawn by `docs/plots/plot_lock.py` from `build/signoff/ferband/spec/loop/tt/lock_trace.csv (commit 59678f46b1)`.*
 
 ### Phase noise by source
 
 ![Phase noise by source](plots/phase-noise.png)
 
-*Drawn by `docs/plots/plot_phase_noise.py` from `/work/ci10/build/signoff/ferband/spec/model/tt/budget_phase_noise.csv`.*
+*Drawn by `docs/plots/plot_phase_noise.py` from `build/signoff/ferband/spec/model/tt/budget_phase_noise.csv (commit 59678f46b1)`.*
 
 ### Layout of vco_core
 
 ![Layout of vco_core](plots/layout.png)
 
-*Drawn by `docs/plots/plot_layout.py` from `build/layout/vco_core.gds`. vco_core, 236.0 x 581.0 um: generated by docs/plots/plot_layout.py from build/layout/vco_core.gds (drawn layout).*
+*Drawn by `docs/plots/plot_layout.py` from `build/layout/vco_core.gds`. vco_core, 236.0 x 587.8 um: generated by docs/plots/plot_layout.py from build/layout/vco_core.gds (drawn layout).*

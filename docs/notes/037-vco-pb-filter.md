@@ -69,6 +69,30 @@ faster than the line above it. K_pb at tt reads −198 MHz/V with CF on pb again
 at ss −820 against −838: without CF the sources' gate also carried the core's ripple through
 their gate-drain capacitance.
 
+`pb_noise` on the extracted core (`signoff sim signoff/ferband.toml pb_noise --corner C --out
+build/signoff/pbn_C`; commit 7481adf, runs `build/signoff/pbn_tt`, `build/signoff/pbn_ss` and
+`build/signoff/pbn_ff`; extracted layout of vco_core, schematics of vco_buf, tspc_div2 and
+bias) finds the current sources by their wiring: a PMOS with its gate on pb, one end on the
+core's vdd and the other on outp or outn (X2 and X9 in the extracted core, XMSP and XMSN in
+the schematic). Its bands are still the schematic's gain bands (tt 12, ss 8, ff 24), which
+the extracted core runs well below 960 MHz:
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| band, `f_mhz` | 12, 892.30 | 8, 843.65 | 24, 886.52 |
+| pb at 10 kHz / 100 kHz / 1 MHz / 10 MHz (nV/√Hz) | 74.4 / 3.55 / 0.287 / 0.030 | 60.8 / 3.17 / 0.272 / 0.029 | 80.2 / 3.78 / 0.302 / 0.032 |
+| `k_pb_mhz_per_v` | −511.02 | −845.81 | −352.18 |
+| pb's share of L(f) at 100 kHz / 1 MHz (dBc/Hz) | −97.85 / −139.69 | −94.43 / −135.78 | −100.53 / −142.47 |
+| `pb_margin_db` (least, from 100 kHz up, at 100 kHz) | 7.85 | 4.43 | 10.53 |
+| `core_current_ma` | 6.458 | 6.801 | 6.361 |
+| `pb_drop_mv` (leakage across RF) | 1.28 | 1.69 | 1.69 |
+| `pb_impedance_kohm` | 1767.6 | 1987.3 | 1570.8 |
+
+pb's noise is the schematic's within 8 % up to 1 MHz and about 40 % lower at 10 MHz. The
+gain from pb is larger at tt (2.6 times) and ff (25 times; the schematic's −13.9 MHz/V was
+the odd one), so the margin shrinks to 7.85 and 10.53 dB there; at ss it is 4.43 dB against
+4.60. pb's share still lies under the line at every corner from 100 kHz up.
+
 The band bench on the new core (`vco_bands`, same tree but before MBYP was added, schematic; MBYP is off in every band bench level and adds 2 µm of junction to pb and pbd):
 
 | figure | tt | ss | ff |
@@ -134,3 +158,14 @@ vi during the search.
   current by a further 0.4 % at ss (pb_noise), so it is 2 µm.
 - `.noise` with the supply as its input source aborted without an AC value on it; the
   bench gives `.noise` an unconnected source of its own.
+
+## On the re-sized core
+
+`signoff sim signoff/ferband.toml pb_noise --corner tt,ss,ff -j 3 --out build/signoff/pbn_new`
+on the tree of 496fb04 (the core of note 051, extracted layout; the bands 12, 8 and 24 now run at
+950.13, 921.06 and 907.83 MHz): pb's noise at 100 kHz 3.786 / 3.055 / 4.081 nV/√Hz,
+`k_pb_mhz_per_v` −643.95 / −998.02 / −205.99, core current 8.58 / 8.57 / 8.50 mA and
+`pb_margin_db` 5.27 / 3.33 / 14.52 dB at tt / ss / ff (at 100 kHz). The 10 dB that R32
+asks for is missed at tt and ss: the core's larger current raised the frequency's gain
+from pb (pending `r32_pb_margin`). Not tried yet: a larger CF or RF (a lower corner), or
+the sources' gate bias taken from a quieter mirror.

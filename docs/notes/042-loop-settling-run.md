@@ -146,6 +146,6 @@ the model's 300-cycle step stays within 5 ps of its final offset (`loop.tail_cyc
 | ss | 3/5 | 70 | 94 | 90,190, 929 | 0.98 | 40.77 |
 | ff | 5/10 | 52 | 76 | 89,848, 1,038 | 1.22 | 5.66 |
 
-Runs: `signoff sim signoff/ferband.toml loop --corner tt,ss,ff` on 0203d64 (/work/i21f,
-schematic, three corners side by side). The settling run saves 6 to 24 % of the 100-cycle
+Run: commit 0203d64, `build/signoff/ferband` (`signoff sim signoff/ferband.toml loop --corner
+tt,ss,ff`, schematic, three corners side by side). The settling run saves 6 to 24 % of the 100-cycle
 run's length where the tail is long; CI's time is the README's.
