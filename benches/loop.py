@@ -79,9 +79,10 @@ def first_cycle_prediction(env, band, vi, ki, codes, offset):
     enabled as this bench enables them, the oscillator on vp and vi), through the
     oscillator's f(vp) and K_I up to the next feedback edge.
     """
-    records = pump_charge.event_response(env, "loop_first_event", codes[0], codes[1], [offset],
-                                         first_after_enable=True, vi=vi, band=band)
-    levels, curve = pump_charge.vp_curve(env, band, vi)
+    records, (levels, curve) = spicerun.concurrently(
+        (lambda: pump_charge.event_response(env, "loop_first_event", codes[0], codes[1], [offset],
+                                            first_after_enable=True, vi=vi, band=band),),
+        (pump_charge.vp_curve, env, band, vi))
     record = records[0]
     return pump_charge.predicted_correction(record, levels, curve, ki, F_TARGET, 1 / F_REF + record.offset_at_pfd)
 
@@ -123,12 +124,14 @@ def model_table(env, band, codes, vi):
     """The model's table at the loop's band and codes from the model bench's block runs, and its preset vi."""
     started = time.monotonic()
     bias = model_fit.bias_fit(env)
-    at_vmid, _ = model_fit.search_frequencies(env, "loop_model_vmid", {0, 31, band}, bias.vref)
-    curves, _ = model_fit.curve_fit(env, "loop_model_curve", {band}, bias.vref)
-    # the pumps at the loop's codes, with the oscillator on vp and vi at its band and preset vi
-    pumps = model_fit.pump_fit(env, codes[0], codes[1], band, vi)
-    droop = model_fit.droop_fit(env, [codes])
-    t_reset = model_fit.reset_fit(env)
+    # the oscillator's runs, the pumps at the loop's codes (the oscillator on vp and vi at its
+    # band and preset vi), their droop and the detector's reset: five runs side by side
+    (at_vmid, _), (curves, _), pumps, droop, t_reset = spicerun.concurrently(
+        (model_fit.search_frequencies, env, "loop_model_vmid", {0, 31, band}, bias.vref),
+        (model_fit.curve_fit, env, "loop_model_curve", {band}, bias.vref),
+        (model_fit.pump_fit, env, codes[0], codes[1], band, vi),
+        (model_fit.droop_fit, env, [codes]),
+        (model_fit.reset_fit, env))
     comments = [f"Ferband model table, corner {env.corner}: benches/loop.py (bench loop) at its band {band}, "
                 "schematic."]
     table, _ = model_fit.table_from(env.corner, env.vdd, bias, at_vmid, curves, [pumps], droop, t_reset, comments)
@@ -322,18 +325,20 @@ def main():
     band, vi, ki, _ = pll.find_presets(env)
     # R36: the band that the search keeps is to put vi inside the middle 60 % of vlo..vhi
     print(f"vi_preset_share = {(vi - 0.3 * env.vdd) / (0.4 * env.vdd):.3f}", flush=True)
-    kp = pll.proportional_gain(env, band, vi)
     codes = pll.pump_codes(band)
+    # K_P beside the first free run, which trims vi on the loop's own frequency at the settling step
+    kp, (_, frequency, _, _) = spicerun.concurrently(
+        (pll.proportional_gain, env, band, vi),
+        (free_run, env, "loop_free0", band, vi, STEP))
     log(f"K_P {kp / 1e6:.1f} MHz/V at vref; pump codes I {codes[0]}, P {codes[1]} (entry {band >> 2})")
-
-    # free runs: trim vi on the loop's own frequency at the settling step, then time its edges
-    _, frequency, _, _ = free_run(env, "loop_free0", band, vi, STEP)
     vi -= (frequency - F_TARGET) / ki
-    late, frequency, earlier, vi_end = free_run(env, "loop_free1", band, vi, STEP)
-    drift = frequency / earlier - 1
 
-    # the model at the loop's band and codes: its settling from the nominal step sizes the run
-    table, model_vi, model_blocks_s = model_table(env, band, codes, vi)
+    # the second free run times the edges; beside it, the model at the loop's band and codes,
+    # whose settling from the nominal step sizes the run
+    (late, frequency, earlier, vi_end), (table, model_vi, model_blocks_s) = spicerun.concurrently(
+        (free_run, env, "loop_free1", band, vi, STEP),
+        (model_table, env, band, codes, vi))
+    drift = frequency / earlier - 1
     sized, sized_offsets = model_step(env, table, band, codes, model_vi, PHASE_STEP, MODEL_CYCLES, "loop_model_sized")
     model_settle = agreement.settling_time(sized_offsets, SETTLE_BOUND)
     model_tail = tail_cycles(sized_offsets)

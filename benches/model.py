@@ -40,6 +40,7 @@
 import os
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -133,23 +134,27 @@ def main():
         others = sorted({outcome.band for outcome in outcomes[reference]} - {nominal.band})
         log(f"search at {reference / 1e6:g} MHz counts {nominal.visited}, keeps band {nominal.band}"
             + (f" (within two counts it may keep {others})" if others else ""))
-    curves, curve_run = model_fit.curve_fit(env, "model_curves", set(kept.values()), bias.vref)
-    oscillator_runs = search_runs + [curve_run]
-
-    # pumps at the table's codes of the kept bands, read once, each pair at the first reference's band that takes it
+    # the kept bands' curves, beside the pumps' droop and the detector's reset at the table's codes
     pump_started = time.monotonic()
     codes = {reference: pll.pump_codes(kept[reference]) for reference in REFERENCES}
     where = {}
     for reference in REFERENCES:
         where.setdefault(codes[reference], (kept[reference], reference))
     pairs = sorted(where)
-    fits_by_pair = {}
+    (curves, curve_run), droop, t_reset = spicerun.concurrently(
+        (model_fit.curve_fit, env, "model_curves", set(kept.values()), bias.vref),
+        (model_fit.droop_fit, env, pairs),
+        (model_fit.reset_fit, env))
+    oscillator_runs = search_runs + [curve_run]
+
+    # pumps at the table's codes of the kept bands, read once, each pair at the first reference's
+    # band that takes it and at its vi there; the pairs side by side
+    calls = []
     for pair in pairs:
         band, reference = where[pair]
         vi, _ = model_fit.vi_for(curves[band], pll.N_DIV * reference)
-        fits_by_pair[pair] = model_fit.pump_fit(env, *pair, band, vi)
-    droop = model_fit.droop_fit(env, pairs)
-    t_reset = model_fit.reset_fit(env)
+        calls.append((model_fit.pump_fit, env, *pair, band, vi))
+    fits_by_pair = dict(zip(pairs, spicerun.concurrently(*calls)))
     pump_wall = time.monotonic() - pump_started
     pump_points = sum(fit.points for fit in fits_by_pair.values())
 
@@ -247,6 +252,10 @@ def main():
     print(f"bw_mhz = {bw_worst / 1e6:.4f}")
     print(f"pm_deg = {pm_least:.2f}")
 
+    # the random-jitter budget at the nominal reference (an estimate) runs beside the lock runs
+    budget_pool = ThreadPoolExecutor(max_workers=1)
+    budget_future = budget_pool.submit(budget.run, env, budget_lock)
+
     # lock from reset
     locks, failed = {}, []
     for reference in REFERENCES:
@@ -289,8 +298,8 @@ def main():
         print("search_fail = 1")
     model_wall = time.monotonic() - model_started
 
-    # random-jitter budget at the nominal reference (an estimate)
-    budget.budget_and_report(env, budget_lock)
+    budget.report_and_write(env, budget_lock, budget_future.result())
+    budget_pool.shutdown()
 
     # cost
     oscillator_points = sum(run.points for run in oscillator_runs)

@@ -2,6 +2,7 @@
 
 import os
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -176,3 +177,24 @@ def save_trace(env, filename, reference_edges, offsets, **columns):
         values = [f"{edge:.6e}", f"{offset:.6e}"] + [f"{columns[name][index]:.6f}" for name in names]
         lines.append(",".join(values))
     (env.folder / filename).write_text("\n".join(lines) + "\n")
+
+
+def concurrently(*calls):
+    """Run independent simulations side by side and return their results in the order given.
+
+    Each call is (function, arguments...); each runs its own ngspice (one thread each) in
+    its own files, so a bench's runs that do not wait on each other share the wall time
+    instead of adding to it. Every call runs to its end; the first failure is then raised.
+    """
+    with ThreadPoolExecutor(max_workers=max(1, len(calls))) as pool:
+        futures = [pool.submit(call[0], *call[1:]) for call in calls]
+        outcomes = []
+        for future in futures:
+            try:
+                outcomes.append((future.result(), None))
+            except BaseException as error:  # noqa: BLE001 (raised below, after every call has ended)
+                outcomes.append((None, error))
+    for _, error in outcomes:
+        if error is not None:
+            raise error
+    return [result for result, _ in outcomes]

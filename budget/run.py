@@ -12,6 +12,7 @@ from dataclasses import dataclass
 
 import numpy
 
+from benches import spicerun
 from budget import isf, oscillator_noise, shaping, simulate
 from ferband_meas import logparse, sampled_loop
 from ferband_meas.checks import MeasureError, number
@@ -150,13 +151,15 @@ def run(env, lock):
     started = time.monotonic()
     log(f"at {lock.reference_hz / 1e6:g} MHz: band {lock.band}, vi {lock.vi:.4f} V, codes {lock.code_i}/{lock.code_p}, "
         f"f0 {lock.f0_hz / 1e6:.1f} MHz")
-    reference = simulate.kick_run(env, lock.band, lock.vi, lock.vref, lock.f0_hz, kicked=False)
-    kicked = simulate.kick_run(env, lock.band, lock.vi, lock.vref, lock.f0_hz, kicked=True)
+    # the two kick transients, pb's noise and the pumps' noise do not wait on each other: side by side
+    reference, kicked, (pb_sweep, pb_density, _), pumps = spicerun.concurrently(
+        (simulate.kick_run, env, lock.band, lock.vi, lock.vref, lock.f0_hz, False),
+        (simulate.kick_run, env, lock.band, lock.vi, lock.vref, lock.f0_hz, True),
+        (simulate.pb_noise, env, lock.band, lock.vi, lock.vref),
+        (simulate.pump_noise, env, lock.code_i, lock.code_p, lock.vi, lock.vref))
     out, g, fit = isf_from_kicks(reference, kicked)
     phases, values = simulate.bias_points(reference)
     noise = simulate.bias_noise(env, lock.band, lock.vi, lock.vref, phases, values)
-    pb_sweep, pb_density, _ = simulate.pb_noise(env, lock.band, lock.vi, lock.vref)
-    pumps = simulate.pump_noise(env, lock.code_i, lock.code_p, lock.vi, lock.vref)
     run_s = time.monotonic() - started
 
     frequency = shaping.offsets_hz()
@@ -218,15 +221,19 @@ def report(budget, corner, source_of_core):
     return "\n".join(rows) + "\n"
 
 
-def budget_and_report(env, lock):
-    """Run the budget, print its figures and write its phase noise by source (budget_phase_noise.csv)."""
+def report_and_write(env, lock, result):
+    """Print a budget's figures and write its phase noise by source (budget_phase_noise.csv)."""
     source = core_source(env.netlist)
-    result = run(env, lock)
     table = report(result, env.corner, source)
     (env.folder / "budget_phase_noise.csv").write_text(
         f"# budget at {env.corner}, {lock.reference_hz / 1e6:g} MHz, band {lock.band}: {source}, the model's loop\n"
         + table)
     return result
+
+
+def budget_and_report(env, lock):
+    """Run the budget, print its figures and write its phase noise by source (budget_phase_noise.csv)."""
+    return report_and_write(env, lock, run(env, lock))
 
 
 def alone(env, log_path):
