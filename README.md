@@ -32,18 +32,16 @@ two rows on the extracted core at five corners (table below). `signoff/ferband.t
 simulates the extracted core in every bench that holds it (capacitance only, through
 `layout/sim_netlist.py`); the other blocks are their schematics, with junction areas and
 estimated wire loads. The first table after this one is the whole PLL
-sign-off on the extracted core, from the `.ci/run` of 59678f4 named below it.
+sign-off on the extracted core, from the `.ci/run` of d45dd10 named below it.
 
 | row (`signoff/vco.toml`, extracted core alone) | limit | tt | ss | ff | cold_wcs | hot_bcs |
 |---|---|---|---|---|---|---|
 | core_top_band (band 0, vi at vhi) | ≥ 1000 MHz | 1216.88 | 1117.92 | 1341.11 | 1022.97 | 1416.02 |
 | core_bottom_band (band 31, vi at vlo) | ≤ 900 MHz | 720.33 | 657.69 | 808.35 | 590.33 | 867.26 |
 
-The core as re-sized in 5477797 (docs/notes/051): `signoff run signoff/vco.toml`,
-`build/signoff/vco_k` on the tree of 5477797, extracted layout, DRC clean, LVS match, the
-fault caught, both rows met at every corner; the cold_wcs bottom band from `signoff sim
-signoff/vco.toml vco_core_bottom --corner cold_wcs` on the same drawing (clone at fc14927,
-`build/signoff/core_cold_wcs_bottom`). The top band keeps 2.3 % over 1000 MHz at cold_wcs
+The core as re-sized in f13a8b0 (docs/notes/051): `signoff run signoff/vco.toml` in the
+`.ci/run` of d45dd10, `build/signoff/vco`, extracted layout, DRC clean, LVS match, the
+fault caught, both rows met at every corner. The top band keeps 2.3 % over 1000 MHz at cold_wcs
 and the bottom band 3.6 % under 900 MHz at hot_bcs. The extracted wiring is 136 fF at out
 and 60 fF at g; the shift at three bands and three corners, split into wiring and devices,
 is in `docs/layout.md`, with the layout picture `docs/plots/layout.png`. The layout fault
@@ -54,8 +52,8 @@ The configuration's own rows `start_loop_gain` (the least small-signal loop gain
 bands with vi at vlo and vhi, at least 1.5) and `start_swing_lock` (the least swing over the
 bands that can lock at the corner and one either side, vi at vmid, at least 300 mV) are read
 by the bench `vco_start` (R36, `docs/notes/053-vco-start-every-band.md`). Re-sized core,
-extracted layout, `signoff run signoff/vco.toml -j 5 --out build/signoff/vco_m` on 5d37fd7
-(the bench's own wall time under a loaded machine, 428 to 603 s a corner):
+extracted layout, `signoff run signoff/vco.toml` in the `.ci/run` of d45dd10,
+`build/signoff/vco` (the bench's own wall time, `wall_s`, 262 to 444 s a corner):
 
 | figure (`vco_start`) | target | tt | ss | ff | cold_wcs | hot_bcs |
 |---|---|---|---|---|---|---|
@@ -68,15 +66,17 @@ extracted layout, `signoff run signoff/vco.toml -j 5 --out build/signoff/vco_m` 
 
 At hot_bcs the bench stops on its own check: at band 17 with vi at vlo its scaled table
 reads 1006.38 MHz where the transient runs 996.51 MHz, so the set of bands that can lock is
-not decided and both rows have no value there. On the core before the re-size (8fcbe6c) G
+not decided and both rows have no value there. On the core before the re-size (that of 551348f) G
 read 1.1167/1.1186/1.0369/1.1653/0.9380 and the least swing at hot_bcs 125.5 mV. Both rows
 are pending (`vco:spec:start_loop_gain`, `vco:spec:start_swing_lock`): G of 1.5 at hot_bcs
 needs a faster transconductor (`docs/notes/051-core-resized-on-extraction.md`).
 
-The whole PLL on the re-sized extracted core: one `.ci/run` of 59678f4 in a fresh clone with
-an empty HOME (6,276 s on eight cores, 462 core-minutes of benches as `.ci/run` prints
-them; the spec stage of `signoff/ferband.toml` 3,067 s, its faults 2,651 s, `signoff/vco.toml`
-500 s of spec with `vco_start`; over the 75 minutes that CI is to keep, R35, still open). `signoff run signoff/ferband.toml`
+The whole PLL on the re-sized extracted core: one `.ci/run` of d45dd10 in a fresh clone with
+an empty HOME (6,423 s on eight cores, 558 core-minutes of benches as `.ci/run` prints
+them; the spec stage of `signoff/ferband.toml` 3,734 s, its faults 2,044 s, `signoff/vco.toml`
+583 s of spec with `vco_start`; for its first 45 minutes `make crossings` ran beside it, a
+load of about 10 on the eight cores, which is in these times; over the 75 minutes that CI is
+to keep, R35, still open). `signoff run signoff/ferband.toml`
 ran every bench with a row at tt, ss and ff, 20 mismatch samples at tt, the flow once, and
 planted its three faults: SIGNOFF OPEN, exit 0 (21 of 31 rows met; the ten rows of the second
 divide ratio and the duty-cycle monitor are not built); `signoff/vco.toml` in the same run:
@@ -119,7 +119,7 @@ re-sized core (note 051) the search keeps band 6 at ss with vi's preset at 0.582
 vlo..vhi (0.475 at tt, 0.471 at ff: inside the middle 60 % that R36 asks for), and every
 loop row has a figure at every corner. The pump table is still the one generated on the
 schematic core (pending `pump_table_extracted`). All three planted
-faults of `signoff/ferband.toml` were caught on the re-sized core (faults stage 2,651 s, the
+faults of `signoff/ferband.toml` were caught on the re-sized core (faults stage 2,044 s, the
 pump-mirror fault rerunning the model bench at every corner), and the layout fault of
 `signoff/vco.toml` by LVS.
 
@@ -171,20 +171,20 @@ What the benches cost (one core each; the `loop`, `model` and faults rows from t
 
 | bench | where it runs | cost |
 |---|---|---|
-| `loop` | CI, tt/ss/ff | about 35 to 43 minutes a corner on the re-sized extracted core in the `.ci/run` of 59678f4 (with the other benches beside it): two free runs (302 to 405 s), the model's block runs at the loop's band (392 to 524 s), a settling run of 86 to 94 cycles, 88,595 to 101,029 points (1,256 to 1,509 s, 14.2 to 15.8 ms a point), and about 2 minutes of first-cycle prediction |
-| `model` | CI, tt/ss/ff | 1,434 to 1,483 s a corner on the re-sized extracted core (`bench_run_s`, `.ci/run` of 59678f4); three oscillator transients, one run of 15 events with the oscillator on vp and vi a code pair, DC points, and the model's runs |
-| `logic` | CI, once | 153 s of Icarus: 28 cases and the reset test |
-| faults | CI | three faults: the logic bench once, the model bench and `pfd_cp` at three corners; 1,670 s on the extracted core (7380932) |
+| `loop` | CI, tt/ss/ff | 2,703 to 3,297 s a corner on the re-sized extracted core in the `.ci/run` of d45dd10 (its first 45 minutes beside `make crossings`, a load of about 10 on eight cores): the band search and K_I, then K_P beside the first free run (242 to 353 s), the second free run (403 to 455 s) beside the model's block runs at the loop's band (620 to 662 s, the five runs side by side; the pumps' event run the longest), a settling run of 86 to 94 cycles, 88,595 to 101,029 points (1,431 to 1,788 s, 16.2 to 17.9 ms a point), and the first-cycle prediction's two runs side by side (166 to 258 s) |
+| `model` | CI, tt/ss/ff | 1,012 to 1,235 s a corner on the re-sized extracted core (`bench_run_s`, `.ci/run` of d45dd10; 1,434 to 1,483 s before its runs went side by side); the search's oscillator runs, the kept bands' curves beside the pumps' droop and the reset, the code pairs' event runs side by side, the model's runs, and the budget's four runs side by side beside the model's lock runs |
+| `logic` | CI, once | 268 s in the `.ci/run` of d45dd10 (153 s before, on a quieter machine): 28 cases and the reset test |
+| faults | CI | three faults side by side: the logic bench once (251 s), `pfd_cp` at three corners (183 to 200 s) and the model bench at three corners (915 to 1,126 s; the ff corner started only when another run ended); 2,044 s in the `.ci/run` of d45dd10 |
 | `vi_mon` | `make blocks` | about 1 core-minute a corner |
 | `pb_noise` | `make blocks` | about 3 core-minutes a corner: `.noise` at the operating point and two 300 ns oscillator transients |
 | `vco_drift` | `make blocks` | 19 to 23 minutes a corner: power-up through the bias filter's bypass to the search's first count, 2.7 µs |
 | `make bist` | outside CI | about 35 s of Icarus for a whole self-test (1.19 ms simulated) |
-| `vco_bands` | CI, tt/ss/ff | 12.6 to 17 minutes a corner; the supply pushing adds about 1.3 of them; 16.7 minutes at slow MOS, −40 °C, where every small-signal deck is retried with a shunt |
-| `vco_start` | CI (`signoff/vco.toml`), five corners; `make start CORNER=...` | one AC deck of 64 points and one stepped transient at 20 ps: 31,983 (ss) to 60,602 (ff) points, 571 to 1,083 ns; 232 to 578 s a corner (`wall_s`) in the run of 8fcbe6c on a machine shared with other runs (load about 13), of which the AC deck 28 to 88 s (`ac_s`, 28 to 39 s with the machine otherwise idle) and the transient 195 to 490 s (`tran_s`); the ff corner, where 23 bands can lock and 30 run at vmid, is the longest |
-| `pfd_cp` | CI, tt/ss/ff and 20 samples at tt | about 3.3 minutes a run, 8 transients; 76 core-minutes in all |
+| `vco_bands` | CI, tt/ss/ff | 1,943 to 2,560 s a corner in the `.ci/run` of d45dd10, under the load above (12.6 to 17 minutes before on a quieter machine); the supply pushing adds about 1.3 minutes; at slow MOS, −40 °C every small-signal deck is retried with a shunt (41.4 minutes in `make crossings` in the clone at f13a8b0) |
+| `vco_start` | CI (`signoff/vco.toml`), five corners; `make start CORNER=...` | one AC deck of 64 points and one stepped transient at 20 ps: 36,068 (ss) to 58,720 (ff) points, 667 to 955 ns; 262 to 444 s a corner (`wall_s`) in the `.ci/run` of d45dd10, of which the AC deck 33.5 to 37.2 s (`ac_s`) and the transient 224 to 408 s (`tran_s`); ff, where 17 bands can lock, is the longest |
+| `pfd_cp` | CI, tt/ss/ff and 20 samples at tt | 188 to 424 s a run in the `.ci/run` of d45dd10 (about 3.3 minutes on a quieter machine), 8 transients; the 20 samples queue before the model bench |
 | `pump_charge` | `make pump-table`, `make blocks` | 976 to 1,232 s a corner (16 to 21 core-minutes): five sweeps with the oscillator on vp and vi |
 | `pushing_split`, `buf_duty` | `make blocks` | 4.5 to 6, and about 10.5 core-minutes a corner |
-| `make crossings` | outside CI | about 51 core-minutes for the band bench at five crossings (measured while slow and cold still stopped early), about 28 for the five block decks |
+| `make crossings` | outside CI | in the clone at f13a8b0, two at a time beside other runs: the band bench 23.8 to 41.4 minutes a crossing (12.1 at slow_bcs, where it stops), the block decks 0.0 to 3.0 minutes each |
 
 The stretch row for power (8 mW) is missed: the oscillator core alone draws 7.29 mA at ss,
 0.4 mA of it in the diode branch of its filtered bias, for a small-signal loop gain of 1.39
@@ -219,7 +219,7 @@ point and the frequency's gain from pb; runs outside CI on the working tree of 2
 4743c26, schematic) reads pb at 3.59/3.21/3.84 nV/√Hz at 100 kHz (tt/ss/ff; 191 nV/√Hz at tt
 before), a gain of −197.6/−820.5/−13.9 MHz/V, and pb's share of the phase noise 15.99, 4.60
 and 38.44 dB under the line of −110 dBc/Hz at 1 MHz, −20 dB a decade, from 100 kHz up (21.6
-and 31.0 dB over it at tt and ss before). On the extracted core (commit 7481adf, runs
+and 31.0 dB over it at tt and ss before). On the extracted core before the re-size (the core of 551348f, runs
 `build/signoff/pbn_tt`, `build/signoff/pbn_ss`, `build/signoff/pbn_ff`, extracted layout of
 vco_core, at the same bands, which it runs at 892.3/843.6/886.5 MHz) pb reads
 3.55/3.17/3.78 nV/√Hz at 100 kHz, the gain −511.0/−845.8/−352.2 MHz/V, and pb's share lies
@@ -230,7 +230,7 @@ corner, because pb no longer lets the bias current follow VDD (pending
 tree).
 
 At the crossings outside the locked corners (`make crossings`, outside CI; on the
-extracted core of 5477797 in the clone at 29464dc, `build/crossings`, docs/notes/052) the
+re-sized extracted core in the clone at f13a8b0, `build/crossings`, docs/notes/052) the
 band rows are met where the band bench finishes: 615.08 to 1068.14 MHz at slow MOS,
 1.14 V, −40 °C, 870.23 and 872.43 MHz at the bottom with fast MOS, bcs and 125 °C, and
 592.79 to 1026.72 MHz with fast MOS, 1.26 V, −40 °C and wcs passives. With slow MOS, 1.14 V, 125 °C and bcs passives (the core's hot_bcs) bands 0

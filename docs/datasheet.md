@@ -5,8 +5,8 @@
 
 | configuration | run folder | commit | run date | verdict |
 |---|---|---|---|---|
-| `ferband` | `build/signoff/ferband` | `59678f46b1bb4d9945e0af1c5f83238302de367b` (HEAD of its clean tree) | 2026-12-25 00:02 UTC | OPEN |
-| `vco` | `build/signoff/vco` | `59678f46b1bb4d9945e0af1c5f83238302de367b` (HEAD of its clean tree) | 2026-12-25 00:10 UTC | OPEN |
+| `ferband` | `build/signoff/ferband` | `d45dd102f1d9d6fe827ded1f59803cfb9e24a923` (HEAD of its clean tree) | 2026-12-25 04:25 UTC | OPEN |
+| `vco` | `build/signoff/vco` | `d45dd102f1d9d6fe827ded1f59803cfb9e24a923` (HEAD of its clean tree) | 2026-12-25 04:35 UTC | OPEN |
 
 Ferband is a 1 GHz transmit-clock PLL for the half-rate serializer of a serial-link
 transmitter on IHP SG13G2. It multiplies a 56.25 to 62.5 MHz reference by 16 and drives the
@@ -122,7 +122,7 @@ The rows of `signoff/pending`, each reason cut to its first clause; the file has
 | `r24_event_order` | the proportional pump's charge per event depends on the sign of the event before it (tt, codes 3/7, band 13: 11 to 32 % more after an event of its own sign, docs/notes/044) |
 | `pump_table_entry0_margin` | entry 0 (bands 0-3) locks only at ss, bands 1-3 |
 | `r28_layout_margin` | the re-sized core keeps its margin at both ends on the extracted netlist |
-| `r6_layout_prediction` | the R6 split at g and out predicts 0.7-6.1 points less shift than measured on the re-sized drawing (-11.28 against -17.35 % at ss band 0; -11.42 against -16.72 % at tt), where the filter read of the extracted core follows the measured shift within 2.0 points (make layout-report, layout_shift in the clone at fc14927 on the drawing of 5477797, build/layout_shift, extracted layout against schematic) |
+| `r6_layout_prediction` | the R6 split at g and out predicts 0.7-6.1 points less shift than measured on the re-sized drawing (-11.28 against -17.35 % at ss band 0; -11.42 against -16.72 % at tt), where the filter read of the extracted core follows the measured shift within 2.0 points (make layout-report, layout_shift in the clone at f13a8b0, build/layout_shift, extracted layout against schematic) |
 | `pump_table_extracted` | the pump table (rtl/pump_table.svh) was generated on the schematic oscillator before the layout |
 | `model_pump_vi` | the model bench fits each code pair's pumps at one band and vi (ss, codes 3/4: band 3, vi 0.565 V, q_I(0) -0.78 fC) while its chip model locks 60 and 62.5 MHz at ss with vi at 0.647 and 0.790 V, where the loop bench's fit reads q_I(0) -1.37 fC (CI of 7380932, extracted layout) |
 | `ferband:spec:lock_div20` | not built |
@@ -137,7 +137,7 @@ The rows of `signoff/pending`, each reason cut to its first clause; the file has
 | `ferband:spec:duty_monitor_error_mismatch` | not built |
 | `second_divide_ratio` | not built |
 | `duty_cycle_monitor` | not built |
-| `r32_pb_margin` | pb's share of L(f) sits 5.27 dB (tt) and 3.33 dB (ss) under the -110 dBc/Hz-at-1-MHz line at 100 kHz, against the 10 dB R32 asks for (14.52 dB at ff; pb_noise on 496fb04, re-sized core, extracted layout, build/signoff/pbn_new) |
+| `r32_pb_margin` | pb's share of L(f) sits 5.27 dB (tt) and 3.33 dB (ss) under the -110 dBc/Hz-at-1-MHz line at 100 kHz, against the 10 dB R32 asks for (14.52 dB at ff; pb_noise in the clone at f13a8b0, re-sized core, extracted layout, build/signoff/pbn_tt, pbn_ss, pbn_ff) |
 
 ## Power
 
@@ -254,19 +254,19 @@ Pump-table reset values (`rtl/pump_table.svh`), one entry for each four bands:
 
 ![Tuning curves](plots/tuning-curves.png)
 
-*Drawn by `docs/plots/plot_tuning.py` from `build/signoff/ferband/spec/vco_bands/{ss,tt,ff}/command.log (commit 59678f46b1)`.*
+*Drawn by `docs/plots/plot_tuning.py` from `build/signoff/ferband/spec/vco_bands/{ss,tt,ff}/command.log (commit d45dd102f1)`.*
 
 ### Lock transient at tt
 
 ![Lock transient at tt](plots/lock-transient.png)
 
-*Drawn by `docs/plots/plot_lock.py` from `build/signoff/ferband/spec/loop/tt/lock_trace.csv (commit 59678f46b1)`.*
+*Drawn by `docs/plots/plot_lock.py` from `build/signoff/ferband/spec/loop/tt/lock_trace.csv (commit d45dd102f1)`.*
 
 ### Phase noise by source
 
 ![Phase noise by source](plots/phase-noise.png)
 
-*Drawn by `docs/plots/plot_phase_noise.py` from `build/signoff/ferband/spec/model/tt/budget_phase_noise.csv (commit 59678f46b1)`.*
+*Drawn by `docs/plots/plot_phase_noise.py` from `build/signoff/ferband/spec/model/tt/budget_phase_noise.csv (commit d45dd102f1)`.*
 
 ### Layout of vco_core
 

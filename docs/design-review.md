@@ -66,17 +66,17 @@ stands in `signoff/pending` under the key given here.
 | R25 | The proportional pump's up and down differed by 11 % in its events (model bench, tt, codes 4/11: 97.9 against 109.3 µA), over the plan's 5 %: each event at zero offset left −4.8 fC in vp, vp sat 6.2 mV under vref in lock, and the spur rose from −61 to −57 dBc. | high | The DC currents were matched; the events were not, because the up cascodes ran in triode as cp followed vp and the dummy followers could not hold the dummy node (`docs/notes/038-cp-up-down-match.md`). PMOS cascodes twice as wide with vbpc higher, wider up steering switches, transmission-gate enable switches, dummy followers of four units on 1.2 pF, and the reference at 0.95 of ibias a unit. The model bench now fits 89.85/93.19 µA at tt (−3.6 %) and 78.44/81.55 µA at ss (−3.9 %). At ss, code 15, vref + 0.2 V the DC match is still −5.63 %. | Block bench `pump_charge` prints each pump's DC match at every code and its zero-offset charge (`cpp_match_pct`, `cpi_match_pct`, `zero_qp_fc`) at tt, ss and ff; the model bench's pump fit; rows static_phase_error, static_phase_error_mismatch and ref_spur; pending `r25_cp_match_ss` and `r25_pump_mean`. |
 | R26 | A reference or feedback gap during the band search parked the PLL for good: at 60 MHz a 0.2 µs reference gap in the final pair's count ended the search at band 12 with `search_fail`, and the preset was still held with the pumps off 150 µs later on a clean reference; the same for a 2 µs reference gap in the first binary step and a 1 µs feedback gap, and the oscillator dead for 5 µs while locked ended on band 2. Only `clear_flags` recovered. | high | A count whose window saw `ref_lost`, a feedback gap or a time-out is discarded and taken again, up to three times (four takes in all); the watchdog raises `ref_lost` after 8 feedback cycles, and a feedback count that stands still for 4 reference cycles is a feedback gap. Only a search that failed on clean counts holds; otherwise, and after a loss with `relock`, the sequencer waits with the pumps off and takes probe counts until one is clean and non-zero, then searches (`docs/logic.md`, Clock gaps; `docs/notes/039-logic-clock-gaps-and-narrow-lock.md`). | The logic bench's cases `gap_reference_binary`, `gap_reference_final`, `gap_reference_end_band`, `gap_feedback_binary`, `gap_feedback_final`, `gap_feedback_end_band`, `gap_reference_lock` and `gap_oscillator_lock`, each ending locked on the right band with no register write, and `feedback_stuck` (row logic_bench). |
 | R27 | `lock` stood on a railed loop when a vi comparator was wrong: with the comparators held inactive and the reference 16 % high, vi railed, the proportional path held the frequency with up to 14.6 ns of static offset, and `lock` set again and stayed; `lost_lock` fell when `lock` set again, so a status read missed the loss. | high | `lock` also needs every `up` pulse sampled at the reference edge delayed by four of the kit's delay cells, and every `dn` pulse at the delayed feedback edge, to be low over the whole window (a pulse under 0.93 ns always passes and one over 2.23 ns is always seen, over the kit's fast, typical and slow libraries); `lost_lock` holds until `clear_flags`. | The logic bench's cases `vi_stuck_far` (`lock` never sets again, `lost_lock` holds) and `drift_relock` (`lost_lock` still high after the relock, cleared by `clear_flags`) (row logic_bench); `make logic-synth` counts the eight delay cells. |
-| R28 | Capacitance-only extraction lowers every band, so the layout's margin belongs at the top band, not the bottom: the tightest band_high is the crossing fast MOS, 1.26 V, −40 °C with wcs passives (1058.99 MHz, schematic, about 1006 MHz after 5 %), and growing the switched units 1.35 times for band_low at hot bcs would take that top band to about 989 MHz. | high | Drawn and extracted (docs/layout.md). Extraction took 19 to 24 % off the top band as first drawn, four times the 5 % kept; four layout trims and R1, R2 6 % shorter recovered most of it (note 047). No band_low repair is needed: the extracted core's bottom band at hot_bcs is 837.69 MHz. The core was re-sized on its extracted netlist in 5477797 (note 051) and `make crossings` rerun on it (note 052). | `signoff/vco.toml` on the extracted core alone, re-sized in 5477797: both rows met at all five corners, 1022.97 MHz at cold_wcs and 867.26 MHz at hot_bcs (note 051). `make crossings` on it (note 052): band rows met where the band bench finishes; at slow_bcs bands 0 to 9 stop with vi at vlo, so no band row is read there (pending `r28_layout_margin`, `crossing_slow_bcs_start`). |
-| R29 | The layout report's frequency shift cannot tell wiring from device changes: the extracted netlist simulates RF devices finger by finger with more gate capacitance, and the rfmode=1 varactors alone could move band 0 by up to −3 %. | medium | `benches/layout_shift.py` (`make layout-report`) reads core_ac's filter on the schematic, the extracted core, the schematic's devices with the extracted wiring and the extracted devices alone. On the re-sized drawing of 5477797 (clone at fc14927, `build/layout_shift`) the device part is −0.13 to +0.59 %, the wiring part −9.84 to −17.08 %, every cell read. R14's own run of the varactors' cycle-averaged capacitance is not built. | `docs/layout.md`'s table at three bands and three corners, complete; pending `r6_layout_prediction` (the split at g and out still predicts 0.7 to 6.1 points less) and `r14_equation_vhi`. |
+| R28 | Capacitance-only extraction lowers every band, so the layout's margin belongs at the top band, not the bottom: the tightest band_high is the crossing fast MOS, 1.26 V, −40 °C with wcs passives (1058.99 MHz, schematic, about 1006 MHz after 5 %), and growing the switched units 1.35 times for band_low at hot bcs would take that top band to about 989 MHz. | high | Drawn and extracted (docs/layout.md). Extraction took 19 to 24 % off the top band as first drawn, four times the 5 % kept; four layout trims and R1, R2 6 % shorter recovered most of it (note 047). No band_low repair is needed: the extracted core's bottom band at hot_bcs is 837.69 MHz. The core was re-sized on its extracted netlist in f13a8b0 (note 051) and `make crossings` rerun on it (note 052). | `signoff/vco.toml` on the extracted core alone, re-sized in f13a8b0: both rows met at all five corners, 1022.97 MHz at cold_wcs and 867.26 MHz at hot_bcs (note 051). `make crossings` on it (note 052): band rows met where the band bench finishes; at slow_bcs bands 0 to 9 stop with vi at vlo, so no band row is read there (pending `r28_layout_margin`, `crossing_slow_bcs_start`). |
+| R29 | The layout report's frequency shift cannot tell wiring from device changes: the extracted netlist simulates RF devices finger by finger with more gate capacitance, and the rfmode=1 varactors alone could move band 0 by up to −3 %. | medium | `benches/layout_shift.py` (`make layout-report`) reads core_ac's filter on the schematic, the extracted core, the schematic's devices with the extracted wiring and the extracted devices alone. On the re-sized drawing (clone at f13a8b0, `build/layout_shift`) the device part is −0.13 to +0.59 %, the wiring part −9.84 to −17.08 %, every cell read. R14's own run of the varactors' cycle-averaged capacitance is not built. | `docs/layout.md`'s table at three bands and three corners, complete; pending `r6_layout_prediction` (the split at g and out still predicts 0.7 to 6.1 points less) and `r14_equation_vhi`. |
 | R30 | Kicks at one node weight the RC filter's noise sources wrongly: the phase sensitivity at g is 2.83 times that at out, 45° apart, for the known-answer filter, so a budget that kicks only out reads the resistors 4.1 dB low. | medium | Open until the budget is built. Kick outp/outn and gp/gn differentially and single-ended, apply each source's own node's sensitivity, and test the code on the linear known answer (2.83, −45°). | The budget's known-answer test and row random_jitter, not built yet: pending `budget`, `r30_isf_kicks` and `ferband:spec:random_jitter`. |
 | R31 | The flow would time the feedback clock at the wrong period or fail on two unrelated clocks: the search and self-test run the feedback clock from band 0 at vhi (88.7 MHz at ff, 96 MHz at the slow bcs 125 °C crossing). | medium | Open until the flow is built. The constraints name the feedback clock at the fastest band over the crossings plus margin (10 ns or less), the two clocks asynchronous, the Gray and held-count buses bounded by one feedback period, and false paths from the reset and the comparators. | The flow bench's `setup_slack_ns` and `hold_slack_ns` at slow and fast, not built yet: pending `flow` and `r31_flow_clocks`. |
-| R32 | The PMOS sources' shared gate pb was the bias diode's node with no filter: 191 nV/√Hz at 100 kHz from the bias cell's and the core's mirrors, and −282 MHz/V (tt) and −838 MHz/V (ss) from pb to the frequency, so pb's share of L(f) was −94.3 dBc/Hz at 1 MHz at tt and −85.2 at ss, 21.6 and 31.0 dB over the line of −110 dBc/Hz at 1 MHz at 100 kHz. | high | pb reaches the diode through 1.8 MΩ of rppd and is held to vdd by 60 pF of cap_cmim (corner about 1.5 kHz); the diode branch carries four times the current on four times the area; a switch across the resistor, timed from `en` inside the core, bypasses it for 0.55 to 0.95 µs after each enable (`docs/notes/037-vco-pb-filter.md`). pb's share now lies 15.99, 4.60 and 38.44 dB under that line from 100 kHz up at tt, ss and ff (schematic), and 7.85, 4.43 and 10.53 dB on the extracted core (7481adf, `build/signoff/pbn_tt`, `pbn_ss`, `pbn_ff`). Supply pushing above the corner rose with it (pending `r32_pushing_filtered`). | Block bench `pb_noise` at tt, ss and ff (pb's noise density, `k_pb_mhz_per_v`, pb's share of L(f) and `pb_margin_db`; `ferband_meas/phase_noise.py`, `tests/test_phase_noise.py`); block bench `vco_drift` follows the bypass and the first count (R2); rows band_low, band_high and band_overlap; later row random_jitter. |
+| R32 | The PMOS sources' shared gate pb was the bias diode's node with no filter: 191 nV/√Hz at 100 kHz from the bias cell's and the core's mirrors, and −282 MHz/V (tt) and −838 MHz/V (ss) from pb to the frequency, so pb's share of L(f) was −94.3 dBc/Hz at 1 MHz at tt and −85.2 at ss, 21.6 and 31.0 dB over the line of −110 dBc/Hz at 1 MHz at 100 kHz. | high | pb reaches the diode through 1.8 MΩ of rppd and is held to vdd by 60 pF of cap_cmim (corner about 1.5 kHz); the diode branch carries four times the current on four times the area; a switch across the resistor, timed from `en` inside the core, bypasses it for 0.55 to 0.95 µs after each enable (`docs/notes/037-vco-pb-filter.md`). pb's share now lies 15.99, 4.60 and 38.44 dB under that line from 100 kHz up at tt, ss and ff (schematic), and 7.85, 4.43 and 10.53 dB on the extracted core before the re-size (the core of 551348f; note 037); on the re-sized core 5.27, 3.33 and 14.52 dB (clone at f13a8b0, `build/signoff/pbn_tt`, `pbn_ss`, `pbn_ff`; pending `r32_pb_margin`). Supply pushing above the corner rose with it (pending `r32_pushing_filtered`). | Block bench `pb_noise` at tt, ss and ff (pb's noise density, `k_pb_mhz_per_v`, pb's share of L(f) and `pb_margin_db`; `ferband_meas/phase_noise.py`, `tests/test_phase_noise.py`); block bench `vco_drift` follows the bypass and the first count (R2); rows band_low, band_high and band_overlap; later row random_jitter. |
 
 ## Review of the drawn core, the flow, the budget and the datasheet
 
 | id | failing case | severity | fix | covered by |
 |---|---|---|---|---|
-| R33 | The drawn core's range sits about 6 % low: on the extracted core alone (`signoff/vco.toml`) the top band reaches 948.19 MHz at vhi at cold_wcs (limit 1000) and 1000.32 MHz at ss, and the bottom band 834.60 MHz at vlo at hot_bcs (limit 900). The range at one corner is 1.54 (hot_bcs) to 1.61, so a shift alone leaves the bottom band at hot_bcs within 0.2 % of its limit. Magic's own extraction reads 0.6 % above the simulated netlist (953.91 MHz at cold_wcs), so the miss holds. At ss the search keeps band 0 (938.4 MHz at vmid) and the loop locks at vi 0.647 V. | high | Open, in progress: the core is re-sized on its extracted netlist for a top band of at least 1020 MHz at cold_wcs and a bottom band of at most 880 MHz at hot_bcs, the range widened by taking fixed capacitance off out and g before R is lowered; R2 = 2·R1_eff and C1 = C2 kept. | Met for the range (note 051): the core re-sized on its extracted netlist (pair 120 um, core current 5.5:1 of ibias, R1 and R2 about 13 % shorter, the bank's MIMs 30 % larger); top band 1022.97 MHz at cold_wcs and bottom band 867.26 MHz at hot_bcs, R2 = 2·R1_eff and C1 = C2 kept. The bank's MIMs, not R alone, widened the range: the fixed capacitance at out and g is mostly devices, and the varactors are K_I's span. | core_top_band and core_bottom_band met at five corners (`signoff run signoff/vco.toml`, `build/signoff/vco_k` on 5477797, extracted); band_low, band_high, band_overlap met at tt, ss and ff (722.36/659.15/811.34, 1219.74/1120.39/1344.84 MHz, 4.48/4.83/5.20 steps, `.ci/run` on the re-sized core); `make crossings` on the extracted core recorded in note 052 (slow_bcs: `crossing_slow_bcs_start`, R36). At ss the search now keeps band 6 and lock is met there (38.89 ps). 
+| R33 | The drawn core's range sits about 6 % low: on the extracted core alone (`signoff/vco.toml`) the top band reaches 948.19 MHz at vhi at cold_wcs (limit 1000) and 1000.32 MHz at ss, and the bottom band 834.60 MHz at vlo at hot_bcs (limit 900). The range at one corner is 1.54 (hot_bcs) to 1.61, so a shift alone leaves the bottom band at hot_bcs within 0.2 % of its limit. Magic's own extraction reads 0.6 % above the simulated netlist (953.91 MHz at cold_wcs), so the miss holds. At ss the search keeps band 0 (938.4 MHz at vmid) and the loop locks at vi 0.647 V. | high | Open, in progress: the core is re-sized on its extracted netlist for a top band of at least 1020 MHz at cold_wcs and a bottom band of at most 880 MHz at hot_bcs, the range widened by taking fixed capacitance off out and g before R is lowered; R2 = 2·R1_eff and C1 = C2 kept. | Met for the range (note 051): the core re-sized on its extracted netlist (pair 120 um, core current 5.5:1 of ibias, R1 and R2 about 13 % shorter, the bank's MIMs 30 % larger); top band 1022.97 MHz at cold_wcs and bottom band 867.26 MHz at hot_bcs, R2 = 2·R1_eff and C1 = C2 kept. The bank's MIMs, not R alone, widened the range: the fixed capacitance at out and g is mostly devices, and the varactors are K_I's span. | core_top_band and core_bottom_band met at five corners (`signoff run signoff/vco.toml` in the `.ci/run` of d45dd10, `build/signoff/vco`, extracted); band_low, band_high, band_overlap met at tt, ss and ff (722.36/659.15/811.34, 1219.74/1120.39/1344.84 MHz, 4.48/4.83/5.20 steps, `.ci/run` on the re-sized core); `make crossings` on the extracted core recorded in note 052 (slow_bcs: `crossing_slow_bcs_start`, R36). At ss the search now keeps band 6 and lock is met there (38.89 ps). 
 | R34 | The integral pump's charge at zero offset sets a static offset above the lock bound at ss: on the extracted core at band 0, codes 3/4, vi 0.647 V it carries −1.37 fC against 18.4 µA, and the model settles to 59.8 ps, outside the 50 ps bound, so the transistor run is not made and lock, ref_spur, det_jitter and model_agreement have no figure at ss. At band 3 and vi 0.565 V the same pump carries −0.78 fC; the charge does not scale with the current, so the table's smallest integral codes carry the largest offset. `static_phase_error` at ss is 136.87 of 150 ps. | high | Open. Each pump's charge at zero offset is to be bounded over the whole of vlo..vhi at every corner (switch injection, the dummy branch, the up side's headroom at ss), so that the static offset at the table's codes stays within 25 ps; the pump bench is to print it against vi. | The loop at every corner, not yet run at ss: bench `pfd_cp` at tt, ss and ff with its samples (rows static_phase_error, static_phase_error_mismatch); the pump bench's charge at zero offset against vi; row lock at ss. Pending `ferband:spec:lock`, `ferband:spec:ref_spur`, `ferband:spec:det_jitter`, `ferband:spec:model_agreement`, `model_pump_vi` and `r25_cp_match_ss`. |
 | R35 | CI has no room left for the ss loop and a second mode: the `.ci/run` of e615b4f took 5,367 s (89 minutes) on 8 cores, the three corners' loop benches being the long pole (20 to 27 ms a point on the extracted core against 13 on the schematic), and the ss loop did not run its transistor settling run. The faults stage took 54 minutes in a whole run, the pump-mirror fault rerunning the whole model bench, budget included, at every corner. A second mode adds three loop runs and its own pump fits, against CI's limit of 120 minutes. | medium | Open. Each bench prints its wall time and the README keeps them; new benches run beside the old ones; faults aim at short benches; the whole `.ci/run` is to stay at or under 75 minutes with both modes. | The loop at every corner, with the `.ci/run`'s printed times. |
 | R36 | A start-up or swing target over every band would fight the range target: the hot_bcs top band runs at 1287 MHz with 163 mV of swing, raising the cold_wcs top band to 1020 MHz takes it to about 1385 to 1450 MHz, where the loop gain falls further, and more gm adds the capacitance that the range needs removed. Those bands sit 38 to 45 % above 1000 MHz and never lock. | high | Open, in progress with R33: every band starts (small-signal loop gain at least 1.5 at all five corners, since the search and the self-test visit every band); 300 mV of swing only at the bands that can lock at that corner and one either side; elsewhere the buffer and divider count correctly at the swing found. | Open: every band starts only where the small-signal loop gain allows; after the re-size G is 1.13 to 1.27 at tt, ss, ff and cold_wcs (limit 1.5) and 0.95 at hot_bcs (band 0, vi at vlo), where the top bands stop with vi at vlo. A faster transconductor is needed (note 051). | `vco_start` at five corners (`signoff/vco.toml`, rows start_loop_gain and start_swing_lock, pending with figures; note 053); vi's preset place at the band the search keeps printed by the loop bench (`vi_preset_share`: 0.475/0.582/0.471 of vlo..vhi at tt/ss/ff on the re-sized core (bands 11, 6 and 19), inside the middle 60 %); `make crossings` (note 052, pending `crossing_slow_bcs_start`). 

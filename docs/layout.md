@@ -11,7 +11,7 @@ fingers; couplings under 0.1 fF left out, or sent to vss at out and g). Everythi
 ![vco_core as drawn](plots/layout.png)
 
 *Drawn by `docs/plots/plot_layout.py` from `build/layout/vco_core.gds` of the clone at
-fc14927 (the drawing of 5477797, unchanged since; `make layout-report` redraws it).*
+f13a8b0 (`make layout-report` redraws it).*
 
 ## What is where
 
@@ -51,9 +51,8 @@ wiring.
 
 Zero DRC errors in the kit's KLayout deck, LVS match (161 devices and 13 ports; the drawn
 resistors' segments and the caps' units merge), area 1.3873 × 10^5 um² (236.0 × 587.8 um):
-`signoff run signoff/vco.toml --only drc,lvs -j 1` in the clone at fc14927 on the drawing of
-5477797, `build/signoff/vco` (SIGNOFF PARTIAL, as `--only` makes it; the whole run of
-5477797, `build/signoff/vco_k`, gave DRC clean and LVS match too). The rows run on the
+`signoff run signoff/vco.toml` in the `.ci/run` of d45dd10, `build/signoff/vco` (SIGNOFF
+OPEN: the two rows of `vco_start` are pending). The rows run on the
 extracted core alone (`benches/vco_core.py`, 240 ns from the operating point; the bias,
 loop filter, buffer and divider around it are schematics):
 
@@ -65,10 +64,8 @@ loop filter, buffer and divider around it are schematics):
 | cold_wcs (fast MOS, 1.26 V, −40 °C, wcs) | 1022.97 | 590.33 | 531.9 |
 | hot_bcs (slow MOS, 1.14 V, 125 °C, bcs) | 1416.02 | 867.26 | 188.8 |
 
-Run: `signoff run signoff/vco.toml`, `build/signoff/vco_k` on the tree of 5477797, extracted
-layout (docs/notes/051), but the cold_wcs bottom band: 590.33 MHz from `signoff sim
-signoff/vco.toml vco_core_bottom --corner cold_wcs` in the clone at fc14927 (the same
-drawing; `build/signoff/core_cold_wcs_bottom`, extracted layout). Both rows are met at every
+Run: `signoff run signoff/vco.toml` in the `.ci/run` of d45dd10, `build/signoff/vco`,
+extracted layout (docs/notes/051). Both rows are met at every
 corner with the 2 % kept at each end: 2.3 % over 1000 MHz at cold_wcs and 3.6 % under
 900 MHz at hot_bcs. The swing is half the peak-to-peak of outp − outn at the top band; at
 hot_bcs the small-signal loop gain there is about 1.03, and `make crossings` on this core
@@ -78,8 +75,7 @@ caught by LVS.
 
 ## Extracted capacitance at g and out
 
-Magic's extraction in the clone at 29464dc (the drawing of 5477797;
-`build/extracted/vco_core.spice`, written by `make layout`, before the simulated netlist
+Magic's extraction in the clone at f13a8b0 (`build/extracted/vco_core.spice`, written by `make layout`, before the simulated netlist
 drops anything), each capacitance at g and out split by the net at its other end (R6),
 fF, as `benches/layout_shift.py` prints it in the run below:
 
@@ -99,12 +95,12 @@ and 89 fF at g (docs/notes/046); docs/notes/047 gives each trim.
 
 ## Frequency shift after extraction
 
-Run: `make layout-report LAYOUT_JOBS=2` (`python3 benches/layout_shift.py --jobs 2`, then
-the picture) in the clone at fc14927, on the drawing of 5477797: Magic's whole extraction
+Run: `make layout-report LAYOUT_JOBS=3` (`python3 benches/layout_shift.py --jobs 3`, then
+the picture) in the clone at f13a8b0: Magic's whole extraction
 (`build/extracted/vco_core.spice`, every finger and every coupling) against the schematic
 (`build/netlist/vco_core.spice`), extracted layout against schematic, vi at vmid, vp at
-vref, in the band bench's surroundings, KLU, runs in `build/layout_shift/`, 769 s wall, no
-failure. Measured: the transients' frequency, extracted against schematic. Predicted: the
+vref, in the band bench's surroundings, KLU, runs in `build/layout_shift/`, 670 s wall (with
+other runs on the machine), no failure. Measured: the transients' frequency, extracted against schematic. Predicted: the
 Cp equation on the schematic's filter with the capacitance above added by its split at g
 and out (R6). Wiring part: the equation on the schematic's devices with the extracted
 wiring; device part: on the extracted devices without their wiring, both against the

@@ -70,7 +70,8 @@ at ss −820 against −838: without CF the sources' gate also carried the core'
 their gate-drain capacitance.
 
 `pb_noise` on the extracted core (`signoff sim signoff/ferband.toml pb_noise --corner C --out
-build/signoff/pbn_C`; commit 7481adf, runs `build/signoff/pbn_tt`, `build/signoff/pbn_ss` and
+build/signoff/pbn_C`; on the core before the re-size, that of 551348f, with the bench of a
+commit of 2026-12-24 that was not kept, runs `build/signoff/pbn_tt`, `build/signoff/pbn_ss` and
 `build/signoff/pbn_ff`; extracted layout of vco_core, schematics of vco_buf, tspc_div2 and
 bias) finds the current sources by their wiring: a PMOS with its gate on pb, one end on the
 core's vdd and the other on outp or outn (X2 and X9 in the extracted core, XMSP and XMSN in
@@ -161,8 +162,8 @@ vi during the search.
 
 ## On the re-sized core
 
-`signoff sim signoff/ferband.toml pb_noise --corner tt,ss,ff -j 3 --out build/signoff/pbn_new`
-on the tree of 496fb04 (the core of note 051, extracted layout; the bands 12, 8 and 24 now run at
+`signoff sim signoff/ferband.toml pb_noise --corner C --out build/signoff/pbn_C` for C = tt, ss
+and ff in the clone at f13a8b0 (the core of note 051, extracted layout; the bands 12, 8 and 24 now run at
 950.13, 921.06 and 907.83 MHz): pb's noise at 100 kHz 3.786 / 3.055 / 4.081 nV/√Hz,
 `k_pb_mhz_per_v` −643.95 / −998.02 / −205.99, core current 8.58 / 8.57 / 8.50 mA and
 `pb_margin_db` 5.27 / 3.33 / 14.52 dB at tt / ss / ff (at 100 kHz). The 10 dB that R32

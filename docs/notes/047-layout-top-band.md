@@ -37,7 +37,11 @@ still modelled finger by finger), the group's mean diffusion areas, and the smal
 couplings left out except at outp, outn, gp and gn, where they go to vss (47 fF of
 3.10 pF; 6.3 fF at out and g). 7.06 s for the same 10 ns. KLU took it to 4.96 s and moved
 the zero crossings by 0.003 ps, but made the schematic deck slower (3.83 s), so the
-benches keep the default solver. The netlist is set as `extracted` in both configurations;
+benches keep the default solver (which, in ngspice 45 as installed here, is KLU already:
+the loop bench's 200 ns free run at tt on the re-sized extracted core logs "Using KLU as
+Direct Linear Solver" with and without `.option klu`, and takes 238 s and the same
+frequency both ways; a scratch run outside the project's benches, 2026-12-25, on the
+sources of f13a8b0). The netlist is set as `extracted` in both configurations;
 signoff checks that it matches the schematic and holds most of Magic's capacitance.
 
 **The loop bench's first-event run had no operating point** on that netlist (CI of

@@ -49,11 +49,11 @@ is half the peak-to-peak of outp − outn at the top band; core current at tt.
 
 Attempt 7 meets both rows at every corner with the aims kept: 1022.97 MHz at cold_wcs
 (2.3 % over 1000) and 867.26 MHz at hot_bcs (3.6 % under 900). DRC clean, LVS match, the
-layout fault caught (`signoff run signoff/vco.toml`, run `build/signoff/vco_k` on the tree
-of 5477797, extracted layout). The cold_wcs bottom band of attempt 7 is 590.33 MHz
-(`signoff sim signoff/vco.toml vco_core_bottom --corner cold_wcs`, clone at fc14927 with the
-drawing of 5477797, `build/signoff/core_cold_wcs_bottom`, extracted layout); this table
-first carried the 587.90 MHz of the drawing before.
+layout fault caught (`signoff run signoff/vco.toml` in the `.ci/run` of d45dd10,
+`build/signoff/vco`, extracted layout; attempt 7 is the drawing committed in f13a8b0). The
+attempts' runs before it were made on working trees of 2026-12-24 whose commits were not
+kept; the table first carried the 587.90 MHz of the drawing before as attempt 7's cold_wcs
+bottom band, where that run reads 590.33 MHz.
 
 Attempt 6 missed by 0.07 % at cold_wcs: the small-signal reading predicted 1029.8 MHz on
 its extracted netlist, 3.0 % over the transient, where the same reading was 1.2 % over on

@@ -2,7 +2,7 @@
 
 Notes 026, 028 and 040 ran `make crossings` on the schematic oscillator. R28 and R33 ask
 for it again on the drawn core once re-sized (note 051). This note is that run: the band
-bench `vco_bands` on the extracted core of 5477797 (`build/layout/vco_core.extracted.spice`,
+bench `vco_bands` on the re-sized extracted core (f13a8b0, `build/layout/vco_core.extracted.spice`,
 the netlist that every bench simulates, from `make layout`; the bias, buffer and divider
 around it are schematics), and the five plain-deck block benches, which hold no core, on
 their schematic netlists.
@@ -17,18 +17,17 @@ their schematic netlists.
 
 ## Runs
 
-All runs are in the clone at 29464dc (the core of 5477797; `make netlist layout` first),
-extracted layout of `vco_core`, in `build/crossings/<crossing>/` (band bench) and
-`build/crossings/<bench>/<crossing>/` (decks). `python3 benches/crossings.py --jobs 2`
-(what `make crossings` runs) ran slow_cold, fast_hot and fast_hot_low and started the band
-run at slow_bcs, two ngspice at a time beside a CI run on the same eight cores. It was then
-stopped (its band run at slow_bcs went on to its end) so that the layout report could run
-between its parts; the rest ran as `benches/crossings.py --only fast_wcs --benches
-vco_bands`, `--only fast_wcs` and `--only slow_bcs`, each with `--benches
-pfd_cp,div_range,bias_zout,lf_switch,cp_droop`, one ngspice each, and `benches/crossings.py
---report` read every run's logs. Band runs took 19.4 (fast_hot), 32.5 (slow_cold: its 18
-small-signal decks each retried with the 1 TΩ shunt) and 21.8 (fast_wcs) minutes wall; the
-deck benches 0.1 to 2.2 minutes each.
+All runs are in the clone at f13a8b0 (`make netlist layout` first, then `make crossings`,
+which runs `python3 benches/crossings.py --jobs 2`), extracted layout of `vco_core`, in
+`build/crossings/<crossing>/` (band bench) and `build/crossings/<bench>/<crossing>/`
+(decks), two ngspice at a time beside other runs on the same eight cores (a layout report,
+a loop and a model bench, then a CI run). It exits 2, as it lists: no figures from
+`pfd_cp` at slow_cold, `div_range` at slow_cold and `vco_bands` at slow_bcs (below). Band
+runs took 26.3 (fast_hot), 41.4 (slow_cold: its small-signal decks each retried with the
+1 TΩ shunt), 23.8 (fast_hot_low), 26.9 (fast_wcs) and 12.1 (slow_bcs, stopped) minutes
+wall; the deck benches 0.0 to 3.0 minutes each. The same runs on the same drawing, made
+first in a commit of 2026-12-24 that was not kept, gave the same figures; the slow_bcs
+window read below is from that earlier run's transient.
 
 ## Band rows
 
@@ -47,7 +46,7 @@ Where the band bench finishes, every band row is met: the bottom band sits 3.1 t
 under 900 MHz at the three hot crossings (the schematic missed it at fast_hot_low and
 slow_bcs, note 026) and the top band 6.8 % over 1000 MHz at slow_cold. The core alone
 gave 867.26 MHz at hot_bcs (band 31, vlo) and 1022.97 MHz at cold_wcs (band 0, vhi),
-`signoff run signoff/vco.toml` of 5477797 (note 051); the band bench reads its own
+`signoff run signoff/vco.toml` (note 051); the band bench reads its own
 surroundings and agrees within 0.3 % at slow_bcs (869.22 and 1418.62 against 867.26 and
 1416.02 MHz), and at fast_wcs within 0.4 % (592.79 and 1026.72 against 590.33 and
 1022.97 MHz): the top band keeps 2.7 % over 1000 MHz at the cold wcs crossing, the one

@@ -1,7 +1,8 @@
 # vco_start: the drawn core does not start at every band (R36)
 
 **Failure.** The bench `vco_start` (`signoff/vco.toml`, rows `start_loop_gain` and
-`start_swing_lock`) on 8fcbe6c, extracted layout, `signoff sim signoff/vco.toml vco_start
+`start_swing_lock`) on the core before the re-size (that of 551348f; the bench as first
+written, in a commit of 2026-12-24 that was not kept), extracted layout, `signoff sim signoff/vco.toml vco_start
 --corner tt,ss,ff,cold_wcs,hot_bcs -j 3 --out build/signoff/start`: the small-signal loop
 gain reaches 1.5 at no band and no corner, and at hot_bcs it is under 1 at 20 of the 64
 points, so those bands do not start.
