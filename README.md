@@ -76,7 +76,9 @@ an empty HOME (6,423 s on eight cores, 558 core-minutes of benches as `.ci/run` 
 them; the spec stage of `signoff/ferband.toml` 3,734 s, its faults 2,044 s, `signoff/vco.toml`
 583 s of spec with `vco_start`; for its first 45 minutes `make crossings` ran beside it, a
 load of about 10 on the eight cores, which is in these times; over the 75 minutes that CI is
-to keep, R35, still open). `signoff run signoff/ferband.toml`
+to keep, R35, still open). A second `.ci/run`, of 38bf89f (documents only after d45dd10), in a fresh clone
+with an empty HOME on an otherwise idle machine: exit 0, 6,079 s, 565 core-minutes (spec
+3,421 s, faults 1,990 s, `signoff/vco.toml` 591 s), both configurations SIGNOFF OPEN. `signoff run signoff/ferband.toml`
 ran every bench with a row at tt, ss and ff, 20 mismatch samples at tt, the flow once, and
 planted its three faults: SIGNOFF OPEN, exit 0 (21 of 31 rows met; the ten rows of the second
 divide ratio and the duty-cycle monitor are not built); `signoff/vco.toml` in the same run:
