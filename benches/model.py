@@ -40,7 +40,6 @@
 import os
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -252,10 +251,6 @@ def main():
     print(f"bw_mhz = {bw_worst / 1e6:.4f}")
     print(f"pm_deg = {pm_least:.2f}")
 
-    # the random-jitter budget at the nominal reference (an estimate) runs beside the lock runs
-    budget_pool = ThreadPoolExecutor(max_workers=1)
-    budget_future = budget_pool.submit(budget.run, env, budget_lock)
-
     # lock from reset
     locks, failed = {}, []
     for reference in REFERENCES:
@@ -298,8 +293,8 @@ def main():
         print("search_fail = 1")
     model_wall = time.monotonic() - model_started
 
-    budget.report_and_write(env, budget_lock, budget_future.result())
-    budget_pool.shutdown()
+    # random-jitter budget at the nominal reference (an estimate)
+    budget.budget_and_report(env, budget_lock)
 
     # cost
     oscillator_points = sum(run.points for run in oscillator_runs)

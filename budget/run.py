@@ -221,19 +221,15 @@ def report(budget, corner, source_of_core):
     return "\n".join(rows) + "\n"
 
 
-def report_and_write(env, lock, result):
-    """Print a budget's figures and write its phase noise by source (budget_phase_noise.csv)."""
+def budget_and_report(env, lock):
+    """Run the budget, print its figures and write its phase noise by source (budget_phase_noise.csv)."""
     source = core_source(env.netlist)
+    result = run(env, lock)
     table = report(result, env.corner, source)
     (env.folder / "budget_phase_noise.csv").write_text(
         f"# budget at {env.corner}, {lock.reference_hz / 1e6:g} MHz, band {lock.band}: {source}, the model's loop\n"
         + table)
     return result
-
-
-def budget_and_report(env, lock):
-    """Run the budget, print its figures and write its phase noise by source (budget_phase_noise.csv)."""
-    return report_and_write(env, lock, run(env, lock))
 
 
 def alone(env, log_path):

@@ -174,7 +174,7 @@ What the benches cost (one core each; the `loop`, `model` and faults rows from t
 | bench | where it runs | cost |
 |---|---|---|
 | `loop` | CI, tt/ss/ff | 2,703 to 3,297 s a corner on the re-sized extracted core in the `.ci/run` of d45dd10 (its first 45 minutes beside `make crossings`, a load of about 10 on eight cores): the band search and K_I, then K_P beside the first free run (242 to 353 s), the second free run (403 to 455 s) beside the model's block runs at the loop's band (620 to 662 s, the five runs side by side; the pumps' event run the longest), a settling run of 86 to 94 cycles, 88,595 to 101,029 points (1,431 to 1,788 s, 16.2 to 17.9 ms a point), and the first-cycle prediction's two runs side by side (166 to 258 s) |
-| `model` | CI, tt/ss/ff | 1,012 to 1,235 s a corner on the re-sized extracted core (`bench_run_s`, `.ci/run` of d45dd10; 1,434 to 1,483 s before its runs went side by side); the search's oscillator runs, the kept bands' curves beside the pumps' droop and the reset, the code pairs' event runs side by side, the model's runs, and the budget's four runs side by side beside the model's lock runs |
+| `model` | CI, tt/ss/ff | 1,012 to 1,235 s a corner on the re-sized extracted core (`bench_run_s`, `.ci/run` of d45dd10; 1,434 to 1,483 s before its runs went side by side); the search's oscillator runs, the kept bands' curves beside the pumps' droop and the reset, the code pairs' event runs side by side, the model's runs, then the budget's four runs side by side (the budget beside the model's lock runs, as d45dd10 had it, saved about 10 s and was taken out in the commit after 7989f4a) |
 | `logic` | CI, once | 268 s in the `.ci/run` of d45dd10 (153 s before, on a quieter machine): 28 cases and the reset test |
 | faults | CI | three faults side by side: the logic bench once (251 s), `pfd_cp` at three corners (183 to 200 s) and the model bench at three corners (915 to 1,126 s; the ff corner started only when another run ended); 2,044 s in the `.ci/run` of d45dd10 |
 | `vi_mon` | `make blocks` | about 1 core-minute a corner |
