@@ -12,7 +12,7 @@ CELLS := vco_core vco_buf tspc_div2 pfd cp loop_filter bias vi_mon
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 BLOCK_BENCHES := bias_zout lf_switch div_range bank_bit cp_droop loop_gain vco_drift pump_charge pushing_split buf_duty vi_mon pb_noise
 
-.PHONY: all netlist layout core start layout-report pump-table loop loop-locked loop-behavioural bands pfd-cp blocks crossings test check plots budget datasheet corner-ok
+.PHONY: all netlist layout core start layout-report pump-table loop loop-locked loop-behavioural bands pfd-cp blocks crossings test check plots budget datasheet bench-times bias-check corner-ok
 all: netlist
 
 # Leaf cells: xschem to SPICE
@@ -67,6 +67,11 @@ bands: corner-ok netlist layout
 pfd-cp: corner-ok netlist
 	signoff sim $(CONFIG) pfd_cp --corner $(CORNER)
 
+# The bias cell's pump references against their design currents at tt (benches/blocks/bias_check.py)
+bias-check: netlist
+	signoff sim $(CONFIG) bias_zout --corner tt --out build/signoff/bias_check
+	$(PYTHON) benches/blocks/bias_check.py build/signoff/bias_check/spec/bias_zout/tt/run.log
+
 blocks: corner-ok netlist
 	@for bench in $(BLOCK_BENCHES); do signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; done
 
@@ -106,6 +111,12 @@ RUN ?= build/signoff/ferband
 plots:
 	$(PYTHON) docs/plots/plot_tuning.py $(RUN) -o docs/plots/tuning-curves.png
 	$(PYTHON) docs/plots/plot_lock.py $(RUN)/spec/loop/tt/lock_trace.csv -o docs/plots/lock-transient.png
+
+# Each bench's wall time in the last whole sign-off runs of both configurations
+# (docs/bench-times.md, a generated file, committed); TITLE names the run
+TITLE ?= the last whole sign-off run
+bench-times:
+	$(PYTHON) docs/bench_times.py $(RUN) $(VCO_RUN) -o docs/bench-times.md --title "$(TITLE)"
 
 # The datasheet (docs/datasheet.md, a generated file, committed) from whole sign-off runs of
 # both configurations, its plots first redrawn from the same run

@@ -2,12 +2,13 @@
 #
 # At its corner, through $SIGNOFF_HEADER and $SIGNOFF_NETLIST:
 # 1. The oscillator at the loop's step (20 ps, D10) at the bands that the band search counts
-#    at 56.25, 60 and 62.5 MHz (R22), in rounds: each round measures in one transient what the
-#    search's next three decisions may count, both ways wherever a count lies within two
-#    counts of its threshold, with bands 0 and 31 in the first. Then, in one transient, the
-#    band each reference keeps: five vi levels (0.3 to 0.7 VDD) at vp = vref, K_P from
-#    vref -+ 50 mV at vmid, and the charge that vp and vi take (the oscillator's load on the
-#    filter). Other bands are interpolated (the table's header says how).
+#    at 56.25, 60 and 62.5 MHz (R22), in rounds: each round measures what the search's next
+#    three decisions may count, both ways wherever a count lies within two counts of its
+#    threshold, with bands 0 and 31 in the first; one transient for each eight bands of a
+#    round, side by side. Then the band each reference keeps, one transient a band, side by
+#    side (as the loop bench runs its own band): five vi levels (0.3 to 0.7 VDD) at vp = vref,
+#    K_P from vref -+ 50 mV at vmid, and the charge that vp and vi take (the oscillator's load
+#    on the filter). Other bands are interpolated (the table's header says how).
 # 2. The pumps at the table's codes of those bands (rtl/pump_table.svh): one run a code pair
 #    of fifteen steady events one reference cycle apart, at zero and +-20 ps to +-2 ns, with
 #    the oscillator at the pair's band and lock vi on vp and vi (model_fit.pump_fit): the
@@ -28,13 +29,16 @@
 # 5. rj_ps: the random-jitter budget at 60 MHz's band (budget/run.py), an estimate: the pumps'
 #    and R_P's .noise, the core's impulse sensitivity from kicks and .noise at its cycle's bias
 #    points, shaped by the sampled loop fitted to the model's own step; its phase noise by source
-#    goes to budget_phase_noise.csv. With FERBAND_BUDGET_FROM (make budget) the bench runs the
+#    goes to budget_phase_noise.csv. Its runs need only the band, the lock vi and the codes, so
+#    they run beside the pumps' event runs. With FERBAND_BUDGET_FROM (make budget) the bench runs the
 #    budget alone, on the loop that an earlier run's log printed.
-# Cost a corner (working tree of 2026-12-24 on 1dfb52d, one core, two benches side by side,
-# schematic): the oscillator's three transients 54,634 to 67,717 points in 170 to 230 s (ss,
-# ff, tt); two or three loaded event runs of 19,011 to 22,625 points, 146 to 214 s each, 60 to
-# 90 DC operating points and the reset run, 322 to 615 s; the model's six runs about 7 s;
-# 497 to 839 s, 8 to 14 core-minutes, in all. The bench prints its points and wall time as
+# Cost a corner (extracted core, tt, working tree of 2026-12-25 on 999226a, beside a loop
+# bench and other runs): the search's seven oscillator runs, 3,302 to 6,729 points, 39 to 97 s
+# each, two rounds; the three bands' curves, about 12,200 points and 165 s each, side by side;
+# two event runs of about 21,000 points beside the budget's runs (two kick transients of
+# 35,649 points, 263 s each); the model's runs about 8 s; 677 s in all (bench_run_s; 1,300 s
+# in the .ci/run of 38bf89f, with one transient a round and the curves and the budget after
+# one another). The bench prints its points and wall time as
 # oscillator_*, pump_*, model_run_s and bench_run_s.
 
 import os
@@ -79,9 +83,15 @@ def search_rounds(env, vref):
         if not wanted:
             break
         log(f"search round {number}: bands {sorted(wanted)}")
-        found, run = model_fit.search_frequencies(env, f"model_search{number}", wanted, vref)
-        measured.update(found)
-        runs.append(run)
+        # one run for each eight bands (the same band[4:3]), side by side, each from its own
+        # start: a change of those bits in one run needs 32 or 57 ns of settling and left the
+        # next band read up to 0.2 % below a run of its own (docs/notes/054)
+        groups = sorted({band >> 3 for band in wanted})
+        calls = [(model_fit.search_frequencies, env, f"model_search{number}{'abcd'[group]}",
+                  {band for band in wanted if band >> 3 == group}, vref) for group in groups]
+        for found, run in spicerun.concurrently(*calls):
+            measured.update(found)
+            runs.append(run)
         wanted = set()
     left = {}
     for reference in REFERENCES:
@@ -140,20 +150,29 @@ def main():
     for reference in REFERENCES:
         where.setdefault(codes[reference], (kept[reference], reference))
     pairs = sorted(where)
-    (curves, curve_run), droop, t_reset = spicerun.concurrently(
-        (model_fit.curve_fit, env, "model_curves", set(kept.values()), bias.vref),
+    # each kept band's curve in its own run
+    curve_bands = sorted(set(kept.values()))
+    *curve_results, droop, t_reset = spicerun.concurrently(
+        *[(model_fit.curve_fit, env, f"model_curves_b{band:02d}", {band}, bias.vref) for band in curve_bands],
         (model_fit.droop_fit, env, pairs),
         (model_fit.reset_fit, env))
-    oscillator_runs = search_runs + [curve_run]
+    curves = {band: found[band] for band, (found, _) in zip(curve_bands, curve_results)}
+    oscillator_runs = search_runs + [run for _, run in curve_results]
 
     # pumps at the table's codes of the kept bands, read once, each pair at the first reference's
-    # band that takes it and at its vi there; the pairs side by side
+    # band that takes it and at its vi there; the pairs side by side, and beside them the
+    # budget's runs at its reference's band, lock vi and codes (its loop gains come later)
     calls = []
     for pair in pairs:
         band, reference = where[pair]
         vi, _ = model_fit.vi_for(curves[band], pll.N_DIV * reference)
         calls.append((model_fit.pump_fit, env, *pair, band, vi))
-    fits_by_pair = dict(zip(pairs, spicerun.concurrently(*calls)))
+    budget_band = kept[budget.REFERENCE_HZ]
+    budget_vi, _ = model_fit.vi_for(curves[budget_band], pll.N_DIV * budget.REFERENCE_HZ)
+    calls.append((budget.simulations, env, budget.REFERENCE_HZ, budget_band, budget_vi, bias.vref,
+                  *codes[budget.REFERENCE_HZ]))
+    *pump_results, budget_runs = spicerun.concurrently(*calls)
+    fits_by_pair = dict(zip(pairs, pump_results))
     pump_wall = time.monotonic() - pump_started
     pump_points = sum(fit.points for fit in fits_by_pair.values())
 
@@ -294,7 +313,7 @@ def main():
     model_wall = time.monotonic() - model_started
 
     # random-jitter budget at the nominal reference (an estimate)
-    budget.budget_and_report(env, budget_lock)
+    budget.budget_and_report(env, budget_lock, budget_runs)
 
     # cost
     oscillator_points = sum(run.points for run in oscillator_runs)

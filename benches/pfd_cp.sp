@@ -6,7 +6,7 @@ pfd_cp: static phase error of detector and integral pump over the control range
 * that an error that is a time (the same at both codes) and one that is a charge (growing
 * as 1/I) separate.
 * Per control level v (0.3, 0.5, 0.7 VDD): a transient from the operating point, where .ic
-* holds vi at v and the detector at rest, with 2 settling and 4 measured reference cycles at
+* holds vi at v and the detector at rest, with 2 settling and 2 measured reference cycles at
 * fb offsets of -60 and +60 ps; the zero of the net change on C_I is the static phase error
 * at v. The net charge per cycle is the same from the first cycle on; tmax = 20 ps gives the
 * charge of 5 ps within 1 %. cpi_supply_ua and cpp_supply_ua: xcpi's and xcpp's supplies at
@@ -15,8 +15,9 @@ pfd_cp: static phase error of detector and integral pump over the control range
 * which reads the current in the operating point of a transient of one step, so that the
 * .ic below holds vi and the detector there too: in an op alone vi is held by nothing but
 * the off switches' leakage, about 1 pA at ss and -40 C (docs/notes/040).
-* Cost: 8 transients of 106 ns and 6 droop transients of one 1 ps step, about 4 core-minutes
-* a corner or sample (measured: 3 minutes for the 6 transients before code 8 was added).
+* Cost: 8 transients of 73 ns and 6 droop transients of one 1 ps step, 121 s at tt on a
+* machine with one other bench (working tree of 2026-12-25 on 999226a; with 4 measured cycles,
+* 106 ns, 183 s in the .ci/run of 38bf89f, beside seven other benches).
 
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .option method=trap klu
@@ -98,8 +99,10 @@ let offs = vector(2)
 let offs[0] = -60e-12
 let offs[1] = 60e-12
 let tr = 16.6667e-9
+* 2 settling cycles, then 2 measured: the net charge per cycle is the same from the first
+* cycle on (4 measured cycles gave the same phase errors within 0.2 ps at tt, docs/notes/054)
 let t1 = 3e-9 + 2*tr + tr/4
-let t2 = 3e-9 + 6*tr + tr/4
+let t2 = 3e-9 + 4*tr + tr/4
 let tq = 3e-9 + 2*tr - 1e-9
 let tstop = t2 + 0.2e-9
 let bad = 0

@@ -146,21 +146,58 @@ class Budget:
     run_s: float
 
 
-def run(env, lock):
-    """The budget's runs at the locked band and its figures."""
+@dataclass
+class Runs:
+    """The budget's simulations at a locked band, vi and code pair (they need no loop gains)."""
+    reference_hz: float
+    band: int
+    vi: float
+    vref: float
+    code_i: int
+    code_p: int
+    unkicked: object         # simulate.kick_run without and with the kicks
+    kicked: object
+    pb_sweep: object         # pb's noise: sweep (Hz) and density (V^2/Hz)
+    pb_density: object
+    pumps: object            # simulate.pump_noise
+    phases: object           # the bias points along the cycle and their .noise
+    noise: object
+    run_s: float
+
+
+def simulations(env, reference_hz, band, vi, vref, code_i, code_p):
+    """The budget's runs at the band, vi and codes that the loop locks at, at the reference."""
     started = time.monotonic()
-    log(f"at {lock.reference_hz / 1e6:g} MHz: band {lock.band}, vi {lock.vi:.4f} V, codes {lock.code_i}/{lock.code_p}, "
-        f"f0 {lock.f0_hz / 1e6:.1f} MHz")
+    f0_hz = N_DIV * reference_hz
+    log(f"at {reference_hz / 1e6:g} MHz: band {band}, vi {vi:.4f} V, codes {code_i}/{code_p}, "
+        f"f0 {f0_hz / 1e6:.1f} MHz")
     # the two kick transients, pb's noise and the pumps' noise do not wait on each other: side by side
-    reference, kicked, (pb_sweep, pb_density, _), pumps = spicerun.concurrently(
-        (simulate.kick_run, env, lock.band, lock.vi, lock.vref, lock.f0_hz, False),
-        (simulate.kick_run, env, lock.band, lock.vi, lock.vref, lock.f0_hz, True),
-        (simulate.pb_noise, env, lock.band, lock.vi, lock.vref),
-        (simulate.pump_noise, env, lock.code_i, lock.code_p, lock.vi, lock.vref))
+    unkicked, kicked, (pb_sweep, pb_density, _), pumps = spicerun.concurrently(
+        (simulate.kick_run, env, band, vi, vref, f0_hz, False),
+        (simulate.kick_run, env, band, vi, vref, f0_hz, True),
+        (simulate.pb_noise, env, band, vi, vref),
+        (simulate.pump_noise, env, code_i, code_p, vi, vref))
+    phases, values = simulate.bias_points(unkicked)
+    noise = simulate.bias_noise(env, band, vi, vref, phases, values)
+    return Runs(reference_hz, band, vi, vref, code_i, code_p, unkicked, kicked, pb_sweep, pb_density, pumps,
+                phases, noise, time.monotonic() - started)
+
+
+def run(env, lock, runs=None):
+    """The budget's figures at the locked loop, from its runs (made here unless given)."""
+    if runs is None:
+        runs = simulations(env, lock.reference_hz, lock.band, lock.vi, lock.vref, lock.code_i, lock.code_p)
+    made = (runs.reference_hz, runs.band, runs.code_i, runs.code_p)
+    if made != (lock.reference_hz, lock.band, lock.code_i, lock.code_p) or \
+            abs(runs.vi - lock.vi) > 1e-9 or abs(runs.vref - lock.vref) > 1e-9:
+        raise MeasureError(f"the budget's runs were made at {runs.reference_hz / 1e6:g} MHz, band {runs.band}, "
+                           f"vi {runs.vi:.5f} V, vref {runs.vref:.5f} V, codes {runs.code_i}/{runs.code_p}, not "
+                           f"at the loop's {lock.reference_hz / 1e6:g} MHz, band {lock.band}, vi {lock.vi:.5f} V, "
+                           f"vref {lock.vref:.5f} V, codes {lock.code_i}/{lock.code_p}")
+    reference, kicked, pumps = runs.unkicked, runs.kicked, runs.pumps
+    pb_sweep, pb_density, phases, noise = runs.pb_sweep, runs.pb_density, runs.phases, runs.noise
+    run_s = runs.run_s
     out, g, fit = isf_from_kicks(reference, kicked)
-    phases, values = simulate.bias_points(reference)
-    noise = simulate.bias_noise(env, lock.band, lock.vi, lock.vref, phases, values)
-    run_s = time.monotonic() - started
 
     frequency = shaping.offsets_hz()
     open_loop = oscillator_rates(out, g, phases, noise, frequency)
@@ -221,10 +258,11 @@ def report(budget, corner, source_of_core):
     return "\n".join(rows) + "\n"
 
 
-def budget_and_report(env, lock):
-    """Run the budget, print its figures and write its phase noise by source (budget_phase_noise.csv)."""
+def budget_and_report(env, lock, runs=None):
+    """Run the budget (its runs, unless given), print its figures and write its phase noise by source
+    (budget_phase_noise.csv)."""
     source = core_source(env.netlist)
-    result = run(env, lock)
+    result = run(env, lock, runs)
     table = report(result, env.corner, source)
     (env.folder / "budget_phase_noise.csv").write_text(
         f"# budget at {env.corner}, {lock.reference_hz / 1e6:g} MHz, band {lock.band}: {source}, the model's loop\n"
