@@ -1,19 +1,22 @@
 # Closed-loop bench on transistors
 #
-# The band search and the oscillator's gains (eight short oscillator runs) and two free runs
-# of 200 ns. Then the model at the loop's own band (R22): the model bench's block runs for
-# that band and its codes (bias levels, bands 0 and 31 and the loop's band at vmid, its vi
-# curve and K_P, the pumps' events at the preset vi, their droop and the detector's reset),
-# the model's table, and a 300-cycle model step of 1 ns from the same presets
-# (benches/model_sim.step_run). Its settling sizes the transistors' settling run: the later of
-# 1.5 times the model's settling into 50 ps and the cycle from which the model stays within
-# 5 ps of its final offset (the integral path's tail, so that the measured window does not
-# read a drifting offset), then the 20 measured cycles and 4 more, 40 to 100 cycles at 20 ps
-# from a 1 ns phase step. Then the first-cycle prediction (pump_charge's first event at
-# the loop's codes and offset with the oscillator on vp and vi, and the oscillator's f(vp) at
-# the preset vi), the model rerun with the step that the transistors' detector saw and
-# compared cycle by cycle, and a sampled type-II loop fitted to both traces
-# (ferband_meas/sampled_loop.py) beside the model's own closed-loop -3 dB.
+# The band search and the oscillator's gains (eight short oscillator runs), and two free
+# runs of 200 ns (the first, beside K_P, trims vi on the loop's own frequency; the second
+# times the edges). Beside the second, the model at the loop's own band (R22): the model
+# bench's block runs for that band and its codes (bias levels, bands 0 and 31 and the loop's
+# band at vmid, its vi curve and K_P, the pumps' events at the trimmed vi, their droop and
+# the detector's reset), the model's table, and a 300-cycle model step of 1 ns from the same
+# presets (benches/model_sim.step_run). Its settling sizes the transistors' settling run:
+# the later of 1.5 times the model's settling into 50 ps and the cycle from which the model
+# stays within 5 ps of its final offset (the integral path's tail, so that the measured
+# window does not read a drifting offset), then the 20 measured cycles and 4 more, 40 to 100
+# cycles at 20 ps from a 1 ns phase step. Beside the settling run, the first-cycle
+# prediction (pump_charge's first event at the loop's codes and the 1 ns step with the
+# oscillator on vp and vi, and the oscillator's f(vp) at the preset vi; the detector sees
+# the step less the reference's two inverters' delay, 56 ps at tt, initial_error_ps). Then
+# the model rerun with the step that the transistors' detector saw and compared cycle by
+# cycle, and a sampled type-II loop fitted to both traces (ferband_meas/sampled_loop.py)
+# beside the model's own closed-loop -3 dB.
 # Cost at tt (schematic, one core with other benches sharing the machine): the settling run
 # of 100 cycles took 109,240 points in 1,155 s on 3cd2c5b; sized from the model at 82 cycles
 # it took 91,405 points in 859 s, and at 48 cycles, with the model's pumps fitted with the
@@ -333,8 +336,9 @@ def main():
     log(f"K_P {kp / 1e6:.1f} MHz/V at vref; pump codes I {codes[0]}, P {codes[1]} (entry {band >> 2})")
     vi -= (frequency - F_TARGET) / ki
 
-    # the second free run times the edges; beside it, the model at the loop's band and codes,
-    # whose settling from the nominal step sizes the run
+    # the second free run times the edges; beside it, the model at the loop's band and codes, its
+    # pumps at the trimmed vi (at the preset vi, 1.9 mV away, model_agreement read 10.80 against
+    # 7.07 % at tt, docs/notes/054), whose settling from the nominal step sizes the run
     (late, frequency, earlier, vi_end), (table, model_vi, model_blocks_s) = spicerun.concurrently(
         (free_run, env, "loop_free1", band, vi, STEP),
         (model_table, env, band, codes, vi))
@@ -350,9 +354,11 @@ def main():
         f"settling run of {run_cycles} cycles")
     _, model_long_bw, _ = sampled_fit(f"model ({MODEL_CYCLES} cycles)", sized_offsets)
 
-    # closed loop from the presets with a 1 ns phase step
-    data, reference_at_pfd, feedback_at_pfd, points, wall, delay = closed_run(
-        env, "loop_closed", band, vi, late, PHASE_STEP, run_cycles, STEP)
+    # closed loop from the presets with a 1 ns phase step; beside it the first-cycle prediction
+    # at the same step
+    (data, reference_at_pfd, feedback_at_pfd, points, wall, delay), predicted = spicerun.concurrently(
+        (closed_run, env, "loop_closed", band, vi, late, PHASE_STEP, run_cycles, STEP),
+        (first_cycle_prediction, env, band, vi, ki, codes, PHASE_STEP))
     offsets = lock.nearest_offsets(reference_at_pfd, feedback_at_pfd)
     vi_trace, vp_trace = controls_before(env, data, reference_at_pfd)
     spicerun.save_trace(env, "lock_trace.csv", reference_at_pfd, offsets, vi=vi_trace, vp=vp_trace)
@@ -360,7 +366,6 @@ def main():
     lock_error, tie_pp, spur_dbc, power_mw, (duty_pct, duty_error) = window_figures(
         env, data, reference_at_pfd, feedback_at_pfd, kp, ki)
     vi_settled = mean_over(data, "v(xpll.vi)", reference_at_pfd[-MEASURED_CYCLES], reference_at_pfd[-1])
-    predicted = first_cycle_prediction(env, band, vi, ki, codes, abs(float(offsets[0])))
     window = reference_at_pfd[-1] - reference_at_pfd[-MEASURED_CYCLES] + 1 / F_REF
 
     # the model again with the step that the transistors' detector saw, cycle by cycle against them
