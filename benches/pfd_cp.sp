@@ -100,7 +100,8 @@ let offs[0] = -60e-12
 let offs[1] = 60e-12
 let tr = 16.6667e-9
 * 2 settling cycles, then 2 measured: the net charge per cycle is the same from the first
-* cycle on (4 measured cycles gave the same phase errors within 0.2 ps at tt, ss and ff, docs/notes/054)
+* cycle on (4 measured cycles gave the same phase errors within 0.2 ps at tt, ss and ff,
+* docs/notes/054)
 let t1 = 3e-9 + 2*tr + tr/4
 let t2 = 3e-9 + 4*tr + tr/4
 let tq = 3e-9 + 2*tr - 1e-9
