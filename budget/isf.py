@@ -129,6 +129,25 @@ def kick_shifts(reference, kicked, kick_times_s, settle_s, period_guess_s, from_
                       int(target.size))
 
 
+PHASE_GAP_LIMIT = 1.6         # the widest gap a family's phases may leave, in units of 1/count of the cycle
+
+
+def phase_gap(phases_rad, count, name="kicks"):
+    """The widest gap between a family's phases round the cycle, in units of 1/count of the cycle.
+
+    A family walking at the core's own period leaves gaps of 1 (uniform phases); a schedule
+    at another period bunches them and leaves one wide gap, where the fit trades the ISF's
+    mean against its harmonics. Over PHASE_GAP_LIMIT raises MeasureError.
+    """
+    phases = numpy.sort(numpy.mod(vector("phases_rad", phases_rad, minimum=2), 2 * math.pi))
+    gaps = numpy.diff(numpy.concatenate([phases, [phases[0] + 2 * math.pi]]))
+    widest = float(gaps.max() / (2 * math.pi) * count)
+    if widest > PHASE_GAP_LIMIT:
+        raise MeasureError(f"{name}: the phases leave {widest / count:.3f} of the cycle without a kick "
+                           f"({widest:.2f} times 1/{count}): the schedule's period is not the core's")
+    return widest
+
+
 def phase_per_coulomb(shifts_s, period_s, charge_c):
     """Gamma_q = dphi / q (rad/C) from each kick's time shift."""
     charge = number("charge_c", charge_c)

@@ -3,11 +3,17 @@
 A noise current i(t) into a node with sensitivity Gamma_q (rad/C) moves the phase at
 dphi/dt = Gamma_q(phi) i(t). With the current's one-sided density S(theta, f) (A^2/Hz) at
 the cycle's bias point theta, its white part S_w(theta) (the density near f0) and its
-flicker part S_fl(theta, f) = S(theta, f) - S(theta, f_white) at low offsets:
+flicker part S_fl(theta, f) = S(theta, f) - S(theta, f_floor) at low offsets:
 
     white:    W = mean_theta( Gamma_q^2 S_w )                    rad^2/s^2/Hz
-    flicker:  F(f) = mean_theta( Gamma_q sqrt(S_fl(theta, f)) )^2 (only the ISF's mean turns it up)
+    flicker:  F(f) = sum_k mean_theta( Gamma_q sqrt(S_fl,k(theta, f)) )^2
     S_phi(f) = (W + F(f)) / (2 pi f)^2,    L(f) = S_phi(f) / 2
+
+A flicker source is one slow noise that the cycle modulates, so its share is the square of
+a mean; independent sources add as squares. Each device k with a channel end on the node
+(the node's current source and its pair device) is a source of its own, and what is left of
+the node's flicker is one more. A device's modulation through the cycle beats with the ISF's
+harmonics: a constant one sees only the ISF's mean.
 
 A node voltage v_x (pb) whose noise reaches the nodes through transconductances
 g_k(theta) (A/V into node k) moves the frequency by K = mean_theta( sum_k Gamma_k g_k )
@@ -63,8 +69,15 @@ def phase_density(rate_density, frequency_hz):
     return numpy.asarray(rate_density, dtype=float) / (2 * math.pi * frequency) ** 2
 
 
-def node_rates(gamma_q, sweep_hz, density, white_hz, flicker_from_hz, frequency_hz):
-    """One node's (W, F(f)): white from the density at white_hz (near f0), flicker over the density at flicker_from_hz."""
+PART_TOLERANCE = 1e-2        # the devices' flicker may exceed their node's by this share of its density (rounding)
+
+
+def node_rates(gamma_q, sweep_hz, density, white_hz, flicker_from_hz, frequency_hz, parts=()):
+    """One node's (W, F(f)): white from the density at white_hz (near f0), flicker over the density at flicker_from_hz.
+
+    parts: the densities (tables like density) of the node's devices that are flicker sources
+    of their own; F sums each one's term and the term of what is left of the node's flicker.
+    """
     sweep = vector("sweep_hz", sweep_hz, minimum=2)
     table = numpy.asarray(density, dtype=float)
     columns = {}
@@ -74,9 +87,23 @@ def node_rates(gamma_q, sweep_hz, density, white_hz, flicker_from_hz, frequency_
             raise MeasureError(f"{name} {at:g} Hz is not a sweep point")
         columns[name] = hits[0]
     white = white_term(gamma_q, table[:, columns["white_hz"]])
-    floor = table[:, columns["flicker_from_hz"]]
-    flicker = densities_at(frequency_hz, sweep, table) - floor[:, None]
-    return white, flicker_term(gamma_q, flicker)
+
+    def flicker_of(densities):
+        return densities_at(frequency_hz, sweep, densities) - densities[:, columns["flicker_from_hz"]][:, None]
+
+    rest = flicker_of(table)
+    slack = PART_TOLERANCE * densities_at(frequency_hz, sweep, table)
+    flicker = 0.0
+    for part in parts:
+        part = numpy.asarray(part, dtype=float)
+        if part.shape != table.shape:
+            raise MeasureError(f"a device's densities of shape {part.shape} against the node's {table.shape}")
+        share = numpy.maximum(flicker_of(part), 0.0)
+        if numpy.any(share > rest + slack):
+            raise MeasureError("the node's devices have more flicker than the node")
+        flicker = flicker + flicker_term(gamma_q, share)
+        rest = rest - share
+    return white, flicker + flicker_term(gamma_q, numpy.maximum(rest, 0.0))
 
 
 def frequency_gain(gammas, transconductances):

@@ -104,7 +104,7 @@ def gated_density(on, off, duty):
 
 
 def isf_from_kicks(reference, kicked):
-    """NodeIsf of out and g, and the kick fit, from the two kick runs."""
+    """NodeIsf of out and g, the kick fit and the largest gap in a family's phases (times its count), from the two kick runs."""
     times = numpy.concatenate([kicked.kicks[family] for family, _ in simulate.FAMILIES])
     period = kicked.period_guess_s
     signal = {}
@@ -113,23 +113,25 @@ def isf_from_kicks(reference, kicked):
     fit = isf.kick_shifts(signal["reference"], signal["kicked"], times, simulate.SETTLE_CYCLES * period, period,
                           from_s=0.5 * simulate.KICK_WARM_UP)
     gamma = isf.phase_per_coulomb(fit.shifts_s, fit.period_s, simulate.KICK_CHARGE)
-    families, start = {}, 0
+    families, start, gaps = {}, 0, []
     for family, count in simulate.FAMILIES:
         families[family] = (fit.phases_rad[start:start + count], gamma[start:start + count])
+        gaps.append(isf.phase_gap(families[family][0], count, family))
         start += count
     out = isf.node_isf(*families["out_diff"], *families["out_single"])
     g = isf.node_isf(*families["g_diff"], *families["g_single"])
-    return out, g, fit
+    return out, g, fit, max(gaps)
 
 
 def oscillator_rates(out, g, phases, noise, frequency):
-    """Open-loop S_phi(f) of the oscillator's sources: each filter node with its own ISF."""
+    """Open-loop S_phi(f) of the oscillator's sources: each filter node with its own ISF, and the
+    flicker of each device with a channel end on the node as a source of its own."""
     rates = {}
     for name, node_isf, p, n in (("out", out, "outp", "outn"), ("g", g, "gp", "gn")):
         white, flicker = 0.0, 0.0
         for node, gamma in ((p, node_isf.p(phases)), (n, node_isf.n(phases))):
             w, f = oscillator_noise.node_rates(gamma, noise.sweep_hz, noise.density[node], simulate.WHITE_HZ,
-                                               simulate.FLICKER_FROM_HZ, frequency)
+                                               simulate.FLICKER_FROM_HZ, frequency, list(noise.devices[node].values()))
             white, flicker = white + w, flicker + f
         rates[f"osc_{name}_white"] = oscillator_noise.phase_density(numpy.full(frequency.size, white), frequency)
         rates[f"osc_{name}_flicker"] = oscillator_noise.phase_density(flicker, frequency)
@@ -151,13 +153,16 @@ def run(env, lock):
     started = time.monotonic()
     log(f"at {lock.reference_hz / 1e6:g} MHz: band {lock.band}, vi {lock.vi:.4f} V, codes {lock.code_i}/{lock.code_p}, "
         f"f0 {lock.f0_hz / 1e6:.1f} MHz")
-    # the two kick transients, pb's noise and the pumps' noise do not wait on each other: side by side
-    reference, kicked, (pb_sweep, pb_density, _), pumps = spicerun.concurrently(
-        (simulate.kick_run, env, lock.band, lock.vi, lock.vref, lock.f0_hz, False),
-        (simulate.kick_run, env, lock.band, lock.vi, lock.vref, lock.f0_hz, True),
+    # the core's own period (the kicks' schedule), pb's noise and the pumps' noise side by side, then
+    # the two kick transients side by side
+    f_core, (pb_sweep, pb_density, _), pumps = spicerun.concurrently(
+        (simulate.core_frequency, env, lock.band, lock.vi, lock.vref),
         (simulate.pb_noise, env, lock.band, lock.vi, lock.vref),
         (simulate.pump_noise, env, lock.code_i, lock.code_p, lock.vi, lock.vref))
-    out, g, fit = isf_from_kicks(reference, kicked)
+    reference, kicked = spicerun.concurrently(
+        (simulate.kick_run, env, lock.band, lock.vi, lock.vref, f_core, False),
+        (simulate.kick_run, env, lock.band, lock.vi, lock.vref, f_core, True))
+    out, g, fit, gap = isf_from_kicks(reference, kicked)
     phases, values = simulate.bias_points(reference)
     noise = simulate.bias_noise(env, lock.band, lock.vi, lock.vref, phases, values)
     run_s = time.monotonic() - started
@@ -192,6 +197,7 @@ def run(env, lock):
         "isf_mean_out_rad_per_fc": out.common.mean() * 1e-15,
         "isf_mean_g_rad_per_fc": g.common.mean() * 1e-15,
         "kick_fit_rms_fs": fit.rms_s * 1e15, "kick_period_ps": fit.period_s * 1e12,
+        "kick_f_core_mhz": f_core / 1e6, "kick_phase_gap": gap,
         "k_pb_mhz_per_v": gain_pb / (2 * math.pi) / 1e6,
         "l_osc_open_1m_dbc": float(shaping.dbc(numpy.interp(1e6, frequency, oscillator_open))),
         "duty": lock.duty,

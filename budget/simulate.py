@@ -10,7 +10,7 @@ from dataclasses import dataclass
 
 import numpy
 
-from benches import oscillator, spicerun
+from benches import core_ac, oscillator, spicerun
 from benches.blocks import pump_charge
 from budget import isf
 from ferband_meas import MeasureError
@@ -24,6 +24,11 @@ SPACING_CYCLES = 6           # plus 1/count, so that the kicks walk through the 
 SETTLE_CYCLES = 3            # crossings this soon after a kick are left out
 KICK_WARM_UP = 40e-9
 KICK_STEP = 10e-12           # about 100 points a cycle
+# the kicks walk through the cycle at the core's own period, read first over 60-100 ns of the
+# same deck: at 16 times the reference a core 0.15 % slow left 14 % of the cycle without
+# differential kicks and put the single-ended ones at steps of 0.116 cycle (note 056)
+PERIOD_HOLD = 60e-9
+PERIOD_SETTLE = 20e-9
 BIAS_POINTS = 32
 # .noise sweeps: decade points from 10 kHz; the bias points' white part at 1 GHz (near f0), their
 # flicker over the density at 100 MHz
@@ -35,6 +40,7 @@ FLICKER_FROM_HZ = 1e8
 PB_TRANSFER_HZ = 1e5
 CORE_NODES = {"outp": "outp", "outn": "outn", "gp": "xvco.gp", "gn": "xvco.gn"}
 PB = "xvco.pb"
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 
 
 def log(message):
@@ -56,8 +62,23 @@ class KickRun:
     wall_s: float
 
 
+def core_frequency(env, band, vi, vp):
+    """The running core's frequency in the kick runs' deck, before the first kick's time and a little after."""
+    started = time.monotonic()
+    (frequency,) = oscillator.frequencies(env, "budget_period", [oscillator.Level(band, vi, vp)], PERIOD_HOLD,
+                                          PERIOD_SETTLE, KICK_STEP, KICK_WARM_UP)
+    log(f"budget_period: the core at {frequency / 1e6:.3f} MHz over "
+        f"{(KICK_WARM_UP + PERIOD_SETTLE) * 1e9:.0f}-{(KICK_WARM_UP + PERIOD_HOLD) * 1e9:.0f} ns, "
+        f"{time.monotonic() - started:.0f} s")
+    return frequency
+
+
 def kick_schedule(f0_hz):
-    """{family: kick times}: each family's kicks SPACING_CYCLES + 1/count cycles apart, one family after another."""
+    """{family: kick times}: each family's kicks SPACING_CYCLES + 1/count cycles apart, one family after another.
+
+    f0_hz is the core's own frequency (core_frequency), so that each family's phases step by
+    1/count of a cycle and cover it.
+    """
     period = 1.0 / f0_hz
     schedule, start = {}, KICK_WARM_UP
     for family, count in FAMILIES:
@@ -142,14 +163,21 @@ rnoise noise_in 0 1k
 """
 
 
-def _noise_lines(output, sweep, prefix):
+def _noise_lines(output, sweep, prefix, parts=None):
+    """.noise of v(output) and its density at each sweep point; parts {label: vector}: shares printed beside it."""
     start, stop, per_decade = sweep
-    lines = [f"noise v({output}) vnoise dec {per_decade} {start:g} {stop:g}", "setplot noise1"]
+    # a summary point (the last argument) makes ngspice keep each device's share in noise1
+    summary = " 1" if parts else ""
+    lines = [f"noise v({output}) vnoise dec {per_decade} {start:g} {stop:g}{summary}", "setplot noise1"]
     names = []
     for index in range(len(sweep_points(sweep))):
         lines += [f"let {prefix}_{index} = onoise_spectrum[{index}]", f'echo "{prefix}_{index} = $&{prefix}_{index}"',
                   f"let {prefix}_f{index} = frequency[{index}]", f'echo "{prefix}_f{index} = $&{prefix}_f{index}"']
         names += [f"{prefix}_{index}", f"{prefix}_f{index}"]
+        for label, vector in (parts or {}).items():
+            name = f"{prefix}_{label}_{index}"
+            lines += [f"let {name} = {vector}[{index}]", f'echo "{name} = $&{name}"']
+            names.append(name)
     return lines + ["destroy all"], names
 
 
@@ -167,27 +195,57 @@ def _densities(values, prefix, sweep):
     return numpy.array(result)
 
 
+def node_devices(subckt, node):
+    """The core's kit MOS with a channel end (drain or source) on node, by wiring: [(instance, model)].
+
+    Each one's noise into the node is its own source; a MOS used as a varactor has its
+    channel ends on vi or vp, not on a filter node.
+    """
+    lines = subckt.splitlines()
+    if not lines or not lines[0].lower().startswith(".subckt"):
+        raise MeasureError("no .subckt line to find the node's devices in")
+    found = []
+    for line in lines[1:]:
+        words = line.split()
+        if len(words) > 5 and words[0].upper().startswith("X") and words[5] in MOS_MODELS \
+                and node in (words[1], words[3]):
+            found.append((words[0].lower(), words[5]))
+    return found
+
+
+def device_vector(instance, model):
+    """ngspice's vector of one kit MOS's noise at the .noise output (the kit's subcircuit holds one PSP device)."""
+    return f"onoise_n.xvco.{instance}.n{model}"
+
+
 @dataclass
 class BiasNoise:
     sweep_hz: numpy.ndarray
     density: dict            # node -> (BIAS_POINTS, sweep) A^2/Hz, the short-circuit current into the node
+    devices: dict            # node -> {device: (BIAS_POINTS, sweep) A^2/Hz}, its channel-end devices' shares
     pb_gain: dict            # node -> (BIAS_POINTS,) A/V into the node per volt of pb
     wall_s: float
 
 
 def bias_noise(env, band, vi, vp, phases, values):
-    """.noise of the short-circuit current into outp and gp at each bias point, and pb's transconductance to each node.
+    """.noise of the short-circuit current into outp and gp at each bias point, with the share of
+    each device that has a channel end on the node, and pb's transconductance to each node.
 
     outn and gn are half a cycle from outp and gp (the core's symmetry).
     """
     forced = {name: values[name][0] for name in values}
     body = core_body(env, band, vi, vp, forced)
+    subckt = core_ac.core_subckt(env)
+    devices = {node: node_devices(subckt, node) for node in ("outp", "gp")}
+    if not devices["outp"]:
+        raise MeasureError("no MOS with a channel end on outp")
     lines, names = [], []
     for point in range(len(phases)):
         for name in list(CORE_NODES) + ["pb"]:
             lines.append(f"alter vf_{name} dc = {values[name][point]:.6f}")
         for node in ("outp", "gp"):
-            more, labels = _noise_lines(f"s_{node}", BIAS_SWEEP, f"n_{node}_{point:02d}")
+            more, labels = _noise_lines(f"s_{node}", BIAS_SWEEP, f"n_{node}_{point:02d}",
+                                        {instance: device_vector(instance, model) for instance, model in devices[node]})
             lines += more
             names += labels
         lines.append(f"ac lin 1 {PB_TRANSFER_HZ:g} {PB_TRANSFER_HZ:g}")
@@ -200,15 +258,32 @@ def bias_noise(env, band, vi, vp, phases, values):
     printed = spicerun.printed(env, "budget_bias_noise", body, "\n".join(lines), names)
     wall = time.monotonic() - started
     half = len(phases) // 2
-    density = {}
+    density, shares = {}, {}
     for node, mirror in (("outp", "outn"), ("gp", "gn")):
         table = numpy.array([_densities(printed, f"n_{node}_{point:02d}", BIAS_SWEEP) for point in range(len(phases))])
         density[node] = table
         density[mirror] = numpy.roll(table, -half, axis=0)
+        shares[node] = {instance: numpy.array([_part_densities(printed, f"n_{node}_{point:02d}", instance, BIAS_SWEEP)
+                                               for point in range(len(phases))])
+                        for instance, _ in devices[node]}
+        shares[mirror] = {instance: numpy.roll(table, -half, axis=0) for instance, table in shares[node].items()}
     gains = {node: numpy.array([printed[f"g_{node}_{point:02d}"] for point in range(len(phases))])
              for node in CORE_NODES}
-    log(f"bias points: {len(phases)} points, .noise at outp and gp and pb's transconductance, {wall:.0f} s")
-    return BiasNoise(sweep_points(BIAS_SWEEP), density, gains, wall)
+    log(f"bias points: {len(phases)} points, .noise at outp and gp (devices on outp: "
+        f"{', '.join(name for name, _ in devices['outp'])}; on gp: {', '.join(name for name, _ in devices['gp']) or 'none'}) "
+        f"and pb's transconductance, {wall:.0f} s")
+    return BiasNoise(sweep_points(BIAS_SWEEP), density, shares, gains, wall)
+
+
+def _part_densities(values, prefix, label, sweep):
+    """One device's share of a node's density at each sweep point (A^2/Hz)."""
+    result = []
+    for index in range(len(sweep_points(sweep))):
+        density = values[f"{prefix}_{label}_{index}"]
+        if not (math.isfinite(density) and density > 0):
+            raise MeasureError(f"{prefix}: {label}'s density {density!r} at point {index}")
+        result.append(density ** 2)
+    return numpy.array(result)
 
 
 def pb_noise(env, band, vi, vp):
