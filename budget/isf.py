@@ -213,6 +213,16 @@ class NodeIsf:
         return self.p(numpy.asarray(phases, dtype=float) + math.pi)
 
 
+def with_mean(node, mean):
+    """The node pair's ISF with its common part's mean (rad/C) set, its harmonics kept."""
+    common = node.common
+    if not common.harmonics or common.harmonics[0] != 0:
+        raise MeasureError("the common part has no mean to set")
+    coefficients = numpy.array(common.coefficients, dtype=float)
+    coefficients[0] = number("mean", mean)
+    return NodeIsf(node.differential, Series(common.harmonics, coefficients))
+
+
 def node_isf(diff_phases, diff_gamma, single_phases, single_gamma):
     """A node pair's ISF from differential kicks (odd harmonics) and single-ended kicks into p (even ones)."""
     differential = fit_series(diff_phases, diff_gamma, ODD_HARMONICS)

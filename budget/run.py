@@ -4,6 +4,8 @@ The oscillator's sources (device noise at the filter nodes, white and flicker, a
 through its impulse sensitivity, high-passed by the loop; the pumps' noise and the filter's
 (R_P and vref) low-passed to the output; each source's L(f) and its jitter over 10 kHz to
 30 MHz, and their sum. Sources are taken as uncorrelated, and so are the four filter nodes.
+The impulse sensitivity's harmonics come from charge kicks; its mean at each node, which
+alone turns a constant slow current into frequency, from DC current steps into the node.
 """
 
 import math
@@ -14,7 +16,7 @@ import numpy
 
 from benches import spicerun
 from budget import isf, oscillator_noise, shaping, simulate
-from ferband_meas import logparse, sampled_loop
+from ferband_meas import edges, logparse, sampled_loop
 from ferband_meas.checks import MeasureError, number
 
 N_DIV = 16
@@ -103,6 +105,46 @@ def gated_density(on, off, duty):
     return duty * white + duty ** 2 * numpy.maximum(net - white, 0.0)
 
 
+def window_frequency(run, start, end):
+    """The frequency of v(outp) - v(outn) between start and end of a run (rising crossings)."""
+    t = run.data["time"]
+    inside = (t >= start) & (t <= end)
+    return edges.frequency(t[inside], run.data["v(outp)"][inside] - run.data["v(outn)"][inside], 0.0, "rise")
+
+
+def core_frequency(reference):
+    """The running core's frequency over simulate.PERIOD_WINDOW of the baseband runs' reference (no steps)."""
+    return window_frequency(reference, *simulate.PERIOD_WINDOW)
+
+
+def baseband_means(stepped, reference):
+    """The ISF's mean at outp and gp (rad/s per A into the node: 2 pi df/dI) from the DC steps, and the
+    worst settling (the change between the last two reads, a share of the step's change).
+
+    In each level the change is the stepped run's frequency less the reference's over the
+    same window, which cancels the core's drift after its start; the gain is the change
+    between + and - over twice the current, so the curvature cancels.
+    """
+    levels = simulate.baseband_levels()
+    if len(stepped.spans) != len(levels) or stepped.spans != reference.spans:
+        raise MeasureError("the baseband runs' levels do not match")
+    read = simulate.BASEBAND_READ
+    change, before = {}, {}
+    for (start, end), level in zip(stepped.spans, levels):
+        change[level] = window_frequency(stepped, end - read, end) - window_frequency(reference, end - read, end)
+        before[level] = (window_frequency(stepped, end - 2 * read, end - read)
+                         - window_frequency(reference, end - 2 * read, end - read))
+    means, settle = {}, 0.0
+    for node, _ in simulate.BASEBAND_NODES:
+        step = change[(node, +1)] - change[(node, -1)]
+        if step == 0:
+            raise MeasureError(f"no frequency change from the current into {node}")
+        means[node] = 2 * math.pi * step / (2 * simulate.BASEBAND_CURRENT)
+        moved = max(abs(change[(node, sign)] - before[(node, sign)]) for sign in (+1, -1))
+        settle = max(settle, moved / abs(step))
+    return means, settle
+
+
 def isf_from_kicks(reference, kicked):
     """NodeIsf of out and g, the kick fit and the largest gap in a family's phases (times its count), from the two kick runs."""
     times = numpy.concatenate([kicked.kicks[family] for family, _ in simulate.FAMILIES])
@@ -153,16 +195,24 @@ def run(env, lock):
     started = time.monotonic()
     log(f"at {lock.reference_hz / 1e6:g} MHz: band {lock.band}, vi {lock.vi:.4f} V, codes {lock.code_i}/{lock.code_p}, "
         f"f0 {lock.f0_hz / 1e6:.1f} MHz")
-    # the core's own period (the kicks' schedule), pb's noise and the pumps' noise side by side, then
-    # the two kick transients side by side
-    f_core, (pb_sweep, pb_density, _), pumps = spicerun.concurrently(
-        (simulate.core_frequency, env, lock.band, lock.vi, lock.vref),
+    # pb's and the pumps' noise side by side; then the baseband pair (the ISF's mean, and the core's
+    # own period for the kicks' schedule) side by side; then the two kick transients side by side
+    (pb_sweep, pb_density, _), pumps = spicerun.concurrently(
         (simulate.pb_noise, env, lock.band, lock.vi, lock.vref),
         (simulate.pump_noise, env, lock.code_i, lock.code_p, lock.vi, lock.vref))
+    stepped, steady = spicerun.concurrently(
+        (simulate.baseband_run, env, lock.band, lock.vi, lock.vref, True),
+        (simulate.baseband_run, env, lock.band, lock.vi, lock.vref, False))
+    f_core = core_frequency(steady)
+    means, settle = baseband_means(stepped, steady)
+    log(f"the core at {f_core / 1e6:.3f} MHz; the ISF's mean {means['outp'] * 1e-15:.4g} rad/fC at out, "
+        f"{means['gp'] * 1e-15:.4g} at g, from DC steps (settled within {settle * 100:.1f} %)")
     reference, kicked = spicerun.concurrently(
         (simulate.kick_run, env, lock.band, lock.vi, lock.vref, f_core, False),
         (simulate.kick_run, env, lock.band, lock.vi, lock.vref, f_core, True))
-    out, g, fit, gap = isf_from_kicks(reference, kicked)
+    out_kicks, g_kicks, fit, gap = isf_from_kicks(reference, kicked)
+    # the kicks give the harmonics, the DC steps the mean
+    out, g = isf.with_mean(out_kicks, means["outp"]), isf.with_mean(g_kicks, means["gp"])
     phases, values = simulate.bias_points(reference)
     noise = simulate.bias_noise(env, lock.band, lock.vi, lock.vref, phases, values)
     run_s = time.monotonic() - started
@@ -196,12 +246,16 @@ def run(env, lock):
         "isf_g_over_out": ratio, "isf_angle_deg": angle,
         "isf_mean_out_rad_per_fc": out.common.mean() * 1e-15,
         "isf_mean_g_rad_per_fc": g.common.mean() * 1e-15,
+        "isf_kick_mean_out_rad_per_fc": out_kicks.common.mean() * 1e-15,
+        "isf_kick_mean_g_rad_per_fc": g_kicks.common.mean() * 1e-15,
+        "baseband_settle_pct": settle * 100,
         "kick_fit_rms_fs": fit.rms_s * 1e15, "kick_period_ps": fit.period_s * 1e12,
         "kick_f_core_mhz": f_core / 1e6, "kick_phase_gap": gap,
         "k_pb_mhz_per_v": gain_pb / (2 * math.pi) / 1e6,
         "l_osc_open_1m_dbc": float(shaping.dbc(numpy.interp(1e6, frequency, oscillator_open))),
         "duty": lock.duty,
         "kick_points": reference.points + kicked.points,
+        "baseband_points": stepped.points + steady.points,
     }
     return Budget(frequency, ssb, jitter, rj, figures, run_s)
 

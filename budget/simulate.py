@@ -1,4 +1,4 @@
-"""The budget's ngspice runs: kicks, the cycle's bias points, pb and the pumps
+"""The budget's ngspice runs: DC steps, kicks, the cycle's bias points, pb and the pumps
 
 Every run simulates the core that $SIGNOFF_NETLIST holds (the extracted core in the
 sign-off), at the locked band, vi at the lock vi and vp at vref.
@@ -25,10 +25,20 @@ SETTLE_CYCLES = 3            # crossings this soon after a kick are left out
 KICK_WARM_UP = 40e-9
 KICK_STEP = 10e-12           # about 100 points a cycle
 # the kicks walk through the cycle at the core's own period, read first over 60-100 ns of the
-# same deck: at 16 times the reference a core 0.15 % slow left 14 % of the cycle without
-# differential kicks and put the single-ended ones at steps of 0.116 cycle (note 056)
-PERIOD_HOLD = 60e-9
-PERIOD_SETTLE = 20e-9
+# baseband runs' reference (the same deck): at 16 times the reference a core 0.15 % slow left
+# 14 % of the cycle without differential kicks and put the single-ended ones at steps of
+# 0.116 cycle (note 056)
+PERIOD_WINDOW = (60e-9, 100e-9)
+# the ISF's mean at out and at g is the frequency's gain from a DC current into the node: two
+# runs alike but for steps of +-BASEBAND_CURRENT into outp, then gp (about 1 % of a side's
+# current), each level held BASEBAND_HOLD (gp's step settles with a tail near 14 ns), its last
+# BASEBAND_READ read. Eight single-ended kicks read that mean within 3 % at tt but 37 % low at
+# ss, where the mean is a few percent of the ISF's harmonics (note 056).
+BASEBAND_CURRENT = 40e-6
+BASEBAND_HOLD = 80e-9
+BASEBAND_READ = 25e-9
+BASEBAND_WARM_UP = 100e-9
+BASEBAND_NODES = (("outp", "outp"), ("gp", "xvco.gp"))
 BIAS_POINTS = 32
 # .noise sweeps: decade points from 10 kHz; the bias points' white part at 1 GHz (near f0), their
 # flicker over the density at 100 MHz
@@ -62,21 +72,43 @@ class KickRun:
     wall_s: float
 
 
-def core_frequency(env, band, vi, vp):
-    """The running core's frequency in the kick runs' deck, before the first kick's time and a little after."""
+def baseband_levels():
+    """The baseband runs' levels in turn: [(node, sign), ...], + then - at outp, then at gp."""
+    return [(node, sign) for node, _ in BASEBAND_NODES for sign in (+1, -1)]
+
+
+@dataclass
+class BasebandRun:
+    data: dict
+    spans: list              # each level's (start, end)
+    points: int
+    wall_s: float
+
+
+def baseband_run(env, band, vi, vp, stepped=True):
+    """The running core with DC current steps into outp and gp in turn, or the same with steps of zero."""
+    levels = baseband_levels()
+    spans = oscillator.windows(len(levels), BASEBAND_HOLD, BASEBAND_WARM_UP)
+    body, stop = oscillator.deck(env, [oscillator.Level(band, vi, vp)] * len(levels), BASEBAND_HOLD,
+                                 BASEBAND_WARM_UP)
+    scale = 1.0 if stepped else 0.0
+    body += "\n* DC currents into outp and gp (the ISF's mean)\n" + "\n".join(
+        f"ib_{node} 0 {net} " + oscillator.pwl(spans, [scale * sign * BASEBAND_CURRENT if name == node else 0.0
+                                                       for name, sign in levels])
+        for node, net in BASEBAND_NODES) + "\n"
     started = time.monotonic()
-    (frequency,) = oscillator.frequencies(env, "budget_period", [oscillator.Level(band, vi, vp)], PERIOD_HOLD,
-                                          PERIOD_SETTLE, KICK_STEP, KICK_WARM_UP)
-    log(f"budget_period: the core at {frequency / 1e6:.3f} MHz over "
-        f"{(KICK_WARM_UP + PERIOD_SETTLE) * 1e9:.0f}-{(KICK_WARM_UP + PERIOD_HOLD) * 1e9:.0f} ns, "
-        f"{time.monotonic() - started:.0f} s")
-    return frequency
+    name = "budget_baseband" if stepped else "budget_baseband_reference"
+    data = spicerun.transient(env, name, body, stop, KICK_STEP, "v(outp) v(outn)")
+    wall = time.monotonic() - started
+    log(f"{name}: {'+-' if stepped else 'no'} {BASEBAND_CURRENT * 1e6:g} uA into outp and gp at band {band}, "
+        f"{len(data['time'])} points, {wall:.0f} s")
+    return BasebandRun(data, spans, len(data["time"]), wall)
 
 
 def kick_schedule(f0_hz):
     """{family: kick times}: each family's kicks SPACING_CYCLES + 1/count cycles apart, one family after another.
 
-    f0_hz is the core's own frequency (core_frequency), so that each family's phases step by
+    f0_hz is the core's own frequency (run.core_frequency), so that each family's phases step by
     1/count of a cycle and cover it.
     """
     period = 1.0 / f0_hz

@@ -132,3 +132,41 @@ def test_kicks_walk_the_cycle_at_the_cores_own_period():
     assert isf.phase_gap(single, 8) == pytest.approx(1 + 7 * 8 * 6.125 * (1 - core / 960e6), rel=0.02)
     with pytest.raises(MeasureError):
         isf.phase_gap([0.1], 8)
+
+
+class Run:
+    def __init__(self, t, v, spans):
+        self.data = {"time": t, "v(outp)": 0.5 * v, "v(outn)": -0.5 * v}
+        self.spans = spans
+
+
+def baseband_pair(gains, f0=958.6e6, drift=1e6, step=10e-12):
+    """The baseband runs on sinusoids: the reference drifting, the stepped one offset by gain * current per level."""
+    levels = simulate.baseband_levels()
+    spans = oscillator.windows(len(levels), simulate.BASEBAND_HOLD, simulate.BASEBAND_WARM_UP)
+    t = numpy.arange(0.0, spans[-1][1], step)
+    offset = numpy.zeros_like(t)
+    for (start, end), (node, sign) in zip(spans, levels):
+        offset[(t >= start) & (t <= end)] = gains[node] * sign * simulate.BASEBAND_CURRENT
+    reference = f0 + drift * t / t[-1]
+    return (Run(t, numpy.sin(2 * math.pi * numpy.cumsum(reference + offset) * step), spans),
+            Run(t, numpy.sin(2 * math.pi * numpy.cumsum(reference) * step), spans))
+
+
+def test_the_isfs_mean_from_dc_steps_signed_and_its_harmonics_kept():
+    from budget import run
+    stepped, reference = baseband_pair({"outp": 7.83e9, "gp": -16.7e9})      # Hz per A
+    means, settle = run.baseband_means(stepped, reference)
+    assert means["outp"] == pytest.approx(2 * math.pi * 7.83e9, rel=2e-3)
+    assert means["gp"] == pytest.approx(2 * math.pi * -16.7e9, rel=2e-3)
+    assert settle < 0.01
+    assert run.core_frequency(reference) == pytest.approx(958.6e6 + 1e6 * 80e-9 / reference.data["time"][-1], rel=1e-5)
+    node = isf.node_isf(PHASES, 2e12 * numpy.cos(PHASES), PHASES, 1e12 * numpy.cos(PHASES) + 1e11
+                        + 5e11 * numpy.cos(2 * PHASES))
+    moved = isf.with_mean(node, 4.9e10)
+    assert moved.common.mean() == pytest.approx(4.9e10)
+    assert numpy.allclose(moved.p(PHASES) - node.p(PHASES), 4.9e10 - 1e11)
+    with pytest.raises(MeasureError, match="do not match"):
+        run.baseband_means(stepped, Run(reference.data["time"], 2 * reference.data["v(outp)"], reference.spans[:-1]))
+    with pytest.raises(MeasureError, match="no frequency change"):
+        run.baseband_means(reference, reference)

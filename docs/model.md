@@ -235,7 +235,7 @@ integrated from 10 kHz to 30 MHz, and rj = sqrt(2·∫L df)/(2π·f0).
 |---|---|---|
 | the integral and proportional pumps | `.noise` of the short-circuit current into vi and vp, both pumps conducting at the band's codes with vi at lock and vp at vref, less the same with the pumps disabled | white part × D, flicker × D², D = t_reset·f_ref; low-passed: 2π·K_I/(s²·C_I) into vi, 2π·K_P·Z_P/s into vp, × 1/(1 + L) |
 | R_P and vref | the disabled pumps' run: the current into vp (and vi) | as the pumps, not gated |
-| the oscillator at out and at g, white and flicker | two 347 ns transients of the running core, one with 48 kicks of 4 fC (16 differential and 8 single-ended at out, the same at g), spaced at the core's own period (read first from 60–100 ns of the same deck), give each node's ISF (`budget/isf.py`); `.noise` of the short-circuit current into outp and gp at 32 bias points of the cycle, with the share of each MOS that has a channel end on the node, outn and gn half a cycle on | white: mean(Γ²·S) at 1 GHz; flicker: Σ_k mean(Γ·√S_fl,k)², one term a device (the current source, the pair device) and one for the rest of the node, S_fl over the 100 MHz density; high-passed by 1/(1 + L) |
+| the oscillator at out and at g, white and flicker | two 347 ns transients of the running core, one with 48 kicks of 4 fC (16 differential and 8 single-ended at out, the same at g), spaced at the core's own period, give each node's ISF (`budget/isf.py`); its mean at out and at g is the frequency's gain from ±40 µA DC steps into outp and gp, two 423 ns runs alike but for the steps (whose reference gives the core's period over 60–100 ns); `.noise` of the short-circuit current into outp and gp at 32 bias points of the cycle, with the share of each MOS that has a channel end on the node, outn and gn half a cycle on | white: mean(Γ²·S) at 1 GHz; flicker: Σ_k mean(Γ·√S_fl,k)², one term a device (the current source, the pair device) and one for the rest of the node, S_fl over the 100 MHz density; high-passed by 1/(1 + L) |
 | pb | `.noise` of pb at the core's operating point; pb's transconductance to each node at each bias point (AC, pb held) | K = mean(Σ Γ_k·g_k), high-passed |
 
 L is the sampled loop (`ferband_meas/sampled_loop.py`) fitted to the model's own step at
@@ -266,8 +266,9 @@ within 3 % and 2° (`tests/test_budget_isf.py`). The kick runs and their fit are
 `docs/notes/050-budget-kick-fit-drift.md`. The baseband gains (the ISF's mean times a
 source's transconductance) are checked against DC steps of the same sources at the
 budget's bias by the block bench `budget_gains` (`docs/notes/056-budget-flicker-and-pb-gain.md`):
-the table above predates it, and its kicks, spaced at 16 times the reference, read the
-ISF's mean at out about twice too high where the core ran 0.15 % slow.
+the table above predates it. Its kicks, spaced at 16 times the reference, read the ISF's
+mean at out about twice too high where the core ran 0.15 % slow; spaced right, eight of them
+still read it 37 % low at ss, so the mean now comes from the DC steps.
 
 ## What it leaves out
 
