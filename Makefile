@@ -12,7 +12,7 @@ CELLS := vco_core vco_buf tspc_div2 pfd cp loop_filter bias vi_mon
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 BLOCK_BENCHES := bias_zout lf_switch div_range bank_bit cp_droop loop_gain vco_drift pump_charge pushing_split buf_duty vi_mon pb_noise
 
-.PHONY: all netlist layout core start layout-report pump-table loop loop-locked loop-behavioural bands pfd-cp blocks crossings test check plots budget datasheet corner-ok
+.PHONY: all netlist layout core start layout-report pump-table loop loop-locked loop-behavioural bands pfd-cp blocks crossings test check plots budget budget-gains datasheet corner-ok
 all: netlist
 
 # Leaf cells: xschem to SPICE
@@ -166,4 +166,10 @@ MODEL_RUN ?= build/signoff/model_$(CORNER)/spec/model/$(CORNER)/command.log
 budget: corner-ok netlist layout
 	@test -f $(MODEL_RUN) || { echo "no model bench run at $(CORNER) in $(MODEL_RUN): make model CORNER=$(CORNER) first"; exit 1; }
 	FERBAND_BUDGET_FROM=$(abspath $(MODEL_RUN)) signoff sim $(CONFIG) model --corner $(CORNER) --out build/signoff/budget_$(CORNER)
+
+# The budget's baseband gains against DC steps at the same lock (block bench budget_gains,
+# docs/notes/056-budget-flicker-and-pb-gain.md)
+budget-gains: corner-ok netlist layout
+	@test -f $(MODEL_RUN) || { echo "no model bench run at $(CORNER) in $(MODEL_RUN): make model CORNER=$(CORNER) first"; exit 1; }
+	FERBAND_BUDGET_FROM=$(abspath $(MODEL_RUN)) signoff sim $(CONFIG) budget_gains --corner $(CORNER) --out build/signoff/gains_$(CORNER)
 

@@ -18,7 +18,7 @@
 # between + and - over twice the step, so the curvature cancels.
 #
 # Cost: one operating point and two transients of 608 ns at 10 ps side by side (60,763
-# points each; 6 minutes at tt with other runs sharing the machine).
+# points each; 5 to 6 minutes at tt and ss with other runs sharing the machine).
 
 import math
 import os

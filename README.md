@@ -105,7 +105,7 @@ of that clone.
 | bandwidth | 1.5 to 5 MHz | 2.208 | 2.871 | 2.368 | `model`, the model's own closed-loop −3 dB (1 ns step) at the bands of 56.25, 60 and 62.5 MHz, the one nearest a limit |
 | phase_margin | ≥ 50° | 60.96 | 55.44 | 58.62 | `model`, the sampled linear equations, the least of the three bands |
 | lock_time | ≤ 20 µs | 13.624 | 14.140 | 14.353 | `model`, chip model from reset, worst of three references |
-| random_jitter | ≤ 10 ps | 2.586 | 2.846 | 2.249 | `model`, the budget (`budget/`) at the 60 MHz band, an estimate: the extracted core's kicks and `.noise`, the pumps' `.noise`, the model's sampled loop (`docs/model.md`, `docs/plots/phase-noise.png`) |
+| random_jitter | ≤ 10 ps | 2.586 | 2.846 | 2.249 | `model`, the budget (`budget/`) at the 60 MHz band, an estimate: the extracted core's kicks and `.noise`, the pumps' `.noise`, the model's sampled loop (`docs/model.md`, `docs/plots/phase-noise.png`); the budget of f50f7e4 alone on those runs' loops reads 2.532 (tt) and 2.908 (ss), `docs/notes/056-budget-flicker-and-pb-gain.md` |
 | logic_bench | 0 failures | 0 | | | `logic`, 28 cases around the model (tt case table) |
 | logic_reset | 0 unknown bits | 0 | | | `logic`, Icarus reset test |
 | logic_routed | 0 violations | 0 | | | `flow` (stock OpenROAD flow, routed: DRC and antenna) |
@@ -174,11 +174,12 @@ What the benches cost (one core each; the `loop`, `model` and faults rows from t
 | bench | where it runs | cost |
 |---|---|---|
 | `loop` | CI, tt/ss/ff | 2,703 to 3,297 s a corner on the re-sized extracted core in the `.ci/run` of d45dd10 (its first 45 minutes beside `make crossings`, a load of about 10 on eight cores): the band search and K_I, then K_P beside the first free run (242 to 353 s), the second free run (403 to 455 s) beside the model's block runs at the loop's band (620 to 662 s, the five runs side by side; the pumps' event run the longest), a settling run of 86 to 94 cycles, 88,595 to 101,029 points (1,431 to 1,788 s, 16.2 to 17.9 ms a point), and the first-cycle prediction's two runs side by side (166 to 258 s) |
-| `model` | CI, tt/ss/ff | 1,012 to 1,235 s a corner on the re-sized extracted core (`bench_run_s`, `.ci/run` of d45dd10; 1,434 to 1,483 s before its runs went side by side); the search's oscillator runs, the kept bands' curves beside the pumps' droop and the reset, the code pairs' event runs side by side, the model's runs, then the budget's four runs side by side (the budget beside the model's lock runs, as d45dd10 had it, saved about 10 s and was taken out in the commit after 7989f4a) |
+| `model` | CI, tt/ss/ff | 1,012 to 1,235 s a corner on the re-sized extracted core (`bench_run_s`, `.ci/run` of d45dd10; 1,434 to 1,483 s before its runs went side by side); the search's oscillator runs, the kept bands' curves beside the pumps' droop and the reset, the code pairs' event runs side by side, the model's runs, then the budget's four runs side by side (since note 056 the budget runs in three rounds, pb's and the pumps' `.noise`, its DC steps, then its kicks: `budget_run_s` 440 and 500 s at tt and ss, budget alone; the budget beside the model's lock runs, as d45dd10 had it, saved about 10 s and was taken out in the commit after 7989f4a) |
 | `logic` | CI, once | 268 s in the `.ci/run` of d45dd10 (153 s before, on a quieter machine): 28 cases and the reset test |
 | faults | CI | three faults side by side: the logic bench once (251 s), `pfd_cp` at three corners (183 to 200 s) and the model bench at three corners (915 to 1,126 s; the ff corner started only when another run ended); 2,044 s in the `.ci/run` of d45dd10 |
 | `vi_mon` | `make blocks` | about 1 core-minute a corner |
 | `pb_noise` | `make blocks` | about 3 core-minutes a corner: `.noise` at the operating point and two 300 ns oscillator transients |
+| `budget_gains` | `make budget-gains CORNER=...` (on the last model run's lock) | two 608 ns oscillator transients side by side and an operating point, 5 to 6 minutes a corner at tt and ss |
 | `vco_drift` | `make blocks` | 19 to 23 minutes a corner: power-up through the bias filter's bypass to the search's first count, 2.7 µs |
 | `make bist` | outside CI | about 35 s of Icarus for a whole self-test (1.19 ms simulated) |
 | `vco_bands` | CI, tt/ss/ff | 1,943 to 2,560 s a corner in the `.ci/run` of d45dd10, under the load above (12.6 to 17 minutes before on a quieter machine); the supply pushing adds about 1.3 minutes; at slow MOS, −40 °C every small-signal deck is retried with a shunt (41.4 minutes in `make crossings` in the clone at f13a8b0) |
