@@ -130,3 +130,16 @@ The out flicker falls from 0.72 to 0.44 ps at tt (the schedule) and rises from 0
 `rj_ps` moves from 2.586 to 2.532 ps at tt and from 2.846 to 2.908 ps at ss, against the
 row's 10 ps limit. At 10 kHz X6's own term is 97 % of out's flicker at tt and 99 % at ss, so
 the gate step is the check that matters: the budget now reads it within 6 %, on the high side.
+
+At ff (band 19, vi 0.5988 V, vp 0.6313 V; the core at 959.09 MHz, so the old schedule was
+0.095 % off) the same runs (`build/signoff/budget_dc_ff`, `build/signoff/gains_ff`) give:
+- `k_pb_mhz_per_v`: −553.2 before, −307.6 after, against −293.2 for the pb step;
+- X6's gate: −153.8 against the step's −146.5 MHz/V;
+- the mean at out: 1.96 MHz/mA from the steps, where the kicks' own mean reads −1.66 (with the
+  960 MHz schedule, +7.33);
+- `rj_ps` from 2.2486 to 2.2280, out flicker from 0.3079 to 0.1630 ps.
+
+At ff the mean at g is a small number (−2.0 MHz/mA) and its step does not settle (32.8 % in
+the budget's 80 ns levels, 251 % in the bench's 60 ns). g's flicker term is 0.015 ps, so
+that error does not reach `rj_ps`.
+
