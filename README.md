@@ -105,7 +105,7 @@ of that clone.
 | bandwidth | 1.5 to 5 MHz | 2.208 | 2.871 | 2.368 | `model`, the model's own closed-loop −3 dB (1 ns step) at the bands of 56.25, 60 and 62.5 MHz, the one nearest a limit |
 | phase_margin | ≥ 50° | 60.96 | 55.44 | 58.62 | `model`, the sampled linear equations, the least of the three bands |
 | lock_time | ≤ 20 µs | 13.624 | 14.140 | 14.353 | `model`, chip model from reset, worst of three references |
-| random_jitter | ≤ 10 ps | 2.586 | 2.846 | 2.249 | `model`, the budget (`budget/`) at the 60 MHz band, an estimate: the extracted core's kicks and `.noise`, the pumps' `.noise`, the model's sampled loop (`docs/model.md`, `docs/plots/phase-noise.png`); the budget of f50f7e4 alone on those runs' loops reads 2.532 (tt) and 2.908 (ss), `docs/notes/056-budget-flicker-and-pb-gain.md` |
+| random_jitter | ≤ 10 ps | 2.586 | 2.846 | 2.249 | `model`, the budget (`budget/`) at the 60 MHz band, an estimate: the extracted core's kicks and `.noise`, the pumps' `.noise`, the model's sampled loop (`docs/model.md`, `docs/plots/phase-noise.png`); the budget of f50f7e4 alone on those runs' loops reads 2.532, 2.908 and 2.228 (tt, ss, ff), `docs/notes/056-budget-flicker-and-pb-gain.md` |
 | logic_bench | 0 failures | 0 | | | `logic`, 28 cases around the model (tt case table) |
 | logic_reset | 0 unknown bits | 0 | | | `logic`, Icarus reset test |
 | logic_routed | 0 violations | 0 | | | `flow` (stock OpenROAD flow, routed: DRC and antenna) |
