@@ -4,6 +4,8 @@ The oscillator's sources (device noise at the filter nodes, white and flicker, a
 through its impulse sensitivity, high-passed by the loop; the pumps' noise and the filter's
 (R_P and vref) low-passed to the output; each source's L(f) and its jitter over 10 kHz to
 30 MHz, and their sum. Sources are taken as uncorrelated, and so are the four filter nodes.
+The impulse sensitivity's harmonics come from charge kicks; its mean at each node, which
+alone turns a constant slow current into frequency, from DC current steps into the node.
 """
 
 import math
@@ -14,7 +16,7 @@ import numpy
 
 from benches import spicerun
 from budget import isf, oscillator_noise, shaping, simulate
-from ferband_meas import logparse, sampled_loop
+from ferband_meas import edges, logparse, sampled_loop
 from ferband_meas.checks import MeasureError, number
 
 N_DIV = 16
@@ -103,8 +105,48 @@ def gated_density(on, off, duty):
     return duty * white + duty ** 2 * numpy.maximum(net - white, 0.0)
 
 
+def window_frequency(run, start, end):
+    """The frequency of v(outp) - v(outn) between start and end of a run (rising crossings)."""
+    t = run.data["time"]
+    inside = (t >= start) & (t <= end)
+    return edges.frequency(t[inside], run.data["v(outp)"][inside] - run.data["v(outn)"][inside], 0.0, "rise")
+
+
+def core_frequency(reference):
+    """The running core's frequency over simulate.PERIOD_WINDOW of the baseband runs' reference (no steps)."""
+    return window_frequency(reference, *simulate.PERIOD_WINDOW)
+
+
+def baseband_means(stepped, reference):
+    """The ISF's mean at outp and gp (rad/s per A into the node: 2 pi df/dI) from the DC steps, and the
+    worst settling (the change between the last two reads, a share of the step's change).
+
+    In each level the change is the stepped run's frequency less the reference's over the
+    same window, which cancels the core's drift after its start; the gain is the change
+    between + and - over twice the current, so the curvature cancels.
+    """
+    levels = simulate.baseband_levels()
+    if len(stepped.spans) != len(levels) or stepped.spans != reference.spans:
+        raise MeasureError("the baseband runs' levels do not match")
+    read = simulate.BASEBAND_READ
+    change, before = {}, {}
+    for (start, end), level in zip(stepped.spans, levels):
+        change[level] = window_frequency(stepped, end - read, end) - window_frequency(reference, end - read, end)
+        before[level] = (window_frequency(stepped, end - 2 * read, end - read)
+                         - window_frequency(reference, end - 2 * read, end - read))
+    means, settle = {}, 0.0
+    for node, _ in simulate.BASEBAND_NODES:
+        step = change[(node, +1)] - change[(node, -1)]
+        if step == 0:
+            raise MeasureError(f"no frequency change from the current into {node}")
+        means[node] = 2 * math.pi * step / (2 * simulate.BASEBAND_CURRENT)
+        moved = max(abs(change[(node, sign)] - before[(node, sign)]) for sign in (+1, -1))
+        settle = max(settle, moved / abs(step))
+    return means, settle
+
+
 def isf_from_kicks(reference, kicked):
-    """NodeIsf of out and g, and the kick fit, from the two kick runs."""
+    """NodeIsf of out and g, the kick fit and the largest gap in a family's phases (times its count), from the two kick runs."""
     times = numpy.concatenate([kicked.kicks[family] for family, _ in simulate.FAMILIES])
     period = kicked.period_guess_s
     signal = {}
@@ -113,23 +155,25 @@ def isf_from_kicks(reference, kicked):
     fit = isf.kick_shifts(signal["reference"], signal["kicked"], times, simulate.SETTLE_CYCLES * period, period,
                           from_s=0.5 * simulate.KICK_WARM_UP)
     gamma = isf.phase_per_coulomb(fit.shifts_s, fit.period_s, simulate.KICK_CHARGE)
-    families, start = {}, 0
+    families, start, gaps = {}, 0, []
     for family, count in simulate.FAMILIES:
         families[family] = (fit.phases_rad[start:start + count], gamma[start:start + count])
+        gaps.append(isf.phase_gap(families[family][0], count, family))
         start += count
     out = isf.node_isf(*families["out_diff"], *families["out_single"])
     g = isf.node_isf(*families["g_diff"], *families["g_single"])
-    return out, g, fit
+    return out, g, fit, max(gaps)
 
 
 def oscillator_rates(out, g, phases, noise, frequency):
-    """Open-loop S_phi(f) of the oscillator's sources: each filter node with its own ISF."""
+    """Open-loop S_phi(f) of the oscillator's sources: each filter node with its own ISF, and the
+    flicker of each device with a channel end on the node as a source of its own."""
     rates = {}
     for name, node_isf, p, n in (("out", out, "outp", "outn"), ("g", g, "gp", "gn")):
         white, flicker = 0.0, 0.0
         for node, gamma in ((p, node_isf.p(phases)), (n, node_isf.n(phases))):
             w, f = oscillator_noise.node_rates(gamma, noise.sweep_hz, noise.density[node], simulate.WHITE_HZ,
-                                               simulate.FLICKER_FROM_HZ, frequency)
+                                               simulate.FLICKER_FROM_HZ, frequency, list(noise.devices[node].values()))
             white, flicker = white + w, flicker + f
         rates[f"osc_{name}_white"] = oscillator_noise.phase_density(numpy.full(frequency.size, white), frequency)
         rates[f"osc_{name}_flicker"] = oscillator_noise.phase_density(flicker, frequency)
@@ -160,6 +204,9 @@ class Runs:
     pb_sweep: object         # pb's noise: sweep (Hz) and density (V^2/Hz)
     pb_density: object
     pumps: object            # simulate.pump_noise
+    stepped: object          # simulate.baseband_run with and without the DC current steps
+    steady: object
+    f_core: float            # the core's own frequency (Hz), which times the kicks
     phases: object           # the bias points along the cycle and their .noise
     noise: object
     run_s: float
@@ -171,16 +218,21 @@ def simulations(env, reference_hz, band, vi, vref, code_i, code_p):
     f0_hz = N_DIV * reference_hz
     log(f"at {reference_hz / 1e6:g} MHz: band {band}, vi {vi:.4f} V, codes {code_i}/{code_p}, "
         f"f0 {f0_hz / 1e6:.1f} MHz")
-    # the two kick transients, pb's noise and the pumps' noise do not wait on each other: side by side
-    unkicked, kicked, (pb_sweep, pb_density, _), pumps = spicerun.concurrently(
-        (simulate.kick_run, env, band, vi, vref, f0_hz, False),
-        (simulate.kick_run, env, band, vi, vref, f0_hz, True),
+    # pb's and the pumps' noise and the baseband pair (the ISF's mean, and the core's own period
+    # for the kicks' schedule) side by side; then the two kick transients side by side
+    (pb_sweep, pb_density, _), pumps, stepped, steady = spicerun.concurrently(
         (simulate.pb_noise, env, band, vi, vref),
-        (simulate.pump_noise, env, code_i, code_p, vi, vref))
+        (simulate.pump_noise, env, code_i, code_p, vi, vref),
+        (simulate.baseband_run, env, band, vi, vref, True),
+        (simulate.baseband_run, env, band, vi, vref, False))
+    f_core = core_frequency(steady)
+    unkicked, kicked = spicerun.concurrently(
+        (simulate.kick_run, env, band, vi, vref, f_core, False),
+        (simulate.kick_run, env, band, vi, vref, f_core, True))
     phases, values = simulate.bias_points(unkicked)
     noise = simulate.bias_noise(env, band, vi, vref, phases, values)
     return Runs(reference_hz, band, vi, vref, code_i, code_p, unkicked, kicked, pb_sweep, pb_density, pumps,
-                phases, noise, time.monotonic() - started)
+                stepped, steady, f_core, phases, noise, time.monotonic() - started)
 
 
 def run(env, lock, runs=None):
@@ -194,10 +246,15 @@ def run(env, lock, runs=None):
                            f"vi {runs.vi:.5f} V, vref {runs.vref:.5f} V, codes {runs.code_i}/{runs.code_p}, not "
                            f"at the loop's {lock.reference_hz / 1e6:g} MHz, band {lock.band}, vi {lock.vi:.5f} V, "
                            f"vref {lock.vref:.5f} V, codes {lock.code_i}/{lock.code_p}")
-    reference, kicked, pumps = runs.unkicked, runs.kicked, runs.pumps
-    pb_sweep, pb_density, phases, noise = runs.pb_sweep, runs.pb_density, runs.phases, runs.noise
+    reference, kicked, pumps, stepped, steady = runs.unkicked, runs.kicked, runs.pumps, runs.stepped, runs.steady
+    pb_sweep, pb_density, phases, noise, f_core = runs.pb_sweep, runs.pb_density, runs.phases, runs.noise, runs.f_core
     run_s = runs.run_s
-    out, g, fit = isf_from_kicks(reference, kicked)
+    means, settle = baseband_means(stepped, steady)
+    log(f"the core at {f_core / 1e6:.3f} MHz; the ISF's mean {means['outp'] * 1e-15:.4g} rad/fC at out, "
+        f"{means['gp'] * 1e-15:.4g} at g, from DC steps (settled within {settle * 100:.1f} %)")
+    out_kicks, g_kicks, fit, gap = isf_from_kicks(reference, kicked)
+    # the kicks give the harmonics, the DC steps the mean
+    out, g = isf.with_mean(out_kicks, means["outp"]), isf.with_mean(g_kicks, means["gp"])
 
     frequency = shaping.offsets_hz()
     open_loop = oscillator_rates(out, g, phases, noise, frequency)
@@ -228,11 +285,16 @@ def run(env, lock, runs=None):
         "isf_g_over_out": ratio, "isf_angle_deg": angle,
         "isf_mean_out_rad_per_fc": out.common.mean() * 1e-15,
         "isf_mean_g_rad_per_fc": g.common.mean() * 1e-15,
+        "isf_kick_mean_out_rad_per_fc": out_kicks.common.mean() * 1e-15,
+        "isf_kick_mean_g_rad_per_fc": g_kicks.common.mean() * 1e-15,
+        "baseband_settle_pct": settle * 100,
         "kick_fit_rms_fs": fit.rms_s * 1e15, "kick_period_ps": fit.period_s * 1e12,
+        "kick_f_core_mhz": f_core / 1e6, "kick_phase_gap": gap,
         "k_pb_mhz_per_v": gain_pb / (2 * math.pi) / 1e6,
         "l_osc_open_1m_dbc": float(shaping.dbc(numpy.interp(1e6, frequency, oscillator_open))),
         "duty": lock.duty,
         "kick_points": reference.points + kicked.points,
+        "baseband_points": stepped.points + steady.points,
     }
     return Budget(frequency, ssb, jitter, rj, figures, run_s)
 
