@@ -147,3 +147,31 @@ def charge_slope(offsets, charges, span=200e-12):
     if slope <= 0:
         raise MeasureError(f"the charge falls with the offset ({slope:.4g} A): swapped edge or sign")
     return float(slope), float(intercept)
+
+
+def static_offset(offsets, charges, at_zero, span=200e-12):
+    """(q0 C, g A, offset s): a pump's charge at zero offset, its small-signal gain, and the offset
+    at which its events carry no charge, -q0 / g.
+
+    offsets: each event's offset at the detector (s, positive with the reference leading),
+    charges: its charge (C, positive into the filter), at_zero: True for the events given at
+    zero offset at the sources. g is charge_slope's over |offset| <= span; q0 is the mean of
+    the zero events' charges, each carried to zero offset at the detector along g (their
+    offsets there are a few ps at most). At least one zero event, within span / 10 of zero,
+    is needed.
+    """
+    offsets = vector("offsets", offsets, minimum=3)
+    charges = vector("charges", charges, minimum=3)
+    same_length(offsets=offsets, charges=charges)
+    at_zero = numpy.asarray(at_zero, dtype=bool)
+    if at_zero.shape != offsets.shape:
+        raise MeasureError(f"at_zero has {at_zero.size} entries for {offsets.size} events")
+    if not at_zero.any():
+        raise MeasureError("no event at zero offset")
+    span = number("span", span, positive=True)
+    if numpy.any(numpy.abs(offsets[at_zero]) > 0.1 * span):
+        raise MeasureError(f"a zero-offset event lies {numpy.abs(offsets[at_zero]).max() * 1e12:.1f} ps "
+                           "from zero at the detector")
+    gain, _ = charge_slope(offsets, charges, span)
+    q0 = float(numpy.mean(charges[at_zero] - gain * offsets[at_zero]))
+    return q0, gain, -q0 / gain

@@ -151,3 +151,47 @@ def test_charge_slope_fails():
         pumpfit.charge_slope([-1e-10, 0.0, 1e-10], [1e-14, 0.0, -1e-14])        # falls: swapped sign
     with pytest.raises(MeasureError):
         pumpfit.charge_slope([-1e-10, 0.0, 1e-10], [1e-14, 0.0])
+
+
+# events as the pump bench's zero-offset runs give them: two at zero, then +-50, +-100, +-200 ps
+STATIC_OFFSETS = numpy.array([0.4e-12, 50.3e-12, -49.6e-12, 100.4e-12, -99.5e-12, 200.2e-12, -199.7e-12, 0.5e-12])
+STATIC_ZERO = [True, False, False, False, False, False, False, True]
+
+
+def test_static_offset_known_answer():
+    # 18.4 uA and -1.37 fC at zero offset at the detector: the events carry none at +74.46 ps
+    charges = 18.4e-6 * STATIC_OFFSETS - 1.37e-15
+    q0, gain, offset = pumpfit.static_offset(STATIC_OFFSETS, charges, STATIC_ZERO)
+    assert q0 == pytest.approx(-1.37e-15, rel=1e-6)
+    assert gain == pytest.approx(18.4e-6, rel=1e-6)
+    assert offset == pytest.approx(1.37e-15 / 18.4e-6, rel=1e-6)
+    assert offset == pytest.approx(74.457e-12, abs=0.01e-12)
+
+
+def test_static_offset_catches_a_factor_of_two_and_a_swapped_sign():
+    charges = 18.4e-6 * STATIC_OFFSETS - 1.37e-15
+    # offsets read at twice their size: half the gain, twice the static offset
+    _, gain, offset = pumpfit.static_offset(STATIC_OFFSETS / 2, charges, STATIC_ZERO)
+    assert gain == pytest.approx(36.8e-6, rel=1e-6)
+    assert offset == pytest.approx(37.23e-12, abs=0.01e-12)
+    # a net source charge at zero offset settles the loop with fb leading
+    _, _, offset = pumpfit.static_offset(STATIC_OFFSETS, 18.4e-6 * STATIC_OFFSETS + 1.37e-15, STATIC_ZERO)
+    assert offset == pytest.approx(-74.457e-12, abs=0.01e-12)
+    # the charge negated (an ammeter the wrong way round) falls with the offset
+    with pytest.raises(MeasureError, match="swapped"):
+        pumpfit.static_offset(STATIC_OFFSETS, -charges, STATIC_ZERO)
+
+
+def test_static_offset_fails_on_garbled_input():
+    charges = 18.4e-6 * STATIC_OFFSETS - 1.37e-15
+    with pytest.raises(MeasureError):
+        pumpfit.static_offset(STATIC_OFFSETS, numpy.where(STATIC_ZERO, math.nan, charges), STATIC_ZERO)
+    with pytest.raises(MeasureError):
+        pumpfit.static_offset(STATIC_OFFSETS, charges[:-1], STATIC_ZERO)
+    with pytest.raises(MeasureError, match="no event at zero"):
+        pumpfit.static_offset(STATIC_OFFSETS, charges, [False] * len(STATIC_ZERO))
+    with pytest.raises(MeasureError, match="at_zero"):
+        pumpfit.static_offset(STATIC_OFFSETS, charges, STATIC_ZERO[:-1])
+    # a zero event that is not at zero at the detector (edges swapped between events)
+    with pytest.raises(MeasureError, match="from zero"):
+        pumpfit.static_offset(STATIC_OFFSETS, charges, [False, True, False, False, False, False, False, True])

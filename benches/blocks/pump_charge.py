@@ -67,7 +67,7 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from benches import oscillator, pll, spicerun  # noqa: E402
-from ferband_meas import MeasureError, edges, events, fits, pumpfit  # noqa: E402
+from ferband_meas import MeasureError, edges, events, fits, pumpfit, pumptable  # noqa: E402
 
 F_REF = pll.F_REF
 T_REF = 1.0 / F_REF
@@ -93,7 +93,12 @@ VP_SPAN = [-0.45, -0.3, -0.2, -0.1, -0.05, 0.0, 0.05, 0.1, 0.2, 0.3, 0.45]
 MATCH_VP = [-0.2, -0.1, 0.0, 0.1, 0.2]
 MATCH_VI = [0.3, 0.4, 0.5, 0.6, 0.7]
 MATCH_CODES = list(range(1, 16))
-ZERO_EVENTS = [0.0, 0.0]     # zero-offset events at the table's codes: the reset overlap's charge
+# Zero-offset runs at the table's smallest codes, one a level: two events at zero and the
+# small offsets about them for the gains, one every reference cycle as in lock (filter only),
+# at a 10 ps largest step (at 20 ps the run at ss, vi 0.4 VDD stops on "timestep too small"
+# at the third event's feedback edge, with or without the shunt)
+ZERO_OFFSETS = [0.0, 50e-12, -50e-12, 100e-12, -100e-12, 200e-12, -200e-12, 0.0]
+ZERO_STEP = 10e-12
 # Sweep with the oscillator on vp and vi: offsets (either sign, and zero) one event every
 # reference cycle, as in the loop
 SWEEP_OFFSETS = [20e-12, 50e-12, 100e-12, 200e-12, 500e-12, 1e-9, 2e-9]
@@ -228,8 +233,20 @@ def schedule(offsets, first_after_enable, spacing=SPACING, hold_cycles=HOLD_CYCL
     return Schedule(ref_edges, fb_edges, anchors, enable_time, stop)
 
 
-def event_deck(env, code_integral, code_proportional, plan, vi, band=None):
+def event_deck(env, code_integral, code_proportional, plan, vi, band=None, vp_hold=None, shunt=False):
+    """The event deck. vp_hold: the proportional pump's output held at this level (V) on 100 pF
+    through its ammeter, the filter's vp left at vref; None: the pump into the filter's vp.
+    shunt: 1 pS from every node to ground (1 pA a volt, 0.01 aC over an event's window).
+    The pump's off units' sources are held by off devices only, and at ss with vi at vlo
+    the run stops on "timestep too small" (vami#branch) within its third event without it."""
     vdd = env.vdd
+    if vp_hold is None:
+        proportional_output = "vamp vp_cp vp 0"
+    else:
+        # a source at the node stops ngspice 45 on "timestep too small" (vhp#branch) during the
+        # events; 100 pF started at the level holds it within 0.1 mV over the run
+        proportional_output = (f"vamp vp_cp vph 0\nchp vph 0 100p\n"
+                               f".ic v(vph)={vp_hold:.5f}")
     if plan.enable_time is None:
         enable = f"vcpen cp_en 0 {vdd}"
     else:
@@ -252,10 +269,11 @@ xpfd vdd 0 ref fb up upb dn dnb pfd
 xcpi vdd 0 up upb dn dnb vi_cp ibias_cpi ci0 ci1 ci2 ci3 cp_en cp
 vami vi_cp vi 0
 xcpp vdd 0 up upb dn dnb vp_cp ibias_cpp cpp0 cpp1 cpp2 cpp3 cp_en cp
-vamp vp_cp vp 0
+{proportional_output}
 {surroundings(env, band=band)}
 * start from the operating point: vi and C_I's inner plate held, the state latches cleared
 .ic v(vi)={vi:.5f} v(xlf.xci.1)={vi:.5f} v(xpfd.qu)=0 v(xpfd.qd)=0
+{".option rshunt=1e12" if shunt else ""}
 """
 
 
@@ -264,7 +282,7 @@ SAVES = "v(ref) v(fb) v(up) v(dn) v(vi) v(vp) v(vref) i(vami) i(vamp)"
 
 def event_response(env, name, code_integral, code_proportional, offsets, first_after_enable=True, vi=None,
                    band=None, spacing=SPACING, hold_cycles=HOLD_CYCLES, step=STEP, lead=LEAD, quiet=QUIET,
-                   tail_fit=TAIL_FIT, whole_from=None):
+                   tail_fit=TAIL_FIT, whole_from=None, vp_hold=None, shunt=False):
     """Run the events at the given signed offsets (s) and return one EventRecord each.
 
     With first_after_enable the pumps are disabled in the operating point and enabled as the
@@ -275,13 +293,14 @@ def event_response(env, name, code_integral, code_proportional, offsets, first_a
     lead: operating point to the first edge. quiet and tail_fit: the level windows and the
     tails' fit windows (whole oscillator cycles where the oscillator ripples on vp and vi).
     whole_from: for events at this offset or more (either sign), vp_whole and tau_own.
+    vp_hold, shunt: as event_deck.
     """
     offsets = list(offsets)
     if not offsets:
         raise MeasureError("no offsets")
     vi = 0.5 * env.vdd if vi is None else vi
     plan = schedule(offsets, first_after_enable, spacing, hold_cycles, lead)
-    body = event_deck(env, code_integral, code_proportional, plan, vi, band)
+    body = event_deck(env, code_integral, code_proportional, plan, vi, band, vp_hold, shunt)
     # a stop on the step's grid ends in "timestep too small" at the stop (ngspice 45, this deck)
     stop = (math.floor(plan.stop / step) + 0.5) * step
     started = time.monotonic()
@@ -502,6 +521,59 @@ def print_match(match):
         log(f"{pump}: worst up/down match {worst_all:.2f} % at code {where_all[0]}, {where_all[1]:.3f} V")
 
 
+def smallest_codes():
+    """The chip table's smallest integral and proportional codes (benches/pfd_cp.sp runs the same)."""
+    if not pll.PUMP_TABLE.is_file():
+        raise MeasureError(f"missing {pll.PUMP_TABLE} (make pump-table)")
+    integral, proportional = pumptable.read(pll.PUMP_TABLE.read_text())
+    return min(integral), min(proportional)
+
+
+def zero_offset_levels(env, code_integral, code_proportional):
+    """Each pump's charge at zero offset over its output's range, at the given codes (filter only).
+
+    One run a level: vi at MATCH_VI shares of VDD (vlo..vhi) on C_I, held there by .ic; the
+    proportional pump's output held at vref + MATCH_VP on 100 pF (event_deck's vp_hold), 1 pS
+    from every node to ground (event_deck's shunt).
+    Events at ZERO_OFFSETS; pumpfit.static_offset gives each pump's charge at zero offset and
+    its gain over +-200 ps, and the integral pump's static offset -q_I(0)/g_I. Prints them a
+    level (the level in mV in the name) and the static offset's worst over the levels, sign
+    kept; returns {vi: (q_I(0), g_I, static offset)} and {vp: (q_P(0), g_P)} in SI units.
+    """
+    vdd = env.vdd
+    vref = 0.5 * vdd
+    integral, proportional = {}, {}
+    print(f"zero_code_integral = {code_integral}")
+    print(f"zero_code_proportional = {code_proportional}")
+    for position, (share, delta) in enumerate(zip(MATCH_VI, MATCH_VP)):
+        vi, vp = share * vdd, vref + delta
+        records = event_response(env, f"pc_zero_l{position}", code_integral, code_proportional, ZERO_OFFSETS,
+                                 first_after_enable=False, vi=vi, spacing=1, step=ZERO_STEP, vp_hold=vp,
+                                 shunt=True)
+        offsets = [record.offset_at_pfd for record in records]
+        at_zero = [record.offset == 0 for record in records]
+        qi0, gi, offset = pumpfit.static_offset(offsets, [record.qi for record in records], at_zero)
+        qp0, gp, _ = pumpfit.static_offset(offsets, [record.qp for record in records], at_zero)
+        integral[vi], proportional[vp] = (qi0, gi, offset), (qp0, gp)
+        vi_tag, vp_tag = f"v{round(vi * 1e3):04d}", f"v{round(vp * 1e3):04d}"
+        print(f"zero_qi_fc_{vi_tag} = {qi0 * 1e15:.4f}")
+        print(f"zero_gi_ua_{vi_tag} = {gi * 1e6:.4f}")
+        print(f"static_offset_ps_{vi_tag} = {offset * 1e12:.2f}")
+        print(f"zero_qp_fc_{vp_tag} = {qp0 * 1e15:.4f}")
+        print(f"zero_gp_ua_{vp_tag} = {gp * 1e6:.4f}")
+        log(f"zero offset, codes {code_integral}/{code_proportional}: vi {vi:.3f} V q_I(0) {qi0 * 1e15:.3f} fC, "
+            f"g_I {gi * 1e6:.2f} uA, static offset {offset * 1e12:.1f} ps; vp {vp:.3f} V q_P(0) "
+            f"{qp0 * 1e15:.3f} fC, g_P {gp * 1e6:.2f} uA")
+    worst_vi = max(integral, key=lambda level: abs(integral[level][2]))
+    print(f"static_offset_ps_worst = {integral[worst_vi][2] * 1e12:.2f}")
+    print(f"static_offset_worst_vi_v = {worst_vi:.4f}")
+    # the middle level (vmid, vp at vref), under the names the bench printed before
+    print(f"zero_qi_fc = {integral[MATCH_VI[2] * vdd][0] * 1e15:.4f}")
+    print(f"zero_qp_fc = {proportional[vref + MATCH_VP[2]][0] * 1e15:.4f}")
+    sys.stdout.flush()
+    return integral, proportional
+
+
 def sweep_offsets():
     """Signed offsets: zero, then ref leading and fb leading at each offset in turn."""
     result = [0.0]
@@ -615,6 +687,7 @@ def main():
     log(f"corner {env.corner}, vdd {env.vdd} V, step {STEP * 1e12:.0f} ps")
     dc = dc_currents(env)
     print_match(dc_match(env))
+    zero_offset_levels(env, *smallest_codes())
 
     band, vi, ki, _ = pll.find_presets(env)
     levels, curve = vp_curve(env, band, vi)
@@ -635,10 +708,6 @@ def main():
     codes = pll.pump_codes(band)               # the chip's table entry for the band
     print(f"first_code_integral = {codes[0]}")
     print(f"first_code_proportional = {codes[1]}")
-    # zero-offset events at those codes (filter only): the reset overlap's charge
-    zero = event_response(env, "pc_zero", codes[0], codes[1], ZERO_EVENTS, first_after_enable=False)
-    print(f"zero_qp_fc = {numpy.mean([record.qp for record in zero]) * 1e15:.4f}")
-    print(f"zero_qi_fc = {numpy.mean([record.qi for record in zero]) * 1e15:.4f}")
     records = event_response(env, "pc_first", codes[0], codes[1], FIRST_OFFSETS,
                              first_after_enable=True, vi=vi, band=band, spacing=3)
     first, later = records[0], records[-1]
