@@ -44,16 +44,31 @@
 # 0.3 .. 0.7 VDD (vlo..vhi), at every code 1 to 15; their match, 100 (up - down) / mean, as
 # the worst over levels at each code (cpp_match_pct_cNN, cpi_match_pct_cNN) and over codes
 # and levels (cpp_match_pct, cpi_match_pct); the currents themselves at the sweep's codes.
-# zero_qp_fc and zero_qi_fc: the charge of a zero-offset event at the table's codes (filter
-# only), which the detector's reset overlap leaves in each node.
+#
+# Charge at zero offset against the output's level (zero_offset_levels), at the chip table's
+# smallest codes (integral and proportional; benches/pfd_cp.sp runs the same pair): five
+# filter-only runs, one a level, the integral pump's vi on C_I started by .ic at 0.3 .. 0.7
+# VDD (vlo..vhi) and the proportional pump's output held on 100 pF at vref - 0.2 .. vref +
+# 0.2 V. Each run gives an event every reference cycle at 0, +-50, +-100, +-200 ps and 0
+# again (10 ps largest step, 1 pS from every node to ground). Per pump and level
+# (pumpfit.static_offset): the charge at zero offset, the two zero events' mean carried to
+# zero offset at the detector (zero_qi_fc_vNNNN, zero_qp_fc_vNNNN, the level in mV), the gain
+# over +-200 ps (zero_gi_ua_vNNNN, zero_gp_ua_vNNNN), and for the integral pump the offset at
+# which its events carry no charge, -q_I(0)/g_I (static_offset_ps_vNNNN, positive with the
+# reference leading), with its worst over the levels, sign kept (static_offset_ps_worst, at
+# static_offset_worst_vi_v). zero_qi_fc and zero_qp_fc: the middle level's (vmid, vref).
 #
 # Cost a corner (working tree of 2026-12-24 on 3cd2c5b, tt and ff side by side with other
 # runs on the machine, 20 ps largest step): about 15 s of operating points for the currents
 # and the match; the loop's 7 preset oscillator runs and the f(vp) run (about 150 s); 5 sweep
 # transients of 18,300 to 19,100 points with the oscillator on (149 to 192 s each, 834 to
-# 856 s in all); the zero-offset run (10 s); the first-event run, 17,375 to 18,120 points
-# (152 to 170 s). In all 1,185 s at tt and 1,232 s at ff, about 20 core-minutes a corner,
-# over the 5 aimed at: the sweep's 15 events a code carry the oscillator.
+# 856 s in all); the first-event run, 17,375 to 18,120 points (152 to 170 s). In all 1,185
+# s at tt and 1,232 s at ff, about 20 core-minutes a corner, over the 5 aimed at: the
+# sweep's 15 events a code carry the oscillator. The zero-offset levels add five runs of
+# 16,307 points, 43 to 47 s each at tt, ss and ff (about 225 s a corner; the three corners
+# side by side, build/signoff/pump_tt_ss_ff on cf344b2), where the one zero-offset run they
+# replace took 10 s. On that loaded machine the sweep's transients took 200 to 436 s each
+# and the whole bench over 30 minutes a corner.
 
 import math
 import sys
