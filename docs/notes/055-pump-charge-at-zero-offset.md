@@ -31,6 +31,9 @@ The proportional pump at vref − 0.2 .. vref + 0.2 V: tt −0.288 to −4.294 f
 −9.937 fC, ff 0.001 to −2.396 fC, falling with vp at each corner. DC match (same run):
 cpi_match_pct 2.142 / −2.959 / 2.394 and cpp_match_pct 0.908 / −5.629 / 1.310 (tt/ss/ff).
 
+These figures are at 3/4, the smallest codes before the table below was regenerated. The
+bench now runs 3/5, and the integral code is the same.
+
 Every corner misses 25 ps, at both ends of vi. The charge falls by 5.0 to 8.0 fC per volt
 of vi at every corner, and its gain hardly moves with vi. At ss the figures read the
 loop's: interpolated to vi 0.647 V the charge is −1.32 fC (the loop bench's fit −1.37 fC)
@@ -38,6 +41,37 @@ and to 0.565 V −0.68 fC (the model bench's fit at band 3, −0.78 fC). `pfd_cp
 .ci/run of 38bf89f (build/signoff/ferband, /work/ci28 clone) reads the same curve at ss,
 −44.3 / 29.2 / 136.9 ps at 0.3 / 0.5 / 0.7 VDD, against −33.0 / 35.4 / 143.7 ps here. Its
 static_phase_error row (136.87 of 150 ps at ss) has the same cause.
+
+## The pump table on the drawn core
+
+`python3 benches/pump_table.py --bands build/signoff/bands_38bf89f --pumps
+build/signoff/pump_table_in --netlists "schematic blocks, extracted oscillator core"` on
+7b599de. The bands are the vco_bands logs of the .ci/run of 38bf89f (build/signoff/ferband,
+extracted core; cells unchanged since), copied into the clone. The pumps' ss log is the run
+above, whose sweep ran to its end. The tt and ff logs are the bench's own `sweep` at the band
+and preset vi that run found (tt band 11, vi 0.5882 V; ff band 19, 0.6153 V), its five codes
+side by side (build/signoff/pump_sweep_tt_ff, driven from build/scratch of the clone, code of
+2a4fa0d). The table changes. Predicted −3 dB and phase margin at each corner's bands that
+can lock:
+
+| entry | before I/P | after I/P | after |
+|---|---|---|---|
+| 0 (0–3) | 3/4 | 3/5 | ss b0–3 3.32–3.70 MHz, 54.7–54.9° (SHORT) |
+| 1 (4–7) | 3/5 | 3/6 | tt b5–7 2.82–3.02 MHz, 56.1–56.4°; ss b4–7 3.30–3.65 MHz, 56.7–57.1° |
+| 2 (8–11) | 3/6 | 3/8 | tt b8–11 3.03–3.36 MHz, 60.3–60.6°; ss b8–11 3.59–3.99 MHz, 59.1–59.9° |
+| 3 (12–15) | 3/7 | 4/9 | tt b12–15 3.11–3.36 MHz, 58.6–58.9°; ss b12 3.94 MHz, 57.8°; ff b13–15 3.24–3.41 MHz, 56.2–56.6° |
+| 4 (16–19) | 4/9 | 3/13 | tt b16–19 3.55–3.96 MHz, 63.4–64.5°; ff b16–19 3.56–3.91 MHz, 62.6–63.2° |
+| 5 (20–23) | 5/10 | 4/15 | ff b20–23 3.69–4.00 MHz, 62.0–62.3° |
+| 6 (24–27) | 6/11 | 7/15 | ff b24–27 3.63–3.92 MHz, 56.8–57.0° |
+| 7 (28–31) | 5/13 | 8/15 | ff b28 3.64 MHz, 55.3° |
+
+Entry 0 still has no pair with 55° in the window (3/5, 54.7°, SHORT). Entries 5 to 7 sit
+at the top proportional code. The smallest codes are now 3/5, so `benches/pfd_cp.sp` runs
+3/5: `signoff sim signoff/ferband.toml pfd_cp --corner tt,ss,ff --samples 0 --out
+build/signoff/pfd_cp_table35` gives static_phase_error 84.88 / 137.29 / 55.47 ps (tt/ss/ff;
+3/4 in the .ci/run of 38bf89f: 84.54 / 136.87 / 55.26 ps). The mismatch samples were not
+run. `make logic-bench` passes its 28 cases, and `python3 -m pytest -q tests` passes 648
+tests. The loop and model benches have not run at the new codes.
 
 ## Cause
 
