@@ -381,7 +381,7 @@ block decks at the crossings of process, supply, temperature and passives outsid
 locked corners (notes 026 and 028). `make loop-locked` runs the loop bench and
 then its locked run at 5 ps (about an hour a corner), and `make loop-behavioural` the
 fallback settling run. `make plots` draws the tuning curves and the lock transient from the
-last whole sign-off run. `make layout` draws the oscillator core (Magic), writes its GDS and the extracted netlist that every bench simulates; `make core CORNER=cold_wcs` runs the drawn core's two rows at one corner of `signoff/vco.toml`; `make start CORNER=hot_bcs` runs its start-up bench `vco_start` (every band's loop gain, the bands that can lock, their swing, the divider at the end bands) at one corner; `make layout-report` runs the layout report's shift at three bands and three corners and redraws `docs/plots/layout.png`. `make model CORNER=...` runs the model bench (its block runs, the model, and the random-jitter budget, which writes the phase noise by source); `make budget CORNER=...` reruns the budget alone on the loop of that corner's last model run; `python3 docs/plots/plot_phase_noise.py` draws `docs/plots/phase-noise.png` from it. `make datasheet RUN=build/signoff/ferband VCO_RUN=build/signoff/vco` redraws the plots from a whole sign-off run and writes `docs/datasheet.md` (generated, committed; `docs/datasheet.py`). `make flow` takes the logic through the stock OpenROAD flow (`flow/`, about 6 minutes on two threads) and times the routed design at its slow and fast corners; the bench `flow` reads its reports. The sign-off tool is `signoff` (`signoff run signoff/ferband.toml`, `signoff run signoff/vco.toml`); only its last line SIGNOFF PASS is signed off.
+last whole sign-off run. `make layout` draws the oscillator core (Magic), writes its GDS and the extracted netlist that every bench simulates; `make core CORNER=cold_wcs` runs the drawn core's two rows at one corner of `signoff/vco.toml`; `make start CORNER=hot_bcs` runs its start-up bench `vco_start` (every band's loop gain, the bands that can lock, their swing, the divider at the end bands) at one corner; `make layout-report` runs the layout report's shift at three bands and three corners and redraws `docs/plots/layout.png`. `make model CORNER=...` runs the model bench (its block runs, the model, and the random-jitter budget, which writes the phase noise by source); `make budget CORNER=...` reruns the budget alone on the loop of that corner's last model run; `python3 docs/plots/plot_phase_noise.py` draws `docs/plots/phase-noise.png` from it. `make datasheet RUN=build/signoff/ferband VCO_RUN=build/signoff/vco` redraws the plots from a whole sign-off run and writes `docs/datasheet.md` (generated, committed; `docs/datasheet.py`). `make flow` takes the logic through the stock OpenROAD flow (`flow/`, about 6 minutes on two threads) and times the routed design at its slow and fast corners; the bench `flow` reads its reports. `make bias-check` runs the bias cell's block bench at tt and checks its two pump references within 5 % of 3.75 and 12.5 uA (`benches/blocks/bias_check.py`); the pump-mirror fault is caught by it in CI and by `phase_margin` at release. `make bench-times RUN=... VCO_RUN=... TITLE=...` writes each bench's wall time in a whole sign-off run to `docs/bench-times.md` (generated, committed; `docs/bench_times.py`). `.ci/run` builds and tests as above, then signs off both configurations: `signoff/vco.toml` starts when `signoff/ferband.toml` has printed its spec line, beside its faults stage. The sign-off tool is `signoff` (`signoff run signoff/ferband.toml`, `signoff run signoff/vco.toml`); only its last line SIGNOFF PASS is signed off.
 
 ## Tools
 

@@ -21,3 +21,41 @@ and the faults stage from 2,651 to 1,990-2,044 s, every figure unchanged. KLU, w
 note 047 named as a saving, is already ngspice 45's default here. Still open: the model
 bench shorter still or started sooner, the loop bench's settling run, and `pfd_cp`'s
 transients per sample; none of the rows' figures may move.
+
+**Fix, second part (commits 9ee5381 to the one that names this paragraph).** Work cut where
+it did not change a figure, or changed one only inside what the measurement itself resolves:
+- `pfd_cp` reads its net charge over 2 cycles after its 2 settling ones, not 4: the phase
+  errors agree with the 4-cycle run within 0.2 ps at tt, ss and ff (84.715 against 84.536,
+  136.977 against 136.873, 55.265 against 55.260 ps; working tree on 999226a, folders
+  build/signoff/pfd_x and pfd_y of the main checkout, against the `.ci/run` of 38bf89f). Its
+  73 ns transients take 121 s a run at tt against 183 s, and its 20 samples, which the
+  sign-off tool queues before the model bench, end about 15 minutes sooner.
+- The model bench's search runs one transient for each eight bands of a round, side by side,
+  and each kept band's curve in a run of its own, as the loop bench runs its band. In one run
+  a band read just after a change of band[4:3] stood up to 0.2 % below the same band read
+  from its own start (band 16 at tt: 896.64 against 898.61 MHz, and 899.71 in the loop
+  bench's own run of that band alone), and the curve of a band swept downwards after another
+  band read 0.1 to 0.3 % high (band 11 at tt: 965.83 against 963.22 MHz at vmid), which put
+  the 60 MHz lock vi at 0.5732 V where the transistor loop settles at 0.5911 V; from their
+  own starts the model reads 0.5850 V. The search at 62.5 MHz now keeps band 9 at tt (band 8
+  before; the search could keep either within two counts). These runs hold about 10 % fewer
+  points in the search and 5 % more in the curves.
+- The budget's runs (two kick transients, pb's and the pumps' `.noise`, the bias points)
+  need only the band, the lock vi and the codes, so they run beside the pumps' event runs;
+  the loop gains that shape them come after. The model bench at tt took 677 s against 1,300
+  in the `.ci/run` of 38bf89f (build/signoff/model_x of the main checkout, on 9ee5381's
+  sources, beside a loop bench and other runs).
+- The loop bench's first-cycle prediction runs beside its settling run, at the nominal 1 ns
+  step rather than the step the detector saw (943.9 ps at tt): it read 0.0693 against
+  0.0699. Running the model's blocks beside both free runs as well, with the pumps fitted at
+  the preset vi (1.9 mV from the trimmed one), was tried and not kept: q_I(0) read -0.16
+  against -0.07 fC, the model settled 3.3 cycles later, model_agreement rose from 7.07 to
+  10.80 % at tt and the settling run grew from 86 to 95 cycles (build/signoff/loop_x).
+- The pump-mirror fault is caught in CI by the bias cell's own check of its pump references
+  (`make bias-check`: bias_zout at tt, about 35 s, both references within 5 % of 3.75 and
+  12.5 uA; the fault reads 11.61 and 3.81 uA), and by `phase_margin` at release
+  (`release = true`), where the model bench reruns at every corner: that rerun was two
+  model benches end to end of the faults stage, the sign-off tool giving each of the three
+  faults two of the eight cores.
+- `.ci/run` starts `signoff/vco.toml` when `signoff/ferband.toml` prints its spec line, beside
+  the faults stage, whose copies leave cores idle.
