@@ -2,7 +2,6 @@
 # surroundings (bias block, buffer with the serializer clock input, divider):
 #   open_loop    the loop broken at the pair's gates: loop gain G at the zero-phase frequency
 #   filter_at    the half-circuit filter read port by port: C1, C2, Cp, R1_eff, R2_eff, gm
-#   varactor_cv  each varactor gate's small-signal C(v), for its capacitance over the swing
 # Both copy the netlist's vco_core under another name and add test elements inside it. They
 # rely on the core's own nets: the pair (gate gp, drain outn; gate gn, drain outp), found by
 # its wiring in the schematic or the extracted netlist, and the nodes outp, outn, gp, gn, cm.
@@ -305,76 +304,16 @@ print all > {listing.name}
     return "\n" + "\n".join(held) + "\n"
 
 
-def varactor_gates(subckt):
-    """The core's varactors by their wiring: {gate net: (drain-source net, [device lines])}.
-
-    A varactor is a kit NMOS whose drain and source are one net (the control vi or vp) and
-    whose gate is neither of the pair's; the schematic's one device a gate and the extracted
-    core's (m, or one a finger) are found alike.
-    """
-    found = {}
-    for line in subckt.splitlines()[1:]:
-        words = line.split()
-        if len(words) < 6 or not words[0].upper().startswith("X") or words[5] != "sg13_lv_nmos":
-            continue
-        if words[1] != words[3] or words[2] in PAIR_BY_GATE:
-            continue
-        gate, sd = words[2], words[1]
-        if gate in found and found[gate][0] != sd:
-            raise spicerun.SimulationError(f"varactor gate {gate} has devices on {found[gate][0]} and {sd}")
-        found.setdefault(gate, (sd, []))[1].append(line)
-    if not found:
-        raise spicerun.SimulationError("vco_core: no varactor (an NMOS with drain and source on one net)")
-    return found
-
-
-def varactor_cv(env, name, gates, controls, bias, frequency):
-    """{gate: [C at each bias]} (F): each gate's devices alone, gate to everything, at frequency.
-
-    gates is varactor_gates' answer, controls the DC volts of each drain-source net (vi, vp),
-    bias the gate's volts over its drain and source. The devices' bulk is at ground, as in
-    the core; the gate's AC current over its AC voltage gives C, one AC point a bias.
-    """
-    lines = []
-    for index, (gate, (sd, devices)) in enumerate(sorted(gates.items())):
-        lines += [f"vsd{index} sd{index} 0 {controls[sd]:.5f}", f"vg{index} g{index} 0 dc 0 ac 1"]
-        for number, device in enumerate(devices):
-            words = device.split()
-            lines.append(" ".join([f"xcv{index}_{number}", f"sd{index}", f"g{index}", f"sd{index}", "0"] + words[5:]))
-    control = ["op"]
-    names = []
-    omega = 2 * math.pi * frequency
-    for point, volts in enumerate(bias):
-        for index, (gate, (sd, _)) in enumerate(sorted(gates.items())):
-            control.append(f"alter vg{index} dc = {controls[sd] + volts:.5f}")
-        control.append(f"ac lin 1 {frequency:.6e} {frequency:.6e}")
-        for index, _ in enumerate(sorted(gates)):
-            names.append(f"cv{index}_{point}")
-            control.append(f"let {names[-1]} = -imag(i(vg{index})) / {omega:.8e}")
-        control.append("print " + " ".join(names[-len(gates):]))
-    values = spicerun.printed(env, name, "\n".join(lines), "\n".join(control), names)
-    curves = {gate: [values[f"cv{index}_{point}"] for point in range(len(bias))]
-              for index, gate in enumerate(sorted(gates))}
-    for gate, curve in curves.items():
-        if not min(curve) > 0:
-            raise spicerun.SimulationError(f"{name}: {gate}'s C(v) has {min(curve):.4g} F, not positive")
-    return curves
-
-
-def filter_at(env, name, band, vi, vp, frequency, transconductor=None, swing=None):
+def filter_at(env, name, band, vi, vp, frequency, transconductor=None):
     """The half-circuit filter at one frequency, and the pair's gm, from two AC runs.
 
     Run a: g held at AC ground, out driven apart: Y(out) gives 1/R1_eff and C1 + C2, the
     current into g's short gives C2. Run b: out held, g driven: Y(g) gives 1/R2_eff and
-    Cp + C2, the current into the other side's out gives gm; the real part of the current
-    into g's short in run a is Gx, the path's conductance beside C2. Every capacitance at g
-    and out thus enters by the net at its other end (R6), and R1_eff holds every loss at out (R7).
-    With a transconductor, the candidate's in place of the product's. swing, {varactor gate:
-    (drain-source net, ΔC)}, adds ΔC from each gate to its drain and source: a varactor taken
-    at its capacitance over the running swing instead of at its operating point.
+    Cp + C2, the current into the other side's out gives gm. Every capacitance at g and out
+    thus enters by the net at its other end (R6), and R1_eff holds every loss at out (R7).
+    With a transconductor, the candidate's in place of the product's.
     """
     omega = 2 * math.pi * frequency
-    held = [f"cswing_{gate} {gate} {sd} {delta:.6e}" for gate, (sd, delta) in sorted((swing or {}).items())]
     runs = {
         "a": (["vsgp gp gpx 0", f"cbgp gpx vss {BIG_C}", "vsgn gn gnx 0", f"cbgn gnx vss {BIG_C}",
                "vop xop vss dc 0 ac 0.5", f"cdp xop outp {BIG_C}", "von xon vss dc 0 ac -0.5", f"cdn xon outn {BIG_C}"],
@@ -385,7 +324,7 @@ def filter_at(env, name, band, vi, vp, frequency, transconductor=None, swing=Non
     }
     read = {}
     for run, (inside, admittances) in runs.items():
-        body = core_deck(env, "vco_core_ports", [], inside + held, band, vi, vp, transconductor)
+        body = core_deck(env, "vco_core_ports", [], inside, band, vi, vp, transconductor)
         lines = ["op", f"ac lin 1 {frequency:.6e} {frequency:.6e}"]
         names = []
         for expression in admittances:
@@ -403,10 +342,7 @@ def filter_at(env, name, band, vi, vp, frequency, transconductor=None, swing=Non
     for label, value in (("Re Y(out)", read["yo_real"]), ("Re Y(g)", read["yg_real"]), ("C2", c2), ("gm", gm)):
         if not value > 0:
             raise spicerun.SimulationError(f"{name}: {label} = {value:.4g} is not positive")
-    # Re of the current into g's short: the conductance of the path out to g beside C2 (the
-    # bank's cross units through their switches); none on the schematic's C2 alone
-    gx = max(read["ig_real"], 0.0)
-    return rcosc.Filter(r1=1 / read["yo_real"], r2=1 / read["yg_real"], c1=c1, c2=c2, cp=cp, gx=gx), gm
+    return rcosc.Filter(r1=1 / read["yo_real"], r2=1 / read["yg_real"], c1=c1, c2=c2, cp=cp), gm
 
 
 def supply_current(env, name, band, vi, vp, transconductor=None):

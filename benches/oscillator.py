@@ -113,22 +113,12 @@ xvco vdd 0 outp outn vp vi b0 b1 b2 b3 b4 ibias en vco_core
 
 def frequencies(env, name, levels, hold, settle, step, warm_up=START_TIME):
     """Oscillator frequency (Hz) at each level, measured over the part of it after settle."""
-    return frequencies_and_waves(env, name, levels, hold, settle, step, warm_up)[0]
-
-
-def frequencies_and_waves(env, name, levels, hold, settle, step, warm_up=START_TIME, nodes=()):
-    """Frequencies as frequencies gives them, and each level's measured part of v(node) for nodes.
-
-    The waves are [{"time": array, node: array, ...}] a level, the core's nodes named as
-    inside it (xvco.node).
-    """
     # Should the operating point fail, it is tried again from other starts for the core's
     # common mode; each retry is printed.
-    saves = " ".join(["v(outp)", "v(outn)"] + [f"v(xvco.{node})" for node in nodes])
     for attempt, cm_start in enumerate(CM_STARTS):
         body, stop = deck(env, levels, hold, warm_up, cm_start)
         try:
-            data = spicerun.transient(env, name, body, stop, step, saves)
+            data = spicerun.transient(env, name, body, stop, step, "v(outp) v(outn)")
             break
         except spicerun.SimulationError as error:
             if "op failed" not in str(error) or attempt == len(CM_STARTS) - 1:
@@ -137,10 +127,8 @@ def frequencies_and_waves(env, name, levels, hold, settle, step, warm_up=START_T
     time_axis = data["time"]
     differential = data["v(outp)"] - data["v(outn)"]
     result = []
-    waves = []
     for start, end in windows(len(levels), hold, warm_up):
         begin = end - (hold - settle)
         window = (time_axis >= begin) & (time_axis <= end)
         result.append(edges.frequency(time_axis[window], differential[window], 0.0, "rise"))
-        waves.append({"time": time_axis[window], **{node: data[f"v(xvco.{node})"][window] for node in nodes}})
-    return result, waves
+    return result

@@ -6,11 +6,8 @@
 # one core each (about 1.3 core-minutes a corner, measured with other runs sharing the
 # machine), against 843 to 1,070 s for the whole bench.
 
-import dataclasses
 import sys
 from pathlib import Path
-
-import numpy
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
@@ -34,9 +31,6 @@ EXTRA_HOLDS = {3: 1, 4: 2}
 STEP = 20e-12                    # 50 points a cycle at 1 GHz
 DELTA = 0.05
 EQUATION_CODES = (0, 16, 31)   # top, middle and bottom bands: the equation beside the transient
-# Each varactor gate's C(v), gate over drain and source, for its capacitance over the swing:
-# the gates swing about +-0.3 V around biases of -0.1 to 0.8 V (vlo to vhi, docs/notes/057)
-CV_BIAS = numpy.round(numpy.arange(-1.0, 1.4 + 1e-9, 0.005), 4)
 # Supply pushing: VDD +- 20 mV. After a supply step the frequency settles with a time
 # constant near 15 ns at tt (the varactor gates' and bank plates' bias RCs): 2.8, 0.45 and
 # 0.09 MHz short of its final value in the first three holds, of a 14 MHz step. The lower
@@ -54,36 +48,14 @@ def extra_holds(before, after):
 
 def settled_frequencies(env, name, levels):
     """Frequency at each level, each band change given time for its plates' bias to settle."""
-    return settled_frequencies_and_waves(env, name, levels)[0]
-
-
-def settled_frequencies_and_waves(env, name, levels, nodes=()):
-    """settled_frequencies, and each level's measured part of the core's nodes (oscillator)."""
     held = []
     read = []                    # where each level's own (last) hold lies among the held
     for index, level in enumerate(levels):
         extra = extra_holds(levels[index - 1].band, level.band) if index else 0
         held += [level] * (extra + 1)
         read.append(len(held) - 1)
-    measured, waves = oscillator.frequencies_and_waves(env, name, held, HOLD, SETTLE, STEP, WARM_UP, nodes)
-    return [measured[position] for position in read], [waves[position] for position in read]
-
-
-def swing_deltas(env, name, gates, controls, wave, frequency):
-    """{gate: (drain-source net, C_sw - C_op)} for filter_at, and {gate: (C_op, C_sw)} (F).
-
-    C_op is the gate's small-signal C at its bias (the wave's mean: no DC flows into a gate),
-    C_sw its capacitance over the wave that the running oscillator puts on it.
-    """
-    curves = core_ac.varactor_cv(env, name, gates, controls, CV_BIAS, frequency)
-    deltas, read = {}, {}
-    for gate, (sd, _) in sorted(gates.items()):
-        across = wave[gate] - controls[sd]
-        c_op = float(numpy.interp(rcosc.cycle_mean(wave["time"], across, frequency), CV_BIAS, curves[gate]))
-        c_sw = rcosc.swing_capacitance(wave["time"], across, frequency, CV_BIAS, curves[gate])
-        deltas[gate] = (sd, c_sw - c_op)
-        read[gate] = (c_op, c_sw)
-    return deltas, read
+    measured = oscillator.frequencies(env, name, held, HOLD, SETTLE, STEP, WARM_UP)
+    return [measured[position] for position in read]
 
 
 def main():
@@ -100,11 +72,7 @@ def main():
     levels = [oscillator.Level(code, vlo, vref) for code in order]
     levels += [oscillator.Level(order[0], vhi, vref)]
     levels += [oscillator.Level(code, vhi, vref) for code in order]
-    # the varactor gates' waves are kept for the equations at their swing
-    gates = core_ac.varactor_gates(core_ac.core_subckt(env))
-    measured, waves = settled_frequencies_and_waves(env, "bands", levels, sorted(gates))
-    waves_lo = dict(zip(order, waves[:len(order)]))
-    waves_hi = dict(zip(order, waves[len(order) + 1:]))
+    measured = settled_frequencies(env, "bands", levels)
     at_vlo = dict(zip(order, measured[:len(order)]))
     at_vhi = dict(zip(order, measured[len(order) + 1:]))
     f_lo = [at_vlo[code] / 1e6 for code in CODES]
@@ -153,41 +121,25 @@ def main():
     # The design equations beside the transient: R, C, R1_eff and Cp read port by port at
     # the operating point, at the simulated frequency (R5, R6, R7). R1_eff and R2_eff are the
     # real parts of the admittance at out and at g; C1/C2 shows how near C1 = C2 the band is.
-    # Three readings (docs/notes/057): eq_op, the first form (no Gx) with every varactor at
-    # its operating point; eq_sw, the same form with each varactor at its capacitance over
-    # the swing that the transient shows; eq, that and the path's conductance Gx.
-    worst = {"op": 0.0, "sw": 0.0, "": 0.0}
+    worst = 0.0
     at_mid = {}
     for code in EQUATION_CODES:
-        for label, vi, simulated, wave in (("lo", vlo, at_vlo[code], waves_lo[code]),
-                                           ("hi", vhi, at_vhi[code], waves_hi[code])):
-            point = f"c{code:02d}_{label}"
-            deltas, read = swing_deltas(env, f"cv_{point}", gates, {"vi": vi, "vp": vref}, wave, simulated)
-            at_op, gm = core_ac.filter_at(env, f"eq_{point}", code, vi, vref, simulated)
-            at_swing, _ = core_ac.filter_at(env, f"eq_sw_{point}", code, vi, vref, simulated, swing=deltas)
-            for reading, filter_ in (("op", dataclasses.replace(at_op, gx=0.0)),
-                                     ("sw", dataclasses.replace(at_swing, gx=0.0)), ("", at_swing)):
-                predicted = rcosc.frequency(filter_)
-                error = (predicted / simulated - 1) * 100
-                worst[reading] = max(worst[reading], error, key=abs)
-                prefix = f"eq_{reading}_" if reading else "eq_"
-                print(f"{prefix}f_{point}_mhz = {predicted / 1e6:.2f}")
-                print(f"{prefix}err_{point}_pct = {error:.2f}")
-            for gate, (c_op, c_sw) in read.items():
-                print(f"c_op_{gate}_{point}_ff = {c_op * 1e15:.1f}")
-                print(f"c_sw_{gate}_{point}_ff = {c_sw * 1e15:.1f}")
-            print(f"gx_{point}_us = {at_swing.gx * 1e6:.1f}")
-            print(f"eq_g_{point} = {rcosc.loop_gain(gm, at_op):.3f}")
-            print(f"r2_over_r1_eff_{point} = {at_op.r2 / at_op.r1:.3f}")
-            print(f"c1_over_c2_{point} = {at_op.c1 / at_op.c2:.3f}")
+        for label, vi, simulated in (("lo", vlo, at_vlo[code]), ("hi", vhi, at_vhi[code])):
+            filter_, gm = core_ac.filter_at(env, f"eq_c{code:02d}_{label}", code, vi, vref, simulated)
+            predicted = rcosc.frequency(filter_)
+            error = (predicted / simulated - 1) * 100
+            worst = max(worst, error, key=abs)
+            print(f"eq_f_c{code:02d}_{label}_mhz = {predicted / 1e6:.2f}")
+            print(f"eq_err_c{code:02d}_{label}_pct = {error:.2f}")
+            print(f"eq_g_c{code:02d}_{label} = {rcosc.loop_gain(gm, filter_):.3f}")
+            print(f"r2_over_r1_eff_c{code:02d}_{label} = {filter_.r2 / filter_.r1:.3f}")
+            print(f"c1_over_c2_c{code:02d}_{label} = {filter_.c1 / filter_.c2:.3f}")
         # C1 = C2 is kept at vmid, where the varactors sit mid-step
         filter_, _ = core_ac.filter_at(env, f"eq_c{code:02d}_mid", code, vmid, vref,
                                        (at_vlo[code] * at_vhi[code]) ** 0.5)
         print(f"c1_over_c2_c{code:02d}_mid = {filter_.c1 / filter_.c2:.3f}")
         at_mid[code] = filter_
-    print(f"eq_op_err_max_pct = {worst['op']:.2f}")
-    print(f"eq_sw_err_max_pct = {worst['sw']:.2f}")
-    print(f"eq_err_max_pct = {worst['']:.2f}")
+    print(f"eq_err_max_pct = {worst:.2f}")
     # R9: the bank's capacitance ratio, bottom band over top band, C1 and C2 at vmid
     top, bottom = at_mid[EQUATION_CODES[0]], at_mid[EQUATION_CODES[-1]]
     print(f"bank_c1_ratio = {bottom.c1 / top.c1:.3f}")

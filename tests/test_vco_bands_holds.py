@@ -14,25 +14,13 @@ def test_extra_holds_by_changed_bit():
 def test_each_level_read_after_its_repeats(monkeypatch):
     seen = {}
 
-    def fake(env, name, levels, hold, settle, step, warm_up, nodes=()):
+    def fake(env, name, levels, hold, settle, step, warm_up):
         seen["levels"] = levels
-        return [float(index) for index in range(len(levels))], [{"index": index} for index in range(len(levels))]
+        return [float(index) for index in range(len(levels))]
 
-    monkeypatch.setattr(oscillator, "frequencies_and_waves", fake)
+    monkeypatch.setattr(oscillator, "frequencies", fake)
     levels = [oscillator.Level(code, 0.5, 0.6) for code in (17, 16, 15, 8, 7)]
     measured = vco_bands.settled_frequencies(None, "test", levels)
     # 17 -> 16 bit 0; 16 -> 15 bits 0-4 (two more); 15 -> 8 bits 0-2; 8 -> 7 bits 0-3 (one more)
     assert [level.band for level in seen["levels"]] == [17, 16, 15, 15, 15, 8, 7, 7]
     assert measured == [0.0, 1.0, 4.0, 5.0, 7.0]
-
-
-def test_waves_follow_the_levels_read(monkeypatch):
-    def fake(env, name, levels, hold, settle, step, warm_up, nodes=()):
-        assert nodes == ["vigpa"]
-        return [float(index) for index in range(len(levels))], [{"index": index} for index in range(len(levels))]
-
-    monkeypatch.setattr(oscillator, "frequencies_and_waves", fake)
-    levels = [oscillator.Level(code, 0.5, 0.6) for code in (16, 15)]
-    measured, waves = vco_bands.settled_frequencies_and_waves(None, "test", levels, ["vigpa"])
-    assert measured == [0.0, 3.0]
-    assert [wave["index"] for wave in waves] == [0, 3]

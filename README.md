@@ -204,8 +204,10 @@ nearest 960 MHz: 277.9 and 92.8 MHz/V (tt, band 12), 284.1 and 89.5 (ss, band 8)
 at ff. The design equations (`ferband_meas/rcosc.py`, with R, C, R1_eff and Cp read at the
 operating point by `benches/core_ac.py`) give the simulated frequency within −3.58 to
 +0.13 % at vlo and +0.13 to +4.88 % at vhi, over bands 0, 16 and 31 at the three corners:
-the aim of 2 % is missed at vhi, where the swing smears the varactors' C-V step
-(`docs/notes/018-vco-span-under-large-signal.md`; pending as `r14_equation_vhi`). The
+the aim of 2 % is missed at vhi; by runs about a third of that is the swing smearing the
+varactors' C-V step, the rest the conductance of the path from out to g that the form
+leaves out and the transistors' large signal (`docs/notes/057-design-equations-at-vhi.md`;
+pending as `r14_equation_vhi`). The
 tuning curves are in `docs/plots/tuning-curves.png`, drawn from this run's logs by `make
 plots`. The supply
 pushes the oscillator harder than vi tunes it at tt and ss; before the bias filter the

@@ -34,3 +34,5 @@ layout report will carry the same comparison.
 The `.ci/run` of commit f4fbe94, whose small-signal decks carry the core's supply through
 a 0 V source, gives the same transient frequencies and −3.57 to +0.15 % at vlo and +0.34 to
 +4.59 % at vhi: the equation's figures moved by at most 0.03 points between the two runs.
+Note 057 runs it: the smear is about a third of the miss at vhi (band 31); the rest is the
+form's missing conductance of the path from out to g and the transistors' large signal.
