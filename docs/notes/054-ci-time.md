@@ -22,7 +22,7 @@ note 047 named as a saving, is already ngspice 45's default here. Still open: th
 bench shorter still or started sooner, the loop bench's settling run, and `pfd_cp`'s
 transients per sample; none of the rows' figures may move.
 
-**Fix, second part (commits 9ee5381 to the one that names this paragraph).** Work cut where
+**Fix, second part (commits 9ee5381 to ba846b3).** Work cut where
 it did not change a figure, or changed one only inside what the measurement itself resolves:
 - `pfd_cp` reads its net charge over 2 cycles after its 2 settling ones, not 4: the phase
   errors agree with the 4-cycle run within 0.2 ps at tt, ss and ff (84.715 against 84.536,
