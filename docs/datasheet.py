@@ -41,7 +41,7 @@ PUMP_TABLE = ROOT / "rtl" / "pump_table.svh"
 PLOTS = ROOT / "docs" / "plots"
 
 sys.path.insert(0, str(PLOTS))
-from run_words import RunPathError, shown  # noqa: E402
+from run_words import RunPathError, shown, source_changes  # noqa: E402
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 SAMPLE_WHERE = re.compile(r"^(\S+) sample (\d+)$")
 LOGIC_BENCHES = {"logic": "the logic's bench (RTL in Icarus around the model)",
@@ -260,10 +260,10 @@ def run_commit(folder, report):
     head = git("rev-parse", "HEAD")
     if head.returncode != 0:
         raise DatasheetError(f"{folder}: report.json holds no commit and the folder is in no git tree ({head.stderr.strip()})")
-    changes = git("status", "--porcelain", "--untracked-files=no")
+    changes = source_changes(folder)
     if changes.returncode != 0:
         raise DatasheetError(f"{folder}: git status failed ({changes.stderr.strip()})")
-    state = "tree with uncommitted changes" if changes.stdout.strip() else "clean tree"
+    state = "tree with uncommitted changes" if changes.stdout.strip() else "clean tree"  # documents aside
     return head.stdout.strip(), f"HEAD of its {state}"
 
 

@@ -56,6 +56,22 @@ def test_uncommitted_changes_are_said(clone):
     assert run_words.run_words(root / "build").endswith(f"(commit {head[:10]}, with uncommitted changes)")
 
 
+def test_redrawn_documents_are_not_a_change(clone):
+    root, head = clone
+    for name in ("docs/plots/lock-transient.png", "docs/datasheet.md", "docs/bench-times.md"):
+        (root / name).parent.mkdir(parents=True, exist_ok=True)
+        (root / name).write_text("drawn\n")
+    git(root, "add", "docs")
+    git(root, "commit", "-q", "-m", "documents")
+    new_head = git(root, "rev-parse", "HEAD")
+    for name in ("docs/plots/lock-transient.png", "docs/datasheet.md", "docs/bench-times.md"):
+        (root / name).write_text("redrawn\n")
+    assert run_words.clone_commit(root / "build") == (new_head, False)
+    (root / "docs" / "plots" / "plot_lock.py").write_text("changed\n")       # a source beside them
+    git(root, "add", "docs")
+    assert run_words.clone_commit(root / "build") == (new_head, True)
+
+
 def test_folder_in_no_clone_fails(tmp_path):
     run = tmp_path / "elsewhere" / "build" / "signoff" / "ferband"
     run.mkdir(parents=True)

@@ -33,13 +33,26 @@ def shown(path):
     return resolved.relative_to(clone_root(resolved)).as_posix() or "."
 
 
+# What `make datasheet` and `make bench-times` write into the clone after the run: a change
+# there is the documents being redrawn, not the sources that made the run
+DOCUMENTS_OUT = ("docs/datasheet.md", "docs/bench-times.md", "docs/plots/*.png")
+
+
+def source_changes(folder):
+    """git status of the tracked files of the clone that holds the folder, the generated
+    documents left out."""
+    return _git(folder, "status", "--porcelain", "--untracked-files=no", "--", ":/",
+                *(f":(top,exclude,glob){path}" for path in DOCUMENTS_OUT))
+
+
 def clone_commit(path):
-    """HEAD of the git clone that holds the path, and whether its tree had uncommitted changes."""
+    """HEAD of the git clone that holds the path, and whether its sources had uncommitted
+    changes (the generated documents, DOCUMENTS_OUT, are left out)."""
     root = clone_root(path)
     head = _git(root, "rev-parse", "HEAD")
     if head.returncode != 0:
         raise RunPathError(f"{root}: the clone has no commit ({head.stderr.strip()})")
-    changes = _git(root, "status", "--porcelain", "--untracked-files=no")
+    changes = source_changes(root)
     if changes.returncode != 0:
         raise RunPathError(f"{root}: git status failed ({changes.stderr.strip()})")
     return head.stdout.strip(), bool(changes.stdout.strip())
