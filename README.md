@@ -32,7 +32,7 @@ two rows on the extracted core at five corners (table below). `signoff/ferband.t
 simulates the extracted core in every bench that holds it (capacitance only, through
 `layout/sim_netlist.py`); the other blocks are their schematics, with junction areas and
 estimated wire loads. The first table after this one is the whole PLL
-sign-off on the extracted core, from the `.ci/run` of d45dd10 named below it.
+sign-off on the extracted core, from the `.ci/run` of 6e3caf3 named below it.
 
 | row (`signoff/vco.toml`, extracted core alone) | limit | tt | ss | ff | cold_wcs | hot_bcs |
 |---|---|---|---|---|---|---|
@@ -40,8 +40,9 @@ sign-off on the extracted core, from the `.ci/run` of d45dd10 named below it.
 | core_bottom_band (band 31, vi at vlo) | ≤ 900 MHz | 720.33 | 657.69 | 808.35 | 590.33 | 867.26 |
 
 The core as re-sized in f13a8b0 (docs/notes/051): `signoff run signoff/vco.toml` in the
-`.ci/run` of d45dd10, `build/signoff/vco`, extracted layout, DRC clean, LVS match, the
-fault caught, both rows met at every corner. The top band keeps 2.3 % over 1000 MHz at cold_wcs
+`.ci/run` of 6e3caf3, `build/signoff/vco`, extracted layout, DRC clean, LVS match, the
+fault caught, both rows met at every corner (the same figures as in the `.ci/run` of
+d45dd10; the core has not changed since). The top band keeps 2.3 % over 1000 MHz at cold_wcs
 and the bottom band 3.6 % under 900 MHz at hot_bcs. The extracted wiring is 136 fF at out
 and 60 fF at g; the shift at three bands and three corners, split into wiring and devices,
 is in `docs/layout.md`, with the layout picture `docs/plots/layout.png`. The layout fault
@@ -52,8 +53,8 @@ The configuration's own rows `start_loop_gain` (the least small-signal loop gain
 bands with vi at vlo and vhi, at least 1.5) and `start_swing_lock` (the least swing over the
 bands that can lock at the corner and one either side, vi at vmid, at least 300 mV) are read
 by the bench `vco_start` (R36, `docs/notes/053-vco-start-every-band.md`). Re-sized core,
-extracted layout, `signoff run signoff/vco.toml` in the `.ci/run` of d45dd10,
-`build/signoff/vco` (the bench's own wall time, `wall_s`, 262 to 444 s a corner):
+extracted layout, `signoff run signoff/vco.toml` in the `.ci/run` of 6e3caf3,
+`build/signoff/vco` (the bench's own wall time, `wall_s`, 226 to 375 s a corner):
 
 | figure (`vco_start`) | target | tt | ss | ff | cold_wcs | hot_bcs |
 |---|---|---|---|---|---|---|
@@ -71,46 +72,46 @@ read 1.1167/1.1186/1.0369/1.1653/0.9380 and the least swing at hot_bcs 125.5 mV.
 are pending (`vco:spec:start_loop_gain`, `vco:spec:start_swing_lock`): G of 1.5 at hot_bcs
 needs a faster transconductor (`docs/notes/051-core-resized-on-extraction.md`).
 
-The whole PLL on the re-sized extracted core: one `.ci/run` of d45dd10 in a fresh clone with
-an empty HOME (6,423 s on eight cores, 558 core-minutes of benches as `.ci/run` prints
-them; the spec stage of `signoff/ferband.toml` 3,734 s, its faults 2,044 s, `signoff/vco.toml`
-583 s of spec with `vco_start`; for its first 45 minutes `make crossings` ran beside it, a
-load of about 10 on the eight cores, which is in these times; over the 75 minutes that CI is
-to keep, R35, still open). A second `.ci/run`, of 38bf89f (documents only after d45dd10), in a fresh clone
-with an empty HOME on an otherwise idle machine: exit 0, 6,079 s, 565 core-minutes (spec
-3,421 s, faults 1,990 s, `signoff/vco.toml` 591 s), both configurations SIGNOFF OPEN. `signoff run signoff/ferband.toml`
-ran every bench with a row at tt, ss and ff, 20 mismatch samples at tt, the flow once, and
-planted its three faults: SIGNOFF OPEN, exit 0 (21 of 31 rows met; the ten rows of the second
-divide ratio and the duty-cycle monitor are not built); `signoff/vco.toml` in the same run:
-SIGNOFF OPEN. Each row names its bench and what it simulates: "extracted" is the drawn core's
-extracted netlist with the other blocks' schematics; "model" is the real-number model whose
-tables are fitted to those same transistor runs at the corner. Open rows stand, with their
-reasons, in `signoff/pending`; the runs are `build/signoff/ferband` and `build/signoff/vco`
-of that clone.
+The whole PLL on the re-sized extracted core with the pump table generated on it: one
+`.ci/run` of 6e3caf3 in a fresh clone with an empty HOME on an otherwise idle machine:
+exit 0, 3,602 s on eight cores (15 minutes under the 75 that CI is to keep, R35), 437
+core-minutes of benches as `.ci/run` prints them; the Python packages and `make check` 49 s, the spec stage of
+`signoff/ferband.toml` 3,006 s, its faults 365 s, and `signoff/vco.toml` 555 s beside the
+faults (543 s of spec). Each bench's wall time in that run is in `docs/bench-times.md`
+(`make bench-times`). `signoff run signoff/ferband.toml` ran every bench with a row at tt, ss
+and ff, 20 mismatch samples at tt, the flow once, and planted its three faults (the fourth,
+`bias_pump_mirrors_swapped_model`, is planted only at a release): SIGNOFF OPEN, exit 0, 21 of
+31 rows met, every row of the ÷16 mode met at every corner it names (the ten rows of the
+second divide ratio and the duty-cycle monitor are not built); `signoff/vco.toml` in the
+same run: SIGNOFF OPEN. Each row names its bench and what it simulates: "extracted" is the
+drawn core's extracted netlist with the other blocks' schematics; "model" is the real-number
+model whose tables are fitted to those same transistor runs at the corner. Open rows stand,
+with their reasons, in `signoff/pending`; the runs are `build/signoff/ferband` and
+`build/signoff/vco` of that clone, and `docs/datasheet.md` is generated from them.
 
 | row | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
 | band_low | ≤ 900 MHz | 722.36 | 659.15 | 811.34 | `vco_bands` (extracted) |
 | band_high | ≥ 1000 MHz | 1219.74 | 1120.39 | 1344.84 | `vco_bands` (extracted) |
 | band_overlap | ≥ 0.25 steps | 4.482 | 4.833 | 5.195 | `vco_bands` (extracted) |
-| static_phase_error | ±150 ps | 84.54 | 136.87 | 55.26 | `pfd_cp`, pump codes 3 and 4 (schematic: no core in it) |
-| static_phase_error_mismatch | ±150 ps | −94.37 to 129.54 | | | `pfd_cp`, codes 3 and 4, 20 samples at tt (schematic) |
-| lock_typical | ≤ 50 ps | 11.94 | | | `loop`, settling run (extracted) |
-| lock | ≤ 50 ps | 11.94 | 38.89 | 8.25 | `loop`, settling run (extracted); the search keeps bands 11, 6 and 19 |
-| det_jitter | ≤ 12 ps pp | 1.10 | 0.75 | 0.92 | `loop`, settling run (extracted) |
-| ref_spur | ≤ −35 dBc | −69.74 | −69.19 | −66.51 | `loop`, settling run (extracted) |
-| power | ≤ 16 mW | 12.174 | | | `loop`, settling run (extracted); the core draws 9.09 mA of it |
-| model_agreement | ≤ 20 % | 7.07 | 7.20 | 2.82 | `loop`: the model at the loop's band against the settling run |
+| static_phase_error | ±150 ps | 84.84 | 137.30 | 55.54 | `pfd_cp`, pump codes 3 and 5, the table's smallest (schematic: no core in it) |
+| static_phase_error_mismatch | ±150 ps | −94.38 to 129.85 | | | `pfd_cp`, codes 3 and 5, 20 samples at tt (schematic) |
+| lock_typical | ≤ 50 ps | 11.77 | | | `loop`, settling run (extracted) |
+| lock | ≤ 50 ps | 11.77 | 38.40 | 13.39 | `loop`, settling run (extracted); the search keeps bands 11, 6 and 19, codes 3/8, 3/6 and 3/13 |
+| det_jitter | ≤ 12 ps pp | 1.05 | 0.91 | 1.35 | `loop`, settling run (extracted) |
+| ref_spur | ≤ −35 dBc | −69.06 | −66.88 | −61.66 | `loop`, settling run (extracted) |
+| power | ≤ 16 mW | 12.203 | | | `loop`, settling run (extracted) |
+| model_agreement | ≤ 20 % | 7.63 | 6.24 | 16.58 | `loop`: the model at the loop's band and codes against the settling run (settling into 50 ps: 21.79 against 20.25 cycles at tt, 18.48 against 17.98 at ss, 19.57 against 16.79 at ff) |
 | duty_cycle | 49 to 51 % | 49.19 | 49.46 | 49.57 | `loop`, clk_out's duty over the locked window (extracted) |
-| bandwidth | 1.5 to 5 MHz | 2.208 | 2.871 | 2.368 | `model`, the model's own closed-loop −3 dB (1 ns step) at the bands of 56.25, 60 and 62.5 MHz, the one nearest a limit |
-| phase_margin | ≥ 50° | 60.96 | 55.44 | 58.62 | `model`, the sampled linear equations, the least of the three bands |
-| lock_time | ≤ 20 µs | 13.624 | 14.140 | 14.353 | `model`, chip model from reset, worst of three references |
-| random_jitter | ≤ 10 ps | 2.586 | 2.846 | 2.249 | `model`, the budget (`budget/`) at the 60 MHz band, an estimate: the extracted core's kicks and `.noise`, the pumps' `.noise`, the model's sampled loop (`docs/model.md`, `docs/plots/phase-noise.png`); the budget of f50f7e4 alone on those runs' loops reads 2.532, 2.908 and 2.228 (tt, ss, ff), `docs/notes/056-budget-flicker-and-pb-gain.md` |
+| bandwidth | 1.5 to 5 MHz | 3.806 | 3.489 | 3.568 | `model`, the model's own closed-loop −3 dB (1 ns step) at the bands of 56.25, 60 and 62.5 MHz, the one nearest a limit (56.25 MHz at every corner) |
+| phase_margin | ≥ 50° | 61.03 | 56.72 | 58.76 | `model`, the sampled linear equations, the least of the three bands |
+| lock_time | ≤ 20 µs | 14.940 | 14.727 | 14.158 | `model`, chip model from reset, worst of three references (56.25 MHz at every corner) |
+| random_jitter | ≤ 10 ps | 2.257 | 2.708 | 1.957 | `model`, the budget (`budget/`) at the 60 MHz band, an estimate: the extracted core's kicks and `.noise`, the pumps' `.noise`, the model's sampled loop (`docs/model.md`, `docs/plots/phase-noise.png`, `docs/notes/056-budget-flicker-and-pb-gain.md`) |
 | logic_bench | 0 failures | 0 | | | `logic`, 28 cases around the model (tt case table) |
 | logic_reset | 0 unknown bits | 0 | | | `logic`, Icarus reset test |
 | logic_routed | 0 violations | 0 | | | `flow` (stock OpenROAD flow, routed: DRC and antenna) |
-| logic_setup | ≥ 0 ns | 0.511 | | | `flow`, worse of slow and fast, 5 % derate, fb 10 ns, ref 16 ns |
-| logic_hold | ≥ 0 ns | 0.060 | | | `flow`, worse of slow and fast |
+| logic_setup | ≥ 0 ns | 0.507 | | | `flow`, worse of slow and fast, 5 % derate, fb 10 ns, ref 16 ns |
+| logic_hold | ≥ 0 ns | 0.053 | | | `flow`, worse of slow and fast |
 | lock_div20 … random_jitter_div20 (eight rows) | as the ÷16 rows | not built | | | `loop_div20`, `model` in ÷20 mode (pending) |
 | duty_monitor_error, duty_monitor_error_mismatch | ≤ 0.5 % | not built | | | `duty_mon` (pending) |
 
@@ -119,37 +120,42 @@ the band search kept band 0, where the model settled to a static offset of 59.8 
 loop bench stopped before its transistor run (`docs/notes/048-loop-ss-band0.md`). On the
 re-sized core (note 051) the search keeps band 6 at ss with vi's preset at 0.582 of
 vlo..vhi (0.475 at tt, 0.471 at ff: inside the middle 60 % that R36 asks for), and every
-loop row has a figure at every corner. The pump table is still the one generated on the
-schematic core (pending `pump_table_extracted`). All three planted
-faults of `signoff/ferband.toml` were caught on the re-sized core (faults stage 2,044 s, the
-pump-mirror fault rerunning the model bench at every corner), and the layout fault of
-`signoff/vco.toml` by LVS.
+loop row has a figure at every corner, at the codes of the pump table generated on the
+extracted core (note 055). The three planted faults of `signoff/ferband.toml` were caught
+(faults stage 365 s): the pump-mirror fault is caught by the bias cell's own check of its
+pump references (`make bias-check`), and reruns the model bench only at a release
+(`docs/notes/054-ci-time.md`); the layout fault of `signoff/vco.toml` is caught by LVS.
 
 Before the layout, the schematic run of d40c966 (`.ci/run`, 2,820 s) had band_high
 1264.81/1151.41/1424.80 MHz and the loop met lock at ss (40.77 ps); its other figures are
 in the table that follows and in the notes it names.
 
-Figures that no row gates, from the schematic run of d40c966 (before the layout; not yet
-read again on the extracted core):
+Figures that no row gates, from the same `.ci/run` of 6e3caf3 (extracted core; the
+schematic run of d40c966 before the layout had other bands and codes):
 
 | figure | tt | ss | ff | bench |
 |---|---|---|---|---|
-| supply pushing, band nearest 960 MHz (`pushing_mhz_per_v`) | −396.57 MHz/V (band 12) | −604.34 (band 8) | −234.81 (band 24) | `vco_bands` (schematic) |
-| clk_out duty over the locked window (`duty_pct`) | 49.01 % | 49.14 % | 49.56 % | `loop` (schematic) |
-| high half less low half (`duty_error_ps`) | −20.53 ps | −18.01 ps | −9.15 ps | `loop` (schematic) |
-| first-cycle correction of the 1 ns step (`first_cycle_correction`) | 0.0754 | 0.0583 | 0.0923 | `loop` (schematic) |
-| the same predicted by the pump bench's event (`first_cycle_predicted`) | 0.1009 | 0.0926 | 0.1172 | `loop` (`pump_charge`'s functions, schematic) |
-| the model's first cycle (`model_first_cycle_correction`) | 0.1005 | 0.0878 | 0.1141 | `loop` (model) |
-| largest trace difference, model against transistors (`model_trace_error_pct`) | 3.66 % | 4.50 % | 4.03 % | `loop` (model and schematic) |
-| settling into 50 ps, transistors / model (cycles) | 19.72 / 20.97 | 20.09 / 19.43 | 25.64 / 25.99 | `loop` |
-| the settling run's length, the model's tail within 5 ps (cycles) | 91, 67 | 94, 70 | 76, 52 | `loop` |
-| the offset's drift across the measured window (`window_drift_ps`) | 1.36 ps | 0.98 ps | 1.22 ps | `loop` (schematic) |
-| closed-loop −3 dB at the loop's band: the transistors' sampled fit / the model's own (`fit_bw_mhz`, `model_bw_mhz`) | 3.047 / 2.986 MHz | 3.036 / 3.073 | 3.259 / 3.182 | `loop` (schematic and model) |
-| phase margin of the transistors' sampled fit (`fit_pm_deg`) | 61.11° | 56.88° | 59.82° | `loop` (schematic) |
-| the model's own −3 dB at 56.25 / 60 / 62.5 MHz (`bw_mhz_*`) | 3.344 / 2.863 / 2.823 MHz | 3.094 / 2.975 / 3.436 | 3.359 / 3.087 / 3.411 | `model` (model) |
-| the sampled linear equations' −3 dB at the same (`bw_linear_mhz_*`) | 4.331 / 3.678 / 3.688 MHz | 4.004 / 3.853 / 4.460 | 4.403 / 3.770 / 4.300 | `model` (model) |
-| lock flag after the offset settles (`lock_flag_latency_us_*`, the worst) | 7.89 µs | 8.39 µs | 8.27 µs | `model` (model) |
-| static phase error at pump code 8, vmid (`phase_error_c8_mid_ps`) | 19.4 ps | 29.4 ps | 6.4 ps | `pfd_cp` (schematic) |
+| supply pushing, band nearest 960 MHz (`pushing_mhz_per_v`) | −422.00 MHz/V (band 12) | −552.28 (band 4) | −245.22 (band 20) | `vco_bands` (extracted) |
+| clk_out duty over the locked window (`duty_pct`) | 49.19 % | 49.46 % | 49.57 % | `loop` (extracted) |
+| high half less low half (`duty_error_ps`) | −16.84 ps | −11.33 ps | −8.92 ps | `loop` (extracted) |
+| first-cycle correction of the 1 ns step (`first_cycle_correction`) | 0.0645 | 0.0592 | 0.1019 | `loop` (extracted) |
+| the same predicted by the pump bench's event (`first_cycle_predicted`) | 0.0908 | 0.0946 | 0.1213 | `loop` (`pump_charge`'s functions, extracted) |
+| the model's first cycle (`model_first_cycle_correction`) | 0.0906 | 0.0875 | 0.1127 | `loop` (model) |
+| largest trace difference, model against transistors (`model_trace_error_pct`) | 5.85 % | 6.24 % | 2.12 % | `loop` (model and extracted) |
+| settling into 50 ps, transistors / model (cycles) | 20.25 / 21.79 | 17.98 / 18.48 | 16.79 / 19.57 | `loop` |
+| the settling run's length, the model's tail within 5 ps (cycles) | 100, 79 | 98, 74 | 100, 82 | `loop` |
+| the offset's drift across the measured window (`window_drift_ps`) | 0.35 ps | 1.30 ps | 0.94 ps | `loop` (extracted) |
+| closed-loop −3 dB at the loop's band: the transistors' sampled fit / the model's own (`fit_bw_mhz`, `model_bw_mhz`) | 2.772 / 2.848 MHz | 3.080 / 3.276 | 3.166 / 3.160 | `loop` (extracted and model) |
+| phase margin of the transistors' sampled fit (`fit_pm_deg`) | 62.16° | 57.75° | 66.53° | `loop` (extracted) |
+| the model's own −3 dB at 56.25 / 60 / 62.5 MHz (`bw_mhz_*`) | 3.806 / 2.880 / 3.169 MHz | 3.489 / 3.242 / 3.201 | 3.568 / 3.113 / 3.499 | `model` (model) |
+| the sampled linear equations' −3 dB at the same (`bw_linear_mhz_*`) | 5.076 / 3.782 / 4.138 MHz | 4.566 / 4.193 / 4.096 | 4.625 / 4.256 / 4.755 | `model` (model) |
+| lock flag after the offset settles (`lock_flag_latency_us_*`, the worst) | 7.70 µs | 8.46 µs | 8.82 µs | `model` (model) |
+| static phase error at pump code 8, vmid (`phase_error_c8_mid_ps`) | 19.37 ps | 29.32 ps | 6.34 ps | `pfd_cp` (schematic) |
+
+The sampled linear equations read 28 to 37 % over the model's own −3 dB, and over 5 MHz at
+tt, 56.25 MHz (band 16, codes 3/13); the row is the model's step, and the transistors'
+sampled fit at the loop's band reads within 2.7 % of the model at tt (note 044 gives the
+cause: the equations take the charge's slope over ±200 ps).
 
 The model's pumps deliver the charge per event that the model bench measures against the
 detector's offset, from 0 to ±2 ns with its intercept kept, in one run of events with the
@@ -168,23 +174,25 @@ faster than over a step's larger offsets (note 044). A proportional event carrie
 pump table alternating events; one pump model of both is pending (`r24_event_order`). The
 logic and its bench are in `docs/logic.md`, the model in `docs/model.md`.
 
-What the benches cost (one core each; the `loop`, `model` and faults rows from the extracted run of
-7380932, the others from the schematic run of d40c966 or their own runs, as their headers state them):
+What the benches cost (one core each unless said; wall times of the CI benches from the `.ci/run`
+of 6e3caf3, on eight cores with the sign-off tool's jobs side by side, whole in
+`docs/bench-times.md`; the others from their own runs, as the rows say):
 
 | bench | where it runs | cost |
 |---|---|---|
-| `loop` | CI, tt/ss/ff | 2,703 to 3,297 s a corner on the re-sized extracted core in the `.ci/run` of d45dd10 (its first 45 minutes beside `make crossings`, a load of about 10 on eight cores): the band search and K_I, then K_P beside the first free run (242 to 353 s), the second free run (403 to 455 s) beside the model's block runs at the loop's band (620 to 662 s, the five runs side by side; the pumps' event run the longest), a settling run of 86 to 94 cycles, 88,595 to 101,029 points (1,431 to 1,788 s, 16.2 to 17.9 ms a point), and the first-cycle prediction's two runs side by side (166 to 258 s) |
-| `model` | CI, tt/ss/ff | 1,012 to 1,235 s a corner on the re-sized extracted core (`bench_run_s`, `.ci/run` of d45dd10; 1,434 to 1,483 s before its runs went side by side); the search's oscillator runs, the kept bands' curves beside the pumps' droop and the reset, the code pairs' event runs side by side, the model's runs, then the budget's four runs side by side (since note 056 the budget runs in three rounds, pb's and the pumps' `.noise`, its DC steps, then its kicks: `budget_run_s` 440 and 500 s at tt and ss, budget alone; the budget beside the model's lock runs, as d45dd10 had it, saved about 10 s and was taken out in the commit after 7989f4a) |
-| `logic` | CI, once | 268 s in the `.ci/run` of d45dd10 (153 s before, on a quieter machine): 28 cases and the reset test |
-| faults | CI | three faults side by side: the logic bench once (251 s), `pfd_cp` at three corners (183 to 200 s) and the model bench at three corners (915 to 1,126 s; the ff corner started only when another run ended); 2,044 s in the `.ci/run` of d45dd10 |
+| `loop` | CI, tt/ss/ff | 1,934 to 2,417 s a corner (ss, tt, ff): the band search and K_I, K_P beside the first free run, the second free run beside the model's block runs at the loop's band, a settling run of 98 to 100 cycles, 91,980 to 111,962 points (1,295 to 1,671 s, 14.1 to 14.9 ms a point at nice 0 with the benches beside it at nice 10; 16.2 to 17.9 ms in the `.ci/run` of d45dd10 under a load of about 10), and the first-cycle prediction beside the settling run; the spec stage's longest job at nice 0 |
+| `model` | CI, tt/ss/ff | 1,044 to 1,439 s a corner (`bench_run_s`, at nice 10; started 1,274 to 1,936 s into the spec stage, after `pfd_cp`'s samples): the search's oscillator runs one for each eight bands, each kept band's curve in a run of its own beside the pumps' droop and the reset, the code pairs' event runs and the budget's runs side by side (`budget_run_s` 526 to 1,143 s), then the model's runs |
+| `logic` | CI, once | 361 s (at nice 10; 28 cases and the reset test) |
+| `flow` | CI, once | 517 s (at nice 10): the stock OpenROAD flow to routing, DRC, antenna and both timing corners |
+| faults | CI | 365 s: the logic bench once (363 s) beside `pfd_cp` at three corners (110 to 131 s); the pump-mirror fault reruns the model bench at every corner only at a release |
 | `vi_mon` | `make blocks` | about 1 core-minute a corner |
 | `pb_noise` | `make blocks` | about 3 core-minutes a corner: `.noise` at the operating point and two 300 ns oscillator transients |
 | `budget_gains` | `make budget-gains CORNER=...` (on the last model run's lock) | two 608 ns oscillator transients side by side and an operating point, 5 to 6 minutes a corner at tt and ss |
 | `vco_drift` | `make blocks` | 19 to 23 minutes a corner: power-up through the bias filter's bypass to the search's first count, 2.7 µs |
 | `make bist` | outside CI | about 35 s of Icarus for a whole self-test (1.19 ms simulated) |
-| `vco_bands` | CI, tt/ss/ff | 1,943 to 2,560 s a corner in the `.ci/run` of d45dd10, under the load above (12.6 to 17 minutes before on a quieter machine); the supply pushing adds about 1.3 minutes; at slow MOS, −40 °C every small-signal deck is retried with a shunt (41.4 minutes in `make crossings` in the clone at f13a8b0) |
-| `vco_start` | CI (`signoff/vco.toml`), five corners; `make start CORNER=...` | one AC deck of 64 points and one stepped transient at 20 ps: 36,068 (ss) to 58,720 (ff) points, 667 to 955 ns; 262 to 444 s a corner (`wall_s`) in the `.ci/run` of d45dd10, of which the AC deck 33.5 to 37.2 s (`ac_s`) and the transient 224 to 408 s (`tran_s`); ff, where 17 bands can lock, is the longest |
-| `pfd_cp` | CI, tt/ss/ff and 20 samples at tt | 188 to 424 s a run in the `.ci/run` of d45dd10 (about 3.3 minutes on a quieter machine), 8 transients; the 20 samples queue before the model bench |
+| `vco_bands` | CI, tt/ss/ff | 2,560 to 3,004 s a corner at nice 10 beside the whole spec stage, whose end it sets (1,943 to 2,560 s at nice 0 in the `.ci/run` of d45dd10; 12.6 to 17 minutes on a quieter machine before); the supply pushing adds about 1.3 minutes; at slow MOS, −40 °C every small-signal deck is retried with a shunt (41.4 minutes in `make crossings` in the clone at f13a8b0) |
+| `vco_start` | CI (`signoff/vco.toml`), five corners; `make start CORNER=...` | one AC deck of 64 points and one stepped transient at 20 ps: 36,068 (ss) to 58,720 (ff) points, 667 to 955 ns; 226 to 375 s a corner (`wall_s`), of which the AC deck 29.1 to 33.1 s (`ac_s`) and the transient 192 to 344 s (`tran_s`); ff, where 17 bands can lock, is the longest; `signoff/vco.toml`'s spec stage 543 s with the two band rows' runs |
+| `pfd_cp` | CI, tt/ss/ff and 20 samples at tt | 100 to 183 s a run, two at a time, 8 transients of 73 ns; the samples end 1,369 s into the spec stage |
 | `pump_charge` | `make pump-table`, `make blocks` | 976 to 1,232 s a corner (16 to 21 core-minutes): five sweeps with the oscillator on vp and vi |
 | `pushing_split`, `buf_duty` | `make blocks` | 4.5 to 6, and about 10.5 core-minutes a corner |
 | `make crossings` | outside CI | in the clone at f13a8b0, two at a time beside other runs: the band bench 23.8 to 41.4 minutes a crossing (12.1 at slow_bcs, where it stops), the block decks 0.0 to 3.0 minutes each |
@@ -291,9 +299,11 @@ to 4.0 MHz (4.2 MHz less 5 % for the prediction's error) with 55° or more at it
 can lock at each corner, the widest at tt: codes 3/5, 3/6, 3/8, 4/9, 3/13, 4/15, 7/15 and
 8/15 (integral/proportional), 2.82 to 4.00 MHz predicted. Entry 0 (bands 0–3, which lock
 only at ss) reaches 54.7°, under the aim of 55° and over the specification's 50° (pending
-`pump_table_entry0_margin`). The loop bench has not run at these codes. On the table before
-(schematic core, 3/4 to 5/13), the transistors' sampled fit at the loop bench's bands read
-3.05, 3.04 and 3.26 MHz (tt/ss/ff), against predictions of 3.19, 3.52 and 3.69 MHz. The integral code is 3 or more: at code 2
+`pump_table_entry0_margin`). At these codes the transistors' sampled fit at the loop
+bench's bands reads 2.772, 3.080 and 3.166 MHz with 62.2°, 57.8° and 66.5° (tt/ss/ff,
+bands 11, 6 and 19, codes 3/8, 3/6 and 3/13; `.ci/run` of 6e3caf3). On the table before
+(schematic core, 3/4 to 5/13) it read 3.05, 3.04 and 3.26 MHz (tt/ss/ff), against
+predictions of 3.19, 3.52 and 3.69 MHz. The integral code is 3 or more: at code 2
 the static phase error reached −140.2 ps over the 20 mismatch samples (`pfd_cp` at tt
 with proportional code 4, working tree of 2026-12-23 on ef41575) and +151.5 ps at fast
 MOS, 1.26 V, 125 °C (`make crossings`), against ±150 ps.
@@ -311,11 +321,11 @@ feedback edges. The model's step at the loop's band and codes then sizes the set
 the cycle from which it stays within 5 ps of its final offset, then the 20 measured cycles
 and 4 more, 40 to 100 cycles. The settling run applies the 1 ns phase step at one fixed
 step of 20 ps (about 50 points a cycle), and the bench fails unless 20 settled cycles end
-it. It ran 91, 94 and 76 cycles (tt/ss/ff); the offset settled inside 50 ps after cycle
-20, 21 and 26, and every loop row is read over the last 20 cycles, across which the offset
-drifted 1.36, 0.98 and 1.22 ps. It ran at band 13, 7 and 23 with the table's codes
-(integral 3, 3 and 5; proportional 7, 5 and 10), K_I 287.2, 309.7 and 268.2 MHz/V and K_P
-86.9, 88.8 and 78.0 MHz/V (loop bench, at the preset vi and at vref). The trace reads vi and
+it. In the `.ci/run` of 6e3caf3 it ran 100, 98 and 100 cycles (tt/ss/ff); the offset
+settled inside 50 ps after cycle 21, 18 and 17, and every loop row is read over the last 20
+cycles, across which the offset drifted 0.35, 1.30 and 0.94 ps. It ran at band 11, 6 and
+19 with the table's codes (integral 3; proportional 8, 6 and 13), K_I 207.7, 289.1 and
+184.3 MHz/V and K_P 72.7, 79.7 and 66.4 MHz/V (loop bench, at the preset vi and at vref). The trace reads vi and
 vp as means over the last four oscillator periods before each reference edge. The top
 level holds the vi comparators (`vi_mon`), so the power row includes them. clk_out's duty
 error comes from the core's single-ended even harmonic, which the buffer slices on one

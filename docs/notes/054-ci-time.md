@@ -59,3 +59,20 @@ it did not change a figure, or changed one only inside what the measurement itse
   faults two of the eight cores.
 - `.ci/run` starts `signoff/vco.toml` when `signoff/ferband.toml` prints its spec line, beside
   the faults stage, whose copies leave cores idle.
+
+**Result of the second part, and a third (6e3caf3).** The `.ci/run` of ba846b3 (fresh clone,
+empty HOME, idle machine; its folders were lost with the machine afterwards, the figures
+were read from its log and `build/signoff/ferband`) had the spec stage at 3,838 s and the
+faults at 466 s: the loop bench's settling runs were the long pole at 24 to 26 ms a point,
+under a load of 13 to 18 on the eight cores, since the model bench's and the band bench's
+runs side by side outnumbered the cores. In 6e3caf3 the benches that run beside the loop
+bench (`vco_bands`, `model`, `logic`, `flow`) start at nice 10, so the loop's three
+corners keep a core each: their settling runs took 14.1 to 14.9 ms a point (1,295 to
+1,671 s for 91,980 to 111,962 points) and the loop benches 1,934 to 2,417 s. The work moved
+to the idle shares: `vco_bands` now ends the spec stage (2,560 to 3,004 s). The `.ci/run`
+of 6e3caf3 (fresh clone, empty HOME, idle machine; `build/signoff/ferband`,
+`build/signoff/vco`, `docs/bench-times.md`): exit 0, 3,602 s, 437 core-minutes; spec
+3,006 s, faults 365 s, `signoff/vco.toml` 555 s beside the faults. Every row's figure is
+the same as in the run of ba846b3. A second mode's three loop benches would add about
+6,600 core-seconds (the ÷16 loop benches' own), about 14 minutes of eight cores, which
+fits under the 75.

@@ -136,3 +136,12 @@ not track within that over a 0.46 V range at 1.14 V. The next step is a follower
 gain at both ends of the range: a folded cascode or a second stage on dum, checked first by
 the DC offset above, which runs in seconds. Pending row `r34_zero_offset_charge` holds the
 figures.
+
+**At the regenerated table's codes.** The table's smallest codes are now 3/5. The pump
+bench's zero-offset runs at 3/5 (a clone at a886dc1, `build/signoff/pump_zero35`, tt, ss and
+ff, the bench stopped after them; schematic blocks, extracted core) read the static offset
+−52.53 to 96.38 ps at tt, −33.22 to 143.84 at ss and −72.00 to 75.03 at ff over vlo..vhi,
+within 0.3 ps of the figures at 3/4 above: the integral pump's code is the same, and the
+proportional pump's code moves q_P(0), which sets no static offset. The loop's own offsets
+in the `.ci/run` of 6e3caf3 at the vi where it locks (0.5912, 0.6064, 0.6227 V) are 11.77,
+38.40 and 13.39 ps.
