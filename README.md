@@ -336,12 +336,16 @@ side, not from the buffer's thresholds or the serializer load (block bench `buf_
 Jitter and the spur are checked at 200 points a cycle by `make loop-locked`, which adds a
 locked run at 5 ps started in lock from the settling run, with the trapezoidal shift of the
 oscillator taken out, and keeps its 20-cycle window only if the offset drifts less than
-1 ps across it. At the re-centred table (tree of c38c567, schematic, 40 lead cycles) it
-kept its window at ff (drift −0.77 ps, lock error 3.92 ps, TIE 0.49 ps pp, spur
-−70.90 dBc) but not at tt (drift −2.61 ps; 20.52 ps, 0.51 ps pp, −72.85 dBc) nor at ss
-(−1.95 ps; 41.84 ps, 0.77 ps pp, −66.93 dBc). Those runs started from settling runs of
-62 to 70 cycles, sized before the window waited for the integral tail (pending
-`r3_locked_run`, `docs/notes/023-loop-from-operating-point.md`).
+1 ps across it. At the table generated on the extracted core (`make loop-locked CORNER=...`
+in three clones at 6e3caf3, `build/signoff/ferband.sim.loop_locked`, extracted core, 40
+lead cycles, 236,002 to 237,072 points at 10.0 to 10.3 ms a point) it kept its window at no
+corner: the offset drifted −3.76, −3.07 and −3.59 ps across it (tt/ss/ff), with lock
+errors of 15.12, 41.59 and 11.19 ps, TIE 0.67, 1.03 and 0.91 ps pp and spurs of −70.82,
+−65.76 and −63.02 dBc, each inside its row's limit. The locked runs start with vi 6.3 to
+6.8 mV under the settling runs' last vi (0.58444 against 0.5912 V at tt), where the
+trapezoidal shift is taken out, so the integral path is still moving across the window
+(pending `r3_locked_run`, `docs/notes/023-loop-from-operating-point.md`). The rows stand on
+the settling runs' last 20 cycles at 20 ps.
 
 The fallback that the specification allows where a corner's transistor loop runs over 30
 minutes is ready as `make loop-behavioural`: the same settling run with a behavioural

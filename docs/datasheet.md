@@ -5,8 +5,8 @@
 
 | configuration | run folder | commit | run date | verdict |
 |---|---|---|---|---|
-| `ferband` | `build/signoff/ferband` | `d45dd102f1d9d6fe827ded1f59803cfb9e24a923` (HEAD of its clean tree) | 2026-12-25 04:25 UTC | OPEN |
-| `vco` | `build/signoff/vco` | `d45dd102f1d9d6fe827ded1f59803cfb9e24a923` (HEAD of its clean tree) | 2026-12-25 04:35 UTC | OPEN |
+| `ferband` | `build/signoff/ferband` | `6e3caf3eeca3539b347a1951c7a87a2ea0026a53` (HEAD of its clean tree) | 2026-12-25 12:39 UTC | OPEN |
+| `vco` | `build/signoff/vco` | `6e3caf3eeca3539b347a1951c7a87a2ea0026a53` (HEAD of its clean tree) | 2026-12-25 12:42 UTC | OPEN |
 
 Ferband is a 1 GHz transmit-clock PLL for the half-rate serializer of a serial-link
 transmitter on IHP SG13G2. It multiplies a 56.25 to 62.5 MHz reference by 16 and drives the
@@ -55,23 +55,23 @@ Each row is the specification's. A value in bold is outside its limit; a pending
 | `band_low` | ≤ 900 MHz | 722.36 | 659.15 | 811.34 | met | extracted layout of vco_core; schematic of vco_buf, tspc_div2, bias (`vco_bands`) |
 | `band_high` | ≥ 1000 MHz | 1219.74 | 1120.39 | 1344.84 | met | extracted layout of vco_core; schematic of vco_buf, tspc_div2, bias (`vco_bands`) |
 | `band_overlap` | ≥ 0.25 steps | 4.482 | 4.833 | 5.195 | met | extracted layout of vco_core; schematic of vco_buf, tspc_div2, bias (`vco_bands`) |
-| `lock_typical` | ≤ 50 ps | 11.94 |  |  | met | extracted layout of vco_core; schematic of vco_buf, tspc_div2, pfd, cp, loop_filter, bias, vi_mon (`loop`) |
-| `lock` | ≤ 50 ps | 11.94 | 38.89 | 8.25 | met | extracted layout of vco_core; schematic of vco_buf, tspc_div2, pfd, cp, loop_filter, bias, vi_mon (`loop`) |
-| `ref_spur` | ≤ −35 dBc | −69.74 | −69.19 | −66.51 | met | extracted layout of vco_core; schematic of vco_buf, tspc_div2, pfd, cp, loop_filter, bias, vi_mon (`loop`) |
-| `det_jitter` | ≤ 12 ps | 1.1 | 0.75 | 0.92 | met | extracted layout of vco_core; schematic of vco_buf, tspc_div2, pfd, cp, loop_filter, bias, vi_mon (`loop`) |
-| `power` | ≤ 16 mW | 12.174 |  |  | met | extracted layout of vco_core; schematic of vco_buf, tspc_div2, pfd, cp, loop_filter, bias, vi_mon (`loop`) |
-| `model_agreement` | ≤ 20 % | 7.07 | 7.2 | 2.82 | met | model against the transistor loop (extracted layout of vco_core; schematic of vco_buf, tspc_div2, pfd, cp, loop_filter, bias, vi_mon) (`loop`) |
-| `static_phase_error` | −150 to 150 ps | 84.5362 | 136.873 | 55.2596 | met | schematic of pfd, cp (`pfd_cp`) |
-| `static_phase_error_mismatch` | −150 to 150 ps | −94.3662 to 129.545 (20 samples) |  |  | met | schematic of pfd, cp (`pfd_cp`) |
-| `bandwidth` | 1.5 to 5 MHz | 2.2082 | 2.8708 | 2.3676 | met | model, fitted to block runs at its corner (extracted layout of vco_core; schematic of vco_buf, tspc_div2, pfd, cp, loop_filter, bias, vi_mon) (`model`) |
-| `phase_margin` | ≥ 50 deg | 60.96 | 55.44 | 58.62 | met | model, fitted to block runs at its corner (extracted layout of vco_core; schematic of vco_buf, tspc_div2, pfd, cp, loop_filter, bias, vi_mon) (`model`) |
-| `lock_time` | ≤ 20 us | 13.624 | 14.14 | 14.353 | met | model, fitted to block runs at its corner (extracted layout of vco_core; schematic of vco_buf, tspc_div2, pfd, cp, loop_filter, bias, vi_mon) (`model`) |
-| `random_jitter` | ≤ 10 ps | 2.5859 | 2.8457 | 2.2486 | met | model, fitted to block runs at its corner (extracted layout of vco_core; schematic of vco_buf, tspc_div2, pfd, cp, loop_filter, bias, vi_mon) (`model`) |
+| `lock_typical` | ≤ 50 ps | 11.77 |  |  | met | extracted layout of vco_core; schematic of vco_buf, tspc_div2, pfd, cp, loop_filter, bias, vi_mon (`loop`) |
+| `lock` | ≤ 50 ps | 11.77 | 38.4 | 13.39 | met | extracted layout of vco_core; schematic of vco_buf, tspc_div2, pfd, cp, loop_filter, bias, vi_mon (`loop`) |
+| `ref_spur` | ≤ −35 dBc | −69.06 | −66.88 | −61.66 | met | extracted layout of vco_core; schematic of vco_buf, tspc_div2, pfd, cp, loop_filter, bias, vi_mon (`loop`) |
+| `det_jitter` | ≤ 12 ps | 1.05 | 0.91 | 1.35 | met | extracted layout of vco_core; schematic of vco_buf, tspc_div2, pfd, cp, loop_filter, bias, vi_mon (`loop`) |
+| `power` | ≤ 16 mW | 12.203 |  |  | met | extracted layout of vco_core; schematic of vco_buf, tspc_div2, pfd, cp, loop_filter, bias, vi_mon (`loop`) |
+| `model_agreement` | ≤ 20 % | 7.63 | 6.24 | 16.58 | met | model against the transistor loop (extracted layout of vco_core; schematic of vco_buf, tspc_div2, pfd, cp, loop_filter, bias, vi_mon) (`loop`) |
+| `static_phase_error` | −150 to 150 ps | 84.8444 | 137.295 | 55.5355 | met | schematic of pfd, cp (`pfd_cp`) |
+| `static_phase_error_mismatch` | −150 to 150 ps | −94.3775 to 129.853 (20 samples) |  |  | met | schematic of pfd, cp (`pfd_cp`) |
+| `bandwidth` | 1.5 to 5 MHz | 3.8064 | 3.4892 | 3.5676 | met | model, fitted to block runs at its corner (extracted layout of vco_core; schematic of vco_buf, tspc_div2, pfd, cp, loop_filter, bias, vi_mon) (`model`) |
+| `phase_margin` | ≥ 50 deg | 61.03 | 56.72 | 58.76 | met | model, fitted to block runs at its corner (extracted layout of vco_core; schematic of vco_buf, tspc_div2, pfd, cp, loop_filter, bias, vi_mon) (`model`) |
+| `lock_time` | ≤ 20 us | 14.94 | 14.727 | 14.158 | met | model, fitted to block runs at its corner (extracted layout of vco_core; schematic of vco_buf, tspc_div2, pfd, cp, loop_filter, bias, vi_mon) (`model`) |
+| `random_jitter` | ≤ 10 ps | 2.2568 | 2.7075 | 1.9568 | met | model, fitted to block runs at its corner (extracted layout of vco_core; schematic of vco_buf, tspc_div2, pfd, cp, loop_filter, bias, vi_mon) (`model`) |
 | `logic_bench` | ≤ 0 | 0.0 |  |  | met | the logic's bench (RTL in Icarus around the model) (`logic`) |
 | `logic_reset` | ≤ 0 | 0.0 |  |  | met | the logic's bench (RTL in Icarus around the model) (`logic`) |
 | `logic_routed` | ≤ 0 | 0.0 |  |  | met | the logic's OpenROAD flow (`flow`) |
-| `logic_setup` | ≥ 0 ns | 0.511 |  |  | met | the logic's OpenROAD flow (`flow`) |
-| `logic_hold` | ≥ 0 ns | 0.06 |  |  | met | the logic's OpenROAD flow (`flow`) |
+| `logic_setup` | ≥ 0 ns | 0.507 |  |  | met | the logic's OpenROAD flow (`flow`) |
+| `logic_hold` | ≥ 0 ns | 0.053 |  |  | met | the logic's OpenROAD flow (`flow`) |
 | `duty_cycle` | 49 to 51 % | 49.19 | 49.46 | 49.57 | met | extracted layout of vco_core; schematic of vco_buf, tspc_div2, pfd, cp, loop_filter, bias, vi_mon (`loop`) |
 | `lock_div20` | ≤ 50 ps | no figure | no figure | no figure | pending (no figure at tt, ss, ff; the run: there is no [[bench]] named loop_div20 yet) | bench `loop_div20` not in the configuration |
 | `ref_spur_div20` | ≤ −35 dBc | no figure | no figure | no figure | pending (no figure at tt, ss, ff; the run: there is no [[bench]] named loop_div20 yet) | bench `loop_div20` not in the configuration |
@@ -88,12 +88,12 @@ Stretch rows (printed, they gate nothing):
 
 | row | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
-| `random_jitter_stretch` | ≤ 2 ps | **2.5859** | **2.8457** | **2.2486** | missed (outside the limit at tt, ss, ff) |
-| `ref_spur_stretch` | ≤ −50 dBc | −69.74 | −69.19 | −66.51 | met |
-| `det_jitter_stretch` | ≤ 4 ps | 1.1 | 0.75 | 0.92 | met |
-| `power_stretch` | ≤ 8 mW | **12.174** |  |  | missed (outside the limit at tt) |
-| `lock_time_stretch` | ≤ 10 us | **13.624** | **14.14** | **14.353** | missed (outside the limit at tt, ss, ff) |
-| `model_agreement_stretch` | ≤ 10 % | 7.07 | 7.2 | 2.82 | met |
+| `random_jitter_stretch` | ≤ 2 ps | **2.2568** | **2.7075** | 1.9568 | missed (outside the limit at tt, ss) |
+| `ref_spur_stretch` | ≤ −50 dBc | −69.06 | −66.88 | −61.66 | met |
+| `det_jitter_stretch` | ≤ 4 ps | 1.05 | 0.91 | 1.35 | met |
+| `power_stretch` | ≤ 8 mW | **12.203** |  |  | missed (outside the limit at tt) |
+| `lock_time_stretch` | ≤ 10 us | **14.94** | **14.727** | **14.158** | missed (outside the limit at tt, ss, ff) |
+| `model_agreement_stretch` | ≤ 10 % | 7.63 | 6.24 | **16.58** | missed (outside the limit at ff) |
 
 ### `vco` (signoff/vco.toml)
 
@@ -113,18 +113,18 @@ The rows of `signoff/pending`, each reason cut to its first clause; the file has
 | `vco:spec:start_loop_gain` | the least small-signal loop gain over the 32 bands with vi at vlo and vhi is 1.2028 at tt, 1.1541 at ss, 1.1269 at ff, 1.2745 at cold_wcs (limit 1.5), each at band 0 with vi at vlo |
 | `vco:spec:start_swing_lock` | the least swing over the bands that can lock and one either side (vi at vmid) is 540.6 mV at tt, 502.0 at ss, 496.0 at ff and 506.5 at cold_wcs (limit 300, met there) |
 | `r3_locked_run` | jitter and the spur are read in the settling run's last 20 cycles at 20 ps |
-| `r14_equation_vhi` | the design equations miss the running oscillator by up to +4.87 % at vhi (band 31, tt; aim 2 %; -3.60 to +0.16 % at vlo), vco_bands with the filtered oscillator bias, schematic |
+| `r14_equation_vhi` | the design equations miss the running oscillator by -3.09 to +4.08 % (.ci/run of 38bf89f, extracted re-sized core; aim 2 %) |
 | `r32_pushing_filtered` | supply pushing at the band nearest 960 MHz rose with the pb filter |
 | `crossing_slow_cold_buf_1g8` | div_range at slow MOS, 1.14 V, -40 C, wcs passives |
 | `crossing_slow_bcs_start` | vco_bands at slow MOS, 1.14 V, 125 C, bcs passives (vco.toml's hot_bcs) prints no figure |
 | `crossing_slow_cold_pfd_cp_op` | pfd_cp at slow MOS, 1.14 V, -40 C, wcs passives has no operating point at codes 3/4 (gmin and source stepping fail, the transient fallback stops at the reference's inverters; singular at xcpp.an2, the proportional pump's off units' sources held by off devices only) |
 | `r25_cp_match_ss` | the proportional pump's DC up and down currents differ by -5.63 % at ss, code 15, vref + 0.2 V (code 14: -4.92 %; limit of the plan 5 %; pump_charge at ss, schematic, working tree of 2026-12-23 on 4743c26 with the pump of 5266e45) |
 | `r24_event_order` | the proportional pump's charge per event depends on the sign of the event before it (tt, codes 3/7, band 13: 11 to 32 % more after an event of its own sign, docs/notes/044) |
-| `pump_table_entry0_margin` | entry 0 (bands 0-3) locks only at ss, bands 1-3 |
+| `pump_table_entry0_margin` | entry 0 (bands 0-3) locks only at ss, bands 0-3 on the extracted core |
 | `r28_layout_margin` | the re-sized core keeps its margin at both ends on the extracted netlist |
 | `r6_layout_prediction` | the R6 split at g and out predicts 0.7-6.1 points less shift than measured on the re-sized drawing (-11.28 against -17.35 % at ss band 0; -11.42 against -16.72 % at tt), where the filter read of the extracted core follows the measured shift within 2.0 points (make layout-report, layout_shift in the clone at f13a8b0, build/layout_shift, extracted layout against schematic) |
-| `pump_table_extracted` | the pump table (rtl/pump_table.svh) was generated on the schematic oscillator before the layout |
-| `model_pump_vi` | the model bench fits each code pair's pumps at one band and vi (ss, codes 3/4: band 3, vi 0.565 V, q_I(0) -0.78 fC) while its chip model locks 60 and 62.5 MHz at ss with vi at 0.647 and 0.790 V, where the loop bench's fit reads q_I(0) -1.37 fC (CI of 7380932, extracted layout) |
+| `model_pump_vi` | the model bench fits each code pair's pumps at the band and lock vi of the first reference that uses it (56.25, 60, 62.5 MHz in that order), and a later reference on the same pair takes that fit |
+| `r34_zero_offset_charge` | the integral pump's charge at zero offset at the table's smallest codes (3/5) sets a static offset -q_I(0)/g_I of -52.53..96.38 ps at tt, -33.22..143.84 ps at ss and -72.00..75.03 ps at ff over vlo..vhi, against the 25 ps aimed at (pump_charge's zero-offset runs at tt, ss and ff in a clone at a886dc1, build/signoff/pump_zero35, stopped after them; schematic blocks and extracted core; at codes 3/4 on cf344b2, build/signoff/pump_tt_ss_ff: -52.4..96.1, -33.0..143.7, -72.0..74.8 ps) |
 | `ferband:spec:lock_div20` | not built |
 | `ferband:spec:ref_spur_div20` | not built |
 | `ferband:spec:det_jitter_div20` | not built |
@@ -141,7 +141,7 @@ The rows of `signoff/pending`, each reason cut to its first clause; the file has
 
 ## Power
 
-Total supply power at tt: 12.174 mW, limit ≤ 16 mW (met; extracted layout of vco_core; schematic of vco_buf, tspc_div2, pfd, cp, loop_filter, bias, vi_mon (`loop`)).
+Total supply power at tt: 12.203 mW, limit ≤ 16 mW (met; extracted layout of vco_core; schematic of vco_buf, tspc_div2, pfd, cp, loop_filter, bias, vi_mon (`loop`)).
 
 The split by block is not measured: the loop bench prints only the supply's total.
 
@@ -239,14 +239,14 @@ Pump-table reset values (`rtl/pump_table.svh`), one entry for each four bands:
 
 | entry | bands | code_i | code_p |
 |---|---|---|---|
-| 0 | 0–3 | 3 | 4 |
-| 1 | 4–7 | 3 | 5 |
-| 2 | 8–11 | 3 | 6 |
-| 3 | 12–15 | 3 | 7 |
-| 4 | 16–19 | 4 | 9 |
-| 5 | 20–23 | 5 | 10 |
-| 6 | 24–27 | 6 | 11 |
-| 7 | 28–31 | 5 | 13 |
+| 0 | 0–3 | 3 | 5 |
+| 1 | 4–7 | 3 | 6 |
+| 2 | 8–11 | 3 | 8 |
+| 3 | 12–15 | 4 | 9 |
+| 4 | 16–19 | 3 | 13 |
+| 5 | 20–23 | 4 | 15 |
+| 6 | 24–27 | 7 | 15 |
+| 7 | 28–31 | 8 | 15 |
 
 ## Plots
 
@@ -254,19 +254,19 @@ Pump-table reset values (`rtl/pump_table.svh`), one entry for each four bands:
 
 ![Tuning curves](plots/tuning-curves.png)
 
-*Drawn by `docs/plots/plot_tuning.py` from `build/signoff/ferband/spec/vco_bands/{ss,tt,ff}/command.log (commit d45dd102f1)`.*
+*Drawn by `docs/plots/plot_tuning.py` from `build/signoff/ferband/spec/vco_bands/{ss,tt,ff}/command.log (commit 6e3caf3eec)`.*
 
 ### Lock transient at tt
 
 ![Lock transient at tt](plots/lock-transient.png)
 
-*Drawn by `docs/plots/plot_lock.py` from `build/signoff/ferband/spec/loop/tt/lock_trace.csv (commit d45dd102f1)`.*
+*Drawn by `docs/plots/plot_lock.py` from `build/signoff/ferband/spec/loop/tt/lock_trace.csv (commit 6e3caf3eec)`.*
 
 ### Phase noise by source
 
 ![Phase noise by source](plots/phase-noise.png)
 
-*Drawn by `docs/plots/plot_phase_noise.py` from `build/signoff/ferband/spec/model/tt/budget_phase_noise.csv (commit d45dd102f1)`.*
+*Drawn by `docs/plots/plot_phase_noise.py` from `build/signoff/ferband/spec/model/tt/budget_phase_noise.csv (commit 6e3caf3eec)`.*
 
 ### Layout of vco_core
 

@@ -80,3 +80,19 @@ run at ff had not finished when these figures were written. At ff the 4-lead run
 falling by 0.5 ps a cycle at cycle 24, so 40 cycles may not be enough there either. A
 longer lead in costs about 30 s of simulation a cycle, so the next step is to remove the
 first-pulse disturbance at its source, in the pumps.
+
+**On the extracted core and its own pump table (6e3caf3).** `make loop-locked` at tt, ss and
+ff (three clones at 6e3caf3, `build/signoff/ferband.sim.loop_locked`; extracted core, the
+other blocks' schematics; settling runs of 100, 98 and 100 cycles, then 40 lead cycles)
+kept its window at no corner: the offset drifted −3.76, −3.07 and −3.59 ps across it, with
+lock errors of 15.12, 41.59 and 11.19 ps (settling runs: 11.77, 38.40, 13.39), TIE 0.67,
+1.03 and 0.91 ps pp and spurs of −70.82, −65.76 and −63.02 dBc, each inside its row's
+limit. The locked run starts from its own operating point with vi where the settling run
+ended less the trapezoidal shift's equivalent: 0.58444, 0.60012 and 0.61601 V against
+0.5912, 0.6064 and 0.6227 V, 6.3 to 6.8 mV lower, for a shift of 597, 928 and 608 ppm. The
+first offset of the locked run is 32.07, 56.06 and 5.13 ps, and the integral path is still
+taking up that step across the window. Each locked run took 236,002 to 237,072 points at
+10.0 to 10.3 ms a point (2,367 to 2,432 s), the whole target about 90 minutes a corner
+with three corners side by side. Not tried yet: the locked run started at the settling
+run's vi with the shift taken out of the oscillator's f0 rather than out of vi, or a lead
+long enough for the integral tail (about 80 cycles at the loop's bandwidth, 1.2 µs more).
