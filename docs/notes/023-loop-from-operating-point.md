@@ -95,4 +95,6 @@ taking up that step across the window. Each locked run took 236,002 to 237,072 p
 10.0 to 10.3 ms a point (2,367 to 2,432 s), the whole target about 90 minutes a corner
 with three corners side by side. Not tried yet: the locked run started at the settling
 run's vi with the shift taken out of the oscillator's f0 rather than out of vi, or a lead
-long enough for the integral tail (about 80 cycles at the loop's bandwidth, 1.2 µs more).
+long enough for the integral tail (the model's tail comes within 5 ps after 74 to 82
+cycles of the settling run, `model_tail_cycles`; 40 more lead cycles cost about 0.67 µs,
+some 133,000 points).
