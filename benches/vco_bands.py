@@ -5,7 +5,14 @@
 # times, 355 ns at 20 ps: 20,862, 18,115 and 21,741 points at tt, ss and ff, 75 to 80 s of
 # one core each (about 1.3 core-minutes a corner, measured with other runs sharing the
 # machine), against 843 to 1,070 s for the whole bench.
+# The step is far faster than the corner of pb's filter (1.5 kHz): pb, held to vdd by CF,
+# keeps the sources' gate-source voltage through it. With FERBAND_PUSHING_BAND=N set
+# (outside CI) the bench runs the supply pushing alone at band N, and beside the step the
+# pushing between two operating points (pushing_dc_*): the lower level in a run of its own
+# from its own operating point, where pb sits at its DC value for that supply (one more
+# run of 225 ns).
 
+import os
 import sys
 from pathlib import Path
 
@@ -61,6 +68,11 @@ def settled_frequencies(env, name, levels):
 def main():
     env = spicerun.Environment.from_signoff()
     vdd = env.vdd
+    if os.environ.get("FERBAND_PUSHING_BAND"):
+        band = int(os.environ["FERBAND_PUSHING_BAND"])
+        print(f"vco_bands: corner {env.corner}, supply pushing alone at band {band}", flush=True)
+        pushing(env, band, dc=True)
+        return
     vlo, vmid, vhi, vref = 0.3 * vdd, 0.5 * vdd, 0.7 * vdd, 0.5 * vdd
     print(f"vco_bands: corner {env.corner}, 32 bands at vlo and vhi, gains at bands {list(GAIN_CODES)}",
           flush=True)
@@ -147,13 +159,15 @@ def main():
     pushing(env, near)
 
 
-def pushing(env, band):
+def pushing(env, band, dc=False):
     """Supply pushing at band: f at VDD + PUSH_DELTA and VDD - PUSH_DELTA, slope in MHz/V.
 
     On the chip vi is held by C_I against ground, so it stays at vmid of the nominal supply;
     vp is held at vref, VDD/2 of each supply. Everything that the chip supplies from VDD
     moves with it: the core, the bias cell and its taps, the buffer, the divider, the
     serializer's clock input, the enable and the band bits (oscillator.deck).
+    With dc, the lower level is also run from its own operating point, as the upper level
+    is at the start of the step's run, and the slope between the two is pushing_dc.
     """
     vdd = env.vdd
     vmid = 0.5 * vdd
@@ -168,6 +182,11 @@ def pushing(env, band):
     print(f"pushing_f_hi_mhz = {f_high / 1e6:.3f}")
     print(f"pushing_mhz_per_v = {(f_high - f_low) / (2 * PUSH_DELTA) / 1e6:.2f}")
     print(f"pushing_settle_pct = {settle:.2f}")
+    if dc:
+        (f_low_dc,) = oscillator.frequencies(env, "pushing_dc", [oscillator.Level(band, vmid, low / 2, low)],
+                                             HOLD, SETTLE, STEP, WARM_UP)
+        print(f"pushing_dc_f_lo_mhz = {f_low_dc / 1e6:.3f}")
+        print(f"pushing_dc_mhz_per_v = {(f_high - f_low_dc) / (2 * PUSH_DELTA) / 1e6:.2f}")
 
 
 if __name__ == "__main__":
