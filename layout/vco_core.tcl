@@ -556,7 +556,7 @@ stack 63.0 26.1 1 4
 # ======================================================================================
 # Bias and enable, under the bank: the mirror MB1/MB2 from ibias, MB3 switched by en, the
 # PMOS diode MB4 whose gate pbd feeds pb through RF (4 x 875.5 um of 0.5 um rppd, 80
-# segments) into CF (60 pF to vdd, 64 squares of 25 um), the bypass MBY/MBYP that shorts
+# segments) into CF (45 pF to vdd and 15 pF to vss, 64 squares of 25 um), the bypass MBY/MBYP that shorts
 # RF for a while after en rises (RT 2 x 389 um and CT 2.5 pF, the inverters MD0-MD2),
 # and MB5 that holds pb at vdd while disabled. NMOS row below, PMOS row above, their
 # shared lines between them.
@@ -636,9 +636,11 @@ drop [bottom $ct1 1 -8.0] nb_vss
 hw m3 -68.3 $pl [ly p_pb]
 hw m3 -68.3 $bl [ly c_pb]
 trunk -68.0 [ly c_pb] [ly p_pb] c_pb p_pb
-# CF: vdd over pb, 8 x 8 squares of 25 um (the generator joins each column's plates);
-# the columns' top plates joined by a TopMetal1 bar above, their bottom plates by a Metal5
-# bar below
+# CF: 8 x 8 squares of 25 um over pb (the generator joins each column's plates); the
+# columns' bottom plates joined by a Metal5 bar below; the top plates of columns 0-5 (45 pF)
+# by a TopMetal1 bar to vdd, those of columns 6 and 7 (15 pF) by a bar of their own to vss,
+# so that above the filter's corner pb follows three quarters of a supply step and the
+# sources' current rises with vdd
 set cfx 0.0
 set cftop [expr {$yNB - 57.0}]
 set cf [gen cap_cmim w 25 l 25 nx 8 ny 8]
@@ -649,12 +651,19 @@ for {set k 0} {$k < 8} {incr k} {
     rect m6 [expr {$xc - 0.82}] [expr {$cftop - 0.5}] [expr {$xc + 0.82}] [expr {$cftop + 2.2}]
     rect m5 [expr {$xc - 0.5}] [expr {$cfbot - 1.2}] [expr {$xc + 0.5}] [expr {$cfbot + 0.1}]
 }
-rect m6 [expr {$cfx - 108.0}] [expr {$cftop + 2.0}] [expr {$cfx + 108.0}] [expr {$cftop + 3.8}]
+rect m6 [expr {$cfx - 108.0}] [expr {$cftop + 2.0}] [expr {$cfx + 50.0}] [expr {$cftop + 3.8}]
+rect m6 [expr {$cfx + 60.0}] [expr {$cftop + 2.0}] [expr {$cfx + 108.0}] [expr {$cftop + 3.8}]
 rect m5 [expr {$cfx - 108.0}] [expr {$cfbot - 2.0}] [expr {$cfx + 108.0}] [expr {$cfbot - 1.0}]
-via 5 67.3 [expr {$cftop + 2.9}]
-hw m5 65.8 67.3 [expr {$cftop + 2.9}] 0.9
+# vdd: from the left bar along Metal5 to the vdd trunk
+via 5 48.0 [expr {$cftop + 2.9}]
+hw m5 48.0 65.8 [expr {$cftop + 2.9}] 0.9
 via 4 65.8 [expr {$cftop + 2.9}]
 vw m4 65.8 [expr {$cftop + 2.9}] [ly pb_vdd]
+# vss: from the right bar down to CT's vss drop beside it (x 96.53), which reaches nb_vss
+via 5 98.03 [expr {$cftop + 2.9}]
+hw m5 96.53 98.03 [expr {$cftop + 2.9}] 0.9
+via 4 96.53 [expr {$cftop + 2.9}]
+vw m4 96.53 [expr {$cftop + 2.9}] [expr {$yNB - 18.0}]
 via 4 -68.0 [expr {$cfbot - 1.5}]
 vw m4 -68.0 [expr {$cfbot - 1.5}] [ly c_pb]
 

@@ -38,8 +38,9 @@ f13a8b0 (`make layout-report` redraws it).*
 - **Bias** (bottom): the mirror and enable rows (NMOS below, PMOS above, their lines
   between; MB2 22 um, 5.5 times MB1: 550 uA into MB4, which the sources mirror 9 times a
   side), RF (3.5 mm
-  of 0.5 um rppd in 80 segments), RT, CT, and CF as 8 × 8 squares of 25 um (60 pF, vdd
-  over pb).
+  of 0.5 um rppd in 80 segments), RT, CT, and CF as 8 × 8 squares of 25 um (60 pF over
+  pb: the top plates of columns 0–5 to vdd, 45 pF, those of columns 6 and 7 to vss by a
+  TopMetal1 bar of their own and CT's vss drop, 15 pF; note 058).
 - **Guard rings** around every row of MOS (p+ to vss, n+ in the well to vdd). Every port is
   a label on its own net's Metal3 in the top cell.
 
