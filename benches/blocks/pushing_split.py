@@ -34,12 +34,16 @@
 # cell moves the current with the headroom unchanged, so its frequency per mA gives the
 # sources' current share (sources_current_mhz_per_v), and the rest is their headroom's
 # (sources_headroom_mhz_per_v): derived, not a run of its own. Since pb's filter (note 037)
-# the bias cell's step no longer reaches the sources within the run (pb holds through it);
-# where it moves the core's current by less than MIN_BIAS_MA_PER_V the split is not derived.
+# the bias cell's step no longer reaches the sources within the run (pb holds through it):
+# it moves only the diode branch's current, 0.22 to 0.25 mA/V of the source supply's
+# current on the extracted core (note 058), against 2.98 mA/V of the sources' before the
+# filter; where it moves less than MIN_BIAS_MA_PER_V the split is not derived.
 #
 # Cost: one transient of 1.58 us at 20 ps on the schematic (without the part wiring): 92,981,
 # 80,480 and 97,323 points at tt, ss and ff, 330, 267 and 352 s of one core (4.5 to 6
-# core-minutes a corner, measured with other runs sharing the machine); 1.78 us with it.
+# core-minutes a corner, measured with other runs sharing the machine); 1.78 us with it on
+# the extracted core: 9.1 to 11.4 minutes a corner (three corners side by side beside other
+# runs, note 058).
 
 import re
 import sys
@@ -59,7 +63,7 @@ SETTLE = 15e-9
 WARM_UP = 200e-9
 STEP = 20e-12
 HOLDS = 4                                # each level; the last is read
-MIN_BIAS_MA_PER_V = 0.1                  # the bias cell's current step that the derived split needs
+MIN_BIAS_MA_PER_V = 1.0                  # the bias cell's current step that the derived split needs
 PARTS = ["taps", "plates", "sources", "wiring", "bias", "vp", "load"]
 # The core's devices on vdd, by part, found by the nets that they reach besides vdd and vss;
 # every device of vco_core on vdd must be in exactly one. Wiring capacitors (C lines, the

@@ -186,7 +186,7 @@ What the benches cost (one core each; the `loop`, `model` and faults rows from t
 | `vco_start` | CI (`signoff/vco.toml`), five corners; `make start CORNER=...` | one AC deck of 64 points and one stepped transient at 20 ps: 36,068 (ss) to 58,720 (ff) points, 667 to 955 ns; 262 to 444 s a corner (`wall_s`) in the `.ci/run` of d45dd10, of which the AC deck 33.5 to 37.2 s (`ac_s`) and the transient 224 to 408 s (`tran_s`); ff, where 17 bands can lock, is the longest |
 | `pfd_cp` | CI, tt/ss/ff and 20 samples at tt | 188 to 424 s a run in the `.ci/run` of d45dd10 (about 3.3 minutes on a quieter machine), 8 transients; the 20 samples queue before the model bench |
 | `pump_charge` | `make pump-table`, `make blocks` | 976 to 1,232 s a corner (16 to 21 core-minutes): five sweeps with the oscillator on vp and vi |
-| `pushing_split`, `buf_duty` | `make blocks` | 4.5 to 6, and about 10.5 core-minutes a corner |
+| `pushing_split`, `buf_duty` | `make blocks` | 9.1 to 11.4 (`pushing_split` on the extracted core, note 058; 4.5 to 6 on the schematic), and about 10.5 core-minutes a corner |
 | `make crossings` | outside CI | in the clone at f13a8b0, two at a time beside other runs: the band bench 23.8 to 41.4 minutes a crossing (12.1 at slow_bcs, where it stops), the block decks 0.0 to 3.0 minutes each |
 
 The stretch row for power (8 mW) is missed: the oscillator core alone draws 7.29 mA at ss,
@@ -216,9 +216,10 @@ varactor bias taps, fractions of VDD, gave 83 % of it at tt and the core's curre
 most of the rest (block bench `pushing_split`, `docs/notes/025-vco-supply-pushing.md`).
 
 The current sources' shared gate pb is filtered inside the core: it reaches the bias
-diode through 1.8 MΩ of rppd and is held to VDD by 60 pF of cap_cmim (40,000 µm²), a corner
-near 1.5 kHz, and a switch timed from `en` inside the core bypasses the resistor for 0.55 to
-0.95 µs after each enable, inside the sequencer's 64-cycle wait for the bias
+diode through 1.8 MΩ of rppd and is held by 60 pF of cap_cmim (40,000 µm²), 45 pF of it to
+VDD and 15 pF to ground, a corner near 1.5 kHz, and a switch timed from `en` inside the
+core bypasses the resistor for 0.55 to 0.95 µs after each enable, inside the sequencer's
+64-cycle wait for the bias
 (`docs/notes/037-vco-pb-filter.md`). The block bench `pb_noise` (`.noise` at the operating
 point and the frequency's gain from pb; runs outside CI on the working tree of 2026-12-23 on
 4743c26, schematic) reads pb at 3.59/3.21/3.84 nV/√Hz at 100 kHz (tt/ss/ff; 191 nV/√Hz at tt
@@ -228,9 +229,17 @@ and 31.0 dB over it at tt and ss before). On the extracted core before the re-si
 `build/signoff/pbn_tt`, `build/signoff/pbn_ss`, `build/signoff/pbn_ff`, extracted layout of
 vco_core, at the same bands, which it runs at 892.3/843.6/886.5 MHz) pb reads
 3.55/3.17/3.78 nV/√Hz at 100 kHz, the gain −511.0/−845.8/−352.2 MHz/V, and pb's share lies
-7.85, 4.43 and 10.53 dB under the line. The filter raised the supply pushing above its
-corner, because pb no longer lets the bias current follow VDD (pending
-`r32_pushing_filtered`). Over the search's first count the frequency moves −11 ppm at tt and
+7.85, 4.43 and 10.53 dB under the line. With all of CF on VDD the filter raised the supply
+pushing above its corner, because pb held the sources' gate-source voltage through a supply
+step and the bias current no longer rose with VDD: −422.00/−552.28/−245.22 MHz/V at the
+extracted core's gain bands 12/4/20 (tt/ss/ff), against −356.86/−385.68/−226.90 on the
+schematic before the filter. With a quarter of CF on ground pb follows three quarters of a
+step, and the extracted core reads −248.68/−275.68/−167.85 MHz/V (`vco_bands` on the tree
+of 23f5d5a, extracted layout, `build/signoff/r32_a1_bands` of the worktree; band rows within
+0.01 MHz of the CI run's, `vco_start` and `pb_noise` as before); below the corner it pushes
+−317.68/−171.79/−211.26 MHz/V, as before the change. The varactor taps are now the whole of
+it (`docs/notes/058-supply-pushing-with-pb-filter.md`, with the split by cause on the
+extracted core); `vco_drift` has not run on the change (pending `r32_pushing_filtered`). Over the search's first count the frequency moves −11 ppm at tt and
 +86 ppm at ss after power-up, against the count's resolution of 3,906 ppm (`vco_drift`, same
 tree).
 
