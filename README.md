@@ -239,7 +239,9 @@ of 23f5d5a, extracted layout, `build/signoff/r32_a1_bands` of the worktree; band
 0.01 MHz of the CI run's, `vco_start` and `pb_noise` as before); below the corner it pushes
 −317.68/−171.79/−211.26 MHz/V, as before the change. The varactor taps are now the whole of
 it (`docs/notes/058-supply-pushing-with-pb-filter.md`, with the split by cause on the
-extracted core); `vco_drift` has not run on the change (pending `r32_pushing_filtered`). Over the search's first count the frequency moves −11 ppm at tt and
+extracted core; on it `vco_drift` opens the bypass 0.788 µs after en at tt as before, and
+the first count drifts −41.8 ppm against −67.5; pending `r32_pushing_filtered` until a CI
+run prints it). Over the search's first count the frequency moves −11 ppm at tt and
 +86 ppm at ss after power-up, against the count's resolution of 3,906 ppm (`vco_drift`, same
 tree).
 

@@ -174,9 +174,24 @@ c4b92d1 with the change (the tree of 23f5d5a), extracted layout:
   whole, less vp's and the plates'. Taking more of CF to vss would push the sources' part
   positive; the taps' part needs their own reference (note 025).
 
-Not run on the change: the start-up bench `vco_drift` (the whole PLL from power-up, 19 to
-23 minutes a corner on the schematic). At power-up MB5 now also charges CF's vss quarter to
-vdd while en is low (15 pF through its 1 µm PMOS); after en the bypass moves
-the same charge as before, since CF's total is the same. The row stays open until that run
-and the next CI's `vco_bands` have it. The pushing from the core's ground alone is no bench's
-figure: above the corner pb now follows a quarter of it.
+- **Start-up** (`vco_drift`: the whole PLL from power-up, en low for 300 ns, band 12, pumps
+  off; build/signoff/r32_a1_drift at tt and ss, and the base at tt in
+  build/signoff/r32_base_drift_tt, run beside them): at power-up MB5 now also charges CF's vss
+  quarter to vdd while en is low, and after en the bypass moves the same charge as before,
+  since CF's total is the same.
+
+  | figure | tt, base | tt, kept | ss, kept |
+  |---|---|---|---|
+  | `bypass_open_us` (after en) | 0.7881 | 0.7879 | 0.9721 |
+  | pb less pbd at the end of the first count (mV) | 0.15 | 0.15 | 0.10 |
+  | pb's move over the first count (mV) | 0.0927 | 0.0926 | 0.0867 |
+  | `drift_first_count_ppm` (share of a count's 3,906 ppm) | −67.5 (0.017) | −41.8 (0.011) | −4.0 (0.001) |
+  | `drift_search_ppm` (share) | −666.1 (0.171) | −412.7 (0.106) | −39.2 (0.010) |
+  | f at 2.4 µs after en (MHz) | 959.3769 | 959.3678 | 876.6820 |
+
+  pb has settled on the diode before the search at both corners, as before the change; the
+  base at ss was not run.
+
+The pushing from the core's ground alone is no bench's figure: above the corner pb now
+follows a quarter of it. The row stays pending until a CI run's `vco_bands` prints the
+figure on the kept core.
