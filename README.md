@@ -32,7 +32,7 @@ two rows on the extracted core at five corners (table below). `signoff/ferband.t
 simulates the extracted core in every bench that holds it (capacitance only, through
 `layout/sim_netlist.py`); the other blocks are their schematics, with junction areas and
 estimated wire loads. The first table after this one is the whole PLL
-sign-off on the extracted core, from the `.ci/run` of 6e3caf3 named below it.
+sign-off on the extracted core, from the `.ci/run` of 6e21acd named below it.
 
 | row (`signoff/vco.toml`, extracted core alone) | limit | tt | ss | ff | cold_wcs | hot_bcs |
 |---|---|---|---|---|---|---|
@@ -40,9 +40,10 @@ sign-off on the extracted core, from the `.ci/run` of 6e3caf3 named below it.
 | core_bottom_band (band 31, vi at vlo) | ≤ 900 MHz | 720.33 | 657.69 | 808.35 | 590.33 | 867.26 |
 
 The core as re-sized in f13a8b0 (docs/notes/051): `signoff run signoff/vco.toml` in the
-`.ci/run` of 6e3caf3, `build/signoff/vco`, extracted layout, DRC clean, LVS match, the
+`.ci/run` of 6e21acd, `build/signoff/vco`, extracted layout, DRC clean, LVS match, the
 fault caught, both rows met at every corner (the same figures as in the `.ci/run` of
-d45dd10; the core has not changed since). The top band keeps 2.3 % over 1000 MHz at cold_wcs
+d45dd10; since then only a quarter of pb's filter capacitor moved from VDD to ground,
+23f5d5a, note 058). The top band keeps 2.3 % over 1000 MHz at cold_wcs
 and the bottom band 3.6 % under 900 MHz at hot_bcs. The extracted wiring is 136 fF at out
 and 60 fF at g; the shift at three bands and three corners, split into wiring and devices,
 is in `docs/layout.md`, with the layout picture `docs/plots/layout.png`. The layout fault
@@ -53,15 +54,15 @@ The configuration's own rows `start_loop_gain` (the least small-signal loop gain
 bands with vi at vlo and vhi, at least 1.5) and `start_swing_lock` (the least swing over the
 bands that can lock at the corner and one either side, vi at vmid, at least 300 mV) are read
 by the bench `vco_start` (R36, `docs/notes/053-vco-start-every-band.md`). Re-sized core,
-extracted layout, `signoff run signoff/vco.toml` in the `.ci/run` of 6e3caf3,
-`build/signoff/vco` (the bench's own wall time, `wall_s`, 226 to 375 s a corner):
+extracted layout, `signoff run signoff/vco.toml` in the `.ci/run` of 6e21acd,
+`build/signoff/vco` (the bench's own wall time, `wall_s`, 234 to 389 s a corner):
 
 | figure (`vco_start`) | target | tt | ss | ff | cold_wcs | hot_bcs |
 |---|---|---|---|---|---|---|
 | start_loop_gain: g_min (band 0, vi at vlo at every corner) | ≥ 1.5 | **1.2028** | **1.1541** | **1.1269** | **1.2745** | **0.9454** (printed; the bench then stops, below) |
 | bands that can lock (scaled f0; vlo..vhi touching 900–1000 MHz) | | 5–19 | 0–12 | 12–28 | 0–7 | 18–31 |
-| start_swing_lock: swing_lock_min_mv (band) | ≥ 300 mV | 540.6 (4) | 502.0 (0) | 496.0 (11) | 506.5 (0) | **280.0** (17, printed) |
-| swing_end_min_mv (band 0 at vhi, band 31 at vlo) | | 562.3 | 537.2 | 505.2 | 522.0 | 196.4 (band 0) |
+| start_swing_lock: swing_lock_min_mv (band) | ≥ 300 mV | 540.5 (4) | 502.0 (0) | 496.0 (11) | 506.5 (0) | **280.0** (17, printed) |
+| swing_end_min_mv (band 0 at vhi, band 31 at vlo) | | 562.3 | 537.2 | 505.3 | 522.0 | 196.4 (band 0) |
 | divider count error at band 0 / band 31 | 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
 | scaling check: largest error of the scaled table against the transient | | 0.140 % | 0.075 % | 0.329 % | 0.274 % | 0.991 % |
 
@@ -72,14 +73,18 @@ read 1.1167/1.1186/1.0369/1.1653/0.9380 and the least swing at hot_bcs 125.5 mV.
 are pending (`vco:spec:start_loop_gain`, `vco:spec:start_swing_lock`): G of 1.5 at hot_bcs
 needs a faster transconductor (`docs/notes/051-core-resized-on-extraction.md`).
 
-The whole PLL on the re-sized extracted core with the pump table generated on it: one
-`.ci/run` of 6e3caf3 in a fresh clone with an empty HOME on an otherwise idle machine:
-exit 0, 3,602 s on eight cores (15 minutes under the 75 that CI is to keep, R35), 437
-core-minutes of benches as `.ci/run` prints them; the Python packages and `make check` 49 s, the spec stage of
-`signoff/ferband.toml` 3,006 s, its faults 365 s, and `signoff/vco.toml` 555 s beside the
-faults (543 s of spec). Each bench's wall time in that run is in `docs/bench-times.md`
-(`make bench-times`). `signoff run signoff/ferband.toml` ran every bench with a row at tt, ss
-and ff, 20 mismatch samples at tt, the flow once, and planted its three faults (the fourth,
+The whole PLL on the re-sized extracted core with the pump table generated on it: the
+`.ci/run` of 6e21acd in a fresh clone with an empty HOME: exit 0, 4,437 s on eight cores
+(under the 75 minutes that CI is to keep, R35), 453 core-minutes of benches as `.ci/run`
+prints them; the spec stage of `signoff/ferband.toml` 3,820 s, its faults 377 s, and
+`signoff/vco.toml` 555 s of spec beside the faults. For about its first half hour two or
+three simulations of other work ran beside it, and the band bench, at nice 10, ended the
+spec stage (3,818 s at ff). The same benches on 6e3caf3, on an otherwise idle machine,
+took 3,602 s (spec 3,006 s, faults 365 s). Its figures differ from these by the change of
+23f5d5a: the supply pushing (−422.00/−552.28/−245.22 MHz/V there), lock at tt and ff by
+0.61 and 0.32 ps, model_agreement by 0.21 and 0.75 points, det_jitter by 0.04 ps at most,
+the other rows in their last digit or not at all. Each bench's wall time in the run of 6e21acd is in `docs/bench-times.md` (`make
+bench-times`). `signoff run signoff/ferband.toml` ran every bench with a row at tt, ss and ff, 20 mismatch samples at tt, the flow once, and planted its three faults (the fourth,
 `bias_pump_mirrors_swapped_model`, is planted only at a release): SIGNOFF OPEN, exit 0, 21 of
 31 rows met, every row of the ÷16 mode met at every corner it names (the ten rows of the
 second divide ratio and the duty-cycle monitor are not built); `signoff/vco.toml` in the
@@ -87,24 +92,24 @@ same run: SIGNOFF OPEN. Each row names its bench and what it simulates: "extract
 drawn core's extracted netlist with the other blocks' schematics; "model" is the real-number
 model whose tables are fitted to those same transistor runs at the corner. Open rows stand,
 with their reasons, in `signoff/pending`; the runs are `build/signoff/ferband` and
-`build/signoff/vco` of that clone, and `docs/datasheet.md` is generated from them.
+`build/signoff/vco` of the clone at 6e21acd, and `docs/datasheet.md` is generated from them.
 
 | row | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
-| band_low | ≤ 900 MHz | 722.36 | 659.15 | 811.34 | `vco_bands` (extracted) |
-| band_high | ≥ 1000 MHz | 1219.74 | 1120.39 | 1344.84 | `vco_bands` (extracted) |
-| band_overlap | ≥ 0.25 steps | 4.482 | 4.833 | 5.195 | `vco_bands` (extracted) |
+| band_low | ≤ 900 MHz | 722.36 | 659.15 | 811.35 | `vco_bands` (extracted) |
+| band_high | ≥ 1000 MHz | 1219.75 | 1120.39 | 1344.83 | `vco_bands` (extracted) |
+| band_overlap | ≥ 0.25 steps | 4.482 | 4.833 | 5.193 | `vco_bands` (extracted) |
 | static_phase_error | ±150 ps | 84.84 | 137.30 | 55.54 | `pfd_cp`, pump codes 3 and 5, the table's smallest (schematic: no core in it) |
 | static_phase_error_mismatch | ±150 ps | −94.38 to 129.85 | | | `pfd_cp`, codes 3 and 5, 20 samples at tt (schematic) |
-| lock_typical | ≤ 50 ps | 11.77 | | | `loop`, settling run (extracted) |
-| lock | ≤ 50 ps | 11.77 | 38.40 | 13.39 | `loop`, settling run (extracted); the search keeps bands 11, 6 and 19, codes 3/8, 3/6 and 3/13 |
-| det_jitter | ≤ 12 ps pp | 1.05 | 0.91 | 1.35 | `loop`, settling run (extracted) |
-| ref_spur | ≤ −35 dBc | −69.06 | −66.88 | −61.66 | `loop`, settling run (extracted) |
+| lock_typical | ≤ 50 ps | 12.38 | | | `loop`, settling run (extracted) |
+| lock | ≤ 50 ps | 12.38 | 38.40 | 13.07 | `loop`, settling run (extracted); the search keeps bands 11, 6 and 19, codes 3/8, 3/6 and 3/13 |
+| det_jitter | ≤ 12 ps pp | 1.08 | 0.91 | 1.39 | `loop`, settling run (extracted) |
+| ref_spur | ≤ −35 dBc | −69.09 | −66.88 | −61.67 | `loop`, settling run (extracted) |
 | power | ≤ 16 mW | 12.203 | | | `loop`, settling run (extracted) |
-| model_agreement | ≤ 20 % | 7.63 | 6.24 | 16.58 | `loop`: the model at the loop's band and codes against the settling run (settling into 50 ps: 21.79 against 20.25 cycles at tt, 18.48 against 17.98 at ss, 19.57 against 16.79 at ff) |
+| model_agreement | ≤ 20 % | 7.42 | 6.24 | 17.33 | `loop`: the model at the loop's band and codes against the settling run (settling into 50 ps: 21.78 against 20.28 cycles at tt, 18.48 against 17.98 at ss, 19.63 against 16.73 at ff) |
 | duty_cycle | 49 to 51 % | 49.19 | 49.46 | 49.57 | `loop`, clk_out's duty over the locked window (extracted) |
-| bandwidth | 1.5 to 5 MHz | 3.806 | 3.489 | 3.568 | `model`, the model's own closed-loop −3 dB (1 ns step) at the bands of 56.25, 60 and 62.5 MHz, the one nearest a limit (56.25 MHz at every corner) |
-| phase_margin | ≥ 50° | 61.03 | 56.72 | 58.76 | `model`, the sampled linear equations, the least of the three bands |
+| bandwidth | 1.5 to 5 MHz | 3.805 | 3.489 | 3.567 | `model`, the model's own closed-loop −3 dB (1 ns step) at the bands of 56.25, 60 and 62.5 MHz, the one nearest a limit (56.25 MHz at every corner) |
+| phase_margin | ≥ 50° | 61.03 | 56.72 | 58.75 | `model`, the sampled linear equations, the least of the three bands |
 | lock_time | ≤ 20 µs | 14.940 | 14.727 | 14.158 | `model`, chip model from reset, worst of three references (56.25 MHz at every corner) |
 | random_jitter | ≤ 10 ps | 2.257 | 2.708 | 1.957 | `model`, the budget (`budget/`) at the 60 MHz band, an estimate: the extracted core's kicks and `.noise`, the pumps' `.noise`, the model's sampled loop (`docs/model.md`, `docs/plots/phase-noise.png`, `docs/notes/056-budget-flicker-and-pb-gain.md`) |
 | logic_bench | 0 failures | 0 | | | `logic`, 28 cases around the model (tt case table) |
@@ -130,25 +135,25 @@ Before the layout, the schematic run of d40c966 (`.ci/run`, 2,820 s) had band_hi
 1264.81/1151.41/1424.80 MHz and the loop met lock at ss (40.77 ps); its other figures are
 in the table that follows and in the notes it names.
 
-Figures that no row gates, from the same `.ci/run` of 6e3caf3 (extracted core; the
+Figures that no row gates, from the same `.ci/run` of 6e21acd (extracted core; the
 schematic run of d40c966 before the layout had other bands and codes):
 
 | figure | tt | ss | ff | bench |
 |---|---|---|---|---|
-| supply pushing, band nearest 960 MHz (`pushing_mhz_per_v`) | −422.00 MHz/V (band 12) | −552.28 (band 4) | −245.22 (band 20) | `vco_bands` (extracted) |
+| supply pushing, band nearest 960 MHz (`pushing_mhz_per_v`) | −248.68 MHz/V (band 12) | −275.68 (band 4) | −167.85 (band 20) | `vco_bands` (extracted) |
 | clk_out duty over the locked window (`duty_pct`) | 49.19 % | 49.46 % | 49.57 % | `loop` (extracted) |
-| high half less low half (`duty_error_ps`) | −16.84 ps | −11.33 ps | −8.92 ps | `loop` (extracted) |
-| first-cycle correction of the 1 ns step (`first_cycle_correction`) | 0.0645 | 0.0592 | 0.1019 | `loop` (extracted) |
-| the same predicted by the pump bench's event (`first_cycle_predicted`) | 0.0908 | 0.0946 | 0.1213 | `loop` (`pump_charge`'s functions, extracted) |
+| high half less low half (`duty_error_ps`) | −16.86 ps | −11.33 ps | −8.95 ps | `loop` (extracted) |
+| first-cycle correction of the 1 ns step (`first_cycle_correction`) | 0.0640 | 0.0592 | 0.1025 | `loop` (extracted) |
+| the same predicted by the pump bench's event (`first_cycle_predicted`) | 0.0908 | 0.0946 | 0.1214 | `loop` (`pump_charge`'s functions, extracted) |
 | the model's first cycle (`model_first_cycle_correction`) | 0.0906 | 0.0875 | 0.1127 | `loop` (model) |
-| largest trace difference, model against transistors (`model_trace_error_pct`) | 5.85 % | 6.24 % | 2.12 % | `loop` (model and extracted) |
-| settling into 50 ps, transistors / model (cycles) | 20.25 / 21.79 | 17.98 / 18.48 | 16.79 / 19.57 | `loop` |
+| largest trace difference, model against transistors (`model_trace_error_pct`) | 5.81 % | 6.24 % | 2.21 % | `loop` (model and extracted) |
+| settling into 50 ps, transistors / model (cycles) | 20.28 / 21.78 | 17.98 / 18.48 | 16.73 / 19.63 | `loop` |
 | the settling run's length, the model's tail within 5 ps (cycles) | 100, 79 | 98, 74 | 100, 82 | `loop` |
-| the offset's drift across the measured window (`window_drift_ps`) | 0.35 ps | 1.30 ps | 0.94 ps | `loop` (extracted) |
-| closed-loop −3 dB at the loop's band: the transistors' sampled fit / the model's own (`fit_bw_mhz`, `model_bw_mhz`) | 2.772 / 2.848 MHz | 3.080 / 3.276 | 3.166 / 3.160 | `loop` (extracted and model) |
-| phase margin of the transistors' sampled fit (`fit_pm_deg`) | 62.16° | 57.75° | 66.53° | `loop` (extracted) |
-| the model's own −3 dB at 56.25 / 60 / 62.5 MHz (`bw_mhz_*`) | 3.806 / 2.880 / 3.169 MHz | 3.489 / 3.242 / 3.201 | 3.568 / 3.113 / 3.499 | `model` (model) |
-| the sampled linear equations' −3 dB at the same (`bw_linear_mhz_*`) | 5.076 / 3.782 / 4.138 MHz | 4.566 / 4.193 / 4.096 | 4.625 / 4.256 / 4.755 | `model` (model) |
+| the offset's drift across the measured window (`window_drift_ps`) | 0.64 ps | 1.30 ps | 0.73 ps | `loop` (extracted) |
+| closed-loop −3 dB at the loop's band: the transistors' sampled fit / the model's own (`fit_bw_mhz`, `model_bw_mhz`) | 2.772 / 2.849 MHz | 3.080 / 3.276 | 3.167 / 3.160 | `loop` (extracted and model) |
+| phase margin of the transistors' sampled fit (`fit_pm_deg`) | 62.16° | 57.75° | 66.54° | `loop` (extracted) |
+| the model's own −3 dB at 56.25 / 60 / 62.5 MHz (`bw_mhz_*`) | 3.805 / 2.880 / 3.175 MHz | 3.489 / 3.242 / 3.201 | 3.567 / 3.114 / 3.500 | `model` (model) |
+| the sampled linear equations' −3 dB at the same (`bw_linear_mhz_*`) | 5.074 / 3.783 / 4.145 MHz | 4.566 / 4.193 / 4.096 | 4.623 / 4.257 / 4.756 | `model` (model) |
 | lock flag after the offset settles (`lock_flag_latency_us_*`, the worst) | 7.70 µs | 8.46 µs | 8.82 µs | `model` (model) |
 | static phase error at pump code 8, vmid (`phase_error_c8_mid_ps`) | 19.37 ps | 29.32 ps | 6.34 ps | `pfd_cp` (schematic) |
 
@@ -174,25 +179,27 @@ faster than over a step's larger offsets (note 044). A proportional event carrie
 pump table alternating events; one pump model of both is pending (`r24_event_order`). The
 logic and its bench are in `docs/logic.md`, the model in `docs/model.md`.
 
-What the benches cost (one core each unless said; wall times of the CI benches from the `.ci/run`
-of 6e3caf3, on eight cores with the sign-off tool's jobs side by side, whole in
-`docs/bench-times.md`; the others from their own runs, as the rows say):
+What the benches cost (one core each unless said; wall times of the CI benches from the last
+`.ci/run`, of 6e21acd, on eight cores with the sign-off tool's jobs side by side and, for its
+first half hour, two or three simulations of other work beside it; whole in
+`docs/bench-times.md`. In the `.ci/run` of 6e3caf3 on an otherwise idle machine the loop and
+band benches took about a fifth less. The others are from their own runs, as the rows say):
 
 | bench | where it runs | cost |
 |---|---|---|
-| `loop` | CI, tt/ss/ff | 1,934 to 2,417 s a corner (ss, tt, ff): the band search and K_I, K_P beside the first free run, the second free run beside the model's block runs at the loop's band, a settling run of 98 to 100 cycles, 91,980 to 111,962 points (1,295 to 1,671 s, 14.1 to 14.9 ms a point at nice 0 with the benches beside it at nice 10; 16.2 to 17.9 ms in the `.ci/run` of d45dd10 under a load of about 10), and the first-cycle prediction beside the settling run; the spec stage's longest job at nice 0 |
-| `model` | CI, tt/ss/ff | 1,044 to 1,439 s a corner (`bench_run_s`, at nice 10; started 1,274 to 1,936 s into the spec stage, after `pfd_cp`'s samples): the search's oscillator runs one for each eight bands, each kept band's curve in a run of its own beside the pumps' droop and the reset, the code pairs' event runs and the budget's runs side by side (`budget_run_s` 526 to 1,143 s), then the model's runs |
-| `logic` | CI, once | 361 s (at nice 10; 28 cases and the reset test) |
-| `flow` | CI, once | 517 s (at nice 10): the stock OpenROAD flow to routing, DRC, antenna and both timing corners |
-| faults | CI | 365 s: the logic bench once (363 s) beside `pfd_cp` at three corners (110 to 131 s); the pump-mirror fault reruns the model bench at every corner only at a release |
+| `loop` | CI, tt/ss/ff | 2,454 to 2,885 s a corner (ss, tt, ff; 1,934 to 2,417 s on 6e3caf3): the band search and K_I, K_P beside the first free run, the second free run beside the model's block runs at the loop's band, a settling run of 98 to 100 cycles, 91,980 to 112,012 points (1,497 to 1,750 s, 15.6 to 16.3 ms a point at nice 0 with the benches beside it at nice 10; 14.1 to 14.9 ms on 6e3caf3, 16.2 to 17.9 ms in the `.ci/run` of d45dd10 under a load of about 10 with nothing niced), and the first-cycle prediction beside the settling run |
+| `model` | CI, tt/ss/ff | 1,043 to 1,460 s a corner (`bench_run_s`, at nice 10; started 1,735 to 2,456 s into the spec stage, after `pfd_cp`'s samples): the search's oscillator runs one for each eight bands, each kept band's curve in a run of its own beside the pumps' droop and the reset, the code pairs' event runs and the budget's runs side by side (`budget_run_s` 555 to 1,124 s), then the model's runs |
+| `logic` | CI, once | 362 s (at nice 10; 28 cases and the reset test) |
+| `flow` | CI, once | 565 s (at nice 10): the stock OpenROAD flow to routing, DRC, antenna and both timing corners |
+| faults | CI | 377 s: the logic bench once (376 s) beside `pfd_cp` at three corners (108 to 156 s); the pump-mirror fault reruns the model bench at every corner only at a release |
 | `vi_mon` | `make blocks` | about 1 core-minute a corner |
 | `pb_noise` | `make blocks` | about 3 core-minutes a corner: `.noise` at the operating point and two 300 ns oscillator transients |
 | `budget_gains` | `make budget-gains CORNER=...` (on the last model run's lock) | two 608 ns oscillator transients side by side and an operating point, 5 to 6 minutes a corner at tt and ss |
 | `vco_drift` | `make blocks` | 19 to 23 minutes a corner: power-up through the bias filter's bypass to the search's first count, 2.7 µs |
 | `make bist` | outside CI | about 35 s of Icarus for a whole self-test (1.19 ms simulated) |
-| `vco_bands` | CI, tt/ss/ff | 2,560 to 3,004 s a corner at nice 10 beside the whole spec stage, whose end it sets (1,943 to 2,560 s at nice 0 in the `.ci/run` of d45dd10; 12.6 to 17 minutes on a quieter machine before); the supply pushing adds about 1.3 minutes; at slow MOS, −40 °C every small-signal deck is retried with a shunt (41.4 minutes in `make crossings` in the clone at f13a8b0) |
-| `vco_start` | CI (`signoff/vco.toml`), five corners; `make start CORNER=...` | one AC deck of 64 points and one stepped transient at 20 ps: 36,068 (ss) to 58,720 (ff) points, 667 to 955 ns; 226 to 375 s a corner (`wall_s`), of which the AC deck 29.1 to 33.1 s (`ac_s`) and the transient 192 to 344 s (`tran_s`); ff, where 17 bands can lock, is the longest; `signoff/vco.toml`'s spec stage 543 s with the two band rows' runs |
-| `pfd_cp` | CI, tt/ss/ff and 20 samples at tt | 100 to 183 s a run, two at a time, 8 transients of 73 ns; the samples end 1,369 s into the spec stage |
+| `vco_bands` | CI, tt/ss/ff | 3,387 to 3,818 s a corner at nice 10 beside the whole spec stage, whose end it sets (2,560 to 3,004 s on 6e3caf3; 1,943 to 2,560 s at nice 0 in the `.ci/run` of d45dd10); the supply pushing adds about 1.3 minutes; at slow MOS, −40 °C every small-signal deck is retried with a shunt (41.4 minutes in `make crossings` in the clone at f13a8b0) |
+| `vco_start` | CI (`signoff/vco.toml`), five corners; `make start CORNER=...` | one AC deck of 64 points and one stepped transient at 20 ps: 36,068 (ss) to 58,720 (ff) points, 667 to 955 ns; 234 to 389 s a corner (`wall_s`), of which the AC deck 28.1 to 33.0 s (`ac_s`) and the transient 202 to 356 s (`tran_s`); ff, where 17 bands can lock, is the longest; `signoff/vco.toml`'s spec stage 555 s with the two band rows' runs |
+| `pfd_cp` | CI, tt/ss/ff and 20 samples at tt | 107 to 284 s a run, two at a time, 8 transients of 73 ns; the samples end 1,825 s into the spec stage |
 | `pump_charge` | `make pump-table`, `make blocks` | 976 to 1,232 s a corner (16 to 21 core-minutes): five sweeps with the oscillator on vp and vi |
 | `pushing_split`, `buf_duty` | `make blocks` | 9.1 to 11.4 (`pushing_split` on the extracted core, note 058; 4.5 to 6 on the schematic), and about 10.5 core-minutes a corner |
 | `make crossings` | outside CI | in the clone at f13a8b0, two at a time beside other runs: the band bench 23.8 to 41.4 minutes a crossing (12.1 at slow_bcs, where it stops), the block decks 0.0 to 3.0 minutes each |
@@ -242,14 +249,13 @@ pushing above its corner, because pb held the sources' gate-source voltage throu
 step and the bias current no longer rose with VDD: −422.00/−552.28/−245.22 MHz/V at the
 extracted core's gain bands 12/4/20 (tt/ss/ff), against −356.86/−385.68/−226.90 on the
 schematic before the filter. With a quarter of CF on ground pb follows three quarters of a
-step, and the extracted core reads −248.68/−275.68/−167.85 MHz/V (`vco_bands` on the tree
-of 23f5d5a, extracted layout, `build/signoff/r32_a1_bands` of the worktree; band rows within
-0.01 MHz of the CI run's, `vco_start` and `pb_noise` as before); below the corner it pushes
+step, and the extracted core reads −248.68/−275.68/−167.85 MHz/V (`vco_bands` in the
+`.ci/run` of 6e21acd, and on the tree of 23f5d5a, `build/signoff/r32_a1_bands` of its
+worktree; band rows within 0.01 MHz of the run before, `vco_start` and `pb_noise` as before); below the corner it pushes
 −317.68/−171.79/−211.26 MHz/V, as before the change. The varactor taps are now the whole of
 it (`docs/notes/058-supply-pushing-with-pb-filter.md`, with the split by cause on the
 extracted core; on it `vco_drift` opens the bypass 0.788 µs after en at tt as before, and
-the first count drifts −41.8 ppm against −67.5; pending `r32_pushing_filtered` until a CI
-run prints it). Over the search's first count the frequency moves −11 ppm at tt and
+the first count drifts −41.8 ppm against −67.5). Over the search's first count the frequency moves −11 ppm at tt and
 +86 ppm at ss after power-up, against the count's resolution of 3,906 ppm (`vco_drift`, same
 tree).
 
@@ -311,8 +317,8 @@ can lock at each corner, the widest at tt: codes 3/5, 3/6, 3/8, 4/9, 3/13, 4/15,
 8/15 (integral/proportional), 2.82 to 4.00 MHz predicted. Entry 0 (bands 0–3, which lock
 only at ss) reaches 54.7°, under the aim of 55° and over the specification's 50° (pending
 `pump_table_entry0_margin`). At these codes the transistors' sampled fit at the loop
-bench's bands reads 2.772, 3.080 and 3.166 MHz with 62.2°, 57.8° and 66.5° (tt/ss/ff,
-bands 11, 6 and 19, codes 3/8, 3/6 and 3/13; `.ci/run` of 6e3caf3). On the table before
+bench's bands reads 2.772, 3.080 and 3.167 MHz with 62.2°, 57.8° and 66.5° (tt/ss/ff,
+bands 11, 6 and 19, codes 3/8, 3/6 and 3/13; `.ci/run` of 6e21acd). On the table before
 (schematic core, 3/4 to 5/13) it read 3.05, 3.04 and 3.26 MHz (tt/ss/ff), against
 predictions of 3.19, 3.52 and 3.69 MHz. The integral code is 3 or more: at code 2
 the static phase error reached −140.2 ps over the 20 mismatch samples (`pfd_cp` at tt
@@ -332,9 +338,9 @@ feedback edges. The model's step at the loop's band and codes then sizes the set
 the cycle from which it stays within 5 ps of its final offset, then the 20 measured cycles
 and 4 more, 40 to 100 cycles. The settling run applies the 1 ns phase step at one fixed
 step of 20 ps (about 50 points a cycle), and the bench fails unless 20 settled cycles end
-it. In the `.ci/run` of 6e3caf3 it ran 100, 98 and 100 cycles (tt/ss/ff); the offset
+it. In the `.ci/run` of 6e21acd it ran 100, 98 and 100 cycles (tt/ss/ff); the offset
 settled inside 50 ps after cycle 21, 18 and 17, and every loop row is read over the last 20
-cycles, across which the offset drifted 0.35, 1.30 and 0.94 ps. It ran at band 11, 6 and
+cycles, across which the offset drifted 0.64, 1.30 and 0.73 ps. It ran at band 11, 6 and
 19 with the table's codes (integral 3; proportional 8, 6 and 13), K_I 207.7, 289.1 and
 184.3 MHz/V and K_P 72.7, 79.7 and 66.4 MHz/V (loop bench, at the preset vi and at vref). The trace reads vi and
 vp as means over the last four oscillator periods before each reference edge. The top
@@ -348,7 +354,8 @@ Jitter and the spur are checked at 200 points a cycle by `make loop-locked`, whi
 locked run at 5 ps started in lock from the settling run, with the trapezoidal shift of the
 oscillator taken out, and keeps its 20-cycle window only if the offset drifts less than
 1 ps across it. At the table generated on the extracted core (`make loop-locked CORNER=...`
-in three clones at 6e3caf3, `build/signoff/ferband.sim.loop_locked`, extracted core, 40
+in three clones at 6e3caf3, before a quarter of pb's filter capacitor went to ground in
+23f5d5a, `build/signoff/ferband.sim.loop_locked`, extracted core, 40
 lead cycles, 236,002 to 237,072 points at 10.0 to 10.3 ms a point) it kept its window at no
 corner: the offset drifted −3.76, −3.07 and −3.59 ps across it (tt/ss/ff), with lock
 errors of 15.12, 41.59 and 11.19 ps, TIE 0.67, 1.03 and 0.91 ps pp and spurs of −70.82,

@@ -5,8 +5,8 @@
 
 | configuration | run folder | commit | run date | verdict |
 |---|---|---|---|---|
-| `ferband` | `build/signoff/ferband` | `6e3caf3eeca3539b347a1951c7a87a2ea0026a53` (HEAD of its clean tree) | 2026-12-25 12:39 UTC | OPEN |
-| `vco` | `build/signoff/vco` | `6e3caf3eeca3539b347a1951c7a87a2ea0026a53` (HEAD of its clean tree) | 2026-12-25 12:42 UTC | OPEN |
+| `ferband` | `build/signoff/ferband` | `6e21acdfd901dbf536faac5f78016c5512d15755` (HEAD of its clean tree) | 2026-12-25 15:35 UTC | OPEN |
+| `vco` | `build/signoff/vco` | `6e21acdfd901dbf536faac5f78016c5512d15755` (HEAD of its clean tree) | 2026-12-25 15:38 UTC | OPEN |
 
 Ferband is a 1 GHz transmit-clock PLL for the half-rate serializer of a serial-link
 transmitter on IHP SG13G2. It multiplies a 56.25 to 62.5 MHz reference by 16 and drives the
@@ -52,21 +52,21 @@ Each row is the specification's. A value in bold is outside its limit; a pending
 
 | row | limit | tt | ss | ff | status | from |
 |---|---|---|---|---|---|---|
-| `band_low` | ≤ 900 MHz | 722.36 | 659.15 | 811.34 | met | extracted layout of vco_core; schematic of vco_buf, tspc_div2, bias (`vco_bands`) |
-| `band_high` | ≥ 1000 MHz | 1219.74 | 1120.39 | 1344.84 | met | extracted layout of vco_core; schematic of vco_buf, tspc_div2, bias (`vco_bands`) |
-| `band_overlap` | ≥ 0.25 steps | 4.482 | 4.833 | 5.195 | met | extracted layout of vco_core; schematic of vco_buf, tspc_div2, bias (`vco_bands`) |
-| `lock_typical` | ≤ 50 ps | 11.77 |  |  | met | extracted layout of vco_core; schematic of vco_buf, tspc_div2, pfd, cp, loop_filter, bias, vi_mon (`loop`) |
-| `lock` | ≤ 50 ps | 11.77 | 38.4 | 13.39 | met | extracted layout of vco_core; schematic of vco_buf, tspc_div2, pfd, cp, loop_filter, bias, vi_mon (`loop`) |
-| `ref_spur` | ≤ −35 dBc | −69.06 | −66.88 | −61.66 | met | extracted layout of vco_core; schematic of vco_buf, tspc_div2, pfd, cp, loop_filter, bias, vi_mon (`loop`) |
-| `det_jitter` | ≤ 12 ps | 1.05 | 0.91 | 1.35 | met | extracted layout of vco_core; schematic of vco_buf, tspc_div2, pfd, cp, loop_filter, bias, vi_mon (`loop`) |
+| `band_low` | ≤ 900 MHz | 722.36 | 659.15 | 811.35 | met | extracted layout of vco_core; schematic of vco_buf, tspc_div2, bias (`vco_bands`) |
+| `band_high` | ≥ 1000 MHz | 1219.75 | 1120.39 | 1344.83 | met | extracted layout of vco_core; schematic of vco_buf, tspc_div2, bias (`vco_bands`) |
+| `band_overlap` | ≥ 0.25 steps | 4.482 | 4.833 | 5.193 | met | extracted layout of vco_core; schematic of vco_buf, tspc_div2, bias (`vco_bands`) |
+| `lock_typical` | ≤ 50 ps | 12.38 |  |  | met | extracted layout of vco_core; schematic of vco_buf, tspc_div2, pfd, cp, loop_filter, bias, vi_mon (`loop`) |
+| `lock` | ≤ 50 ps | 12.38 | 38.4 | 13.07 | met | extracted layout of vco_core; schematic of vco_buf, tspc_div2, pfd, cp, loop_filter, bias, vi_mon (`loop`) |
+| `ref_spur` | ≤ −35 dBc | −69.09 | −66.88 | −61.67 | met | extracted layout of vco_core; schematic of vco_buf, tspc_div2, pfd, cp, loop_filter, bias, vi_mon (`loop`) |
+| `det_jitter` | ≤ 12 ps | 1.08 | 0.91 | 1.39 | met | extracted layout of vco_core; schematic of vco_buf, tspc_div2, pfd, cp, loop_filter, bias, vi_mon (`loop`) |
 | `power` | ≤ 16 mW | 12.203 |  |  | met | extracted layout of vco_core; schematic of vco_buf, tspc_div2, pfd, cp, loop_filter, bias, vi_mon (`loop`) |
-| `model_agreement` | ≤ 20 % | 7.63 | 6.24 | 16.58 | met | model against the transistor loop (extracted layout of vco_core; schematic of vco_buf, tspc_div2, pfd, cp, loop_filter, bias, vi_mon) (`loop`) |
+| `model_agreement` | ≤ 20 % | 7.42 | 6.24 | 17.33 | met | model against the transistor loop (extracted layout of vco_core; schematic of vco_buf, tspc_div2, pfd, cp, loop_filter, bias, vi_mon) (`loop`) |
 | `static_phase_error` | −150 to 150 ps | 84.8444 | 137.295 | 55.5355 | met | schematic of pfd, cp (`pfd_cp`) |
 | `static_phase_error_mismatch` | −150 to 150 ps | −94.3775 to 129.853 (20 samples) |  |  | met | schematic of pfd, cp (`pfd_cp`) |
-| `bandwidth` | 1.5 to 5 MHz | 3.8064 | 3.4892 | 3.5676 | met | model, fitted to block runs at its corner (extracted layout of vco_core; schematic of vco_buf, tspc_div2, pfd, cp, loop_filter, bias, vi_mon) (`model`) |
-| `phase_margin` | ≥ 50 deg | 61.03 | 56.72 | 58.76 | met | model, fitted to block runs at its corner (extracted layout of vco_core; schematic of vco_buf, tspc_div2, pfd, cp, loop_filter, bias, vi_mon) (`model`) |
+| `bandwidth` | 1.5 to 5 MHz | 3.8049 | 3.4892 | 3.5666 | met | model, fitted to block runs at its corner (extracted layout of vco_core; schematic of vco_buf, tspc_div2, pfd, cp, loop_filter, bias, vi_mon) (`model`) |
+| `phase_margin` | ≥ 50 deg | 61.03 | 56.72 | 58.75 | met | model, fitted to block runs at its corner (extracted layout of vco_core; schematic of vco_buf, tspc_div2, pfd, cp, loop_filter, bias, vi_mon) (`model`) |
 | `lock_time` | ≤ 20 us | 14.94 | 14.727 | 14.158 | met | model, fitted to block runs at its corner (extracted layout of vco_core; schematic of vco_buf, tspc_div2, pfd, cp, loop_filter, bias, vi_mon) (`model`) |
-| `random_jitter` | ≤ 10 ps | 2.2568 | 2.7075 | 1.9568 | met | model, fitted to block runs at its corner (extracted layout of vco_core; schematic of vco_buf, tspc_div2, pfd, cp, loop_filter, bias, vi_mon) (`model`) |
+| `random_jitter` | ≤ 10 ps | 2.2564 | 2.7076 | 1.9569 | met | model, fitted to block runs at its corner (extracted layout of vco_core; schematic of vco_buf, tspc_div2, pfd, cp, loop_filter, bias, vi_mon) (`model`) |
 | `logic_bench` | ≤ 0 | 0.0 |  |  | met | the logic's bench (RTL in Icarus around the model) (`logic`) |
 | `logic_reset` | ≤ 0 | 0.0 |  |  | met | the logic's bench (RTL in Icarus around the model) (`logic`) |
 | `logic_routed` | ≤ 0 | 0.0 |  |  | met | the logic's OpenROAD flow (`flow`) |
@@ -88,21 +88,21 @@ Stretch rows (printed, they gate nothing):
 
 | row | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
-| `random_jitter_stretch` | ≤ 2 ps | **2.2568** | **2.7075** | 1.9568 | missed (outside the limit at tt, ss) |
-| `ref_spur_stretch` | ≤ −50 dBc | −69.06 | −66.88 | −61.66 | met |
-| `det_jitter_stretch` | ≤ 4 ps | 1.05 | 0.91 | 1.35 | met |
+| `random_jitter_stretch` | ≤ 2 ps | **2.2564** | **2.7076** | 1.9569 | missed (outside the limit at tt, ss) |
+| `ref_spur_stretch` | ≤ −50 dBc | −69.09 | −66.88 | −61.67 | met |
+| `det_jitter_stretch` | ≤ 4 ps | 1.08 | 0.91 | 1.39 | met |
 | `power_stretch` | ≤ 8 mW | **12.203** |  |  | missed (outside the limit at tt) |
 | `lock_time_stretch` | ≤ 10 us | **14.94** | **14.727** | **14.158** | missed (outside the limit at tt, ss, ff) |
-| `model_agreement_stretch` | ≤ 10 % | 7.63 | 6.24 | **16.58** | missed (outside the limit at ff) |
+| `model_agreement_stretch` | ≤ 10 % | 7.42 | 6.24 | **17.33** | missed (outside the limit at ff) |
 
 ### `vco` (signoff/vco.toml)
 
 | row | limit | tt | ss | ff | cold_wcs | hot_bcs | status | from |
 |---|---|---|---|---|---|---|---|---|
 | `start_loop_gain` | ≥ 1.5 | **1.2028 (bench log)** | **1.1541 (bench log)** | **1.1269 (bench log)** | **1.2745 (bench log)** | **0.9454 (bench log)** | pending (outside the limit at tt, ss, ff, cold_wcs, hot_bcs) | extracted layout of vco_core (`vco_start`) |
-| `start_swing_lock` | ≥ 300 mV | 540.6 (bench log) | 502.0 (bench log) | 496.0 (bench log) | 506.5 (bench log) | **280.0 (bench log)** | pending (outside the limit at hot_bcs) | extracted layout of vco_core (`vco_start`) |
+| `start_swing_lock` | ≥ 300 mV | 540.5 (bench log) | 502.0 (bench log) | 496.0 (bench log) | 506.5 (bench log) | **280.0 (bench log)** | pending (outside the limit at hot_bcs) | extracted layout of vco_core (`vco_start`) |
 | `core_top_band` | ≥ 1000 MHz | 1216.882 | 1117.919 | 1341.107 | 1022.966 | 1416.021 | met | extracted layout of vco_core (`vco_core_top`) |
-| `core_bottom_band` | ≤ 900 MHz | 720.334 | 657.685 | 808.353 | 590.332 | 867.264 | met | extracted layout of vco_core (`vco_core_bottom`) |
+| `core_bottom_band` | ≤ 900 MHz | 720.334 | 657.685 | 808.353 | 590.333 | 867.264 | met | extracted layout of vco_core (`vco_core_bottom`) |
 
 ## Open items
 
@@ -111,10 +111,9 @@ The rows of `signoff/pending`, each reason cut to its first clause; the file has
 | key | reason |
 |---|---|
 | `vco:spec:start_loop_gain` | the least small-signal loop gain over the 32 bands with vi at vlo and vhi is 1.2028 at tt, 1.1541 at ss, 1.1269 at ff, 1.2745 at cold_wcs (limit 1.5), each at band 0 with vi at vlo |
-| `vco:spec:start_swing_lock` | the least swing over the bands that can lock and one either side (vi at vmid) is 540.6 mV at tt, 502.0 at ss, 496.0 at ff and 506.5 at cold_wcs (limit 300, met there) |
+| `vco:spec:start_swing_lock` | the least swing over the bands that can lock and one either side (vi at vmid) is 540.5 mV at tt, 502.0 at ss, 496.0 at ff and 506.5 at cold_wcs (limit 300, met there) |
 | `r3_locked_run` | jitter and the spur are read in the settling run's last 20 cycles at 20 ps |
 | `r14_equation_vhi` | the design equations miss the running oscillator by -3.09 to +4.08 % (.ci/run of 38bf89f, extracted re-sized core; aim 2 %) |
-| `r32_pushing_filtered` | supply pushing at the band nearest 960 MHz rose with the pb filter |
 | `crossing_slow_cold_buf_1g8` | div_range at slow MOS, 1.14 V, -40 C, wcs passives |
 | `crossing_slow_bcs_start` | vco_bands at slow MOS, 1.14 V, 125 C, bcs passives (vco.toml's hot_bcs) prints no figure |
 | `crossing_slow_cold_pfd_cp_op` | pfd_cp at slow MOS, 1.14 V, -40 C, wcs passives has no operating point at codes 3/4 (gmin and source stepping fail, the transient fallback stops at the reference's inverters; singular at xcpp.an2, the proportional pump's off units' sources held by off devices only) |
@@ -149,7 +148,7 @@ The split by block is not measured: the loop bench prints only the supply's tota
 
 | cell | run | area (µm²) | DRC | LVS | extraction |
 |---|---|---|---|---|---|
-| `vco_core` | `vco` | 138,735 | pass: no violation | pass: 161 devices and 13 ports match | pass: 2912 fF and 234 resistors of wiring in build/signoff/vco/netlists/vco_core.spice |
+| `vco_core` | `vco` | 138,735 | pass: no violation | pass: 161 devices and 13 ports match | pass: 2908 fF and 234 resistors of wiring in build/signoff/vco/netlists/vco_core.spice |
 
 The checks leave out: DRC: density rules run only on cells with density = true; DRC: antenna rules are not run.
 
@@ -254,19 +253,19 @@ Pump-table reset values (`rtl/pump_table.svh`), one entry for each four bands:
 
 ![Tuning curves](plots/tuning-curves.png)
 
-*Drawn by `docs/plots/plot_tuning.py` from `build/signoff/ferband/spec/vco_bands/{ss,tt,ff}/command.log (commit 6e3caf3eec)`.*
+*Drawn by `docs/plots/plot_tuning.py` from `build/signoff/ferband/spec/vco_bands/{ss,tt,ff}/command.log (commit 6e21acdfd9)`.*
 
 ### Lock transient at tt
 
 ![Lock transient at tt](plots/lock-transient.png)
 
-*Drawn by `docs/plots/plot_lock.py` from `build/signoff/ferband/spec/loop/tt/lock_trace.csv (commit 6e3caf3eec)`.*
+*Drawn by `docs/plots/plot_lock.py` from `build/signoff/ferband/spec/loop/tt/lock_trace.csv (commit 6e21acdfd9)`.*
 
 ### Phase noise by source
 
 ![Phase noise by source](plots/phase-noise.png)
 
-*Drawn by `docs/plots/plot_phase_noise.py` from `build/signoff/ferband/spec/model/tt/budget_phase_noise.csv (commit 6e3caf3eec)`.*
+*Drawn by `docs/plots/plot_phase_noise.py` from `build/signoff/ferband/spec/model/tt/budget_phase_noise.csv (commit 6e21acdfd9)`.*
 
 ### Layout of vco_core
 

@@ -70,7 +70,7 @@ stands in `signoff/pending` under the key given here.
 | R29 | The layout report's frequency shift cannot tell wiring from device changes: the extracted netlist simulates RF devices finger by finger with more gate capacitance, and the rfmode=1 varactors alone could move band 0 by up to −3 %. | medium | `benches/layout_shift.py` (`make layout-report`) reads core_ac's filter on the schematic, the extracted core, the schematic's devices with the extracted wiring and the extracted devices alone. On the re-sized drawing (clone at f13a8b0, `build/layout_shift`) the device part is −0.13 to +0.59 %, the wiring part −9.84 to −17.08 %, every cell read. R14's own run of the varactors' cycle-averaged capacitance is not built. | `docs/layout.md`'s table at three bands and three corners, complete; pending `r6_layout_prediction` (the split at g and out still predicts 0.7 to 6.1 points less) and `r14_equation_vhi`. |
 | R30 | Kicks at one node weight the RC filter's noise sources wrongly: the phase sensitivity at g is 2.83 times that at out, 45° apart, for the known-answer filter, so a budget that kicks only out reads the resistors 4.1 dB low. | medium | Open until the budget is built. Kick outp/outn and gp/gn differentially and single-ended, apply each source's own node's sensitivity, and test the code on the linear known answer (2.83, −45°). | The budget's known-answer test and row random_jitter, not built yet: pending `budget`, `r30_isf_kicks` and `ferband:spec:random_jitter`. |
 | R31 | The flow would time the feedback clock at the wrong period or fail on two unrelated clocks: the search and self-test run the feedback clock from band 0 at vhi (88.7 MHz at ff, 96 MHz at the slow bcs 125 °C crossing). | medium | Open until the flow is built. The constraints name the feedback clock at the fastest band over the crossings plus margin (10 ns or less), the two clocks asynchronous, the Gray and held-count buses bounded by one feedback period, and false paths from the reset and the comparators. | The flow bench's `setup_slack_ns` and `hold_slack_ns` at slow and fast, not built yet: pending `flow` and `r31_flow_clocks`. |
-| R32 | The PMOS sources' shared gate pb was the bias diode's node with no filter: 191 nV/√Hz at 100 kHz from the bias cell's and the core's mirrors, and −282 MHz/V (tt) and −838 MHz/V (ss) from pb to the frequency, so pb's share of L(f) was −94.3 dBc/Hz at 1 MHz at tt and −85.2 at ss, 21.6 and 31.0 dB over the line of −110 dBc/Hz at 1 MHz at 100 kHz. | high | pb reaches the diode through 1.8 MΩ of rppd and is held to vdd by 60 pF of cap_cmim (corner about 1.5 kHz); the diode branch carries four times the current on four times the area; a switch across the resistor, timed from `en` inside the core, bypasses it for 0.55 to 0.95 µs after each enable (`docs/notes/037-vco-pb-filter.md`). pb's share now lies 15.99, 4.60 and 38.44 dB under that line from 100 kHz up at tt, ss and ff (schematic), and 7.85, 4.43 and 10.53 dB on the extracted core before the re-size (the core of 551348f; note 037); on the re-sized core 5.27, 3.33 and 14.52 dB (clone at f13a8b0, `build/signoff/pbn_tt`, `pbn_ss`, `pbn_ff`; pending `r32_pb_margin`). Supply pushing above the corner rose with it (pending `r32_pushing_filtered`). | Block bench `pb_noise` at tt, ss and ff (pb's noise density, `k_pb_mhz_per_v`, pb's share of L(f) and `pb_margin_db`; `ferband_meas/phase_noise.py`, `tests/test_phase_noise.py`); block bench `vco_drift` follows the bypass and the first count (R2); rows band_low, band_high and band_overlap; later row random_jitter. |
+| R32 | The PMOS sources' shared gate pb was the bias diode's node with no filter: 191 nV/√Hz at 100 kHz from the bias cell's and the core's mirrors, and −282 MHz/V (tt) and −838 MHz/V (ss) from pb to the frequency, so pb's share of L(f) was −94.3 dBc/Hz at 1 MHz at tt and −85.2 at ss, 21.6 and 31.0 dB over the line of −110 dBc/Hz at 1 MHz at 100 kHz. | high | pb reaches the diode through 1.8 MΩ of rppd and is held to vdd by 60 pF of cap_cmim (corner about 1.5 kHz); the diode branch carries four times the current on four times the area; a switch across the resistor, timed from `en` inside the core, bypasses it for 0.55 to 0.95 µs after each enable (`docs/notes/037-vco-pb-filter.md`). pb's share now lies 15.99, 4.60 and 38.44 dB under that line from 100 kHz up at tt, ss and ff (schematic), and 7.85, 4.43 and 10.53 dB on the extracted core before the re-size (the core of 551348f; note 037); on the re-sized core 5.27, 3.33 and 14.52 dB (clone at f13a8b0, `build/signoff/pbn_tt`, `pbn_ss`, `pbn_ff`; pending `r32_pb_margin`). Supply pushing above the corner rose with it (−422.00/−552.28/−245.22 MHz/V on the extracted core); with a quarter of CF on vss since 23f5d5a pb follows three quarters of a supply step and the pushing is −248.68/−275.68/−167.85 MHz/V, under the figures before the filter (`.ci/run` of 6e21acd; `docs/notes/058-supply-pushing-with-pb-filter.md`). | Block bench `pb_noise` at tt, ss and ff (pb's noise density, `k_pb_mhz_per_v`, pb's share of L(f) and `pb_margin_db`; `ferband_meas/phase_noise.py`, `tests/test_phase_noise.py`); block bench `vco_drift` follows the bypass and the first count (R2); rows band_low, band_high and band_overlap; later row random_jitter. |
 
 ## Review of the drawn core, the flow, the budget and the datasheet
 
@@ -78,7 +78,7 @@ stands in `signoff/pending` under the key given here.
 |---|---|---|---|---|
 | R33 | The drawn core's range sits about 6 % low: on the extracted core alone (`signoff/vco.toml`) the top band reaches 948.19 MHz at vhi at cold_wcs (limit 1000) and 1000.32 MHz at ss, and the bottom band 834.60 MHz at vlo at hot_bcs (limit 900). The range at one corner is 1.54 (hot_bcs) to 1.61, so a shift alone leaves the bottom band at hot_bcs within 0.2 % of its limit. Magic's own extraction reads 0.6 % above the simulated netlist (953.91 MHz at cold_wcs), so the miss holds. At ss the search keeps band 0 (938.4 MHz at vmid) and the loop locks at vi 0.647 V. | high | Open, in progress: the core is re-sized on its extracted netlist for a top band of at least 1020 MHz at cold_wcs and a bottom band of at most 880 MHz at hot_bcs, the range widened by taking fixed capacitance off out and g before R is lowered; R2 = 2·R1_eff and C1 = C2 kept. | Met for the range (note 051): the core re-sized on its extracted netlist (pair 120 um, core current 5.5:1 of ibias, R1 and R2 about 13 % shorter, the bank's MIMs 30 % larger); top band 1022.97 MHz at cold_wcs and bottom band 867.26 MHz at hot_bcs, R2 = 2·R1_eff and C1 = C2 kept. The bank's MIMs, not R alone, widened the range: the fixed capacitance at out and g is mostly devices, and the varactors are K_I's span. | core_top_band and core_bottom_band met at five corners (`signoff run signoff/vco.toml` in the `.ci/run` of d45dd10, `build/signoff/vco`, extracted); band_low, band_high, band_overlap met at tt, ss and ff (722.36/659.15/811.34, 1219.74/1120.39/1344.84 MHz, 4.48/4.83/5.20 steps, `.ci/run` on the re-sized core); `make crossings` on the extracted core recorded in note 052 (slow_bcs: `crossing_slow_bcs_start`, R36). At ss the search now keeps band 6 and lock is met there (38.89 ps). 
 | R34 | The integral pump's charge at zero offset sets a static offset above the lock bound at ss: on the extracted core at band 0, codes 3/4, vi 0.647 V it carries −1.37 fC against 18.4 µA, and the model settles to 59.8 ps, outside the 50 ps bound, so the transistor run is not made and lock, ref_spur, det_jitter and model_agreement have no figure at ss. At band 3 and vi 0.565 V the same pump carries −0.78 fC; the charge does not scale with the current, so the table's smallest integral codes carry the largest offset. `static_phase_error` at ss is 136.87 of 150 ps. | high | Open. The pump bench now prints each pump's charge at zero offset against its output's level and the static offset −q_I(0)/g_I: at codes 3/4 it spans −52.4 to 96.1 ps at tt, −33.0 to 143.7 ps at ss and −72.0 to 74.8 ps at ff over vlo..vhi (`build/signoff/pump_tt_ss_ff` on cf344b2). The charge follows the dummy followers' offset from the output (ss: +12.5 to −22.0 mV, about 100 fF on cp and cn between the two levels); with an ideal follower (diagnostic) the static offset at ss is +4.0/+21.8/+11.5 ps. Half-size dummy switches and followers at L 1u and 2u were tried and not kept (best at ss −16.3/34.7/126.2 ps): a follower with more gain over the range is next (`docs/notes/055-pump-charge-at-zero-offset.md`). At the regenerated table's smallest codes 3/5 the static offset spans −52.53 to 96.38, −33.22 to 143.84 and −72.00 to 75.03 ps (tt/ss/ff; the pump bench's zero-offset runs in a clone at a886dc1, `build/signoff/pump_zero35`). On the re-sized core the search keeps band 6 at ss, and the loop rows are met at every corner (`.ci/run` of 6e3caf3: lock 11.77/38.40/13.39 ps). | The loop at every corner: bench `pfd_cp` at tt, ss and ff with its samples (rows static_phase_error, static_phase_error_mismatch: 137.30 ps at ss, samples −94.38 to 129.85 ps); the pump bench's charge at zero offset against vi; row lock at ss, met in the `.ci/run` of 6e3caf3. Pending `r34_zero_offset_charge`, `model_pump_vi` and `r25_cp_match_ss`. |
-| R35 | CI has no room left for the ss loop and a second mode: the `.ci/run` of e615b4f took 5,367 s (89 minutes) on 8 cores, the three corners' loop benches being the long pole (20 to 27 ms a point on the extracted core against 13 on the schematic), and the ss loop did not run its transistor settling run. The faults stage took 54 minutes in a whole run, the pump-mirror fault rerunning the whole model bench, budget included, at every corner. A second mode adds three loop runs and its own pump fits, against CI's limit of 120 minutes. | medium | Met for the ÷16 mode: the `.ci/run` of 6e3caf3 took 3,602 s (60 minutes) in a fresh clone with an empty HOME, 437 core-minutes; spec 3,006 s, faults 365 s, `signoff/vco.toml` 555 s beside the faults. `pfd_cp` reads 2 cycles after 2 settling ones, the model bench runs its search, curves and budget side by side, the loop bench's first-cycle prediction runs beside its settling run, the pump-mirror fault is caught by `make bias-check` (the model bench reruns only at a release), `signoff/vco.toml` starts beside the faults, and the benches beside the loop bench start at nice 10 (its settling runs 14.1 to 14.9 ms a point against 24 to 26 under load). Each bench's wall time is in `docs/bench-times.md` (`make bench-times`) and the README's cost table. A second mode's three loop benches would add about 14 minutes of eight cores (`docs/notes/054-ci-time.md`). | The loop at every corner, with the `.ci/run`'s printed times: `.ci/run` of 6e3caf3, `docs/bench-times.md`. |
+| R35 | CI has no room left for the ss loop and a second mode: the `.ci/run` of e615b4f took 5,367 s (89 minutes) on 8 cores, the three corners' loop benches being the long pole (20 to 27 ms a point on the extracted core against 13 on the schematic), and the ss loop did not run its transistor settling run. The faults stage took 54 minutes in a whole run, the pump-mirror fault rerunning the whole model bench, budget included, at every corner. A second mode adds three loop runs and its own pump fits, against CI's limit of 120 minutes. | medium | Met for the ÷16 mode: the `.ci/run` of 6e3caf3 took 3,602 s (60 minutes) in a fresh clone with an empty HOME on an otherwise idle machine, 437 core-minutes; spec 3,006 s, faults 365 s, `signoff/vco.toml` 555 s beside the faults; that of 6e21acd 4,437 s with two or three simulations of other work beside it for its first half hour, the band bench at nice 10 ending its spec stage (3,818 s). `pfd_cp` reads 2 cycles after 2 settling ones, the model bench runs its search, curves and budget side by side, the loop bench's first-cycle prediction runs beside its settling run, the pump-mirror fault is caught by `make bias-check` (the model bench reruns only at a release), `signoff/vco.toml` starts beside the faults, and the benches beside the loop bench start at nice 10 (its settling runs 14.1 to 14.9 ms a point against 24 to 26 under load). Each bench's wall time is in `docs/bench-times.md` (`make bench-times`) and the README's cost table. A second mode's three loop benches would add about 14 minutes of eight cores (`docs/notes/054-ci-time.md`). | The loop at every corner, with the `.ci/run`'s printed times: `.ci/run` of 6e3caf3, `docs/bench-times.md`. |
 | R36 | A start-up or swing target over every band would fight the range target: the hot_bcs top band runs at 1287 MHz with 163 mV of swing, raising the cold_wcs top band to 1020 MHz takes it to about 1385 to 1450 MHz, where the loop gain falls further, and more gm adds the capacitance that the range needs removed. Those bands sit 38 to 45 % above 1000 MHz and never lock. | high | Open, in progress with R33: every band starts (small-signal loop gain at least 1.5 at all five corners, since the search and the self-test visit every band); 300 mV of swing only at the bands that can lock at that corner and one either side; elsewhere the buffer and divider count correctly at the swing found. | Open: every band starts only where the small-signal loop gain allows; after the re-size G is 1.13 to 1.27 at tt, ss, ff and cold_wcs (limit 1.5) and 0.95 at hot_bcs (band 0, vi at vlo), where the top bands stop with vi at vlo. A faster transconductor is needed (note 051). | `vco_start` at five corners (`signoff/vco.toml`, rows start_loop_gain and start_swing_lock, pending with figures; note 053); vi's preset place at the band the search keeps printed by the loop bench (`vi_preset_share`: 0.475/0.582/0.471 of vlo..vhi at tt/ss/ff on the re-sized core (bands 11, 6 and 19), inside the middle 60 %); `make crossings` (note 052, pending `crossing_slow_bcs_start`). 
 | R37 | A 47 to 53 % duty window breaks the deterministic-jitter budget, and a monitor with swapped inputs can read an out-of-range duty as in range: for the half-rate serializer 3 % of duty is 30 ps between alternate bits at 1 GHz, 2.5 times the 12 ps row; with taps at 46.25 to 53.75 % and 36 mV of comparator offset a 55 % clock reads 53.75 % in one order and 52 % in the other, and their mean, 52.9 %, does not flag. | high | Open, the duty-cycle monitor is not built: row duty_cycle at 49 to 51 %; monitor taps 42 to 57.75 % in 0.25 % steps; a search ending on an end code in either order reads out of range and flags; `duty_monitor_error` at most 0.5 %; the offset spread read at slow MOS, 1.14 V, −40 °C. | Rows duty_cycle and duty_monitor_error at every corner with 20 samples; the monitor bench's clocks of known duty (45, 49, 50, 51 and 55 %). Pending `duty_cycle_monitor`, `ferband:spec:duty_monitor_error`, `ferband:spec:duty_monitor_error_mismatch` and `ferband:spec:duty_cycle`. |
 | R38 | A ÷8 mode with the logic kept at the ÷16 rates breaks the register bus and the self-test: at a 120 MHz reference with the logic clocked at ref/2, the self-test expects 480 counts for 900 MHz where the true count is 960, so every band reads above 1000 MHz and `bist_fail` rises on a good part, and a host strobe held for one 120 MHz cycle is missed on one phase of the ÷2. Running the logic at the full reference instead times it at 8 ns with the feedback clock at 6.2 ns. | high | Open, the second ratio is not built: it is ÷20 (a 45 to 50 MHz reference), so that in lock the feedback clock equals the reference, every count is unchanged and both clocks run slower than at ÷16; the mode is a pin latched while the oscillator is stopped; the self-test scales by N; `config_fail` rises when the reference register times N leaves 900 to 1000 MHz. | The logic bench at ÷20 (search, lock, self-test, both wrong straps); row lock_div20 and the other ÷20 rows at every corner. Pending `second_divide_ratio` and the ÷20 rows (`ferband:spec:*_div20`). |

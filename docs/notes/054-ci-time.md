@@ -76,3 +76,9 @@ of 6e3caf3 (fresh clone, empty HOME, idle machine; `build/signoff/ferband`,
 the same as in the run of ba846b3. A second mode's three loop benches would add about
 6,600 core-seconds (the ÷16 loop benches' own), about 14 minutes of eight cores, which
 fits under the 75.
+
+The `.ci/run` of 6e21acd (fresh clone, empty HOME) took 4,437 s, 453 core-minutes: spec
+3,820 s, faults 377 s. Two or three simulations of other work ran beside it for its first
+half hour, and at nice 10 the band bench took the loss: it ended the spec stage at 3,818 s
+(ff), where the loop benches took 2,454 to 2,885 s. The band bench is now the pole whenever
+the machine is shared; a second mode's loop benches at nice 0 would take cores from it.

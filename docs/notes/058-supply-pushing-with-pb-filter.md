@@ -195,3 +195,11 @@ c4b92d1 with the change (the tree of 23f5d5a), extracted layout:
 The pushing from the core's ground alone is no bench's figure: above the corner pb now
 follows a quarter of it. The row stays pending until a CI run's `vco_bands` prints the
 figure on the kept core.
+
+**In CI.** The `.ci/run` of 6e21acd (fresh clone, empty HOME; `build/signoff/ferband`,
+extracted layout) prints `pushing_mhz_per_v` −248.68, −275.68 and −167.85 MHz/V at tt, ss
+and ff (bands 12, 4, 20), under the figures before the filter at every corner, so the row
+is closed. In the same run the band rows, `vco_start`'s figures and `static_phase_error`
+are as before within 0.01 MHz, 0.1 mV and 0 ps; the loop rows moved by at most 0.61 ps
+(lock at tt, 11.77 to 12.38) and 0.75 points (model_agreement at ff, 16.58 to 17.33)
+against the `.ci/run` of 6e3caf3, all met.
