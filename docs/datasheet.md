@@ -113,7 +113,7 @@ The rows of `signoff/pending`, each reason cut to its first clause; the file has
 | `vco:spec:start_loop_gain` | the least small-signal loop gain over the 32 bands with vi at vlo and vhi is 1.2028 at tt, 1.1541 at ss, 1.1269 at ff, 1.2745 at cold_wcs (limit 1.5), each at band 0 with vi at vlo |
 | `vco:spec:start_swing_lock` | the least swing over the bands that can lock and one either side (vi at vmid) is 540.5 mV at tt, 502.0 at ss, 496.0 at ff and 506.5 at cold_wcs (limit 300, met there) |
 | `r3_locked_run` | jitter and the spur are read in the settling run's last 20 cycles at 20 ps |
-| `r14_equation_vhi` | the design equations miss the running oscillator by -3.09 to +4.08 % (.ci/run of 38bf89f, extracted re-sized core; aim 2 %) |
+| `r14_equation_vhi` | the design equations miss the running oscillator by -3.08 to +4.07 % (.ci/run of 6e21acd, extracted re-sized core; -3.09 to +4.08 % in that of 38bf89f; aim 2 %) |
 | `crossing_slow_cold_buf_1g8` | div_range at slow MOS, 1.14 V, -40 C, wcs passives |
 | `crossing_slow_bcs_start` | vco_bands at slow MOS, 1.14 V, 125 C, bcs passives (vco.toml's hot_bcs) prints no figure |
 | `crossing_slow_cold_pfd_cp_op` | pfd_cp at slow MOS, 1.14 V, -40 C, wcs passives has no operating point at codes 3/4 (gmin and source stepping fail, the transient fallback stops at the reference's inverters; singular at xcpp.an2, the proportional pump's off units' sources held by off devices only) |
