@@ -24,7 +24,6 @@ import json
 import math
 import re
 import struct
-import subprocess
 import sys
 import tomllib
 import zlib
@@ -41,7 +40,7 @@ PUMP_TABLE = ROOT / "rtl" / "pump_table.svh"
 PLOTS = ROOT / "docs" / "plots"
 
 sys.path.insert(0, str(PLOTS))
-from run_words import RunPathError, shown, source_changes  # noqa: E402
+from run_words import RunPathError, clone_commit, shown  # noqa: E402
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 SAMPLE_WHERE = re.compile(r"^(\S+) sample (\d+)$")
 LOGIC_BENCHES = {"logic": "the logic's bench (RTL in Icarus around the model)",
@@ -252,19 +251,16 @@ def read_report(folder):
 
 
 def run_commit(folder, report):
-    """The run's commit: report.json's, else HEAD of the git tree that holds the folder."""
+    """The run's commit: report.json's, else HEAD of the git tree that holds the folder
+    (run_words.clone_commit: the generated documents redrawn in it are no change)."""
     if report.get("commit"):
         return str(report["commit"]), "as report.json gives it"
-    def git(*words):
-        return subprocess.run(["git", "-C", str(folder), *words], capture_output=True, text=True)
-    head = git("rev-parse", "HEAD")
-    if head.returncode != 0:
-        raise DatasheetError(f"{folder}: report.json holds no commit and the folder is in no git tree ({head.stderr.strip()})")
-    changes = source_changes(folder)
-    if changes.returncode != 0:
-        raise DatasheetError(f"{folder}: git status failed ({changes.stderr.strip()})")
-    state = "tree with uncommitted changes" if changes.stdout.strip() else "clean tree"  # documents aside
-    return head.stdout.strip(), f"HEAD of its {state}"
+    try:
+        commit, changed = clone_commit(folder)
+    except RunPathError as error:
+        raise DatasheetError(f"{folder}: report.json holds no commit, and {error}") from error
+    state = "tree with uncommitted changes" if changed else "clean tree"
+    return commit, f"HEAD of its {state}"
 
 
 def run_date(folder):

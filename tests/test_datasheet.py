@@ -251,6 +251,25 @@ def test_commit_from_report_and_none_outside_git(tree, capsys):
     assert "in no git clone" in capsys.readouterr().err
 
 
+def test_run_commit_says_a_changed_source_but_not_a_redrawn_document(tree):
+    root, head = tree
+    environment = dict(os.environ, GIT_AUTHOR_NAME="case", GIT_AUTHOR_EMAIL="case@localhost",
+                       GIT_COMMITTER_NAME="case", GIT_COMMITTER_EMAIL="case@localhost")
+    (root / "docs").mkdir(exist_ok=True)
+    (root / "docs" / "datasheet.md").write_text("drawn\n")
+    for words in (["add", "docs"], ["commit", "-q", "-m", "documents"]):
+        subprocess.run(["git", *words], cwd=root, env=environment, check=True, capture_output=True)
+    head = subprocess.run(["git", "rev-parse", "HEAD"], cwd=root, check=True, capture_output=True,
+                          text=True).stdout.strip()
+    (root / "docs" / "datasheet.md").write_text("redrawn\n")
+    assert datasheet.run_commit(root / "runs" / "ferband", {}) == (head, "HEAD of its clean tree")
+    (root / "signoff" / "pending").write_text((root / "signoff" / "pending").read_text() + "\n")
+    assert datasheet.run_commit(root / "runs" / "ferband", {}) == (head, "HEAD of its tree with uncommitted changes")
+    shutil.rmtree(root / ".git")
+    with pytest.raises(datasheet.DatasheetError, match="report.json holds no commit"):
+        datasheet.run_commit(root / "runs" / "ferband", {})
+
+
 def test_power_total_or_split(tree):
     root, _ = tree
     code, text = make(root)
