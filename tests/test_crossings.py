@@ -309,7 +309,7 @@ def test_the_project_decks_read_as_signoff_reads_them():
     config, _ = crossings.load_config()
     cells = config["library"]["cells"]
     body, found = crossings.read_deck(crossings.ROOT / "benches" / "pfd_cp.sp", cells)
-    assert found == ["sg13g2_inv_1", "pfd", "cp"]
+    assert found == ["sg13g2_inv_1", "pfd", "bias", "cp", "loop_filter", "vi_mon"]
     assert r"phase_error_ps" in crossings.echoed(body)
     body, found = crossings.read_deck(crossings.ROOT / "benches" / "blocks" / "div_range.sp", cells)
     assert ".subckt div16 vdd vss clk fb" in body.split("\n") and "tspc_div2" in found and "vco_buf" in found
