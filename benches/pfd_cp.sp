@@ -26,7 +26,9 @@ pfd_cp: static phase error of detector and pumps over the control range
 * 12 in all with code 8, and 6 droop transients of one 1 ps step.
 
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.option method=trap klu
+* Sparse, not KLU: with KLU the operating point at slow MOS, 1.14 V, -40 C fails (about 11 %
+* more time at tt, the same figures)
+.option method=trap
 * 1 pS from every node to ground: the operating point at vhi fails for some mismatch
 * samples without it, since the off units' sources are held by off devices only (0.1 pS
 * gives the same figures)

@@ -77,10 +77,11 @@ stands in `signoff/pending` under the key given here.
 | id | failing case | severity | fix | covered by |
 |---|---|---|---|---|
 | R33 | The drawn core's range sits about 6 % low: on the extracted core alone (`signoff/vco.toml`) the top band reaches 948.19 MHz at vhi at cold_wcs (limit 1000) and 1000.32 MHz at ss, and the bottom band 834.60 MHz at vlo at hot_bcs (limit 900). The range at one corner is 1.54 (hot_bcs) to 1.61, so a shift alone leaves the bottom band at hot_bcs within 0.2 % of its limit. Magic's own extraction reads 0.6 % above the simulated netlist (953.91 MHz at cold_wcs), so the miss holds. At ss the search keeps band 0 (938.4 MHz at vmid) and the loop locks at vi 0.647 V. | high | Open, in progress: the core is re-sized on its extracted netlist for a top band of at least 1020 MHz at cold_wcs and a bottom band of at most 880 MHz at hot_bcs, the range widened by taking fixed capacitance off out and g before R is lowered; R2 = 2·R1_eff and C1 = C2 kept. | Met for the range (note 051): the core re-sized on its extracted netlist (pair 120 um, core current 5.5:1 of ibias, R1 and R2 about 13 % shorter, the bank's MIMs 30 % larger); top band 1022.97 MHz at cold_wcs and bottom band 867.26 MHz at hot_bcs, R2 = 2·R1_eff and C1 = C2 kept. The bank's MIMs, not R alone, widened the range: the fixed capacitance at out and g is mostly devices, and the varactors are K_I's span. | core_top_band and core_bottom_band met at five corners (`signoff run signoff/vco.toml` in the `.ci/run` of d45dd10, `build/signoff/vco`, extracted); band_low, band_high, band_overlap met at tt, ss and ff (722.36/659.15/811.34, 1219.74/1120.39/1344.84 MHz, 4.48/4.83/5.20 steps, `.ci/run` on the re-sized core); `make crossings` on the extracted core recorded in note 052 (slow_bcs: `crossing_slow_bcs_start`, R36). At ss the search now keeps band 6 and lock is met there (38.89 ps). 
-| R34 | The integral pump's charge at zero offset sets a static offset above the lock bound at ss: on the extracted core at band 0, codes 3/4, vi 0.647 V it carries −1.37 fC against 18.4 µA, and the model settles to 59.8 ps, outside the 50 ps bound, so the transistor run is not made and lock, ref_spur, det_jitter and model_agreement have no figure at ss. At band 3 and vi 0.565 V the same pump carries −0.78 fC; the charge does not scale with the current, so the table's smallest integral codes carry the largest offset. `static_phase_error` at ss is 136.87 of 150 ps. | high | Open. The pump bench now prints each pump's charge at zero offset against its output's level and the static offset −q_I(0)/g_I: at codes 3/4 it spans −52.4 to 96.1 ps at tt, −33.0 to 143.7 ps at ss and −72.0 to 74.8 ps at ff over vlo..vhi (`build/signoff/pump_tt_ss_ff` on cf344b2). The charge follows the dummy followers' offset from the output (ss: +12.5 to −22.0 mV, about 100 fF on cp and cn between the two levels); with an ideal follower (diagnostic) the static offset at ss is +4.0/+21.8/+11.5 ps. Half-size dummy switches and followers at L 1u and 2u were tried and not kept (best at ss −16.3/34.7/126.2 ps): a follower with more gain over the range is next (`docs/notes/055-pump-charge-at-zero-offset.md`). At the regenerated table's smallest codes 3/5 the static offset spans −52.53 to 96.38, −33.22 to 143.84 and −72.00 to 75.03 ps (tt/ss/ff; the pump bench's zero-offset runs in a clone at a886dc1, `build/signoff/pump_zero35`). On the re-sized core the search keeps band 6 at ss, and the loop rows are met at every corner (`.ci/run` of 6e3caf3: lock 11.77/38.40/13.39 ps). | The loop at every corner: bench `pfd_cp` at tt, ss and ff with its samples (rows static_phase_error, static_phase_error_mismatch: 137.30 ps at ss, samples −94.38 to 129.85 ps); the pump bench's charge at zero offset against vi; row lock at ss, met in the `.ci/run` of 6e3caf3. Pending `r34_zero_offset_charge`, `model_pump_vi` and `r25_cp_match_ss`. |
+| R34 | The integral pump's charge at zero offset sets a static offset above the lock bound at ss: on the extracted core at band 0, codes 3/4, vi 0.647 V it carries −1.37 fC against 18.4 µA, and the model settles to 59.8 ps, outside the 50 ps bound, so the transistor run is not made and lock, ref_spur, det_jitter and model_agreement have no figure at ss. At band 3 and vi 0.565 V the same pump carries −0.78 fC; the charge does not scale with the current, so the table's smallest integral codes carry the largest offset. `static_phase_error` at ss is 136.87 of 150 ps. | high | Open. The dummy node is now held by a complementary folded cascode in unity gain (`docs/notes/059-static-phase-error-at-vhi.md`), within 4 mV of the output over vlo..vhi at every corner with the pump idle. The pump bench's static offset −q_I(0)/g_I at codes 3/5 spans −22.12 to 15.33 ps at tt, 3.70 to 36.07 ps at ss and −42.99 to 9.74 ps at ff (working tree of 2026-12-26 on d52f41d, `build/signoff/pump_new_*`), against −52.53 to 96.38, −33.22 to 143.84 and −72.00 to 75.03 ps with the two followers before it (`docs/notes/055-pump-charge-at-zero-offset.md`), so the 25 ps aim is still missed at ss and ff. | The loop at every corner: bench `pfd_cp` at tt, ss and ff with its samples (rows static_phase_error, static_phase_error_mismatch); the pump bench's charge at zero offset against vi; row lock at ss. Pending `r34_zero_offset_charge`, `model_pump_vi` and `r25_cp_match_ss`. |
 | R35 | CI has no room left for the ss loop and a second mode: the `.ci/run` of e615b4f took 5,367 s (89 minutes) on 8 cores, the three corners' loop benches being the long pole (20 to 27 ms a point on the extracted core against 13 on the schematic), and the ss loop did not run its transistor settling run. The faults stage took 54 minutes in a whole run, the pump-mirror fault rerunning the whole model bench, budget included, at every corner. A second mode adds three loop runs and its own pump fits, against CI's limit of 120 minutes. | medium | Met for the ÷16 mode: the `.ci/run` of 6e3caf3 took 3,602 s (60 minutes) in a fresh clone with an empty HOME on an otherwise idle machine, 437 core-minutes; spec 3,006 s, faults 365 s, `signoff/vco.toml` 555 s beside the faults; that of 6e21acd 4,437 s with two or three simulations of other work beside it for its first half hour, the band bench at nice 10 ending its spec stage (3,818 s). `pfd_cp` reads 2 cycles after 2 settling ones, the model bench runs its search, curves and budget side by side, the loop bench's first-cycle prediction runs beside its settling run, the pump-mirror fault is caught by `make bias-check` (the model bench reruns only at a release), `signoff/vco.toml` starts beside the faults, and the benches beside the loop bench start at nice 10 (its settling runs 14.1 to 14.9 ms a point against 24 to 26 under load). Each bench's wall time is in `docs/bench-times.md` (`make bench-times`) and the README's cost table. A second mode's three loop benches would add about 14 minutes of eight cores (`docs/notes/054-ci-time.md`). | The loop at every corner, with the `.ci/run`'s printed times: `.ci/run` of 6e3caf3, `docs/bench-times.md`. |
 | R36 | A start-up or swing target over every band would fight the range target: the hot_bcs top band runs at 1287 MHz with 163 mV of swing, raising the cold_wcs top band to 1020 MHz takes it to about 1385 to 1450 MHz, where the loop gain falls further, and more gm adds the capacitance that the range needs removed. Those bands sit 38 to 45 % above 1000 MHz and never lock. | high | Open, in progress with R33: every band starts (small-signal loop gain at least 1.5 at all five corners, since the search and the self-test visit every band); 300 mV of swing only at the bands that can lock at that corner and one either side; elsewhere the buffer and divider count correctly at the swing found. | Open: every band starts only where the small-signal loop gain allows; after the re-size G is 1.13 to 1.27 at tt, ss, ff and cold_wcs (limit 1.5) and 0.95 at hot_bcs (band 0, vi at vlo), where the top bands stop with vi at vlo. A faster transconductor is needed (note 051). | `vco_start` at five corners (`signoff/vco.toml`, rows start_loop_gain and start_swing_lock, pending with figures; note 053); vi's preset place at the band the search keeps printed by the loop bench (`vi_preset_share`: 0.475/0.582/0.471 of vlo..vhi at tt/ss/ff on the re-sized core (bands 11, 6 and 19), inside the middle 60 %); `make crossings` (note 052, pending `crossing_slow_bcs_start`). 
 | R37 | A 47 to 53 % duty window breaks the deterministic-jitter budget, and a monitor with swapped inputs can read an out-of-range duty as in range: for the half-rate serializer 3 % of duty is 30 ps between alternate bits at 1 GHz, 2.5 times the 12 ps row; with taps at 46.25 to 53.75 % and 36 mV of comparator offset a 55 % clock reads 53.75 % in one order and 52 % in the other, and their mean, 52.9 %, does not flag. | high | Open, the duty-cycle monitor is not built: row duty_cycle at 49 to 51 %; monitor taps 42 to 57.75 % in 0.25 % steps; a search ending on an end code in either order reads out of range and flags; `duty_monitor_error` at most 0.5 %; the offset spread read at slow MOS, 1.14 V, −40 °C. | Rows duty_cycle and duty_monitor_error at every corner with 20 samples; the monitor bench's clocks of known duty (45, 49, 50, 51 and 55 %). Pending `duty_cycle_monitor`, `ferband:spec:duty_monitor_error`, `ferband:spec:duty_monitor_error_mismatch` and `ferband:spec:duty_cycle`. |
 | R38 | A ÷8 mode with the logic kept at the ÷16 rates breaks the register bus and the self-test: at a 120 MHz reference with the logic clocked at ref/2, the self-test expects 480 counts for 900 MHz where the true count is 960, so every band reads above 1000 MHz and `bist_fail` rises on a good part, and a host strobe held for one 120 MHz cycle is missed on one phase of the ÷2. Running the logic at the full reference instead times it at 8 ns with the feedback clock at 6.2 ns. | high | Open, the second ratio is not built: it is ÷20 (a 45 to 50 MHz reference), so that in lock the feedback clock equals the reference, every count is unchanged and both clocks run slower than at ÷16; the mode is a pin latched while the oscillator is stopped; the self-test scales by N; `config_fail` rises when the reference register times N leaves 900 to 1000 MHz. | The logic bench at ÷20 (search, lock, self-test, both wrong straps); row lock_div20 and the other ÷20 rows at every corner. Pending `second_divide_ratio` and the ÷20 rows (`ferband:spec:*_div20`). |
 | R39 | A reference gap shorter than the watchdog's threshold during the search still parks the PLL: in Icarus around the model at 60 MHz, a 0.05, 0.10 or 0.12 µs reference gap at cycle 650 of the search spoils the final count (261 to 269 against 256) without the watchdog's flag; the search ends with `search_fail` on clean counts and holds, there is no lock 150 µs later, and only a register write recovers. A 0.15 µs gap is caught and retaken. | high | Open, with the second ratio (not built): a search whose final check fails is run again once before the hold; only two failures in a row hold. | The logic bench: gaps of 0.05 to 0.12 µs at each phase of the search end locked on the right band with no register write (row logic_bench). Pending `second_divide_ratio`. |
 | R40 | Just past an end band the search passes, the loop never locks and no flag rises: with references 0.1 and 0.2 % above band 0 at vhi (78.94 and 79.02 MHz in the model's tt table) or 0.1 % below band 31 at vlo, the end band's count reads within its quantum, `search_fail` stays low, vi rails (0.86 or 0.12 V), and `lock` never sets, so `lost_lock` and the relock never act. | medium | Open, with the second ratio (not built): after the release, a loop that has not set `lock` within a time-out, or whose vi leaves vlo..vhi before lock, raises `search_fail`. | The logic bench: references 0.1 to 0.3 % beyond each end band raise `search_fail` (row logic_bench). Pending `second_divide_ratio`. |
+| R41 | `pfd_cp` read zeros on a line through two offsets on one side: 157.96 ps at ss, vhi; four of 20 tt samples over 150 ps | high | Zero enclosed, chip's input drive, folded-cascode dummy buffer (note 059) | `pfd_cp` |
