@@ -6,24 +6,24 @@ pfd_cp: static phase error of detector and pumps over the control range
 * beside them at vmid (phase_error_c8_mid_ps), so that an error that is a time (the same
 * at both codes) and one that is a charge (growing as 1/I) separate.
 * Per control level v (0.3, 0.5, 0.7 VDD): transients from the operating point, where .ic
-* holds vi at v and the detector at rest, each with 1 settling and 1 measured event at
-* one fb offset. The static phase error at v is the offset at the detector's
-* inputs where the net change of vi over a cycle is zero. The search starts at -60 and
-* +60 ps at the inputs and steps outward until the change has both signs. It then steps
-* by the secant of the last two offsets where that falls between the nearest offsets on
-* either side, else by their chord, until the next step would be under 4 ps, and reads
-* the zero on the line between those two nearest offsets. A level whose zero is not
-* enclosed within 8 transients fails the run. The net charge per cycle is the same from
-* the first cycle on; tmax = 20 ps gives the charge of 5 ps within 1 % (100 and 200 ps
-* move the zero by -9 and +25 ps at tt, vhi). cpi_supply_ua and cpp_supply_ua: xcpi's and xcpp's
-* supplies at vmid, both pumps at rest, 1 ns before the second reference edge. Droop: a
-* second integral pump xcpd at code 8, driven by kit inverters from DC levels, its output
-* held at v by vdro, which reads the current in the operating point of a transient of one
-* step, so that the .ic below holds vi and the detector there too: in an op alone vi is
-* held by nothing but the off switches' leakage, about 1 pA at ss and -40 C
-* (docs/notes/040).
-* Cost: 3 transients of 24 ns a level when the zero lies within the first two offsets,
-* 12 in all with code 8, and 6 droop transients of one 1 ps step.
+* holds vi at v and the detector at rest, each with 1 settling and 1 measured event at one
+* fb offset. The static phase error at v is the offset at the detector's inputs where the
+* net change of vi over a cycle is zero. The search starts 20 ps either side of the zero
+* of the level before (0 at vlo, vmid's for code 8) and steps outward until the change
+* has both signs. It then steps by the secant of the last two offsets where that falls
+* between the nearest offsets on either side, else by their chord, until those two are
+* within 40 ps of each other or the next step would be under 4 ps, and reads the zero on
+* the line between them. A level whose zero is not enclosed within 8 transients fails the
+* run. The net charge per cycle is the same from the first event on;
+* tmax = 20 ps gives the charge of 5 ps within 1 % (100 and 200 ps move the zero by -9 and
+* +25 ps at tt, vhi). cpi_supply_ua and cpp_supply_ua: xcpi's and xcpp's supplies at vmid,
+* both pumps at rest, 1 ns before the second reference edge. Droop: a second integral
+* pump xcpd at code 8, driven by kit inverters from DC levels, its output held at v by
+* vdro, which reads the current in the operating point of a transient of one step, so that
+* the .ic below holds vi and the detector there too: in an op alone vi is held by nothing
+* but the off switches' leakage, about 1 pA at ss and -40 C (docs/notes/040).
+* Cost: 2 transients of 24 ns a level when its zero lies within 20 ps of the level
+* before's, 8 in all with code 8, and 6 droop transients of one 1 ps step.
 
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 * Sparse, not KLU: with KLU the operating point at slow MOS, 1.14 V, -40 C fails (about 11 %
@@ -179,6 +179,7 @@ let rstw = 0
 let isti = 0
 let istp = 0
 let tol = 4e-12
+let wid = 40.5e-12
 let maxev = 8
 * the feedback path's extra delay from source to detector input (55 to 121 ps from ff to
 * ss), until the first transient measures it
@@ -223,6 +224,15 @@ dowhile il < 4
   end
   let vv = lev[il]
   alterparam vinit = $&vv
+  * the first two offsets 20 ps either side of the zero of the level before (vmid's for
+  * code 8; 0 for vlo)
+  let zc = 0
+  if il > 0
+    let zc = pe[il - 1]
+  end
+  if il = 3
+    let zc = pe[1]
+  end
   * the enclosing offsets: source offset x, vi's change f, offset o at the detector's inputs
   let haslo = 0
   let hashi = 0
@@ -240,14 +250,17 @@ dowhile il < 4
   let done = 0
   let xn = 0
   dowhile (done = 0) & (nrun < maxev)
-    * the first two at offsets of -60 and +60 ps at the detector's inputs, then the next
-    * offset that the last evaluation chose
     let x = xn
     if nrun = 0
-      let x = -60e-12 - dfb
+      let x = zc - 20e-12 - dfb
     end
     if nrun = 1
-      let x = 60e-12 - dfb
+      * on the other side of zc from the first, whose offset at the inputs the first
+      * transient of the run could only estimate
+      let x = zc + 20e-12 - dfb
+      if o > zc
+        let x = zc - 20e-12 - dfb
+      end
     end
     alterparam dt = $&x
     reset
@@ -345,7 +358,8 @@ dowhile il < 4
       end
       if haslo & hashi
         * enclosed: the secant of the last two where it falls inside, else the chord of
-        * the enclosing pair; done once the next step would be under 4 ps
+        * the enclosing pair; done once the pair is within 40 ps or the next step would be
+        * under 4 ps
         let xn = xlo - flo*(xhi - xlo)/(fhi - flo)
         if (nrun > 1) & (fq - fp <> 0)
           let z = xq - fq*(xq - xp)/(fq - fp)
@@ -353,7 +367,7 @@ dowhile il < 4
             let xn = z
           end
         end
-        if abs(xn - x) < tol
+        if (abs(xn - x) < tol) | (xhi - xlo < wid)
           let done = 1
         end
       else
