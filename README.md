@@ -32,7 +32,7 @@ two rows on the extracted core at five corners (table below). `signoff/ferband.t
 simulates the extracted core in every bench that holds it (capacitance only, through
 `layout/sim_netlist.py`); the other blocks are their schematics, with junction areas and
 estimated wire loads. The first table after this one is the whole PLL
-sign-off on the extracted core, from the `.ci/run` of 6e21acd named below it.
+sign-off on the extracted core, from the `.ci/run` of b09d281 named below it.
 
 | row (`signoff/vco.toml`, extracted core alone) | limit | tt | ss | ff | cold_wcs | hot_bcs |
 |---|---|---|---|---|---|---|
@@ -40,9 +40,9 @@ sign-off on the extracted core, from the `.ci/run` of 6e21acd named below it.
 | core_bottom_band (band 31, vi at vlo) | ≤ 900 MHz | 720.33 | 657.69 | 808.35 | 590.33 | 867.26 |
 
 The core as re-sized in f13a8b0 (docs/notes/051): `signoff run signoff/vco.toml` in the
-`.ci/run` of 6e21acd, `build/signoff/vco`, extracted layout, DRC clean, LVS match, the
-fault caught, both rows met at every corner (the same figures as in the `.ci/run` of
-d45dd10; since then only a quarter of pb's filter capacitor moved from VDD to ground,
+`.ci/run` of b09d281, `build/signoff/vco`, extracted layout, DRC clean, LVS match, the
+fault caught, both rows met at every corner (the same figures as in the `.ci/run`s of
+6e21acd and d45dd10; since then only a quarter of pb's filter capacitor moved from VDD to ground,
 23f5d5a, note 058). The top band keeps 2.3 % over 1000 MHz at cold_wcs
 and the bottom band 3.6 % under 900 MHz at hot_bcs. The extracted wiring is 136 fF at out
 and 60 fF at g; the shift at three bands and three corners, split into wiring and devices,
@@ -54,8 +54,8 @@ The configuration's own rows `start_loop_gain` (the least small-signal loop gain
 bands with vi at vlo and vhi, at least 1.5) and `start_swing_lock` (the least swing over the
 bands that can lock at the corner and one either side, vi at vmid, at least 300 mV) are read
 by the bench `vco_start` (R36, `docs/notes/053-vco-start-every-band.md`). Re-sized core,
-extracted layout, `signoff run signoff/vco.toml` in the `.ci/run` of 6e21acd,
-`build/signoff/vco` (the bench's own wall time, `wall_s`, 234 to 389 s a corner):
+extracted layout, `signoff run signoff/vco.toml` in the `.ci/run` of b09d281,
+`build/signoff/vco` (the bench's own wall time, `wall_s`, 307 to 491 s a corner):
 
 | figure (`vco_start`) | target | tt | ss | ff | cold_wcs | hot_bcs |
 |---|---|---|---|---|---|---|
@@ -74,49 +74,54 @@ are pending (`vco:spec:start_loop_gain`, `vco:spec:start_swing_lock`): G of 1.5 
 needs a faster transconductor (`docs/notes/051-core-resized-on-extraction.md`).
 
 The whole PLL on the re-sized extracted core with the pump table generated on it: the
-`.ci/run` of 6e21acd in a fresh clone with an empty HOME: exit 0, 4,437 s on eight cores
-(under the 75 minutes that CI is to keep, R35), 453 core-minutes of benches as `.ci/run`
-prints them; the spec stage of `signoff/ferband.toml` 3,820 s, its faults 377 s, and
-`signoff/vco.toml` 555 s of spec beside the faults. For about its first half hour two or
-three simulations of other work ran beside it, and the band bench, at nice 10, ended the
-spec stage (3,818 s at ff). The same benches on 6e3caf3, on an otherwise idle machine,
-took 3,602 s (spec 3,006 s, faults 365 s). Its figures differ from these by the change of
-23f5d5a: the supply pushing (−422.00/−552.28/−245.22 MHz/V there), lock at tt and ff by
-0.61 and 0.32 ps, model_agreement by 0.21 and 0.75 points, det_jitter by 0.04 ps at most,
-the other rows in their last digit or not at all. Each bench's wall time in the run of 6e21acd is in `docs/bench-times.md` (`make
-bench-times`). `signoff run signoff/ferband.toml` ran every bench with a row at tt, ss and ff, 20 mismatch samples at tt, the flow once, and planted its three faults (the fourth,
-`bias_pump_mirrors_swapped_model`, is planted only at a release): SIGNOFF OPEN, exit 0, 21 of
-31 rows met, every row of the ÷16 mode met at every corner it names (the ten rows of the
-second divide ratio and the duty-cycle monitor are not built); `signoff/vco.toml` in the
-same run: SIGNOFF OPEN. Each row names its bench and what it simulates: "extracted" is the
-drawn core's extracted netlist with the other blocks' schematics; "model" is the real-number
-model whose tables are fitted to those same transistor runs at the corner. Open rows stand,
-with their reasons, in `signoff/pending`; the runs are `build/signoff/ferband` and
-`build/signoff/vco` of the clone at 6e21acd, and `docs/datasheet.md` is generated from them.
+`.ci/run` of b09d281 in a fresh clone with an empty HOME: exit 0, 4,208 s on eight cores
+(under the 75 minutes that CI is to keep, R35), 496 core-minutes of benches as `.ci/run`
+prints them; the spec stage of `signoff/ferband.toml` 3,432 s, its faults 518 s, and
+`signoff/vco.toml` 705 s of spec beside the faults, with no other work on the machine. The
+band bench, at nice 10, ended the spec stage (3,429 s at ff). Against the `.ci/run` of
+6e21acd its figures differ by the pump of 5d3362f, whose dummy node a folded cascode now
+holds, by `pfd_cp`, which now drives the detector as the chip does and encloses each zero,
+and by the pump table generated on that pump, whose codes at the loop bench's bands are now
+4/7, 3/6 and 4/12 (tt/ss/ff; note 059): static_phase_error −13.33/+25.23/−24.46 ps against
+84.84/137.30/55.54, the samples −37.68 to +101.16 ps against −94.38 to +129.85, lock
+13.81/22.81/8.96 ps against 12.38/38.40/13.07, bandwidth 3.710/3.400/3.418 MHz against
+3.805/3.489/3.567, phase_margin 58.22/56.20/58.44° against 61.03/56.72/58.75, power 12.370
+against 12.203 mW; the oscillator's rows are unchanged. Each bench's wall time in the run of
+b09d281 is in `docs/bench-times.md` (`make bench-times`). `signoff run signoff/ferband.toml`
+ran every bench with a row at tt, ss and ff, 20 mismatch samples at tt, the flow once, and
+planted its three faults (the fourth, `bias_pump_mirrors_swapped_model`, is planted only at
+a release): SIGNOFF OPEN, exit 0, 21 of 31 rows met, every row of the ÷16 mode met at every
+corner it names (the ten rows of the second divide ratio and the duty-cycle monitor are not
+built); `signoff/vco.toml` in the same run: SIGNOFF OPEN. Each row names its bench and what
+it simulates: "extracted" is the drawn core's extracted netlist with the other blocks'
+schematics; "model" is the real-number model whose tables are fitted to those same
+transistor runs at the corner. Open rows stand, with their reasons, in `signoff/pending`;
+the runs are `build/signoff/ferband` and `build/signoff/vco` of the clone at b09d281, and
+`docs/datasheet.md` is generated from them.
 
 | row | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
 | band_low | ≤ 900 MHz | 722.36 | 659.15 | 811.35 | `vco_bands` (extracted) |
 | band_high | ≥ 1000 MHz | 1219.75 | 1120.39 | 1344.83 | `vco_bands` (extracted) |
 | band_overlap | ≥ 0.25 steps | 4.482 | 4.833 | 5.193 | `vco_bands` (extracted) |
-| static_phase_error | ±150 ps | 84.84 | 137.30 | 55.54 | `pfd_cp`, pump codes 3 and 5, the table's smallest (schematic: no core in it) |
-| static_phase_error_mismatch | ±150 ps | −94.38 to 129.85 | | | `pfd_cp`, codes 3 and 5, 20 samples at tt (schematic) |
-| lock_typical | ≤ 50 ps | 12.38 | | | `loop`, settling run (extracted) |
-| lock | ≤ 50 ps | 12.38 | 38.40 | 13.07 | `loop`, settling run (extracted); the search keeps bands 11, 6 and 19, codes 3/8, 3/6 and 3/13 |
-| det_jitter | ≤ 12 ps pp | 1.08 | 0.91 | 1.39 | `loop`, settling run (extracted) |
-| ref_spur | ≤ −35 dBc | −69.09 | −66.88 | −61.67 | `loop`, settling run (extracted) |
-| power | ≤ 16 mW | 12.203 | | | `loop`, settling run (extracted) |
-| model_agreement | ≤ 20 % | 7.42 | 6.24 | 17.33 | `loop`: the model at the loop's band and codes against the settling run (settling into 50 ps: 21.78 against 20.28 cycles at tt, 18.48 against 17.98 at ss, 19.63 against 16.73 at ff) |
-| duty_cycle | 49 to 51 % | 49.19 | 49.46 | 49.57 | `loop`, clk_out's duty over the locked window (extracted) |
-| bandwidth | 1.5 to 5 MHz | 3.805 | 3.489 | 3.567 | `model`, the model's own closed-loop −3 dB (1 ns step) at the bands of 56.25, 60 and 62.5 MHz, the one nearest a limit (56.25 MHz at every corner) |
-| phase_margin | ≥ 50° | 61.03 | 56.72 | 58.75 | `model`, the sampled linear equations, the least of the three bands |
-| lock_time | ≤ 20 µs | 14.940 | 14.727 | 14.158 | `model`, chip model from reset, worst of three references (56.25 MHz at every corner) |
-| random_jitter | ≤ 10 ps | 2.257 | 2.708 | 1.957 | `model`, the budget (`budget/`) at the 60 MHz band, an estimate: the extracted core's kicks and `.noise`, the pumps' `.noise`, the model's sampled loop (`docs/model.md`, `docs/plots/phase-noise.png`, `docs/notes/056-budget-flicker-and-pb-gain.md`) |
+| static_phase_error | ±150 ps | −13.33 | 25.23 | −24.46 | `pfd_cp`, the largest of vi at vlo, vmid and vhi, pump codes 3 and 5, the table's smallest, with the bias cell, loop filter and vi comparators (schematic: no core in it) |
+| static_phase_error_mismatch | ±150 ps | −37.68 to 101.16 | | | `pfd_cp`, codes 3 and 5, 20 samples at tt (schematic) |
+| lock_typical | ≤ 50 ps | 13.81 | | | `loop`, settling run (extracted) |
+| lock | ≤ 50 ps | 13.81 | 22.81 | 8.96 | `loop`, settling run (extracted); the search keeps bands 11, 6 and 19, codes 4/7, 3/6 and 4/12 |
+| det_jitter | ≤ 12 ps pp | 1.17 | 0.87 | 1.24 | `loop`, settling run (extracted) |
+| ref_spur | ≤ −35 dBc | −70.91 | −77.00 | −64.04 | `loop`, settling run (extracted) |
+| power | ≤ 16 mW | 12.370 | | | `loop`, settling run (extracted) |
+| model_agreement | ≤ 20 % | 5.94 | 7.42 | 5.87 | `loop`: the model at the loop's band and codes against the settling run (settling into 50 ps: 28.43 against 27.45 cycles at tt, 19.34 against 19.69 at ss, 29.00 against 27.39 at ff) |
+| duty_cycle | 49 to 51 % | 49.19 | 49.47 | 49.57 | `loop`, clk_out's duty over the locked window (extracted) |
+| bandwidth | 1.5 to 5 MHz | 3.710 | 3.400 | 3.418 | `model`, the model's own closed-loop −3 dB (1 ns step) at the bands of 56.25, 60 and 62.5 MHz, the one nearest a limit (56.25 MHz at tt and ss, 62.5 MHz at ff) |
+| phase_margin | ≥ 50° | 58.22 | 56.20 | 58.44 | `model`, the sampled linear equations, the least of the three bands |
+| lock_time | ≤ 20 µs | 14.620 | 14.211 | 14.122 | `model`, chip model from reset, worst of three references (56.25 MHz at every corner) |
+| random_jitter | ≤ 10 ps | 2.334 | 2.682 | 1.990 | `model`, the budget (`budget/`) at the 60 MHz band, an estimate: the extracted core's kicks and `.noise`, the pumps' `.noise`, the model's sampled loop (`docs/model.md`, `docs/plots/phase-noise.png`, `docs/notes/056-budget-flicker-and-pb-gain.md`) |
 | logic_bench | 0 failures | 0 | | | `logic`, 28 cases around the model (tt case table) |
 | logic_reset | 0 unknown bits | 0 | | | `logic`, Icarus reset test |
 | logic_routed | 0 violations | 0 | | | `flow` (stock OpenROAD flow, routed: DRC and antenna) |
-| logic_setup | ≥ 0 ns | 0.507 | | | `flow`, worse of slow and fast, 5 % derate, fb 10 ns, ref 16 ns |
-| logic_hold | ≥ 0 ns | 0.053 | | | `flow`, worse of slow and fast |
+| logic_setup | ≥ 0 ns | 0.514 | | | `flow`, worse of slow and fast, 5 % derate, fb 10 ns, ref 16 ns |
+| logic_hold | ≥ 0 ns | 0.061 | | | `flow`, worse of slow and fast |
 | lock_div20 … random_jitter_div20 (eight rows) | as the ÷16 rows | not built | | | `loop_div20`, `model` in ÷20 mode (pending) |
 | duty_monitor_error, duty_monitor_error_mismatch | ≤ 0.5 % | not built | | | `duty_mon` (pending) |
 
@@ -127,7 +132,7 @@ re-sized core (note 051) the search keeps band 6 at ss with vi's preset at 0.582
 vlo..vhi (0.475 at tt, 0.471 at ff: inside the middle 60 % that R36 asks for), and every
 loop row has a figure at every corner, at the codes of the pump table generated on the
 extracted core (note 055). The three planted faults of `signoff/ferband.toml` were caught
-(faults stage 365 s): the pump-mirror fault is caught by the bias cell's own check of its
+(faults stage 518 s): the pump-mirror fault is caught by the bias cell's own check of its
 pump references (`make bias-check`), and reruns the model bench only at a release
 (`docs/notes/054-ci-time.md`); the layout fault of `signoff/vco.toml` is caught by LVS.
 
@@ -135,31 +140,31 @@ Before the layout, the schematic run of d40c966 (`.ci/run`, 2,820 s) had band_hi
 1264.81/1151.41/1424.80 MHz and the loop met lock at ss (40.77 ps); its other figures are
 in the table that follows and in the notes it names.
 
-Figures that no row gates, from the same `.ci/run` of 6e21acd (extracted core; the
+Figures that no row gates, from the same `.ci/run` of b09d281 (extracted core; the
 schematic run of d40c966 before the layout had other bands and codes):
 
 | figure | tt | ss | ff | bench |
 |---|---|---|---|---|
 | supply pushing, band nearest 960 MHz (`pushing_mhz_per_v`) | −248.68 MHz/V (band 12) | −275.68 (band 4) | −167.85 (band 20) | `vco_bands` (extracted) |
-| clk_out duty over the locked window (`duty_pct`) | 49.19 % | 49.46 % | 49.57 % | `loop` (extracted) |
-| high half less low half (`duty_error_ps`) | −16.86 ps | −11.33 ps | −8.95 ps | `loop` (extracted) |
-| first-cycle correction of the 1 ns step (`first_cycle_correction`) | 0.0640 | 0.0592 | 0.1025 | `loop` (extracted) |
-| the same predicted by the pump bench's event (`first_cycle_predicted`) | 0.0908 | 0.0946 | 0.1214 | `loop` (`pump_charge`'s functions, extracted) |
-| the model's first cycle (`model_first_cycle_correction`) | 0.0906 | 0.0875 | 0.1127 | `loop` (model) |
-| largest trace difference, model against transistors (`model_trace_error_pct`) | 5.81 % | 6.24 % | 2.21 % | `loop` (model and extracted) |
-| settling into 50 ps, transistors / model (cycles) | 20.28 / 21.78 | 17.98 / 18.48 | 16.73 / 19.63 | `loop` |
-| the settling run's length, the model's tail within 5 ps (cycles) | 100, 79 | 98, 74 | 100, 82 | `loop` |
-| the offset's drift across the measured window (`window_drift_ps`) | 0.64 ps | 1.30 ps | 0.73 ps | `loop` (extracted) |
-| closed-loop −3 dB at the loop's band: the transistors' sampled fit / the model's own (`fit_bw_mhz`, `model_bw_mhz`) | 2.772 / 2.849 MHz | 3.080 / 3.276 | 3.167 / 3.160 | `loop` (extracted and model) |
-| phase margin of the transistors' sampled fit (`fit_pm_deg`) | 62.16° | 57.75° | 66.54° | `loop` (extracted) |
-| the model's own −3 dB at 56.25 / 60 / 62.5 MHz (`bw_mhz_*`) | 3.805 / 2.880 / 3.175 MHz | 3.489 / 3.242 / 3.201 | 3.567 / 3.114 / 3.500 | `model` (model) |
-| the sampled linear equations' −3 dB at the same (`bw_linear_mhz_*`) | 5.074 / 3.783 / 4.145 MHz | 4.566 / 4.193 / 4.096 | 4.623 / 4.257 / 4.756 | `model` (model) |
-| lock flag after the offset settles (`lock_flag_latency_us_*`, the worst) | 7.70 µs | 8.46 µs | 8.82 µs | `model` (model) |
-| static phase error at pump code 8, vmid (`phase_error_c8_mid_ps`) | 19.37 ps | 29.32 ps | 6.34 ps | `pfd_cp` (schematic) |
+| clk_out duty over the locked window (`duty_pct`) | 49.19 % | 49.47 % | 49.57 % | `loop` (extracted) |
+| high half less low half (`duty_error_ps`) | −16.96 ps | −10.99 ps | −8.96 ps | `loop` (extracted) |
+| first-cycle correction of the 1 ns step (`first_cycle_correction`) | 0.0566 | 0.0597 | 0.0955 | `loop` (extracted) |
+| the same predicted by the pump bench's event (`first_cycle_predicted`) | 0.0819 | 0.0942 | 0.1151 | `loop` (`pump_charge`'s functions, extracted) |
+| the model's first cycle (`model_first_cycle_correction`) | 0.0834 | 0.0906 | 0.1061 | `loop` (model) |
+| largest trace difference, model against transistors (`model_trace_error_pct`) | 5.94 % | 7.42 % | 1.75 % | `loop` (model and extracted) |
+| settling into 50 ps, transistors / model (cycles) | 27.45 / 28.43 | 19.69 / 19.34 | 27.39 / 29.00 | `loop` |
+| the settling run's length, the model's tail within 5 ps (cycles) | 90, 66 | 92, 68 | 100, 79 | `loop` |
+| the offset's drift across the measured window (`window_drift_ps`) | 0.49 ps | 1.46 ps | 0.87 ps | `loop` (extracted) |
+| closed-loop −3 dB at the loop's band: the transistors' sampled fit / the model's own (`fit_bw_mhz`, `model_bw_mhz`) | 2.728 / 2.701 MHz | 3.110 / 3.367 | 3.129 / 3.040 | `loop` (extracted and model) |
+| phase margin of the transistors' sampled fit (`fit_pm_deg`) | 56.65° | 57.57° | 63.96° | `loop` (extracted) |
+| the model's own −3 dB at 56.25 / 60 / 62.5 MHz (`bw_mhz_*`) | 3.710 / 2.727 / 2.997 MHz | 3.400 / 3.320 / 3.253 | 3.385 / 3.023 / 3.418 | `model` (model) |
+| the sampled linear equations' −3 dB at the same (`bw_linear_mhz_*`) | 4.927 / 3.561 / 3.927 MHz | 4.412 / 4.327 / 4.220 | 4.402 / 4.060 / 4.565 | `model` (model) |
+| lock flag after the offset settles (`lock_flag_latency_us_*`, the worst) | 8.20 µs | 8.92 µs | 8.87 µs | `model` (model) |
+| static phase error at pump code 8, vmid (`phase_error_c8_mid_ps`) | 16.50 ps | 28.10 ps | 4.13 ps | `pfd_cp` (schematic) |
 
-The sampled linear equations read 28 to 37 % over the model's own −3 dB, and over 5 MHz at
-tt, 56.25 MHz (band 16, codes 3/13); the row is the model's step, and the transistors'
-sampled fit at the loop's band reads within 2.7 % of the model at tt (note 044 gives the
+The sampled linear equations read 30 to 34 % over the model's own −3 dB, up to 4.927 MHz at
+tt, 56.25 MHz (band 16, codes 4/12); the row is the model's step, and the transistors'
+sampled fit at the loop's band reads within 1.0 % of the model at tt (note 044 gives the
 cause: the equations take the charge's slope over ±200 ps).
 
 The model's pumps deliver the charge per event that the model bench measures against the
@@ -180,26 +185,24 @@ pump table alternating events; one pump model of both is pending (`r24_event_ord
 logic and its bench are in `docs/logic.md`, the model in `docs/model.md`.
 
 What the benches cost (one core each unless said; wall times of the CI benches from the last
-`.ci/run`, of 6e21acd, on eight cores with the sign-off tool's jobs side by side and, for its
-first half hour, two or three simulations of other work beside it; whole in
-`docs/bench-times.md`. In the `.ci/run` of 6e3caf3 on an otherwise idle machine the loop and
-band benches took about a fifth less. The others are from their own runs, as the rows say):
+`.ci/run`, of b09d281, on eight cores with the sign-off tool's jobs side by side and no other
+work; whole in `docs/bench-times.md`. The others are from their own runs, as the rows say):
 
 | bench | where it runs | cost |
 |---|---|---|
-| `loop` | CI, tt/ss/ff | 2,454 to 2,885 s a corner (ss, tt, ff; 1,934 to 2,417 s on 6e3caf3): the band search and K_I, K_P beside the first free run, the second free run beside the model's block runs at the loop's band, a settling run of 98 to 100 cycles, 91,980 to 112,012 points (1,497 to 1,750 s, 15.6 to 16.3 ms a point at nice 0 with the benches beside it at nice 10; 14.1 to 14.9 ms on 6e3caf3, 16.2 to 17.9 ms in the `.ci/run` of d45dd10 under a load of about 10 with nothing niced), and the first-cycle prediction beside the settling run |
-| `model` | CI, tt/ss/ff | 1,043 to 1,460 s a corner (`bench_run_s`, at nice 10; started 1,735 to 2,456 s into the spec stage, after `pfd_cp`'s samples): the search's oscillator runs one for each eight bands, each kept band's curve in a run of its own beside the pumps' droop and the reset, the code pairs' event runs and the budget's runs side by side (`budget_run_s` 555 to 1,124 s), then the model's runs |
-| `logic` | CI, once | 362 s (at nice 10; 28 cases and the reset test) |
-| `flow` | CI, once | 565 s (at nice 10): the stock OpenROAD flow to routing, DRC, antenna and both timing corners |
-| faults | CI | 377 s: the logic bench once (376 s) beside `pfd_cp` at three corners (108 to 156 s); the pump-mirror fault reruns the model bench at every corner only at a release |
+| `loop` | CI, tt/ss/ff | 2,015 to 2,667 s a corner (ss, tt, ff): the band search and K_I, K_P beside the first free run, the second free run beside the model's block runs at the loop's band, a settling run of 90 to 100 cycles, 86,904 to 112,149 points (1,302 to 1,843 s, 15.0 to 18.0 ms a point at nice 0 with the benches beside it at nice 10; 16.2 to 17.9 ms in the `.ci/run` of d45dd10 under a load of about 10 with nothing niced), and the first-cycle prediction beside the settling run |
+| `model` | CI, tt/ss/ff | 1,214 to 1,586 s a corner (`bench_run_s`, at nice 10; started 1,337 to 2,017 s into the spec stage, after `pfd_cp`'s samples): the search's oscillator runs one for each eight bands, each kept band's curve in a run of its own beside the pumps' droop and the reset, the code pairs' event runs and the budget's runs side by side (`budget_run_s` 641 to 1,242 s), then the model's runs |
+| `logic` | CI, once | 378 s (at nice 10; 28 cases and the reset test) |
+| `flow` | CI, once | 575 s (at nice 10): the stock OpenROAD flow to routing, DRC, antenna and both timing corners |
+| faults | CI | 518 s: the logic bench once (517 s) beside `pfd_cp` at three corners (181 to 271 s); the pump-mirror fault reruns the model bench at every corner only at a release |
 | `vi_mon` | `make blocks` | about 1 core-minute a corner |
 | `pb_noise` | `make blocks` | about 3 core-minutes a corner: `.noise` at the operating point and two 300 ns oscillator transients |
 | `budget_gains` | `make budget-gains CORNER=...` (on the last model run's lock) | two 608 ns oscillator transients side by side and an operating point, 5 to 6 minutes a corner at tt and ss |
 | `vco_drift` | `make blocks` | 19 to 23 minutes a corner: power-up through the bias filter's bypass to the search's first count, 2.7 µs |
 | `make bist` | outside CI | about 35 s of Icarus for a whole self-test (1.19 ms simulated) |
-| `vco_bands` | CI, tt/ss/ff | 3,387 to 3,818 s a corner at nice 10 beside the whole spec stage, whose end it sets (2,560 to 3,004 s on 6e3caf3; 1,943 to 2,560 s at nice 0 in the `.ci/run` of d45dd10); the supply pushing adds about 1.3 minutes; at slow MOS, −40 °C every small-signal deck is retried with a shunt (41.4 minutes in `make crossings` in the clone at f13a8b0) |
-| `vco_start` | CI (`signoff/vco.toml`), five corners; `make start CORNER=...` | one AC deck of 64 points and one stepped transient at 20 ps: 36,068 (ss) to 58,720 (ff) points, 667 to 955 ns; 234 to 389 s a corner (`wall_s`), of which the AC deck 28.1 to 33.0 s (`ac_s`) and the transient 202 to 356 s (`tran_s`); ff, where 17 bands can lock, is the longest; `signoff/vco.toml`'s spec stage 555 s with the two band rows' runs |
-| `pfd_cp` | CI, tt/ss/ff and 20 samples at tt | 107 to 284 s a run, two at a time, 8 transients of 73 ns; the samples end 1,825 s into the spec stage |
+| `vco_bands` | CI, tt/ss/ff | 2,845 to 3,429 s a corner at nice 10 beside the whole spec stage, whose end it sets (1,943 to 2,560 s at nice 0 in the `.ci/run` of d45dd10); the supply pushing adds about 1.3 minutes; at slow MOS, −40 °C every small-signal deck is retried with a shunt (41.4 minutes in `make crossings` in the clone at f13a8b0) |
+| `vco_start` | CI (`signoff/vco.toml`), five corners; `make start CORNER=...` | one AC deck of 64 points and one stepped transient at 20 ps: 36,068 (ss) to 58,720 (ff) points, 667 to 955 ns; 307 to 491 s a corner (`wall_s`), of which the AC deck 45.9 to 57.5 s (`ac_s`) and the transient 254 to 434 s (`tran_s`), beside the faults stage of `signoff/ferband.toml`; ff, where 17 bands can lock, is the longest; `signoff/vco.toml`'s spec stage 705 s with the two band rows' runs |
+| `pfd_cp` | CI, tt/ss/ff and 20 samples at tt | 85 to 162 s a run, two at a time, 8 to 12 transients of 24 ns (`search_transients`); the samples end 1,426 s into the spec stage |
 | `pump_charge` | `make pump-table`, `make blocks` | 976 to 1,232 s a corner (16 to 21 core-minutes): five sweeps with the oscillator on vp and vi |
 | `pushing_split`, `buf_duty` | `make blocks` | 9.1 to 11.4 (`pushing_split` on the extracted core, note 058; 4.5 to 6 on the schematic), and about 10.5 core-minutes a corner |
 | `make crossings` | outside CI | in the clone at f13a8b0, two at a time beside other runs: the band bench 23.8 to 41.4 minutes a crossing (12.1 at slow_bcs, where it stops), the block decks 0.0 to 3.0 minutes each |
@@ -266,10 +269,10 @@ band rows are met where the band bench finishes: 615.08 to 1068.14 MHz at slow M
 592.79 to 1026.72 MHz with fast MOS, 1.26 V, −40 °C and wcs passives. With slow MOS, 1.14 V, 125 °C and bcs passives (the core's hot_bcs) bands 0
 to 9 stop with vi at vlo (the swing falls from 319.6 mV at band 31 to 12.9 mV at band 10),
 so the bench prints no figure there (pending `crossing_slow_bcs_start`, R36). The static
-phase error is met where `pfd_cp` runs (largest +136.73 ps, slow MOS, 1.14 V, 125 °C,
-bcs); at slow MOS, −40 °C the deck has no operating point at codes 3/4, which 1 pS
-from every node to ground mends in a diagnostic run (+105.74 ps), not yet in the deck
-(pending `crossing_slow_cold_pfd_cp_op`). The divider and buffer count right up to
+phase error is met at every crossing, −31.62 to +41.12 ps (`pfd_cp` at codes 3/5, the worst
++41.12 ps with fast MOS, 1.14 V, 125 °C; working tree of 2026-12-26 on d52f41d with the pump
+of 5d3362f, `build/crossings_pfd` and `build/crossings_pfd_sc`, schematic;
+`docs/notes/059-static-phase-error-at-vhi.md`). The divider and buffer count right up to
 1281.8 MHz there, the re-sized core's top band plus 20 %; at 1.8 GHz the buffer drops
 edges from 1.4 GHz (pending `crossing_slow_cold_buf_1g8`).
 
@@ -296,9 +299,16 @@ were already within 2.4 % at tt, but during an up event the up cascodes ran in t
 output rose, and the dummy branch's followers could not hold the dummy node, so the model
 bench fitted up 97.9 against down 109.3 µA at tt, codes 4/11 (`docs/notes/038-cp-up-down-match.md`).
 With wider PMOS cascodes and their bias higher, wider up switches, transmission-gate enable
-switches, followers of four units on 1.2 pF and the reference at 0.95 of ibias a unit, the
-model bench of the CI run above fits 89.85/93.19 µA at tt (−3.6 %), 78.44/81.55 at ss
-(−3.9 %) and 105.77/109.87 at ff (−3.7 %, codes 4/15), and the integral pump within 3.8 %.
+switches, the dummy node held on 1.2 pF and the reference at 0.95 of ibias a unit, the
+model bench fitted 89.85/93.19 µA at tt (−3.6 %, codes 4/11) and 78.44/81.55 at ss (−3.9 %,
+codes 3/8) on the working tree of 2026-12-23 on 4743c26 (note 038). With the dummy node now
+held by a folded cascode (note 059) the model bench of the CI run above fits up/down
+58.62/58.53 and 100.55/100.93 µA at tt (codes 4/7 and 4/12, +0.2 and −0.4 %),
+48.25/49.55, 57.70/59.65 and 65.72/69.73 µA at ss (3/5, 3/6 and 4/7, −2.7, −3.3 and
+−5.9 %) and 90.48/86.10 and 107.23/99.08 µA at ff (4/12 and 7/14, +5.0 and +7.9 %), and the
+integral pump within 1.6 % at codes 3 and 4 and 6.8 % at code 7 (ff). At ff, codes 3/13 and
+7/15, the pump before the folded cascode fitted −3.5 and −1.8 % (note 059); the match over
+5 % is pending (`r25_event_match`).
 The pump bench's DC match over vref ± 0.2 V and every code is 0.91/−5.63/1.31 % (tt/ss/ff),
 missed at ss at code 15, vref + 0.2 V, and the charge of an event at zero offset fell from
 −4.7 to −2.65 fC at tt (`pump_charge`, working tree of 2026-12-23 on 4743c26 with this pump,
@@ -308,28 +318,41 @@ the static phase error rose (rows above; note 038).
 The pump currents come from the chip's table by band[4:2], `rtl/pump_table.svh`, the
 register block's reset values, generated by `benches/pump_table.py` (`make pump-table`) from
 the band bench's K_I and K_P at every fourth band and the pump bench's charge per event with
-the oscillator on vp and vi at tt, ss and ff (vco_bands of the .ci/run of 38bf89f and
-pump_charge on cf344b2, schematic blocks with the extracted oscillator core;
-`docs/notes/055-pump-charge-at-zero-offset.md`, and `docs/notes/043-pump-table-recentred.md`
+the oscillator on vp and vi at tt, ss and ff (vco_bands of the .ci/run of eca2233 and
+pump_charge in its clone, `build/signoff/pump_zero`, schematic blocks with the extracted
+core; `docs/notes/059-static-phase-error-at-vhi.md`, and `docs/notes/043-pump-table-recentred.md`
 for the rule). On the sampled loop each entry holds the predicted closed-loop −3 dB in 1.8
 to 4.0 MHz (4.2 MHz less 5 % for the prediction's error) with 55° or more at its bands that
-can lock at each corner, the widest at tt: codes 3/5, 3/6, 3/8, 4/9, 3/13, 4/15, 7/15 and
-8/15 (integral/proportional), 2.82 to 4.00 MHz predicted. Entry 0 (bands 0–3, which lock
-only at ss) reaches 54.7°, under the aim of 55° and over the specification's 50° (pending
+can lock at each corner, the widest at tt: codes 3/5, 3/6, 4/7, 4/9, 4/12, 6/13, 7/14 and
+8/15 (integral/proportional), 2.84 to 3.97 MHz predicted. Entry 0 (bands 0–3, which lock
+only at ss) reaches 54.5°, under the aim of 55° and over the specification's 50° (pending
 `pump_table_entry0_margin`). At these codes the transistors' sampled fit at the loop
-bench's bands reads 2.772, 3.080 and 3.167 MHz with 62.2°, 57.8° and 66.5° (tt/ss/ff,
-bands 11, 6 and 19, codes 3/8, 3/6 and 3/13; `.ci/run` of 6e21acd). On the table before
-(schematic core, 3/4 to 5/13) it read 3.05, 3.04 and 3.26 MHz (tt/ss/ff), against
-predictions of 3.19, 3.52 and 3.69 MHz. The integral code is 3 or more: at code 2
+bench's bands reads 2.728, 3.110 and 3.129 MHz with 56.7°, 57.6° and 64.0° (tt/ss/ff,
+bands 11, 6 and 19, codes 4/7, 3/6 and 4/12; `.ci/run` of b09d281), against predictions of
+2.93, 3.43 and 3.61 MHz with 55.2°, 56.8° and 60.8° (the generator's output). On the table before
+(codes 3/8, 3/6 and 3/13 at bands 11, 6 and 19) it read 2.785, 3.110 and 3.178 MHz with
+62.0°, 57.6° and 66.6° (`.ci/run` of eca2233). The integral code is 3 or more: at code 2
 the static phase error reached −140.2 ps over the 20 mismatch samples (`pfd_cp` at tt
 with proportional code 4, working tree of 2026-12-23 on ef41575) and +151.5 ps at fast
 MOS, 1.26 V, 125 °C (`make crossings`), against ±150 ps.
 
 The detector (`pfd`) is built of static latches, so every node has a DC path and the
-whole PLL has an operating point. Its reset pulse is 168 ps at tt, 242 ps at ss and 119 ps
-at ff (`pfd_cp`, same run; `docs/notes/022-pfd-static-reset-width.md`). `pfd_cp` joins the
-detector to both pumps directly and starts each run from its operating point with vi held
-by `.ic`.
+whole PLL has an operating point. Its reset pulse is 161.1 ps at tt, 239.5 ps at ss and
+112.8 ps at ff (`pfd_cp` in the `.ci/run` of b09d281; `docs/notes/022-pfd-static-reset-width.md`).
+`pfd_cp` drives the detector as the chip does: the reference through 50 Ω and two kit
+inverters, the feedback from the divider's output stage through the top level's two
+inverters, and on each input a flip-flop's clock stages and 20 fF of wire. The pumps take
+the bias cell's currents and drive the loop filter, with the vi comparators on vi. Each
+transient starts from the operating point with vi held by `.ic`, and the static phase error
+at each level is the offset at the detector's inputs where vi's change over a cycle is zero,
+read between offsets on both sides of it.
+
+Each pump steers a direction's current into a dummy node while that direction is off, and
+the units' cascode drains swing between the dummy's level and the output's at every event.
+A complementary folded cascode in unity gain holds the dummy within 0.5, 3.7 and 1.0 mV of
+the output over vlo..vhi at tt, ss and ff with the pump idle, so the integral pump's charge
+at zero offset no longer grows with vi (operating points of the cell;
+`docs/notes/059-static-phase-error-at-vhi.md`).
 
 The closed loop locks on transistors at tt, ss and ff. Each of its runs starts from the
 operating point with vi at the preset. Two free runs of 200 ns trim vi and time the
@@ -338,10 +361,10 @@ feedback edges. The model's step at the loop's band and codes then sizes the set
 the cycle from which it stays within 5 ps of its final offset, then the 20 measured cycles
 and 4 more, 40 to 100 cycles. The settling run applies the 1 ns phase step at one fixed
 step of 20 ps (about 50 points a cycle), and the bench fails unless 20 settled cycles end
-it. In the `.ci/run` of 6e21acd it ran 100, 98 and 100 cycles (tt/ss/ff); the offset
-settled inside 50 ps after cycle 21, 18 and 17, and every loop row is read over the last 20
-cycles, across which the offset drifted 0.64, 1.30 and 0.73 ps. It ran at band 11, 6 and
-19 with the table's codes (integral 3; proportional 8, 6 and 13), K_I 207.7, 289.1 and
+it. In the `.ci/run` of b09d281 it ran 90, 92 and 100 cycles (tt/ss/ff); the offset
+settled inside 50 ps after cycle 28, 20 and 28, and every loop row is read over the last 20
+cycles, across which the offset drifted 0.49, 1.46 and 0.87 ps. It ran at band 11, 6 and
+19 with the table's codes (4/7, 3/6 and 4/12, integral/proportional), K_I 207.7, 289.1 and
 184.3 MHz/V and K_P 72.7, 79.7 and 66.4 MHz/V (loop bench, at the preset vi and at vref). The trace reads vi and
 vp as means over the last four oscillator periods before each reference edge. The top
 level holds the vi comparators (`vi_mon`), so the power row includes them. clk_out's duty

@@ -5,8 +5,8 @@
 
 | configuration | run folder | commit | run date | verdict |
 |---|---|---|---|---|
-| `ferband` | `build/signoff/ferband` | `6e21acdfd901dbf536faac5f78016c5512d15755` (HEAD of its clean tree) | 2026-12-25 15:35 UTC | OPEN |
-| `vco` | `build/signoff/vco` | `6e21acdfd901dbf536faac5f78016c5512d15755` (HEAD of its clean tree) | 2026-12-25 15:38 UTC | OPEN |
+| `ferband` | `build/signoff/ferband` | `b09d2817c5f5e9ed5ca0a8943fdd878e900c726c` (HEAD of its clean tree) | 2026-12-26 14:55 UTC | OPEN |
+| `vco` | `build/signoff/vco` | `b09d2817c5f5e9ed5ca0a8943fdd878e900c726c` (HEAD of its clean tree) | 2026-12-26 14:58 UTC | OPEN |
 
 Ferband is a 1 GHz transmit-clock PLL for the half-rate serializer of a serial-link
 transmitter on IHP SG13G2. It multiplies a 56.25 to 62.5 MHz reference by 16 and drives the
@@ -55,24 +55,24 @@ Each row is the specification's. A value in bold is outside its limit; a pending
 | `band_low` | ≤ 900 MHz | 722.36 | 659.15 | 811.35 | met | extracted layout of vco_core; schematic of vco_buf, tspc_div2, bias (`vco_bands`) |
 | `band_high` | ≥ 1000 MHz | 1219.75 | 1120.39 | 1344.83 | met | extracted layout of vco_core; schematic of vco_buf, tspc_div2, bias (`vco_bands`) |
 | `band_overlap` | ≥ 0.25 steps | 4.482 | 4.833 | 5.193 | met | extracted layout of vco_core; schematic of vco_buf, tspc_div2, bias (`vco_bands`) |
-| `lock_typical` | ≤ 50 ps | 12.38 |  |  | met | extracted layout of vco_core; schematic of vco_buf, tspc_div2, pfd, cp, loop_filter, bias, vi_mon (`loop`) |
-| `lock` | ≤ 50 ps | 12.38 | 38.4 | 13.07 | met | extracted layout of vco_core; schematic of vco_buf, tspc_div2, pfd, cp, loop_filter, bias, vi_mon (`loop`) |
-| `ref_spur` | ≤ −35 dBc | −69.09 | −66.88 | −61.67 | met | extracted layout of vco_core; schematic of vco_buf, tspc_div2, pfd, cp, loop_filter, bias, vi_mon (`loop`) |
-| `det_jitter` | ≤ 12 ps | 1.08 | 0.91 | 1.39 | met | extracted layout of vco_core; schematic of vco_buf, tspc_div2, pfd, cp, loop_filter, bias, vi_mon (`loop`) |
-| `power` | ≤ 16 mW | 12.203 |  |  | met | extracted layout of vco_core; schematic of vco_buf, tspc_div2, pfd, cp, loop_filter, bias, vi_mon (`loop`) |
-| `model_agreement` | ≤ 20 % | 7.42 | 6.24 | 17.33 | met | model against the transistor loop (extracted layout of vco_core; schematic of vco_buf, tspc_div2, pfd, cp, loop_filter, bias, vi_mon) (`loop`) |
-| `static_phase_error` | −150 to 150 ps | 84.8444 | 137.295 | 55.5355 | met | schematic of pfd, cp (`pfd_cp`) |
-| `static_phase_error_mismatch` | −150 to 150 ps | −94.3775 to 129.853 (20 samples) |  |  | met | schematic of pfd, cp (`pfd_cp`) |
-| `bandwidth` | 1.5 to 5 MHz | 3.8049 | 3.4892 | 3.5666 | met | model, fitted to block runs at its corner (extracted layout of vco_core; schematic of vco_buf, tspc_div2, pfd, cp, loop_filter, bias, vi_mon) (`model`) |
-| `phase_margin` | ≥ 50 deg | 61.03 | 56.72 | 58.75 | met | model, fitted to block runs at its corner (extracted layout of vco_core; schematic of vco_buf, tspc_div2, pfd, cp, loop_filter, bias, vi_mon) (`model`) |
-| `lock_time` | ≤ 20 us | 14.94 | 14.727 | 14.158 | met | model, fitted to block runs at its corner (extracted layout of vco_core; schematic of vco_buf, tspc_div2, pfd, cp, loop_filter, bias, vi_mon) (`model`) |
-| `random_jitter` | ≤ 10 ps | 2.2564 | 2.7076 | 1.9569 | met | model, fitted to block runs at its corner (extracted layout of vco_core; schematic of vco_buf, tspc_div2, pfd, cp, loop_filter, bias, vi_mon) (`model`) |
+| `lock_typical` | ≤ 50 ps | 13.81 |  |  | met | extracted layout of vco_core; schematic of vco_buf, tspc_div2, pfd, cp, loop_filter, bias, vi_mon (`loop`) |
+| `lock` | ≤ 50 ps | 13.81 | 22.81 | 8.96 | met | extracted layout of vco_core; schematic of vco_buf, tspc_div2, pfd, cp, loop_filter, bias, vi_mon (`loop`) |
+| `ref_spur` | ≤ −35 dBc | −70.91 | −77.0 | −64.04 | met | extracted layout of vco_core; schematic of vco_buf, tspc_div2, pfd, cp, loop_filter, bias, vi_mon (`loop`) |
+| `det_jitter` | ≤ 12 ps | 1.17 | 0.87 | 1.24 | met | extracted layout of vco_core; schematic of vco_buf, tspc_div2, pfd, cp, loop_filter, bias, vi_mon (`loop`) |
+| `power` | ≤ 16 mW | 12.37 |  |  | met | extracted layout of vco_core; schematic of vco_buf, tspc_div2, pfd, cp, loop_filter, bias, vi_mon (`loop`) |
+| `model_agreement` | ≤ 20 % | 5.94 | 7.42 | 5.87 | met | model against the transistor loop (extracted layout of vco_core; schematic of vco_buf, tspc_div2, pfd, cp, loop_filter, bias, vi_mon) (`loop`) |
+| `static_phase_error` | −150 to 150 ps | −13.3309 | 25.2263 | −24.4591 | met | schematic of pfd, cp, loop_filter, bias, vi_mon (`pfd_cp`) |
+| `static_phase_error_mismatch` | −150 to 150 ps | −37.6808 to 101.159 (20 samples) |  |  | met | schematic of pfd, cp, loop_filter, bias, vi_mon (`pfd_cp`) |
+| `bandwidth` | 1.5 to 5 MHz | 3.7096 | 3.4001 | 3.418 | met | model, fitted to block runs at its corner (extracted layout of vco_core; schematic of vco_buf, tspc_div2, pfd, cp, loop_filter, bias, vi_mon) (`model`) |
+| `phase_margin` | ≥ 50 deg | 58.22 | 56.2 | 58.44 | met | model, fitted to block runs at its corner (extracted layout of vco_core; schematic of vco_buf, tspc_div2, pfd, cp, loop_filter, bias, vi_mon) (`model`) |
+| `lock_time` | ≤ 20 us | 14.62 | 14.211 | 14.122 | met | model, fitted to block runs at its corner (extracted layout of vco_core; schematic of vco_buf, tspc_div2, pfd, cp, loop_filter, bias, vi_mon) (`model`) |
+| `random_jitter` | ≤ 10 ps | 2.3337 | 2.6816 | 1.9898 | met | model, fitted to block runs at its corner (extracted layout of vco_core; schematic of vco_buf, tspc_div2, pfd, cp, loop_filter, bias, vi_mon) (`model`) |
 | `logic_bench` | ≤ 0 | 0.0 |  |  | met | the logic's bench (RTL in Icarus around the model) (`logic`) |
 | `logic_reset` | ≤ 0 | 0.0 |  |  | met | the logic's bench (RTL in Icarus around the model) (`logic`) |
 | `logic_routed` | ≤ 0 | 0.0 |  |  | met | the logic's OpenROAD flow (`flow`) |
-| `logic_setup` | ≥ 0 ns | 0.507 |  |  | met | the logic's OpenROAD flow (`flow`) |
-| `logic_hold` | ≥ 0 ns | 0.053 |  |  | met | the logic's OpenROAD flow (`flow`) |
-| `duty_cycle` | 49 to 51 % | 49.19 | 49.46 | 49.57 | met | extracted layout of vco_core; schematic of vco_buf, tspc_div2, pfd, cp, loop_filter, bias, vi_mon (`loop`) |
+| `logic_setup` | ≥ 0 ns | 0.514 |  |  | met | the logic's OpenROAD flow (`flow`) |
+| `logic_hold` | ≥ 0 ns | 0.061 |  |  | met | the logic's OpenROAD flow (`flow`) |
+| `duty_cycle` | 49 to 51 % | 49.19 | 49.47 | 49.57 | met | extracted layout of vco_core; schematic of vco_buf, tspc_div2, pfd, cp, loop_filter, bias, vi_mon (`loop`) |
 | `lock_div20` | ≤ 50 ps | no figure | no figure | no figure | pending (no figure at tt, ss, ff; the run: there is no [[bench]] named loop_div20 yet) | bench `loop_div20` not in the configuration |
 | `ref_spur_div20` | ≤ −35 dBc | no figure | no figure | no figure | pending (no figure at tt, ss, ff; the run: there is no [[bench]] named loop_div20 yet) | bench `loop_div20` not in the configuration |
 | `det_jitter_div20` | ≤ 12 ps | no figure | no figure | no figure | pending (no figure at tt, ss, ff; the run: there is no [[bench]] named loop_div20 yet) | bench `loop_div20` not in the configuration |
@@ -88,12 +88,12 @@ Stretch rows (printed, they gate nothing):
 
 | row | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
-| `random_jitter_stretch` | ≤ 2 ps | **2.2564** | **2.7076** | 1.9569 | missed (outside the limit at tt, ss) |
-| `ref_spur_stretch` | ≤ −50 dBc | −69.09 | −66.88 | −61.67 | met |
-| `det_jitter_stretch` | ≤ 4 ps | 1.08 | 0.91 | 1.39 | met |
-| `power_stretch` | ≤ 8 mW | **12.203** |  |  | missed (outside the limit at tt) |
-| `lock_time_stretch` | ≤ 10 us | **14.94** | **14.727** | **14.158** | missed (outside the limit at tt, ss, ff) |
-| `model_agreement_stretch` | ≤ 10 % | 7.42 | 6.24 | **17.33** | missed (outside the limit at ff) |
+| `random_jitter_stretch` | ≤ 2 ps | **2.3337** | **2.6816** | 1.9898 | missed (outside the limit at tt, ss) |
+| `ref_spur_stretch` | ≤ −50 dBc | −70.91 | −77.0 | −64.04 | met |
+| `det_jitter_stretch` | ≤ 4 ps | 1.17 | 0.87 | 1.24 | met |
+| `power_stretch` | ≤ 8 mW | **12.37** |  |  | missed (outside the limit at tt) |
+| `lock_time_stretch` | ≤ 10 us | **14.62** | **14.211** | **14.122** | missed (outside the limit at tt, ss, ff) |
+| `model_agreement_stretch` | ≤ 10 % | 5.94 | 7.42 | 5.87 | met |
 
 ### `vco` (signoff/vco.toml)
 
@@ -116,14 +116,14 @@ The rows of `signoff/pending`, each reason cut to its first clause; the file has
 | `r14_equation_vhi` | the design equations miss the running oscillator by -3.08 to +4.07 % (.ci/run of 6e21acd, extracted re-sized core; -3.09 to +4.08 % in that of 38bf89f; aim 2 %) |
 | `crossing_slow_cold_buf_1g8` | div_range at slow MOS, 1.14 V, -40 C, wcs passives |
 | `crossing_slow_bcs_start` | vco_bands at slow MOS, 1.14 V, 125 C, bcs passives (vco.toml's hot_bcs) prints no figure |
-| `crossing_slow_cold_pfd_cp_op` | pfd_cp at slow MOS, 1.14 V, -40 C, wcs passives has no operating point at codes 3/4 (gmin and source stepping fail, the transient fallback stops at the reference's inverters; singular at xcpp.an2, the proportional pump's off units' sources held by off devices only) |
 | `r25_cp_match_ss` | the proportional pump's DC up and down currents differ by -5.63 % at ss, code 15, vref + 0.2 V (code 14: -4.92 %; limit of the plan 5 %; pump_charge at ss, schematic, working tree of 2026-12-23 on 4743c26 with the pump of 5266e45) |
 | `r24_event_order` | the proportional pump's charge per event depends on the sign of the event before it (tt, codes 3/7, band 13: 11 to 32 % more after an event of its own sign, docs/notes/044) |
 | `pump_table_entry0_margin` | entry 0 (bands 0-3) locks only at ss, bands 0-3 on the extracted core |
 | `r28_layout_margin` | the re-sized core keeps its margin at both ends on the extracted netlist |
 | `r6_layout_prediction` | the R6 split at g and out predicts 0.7-6.1 points less shift than measured on the re-sized drawing (-11.28 against -17.35 % at ss band 0; -11.42 against -16.72 % at tt), where the filter read of the extracted core follows the measured shift within 2.0 points (make layout-report, layout_shift in the clone at f13a8b0, build/layout_shift, extracted layout against schematic) |
 | `model_pump_vi` | the model bench fits each code pair's pumps at the band and lock vi of the first reference that uses it (56.25, 60, 62.5 MHz in that order), and a later reference on the same pair takes that fit |
-| `r34_zero_offset_charge` | the integral pump's charge at zero offset at the table's smallest codes (3/5) sets a static offset -q_I(0)/g_I of -52.53..96.38 ps at tt, -33.22..143.84 ps at ss and -72.00..75.03 ps at ff over vlo..vhi, against the 25 ps aimed at (pump_charge's zero-offset runs at tt, ss and ff in a clone at a886dc1, build/signoff/pump_zero35, stopped after them; schematic blocks and extracted core; at codes 3/4 on cf344b2, build/signoff/pump_tt_ss_ff: -52.4..96.1, -33.0..143.7, -72.0..74.8 ps) |
+| `r25_event_match` | the proportional pump's up and down lead currents in its events, as the model bench fits them, part by +7.9 % at ff, codes 7/14 (+5.0 % at 4/12), and -5.9 % at ss, codes 4/7, against the 5 % that R25 aims at |
+| `r34_zero_offset_charge` | the integral pump's charge at zero offset at the table's smallest codes (3/5) sets a static offset -q_I(0)/g_I of -22.12..15.33 ps at tt, 3.70..36.07 ps at ss and -42.99..9.74 ps at ff over vlo..vhi, against the 25 ps aimed at (pump_charge at tt, ss and ff in the clone at eca2233, build/signoff/pump_zero, schematic blocks and extracted core; -52.53..96.38, -33.22..143.84 and -72.00..75.03 ps with the two followers that held the dummy node before, docs/notes/055) |
 | `ferband:spec:lock_div20` | not built |
 | `ferband:spec:ref_spur_div20` | not built |
 | `ferband:spec:det_jitter_div20` | not built |
@@ -140,7 +140,7 @@ The rows of `signoff/pending`, each reason cut to its first clause; the file has
 
 ## Power
 
-Total supply power at tt: 12.203 mW, limit ≤ 16 mW (met; extracted layout of vco_core; schematic of vco_buf, tspc_div2, pfd, cp, loop_filter, bias, vi_mon (`loop`)).
+Total supply power at tt: 12.37 mW, limit ≤ 16 mW (met; extracted layout of vco_core; schematic of vco_buf, tspc_div2, pfd, cp, loop_filter, bias, vi_mon (`loop`)).
 
 The split by block is not measured: the loop bench prints only the supply's total.
 
@@ -240,11 +240,11 @@ Pump-table reset values (`rtl/pump_table.svh`), one entry for each four bands:
 |---|---|---|---|
 | 0 | 0–3 | 3 | 5 |
 | 1 | 4–7 | 3 | 6 |
-| 2 | 8–11 | 3 | 8 |
+| 2 | 8–11 | 4 | 7 |
 | 3 | 12–15 | 4 | 9 |
-| 4 | 16–19 | 3 | 13 |
-| 5 | 20–23 | 4 | 15 |
-| 6 | 24–27 | 7 | 15 |
+| 4 | 16–19 | 4 | 12 |
+| 5 | 20–23 | 6 | 13 |
+| 6 | 24–27 | 7 | 14 |
 | 7 | 28–31 | 8 | 15 |
 
 ## Plots
@@ -253,19 +253,19 @@ Pump-table reset values (`rtl/pump_table.svh`), one entry for each four bands:
 
 ![Tuning curves](plots/tuning-curves.png)
 
-*Drawn by `docs/plots/plot_tuning.py` from `build/signoff/ferband/spec/vco_bands/{ss,tt,ff}/command.log (commit 6e21acdfd9)`.*
+*Drawn by `docs/plots/plot_tuning.py` from `build/signoff/ferband/spec/vco_bands/{ss,tt,ff}/command.log (commit b09d2817c5)`.*
 
 ### Lock transient at tt
 
 ![Lock transient at tt](plots/lock-transient.png)
 
-*Drawn by `docs/plots/plot_lock.py` from `build/signoff/ferband/spec/loop/tt/lock_trace.csv (commit 6e21acdfd9)`.*
+*Drawn by `docs/plots/plot_lock.py` from `build/signoff/ferband/spec/loop/tt/lock_trace.csv (commit b09d2817c5)`.*
 
 ### Phase noise by source
 
 ![Phase noise by source](plots/phase-noise.png)
 
-*Drawn by `docs/plots/plot_phase_noise.py` from `build/signoff/ferband/spec/model/tt/budget_phase_noise.csv (commit 6e21acdfd9)`.*
+*Drawn by `docs/plots/plot_phase_noise.py` from `build/signoff/ferband/spec/model/tt/budget_phase_noise.csv (commit b09d2817c5)`.*
 
 ### Layout of vco_core
 

@@ -63,7 +63,7 @@ stands in `signoff/pending` under the key given here.
 |---|---|---|---|---|
 | R23 | The model's pumps dropped the charge that an event carries at zero offset and missed the oscillator's load on vp, so the model settled into 50 ps in 27.7 cycles against the transistors' 12.9 at tt, band 13 (`model_agreement` 114.8 %; 225.05/182.74/566.99 % at tt/ss/ff in the CI run of 088718b). The extra charge on vi of note 036 was vi read at the reference edge's instant, which carries the oscillator's ripple. | high | The model's pumps deliver the measured charge per event (a table of charges at signed offsets from 0 to ±2 ns, intercept kept: the leading current, then the rest over the reset pulse), fitted from one run of events with the oscillator on vp and vi, ripple-free, R_P, C_P and C_I from the same events (`docs/notes/041-model-charge-per-event.md`). A proportional event carries 11 to 32 % more charge after one of its own sign, so the events run in the order a settling loop meets them (`docs/notes/044-model-agreement-event-order.md`). The loop bench traces vi and vp as means over four oscillator periods before each edge; on that trace the integral pump's charge over cycles 0 to 4 (47.6 fC over 7.35 pF, 6.47 mV) accounts for vi's mean rise of 6.10 mV (note 036, corrected). Loop bench at tt/ss/ff on 0203d64, schematic: `model_agreement` 6.37/4.50/4.03 % (trace 3.66/4.50/4.03 %). | Row model_agreement at tt, ss and ff; `tests/test_model_sim.py` (the model's charge against the table's), `tests/test_model_fit_plan.py` (the fit's offsets and order); pending `r24_event_order` for one pump model of both orders. |
 | R24 | The loop's bandwidth was known three ways that disagreed by 40 % (pump table 3.2 MHz, linear equations 4.42 MHz, the model's own −3 dB 3.17 MHz at tt, 60 MHz), and a sampled fit of the transistors' step gave 4.42 MHz, near the top of the specification's range. | high | The sampled loop (`ferband_meas/sampled_loop.py`: the recursion per reference cycle, L(z), its −3 dB and phase margin, and a least-squares fit of a step trace). The model bench prints the model's own −3 dB as `bandwidth` with the sampled linear equations and a fit of its trace beside it; the loop bench prints the sampled fit of its transistor trace beside the model's own at its band. The pump table is regenerated on the sampled loop with the pumps' charges measured with the oscillator on, 1.8 to 4.0 MHz and 55° at the bands that lock at each corner (`docs/notes/043-pump-table-recentred.md`). Loop bench on 0203d64: transistors' fit 3.047/3.036/3.259 MHz, PM 61.1/56.9/59.8° at tt/ss/ff; the model's own 2.986/3.073/3.182 MHz. The linear equations read 21 to 30 % higher: they take the charge's slope over ±200 ps, where the charge rises faster than over a 1 ns step (notes 041, 044). | Rows bandwidth, phase_margin and model_agreement; the loop bench's `fit_bw_mhz` beside `model_bw_mhz`; `tests/test_sampled_loop.py` (first-order known answer, the trace's own −3 dB, the fit's recovery of known gains); pending `pump_table_entry0_margin` (54.4° at ss, bands 1–3). |
-| R25 | The proportional pump's up and down differed by 11 % in its events (model bench, tt, codes 4/11: 97.9 against 109.3 µA), over the plan's 5 %: each event at zero offset left −4.8 fC in vp, vp sat 6.2 mV under vref in lock, and the spur rose from −61 to −57 dBc. | high | The DC currents were matched; the events were not, because the up cascodes ran in triode as cp followed vp and the dummy followers could not hold the dummy node (`docs/notes/038-cp-up-down-match.md`). PMOS cascodes twice as wide with vbpc higher, wider up steering switches, transmission-gate enable switches, dummy followers of four units on 1.2 pF, and the reference at 0.95 of ibias a unit. The model bench now fits 89.85/93.19 µA at tt (−3.6 %) and 78.44/81.55 µA at ss (−3.9 %). At ss, code 15, vref + 0.2 V the DC match is still −5.63 %. | Block bench `pump_charge` prints each pump's DC match at every code and its zero-offset charge (`cpp_match_pct`, `cpi_match_pct`, `zero_qp_fc`) at tt, ss and ff; the model bench's pump fit; rows static_phase_error, static_phase_error_mismatch and ref_spur; pending `r25_cp_match_ss` and `r25_pump_mean`. |
+| R25 | The proportional pump's up and down differed by 11 % in its events (model bench, tt, codes 4/11: 97.9 against 109.3 µA), over the plan's 5 %: each event at zero offset left −4.8 fC in vp, vp sat 6.2 mV under vref in lock, and the spur rose from −61 to −57 dBc. | high | The DC currents were matched; the events were not, because the up cascodes ran in triode as cp followed vp and the dummy followers could not hold the dummy node (`docs/notes/038-cp-up-down-match.md`). PMOS cascodes twice as wide with vbpc higher, wider up steering switches, transmission-gate enable switches, the dummy node on 1.2 pF (held now by a folded cascode, R41), and the reference at 0.95 of ibias a unit. The model bench now fits 89.85/93.19 µA at tt (−3.6 %) and 78.44/81.55 µA at ss (−3.9 %). At ss, code 15, vref + 0.2 V the DC match is still −5.63 %. With the folded-cascode dummy buffer (R41) the events at ff part by +6.5 to +8.8 % (note 059). | Block bench `pump_charge` prints each pump's DC match at every code and its zero-offset charge (`cpp_match_pct`, `cpi_match_pct`, `zero_qp_fc`) at tt, ss and ff; the model bench's pump fit; rows static_phase_error, static_phase_error_mismatch and ref_spur; pending `r25_cp_match_ss` and `r25_event_match`. |
 | R26 | A reference or feedback gap during the band search parked the PLL for good: at 60 MHz a 0.2 µs reference gap in the final pair's count ended the search at band 12 with `search_fail`, and the preset was still held with the pumps off 150 µs later on a clean reference; the same for a 2 µs reference gap in the first binary step and a 1 µs feedback gap, and the oscillator dead for 5 µs while locked ended on band 2. Only `clear_flags` recovered. | high | A count whose window saw `ref_lost`, a feedback gap or a time-out is discarded and taken again, up to three times (four takes in all); the watchdog raises `ref_lost` after 8 feedback cycles, and a feedback count that stands still for 4 reference cycles is a feedback gap. Only a search that failed on clean counts holds; otherwise, and after a loss with `relock`, the sequencer waits with the pumps off and takes probe counts until one is clean and non-zero, then searches (`docs/logic.md`, Clock gaps; `docs/notes/039-logic-clock-gaps-and-narrow-lock.md`). | The logic bench's cases `gap_reference_binary`, `gap_reference_final`, `gap_reference_end_band`, `gap_feedback_binary`, `gap_feedback_final`, `gap_feedback_end_band`, `gap_reference_lock` and `gap_oscillator_lock`, each ending locked on the right band with no register write, and `feedback_stuck` (row logic_bench). |
 | R27 | `lock` stood on a railed loop when a vi comparator was wrong: with the comparators held inactive and the reference 16 % high, vi railed, the proportional path held the frequency with up to 14.6 ns of static offset, and `lock` set again and stayed; `lost_lock` fell when `lock` set again, so a status read missed the loss. | high | `lock` also needs every `up` pulse sampled at the reference edge delayed by four of the kit's delay cells, and every `dn` pulse at the delayed feedback edge, to be low over the whole window (a pulse under 0.93 ns always passes and one over 2.23 ns is always seen, over the kit's fast, typical and slow libraries); `lost_lock` holds until `clear_flags`. | The logic bench's cases `vi_stuck_far` (`lock` never sets again, `lost_lock` holds) and `drift_relock` (`lost_lock` still high after the relock, cleared by `clear_flags`) (row logic_bench); `make logic-synth` counts the eight delay cells. |
 | R28 | Capacitance-only extraction lowers every band, so the layout's margin belongs at the top band, not the bottom: the tightest band_high is the crossing fast MOS, 1.26 V, −40 °C with wcs passives (1058.99 MHz, schematic, about 1006 MHz after 5 %), and growing the switched units 1.35 times for band_low at hot bcs would take that top band to about 989 MHz. | high | Drawn and extracted (docs/layout.md). Extraction took 19 to 24 % off the top band as first drawn, four times the 5 % kept; four layout trims and R1, R2 6 % shorter recovered most of it (note 047). No band_low repair is needed: the extracted core's bottom band at hot_bcs is 837.69 MHz. The core was re-sized on its extracted netlist in f13a8b0 (note 051) and `make crossings` rerun on it (note 052). | `signoff/vco.toml` on the extracted core alone, re-sized in f13a8b0: both rows met at all five corners, 1022.97 MHz at cold_wcs and 867.26 MHz at hot_bcs (note 051). `make crossings` on it (note 052): band rows met where the band bench finishes; at slow_bcs bands 0 to 9 stop with vi at vlo, so no band row is read there (pending `r28_layout_margin`, `crossing_slow_bcs_start`). |
@@ -77,7 +77,7 @@ stands in `signoff/pending` under the key given here.
 | id | failing case | severity | fix | covered by |
 |---|---|---|---|---|
 | R33 | The drawn core's range sits about 6 % low: on the extracted core alone (`signoff/vco.toml`) the top band reaches 948.19 MHz at vhi at cold_wcs (limit 1000) and 1000.32 MHz at ss, and the bottom band 834.60 MHz at vlo at hot_bcs (limit 900). The range at one corner is 1.54 (hot_bcs) to 1.61, so a shift alone leaves the bottom band at hot_bcs within 0.2 % of its limit. Magic's own extraction reads 0.6 % above the simulated netlist (953.91 MHz at cold_wcs), so the miss holds. At ss the search keeps band 0 (938.4 MHz at vmid) and the loop locks at vi 0.647 V. | high | Open, in progress: the core is re-sized on its extracted netlist for a top band of at least 1020 MHz at cold_wcs and a bottom band of at most 880 MHz at hot_bcs, the range widened by taking fixed capacitance off out and g before R is lowered; R2 = 2·R1_eff and C1 = C2 kept. | Met for the range (note 051): the core re-sized on its extracted netlist (pair 120 um, core current 5.5:1 of ibias, R1 and R2 about 13 % shorter, the bank's MIMs 30 % larger); top band 1022.97 MHz at cold_wcs and bottom band 867.26 MHz at hot_bcs, R2 = 2·R1_eff and C1 = C2 kept. The bank's MIMs, not R alone, widened the range: the fixed capacitance at out and g is mostly devices, and the varactors are K_I's span. | core_top_band and core_bottom_band met at five corners (`signoff run signoff/vco.toml` in the `.ci/run` of d45dd10, `build/signoff/vco`, extracted); band_low, band_high, band_overlap met at tt, ss and ff (722.36/659.15/811.34, 1219.74/1120.39/1344.84 MHz, 4.48/4.83/5.20 steps, `.ci/run` on the re-sized core); `make crossings` on the extracted core recorded in note 052 (slow_bcs: `crossing_slow_bcs_start`, R36). At ss the search now keeps band 6 and lock is met there (38.89 ps). 
-| R34 | The integral pump's charge at zero offset sets a static offset above the lock bound at ss: on the extracted core at band 0, codes 3/4, vi 0.647 V it carries −1.37 fC against 18.4 µA, and the model settles to 59.8 ps, outside the 50 ps bound, so the transistor run is not made and lock, ref_spur, det_jitter and model_agreement have no figure at ss. At band 3 and vi 0.565 V the same pump carries −0.78 fC; the charge does not scale with the current, so the table's smallest integral codes carry the largest offset. `static_phase_error` at ss is 136.87 of 150 ps. | high | Open. The dummy node is now held by a complementary folded cascode in unity gain (`docs/notes/059-static-phase-error-at-vhi.md`), within 4 mV of the output over vlo..vhi at every corner with the pump idle. The pump bench's static offset −q_I(0)/g_I at codes 3/5 spans −22.12 to 15.33 ps at tt, 3.70 to 36.07 ps at ss and −42.99 to 9.74 ps at ff (working tree of 2026-12-26 on d52f41d, `build/signoff/pump_new_*`), against −52.53 to 96.38, −33.22 to 143.84 and −72.00 to 75.03 ps with the two followers before it (`docs/notes/055-pump-charge-at-zero-offset.md`), so the 25 ps aim is still missed at ss and ff. | The loop at every corner: bench `pfd_cp` at tt, ss and ff with its samples (rows static_phase_error, static_phase_error_mismatch); the pump bench's charge at zero offset against vi; row lock at ss. Pending `r34_zero_offset_charge`, `model_pump_vi` and `r25_cp_match_ss`. |
+| R34 | The integral pump's charge at zero offset sets a static offset above the lock bound at ss: on the extracted core at band 0, codes 3/4, vi 0.647 V it carries −1.37 fC against 18.4 µA, and the model settles to 59.8 ps, outside the 50 ps bound, so the transistor run is not made and lock, ref_spur, det_jitter and model_agreement have no figure at ss. At band 3 and vi 0.565 V the same pump carries −0.78 fC; the charge does not scale with the current, so the table's smallest integral codes carry the largest offset. `static_phase_error` at ss is 136.87 of 150 ps. | high | Open. The dummy node is now held by a complementary folded cascode in unity gain (`docs/notes/059-static-phase-error-at-vhi.md`), within 4 mV of the output over vlo..vhi at every corner with the pump idle. The pump bench's static offset −q_I(0)/g_I at codes 3/5 spans −22.12 to 15.33 ps at tt, 3.70 to 36.07 ps at ss and −42.99 to 9.74 ps at ff (`pump_charge` in the clone at eca2233, `build/signoff/pump_zero`), against −52.53 to 96.38, −33.22 to 143.84 and −72.00 to 75.03 ps with the two followers before it (`docs/notes/055-pump-charge-at-zero-offset.md`), so the 25 ps aim is still missed at ss and ff. | The loop at every corner: bench `pfd_cp` at tt, ss and ff with its samples (rows static_phase_error, static_phase_error_mismatch); the pump bench's charge at zero offset against vi; row lock at ss. Pending `r34_zero_offset_charge`, `model_pump_vi` and `r25_cp_match_ss`. |
 | R35 | CI has no room left for the ss loop and a second mode: the `.ci/run` of e615b4f took 5,367 s (89 minutes) on 8 cores, the three corners' loop benches being the long pole (20 to 27 ms a point on the extracted core against 13 on the schematic), and the ss loop did not run its transistor settling run. The faults stage took 54 minutes in a whole run, the pump-mirror fault rerunning the whole model bench, budget included, at every corner. A second mode adds three loop runs and its own pump fits, against CI's limit of 120 minutes. | medium | Met for the ÷16 mode: the `.ci/run` of 6e3caf3 took 3,602 s (60 minutes) in a fresh clone with an empty HOME on an otherwise idle machine, 437 core-minutes; spec 3,006 s, faults 365 s, `signoff/vco.toml` 555 s beside the faults; that of 6e21acd 4,437 s with two or three simulations of other work beside it for its first half hour, the band bench at nice 10 ending its spec stage (3,818 s). `pfd_cp` reads 2 cycles after 2 settling ones, the model bench runs its search, curves and budget side by side, the loop bench's first-cycle prediction runs beside its settling run, the pump-mirror fault is caught by `make bias-check` (the model bench reruns only at a release), `signoff/vco.toml` starts beside the faults, and the benches beside the loop bench start at nice 10 (its settling runs 14.1 to 14.9 ms a point against 24 to 26 under load). Each bench's wall time is in `docs/bench-times.md` (`make bench-times`) and the README's cost table. A second mode's three loop benches would add about 14 minutes of eight cores (`docs/notes/054-ci-time.md`). | The loop at every corner, with the `.ci/run`'s printed times: `.ci/run` of 6e3caf3, `docs/bench-times.md`. |
 | R36 | A start-up or swing target over every band would fight the range target: the hot_bcs top band runs at 1287 MHz with 163 mV of swing, raising the cold_wcs top band to 1020 MHz takes it to about 1385 to 1450 MHz, where the loop gain falls further, and more gm adds the capacitance that the range needs removed. Those bands sit 38 to 45 % above 1000 MHz and never lock. | high | Open, in progress with R33: every band starts (small-signal loop gain at least 1.5 at all five corners, since the search and the self-test visit every band); 300 mV of swing only at the bands that can lock at that corner and one either side; elsewhere the buffer and divider count correctly at the swing found. | Open: every band starts only where the small-signal loop gain allows; after the re-size G is 1.13 to 1.27 at tt, ss, ff and cold_wcs (limit 1.5) and 0.95 at hot_bcs (band 0, vi at vlo), where the top bands stop with vi at vlo. A faster transconductor is needed (note 051). | `vco_start` at five corners (`signoff/vco.toml`, rows start_loop_gain and start_swing_lock, pending with figures; note 053); vi's preset place at the band the search keeps printed by the loop bench (`vi_preset_share`: 0.475/0.582/0.471 of vlo..vhi at tt/ss/ff on the re-sized core (bands 11, 6 and 19), inside the middle 60 %); `make crossings` (note 052, pending `crossing_slow_bcs_start`). 
 | R37 | A 47 to 53 % duty window breaks the deterministic-jitter budget, and a monitor with swapped inputs can read an out-of-range duty as in range: for the half-rate serializer 3 % of duty is 30 ps between alternate bits at 1 GHz, 2.5 times the 12 ps row; with taps at 46.25 to 53.75 % and 36 mV of comparator offset a 55 % clock reads 53.75 % in one order and 52 % in the other, and their mean, 52.9 %, does not flag. | high | Open, the duty-cycle monitor is not built: row duty_cycle at 49 to 51 %; monitor taps 42 to 57.75 % in 0.25 % steps; a search ending on an end code in either order reads out of range and flags; `duty_monitor_error` at most 0.5 %; the offset spread read at slow MOS, 1.14 V, −40 °C. | Rows duty_cycle and duty_monitor_error at every corner with 20 samples; the monitor bench's clocks of known duty (45, 49, 50, 51 and 55 %). Pending `duty_cycle_monitor`, `ferband:spec:duty_monitor_error`, `ferband:spec:duty_monitor_error_mismatch` and `ferband:spec:duty_cycle`. |

@@ -64,15 +64,27 @@ rises by about 8 units at rest (cpi_supply_ua and cpp_supply_ua below).
 
 ## After
 
-`pfd_cp` on this cell (schematic; working tree of 2026-12-26 on d52f41d with this cell,
-`build/signoff/pfd_new_*`):
+`pfd_cp` on this cell in the `.ci/run` of eca2233 (`build/signoff/ferband/spec/pfd_cp`,
+schematic; 8 to 12 transients a run, `search_transients`):
 
 | | vlo | vmid | vhi |
 |---|---|---|---|
-| ss | +0.06 ps | +21.28 ps | +24.29 ps |
-| tt | −13.33 ps | +2.63 ps | +8.44 ps |
-| ff | −24.20 ps | −8.55 ps | +3.66 ps |
-| tt, 20 samples | | | −37.42 to +101.39 ps |
+| ss | +0.07 ps | +21.31 ps | +25.23 ps |
+| tt | −13.33 ps | +2.73 ps | +8.68 ps |
+| ff | −24.46 ps | −9.80 ps | +2.81 ps |
+| tt, 20 samples | | | −37.68 (sample 18, at vlo) to +101.16 ps (sample 15, at vhi) |
+
+In the same run every row that held before still holds: lock 9.27/22.81/15.00 ps against
+12.38/38.40/13.07 in the `.ci/run` of 6e21acd (tt/ss/ff, the same bands and codes), ref_spur
+−67.68/−77.00/−61.00 dBc against −69.09/−66.88/−61.67, det_jitter 1.01/0.87/1.49 ps,
+bandwidth 3.861/3.581/3.576 MHz against 3.805/3.489/3.567, phase_margin
+60.71/56.13/58.50° against 61.03/56.72/58.75, and power 12.380 against 12.203 mW at tt (the
+bias currents of the two pumps' dummy buffers).
+
+With the pump table generated on this pump (below; the `.ci/run` of b09d281, whose `pfd_cp`
+figures are the same to the last digit) every row of the ÷16 mode is met: lock
+13.81/22.81/8.96 ps, ref_spur −70.91/−77.00/−64.04 dBc, det_jitter 1.17/0.87/1.24 ps,
+bandwidth 3.710/3.400/3.418 MHz, phase_margin 58.22/56.20/58.44° and power 12.370 mW.
 
 At the crossings (`python3 benches/crossings.py --benches pfd_cp`, working tree of 2026-12-26
 on d52f41d with this cell and the deck's sparse solver, `build/crossings_pfd` and
@@ -83,16 +95,29 @@ on d52f41d with this cell and the deck's sparse solver, `build/crossings_pfd` an
 still failed on this cell; the other four crossings read the same figures with either
 solver.
 
-The pump bench's charge at zero offset (`pump_charge` at tt, ss and ff on the same tree,
-`build/signoff/pump_new_*`, schematic blocks and extracted core) reads the static offset
-−q_I(0)/g_I as −22.12 to 15.33 ps at tt, 3.70 to 36.07 ps at ss and −42.99 to 9.74 ps at ff
-over vlo..vhi, against −52.53 to 96.38, −33.22 to 143.84 and −72.00 to 75.03 ps before. That
-misses the 25 ps that R34 aims at, and `r34_zero_offset_charge` stays pending. Its sweep
-stopped on the bench's 45-minute time-out, with other runs sharing the machine, after codes
-1 to 4 at tt and ff and 1 to 8 at ss. Against the old cell at the same codes (the same bench
-in the clone of d52f41d's sources, `build/signoff/pump_tt` and `pump_ss`, which stopped on
-the same time-out after code 8 at tt and the whole sweep at ss) the
-gains over ±200 ps move by −0.7 and −0.6 % (g_I) and −0.2 and −0.6 % (g_P) at codes 2 and 4
-at tt, and by +1.3, +0.4 and 0.0 % (g_I) and −1.2, −1.2 and −1.0 % (g_P) at codes 2, 4 and 8
-at ss; R_P and τ_P move by under 1 %. Code 1, which no table entry uses, moves more at tt
-(g_I 10.32 against 7.66 µA). The pump table and its header stand.
+The pump bench's charge at zero offset (`pump_charge` at tt, ss and ff in the clone at
+eca2233, `build/signoff/pump_zero`, schematic blocks and extracted core, the whole sweep in
+2,563 s for the three corners side by side) reads the static offset −q_I(0)/g_I as −22.12 to
+15.33 ps at tt, 3.70 to 36.07 ps at ss and −42.99 to 9.74 ps at ff over vlo..vhi, against
+−52.53 to 96.38, −33.22 to 143.84 and −72.00 to 75.03 ps before. That misses the 25 ps that
+R34 aims at, and `r34_zero_offset_charge` stays pending. The DC match over vref ± 0.2 V is
+0.91/−5.63/1.31 % (proportional, as on the pump before) and 2.14/−2.96/2.39 % (integral) at
+tt/ss/ff.
+
+The pump table moved. On this sweep the table of 7b599de predicts 4.01, 4.11, 4.23 and 4.11
+MHz at entries 2, 4, 5 and 6 on the sampled loop, over the generator's ceiling of 4.0 MHz
+(4.2 MHz less 5 %), so `make pump-table`'s generator, run on this sweep and the band bench
+of the `.ci/run` of eca2233, now keeps 4/7, 4/12, 6/13 and 7/14 there (integral/proportional;
+before 3/8, 3/13, 4/15 and 7/15); entries 0, 1, 3 and 7 keep their codes.
+
+The proportional pump's events lost match at ff. The model bench fits its lead currents, up
+and down, at 98.50/92.28 µA (+6.5 %) at codes 3/13 and 115.00/105.29 µA (+8.8 %) at 7/15 in
+the `.ci/run` of eca2233, against 93.38/96.68 µA (−3.5 %) and 109.08/111.11 µA (−1.8 %) on
+the pump before (`signoff sim signoff/ferband.toml model --corner ff` in a clone at bd3c99a,
+`build/signoff/model_ff_old`); g_P over ±200 ps and the charge at zero offset moved by up to
+1.0 % and 0.09 fC. That is over R25's 5 % and stays pending (`r25_event_match`). On the table generated on this
+pump (`.ci/run` of b09d281) the fits are +5.0 and +7.9 % at ff (codes 4/12 and 7/14), −5.9 %
+at ss (4/7) and within 0.4 % at tt. The cause is
+not traced yet: the buffer sources at most its 6 fold units, under the 13 to 15 units that
+the off direction draws from the dummy node during an event at those codes, so the dummy
+node may move during long events (not simulated).
