@@ -82,11 +82,7 @@ band bench, at nice 10, ended the spec stage (3,429 s at ff). Against the `.ci/r
 6e21acd its figures differ by the pump of 5d3362f, whose dummy node a folded cascode now
 holds, by `pfd_cp`, which now drives the detector as the chip does and encloses each zero,
 and by the pump table generated on that pump, whose codes at the loop bench's bands are now
-4/7, 3/6 and 4/12 (tt/ss/ff; note 059): static_phase_error −13.33/+25.23/−24.46 ps against
-84.84/137.30/55.54, the samples −37.68 to +101.16 ps against −94.38 to +129.85, lock
-13.81/22.81/8.96 ps against 12.38/38.40/13.07, bandwidth 3.710/3.400/3.418 MHz against
-3.805/3.489/3.567, phase_margin 58.22/56.20/58.44° against 61.03/56.72/58.75, power 12.370
-against 12.203 mW; the oscillator's rows are unchanged. Each bench's wall time in the run of
+4/7, 3/6 and 4/12 (tt/ss/ff; note 059, with the figures before and after); the oscillator's rows are unchanged. Each bench's wall time in the run of
 b09d281 is in `docs/bench-times.md` (`make bench-times`). `signoff run signoff/ferband.toml`
 ran every bench with a row at tt, ss and ff, 20 mismatch samples at tt, the flow once, and
 planted its three faults (the fourth, `bias_pump_mirrors_swapped_model`, is planted only at
@@ -302,7 +298,8 @@ With wider PMOS cascodes and their bias higher, wider up switches, transmission-
 switches, the dummy node held on 1.2 pF and the reference at 0.95 of ibias a unit, the
 model bench fitted 89.85/93.19 µA at tt (−3.6 %, codes 4/11) and 78.44/81.55 at ss (−3.9 %,
 codes 3/8) on the working tree of 2026-12-23 on 4743c26 (note 038). With the dummy node now
-held by a folded cascode (note 059) the model bench of the CI run above fits up/down
+held by a folded cascode (note 059) the model bench of the CI run above (schematic blocks,
+extracted core) fits up/down
 58.62/58.53 and 100.55/100.93 µA at tt (codes 4/7 and 4/12, +0.2 and −0.4 %),
 48.25/49.55, 57.70/59.65 and 65.72/69.73 µA at ss (3/5, 3/6 and 4/7, −2.7, −3.3 and
 −5.9 %) and 90.48/86.10 and 107.23/99.08 µA at ff (4/12 and 7/14, +5.0 and +7.9 %), and the
@@ -338,7 +335,7 @@ MOS, 1.26 V, 125 °C (`make crossings`), against ±150 ps.
 
 The detector (`pfd`) is built of static latches, so every node has a DC path and the
 whole PLL has an operating point. Its reset pulse is 161.1 ps at tt, 239.5 ps at ss and
-112.8 ps at ff (`pfd_cp` in the `.ci/run` of b09d281; `docs/notes/022-pfd-static-reset-width.md`).
+112.8 ps at ff (`pfd_cp` in the `.ci/run` of b09d281, schematic; `docs/notes/022-pfd-static-reset-width.md`).
 `pfd_cp` drives the detector as the chip does: the reference through 50 Ω and two kit
 inverters, the feedback from the divider's output stage through the top level's two
 inverters, and on each input a flip-flop's clock stages and 20 fF of wire. The pumps take
@@ -351,7 +348,8 @@ Each pump steers a direction's current into a dummy node while that direction is
 the units' cascode drains swing between the dummy's level and the output's at every event.
 A complementary folded cascode in unity gain holds the dummy within 0.5, 3.7 and 1.0 mV of
 the output over vlo..vhi at tt, ss and ff with the pump idle, so the integral pump's charge
-at zero offset no longer grows with vi (operating points of the cell;
+at zero offset no longer grows with vi (operating points of the cell, schematic, scratch runs
+in the working tree of 2026-12-26 on d52f41d that were not kept;
 `docs/notes/059-static-phase-error-at-vhi.md`).
 
 The closed loop locks on transistors at tt, ss and ff. Each of its runs starts from the

@@ -41,7 +41,7 @@ own lines (xschem/cp.sch). An NMOS pair on an 8-unit tail and a PMOS pair on a 4
 tail, both 6u/0.5u, fold into 6-unit PMOS sources with their cascodes and a wide-swing
 NMOS mirror of 8 units. With the pump idle at code 3, dum − out is +0.53 to −1.42 mV at
 tt, −0.12 to −3.72 mV at ss and +0.45 to −1.03 mV at ff over vlo..vhi, with a standard
-deviation of 2.97 mV at tt, vhi over 24 samples (operating points, scratch runs of the
+deviation of 2.97 mV at tt, vhi over 24 samples (operating points, schematic, scratch runs in the working tree on d52f41d, not kept, of the
 cell). The pair's gate area is 3 µm² a device, so out carries 182 to 193 fF at ss from
 1 to 100 MHz against 173 to 178 fF before (AC, pump idle at code 15). The pump's supply
 rises by about 8 units at rest (cpi_supply_ua and cpp_supply_ua below).
