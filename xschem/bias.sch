@@ -159,10 +159,10 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 0 720 0 0 {name=MPp l=1u w=10u ng=10 m=1 model=sg
 as=2.2p ad=1.9p ps=16.4u pd=13.8u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 20 750 0 1 {name=l71 lab=xp}
-C {devices/lab_pin.sym} -20 720 0 0 {name=l72 lab=pg}
+C {devices/lab_pin.sym} -20 720 0 0 {name=l72 lab=pg2}
 C {devices/lab_pin.sym} 20 690 0 1 {name=l73 lab=vdd}
 C {devices/lab_pin.sym} 20 720 0 1 {name=l74 lab=vdd}
-T {10 units, 12.5 uA} 40 760 0 0 0.2 0.2 {}
+T {10 units of MPr, 12.5 uA} 40 760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 320 720 0 0 {name=MPpc l=0.3u w=10u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X
 as=2.2p ad=2.2p ps=14.2u pd=14.2u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -175,10 +175,10 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 640 720 0 0 {name=MPi l=1u w=3u ng=3 m=1 model=sg
 as=0.72p ad=0.72p ps=5.44u pd=5.44u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 660 750 0 1 {name=l79 lab=xi}
-C {devices/lab_pin.sym} 620 720 0 0 {name=l80 lab=pg}
+C {devices/lab_pin.sym} 620 720 0 0 {name=l80 lab=pg2}
 C {devices/lab_pin.sym} 660 690 0 1 {name=l81 lab=vdd}
 C {devices/lab_pin.sym} 660 720 0 1 {name=l82 lab=vdd}
-T {3 units, 3.75 uA} 680 760 0 0 0.2 0.2 {}
+T {3 units of MPr, 3.75 uA} 680 760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 960 720 0 0 {name=MPic l=0.3u w=3u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X
 as=0.72p ad=0.72p ps=5.44u pd=5.44u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -347,3 +347,92 @@ C {sg13g2_pr/cap_cpara.sym} 0 2160 0 0 {name=Cw15 model=cparasitic C=2f spicepre
 C {devices/lab_pin.sym} 0 2130 0 0 {name=l165 lab=ns}
 C {devices/lab_pin.sym} 0 2190 0 0 {name=l166 lab=vss}
 T {local} 40 2200 0 0 0.2 0.2 {}
+T {pump reference: I = vmid / RSP, so the pumps' current times R_P (rppd as RSP) follows vdd alone} 0 2300 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2400 0 0 {name=MNtr l=1u w=8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X
+as=1.82p ad=1.52p ps=13.64u pd=11.04u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 20 2370 0 1 {name=l167 lab=tr}
+C {devices/lab_pin.sym} -20 2400 0 0 {name=l168 lab=nb}
+C {devices/lab_pin.sym} 20 2430 0 1 {name=l169 lab=vss}
+C {devices/lab_pin.sym} 20 2400 0 1 {name=l170 lab=vss}
+T {OTA tail, as MNt: 10 uA} 40 2440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 2400 0 0 {name=MNar l=2u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+as=2.12p ad=1.52p ps=14.12u pd=9.52u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 340 2370 0 1 {name=l171 lab=oar}
+C {devices/lab_pin.sym} 300 2400 0 0 {name=l172 lab=r}
+C {devices/lab_pin.sym} 340 2430 0 1 {name=l173 lab=tr}
+C {devices/lab_pin.sym} 340 2400 0 1 {name=l174 lab=vss}
+T {OTA input from r (diode side)} 360 2440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 2400 0 0 {name=MNbr l=2u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+as=2.12p ad=1.52p ps=14.12u pd=9.52u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 660 2370 0 1 {name=l175 lab=pg2}
+C {devices/lab_pin.sym} 620 2400 0 0 {name=l176 lab=vmid}
+C {devices/lab_pin.sym} 660 2430 0 1 {name=l177 lab=tr}
+C {devices/lab_pin.sym} 660 2400 0 1 {name=l178 lab=vss}
+T {OTA input from vmid: pg2 rises as r does} 680 2440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 2400 0 0 {name=MPar l=1u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.68p ad=0.38p ps=5.36u pd=2.76u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 980 2370 0 1 {name=l179 lab=vdd}
+C {devices/lab_pin.sym} 940 2400 0 0 {name=l180 lab=oar}
+C {devices/lab_pin.sym} 980 2430 0 1 {name=l181 lab=oar}
+C {devices/lab_pin.sym} 980 2400 0 1 {name=l182 lab=vdd}
+T {OTA load} 1000 2440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 2400 0 0 {name=MPbr l=1u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.68p ad=0.38p ps=5.36u pd=2.76u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 1300 2370 0 1 {name=l183 lab=vdd}
+C {devices/lab_pin.sym} 1260 2400 0 0 {name=l184 lab=oar}
+C {devices/lab_pin.sym} 1300 2430 0 1 {name=l185 lab=pg2}
+C {devices/lab_pin.sym} 1300 2400 0 1 {name=l186 lab=vdd}
+T {OTA load, output pg2} 1320 2440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 2400 0 0 {name=MPr l=1u w=10u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X
+as=2.2p ad=1.9p ps=16.4u pd=13.8u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 1620 2370 0 1 {name=l187 lab=vdd}
+C {devices/lab_pin.sym} 1580 2400 0 0 {name=l188 lab=pg2}
+C {devices/lab_pin.sym} 1620 2430 0 1 {name=l189 lab=xr}
+C {devices/lab_pin.sym} 1620 2400 0 1 {name=l190 lab=vdd}
+T {10 units, 12.5 uA: as MPp} 1640 2440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2640 0 0 {name=MPrc l=0.3u w=10u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X
+as=2.2p ad=2.2p ps=14.2u pd=14.2u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 20 2610 0 1 {name=l191 lab=xr}
+C {devices/lab_pin.sym} -20 2640 0 0 {name=l192 lab=vpc}
+C {devices/lab_pin.sym} 20 2670 0 1 {name=l193 lab=r}
+C {devices/lab_pin.sym} 20 2640 0 1 {name=l194 lab=vdd}
+T {cascode, as MPpc: xr tracks xp} 40 2680 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 320 2640 0 0 {name=RSP w=1u l=187u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 320 2610 0 0 {name=l195 lab=r}
+C {devices/lab_pin.sym} 320 2670 0 0 {name=l196 lab=vss}
+T {48.6 kohm: vmid / RSP = 12.5 uA at tt} 360 2680 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 640 2640 0 0 {name=CCr model=cap_cmim w=40u l=40u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 640 2610 0 0 {name=l197 lab=vdd}
+C {devices/lab_pin.sym} 640 2670 0 0 {name=l198 lab=pg2}
+T {pg2 to vdd: loop UGB 15-29 MHz, PM 64-74 deg} 680 2680 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 2640 0 0 {name=MPd2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 980 2610 0 1 {name=l199 lab=vdd}
+C {devices/lab_pin.sym} 940 2640 0 0 {name=l200 lab=en}
+C {devices/lab_pin.sym} 980 2670 0 1 {name=l201 lab=pg2}
+C {devices/lab_pin.sym} 980 2640 0 1 {name=l202 lab=vdd}
+T {off: pg2 high} 1000 2680 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1280 2640 0 0 {name=Cw16 model=cparasitic C=20f spiceprefix=X}
+C {devices/lab_pin.sym} 1280 2610 0 0 {name=l203 lab=pg2}
+C {devices/lab_pin.sym} 1280 2670 0 0 {name=l204 lab=vss}
+T {pump mirror gates} 1320 2680 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1600 2640 0 0 {name=Cw17 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 1600 2610 0 0 {name=l205 lab=r}
+C {devices/lab_pin.sym} 1600 2670 0 0 {name=l206 lab=vss}
+T {local} 1640 2680 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 0 2880 0 0 {name=Cw18 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 0 2850 0 0 {name=l207 lab=oar}
+C {devices/lab_pin.sym} 0 2910 0 0 {name=l208 lab=vss}
+T {local} 40 2920 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 320 2880 0 0 {name=Cw19 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 320 2850 0 0 {name=l209 lab=tr}
+C {devices/lab_pin.sym} 320 2910 0 0 {name=l210 lab=vss}
+T {local} 360 2920 0 0 0.2 0.2 {}
