@@ -12,7 +12,7 @@ CELLS := vco_core vco_buf tspc_div2 pfd cp loop_filter bias vi_mon
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 BLOCK_BENCHES := bias_zout lf_switch div_range bank_bit cp_droop loop_gain vco_drift pump_charge pushing_split buf_duty vi_mon pb_noise
 
-.PHONY: all netlist layout core start layout-report pump-table loop loop-locked loop-behavioural bands pfd-cp blocks crossings test check plots budget budget-gains datasheet bench-times bias-check corner-ok
+.PHONY: all netlist layout core start layout-report pump-table loop-crossings loop loop-locked loop-behavioural bands pfd-cp blocks crossings test check plots budget budget-gains datasheet bench-times bias-check corner-ok
 all: netlist
 
 # Leaf cells: xschem to SPICE
@@ -95,10 +95,17 @@ layout-report: netlist layout
 	$(PYTHON) benches/layout_shift.py --jobs $(LAYOUT_JOBS)
 	$(PYTHON) docs/plots/plot_layout.py $(LAYOUT_DIR)/vco_core.gds -o docs/plots/layout.png
 
-# The band bench and the block decks at the crossings: slow and cold, fast and hot at low
-# supply, passives against transistors (outside CI; notes 026 and 028)
+# The band bench, the model bench and the block decks at the crossings: slow and cold, fast
+# and hot at low supply, passives against transistors (outside CI; notes 026, 028 and 060)
 crossings: netlist layout
 	$(PYTHON) benches/crossings.py
+
+# The model bench (bandwidth, phase_margin, lock_time, random_jitter) at every crossing of
+# supply (1.14, 1.26 V) and temperature (-40, 125 C) with the tt, ss and ff corners' process
+# and passives: twelve runs, LOOP_JOBS at a time (outside CI; note 060)
+LOOP_JOBS ?= 6
+loop-crossings: netlist layout
+	signoff sim $(CONFIG) model --corner tt,ss,ff --at vdd=1.14,1.26 --at temp=-40,125 -j $(LOOP_JOBS) --out build/loop_crossings
 
 # The pump-current table by band (rtl/pump_table.svh, a generated file, committed): the band
 # and pump benches at tt, ss and ff, then the generator on the sampled loop (note 043)

@@ -13,7 +13,10 @@
 #
 # The oscillator's band bench (vco_bands, a command bench) gets the cells of its bench from
 # the library's schematic netlists and runs its own command, unchanged, through the
-# environment that signoff gives a command bench, in build/crossings/<crossing>/.
+# environment that signoff gives a command bench, in build/crossings/<crossing>/. The model
+# bench (model, a command bench: the blocks at the crossing, the model's loop from them)
+# runs the same way in build/crossings/model/<crossing>/, and its bandwidth, phase_margin,
+# lock_time and random_jitter are held to their rows.
 # The plain-deck block benches (pfd_cp, div_range, bias_zout, lf_switch, cp_droop) run as
 # signoff runs a deck, in build/crossings/<bench>/<crossing>/: run.sp is the crossing's
 # header, `.include cells.spice`, the deck less its title, comments, .end and the lines that
@@ -62,12 +65,15 @@ from ferband_meas import MeasureError, logparse  # noqa: E402
 CONFIG = ROOT / "signoff" / "ferband.toml"
 BENCH = "vco_bands"
 ROWS = ("band_low", "band_high", "band_overlap")
+LOOP_BENCH = "model"
+LOOP_ROWS = ("bandwidth", "phase_margin", "lock_time", "random_jitter")
+COMMAND_ROWS = {BENCH: ROWS, LOOP_BENCH: LOOP_ROWS}
 OUT = ROOT / "build" / "crossings"
 CROSSINGS = ("slow_cold", "fast_hot", "fast_hot_low", "slow_bcs", "fast_wcs")
 MODEL_FILES = (("MOSlv", "mos"), ("MOShv", "mos"), ("RES", "res"), ("CAP", "cap"), ("HBT", "hbt"), ("DIO", "dio"))
 # The plain-deck block benches, each the shortest bench of its block
 DECK_BENCHES = ("pfd_cp", "div_range", "bias_zout", "lf_switch", "cp_droop")
-BENCHES = (BENCH,) + DECK_BENCHES
+BENCHES = (BENCH, LOOP_BENCH) + DECK_BENCHES
 DECK_MINUTES = 30                # signoff's time-out of a deck without minutes
 STDCELLS = Path("ihp-sg13g2") / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 # What signoff takes for the kit: lines that load its models or cells are dropped from a deck,
@@ -217,9 +223,14 @@ def spiceinit(folder):
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
+def command_folder(bench, name, out=OUT):
+    """A command bench's folder at a crossing: the band bench's own, the others' under their name."""
+    return out / name if bench == BENCH else out / bench / name
+
+
 def prepare(corner, config, bench, out=OUT):
     """Empty the crossing's folder, write its header, cells and start-up file; return its environment."""
-    folder = out / corner["name"]
+    folder = command_folder(bench["name"], corner["name"], out)
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
@@ -242,7 +253,7 @@ def start(corner, config, bench, out=OUT):
     process = subprocess.Popen(["bash", "-e", "-o", "pipefail", "-c", bench["command"]], cwd=ROOT,
                                env=environment, stdout=log, stderr=subprocess.STDOUT, start_new_session=True)
     return {"folder": folder, "process": process, "log": log, "start": time.monotonic(),
-            "minutes": bench.get("minutes", 60), "what": BENCH}
+            "minutes": bench.get("minutes", 60), "what": bench["name"]}
 
 
 # ---- plain-deck benches, built as signoff builds them ----
@@ -481,17 +492,18 @@ def poll(run):
     return code
 
 
-def rows(limits):
-    """The band rows of the locked limits: (row, figure name, min, max, unit)."""
+def rows(limits, command=BENCH):
+    """The rows of the locked limits that a command bench's run stands for (the band rows by
+    default): (row, figure name, min, max, unit)."""
     found = {spec["name"]: spec for spec in limits.get("spec", [])}
     result = []
-    for name in ROWS:
+    for name in COMMAND_ROWS[command]:
         if name not in found:
             raise CrossingError(f"the locked limits have no row {name}")
         spec = found[name]
         bench, _, figure = spec["figure"].partition(".")
-        if bench != BENCH or not figure:
-            raise CrossingError(f"row {name} reads {spec['figure']}, not a figure of {BENCH}")
+        if bench != command or not figure:
+            raise CrossingError(f"row {name} reads {spec['figure']}, not a figure of {command}")
         result.append((name, figure, spec.get("min"), spec.get("max"), spec.get("unit", "")))
     return result
 
@@ -510,13 +522,13 @@ def judge(figures, band_rows):
     return verdicts
 
 
-def read_run(folder, band_rows):
-    """The band figures printed by a finished run's command.log; a run that says it failed has none."""
+def read_run(folder, band_rows, command=BENCH):
+    """The figures of the rows printed by a finished run's command.log; a run that says it failed has none."""
     try:
         text = (folder / "command.log").read_text(errors="replace")
     except OSError as error:
         raise CrossingError(f"{folder / 'command.log'}: cannot read ({error.strerror})") from None
-    stopped = re.search(rf"(?m)^{BENCH}: failed: .*", text)
+    stopped = re.search(rf"(?m)^{command}: failed: .*", text)
     if stopped:
         raise CrossingError(stopped[0].strip()[:200])
     try:
@@ -549,8 +561,8 @@ def run_all(tasks, chosen, config, jobs, out=OUT):
             task = waiting.pop(0)
             bench, name = task
             print(f"{bench} at {name}: {describe(chosen[name])}", flush=True)
-            running[task] = (start(chosen[name], config, bench_settings(config), out) if bench == BENCH
-                             else start_deck(chosen[name], config, bench, out))
+            running[task] = (start(chosen[name], config, bench_settings(config, bench), out)
+                             if bench in COMMAND_ROWS else start_deck(chosen[name], config, bench, out))
         time.sleep(0.5)
         for task, run in list(running.items()):
             code = poll(run)
@@ -558,7 +570,7 @@ def run_all(tasks, chosen, config, jobs, out=OUT):
                 continue
             del running[task]
             times[task] = time.monotonic() - run["start"]
-            log = run["folder"] / ("command.log" if task[0] == BENCH else "run.log")
+            log = run["folder"] / ("command.log" if task[0] in COMMAND_ROWS else "run.log")
             failures[task] = None if code == 0 else f"{run['what']} " + (
                 code if isinstance(code, str) else f"exit {code}") + f"; see {log}"
             print(f"{task[0]} at {task[1]}: finished in {times[task] / 60:.1f} min, "
@@ -571,21 +583,21 @@ def shown(folder):
     return folder.relative_to(ROOT) if folder.is_relative_to(ROOT) else folder
 
 
-def report_bands(name, chosen, band_rows, failure, wall, missed, failed, out=OUT):
-    folder = out / name
-    print(f"{name}: {describe(chosen[name])} ({shown(folder)}{wall})")
+def report_command(bench, name, chosen, command_rows, failure, wall, missed, failed, out=OUT):
+    folder = command_folder(bench, name, out)
+    print((f"{name}: " if bench == BENCH else f"{bench} at {name}: ") + f"{describe(chosen[name])} ({shown(folder)}{wall})")
     try:
         if failure:
             raise CrossingError(failure)
-        verdicts = judge(read_run(folder, band_rows), band_rows)
+        verdicts = judge(read_run(folder, command_rows, bench), command_rows)
     except CrossingError as error:
         print(f"  FAILED: {error}")
-        failed.append(f"{BENCH}:{name}")
+        failed.append(f"{bench}:{name}")
         return
     for row, figure, value, limit, met in verdicts:
         print(f"  {row:<13} {figure} = {value:.3f}  limit {limit}  {'met' if met else 'MISSED'}")
         if not met:
-            missed.append(f"{name}:{row}")
+            missed.append(f"{name}:{row}" if bench == BENCH else f"{bench}:{name}:{row}")
 
 
 def report_deck(bench, name, chosen, config, limits, failure, wall, missed, failed, out=OUT):
@@ -623,9 +635,11 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     config, limits = load_config()
     benches = bench_list(arguments.benches)
-    band_rows = rows(limits) if BENCH in benches else []
+    command_rows = {bench: rows(limits, bench) for bench in benches if bench in COMMAND_ROWS}
     for bench in benches:
-        if bench != BENCH:
+        if bench in COMMAND_ROWS:
+            bench_settings(config, bench)
+        else:
             deck_settings(config, bench)
     chosen = crossings(limits.get("corner", []))
     names = arguments.only or list(chosen)
@@ -643,8 +657,8 @@ def main(argv=None):
     missed, failed = [], []
     for bench, name in tasks:
         wall = f", {times[(bench, name)] / 60:.1f} min wall" if (bench, name) in times else ""
-        if bench == BENCH:
-            report_bands(name, chosen, band_rows, failures[(bench, name)], wall, missed, failed, out)
+        if bench in COMMAND_ROWS:
+            report_command(bench, name, chosen, command_rows[bench], failures[(bench, name)], wall, missed, failed, out)
         else:
             report_deck(bench, name, chosen, config, limits, failures[(bench, name)], wall, missed, failed, out)
     if failed:

@@ -31,7 +31,8 @@
 #    points, shaped by the sampled loop fitted to the model's own step; its phase noise by source
 #    goes to budget_phase_noise.csv. Its runs need only the band, the lock vi and the codes, so
 #    they run beside the pumps' event runs. With FERBAND_BUDGET_FROM (make budget) the bench runs the
-#    budget alone, on the loop that an earlier run's log printed.
+#    budget alone, on the loop that an earlier run's log printed; with --no-budget (bench
+#    model_loop, where no row reads rj_ps) steps 1 to 4 alone, and no rj_ps.
 # Cost a corner (extracted core, tt, working tree of 2026-12-25 on 999226a, beside a loop
 # bench and other runs): the search's seven oscillator runs, 3,302 to 6,729 points, 39 to 97 s
 # each, two rounds; the three bands' curves, about 12,200 points and 165 s each, side by side;
@@ -118,7 +119,15 @@ def linear_figures(reference, band, table, curve, codes):
     return gains, gi, gp, vi, ki
 
 
-def main():
+NO_BUDGET = "--no-budget"
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else list(argv)
+    if any(word != NO_BUDGET for word in argv):
+        raise MeasureError(f"unknown argument {next(word for word in argv if word != NO_BUDGET)!r}; "
+                           f"the bench takes {NO_BUDGET} or nothing")
+    with_budget = NO_BUDGET not in argv
     env = spicerun.Environment.from_signoff()
     started = time.monotonic()
     if os.environ.get("FERBAND_BUDGET_FROM"):
@@ -167,11 +176,14 @@ def main():
         band, reference = where[pair]
         vi, _ = model_fit.vi_for(curves[band], pll.N_DIV * reference)
         calls.append((model_fit.pump_fit, env, *pair, band, vi))
-    budget_band = kept[budget.REFERENCE_HZ]
-    budget_vi, _ = model_fit.vi_for(curves[budget_band], pll.N_DIV * budget.REFERENCE_HZ)
-    calls.append((budget.simulations, env, budget.REFERENCE_HZ, budget_band, budget_vi, bias.vref,
-                  *codes[budget.REFERENCE_HZ]))
-    *pump_results, budget_runs = spicerun.concurrently(*calls)
+    if with_budget:
+        budget_band = kept[budget.REFERENCE_HZ]
+        budget_vi, _ = model_fit.vi_for(curves[budget_band], pll.N_DIV * budget.REFERENCE_HZ)
+        calls.append((budget.simulations, env, budget.REFERENCE_HZ, budget_band, budget_vi, bias.vref,
+                      *codes[budget.REFERENCE_HZ]))
+        *pump_results, budget_runs = spicerun.concurrently(*calls)
+    else:
+        pump_results = spicerun.concurrently(*calls)
     fits_by_pair = dict(zip(pairs, pump_results))
     pump_wall = time.monotonic() - pump_started
     pump_points = sum(fit.points for fit in fits_by_pair.values())
@@ -313,7 +325,10 @@ def main():
     model_wall = time.monotonic() - model_started
 
     # random-jitter budget at the nominal reference (an estimate)
-    budget.budget_and_report(env, budget_lock, budget_runs)
+    if with_budget:
+        budget.budget_and_report(env, budget_lock, budget_runs)
+    else:
+        log("no random-jitter budget (--no-budget)")
 
     # cost
     oscillator_points = sum(run.points for run in oscillator_runs)

@@ -2,7 +2,7 @@ pfd_cp: static phase error of detector and pumps over the control range
 * The PFD drives the integral pump xcpi into the loop filter's C_I and the proportional
 * pump xcpp into its R_P || C_P to vref, with the bias cell, the loop filter and the vi
 * comparators as the top level has them. Codes: the rows' figures run both pumps at the
-* smallest codes of the chip's table, integral 3 and proportional 5; code 8 of both runs
+* smallest codes of the chip's table, integral 3 and proportional 7; code 8 of both runs
 * beside them at vmid (phase_error_c8_mid_ps), so that an error that is a time (the same
 * at both codes) and one that is a charge (growing as 1/I) separate.
 * Per control level v (0.3, 0.5, 0.7 VDD): transients from the operating point, where .ic
@@ -38,7 +38,7 @@ pfd_cp: static phase error of detector and pumps over the control range
 * Pump codes: the smallest integral and proportional codes of the chip's table
 * (rtl/pump_table.svh; tests/test_pfd_cp_codes.py holds the two equal), then code 8
 * of both beside them. Each code bit is a level on its pin, c0 the least.
-.param ci=3 cpc=5
+.param ci=3 cpc=7
 vci0 ci0 0 {vdd*(ci-2*floor(ci/2))}
 vci1 ci1 0 {vdd*(floor(ci/2)-2*floor(ci/4))}
 vci2 ci2 0 {vdd*(floor(ci/4)-2*floor(ci/8))}

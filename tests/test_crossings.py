@@ -334,3 +334,48 @@ def test_cells_netlist_takes_a_drawn_cells_extracted_netlist(tmp_path):
     (tmp_path / "b_ext.spice").unlink()
     with pytest.raises(crossings.CrossingError):
         crossings.cells_netlist(config, {"name": "t", "cell": ["a", "b"]}, root=tmp_path)
+
+
+LOOP_ROWS = [("bandwidth", "bw_mhz", 1.5, 5, "MHz"), ("phase_margin", "pm_deg", 50, None, "deg")]
+
+
+def test_loop_rows_come_from_the_locked_limits():
+    _, limits = crossings.load_config()
+    found = crossings.rows(limits, "model")
+    assert [row[:2] for row in found] == [("bandwidth", "bw_mhz"), ("phase_margin", "pm_deg"),
+                                          ("lock_time", "lock_us"), ("random_jitter", "rj_ps")]
+    assert found[0][2:4] == (1.5, 5)
+
+
+def test_loop_rows_refuse_a_row_of_another_bench():
+    limits = {"spec": [{"name": name, "figure": f"model.{name}"} for name in crossings.LOOP_ROWS]}
+    limits["spec"][1]["figure"] = "loop.pm_deg"
+    with pytest.raises(crossings.CrossingError, match="phase_margin"):
+        crossings.rows(limits, "model")
+
+
+def test_model_runs_have_their_own_folder(tmp_path):
+    assert crossings.command_folder("vco_bands", "slow_bcs", tmp_path) == tmp_path / "slow_bcs"
+    assert crossings.command_folder("model", "slow_bcs", tmp_path) == tmp_path / "model" / "slow_bcs"
+
+
+def test_read_run_of_the_model_judges_both_sides_in_either_order(tmp_path):
+    (tmp_path / "command.log").write_text("model: band 22\npm_deg = 50.2\nbw_mhz = 6.39\n")
+    verdicts = crossings.judge(crossings.read_run(tmp_path, LOOP_ROWS, "model"), LOOP_ROWS)
+    assert [(row, value, met) for row, _, value, _, met in verdicts] == [("bandwidth", 6.39, False),
+                                                                         ("phase_margin", 50.2, True)]
+    (tmp_path / "command.log").write_text("bw_mhz = 1.49\npm_deg = 49.9\n")
+    verdicts = crossings.judge(crossings.read_run(tmp_path, LOOP_ROWS, "model"), LOOP_ROWS)
+    assert [met for *_, met in verdicts] == [False, False]
+    (tmp_path / "command.log").write_text("bw_mhz = 3.4\npm_deg = 57.0\n")
+    verdicts = crossings.judge(crossings.read_run(tmp_path, LOOP_ROWS, "model"), LOOP_ROWS)
+    assert [met for *_, met in verdicts] == [True, True]
+
+
+def test_read_run_of_the_model_fails_on_its_own_failure_or_a_missing_figure(tmp_path):
+    (tmp_path / "command.log").write_text("bw_mhz = 3.4\npm_deg = 57.0\nmodel: failed: search_fail at 60 MHz\n")
+    with pytest.raises(crossings.CrossingError, match="search_fail"):
+        crossings.read_run(tmp_path, LOOP_ROWS, "model")
+    (tmp_path / "command.log").write_text("bw_mhz = 3.4\n")
+    with pytest.raises(crossings.CrossingError, match="pm_deg"):
+        crossings.read_run(tmp_path, LOOP_ROWS, "model")

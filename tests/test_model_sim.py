@@ -468,3 +468,10 @@ def test_lock_assertion_counts_cycles_past_64_far_ones(lock_offset_bench, cases,
     assert [int(value) for value in found[0]] == [expected, 0, 0]
     errors = [line for line in run.stdout.splitlines() if line.startswith("ERROR")]
     assert len(errors) == (1 if expected else 0), errors
+
+
+def test_model_bench_refuses_an_unknown_argument():
+    from benches import model
+    from ferband_meas import MeasureError
+    with pytest.raises(MeasureError, match="--no-budget"):
+        model.main(["--nobudget"])
