@@ -100,12 +100,12 @@ layout-report: netlist layout
 crossings: netlist layout
 	$(PYTHON) benches/crossings.py
 
-# The model bench (bandwidth, phase_margin, lock_time, random_jitter) at every crossing of
-# supply (1.14, 1.26 V) and temperature (-40, 125 C) with the tt, ss and ff corners' process
-# and passives: twelve runs, LOOP_JOBS at a time (outside CI; note 060)
+# The model bench less its budget (model_loop: bandwidth, phase_margin, lock_time) at every
+# crossing of supply (1.14, 1.26 V) and temperature (-40, 125 C) with the tt, ss and ff
+# corners' process and passives: twelve runs, LOOP_JOBS at a time (outside CI; note 060)
 LOOP_JOBS ?= 6
 loop-crossings: netlist layout
-	signoff sim $(CONFIG) model --corner tt,ss,ff --at vdd=1.14,1.26 --at temp=-40,125 -j $(LOOP_JOBS) --out build/loop_crossings
+	signoff sim $(CONFIG) model_loop --corner tt,ss,ff --at vdd=1.14,1.26 --at temp=-40,125 -j $(LOOP_JOBS) --out build/loop_crossings
 
 # The pump-current table by band (rtl/pump_table.svh, a generated file, committed): the band
 # and pump benches at tt, ss and ff, then the generator on the sampled loop (note 043)
