@@ -441,7 +441,7 @@ def pump_fit(env, code_i, code_p, band, vi):
     body = pump_charge.event_deck(env, code_i, code_p, plan, vi, band)
     # a stop on the step's grid ends in "timestep too small" at the stop (ngspice 45, this deck)
     stop = (math.floor(plan.stop / pump_charge.STEP) + 0.5) * pump_charge.STEP
-    data = spicerun.transient(env, name, body, stop, pump_charge.STEP, pump_charge.SAVES)
+    data = event_transient(env, name, body, stop)
     wall = time.monotonic() - started
     found = loaded_events(data, plan, grid, env.vdd)
     measured = [event.offset_at_pfd for event in found]
@@ -463,6 +463,28 @@ def pump_fit(env, code_i, code_p, band, vi):
         f"{rp / 1e3:.2f} kohm, tau_P {tau * 1e9:.2f} ns, C_P {tau / rp * 1e15:.1f} fF, C_I {ci * 1e12:.3f} pF; "
         f"offsets at the detector within {shift * 1e12:.2f} ps of nominal; {fit.points} points, {wall:.0f} s")
     return fit
+
+
+SHUNT = "\n.option rshunt=1e12\n"    # the event runs' retry: 1 Tohm from every node to ground
+
+
+def event_transient(env, name, body, stop):
+    """spicerun.transient of a pump event deck, tried again with a shunt where it has no operating point.
+
+    At typical MOS, -40 C the whole top's operating point (bias cell, pumps, filter, detector)
+    found no solution by gmin or source stepping, nor by the transient fallback, on the bias
+    cell before and after its V/R pump references alike (the event deck of codes 4/8, model
+    bench at tt, 1.14 V, -40 C; docs/notes/060); with 1 Tohm from every node to ground (1 pS)
+    it converged. The shunt is added only after a failed operating point, and each
+    retry is printed.
+    """
+    try:
+        return spicerun.transient(env, name, body, stop, pump_charge.STEP, pump_charge.SAVES)
+    except spicerun.SimulationError as error:
+        if "op failed" not in str(error) and "operating point" not in str(error):
+            raise
+    print(f"model_fit: {name}: no operating point, again with 1 Tohm from every node to ground", flush=True)
+    return spicerun.transient(env, name, body + SHUNT, stop, pump_charge.STEP, pump_charge.SAVES)
 
 
 def reset_fit(env):

@@ -197,3 +197,28 @@ def test_event_charges_refuse_a_window_outside_the_run():
     t = numpy.linspace(0, 10e-9, 1001)
     with pytest.raises(MeasureError):
         model_fit.event_charges(t, numpy.zeros_like(t), [2e-9], [3e-9], 4 / 960e6)
+
+
+def test_event_runs_retry_with_the_shunt_only_after_a_failed_operating_point(monkeypatch):
+    from benches import model_fit, spicerun
+    bodies = []
+
+    def fails_first(env, name, body, stop, step, saves):
+        bodies.append(body)
+        if len(bodies) == 1:
+            raise spicerun.SimulationError(f"{name}: Error: Transient op failed, timestep too small (see x.log)")
+        return {"time": [0.0, stop]}
+
+    monkeypatch.setattr(spicerun, "transient", fails_first)
+    assert model_fit.event_transient(None, "model_events_i04_p08", "deck", 1e-6) == {"time": [0.0, 1e-6]}
+    assert bodies == ["deck", "deck" + model_fit.SHUNT]
+
+    def other_error(env, name, body, stop, step, saves):
+        bodies.append(body)
+        raise spicerun.SimulationError(f"{name}: stopped at 1.000e-07 s of 1.000e-06 s")
+
+    bodies.clear()
+    monkeypatch.setattr(spicerun, "transient", other_error)
+    with pytest.raises(spicerun.SimulationError, match="stopped"):
+        model_fit.event_transient(None, "model_events_i04_p08", "deck", 1e-6)
+    assert bodies == ["deck"]
