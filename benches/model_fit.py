@@ -273,7 +273,7 @@ itest 0 vi 0
             lines.append(f'echo "sw_{switch}_{label} = $&v(vi)"')
             lines.append("destroy all")
         lines += [f"alter {switch} dc = 0", "alter itest dc = 0"]
-    values = spicerun.printed(env, "model_bias", body, "\n".join(lines), names)
+    values = with_shunt(spicerun.printed, env, "model_bias", body, "\n".join(lines), names)
     resistance = {}
     for switch in ("vpreset", "vflo", "vfhi"):
         resistance[switch] = (values[f"sw_{switch}_p"] - values[f"sw_{switch}_m"]) / (2 * SWITCH_CURRENT)
@@ -441,7 +441,7 @@ def pump_fit(env, code_i, code_p, band, vi):
     body = pump_charge.event_deck(env, code_i, code_p, plan, vi, band)
     # a stop on the step's grid ends in "timestep too small" at the stop (ngspice 45, this deck)
     stop = (math.floor(plan.stop / pump_charge.STEP) + 0.5) * pump_charge.STEP
-    data = event_transient(env, name, body, stop)
+    data = with_shunt(spicerun.transient, env, name, body, stop, pump_charge.STEP, pump_charge.SAVES)
     wall = time.monotonic() - started
     found = loaded_events(data, plan, grid, env.vdd)
     measured = [event.offset_at_pfd for event in found]
@@ -465,26 +465,27 @@ def pump_fit(env, code_i, code_p, band, vi):
     return fit
 
 
-SHUNT = "\n.option rshunt=1e12\n"    # the event runs' retry: 1 Tohm from every node to ground
+SHUNT = "\n.option rshunt=1e12\n"    # the retry of a deck with no operating point: 1 Tohm to ground
 
 
-def event_transient(env, name, body, stop):
-    """spicerun.transient of a pump event deck, tried again with a shunt where it has no operating point.
+def with_shunt(run, env, name, body, *rest):
+    """run(env, name, body, *rest) (spicerun.transient or spicerun.printed), tried again with a
+    shunt where the deck has no operating point.
 
-    At typical MOS, -40 C the whole top's operating point (bias cell, pumps, filter, detector)
-    found no solution by gmin or source stepping, nor by the transient fallback, on the bias
-    cell before and after its V/R pump references alike (the event deck of codes 4/8, model
-    bench at tt, 1.14 V, -40 C; docs/notes/060); with 1 Tohm from every node to ground (1 pS)
-    it converged. The shunt is added only after a failed operating point, and each
-    retry is printed.
+    At the crossings of -40 C with typical and slow MOS the whole top's operating point (bias
+    cell, pumps, filter, detector) found no solution by gmin or source stepping, nor by the
+    transient fallback, in the pump event deck (codes 4/8 at tt, 1.14 and 1.26 V) and the
+    droop deck (ss, 1.14 V), on the bias cell before and after its V/R pump references alike
+    (docs/notes/060); with 1 Tohm from every node to ground (1 pS) the event deck converged.
+    The shunt is added only after a failed operating point, and each retry is printed.
     """
     try:
-        return spicerun.transient(env, name, body, stop, pump_charge.STEP, pump_charge.SAVES)
+        return run(env, name, body, *rest)
     except spicerun.SimulationError as error:
         if "op failed" not in str(error) and "operating point" not in str(error):
             raise
     print(f"model_fit: {name}: no operating point, again with 1 Tohm from every node to ground", flush=True)
-    return spicerun.transient(env, name, body + SHUNT, stop, pump_charge.STEP, pump_charge.SAVES)
+    return run(env, name, body + SHUNT, *rest)
 
 
 def reset_fit(env):
@@ -492,7 +493,7 @@ def reset_fit(env):
     plan = pump_charge.schedule([0.0, 0.0], first_after_enable=False, spacing=1)
     body = pump_charge.event_deck(env, 4, 4, plan, 0.5 * env.vdd)
     stop = (math.floor(plan.stop / STEP) + 0.5) * STEP
-    data = spicerun.transient(env, "model_reset", body, stop, STEP, "v(up) v(dn)")
+    data = with_shunt(spicerun.transient, env, "model_reset", body, stop, STEP, "v(up) v(dn)")
     half = 0.5 * env.vdd
     widths = []
     for node in ("v(up)", "v(dn)"):
@@ -549,7 +550,7 @@ def droop_fit(env, codes):
                     names.append(label)
                     lines.append(f'echo "{label} = $&i({source})"')
                 lines.append("destroy all")
-    values = spicerun.printed(env, "model_droop", body, "\n".join(lines), names)
+    values = with_shunt(spicerun.printed, env, "model_droop", body, "\n".join(lines), names)
     detail, factors = {}, []
     for code_i, code_p in codes:
         for pump, code in (("ii", code_i), ("ip", code_p)):

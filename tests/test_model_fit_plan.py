@@ -199,7 +199,7 @@ def test_event_charges_refuse_a_window_outside_the_run():
         model_fit.event_charges(t, numpy.zeros_like(t), [2e-9], [3e-9], 4 / 960e6)
 
 
-def test_event_runs_retry_with_the_shunt_only_after_a_failed_operating_point(monkeypatch):
+def test_a_deck_is_retried_with_the_shunt_only_after_a_failed_operating_point(monkeypatch):
     from benches import model_fit, spicerun
     bodies = []
 
@@ -210,7 +210,7 @@ def test_event_runs_retry_with_the_shunt_only_after_a_failed_operating_point(mon
         return {"time": [0.0, stop]}
 
     monkeypatch.setattr(spicerun, "transient", fails_first)
-    assert model_fit.event_transient(None, "model_events_i04_p08", "deck", 1e-6) == {"time": [0.0, 1e-6]}
+    assert model_fit.with_shunt(spicerun.transient, None, "model_events_i04_p08", "deck", 1e-6, 2e-11, "v(vi)") == {"time": [0.0, 1e-6]}
     assert bodies == ["deck", "deck" + model_fit.SHUNT]
 
     def other_error(env, name, body, stop, step, saves):
@@ -220,5 +220,5 @@ def test_event_runs_retry_with_the_shunt_only_after_a_failed_operating_point(mon
     bodies.clear()
     monkeypatch.setattr(spicerun, "transient", other_error)
     with pytest.raises(spicerun.SimulationError, match="stopped"):
-        model_fit.event_transient(None, "model_events_i04_p08", "deck", 1e-6)
+        model_fit.with_shunt(spicerun.transient, None, "model_events_i04_p08", "deck", 1e-6, 2e-11, "v(vi)")
     assert bodies == ["deck"]
