@@ -41,7 +41,10 @@
 # each per crossing, about 6 core-minutes a crossing (pfd_cp 2.6 to 3.8 minutes, div_range
 # 0.3 to 1.7, bias_zout 0.5 to 2.0, lf_switch 0.5, cp_droop under 0.2); at the five
 # crossings they took 28.3 core-minutes, one run at a time in 28.4 minutes wall
-# (docs/notes/028-blocks-at-crossings.md).
+# (docs/notes/028-blocks-at-crossings.md). The model bench at a crossing: 805 s wall at fast_wcs
+# (bench_run_s, two runs at once beside a sign-off run and other runs, clone at c298f61); at
+# slow_bcs it stops in its first search round, where bands 0 and 4 do not start
+# (docs/notes/060-bandwidth-at-fast-hot-low.md).
 #
 # Exit status: 0 when every run finished and met every row, 1 when a row is missed, 2 when
 # a run failed or its figures could not be read.

@@ -191,9 +191,13 @@ def read_configuration(path):
     if library.get("extracted") or library.get("layout"):
         drawn |= set(cells)
     for spec in merged["spec"]:
-        for key in ("at", "statistic"):
-            if key in spec:
-                raise DatasheetError(f"{path}: row {spec.get('name')} has '{key}', which the datasheet does not table")
+        if "statistic" in spec:
+            raise DatasheetError(f"{path}: row {spec.get('name')} has 'statistic', which the datasheet does not table")
+        at = spec.get("at", {})
+        if not isinstance(at, dict) or any(isinstance(value, bool) or not isinstance(value, (int, float))
+                                           for value in at.values()):
+            raise DatasheetError(f"{path}: row {spec.get('name')} has an 'at' of more than one point, which the "
+                                 "datasheet does not table")
         if "name" not in spec or "figure" not in spec or "." not in spec["figure"]:
             raise DatasheetError(f"{path}: a [[spec]] without a name or a BENCH.NAME figure: {spec}")
     return Configuration(
@@ -353,11 +357,38 @@ def row_corners(spec, configuration):
     return corners
 
 
+AT_UNITS = {"vdd": "V", "temp": "°C"}
+
+
+def at_note(at):
+    """The point of an 'at' row, as the datasheet's note gives it: 'at 1.14 V, 125 °C'."""
+    return "at " + ", ".join(f"{signed(f'{value:g}')} {AT_UNITS.get(key, key)}".strip()
+                             for key, value in sorted(at.items(), key=lambda pair: pair[0] != "vdd"))
+
+
+def at_corner(value, at, name):
+    """A Value of an 'at' row moved to its corner: values.csv writes it as 'ff temp=125 vdd=1.14'."""
+    corner, *words = value.where.split()
+    given = {}
+    for word in words:
+        key, equals, number = word.partition("=")
+        try:
+            given[key] = float(number) if equals else None
+        except ValueError:
+            given[key] = None
+    if set(given) != set(at) or any(given[key] is None or abs(given[key] - float(at[key])) > 1e-9 for key in at):
+        raise DatasheetError(f"values.csv: {name} at {value.where!r}, which is not the row's point {at_note(at)}")
+    return Value(corner, value.text, value.number, value.unit)
+
+
 def judge(spec, values, configuration, item, pending, stretch=False):
     """A Row: each corner's figure, and met, unmet or pending with a note."""
     name = spec["name"]
     corners = row_corners(spec, configuration)
     row = Row(name=name, limit=limit_text(spec), unit=spec.get("unit", ""))
+    point = [at_note(spec["at"])] if spec.get("at") else []
+    if point:
+        values = [at_corner(value, spec["at"], name) for value in values]
     missing, outside = [], []
     names = [corner["name"] for corner in configuration.corners]
     for value in values:
@@ -392,7 +423,7 @@ def judge(spec, values, configuration, item, pending, stretch=False):
         notes.append("outside the limit at " + ", ".join(outside))
     if missing:
         notes.append("no figure at " + ", ".join(missing))
-    row.note = "; ".join(notes)
+    row.note = "; ".join(point + notes)
     if stretch:
         row.status = "met" if met else "missed" if outside else "no figure"
         return row
@@ -413,7 +444,7 @@ def judge(spec, values, configuration, item, pending, stretch=False):
         row.status = "met"
     else:
         row.status = "**unmet**"
-    row.note = "; ".join(notes)
+    row.note = "; ".join(point + notes)
     return row
 
 

@@ -394,3 +394,35 @@ def test_errored_row_read_from_the_bench_logs(tree):
     log = root / "runs" / "ferband" / "spec" / "loop" / "tt" / "command.log"
     log.write_text(log.read_text().replace("lock_error_ps = 18.83", "lock_error_ps = 18.8.3"))
     assert make(root)[0] != 0
+
+
+def add_at_row(root, where, status="pass"):
+    """A row at one point away from its corner (an 'at' row), its value and its report item."""
+    import json
+    with open(root / "signoff" / "ferband.toml", "a", encoding="utf-8") as handle:
+        handle.write('\n[[spec]]\nname = "bandwidth_hot_low"\nfigure = "model.bw_mhz"\nmin = 1.5\nmax = 5\n'
+                     'unit = "MHz"\ncorners = ["ff"]\nat = {vdd = 1.14, temp = 125}\nreason = "case"\n')
+    with open(root / "runs" / "ferband" / "spec" / "values.csv", "a", encoding="utf-8") as handle:
+        handle.write(f"bandwidth_hot_low,{where},5.6,MHz,schematic\n")
+    report = root / "runs" / "ferband" / "report.json"
+    data = json.loads(report.read_text())
+    data["checks"]["spec"]["items"].append({"name": "bandwidth_hot_low", "status": status, "text": "case"})
+    report.write_text(json.dumps(data))
+
+
+def test_a_row_at_one_point_is_tabled_at_its_corner_with_the_point(tree):
+    root, _ = tree
+    add_at_row(root, "ff temp=125 vdd=1.14", status="fail")
+    code, text = make(root)
+    assert code == 0
+    assert row_line(text, "bandwidth_hot_low").startswith(
+        "| `bandwidth_hot_low` | 1.5 to 5 MHz |  |  | **5.6** | **unmet** (at 1.14 V, 125 °C; outside the limit at ff")
+
+
+@pytest.mark.parametrize("where", ["ff temp=125 vdd=1.26", "ff temp=125", "ff", "ff temp=hot vdd=1.14"])
+def test_a_row_at_one_point_refuses_a_value_at_another(tree, capsys, where):
+    root, _ = tree
+    add_at_row(root, where)
+    code, _ = make(root)
+    assert code != 0
+    assert "not the row's point at 1.14 V, 125 °C" in capsys.readouterr().err

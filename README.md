@@ -32,16 +32,16 @@ two rows on the extracted core at five corners (table below). `signoff/ferband.t
 simulates the extracted core in every bench that holds it (capacitance only, through
 `layout/sim_netlist.py`); the other blocks are their schematics, with junction areas and
 estimated wire loads. The first table after this one is the whole PLL
-sign-off on the extracted core, from the `.ci/run` of b09d281 named below it.
+sign-off on the extracted core, from the `.ci/run` of 5244ffa named below it.
 
 | row (`signoff/vco.toml`, extracted core alone) | limit | tt | ss | ff | cold_wcs | hot_bcs |
 |---|---|---|---|---|---|---|
-| core_top_band (band 0, vi at vhi) | ≥ 1000 MHz | 1216.88 | 1117.92 | 1341.11 | 1022.97 | 1416.02 |
-| core_bottom_band (band 31, vi at vlo) | ≤ 900 MHz | 720.33 | 657.69 | 808.35 | 590.33 | 867.26 |
+| core_top_band (band 0, vi at vhi) | ≥ 1000 MHz | 1216.88 | 1117.92 | 1341.10 | 1022.96 | 1416.02 |
+| core_bottom_band (band 31, vi at vlo) | ≤ 900 MHz | 720.33 | 657.68 | 808.35 | 590.33 | 867.26 |
 
 The core as re-sized in f13a8b0 (docs/notes/051): `signoff run signoff/vco.toml` in the
-`.ci/run` of b09d281, `build/signoff/vco`, extracted layout, DRC clean, LVS match, the
-fault caught, both rows met at every corner (the same figures as in the `.ci/run`s of
+`.ci/run` of 5244ffa, `build/signoff/vco`, extracted layout, DRC clean, LVS match, the
+fault caught, both rows met at every corner (within 0.01 MHz of the `.ci/run`s of b09d281,
 6e21acd and d45dd10; since then only a quarter of pb's filter capacitor moved from VDD to ground,
 23f5d5a, note 058). The top band keeps 2.3 % over 1000 MHz at cold_wcs
 and the bottom band 3.6 % under 900 MHz at hot_bcs. The extracted wiring is 136 fF at out
@@ -54,8 +54,8 @@ The configuration's own rows `start_loop_gain` (the least small-signal loop gain
 bands with vi at vlo and vhi, at least 1.5) and `start_swing_lock` (the least swing over the
 bands that can lock at the corner and one either side, vi at vmid, at least 300 mV) are read
 by the bench `vco_start` (R36, `docs/notes/053-vco-start-every-band.md`). Re-sized core,
-extracted layout, `signoff run signoff/vco.toml` in the `.ci/run` of b09d281,
-`build/signoff/vco` (the bench's own wall time, `wall_s`, 307 to 491 s a corner):
+extracted layout, `signoff run signoff/vco.toml` in the `.ci/run` of 5244ffa (the same
+figures as in that of b09d281), `build/signoff/vco` (the bench's own wall time, `wall_s`, 307 to 491 s a corner):
 
 | figure (`vco_start`) | target | tt | ss | ff | cold_wcs | hot_bcs |
 |---|---|---|---|---|---|---|
@@ -74,50 +74,55 @@ are pending (`vco:spec:start_loop_gain`, `vco:spec:start_swing_lock`): G of 1.5 
 needs a faster transconductor (`docs/notes/051-core-resized-on-extraction.md`).
 
 The whole PLL on the re-sized extracted core with the pump table generated on it: the
-`.ci/run` of b09d281 in a fresh clone with an empty HOME: exit 0, 4,208 s on eight cores
-(under the 75 minutes that CI is to keep, R35), 496 core-minutes of benches as `.ci/run`
-prints them; the spec stage of `signoff/ferband.toml` 3,432 s, its faults 518 s, and
-`signoff/vco.toml` 705 s of spec beside the faults, with no other work on the machine. The
-band bench, at nice 10, ended the spec stage (3,429 s at ff). Against the `.ci/run` of
-6e21acd its figures differ by the pump of 5d3362f, whose dummy node a folded cascode now
-holds, by `pfd_cp`, which now drives the detector as the chip does and encloses each zero,
-and by the pump table generated on that pump, whose codes at the loop bench's bands are now
-4/7, 3/6 and 4/12 (tt/ss/ff; note 059, with the figures before and after); the oscillator's rows are unchanged. Each bench's wall time in the run of
-b09d281 is in `docs/bench-times.md` (`make bench-times`). `signoff run signoff/ferband.toml`
-ran every bench with a row at tt, ss and ff, 20 mismatch samples at tt, the flow once, and
-planted its three faults (the fourth, `bias_pump_mirrors_swapped_model`, is planted only at
-a release): SIGNOFF OPEN, exit 0, 21 of 31 rows met, every row of the ÷16 mode met at every
+`.ci/run` of 5244ffa in a fresh clone with an empty HOME: exit 0, 5,469 s on eight cores,
+510 core-minutes of benches as `.ci/run` prints them; the spec stage of
+`signoff/ferband.toml` 4,742 s, its faults 454 s, and `signoff/vco.toml` 660 s of spec
+beside the faults. For its first 80 minutes the machine also ran `make loop-crossings` and
+`make crossings`' model bench (about 300 core-minutes, note 060), so its wall times are
+long: the band bench ended the spec stage at 4,740 s (ff), against 3,429 s in the `.ci/run`
+of b09d281 with no other work, whose 496 core-minutes took 4,208 s. Against that run its
+figures differ by the pumps' V/R references and the pump table generated on them (note
+060, codes 4/9, 4/8 and 4/9 at the loop bench's bands 11, 6 and 19) and by the row pair
+`bandwidth_fast_hot_low` and `phase_margin_fast_hot_low` (`model_loop`, 841 s at nice 10,
+started 3,097 s into the spec stage); the oscillator's rows move by 0.04 MHz at most. Each
+bench's wall time in the run of 5244ffa is in `docs/bench-times.md` (`make bench-times`).
+`signoff run signoff/ferband.toml` ran every bench with a row at tt, ss and ff, the two
+new rows at ff with 1.14 V and 125 °C, 20 mismatch samples at tt, the flow once, and planted
+its three faults (the fourth, `bias_pump_mirrors_swapped_model`, is planted only at a
+release): SIGNOFF OPEN, exit 0, 23 of 33 rows met, every row of the ÷16 mode met at every
 corner it names (the ten rows of the second divide ratio and the duty-cycle monitor are not
 built); `signoff/vco.toml` in the same run: SIGNOFF OPEN. Each row names its bench and what
 it simulates: "extracted" is the drawn core's extracted netlist with the other blocks'
 schematics; "model" is the real-number model whose tables are fitted to those same
 transistor runs at the corner. Open rows stand, with their reasons, in `signoff/pending`;
-the runs are `build/signoff/ferband` and `build/signoff/vco` of the clone at b09d281, and
+the runs are `build/signoff/ferband` and `build/signoff/vco` of the clone at 5244ffa, and
 `docs/datasheet.md` is generated from them.
 
 | row | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
 | band_low | ≤ 900 MHz | 722.36 | 659.15 | 811.35 | `vco_bands` (extracted) |
-| band_high | ≥ 1000 MHz | 1219.75 | 1120.39 | 1344.83 | `vco_bands` (extracted) |
-| band_overlap | ≥ 0.25 steps | 4.482 | 4.833 | 5.193 | `vco_bands` (extracted) |
-| static_phase_error | ±150 ps | −13.33 | 25.23 | −24.46 | `pfd_cp`, the largest of vi at vlo, vmid and vhi, pump codes 3 and 5, the table's smallest, with the bias cell, loop filter and vi comparators (schematic: no core in it) |
-| static_phase_error_mismatch | ±150 ps | −37.68 to 101.16 | | | `pfd_cp`, codes 3 and 5, 20 samples at tt (schematic) |
-| lock_typical | ≤ 50 ps | 13.81 | | | `loop`, settling run (extracted) |
-| lock | ≤ 50 ps | 13.81 | 22.81 | 8.96 | `loop`, settling run (extracted); the search keeps bands 11, 6 and 19, codes 4/7, 3/6 and 4/12 |
-| det_jitter | ≤ 12 ps pp | 1.17 | 0.87 | 1.24 | `loop`, settling run (extracted) |
-| ref_spur | ≤ −35 dBc | −70.91 | −77.00 | −64.04 | `loop`, settling run (extracted) |
-| power | ≤ 16 mW | 12.370 | | | `loop`, settling run (extracted) |
-| model_agreement | ≤ 20 % | 5.94 | 7.42 | 5.87 | `loop`: the model at the loop's band and codes against the settling run (settling into 50 ps: 28.43 against 27.45 cycles at tt, 19.34 against 19.69 at ss, 29.00 against 27.39 at ff) |
-| duty_cycle | 49 to 51 % | 49.19 | 49.47 | 49.57 | `loop`, clk_out's duty over the locked window (extracted) |
-| bandwidth | 1.5 to 5 MHz | 3.710 | 3.400 | 3.418 | `model`, the model's own closed-loop −3 dB (1 ns step) at the bands of 56.25, 60 and 62.5 MHz, the one nearest a limit (56.25 MHz at tt and ss, 62.5 MHz at ff) |
-| phase_margin | ≥ 50° | 58.22 | 56.20 | 58.44 | `model`, the sampled linear equations, the least of the three bands |
-| lock_time | ≤ 20 µs | 14.620 | 14.211 | 14.122 | `model`, chip model from reset, worst of three references (56.25 MHz at every corner) |
-| random_jitter | ≤ 10 ps | 2.334 | 2.682 | 1.990 | `model`, the budget (`budget/`) at the 60 MHz band, an estimate: the extracted core's kicks and `.noise`, the pumps' `.noise`, the model's sampled loop (`docs/model.md`, `docs/plots/phase-noise.png`, `docs/notes/056-budget-flicker-and-pb-gain.md`) |
+| band_high | ≥ 1000 MHz | 1219.71 | 1120.39 | 1344.82 | `vco_bands` (extracted) |
+| band_overlap | ≥ 0.25 steps | 4.480 | 4.833 | 5.195 | `vco_bands` (extracted) |
+| static_phase_error | ±150 ps | −13.34 | 24.90 | −16.44 | `pfd_cp`, the largest of vi at vlo, vmid and vhi, pump codes 3 and 7, the table's smallest, with the bias cell, loop filter and vi comparators (schematic: no core in it) |
+| static_phase_error_mismatch | ±150 ps | −40.71 to 63.51 | | | `pfd_cp`, codes 3 and 7, 20 samples at tt (schematic) |
+| lock_typical | ≤ 50 ps | 13.40 | | | `loop`, settling run (extracted) |
+| lock | ≤ 50 ps | 13.40 | 21.06 | 4.10 | `loop`, settling run (extracted); the search keeps bands 11, 6 and 19, codes 4/9, 4/8 and 4/9 |
+| det_jitter | ≤ 12 ps pp | 1.28 | 0.99 | 1.01 | `loop`, settling run (extracted) |
+| ref_spur | ≤ −35 dBc | −70.33 | −77.20 | −66.68 | `loop`, settling run (extracted) |
+| power | ≤ 16 mW | 12.427 | | | `loop`, settling run (extracted) |
+| model_agreement | ≤ 20 % | 5.92 | 7.54 | 7.15 | `loop`: the model at the loop's band and codes against the settling run (settling into 50 ps: 20.13 against 19.59 cycles at tt, 19.34 against 19.66 at ss, 30.19 against 28.18 at ff) |
+| duty_cycle | 49 to 51 % | 49.19 | 49.47 | 49.56 | `loop`, clk_out's duty over the locked window (extracted) |
+| bandwidth | 1.5 to 5 MHz | 3.658 | 3.301 | 3.490 | `model`, the model's own closed-loop −3 dB (1 ns step) at the bands of 56.25, 60 and 62.5 MHz, the one nearest a limit on a log scale (62.5 MHz at every corner) |
+| phase_margin | ≥ 50° | 58.79 | 56.55 | 59.02 | `model`, the sampled linear equations, the least of the three bands |
+| bandwidth_fast_hot_low | 1.5 to 5 MHz | | | 3.198 | `model_loop` at the ff corner's process and passives with 1.14 V and 125 °C (60 MHz, band 24, codes 5/11; `signoff/ferband.toml`, not locked) |
+| phase_margin_fast_hot_low | ≥ 50° | | | 58.30 | `model_loop` there, the least of the three bands |
+| lock_time | ≤ 20 µs | 14.353 | 14.620 | 14.229 | `model`, chip model from reset, worst of three references (56.25 MHz at every corner) |
+| random_jitter | ≤ 10 ps | 2.142 | 2.710 | 1.996 | `model`, the budget (`budget/`) at the 60 MHz band, an estimate: the extracted core's kicks and `.noise`, the pumps' `.noise`, the model's sampled loop (`docs/model.md`, `docs/plots/phase-noise.png`, `docs/notes/056-budget-flicker-and-pb-gain.md`) |
 | logic_bench | 0 failures | 0 | | | `logic`, 28 cases around the model (tt case table) |
 | logic_reset | 0 unknown bits | 0 | | | `logic`, Icarus reset test |
 | logic_routed | 0 violations | 0 | | | `flow` (stock OpenROAD flow, routed: DRC and antenna) |
-| logic_setup | ≥ 0 ns | 0.514 | | | `flow`, worse of slow and fast, 5 % derate, fb 10 ns, ref 16 ns |
-| logic_hold | ≥ 0 ns | 0.061 | | | `flow`, worse of slow and fast |
+| logic_setup | ≥ 0 ns | 0.515 | | | `flow`, worse of slow and fast, 5 % derate, fb 10 ns, ref 16 ns |
+| logic_hold | ≥ 0 ns | 0.063 | | | `flow`, worse of slow and fast |
 | lock_div20 … random_jitter_div20 (eight rows) | as the ÷16 rows | not built | | | `loop_div20`, `model` in ÷20 mode (pending) |
 | duty_monitor_error, duty_monitor_error_mismatch | ≤ 0.5 % | not built | | | `duty_mon` (pending) |
 
@@ -127,8 +132,8 @@ loop bench stopped before its transistor run (`docs/notes/048-loop-ss-band0.md`)
 re-sized core (note 051) the search keeps band 6 at ss with vi's preset at 0.582 of
 vlo..vhi (0.475 at tt, 0.471 at ff: inside the middle 60 % that R36 asks for), and every
 loop row has a figure at every corner, at the codes of the pump table generated on the
-extracted core (note 055). The three planted faults of `signoff/ferband.toml` were caught
-(faults stage 518 s): the pump-mirror fault is caught by the bias cell's own check of its
+extracted core (note 060). The three planted faults of `signoff/ferband.toml` were caught
+(faults stage 454 s): the pump-mirror fault is caught by the bias cell's own check of its
 pump references (`make bias-check`), and reruns the model bench only at a release
 (`docs/notes/054-ci-time.md`); the layout fault of `signoff/vco.toml` is caught by LVS.
 
@@ -136,31 +141,31 @@ Before the layout, the schematic run of d40c966 (`.ci/run`, 2,820 s) had band_hi
 1264.81/1151.41/1424.80 MHz and the loop met lock at ss (40.77 ps); its other figures are
 in the table that follows and in the notes it names.
 
-Figures that no row gates, from the same `.ci/run` of b09d281 (extracted core; the
+Figures that no row gates, from the same `.ci/run` of 5244ffa (extracted core; the
 schematic run of d40c966 before the layout had other bands and codes):
 
 | figure | tt | ss | ff | bench |
 |---|---|---|---|---|
-| supply pushing, band nearest 960 MHz (`pushing_mhz_per_v`) | −248.68 MHz/V (band 12) | −275.68 (band 4) | −167.85 (band 20) | `vco_bands` (extracted) |
-| clk_out duty over the locked window (`duty_pct`) | 49.19 % | 49.47 % | 49.57 % | `loop` (extracted) |
-| high half less low half (`duty_error_ps`) | −16.96 ps | −10.99 ps | −8.96 ps | `loop` (extracted) |
-| first-cycle correction of the 1 ns step (`first_cycle_correction`) | 0.0566 | 0.0597 | 0.0955 | `loop` (extracted) |
-| the same predicted by the pump bench's event (`first_cycle_predicted`) | 0.0819 | 0.0942 | 0.1151 | `loop` (`pump_charge`'s functions, extracted) |
-| the model's first cycle (`model_first_cycle_correction`) | 0.0834 | 0.0906 | 0.1061 | `loop` (model) |
-| largest trace difference, model against transistors (`model_trace_error_pct`) | 5.94 % | 7.42 % | 1.75 % | `loop` (model and extracted) |
-| settling into 50 ps, transistors / model (cycles) | 27.45 / 28.43 | 19.69 / 19.34 | 27.39 / 29.00 | `loop` |
-| the settling run's length, the model's tail within 5 ps (cycles) | 90, 66 | 92, 68 | 100, 79 | `loop` |
-| the offset's drift across the measured window (`window_drift_ps`) | 0.49 ps | 1.46 ps | 0.87 ps | `loop` (extracted) |
-| closed-loop −3 dB at the loop's band: the transistors' sampled fit / the model's own (`fit_bw_mhz`, `model_bw_mhz`) | 2.728 / 2.701 MHz | 3.110 / 3.367 | 3.129 / 3.040 | `loop` (extracted and model) |
-| phase margin of the transistors' sampled fit (`fit_pm_deg`) | 56.65° | 57.57° | 63.96° | `loop` (extracted) |
-| the model's own −3 dB at 56.25 / 60 / 62.5 MHz (`bw_mhz_*`) | 3.710 / 2.727 / 2.997 MHz | 3.400 / 3.320 / 3.253 | 3.385 / 3.023 / 3.418 | `model` (model) |
-| the sampled linear equations' −3 dB at the same (`bw_linear_mhz_*`) | 4.927 / 3.561 / 3.927 MHz | 4.412 / 4.327 / 4.220 | 4.402 / 4.060 / 4.565 | `model` (model) |
-| lock flag after the offset settles (`lock_flag_latency_us_*`, the worst) | 8.20 µs | 8.92 µs | 8.87 µs | `model` (model) |
-| static phase error at pump code 8, vmid (`phase_error_c8_mid_ps`) | 16.50 ps | 28.10 ps | 4.13 ps | `pfd_cp` (schematic) |
+| supply pushing, band nearest 960 MHz (`pushing_mhz_per_v`) | −248.59 MHz/V (band 12) | −275.68 (band 4) | −167.91 (band 20) | `vco_bands` (extracted) |
+| clk_out duty over the locked window (`duty_pct`) | 49.19 % | 49.47 % | 49.56 % | `loop` (extracted) |
+| high half less low half (`duty_error_ps`) | −16.94 ps | −11.07 ps | −9.09 ps | `loop` (extracted) |
+| first-cycle correction of the 1 ns step (`first_cycle_correction`) | 0.0764 | 0.0578 | 0.0931 | `loop` (extracted) |
+| the same predicted by the pump bench's event (`first_cycle_predicted`) | 0.1034 | 0.0920 | 0.1129 | `loop` (`pump_charge`'s functions, extracted) |
+| the model's first cycle (`model_first_cycle_correction`) | 0.1041 | 0.0891 | 0.1060 | `loop` (model) |
+| largest trace difference, model against transistors (`model_trace_error_pct`) | 5.92 % | 7.54 % | 1.52 % | `loop` (model and extracted) |
+| settling into 50 ps, transistors / model (cycles) | 19.59 / 20.13 | 19.66 / 19.34 | 28.18 / 30.19 | `loop` |
+| the settling run's length, the model's tail within 5 ps (cycles) | 100, 77 | 94, 70 | 99, 75 | `loop` |
+| the offset's drift across the measured window (`window_drift_ps`) | 0.71 ps | 1.36 ps | 0.54 ps | `loop` (extracted) |
+| closed-loop −3 dB at the loop's band: the transistors' sampled fit / the model's own (`fit_bw_mhz`, `model_bw_mhz`) | 3.209 / 3.339 MHz | 3.042 / 3.299 | 3.201 / 3.075 | `loop` (extracted and model) |
+| phase margin of the transistors' sampled fit (`fit_pm_deg`) | 59.71° | 58.12° | 61.05° | `loop` (extracted) |
+| the model's own −3 dB at 56.25 / 60 / 62.5 MHz (`bw_mhz_*`) | 2.942 / 3.346 / 3.658 MHz | 3.145 / 3.261 / 3.301 | 3.369 / 3.070 / 3.490 | `model` (model) |
+| the sampled linear equations' −3 dB at the same (`bw_linear_mhz_*`) | 3.874 / 4.427 / 4.824 MHz | 4.149 / 4.294 / 4.330 | 4.368 / 4.026 / 4.546 | `model` (model) |
+| lock flag after the offset settles (`lock_flag_latency_us_*`, the worst) | 8.27 µs | 8.60 µs | 8.76 µs | `model` (model) |
+| static phase error at pump code 8, vmid (`phase_error_c8_mid_ps`) | 16.14 ps | 25.57 ps | 6.99 ps | `pfd_cp` (schematic) |
 
-The sampled linear equations read 30 to 34 % over the model's own −3 dB, up to 4.927 MHz at
-tt, 56.25 MHz (band 16, codes 4/12); the row is the model's step, and the transistors'
-sampled fit at the loop's band reads within 1.0 % of the model at tt (note 044 gives the
+The sampled linear equations read 30 to 32 % over the model's own −3 dB, up to 4.824 MHz at
+tt, 62.5 MHz (band 9, codes 4/9); the row is the model's step, and the transistors'
+sampled fit at the loop's band reads 3.9 % under the model at tt (note 044 gives the
 cause: the equations take the charge's slope over ±200 ps).
 
 The model's pumps deliver the charge per event that the model bench measures against the
@@ -180,14 +185,17 @@ faster than over a step's larger offsets (note 044). A proportional event carrie
 pump table alternating events; one pump model of both is pending (`r24_event_order`). The
 logic and its bench are in `docs/logic.md`, the model in `docs/model.md`.
 
-What the benches cost (one core each unless said; wall times of the CI benches from the last
-`.ci/run`, of b09d281, on eight cores with the sign-off tool's jobs side by side and no other
-work; whole in `docs/bench-times.md`. The others are from their own runs, as the rows say):
+What the benches cost (one core each unless said; wall times of the CI benches from the
+`.ci/run` of b09d281, on eight cores with the sign-off tool's jobs side by side and no other
+work, and `model_loop`'s from that of 5244ffa, which shared the machine with other runs;
+`docs/bench-times.md` holds the run of 5244ffa. The others are from their own runs, as the
+rows say):
 
 | bench | where it runs | cost |
 |---|---|---|
 | `loop` | CI, tt/ss/ff | 2,015 to 2,667 s a corner (ss, tt, ff): the band search and K_I, K_P beside the first free run, the second free run beside the model's block runs at the loop's band, a settling run of 90 to 100 cycles, 86,904 to 112,149 points (1,302 to 1,843 s, 15.0 to 18.0 ms a point at nice 0 with the benches beside it at nice 10; 16.2 to 17.9 ms in the `.ci/run` of d45dd10 under a load of about 10 with nothing niced), and the first-cycle prediction beside the settling run |
 | `model` | CI, tt/ss/ff | 1,214 to 1,586 s a corner (`bench_run_s`, at nice 10; started 1,337 to 2,017 s into the spec stage, after `pfd_cp`'s samples): the search's oscillator runs one for each eight bands, each kept band's curve in a run of its own beside the pumps' droop and the reset, the code pairs' event runs and the budget's runs side by side (`budget_run_s` 641 to 1,242 s), then the model's runs |
+| `model_loop` | CI, ff at 1.14 V and 125 °C; `make loop-crossings` | 841 s (`bench_run_s` at nice 10, started 3,097 s into the spec stage of the `.ci/run` of 5244ffa): the model bench's search, curves, droop, reset and event runs and the model, without the budget's runs; 564 to 2,433 s a point in `make loop-crossings` with four points at once beside a sign-off run |
 | `logic` | CI, once | 378 s (at nice 10; 28 cases and the reset test) |
 | `flow` | CI, once | 575 s (at nice 10): the stock OpenROAD flow to routing, DRC, antenna and both timing corners |
 | faults | CI | 518 s: the logic bench once (517 s) beside `pfd_cp` at three corners (181 to 271 s); the pump-mirror fault reruns the model bench at every corner only at a release |
@@ -265,10 +273,12 @@ band rows are met where the band bench finishes: 615.08 to 1068.14 MHz at slow M
 592.79 to 1026.72 MHz with fast MOS, 1.26 V, −40 °C and wcs passives. With slow MOS, 1.14 V, 125 °C and bcs passives (the core's hot_bcs) bands 0
 to 9 stop with vi at vlo (the swing falls from 319.6 mV at band 31 to 12.9 mV at band 10),
 so the bench prints no figure there (pending `crossing_slow_bcs_start`, R36). The static
-phase error is met at every crossing, −31.62 to +41.12 ps (`pfd_cp` at codes 3/5, the worst
-+41.12 ps with fast MOS, 1.14 V, 125 °C; working tree of 2026-12-26 on d52f41d with the pump
-of 5d3362f, `build/crossings_pfd` and `build/crossings_pfd_sc`, schematic;
-`docs/notes/059-static-phase-error-at-vhi.md`). The divider and buffer count right up to
+phase error on the V/R pump references is −20.64 to +59.86 ps at four crossings (`pfd_cp`
+at codes 3/7: fast_hot +44.48, fast_hot_low +59.86, slow_bcs +23.89, fast_wcs −20.64 ps;
+`make crossings` in the clone at 5244ffa, `build/crossings_pfd`, schematic). At slow_cold
+the deck finds no operating point on them (pending `crossing_slow_cold_pfd_op`); on the
+references before it read −31.62 to +41.12 ps at all five (codes 3/5, working tree of
+2026-12-26 on d52f41d, note 059). The divider and buffer count right up to
 1281.8 MHz there, the re-sized core's top band plus 20 %; at 1.8 GHz the buffer drops
 edges from 1.4 GHz (pending `crossing_slow_cold_buf_1g8`).
 
@@ -298,44 +308,59 @@ With wider PMOS cascodes and their bias higher, wider up switches, transmission-
 switches, the dummy node held on 1.2 pF and the reference at 0.95 of ibias a unit, the
 model bench fitted 89.85/93.19 µA at tt (−3.6 %, codes 4/11) and 78.44/81.55 at ss (−3.9 %,
 codes 3/8) on the working tree of 2026-12-23 on 4743c26 (note 038). With the dummy node now
-held by a folded cascode (note 059) the model bench of the CI run above (schematic blocks,
-extracted core) fits up/down
-58.62/58.53 and 100.55/100.93 µA at tt (codes 4/7 and 4/12, +0.2 and −0.4 %),
-48.25/49.55, 57.70/59.65 and 65.72/69.73 µA at ss (3/5, 3/6 and 4/7, −2.7, −3.3 and
-−5.9 %) and 90.48/86.10 and 107.23/99.08 µA at ff (4/12 and 7/14, +5.0 and +7.9 %), and the
-integral pump within 1.6 % at codes 3 and 4 and 6.8 % at code 7 (ff). At ff, codes 3/13 and
-7/15, the pump before the folded cascode fitted −3.5 and −1.8 % (note 059); the match over
-5 % is pending (`r25_event_match`).
+held by a folded cascode (note 059) and the V/R pump references (note 060) the model
+bench of the `.ci/run` of 5244ffa (schematic blocks, extracted core) fits up/down
+75.37/75.11 µA at tt (codes 4/9, +0.3 %), 50.41/51.15, 58.47/58.74 and 65.17/66.18 µA at ss
+(4/7, 4/8 and 4/9, −1.5, −0.5 and −1.5 %) and 86.40/85.34 and 107.40/103.02 µA at ff (4/9
+and 5/11, +1.2 and +4.2 %), and the integral pump within 2.3 % at code 4 and 6.8 % at code 5
+(ff). At fast MOS, 1.14 V, 125 °C with bcs passives `model_loop` in the same run fits −7.6 %
+at codes 3/14 (entry 7, band 31 at 56.25 MHz) and −4.9 % at 5/11; the match over 5 % there
+is pending (`r25_event_match`).
 The pump bench's DC match over vref ± 0.2 V and every code is 0.91/−5.63/1.31 % (tt/ss/ff),
 missed at ss at code 15, vref + 0.2 V, and the charge of an event at zero offset fell from
 −4.7 to −2.65 fC at tt (`pump_charge`, working tree of 2026-12-23 on 4743c26 with this pump,
 schematic; pending `r25_cp_match_ss`). The spur fell by 6 to 20 dB, and the lock error and
 the static phase error rose (rows above; note 038).
 
+The pumps' two references come from a V/R branch of the bias cell: an OTA holds vmid, half
+the supply, across 48.6 kΩ of rppd, and the pumps' reference mirrors copy that branch's
+current (12.54 and 3.77 µA at tt, `make bias-check`). R_P is rppd as well, so the
+proportional path's I_P·R_P follows the supply alone: 0.936 to 1.059 times tt's at tt, ss,
+ff and the five crossings of `make crossings`, where the constant-gm reference before gave
+0.69 to 1.51 (`bias_zout`, schematic, in clones at 5a86999 and b36d01e;
+`docs/notes/060-bandwidth-at-fast-hot-low.md`). The oscillator keeps the constant-gm
+reference. The model bench read 5.033 MHz at fast MOS with bcs passives, 1.14 V and 125 °C
+on the reference before (62.5 MHz, band 20); the rows `bandwidth_fast_hot_low` and
+`phase_margin_fast_hot_low` hold that point in CI. `make loop-crossings` reads 2.331 to
+3.902 MHz and 56.55 to 59.98° at ten of the twelve crossings of 1.14/1.26 V and −40/125 °C
+with the tt, ss and ff corners' process and passives, and `make crossings` 3.369 MHz and
+55.72° at fast_wcs (`model_loop` and `model`, schematic blocks and extracted core; note 060
+has each point and its run). At slow MOS, −40 °C the model bench's droop or event deck finds
+no operating point, and at slow_bcs its search stops where bands 0 and 4 do not start, so those
+points have no figure (pending `loop_crossings`).
+
 The pump currents come from the chip's table by band[4:2], `rtl/pump_table.svh`, the
 register block's reset values, generated by `benches/pump_table.py` (`make pump-table`) from
 the band bench's K_I and K_P at every fourth band and the pump bench's charge per event with
-the oscillator on vp and vi at tt, ss and ff (vco_bands of the .ci/run of eca2233 and
-pump_charge in its clone, `build/signoff/pump_zero`, schematic blocks with the extracted
-core; `docs/notes/059-static-phase-error-at-vhi.md`, and `docs/notes/043-pump-table-recentred.md`
-for the rule). On the sampled loop each entry holds the predicted closed-loop −3 dB in 1.8
-to 4.0 MHz (4.2 MHz less 5 % for the prediction's error) with 55° or more at its bands that
-can lock at each corner, the widest at tt: codes 3/5, 3/6, 4/7, 4/9, 4/12, 6/13, 7/14 and
-8/15 (integral/proportional), 2.84 to 3.97 MHz predicted. Entry 0 (bands 0–3, which lock
-only at ss) reaches 54.5°, under the aim of 55° and over the specification's 50° (pending
-`pump_table_entry0_margin`). At these codes the transistors' sampled fit at the loop
-bench's bands reads 2.728, 3.110 and 3.129 MHz with 56.7°, 57.6° and 64.0° (tt/ss/ff,
-bands 11, 6 and 19, codes 4/7, 3/6 and 4/12; `.ci/run` of b09d281), against predictions of
-2.93, 3.43 and 3.61 MHz with 55.2°, 56.8° and 60.8° (the generator's output). On the table before
-(codes 3/8, 3/6 and 3/13 at bands 11, 6 and 19) it read 2.785, 3.110 and 3.178 MHz with
-62.0°, 57.6° and 66.6° (`.ci/run` of eca2233). The integral code is 3 or more: at code 2
+the oscillator on vp and vi at tt, ss and ff (vco_bands of the `.ci/run` of bcdec15, copied
+to `build/signoff/ferband` of the clone at 5a86999, and pump_charge in that clone,
+`build/signoff/pump_vr`, schematic blocks with the extracted core; note 060, and
+`docs/notes/043-pump-table-recentred.md` for the rule). On the sampled loop each entry holds
+the predicted closed-loop −3 dB in 1.8 to 4.0 MHz (4.2 MHz less 5 % for the prediction's
+error) with 55° or more at its bands that can lock at each corner, the widest at tt: codes
+4/7, 4/8, 4/9, 4/8, 4/9, 5/10, 5/11 and 3/14 (integral/proportional), 2.76 to 3.99 MHz
+predicted; entry 0 (bands 0–3, which lock only at ss) holds 55.1°. At these codes the
+transistors' sampled fit at the loop bench's bands reads 3.209, 3.042 and 3.201 MHz with
+59.7°, 58.1° and 61.1° (tt/ss/ff, bands 11, 6 and 19, codes 4/9, 4/8 and 4/9; `.ci/run` of
+5244ffa), against predictions of 3.52, 3.39 and 3.66 MHz with 59.0°, 56.8° and 57.8° (the
+generator's output). The integral code is 3 or more: at code 2
 the static phase error reached −140.2 ps over the 20 mismatch samples (`pfd_cp` at tt
 with proportional code 4, working tree of 2026-12-23 on ef41575) and +151.5 ps at fast
 MOS, 1.26 V, 125 °C (`make crossings`), against ±150 ps.
 
 The detector (`pfd`) is built of static latches, so every node has a DC path and the
-whole PLL has an operating point. Its reset pulse is 161.1 ps at tt, 239.5 ps at ss and
-112.8 ps at ff (`pfd_cp` in the `.ci/run` of b09d281, schematic; `docs/notes/022-pfd-static-reset-width.md`).
+whole PLL has an operating point. Its reset pulse is 161.0 ps at tt, 234.7 ps at ss and
+113.6 ps at ff (`pfd_cp` in the `.ci/run` of 5244ffa, schematic; `docs/notes/022-pfd-static-reset-width.md`).
 `pfd_cp` drives the detector as the chip does: the reference through 50 Ω and two kit
 inverters, the feedback from the divider's output stage through the top level's two
 inverters, and on each input a flip-flop's clock stages and 20 fF of wire. The pumps take
@@ -359,10 +384,10 @@ feedback edges. The model's step at the loop's band and codes then sizes the set
 the cycle from which it stays within 5 ps of its final offset, then the 20 measured cycles
 and 4 more, 40 to 100 cycles. The settling run applies the 1 ns phase step at one fixed
 step of 20 ps (about 50 points a cycle), and the bench fails unless 20 settled cycles end
-it. In the `.ci/run` of b09d281 it ran 90, 92 and 100 cycles (tt/ss/ff); the offset
-settled inside 50 ps after cycle 28, 20 and 28, and every loop row is read over the last 20
-cycles, across which the offset drifted 0.49, 1.46 and 0.87 ps. It ran at band 11, 6 and
-19 with the table's codes (4/7, 3/6 and 4/12, integral/proportional), K_I 207.7, 289.1 and
+it. In the `.ci/run` of 5244ffa it ran 100, 94 and 99 cycles (tt/ss/ff); the offset
+settled inside 50 ps after cycle 20, 20 and 28, and every loop row is read over the last 20
+cycles, across which the offset drifted 0.71, 1.36 and 0.54 ps. It ran at band 11, 6 and
+19 with the table's codes (4/9, 4/8 and 4/9, integral/proportional), K_I 207.7, 289.1 and
 184.3 MHz/V and K_P 72.7, 79.7 and 66.4 MHz/V (loop bench, at the preset vi and at vref). The trace reads vi and
 vp as means over the last four oscillator periods before each reference edge. The top
 level holds the vi comparators (`vi_mon`), so the power row includes them. clk_out's duty
@@ -431,9 +456,10 @@ typical liberty for its delay cell.
 `make bands`, `make pfd-cp` and `make blocks` run the oscillator bands, the detector and
 pump bench and the block benches at one corner. `make pump-table` runs the band bench and
 the pumps' block bench `pump_charge` at tt, ss and ff and regenerates the pump-current
-table by band, `rtl/pump_table.svh`, from them. `make crossings` runs the band bench and the
-block decks at the crossings of process, supply, temperature and passives outside the
-locked corners (notes 026 and 028). `make loop-locked` runs the loop bench and
+table by band, `rtl/pump_table.svh`, from them. `make crossings` runs the band bench, the
+model bench and the block decks at the crossings of process, supply, temperature and passives outside the
+locked corners (notes 026, 028 and 060); `make loop-crossings` runs `model_loop`, the model bench
+less its jitter budget, at tt, ss and ff with each of 1.14/1.26 V and −40/125 °C (note 060). `make loop-locked` runs the loop bench and
 then its locked run at 5 ps (about an hour a corner), and `make loop-behavioural` the
 fallback settling run. `make plots` draws the tuning curves and the lock transient from the
 last whole sign-off run. `make layout` draws the oscillator core (Magic), writes its GDS and the extracted netlist that every bench simulates; `make core CORNER=cold_wcs` runs the drawn core's two rows at one corner of `signoff/vco.toml`; `make start CORNER=hot_bcs` runs its start-up bench `vco_start` (every band's loop gain, the bands that can lock, their swing, the divider at the end bands) at one corner; `make layout-report` runs the layout report's shift at three bands and three corners and redraws `docs/plots/layout.png`. `make model CORNER=...` runs the model bench (its block runs, the model, and the random-jitter budget, which writes the phase noise by source); `make budget CORNER=...` reruns the budget alone on the loop of that corner's last model run; `python3 docs/plots/plot_phase_noise.py` draws `docs/plots/phase-noise.png` from it. `make datasheet RUN=build/signoff/ferband VCO_RUN=build/signoff/vco` redraws the plots from a whole sign-off run and writes `docs/datasheet.md` (generated, committed; `docs/datasheet.py`). `make flow` takes the logic through the stock OpenROAD flow (`flow/`, about 6 minutes on two threads) and times the routed design at its slow and fast corners; the bench `flow` reads its reports. `make bias-check` runs the bias cell's block bench at tt and checks its two pump references within 5 % of 3.75 and 12.5 uA (`benches/blocks/bias_check.py`); the pump-mirror fault is caught by it in CI and by `phase_margin` at release. `make bench-times RUN=... VCO_RUN=... TITLE=...` writes each bench's wall time in a whole sign-off run to `docs/bench-times.md` (generated, committed; `docs/bench_times.py`). `.ci/run` builds and tests as above, then signs off both configurations: `signoff/vco.toml` starts when `signoff/ferband.toml` has printed its spec line, beside its faults stage. The sign-off tool is `signoff` (`signoff run signoff/ferband.toml`, `signoff run signoff/vco.toml`); only its last line SIGNOFF PASS is signed off.

@@ -5,8 +5,8 @@
 
 | configuration | run folder | commit | run date | verdict |
 |---|---|---|---|---|
-| `ferband` | `build/signoff/ferband` | `b09d2817c5f5e9ed5ca0a8943fdd878e900c726c` (HEAD of its clean tree) | 2026-12-26 14:55 UTC | OPEN |
-| `vco` | `build/signoff/vco` | `b09d2817c5f5e9ed5ca0a8943fdd878e900c726c` (HEAD of its clean tree) | 2026-12-26 14:58 UTC | OPEN |
+| `ferband` | `build/signoff/ferband` | `5244ffa1e23bd8f822ccb20d973baf8ac89c60f6` (HEAD of its clean tree) | 2026-12-26 20:17 UTC | OPEN |
+| `vco` | `build/signoff/vco` | `5244ffa1e23bd8f822ccb20d973baf8ac89c60f6` (HEAD of its clean tree) | 2026-12-26 20:21 UTC | OPEN |
 
 Ferband is a 1 GHz transmit-clock PLL for the half-rate serializer of a serial-link
 transmitter on IHP SG13G2. It multiplies a 56.25 to 62.5 MHz reference by 16 and drives the
@@ -52,27 +52,29 @@ Each row is the specification's. A value in bold is outside its limit; a pending
 
 | row | limit | tt | ss | ff | status | from |
 |---|---|---|---|---|---|---|
+| `bandwidth_fast_hot_low` | 1.5 to 5 MHz |  |  | 3.1978 | met (at 1.14 V, 125 °C) | extracted layout of vco_core; schematic of vco_buf, tspc_div2, pfd, cp, loop_filter, bias, vi_mon (`model_loop`) |
+| `phase_margin_fast_hot_low` | ≥ 50 deg |  |  | 58.3 | met (at 1.14 V, 125 °C) | extracted layout of vco_core; schematic of vco_buf, tspc_div2, pfd, cp, loop_filter, bias, vi_mon (`model_loop`) |
 | `band_low` | ≤ 900 MHz | 722.36 | 659.15 | 811.35 | met | extracted layout of vco_core; schematic of vco_buf, tspc_div2, bias (`vco_bands`) |
-| `band_high` | ≥ 1000 MHz | 1219.75 | 1120.39 | 1344.83 | met | extracted layout of vco_core; schematic of vco_buf, tspc_div2, bias (`vco_bands`) |
-| `band_overlap` | ≥ 0.25 steps | 4.482 | 4.833 | 5.193 | met | extracted layout of vco_core; schematic of vco_buf, tspc_div2, bias (`vco_bands`) |
-| `lock_typical` | ≤ 50 ps | 13.81 |  |  | met | extracted layout of vco_core; schematic of vco_buf, tspc_div2, pfd, cp, loop_filter, bias, vi_mon (`loop`) |
-| `lock` | ≤ 50 ps | 13.81 | 22.81 | 8.96 | met | extracted layout of vco_core; schematic of vco_buf, tspc_div2, pfd, cp, loop_filter, bias, vi_mon (`loop`) |
-| `ref_spur` | ≤ −35 dBc | −70.91 | −77.0 | −64.04 | met | extracted layout of vco_core; schematic of vco_buf, tspc_div2, pfd, cp, loop_filter, bias, vi_mon (`loop`) |
-| `det_jitter` | ≤ 12 ps | 1.17 | 0.87 | 1.24 | met | extracted layout of vco_core; schematic of vco_buf, tspc_div2, pfd, cp, loop_filter, bias, vi_mon (`loop`) |
-| `power` | ≤ 16 mW | 12.37 |  |  | met | extracted layout of vco_core; schematic of vco_buf, tspc_div2, pfd, cp, loop_filter, bias, vi_mon (`loop`) |
-| `model_agreement` | ≤ 20 % | 5.94 | 7.42 | 5.87 | met | model against the transistor loop (extracted layout of vco_core; schematic of vco_buf, tspc_div2, pfd, cp, loop_filter, bias, vi_mon) (`loop`) |
-| `static_phase_error` | −150 to 150 ps | −13.3309 | 25.2263 | −24.4591 | met | schematic of pfd, cp, loop_filter, bias, vi_mon (`pfd_cp`) |
-| `static_phase_error_mismatch` | −150 to 150 ps | −37.6808 to 101.159 (20 samples) |  |  | met | schematic of pfd, cp, loop_filter, bias, vi_mon (`pfd_cp`) |
-| `bandwidth` | 1.5 to 5 MHz | 3.7096 | 3.4001 | 3.418 | met | model, fitted to block runs at its corner (extracted layout of vco_core; schematic of vco_buf, tspc_div2, pfd, cp, loop_filter, bias, vi_mon) (`model`) |
-| `phase_margin` | ≥ 50 deg | 58.22 | 56.2 | 58.44 | met | model, fitted to block runs at its corner (extracted layout of vco_core; schematic of vco_buf, tspc_div2, pfd, cp, loop_filter, bias, vi_mon) (`model`) |
-| `lock_time` | ≤ 20 us | 14.62 | 14.211 | 14.122 | met | model, fitted to block runs at its corner (extracted layout of vco_core; schematic of vco_buf, tspc_div2, pfd, cp, loop_filter, bias, vi_mon) (`model`) |
-| `random_jitter` | ≤ 10 ps | 2.3337 | 2.6816 | 1.9898 | met | model, fitted to block runs at its corner (extracted layout of vco_core; schematic of vco_buf, tspc_div2, pfd, cp, loop_filter, bias, vi_mon) (`model`) |
+| `band_high` | ≥ 1000 MHz | 1219.71 | 1120.39 | 1344.82 | met | extracted layout of vco_core; schematic of vco_buf, tspc_div2, bias (`vco_bands`) |
+| `band_overlap` | ≥ 0.25 steps | 4.48 | 4.833 | 5.195 | met | extracted layout of vco_core; schematic of vco_buf, tspc_div2, bias (`vco_bands`) |
+| `lock_typical` | ≤ 50 ps | 13.4 |  |  | met | extracted layout of vco_core; schematic of vco_buf, tspc_div2, pfd, cp, loop_filter, bias, vi_mon (`loop`) |
+| `lock` | ≤ 50 ps | 13.4 | 21.06 | 4.1 | met | extracted layout of vco_core; schematic of vco_buf, tspc_div2, pfd, cp, loop_filter, bias, vi_mon (`loop`) |
+| `ref_spur` | ≤ −35 dBc | −70.33 | −77.2 | −66.68 | met | extracted layout of vco_core; schematic of vco_buf, tspc_div2, pfd, cp, loop_filter, bias, vi_mon (`loop`) |
+| `det_jitter` | ≤ 12 ps | 1.28 | 0.99 | 1.01 | met | extracted layout of vco_core; schematic of vco_buf, tspc_div2, pfd, cp, loop_filter, bias, vi_mon (`loop`) |
+| `power` | ≤ 16 mW | 12.427 |  |  | met | extracted layout of vco_core; schematic of vco_buf, tspc_div2, pfd, cp, loop_filter, bias, vi_mon (`loop`) |
+| `model_agreement` | ≤ 20 % | 5.92 | 7.54 | 7.15 | met | model against the transistor loop (extracted layout of vco_core; schematic of vco_buf, tspc_div2, pfd, cp, loop_filter, bias, vi_mon) (`loop`) |
+| `static_phase_error` | −150 to 150 ps | −13.3445 | 24.8955 | −16.4357 | met | schematic of pfd, cp, loop_filter, bias, vi_mon (`pfd_cp`) |
+| `static_phase_error_mismatch` | −150 to 150 ps | −40.7051 to 63.507 (20 samples) |  |  | met | schematic of pfd, cp, loop_filter, bias, vi_mon (`pfd_cp`) |
+| `bandwidth` | 1.5 to 5 MHz | 3.6576 | 3.3014 | 3.4903 | met | model, fitted to block runs at its corner (extracted layout of vco_core; schematic of vco_buf, tspc_div2, pfd, cp, loop_filter, bias, vi_mon) (`model`) |
+| `phase_margin` | ≥ 50 deg | 58.79 | 56.55 | 59.02 | met | model, fitted to block runs at its corner (extracted layout of vco_core; schematic of vco_buf, tspc_div2, pfd, cp, loop_filter, bias, vi_mon) (`model`) |
+| `lock_time` | ≤ 20 us | 14.353 | 14.62 | 14.229 | met | model, fitted to block runs at its corner (extracted layout of vco_core; schematic of vco_buf, tspc_div2, pfd, cp, loop_filter, bias, vi_mon) (`model`) |
+| `random_jitter` | ≤ 10 ps | 2.1419 | 2.7101 | 1.9957 | met | model, fitted to block runs at its corner (extracted layout of vco_core; schematic of vco_buf, tspc_div2, pfd, cp, loop_filter, bias, vi_mon) (`model`) |
 | `logic_bench` | ≤ 0 | 0.0 |  |  | met | the logic's bench (RTL in Icarus around the model) (`logic`) |
 | `logic_reset` | ≤ 0 | 0.0 |  |  | met | the logic's bench (RTL in Icarus around the model) (`logic`) |
 | `logic_routed` | ≤ 0 | 0.0 |  |  | met | the logic's OpenROAD flow (`flow`) |
-| `logic_setup` | ≥ 0 ns | 0.514 |  |  | met | the logic's OpenROAD flow (`flow`) |
-| `logic_hold` | ≥ 0 ns | 0.061 |  |  | met | the logic's OpenROAD flow (`flow`) |
-| `duty_cycle` | 49 to 51 % | 49.19 | 49.47 | 49.57 | met | extracted layout of vco_core; schematic of vco_buf, tspc_div2, pfd, cp, loop_filter, bias, vi_mon (`loop`) |
+| `logic_setup` | ≥ 0 ns | 0.515 |  |  | met | the logic's OpenROAD flow (`flow`) |
+| `logic_hold` | ≥ 0 ns | 0.063 |  |  | met | the logic's OpenROAD flow (`flow`) |
+| `duty_cycle` | 49 to 51 % | 49.19 | 49.47 | 49.56 | met | extracted layout of vco_core; schematic of vco_buf, tspc_div2, pfd, cp, loop_filter, bias, vi_mon (`loop`) |
 | `lock_div20` | ≤ 50 ps | no figure | no figure | no figure | pending (no figure at tt, ss, ff; the run: there is no [[bench]] named loop_div20 yet) | bench `loop_div20` not in the configuration |
 | `ref_spur_div20` | ≤ −35 dBc | no figure | no figure | no figure | pending (no figure at tt, ss, ff; the run: there is no [[bench]] named loop_div20 yet) | bench `loop_div20` not in the configuration |
 | `det_jitter_div20` | ≤ 12 ps | no figure | no figure | no figure | pending (no figure at tt, ss, ff; the run: there is no [[bench]] named loop_div20 yet) | bench `loop_div20` not in the configuration |
@@ -88,12 +90,12 @@ Stretch rows (printed, they gate nothing):
 
 | row | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
-| `random_jitter_stretch` | ≤ 2 ps | **2.3337** | **2.6816** | 1.9898 | missed (outside the limit at tt, ss) |
-| `ref_spur_stretch` | ≤ −50 dBc | −70.91 | −77.0 | −64.04 | met |
-| `det_jitter_stretch` | ≤ 4 ps | 1.17 | 0.87 | 1.24 | met |
-| `power_stretch` | ≤ 8 mW | **12.37** |  |  | missed (outside the limit at tt) |
-| `lock_time_stretch` | ≤ 10 us | **14.62** | **14.211** | **14.122** | missed (outside the limit at tt, ss, ff) |
-| `model_agreement_stretch` | ≤ 10 % | 5.94 | 7.42 | 5.87 | met |
+| `random_jitter_stretch` | ≤ 2 ps | **2.1419** | **2.7101** | 1.9957 | missed (outside the limit at tt, ss) |
+| `ref_spur_stretch` | ≤ −50 dBc | −70.33 | −77.2 | −66.68 | met |
+| `det_jitter_stretch` | ≤ 4 ps | 1.28 | 0.99 | 1.01 | met |
+| `power_stretch` | ≤ 8 mW | **12.427** |  |  | missed (outside the limit at tt) |
+| `lock_time_stretch` | ≤ 10 us | **14.353** | **14.62** | **14.229** | missed (outside the limit at tt, ss, ff) |
+| `model_agreement_stretch` | ≤ 10 % | 5.92 | 7.54 | 7.15 | met |
 
 ### `vco` (signoff/vco.toml)
 
@@ -101,8 +103,8 @@ Stretch rows (printed, they gate nothing):
 |---|---|---|---|---|---|---|---|---|
 | `start_loop_gain` | ≥ 1.5 | **1.2028 (bench log)** | **1.1541 (bench log)** | **1.1269 (bench log)** | **1.2745 (bench log)** | **0.9454 (bench log)** | pending (outside the limit at tt, ss, ff, cold_wcs, hot_bcs) | extracted layout of vco_core (`vco_start`) |
 | `start_swing_lock` | ≥ 300 mV | 540.5 (bench log) | 502.0 (bench log) | 496.0 (bench log) | 506.5 (bench log) | **280.0 (bench log)** | pending (outside the limit at hot_bcs) | extracted layout of vco_core (`vco_start`) |
-| `core_top_band` | ≥ 1000 MHz | 1216.882 | 1117.919 | 1341.107 | 1022.966 | 1416.021 | met | extracted layout of vco_core (`vco_core_top`) |
-| `core_bottom_band` | ≤ 900 MHz | 720.334 | 657.685 | 808.353 | 590.333 | 867.264 | met | extracted layout of vco_core (`vco_core_bottom`) |
+| `core_top_band` | ≥ 1000 MHz | 1216.878 | 1117.918 | 1341.104 | 1022.961 | 1416.021 | met | extracted layout of vco_core (`vco_core_top`) |
+| `core_bottom_band` | ≤ 900 MHz | 720.334 | 657.685 | 808.352 | 590.332 | 867.265 | met | extracted layout of vco_core (`vco_core_bottom`) |
 
 ## Open items
 
@@ -118,12 +120,11 @@ The rows of `signoff/pending`, each reason cut to its first clause; the file has
 | `crossing_slow_bcs_start` | vco_bands at slow MOS, 1.14 V, 125 C, bcs passives (vco.toml's hot_bcs) prints no figure |
 | `r25_cp_match_ss` | the proportional pump's DC up and down currents differ by -5.63 % at ss, code 15, vref + 0.2 V (code 14: -4.92 %; limit of the plan 5 %; pump_charge at ss, schematic, working tree of 2026-12-23 on 4743c26 with the pump of 5266e45) |
 | `r24_event_order` | the proportional pump's charge per event depends on the sign of the event before it (tt, codes 3/7, band 13: 11 to 32 % more after an event of its own sign, docs/notes/044) |
-| `pump_table_entry0_margin` | entry 0 (bands 0-3) locks only at ss, bands 0-3 on the extracted core |
 | `r28_layout_margin` | the re-sized core keeps its margin at both ends on the extracted netlist |
 | `r6_layout_prediction` | the R6 split at g and out predicts 0.7-6.1 points less shift than measured on the re-sized drawing (-11.28 against -17.35 % at ss band 0; -11.42 against -16.72 % at tt), where the filter read of the extracted core follows the measured shift within 2.0 points (make layout-report, layout_shift in the clone at f13a8b0, build/layout_shift, extracted layout against schematic) |
 | `model_pump_vi` | the model bench fits each code pair's pumps at the band and lock vi of the first reference that uses it (56.25, 60, 62.5 MHz in that order), and a later reference on the same pair takes that fit |
-| `r25_event_match` | the proportional pump's up and down lead currents in its events, as the model bench fits them, part by +7.9 % at ff, codes 7/14 (+5.0 % at 4/12), and -5.9 % at ss, codes 4/7, against the 5 % that R25 aims at |
-| `r34_zero_offset_charge` | the integral pump's charge at zero offset at the table's smallest codes (3/5) sets a static offset -q_I(0)/g_I of -22.12..15.33 ps at tt, 3.70..36.07 ps at ss and -42.99..9.74 ps at ff over vlo..vhi, against the 25 ps aimed at (pump_charge at tt, ss and ff in the clone at eca2233, build/signoff/pump_zero, schematic blocks and extracted core; -52.53..96.38, -33.22..143.84 and -72.00..75.03 ps with the two followers that held the dummy node before, docs/notes/055) |
+| `r25_event_match` | the proportional pump's up and down lead currents in its events, as the model bench fits them, part by -7.6 % at codes 3/14 (entry 7, band 31 at 56.25 MHz) and -4.9 % at 5/11 at fast MOS, 1.14 V, 125 C with bcs passives (model_loop of the .ci/run of 5244ffa, build/signoff/ferband/spec/model_loop, schematic blocks and extracted core), against the 5 % that R25 aims at |
+| `r34_zero_offset_charge` | the integral pump's charge at zero offset at code 3, the table's smallest integral code, sets a static offset -q_I(0)/g_I of -21.96..15.32 ps at tt, -9.42..35.67 ps at ss and -28.11..7.87 ps at ff over vlo..vhi, against the 25 ps aimed at (pump_charge at tt, ss and ff in the clone at 5a86999, build/signoff/pump_vr, schematic blocks and extracted core, on the V/R pump references; -22.12..15.33, 3.70..36.07 and -42.99..9.74 ps in the clone at eca2233 before them, build/signoff/pump_zero; -52.53..96.38, -33.22..143.84 and -72.00..75.03 ps with the two followers that held the dummy node before that, docs/notes/055) |
 | `ferband:spec:lock_div20` | not built |
 | `ferband:spec:ref_spur_div20` | not built |
 | `ferband:spec:det_jitter_div20` | not built |
@@ -137,10 +138,12 @@ The rows of `signoff/pending`, each reason cut to its first clause; the file has
 | `second_divide_ratio` | not built |
 | `duty_cycle_monitor` | not built |
 | `r32_pb_margin` | pb's share of L(f) sits 5.27 dB (tt) and 3.33 dB (ss) under the -110 dBc/Hz-at-1-MHz line at 100 kHz, against the 10 dB R32 asks for (14.52 dB at ff; pb_noise in the clone at f13a8b0, re-sized core, extracted layout, build/signoff/pbn_tt, pbn_ss, pbn_ff) |
+| `loop_crossings` | the loop model at the crossings of supply and temperature |
+| `crossing_slow_cold_pfd_op` | pfd_cp at slow_cold (slow MOS, 1.14 V, -40 C, wcs passives) finds no operating point on the V/R pump references |
 
 ## Power
 
-Total supply power at tt: 12.37 mW, limit ≤ 16 mW (met; extracted layout of vco_core; schematic of vco_buf, tspc_div2, pfd, cp, loop_filter, bias, vi_mon (`loop`)).
+Total supply power at tt: 12.427 mW, limit ≤ 16 mW (met; extracted layout of vco_core; schematic of vco_buf, tspc_div2, pfd, cp, loop_filter, bias, vi_mon (`loop`)).
 
 The split by block is not measured: the loop bench prints only the supply's total.
 
@@ -238,14 +241,14 @@ Pump-table reset values (`rtl/pump_table.svh`), one entry for each four bands:
 
 | entry | bands | code_i | code_p |
 |---|---|---|---|
-| 0 | 0–3 | 3 | 5 |
-| 1 | 4–7 | 3 | 6 |
-| 2 | 8–11 | 4 | 7 |
-| 3 | 12–15 | 4 | 9 |
-| 4 | 16–19 | 4 | 12 |
-| 5 | 20–23 | 6 | 13 |
-| 6 | 24–27 | 7 | 14 |
-| 7 | 28–31 | 8 | 15 |
+| 0 | 0–3 | 4 | 7 |
+| 1 | 4–7 | 4 | 8 |
+| 2 | 8–11 | 4 | 9 |
+| 3 | 12–15 | 4 | 8 |
+| 4 | 16–19 | 4 | 9 |
+| 5 | 20–23 | 5 | 10 |
+| 6 | 24–27 | 5 | 11 |
+| 7 | 28–31 | 3 | 14 |
 
 ## Plots
 
@@ -253,19 +256,19 @@ Pump-table reset values (`rtl/pump_table.svh`), one entry for each four bands:
 
 ![Tuning curves](plots/tuning-curves.png)
 
-*Drawn by `docs/plots/plot_tuning.py` from `build/signoff/ferband/spec/vco_bands/{ss,tt,ff}/command.log (commit b09d2817c5)`.*
+*Drawn by `docs/plots/plot_tuning.py` from `build/signoff/ferband/spec/vco_bands/{ss,tt,ff}/command.log (commit 5244ffa1e2, with uncommitted changes)`.*
 
 ### Lock transient at tt
 
 ![Lock transient at tt](plots/lock-transient.png)
 
-*Drawn by `docs/plots/plot_lock.py` from `build/signoff/ferband/spec/loop/tt/lock_trace.csv (commit b09d2817c5)`.*
+*Drawn by `docs/plots/plot_lock.py` from `build/signoff/ferband/spec/loop/tt/lock_trace.csv (commit 5244ffa1e2, with uncommitted changes)`.*
 
 ### Phase noise by source
 
 ![Phase noise by source](plots/phase-noise.png)
 
-*Drawn by `docs/plots/plot_phase_noise.py` from `build/signoff/ferband/spec/model/tt/budget_phase_noise.csv (commit b09d2817c5)`.*
+*Drawn by `docs/plots/plot_phase_noise.py` from `build/signoff/ferband/spec/model/tt/budget_phase_noise.csv (commit 5244ffa1e2, with uncommitted changes)`.*
 
 ### Layout of vco_core
 

@@ -62,8 +62,8 @@ stands in `signoff/pending` under the key given here.
 | id | failing case | severity | fix | covered by |
 |---|---|---|---|---|
 | R23 | The model's pumps dropped the charge that an event carries at zero offset and missed the oscillator's load on vp, so the model settled into 50 ps in 27.7 cycles against the transistors' 12.9 at tt, band 13 (`model_agreement` 114.8 %; 225.05/182.74/566.99 % at tt/ss/ff in the CI run of 088718b). The extra charge on vi of note 036 was vi read at the reference edge's instant, which carries the oscillator's ripple. | high | The model's pumps deliver the measured charge per event (a table of charges at signed offsets from 0 to ±2 ns, intercept kept: the leading current, then the rest over the reset pulse), fitted from one run of events with the oscillator on vp and vi, ripple-free, R_P, C_P and C_I from the same events (`docs/notes/041-model-charge-per-event.md`). A proportional event carries 11 to 32 % more charge after one of its own sign, so the events run in the order a settling loop meets them (`docs/notes/044-model-agreement-event-order.md`). The loop bench traces vi and vp as means over four oscillator periods before each edge; on that trace the integral pump's charge over cycles 0 to 4 (47.6 fC over 7.35 pF, 6.47 mV) accounts for vi's mean rise of 6.10 mV (note 036, corrected). Loop bench at tt/ss/ff on 0203d64, schematic: `model_agreement` 6.37/4.50/4.03 % (trace 3.66/4.50/4.03 %). | Row model_agreement at tt, ss and ff; `tests/test_model_sim.py` (the model's charge against the table's), `tests/test_model_fit_plan.py` (the fit's offsets and order); pending `r24_event_order` for one pump model of both orders. |
-| R24 | The loop's bandwidth was known three ways that disagreed by 40 % (pump table 3.2 MHz, linear equations 4.42 MHz, the model's own −3 dB 3.17 MHz at tt, 60 MHz), and a sampled fit of the transistors' step gave 4.42 MHz, near the top of the specification's range. | high | The sampled loop (`ferband_meas/sampled_loop.py`: the recursion per reference cycle, L(z), its −3 dB and phase margin, and a least-squares fit of a step trace). The model bench prints the model's own −3 dB as `bandwidth` with the sampled linear equations and a fit of its trace beside it; the loop bench prints the sampled fit of its transistor trace beside the model's own at its band. The pump table is regenerated on the sampled loop with the pumps' charges measured with the oscillator on, 1.8 to 4.0 MHz and 55° at the bands that lock at each corner (`docs/notes/043-pump-table-recentred.md`). Loop bench on 0203d64: transistors' fit 3.047/3.036/3.259 MHz, PM 61.1/56.9/59.8° at tt/ss/ff; the model's own 2.986/3.073/3.182 MHz. The linear equations read 21 to 30 % higher: they take the charge's slope over ±200 ps, where the charge rises faster than over a 1 ns step (notes 041, 044). | Rows bandwidth, phase_margin and model_agreement; the loop bench's `fit_bw_mhz` beside `model_bw_mhz`; `tests/test_sampled_loop.py` (first-order known answer, the trace's own −3 dB, the fit's recovery of known gains); pending `pump_table_entry0_margin` (54.4° at ss, bands 1–3). |
-| R25 | The proportional pump's up and down differed by 11 % in its events (model bench, tt, codes 4/11: 97.9 against 109.3 µA), over the plan's 5 %: each event at zero offset left −4.8 fC in vp, vp sat 6.2 mV under vref in lock, and the spur rose from −61 to −57 dBc. | high | The DC currents were matched; the events were not, because the up cascodes ran in triode as cp followed vp and the dummy followers could not hold the dummy node (`docs/notes/038-cp-up-down-match.md`). PMOS cascodes twice as wide with vbpc higher, wider up steering switches, transmission-gate enable switches, the dummy node on 1.2 pF (held now by a folded cascode, R41), and the reference at 0.95 of ibias a unit. The model bench now fits 89.85/93.19 µA at tt (−3.6 %) and 78.44/81.55 µA at ss (−3.9 %). At ss, code 15, vref + 0.2 V the DC match is still −5.63 %. With the folded-cascode dummy buffer (R41) the events at ff part by +6.5 to +8.8 % (note 059). | Block bench `pump_charge` prints each pump's DC match at every code and its zero-offset charge (`cpp_match_pct`, `cpi_match_pct`, `zero_qp_fc`) at tt, ss and ff; the model bench's pump fit; rows static_phase_error, static_phase_error_mismatch and ref_spur; pending `r25_cp_match_ss` and `r25_event_match`. |
+| R24 | The loop's bandwidth was known three ways that disagreed by 40 % (pump table 3.2 MHz, linear equations 4.42 MHz, the model's own −3 dB 3.17 MHz at tt, 60 MHz), and a sampled fit of the transistors' step gave 4.42 MHz, near the top of the specification's range. | high | The sampled loop (`ferband_meas/sampled_loop.py`: the recursion per reference cycle, L(z), its −3 dB and phase margin, and a least-squares fit of a step trace). The model bench prints the model's own −3 dB as `bandwidth` with the sampled linear equations and a fit of its trace beside it; the loop bench prints the sampled fit of its transistor trace beside the model's own at its band. The pump table is regenerated on the sampled loop with the pumps' charges measured with the oscillator on, 1.8 to 4.0 MHz and 55° at the bands that lock at each corner (`docs/notes/043-pump-table-recentred.md`). Loop bench on 0203d64: transistors' fit 3.047/3.036/3.259 MHz, PM 61.1/56.9/59.8° at tt/ss/ff; the model's own 2.986/3.073/3.182 MHz. The linear equations read 21 to 30 % higher: they take the charge's slope over ±200 ps, where the charge rises faster than over a 1 ns step (notes 041, 044). | Rows bandwidth, phase_margin and model_agreement; the loop bench's `fit_bw_mhz` beside `model_bw_mhz`; `tests/test_sampled_loop.py` (first-order known answer, the trace's own −3 dB, the fit's recovery of known gains); the table's header, where entry 0 now holds 55.1° at ss (note 060). |
+| R25 | The proportional pump's up and down differed by 11 % in its events (model bench, tt, codes 4/11: 97.9 against 109.3 µA), over the plan's 5 %: each event at zero offset left −4.8 fC in vp, vp sat 6.2 mV under vref in lock, and the spur rose from −61 to −57 dBc. | high | The DC currents were matched; the events were not, because the up cascodes ran in triode as cp followed vp and the dummy followers could not hold the dummy node (`docs/notes/038-cp-up-down-match.md`). PMOS cascodes twice as wide with vbpc higher, wider up steering switches, transmission-gate enable switches, the dummy node on 1.2 pF (held now by a folded cascode, R41), and the reference at 0.95 of ibias a unit. The model bench now fits 89.85/93.19 µA at tt (−3.6 %) and 78.44/81.55 µA at ss (−3.9 %). At ss, code 15, vref + 0.2 V the DC match is still −5.63 %. With the folded-cascode dummy buffer (R41) and the V/R pump references (R42) the events part by −1.5 to +4.2 % at tt, ss and ff and −7.6 % at codes 3/14 at fast MOS, 1.14 V, 125 °C (note 060). | Block bench `pump_charge` prints each pump's DC match at every code and its zero-offset charge (`cpp_match_pct`, `cpi_match_pct`, `zero_qp_fc`) at tt, ss and ff; the model bench's pump fit; rows static_phase_error, static_phase_error_mismatch and ref_spur; pending `r25_cp_match_ss` and `r25_event_match`. |
 | R26 | A reference or feedback gap during the band search parked the PLL for good: at 60 MHz a 0.2 µs reference gap in the final pair's count ended the search at band 12 with `search_fail`, and the preset was still held with the pumps off 150 µs later on a clean reference; the same for a 2 µs reference gap in the first binary step and a 1 µs feedback gap, and the oscillator dead for 5 µs while locked ended on band 2. Only `clear_flags` recovered. | high | A count whose window saw `ref_lost`, a feedback gap or a time-out is discarded and taken again, up to three times (four takes in all); the watchdog raises `ref_lost` after 8 feedback cycles, and a feedback count that stands still for 4 reference cycles is a feedback gap. Only a search that failed on clean counts holds; otherwise, and after a loss with `relock`, the sequencer waits with the pumps off and takes probe counts until one is clean and non-zero, then searches (`docs/logic.md`, Clock gaps; `docs/notes/039-logic-clock-gaps-and-narrow-lock.md`). | The logic bench's cases `gap_reference_binary`, `gap_reference_final`, `gap_reference_end_band`, `gap_feedback_binary`, `gap_feedback_final`, `gap_feedback_end_band`, `gap_reference_lock` and `gap_oscillator_lock`, each ending locked on the right band with no register write, and `feedback_stuck` (row logic_bench). |
 | R27 | `lock` stood on a railed loop when a vi comparator was wrong: with the comparators held inactive and the reference 16 % high, vi railed, the proportional path held the frequency with up to 14.6 ns of static offset, and `lock` set again and stayed; `lost_lock` fell when `lock` set again, so a status read missed the loss. | high | `lock` also needs every `up` pulse sampled at the reference edge delayed by four of the kit's delay cells, and every `dn` pulse at the delayed feedback edge, to be low over the whole window (a pulse under 0.93 ns always passes and one over 2.23 ns is always seen, over the kit's fast, typical and slow libraries); `lost_lock` holds until `clear_flags`. | The logic bench's cases `vi_stuck_far` (`lock` never sets again, `lost_lock` holds) and `drift_relock` (`lost_lock` still high after the relock, cleared by `clear_flags`) (row logic_bench); `make logic-synth` counts the eight delay cells. |
 | R28 | Capacitance-only extraction lowers every band, so the layout's margin belongs at the top band, not the bottom: the tightest band_high is the crossing fast MOS, 1.26 V, −40 °C with wcs passives (1058.99 MHz, schematic, about 1006 MHz after 5 %), and growing the switched units 1.35 times for band_low at hot bcs would take that top band to about 989 MHz. | high | Drawn and extracted (docs/layout.md). Extraction took 19 to 24 % off the top band as first drawn, four times the 5 % kept; four layout trims and R1, R2 6 % shorter recovered most of it (note 047). No band_low repair is needed: the extracted core's bottom band at hot_bcs is 837.69 MHz. The core was re-sized on its extracted netlist in f13a8b0 (note 051) and `make crossings` rerun on it (note 052). | `signoff/vco.toml` on the extracted core alone, re-sized in f13a8b0: both rows met at all five corners, 1022.97 MHz at cold_wcs and 867.26 MHz at hot_bcs (note 051). `make crossings` on it (note 052): band rows met where the band bench finishes; at slow_bcs bands 0 to 9 stop with vi at vlo, so no band row is read there (pending `r28_layout_margin`, `crossing_slow_bcs_start`). |
@@ -85,3 +85,4 @@ stands in `signoff/pending` under the key given here.
 | R39 | A reference gap shorter than the watchdog's threshold during the search still parks the PLL: in Icarus around the model at 60 MHz, a 0.05, 0.10 or 0.12 µs reference gap at cycle 650 of the search spoils the final count (261 to 269 against 256) without the watchdog's flag; the search ends with `search_fail` on clean counts and holds, there is no lock 150 µs later, and only a register write recovers. A 0.15 µs gap is caught and retaken. | high | Open, with the second ratio (not built): a search whose final check fails is run again once before the hold; only two failures in a row hold. | The logic bench: gaps of 0.05 to 0.12 µs at each phase of the search end locked on the right band with no register write (row logic_bench). Pending `second_divide_ratio`. |
 | R40 | Just past an end band the search passes, the loop never locks and no flag rises: with references 0.1 and 0.2 % above band 0 at vhi (78.94 and 79.02 MHz in the model's tt table) or 0.1 % below band 31 at vlo, the end band's count reads within its quantum, `search_fail` stays low, vi rails (0.86 or 0.12 V), and `lock` never sets, so `lost_lock` and the relock never act. | medium | Open, with the second ratio (not built): after the release, a loop that has not set `lock` within a time-out, or whose vi leaves vlo..vhi before lock, raises `search_fail`. | The logic bench: references 0.1 to 0.3 % beyond each end band raise `search_fail` (row logic_bench). Pending `second_divide_ratio`. |
 | R41 | `pfd_cp` read zeros on a line through two offsets on one side: 157.96 ps at ss, vhi; four of 20 tt samples over 150 ps | high | Zero enclosed, chip's input drive, folded-cascode dummy buffer (note 059) | `pfd_cp` |
+| R42 | Pump current from constant-gm: I_P·R_P 2.19× over crossings; model 5.033 MHz at fast MOS, 1.14 V, 125 °C, bcs | high | V/R pump references (vmid over rppd), table regenerated (note 060) | `bandwidth_fast_hot_low`, `phase_margin_fast_hot_low`; `make loop-crossings` |
