@@ -77,10 +77,13 @@ The whole PLL on the re-sized extracted core with the pump table generated on it
 `.ci/run` of 5244ffa in a fresh clone with an empty HOME: exit 0, 5,469 s on eight cores,
 510 core-minutes of benches as `.ci/run` prints them; the spec stage of
 `signoff/ferband.toml` 4,742 s, its faults 454 s, and `signoff/vco.toml` 660 s of spec
-beside the faults. For its first 80 minutes the machine also ran `make loop-crossings` and
-`make crossings`' model bench (about 300 core-minutes, note 060), so its wall times are
-long: the band bench ended the spec stage at 4,740 s (ff), against 3,429 s in the `.ci/run`
-of b09d281 with no other work, whose 496 core-minutes took 4,208 s. Against that run its
+beside the faults. For its first 75 minutes the machine also ran `make loop-crossings`,
+`make crossings`' model bench and their reruns (note 060; a load average of 24 on the eight
+cores when read 11 minutes in), so its wall times are long: the band bench ended the spec stage at 4,740 s (ff), against 3,429 s in the `.ci/run`
+of b09d281 with no other work, whose 496 core-minutes took 4,208 s. The `.ci/run` of
+a427d65 (documents only on 5244ffa), in a fresh clone with an empty HOME and no other work
+on the machine: exit 0, 4,307 s, 514 core-minutes, the spec stage 3,544 s and the faults
+460 s, with the same figures in every row of both configurations. Against that run its
 figures differ by the pumps' V/R references and the pump table generated on them (note
 060, codes 4/9, 4/8 and 4/9 at the loop bench's bands 11, 6 and 19) and by the row pair
 `bandwidth_fast_hot_low` and `phase_margin_fast_hot_low` (`model_loop`, 841 s at nice 10,
