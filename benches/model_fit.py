@@ -476,8 +476,10 @@ def with_shunt(run, env, name, body, *rest):
     cell, pumps, filter, detector) found no solution by gmin or source stepping, nor by the
     transient fallback, in the pump event deck (codes 4/8 at tt, 1.14 and 1.26 V) and the
     droop deck (ss, 1.14 V), on the bias cell before and after its V/R pump references alike
-    (docs/notes/060); with 1 Tohm from every node to ground (1 pS) the event deck converged.
-    The shunt is added only after a failed operating point, and each retry is printed.
+    (docs/notes/060); with 1 Tohm from every node to ground (1 pS) the event deck at tt
+    converged, while at ss, -40 C the droop deck (1.14 V) and the event deck (1.26 V) still
+    have none with it (signoff/pending, loop_crossings). The shunt is added only after a
+    failed operating point, and each retry is printed.
     """
     try:
         return run(env, name, body, *rest)
