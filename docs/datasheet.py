@@ -48,6 +48,11 @@ LOGIC_BENCHES = {"logic": "the logic's bench (RTL in Icarus around the model)",
 MODEL_BENCHES = {"model"}
 LAYOUT_CHECKS = ("drc", "lvs", "pex")
 POWER_SPLIT = re.compile(r"^power_(\w+)_mw\s*=\s*(\S+)\s*$", re.MULTILINE)
+# What a figure measures, where its bench's name does not say it
+MEASURES = {
+    "model.lock_us": "from reset's release until the phase error stays within 50 ps, band "
+                     "search included; `lock` rises one 512-cycle window after the search ends",
+}
 
 DESCRIPTION = """\
 Ferband is a 1 GHz transmit-clock PLL for the half-rate serializer of a serial-link
@@ -491,10 +496,13 @@ def row_source(spec, configuration):
         parts.append("schematic of " + ", ".join(schematic))
     transistors = "; ".join(parts) if parts else "transistors"
     if bench_name in MODEL_BENCHES:
-        return f"model, fitted to block runs at its corner ({transistors}) (`{bench_name}`)"
-    if figure.startswith("model_"):
-        return f"model against the transistor loop ({transistors}) (`{bench_name}`)"
-    return f"{transistors} (`{bench_name}`)"
+        source = f"model, fitted to block runs at its corner ({transistors}) (`{bench_name}`)"
+    elif figure.startswith("model_"):
+        source = f"model against the transistor loop ({transistors}) (`{bench_name}`)"
+    else:
+        source = f"{transistors} (`{bench_name}`)"
+    measure = MEASURES.get(spec["figure"])
+    return f"{source}; {measure}" if measure else source
 
 
 def bench_log_values(folder, spec, configuration):

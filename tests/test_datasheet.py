@@ -110,6 +110,15 @@ def test_known_table(tree):
     assert "| cold_wcs | ff | 1.26 | −40 | wcs | wcs | vco |" in text
 
 
+def test_lock_time_says_what_it_measures_and_other_rows_do_not():
+    configuration = datasheet.read_configuration(CASE / "signoff" / "ferband.toml")
+    lock = datasheet.row_source({"figure": "model.lock_us"}, configuration)
+    assert lock.startswith("model, fitted to block runs at its corner")
+    assert lock.endswith("(`model`); from reset's release until the phase error stays within 50 ps, band "
+                         "search included; `lock` rises one 512-cycle window after the search ends")
+    assert "reset's release" not in datasheet.row_source({"figure": "model.bw_mhz"}, configuration)
+
+
 def test_value_at_one_corner_only(tree):
     root, _ = tree
     code, text = make(root)

@@ -119,7 +119,7 @@ the runs are `build/signoff/ferband` and `build/signoff/vco` of the clone at 524
 | phase_margin | ≥ 50° | 58.79 | 56.55 | 59.02 | `model`, the sampled linear equations, the least of the three bands |
 | bandwidth_fast_hot_low | 1.5 to 5 MHz | | | 3.198 | `model_loop` at the ff corner's process and passives with 1.14 V and 125 °C (60 MHz, band 24, codes 5/11; `signoff/ferband.toml`, not locked) |
 | phase_margin_fast_hot_low | ≥ 50° | | | 58.30 | `model_loop` there, the least of the three bands |
-| lock_time | ≤ 20 µs | 14.353 | 14.620 | 14.229 | `model`, chip model from reset, worst of three references (56.25 MHz at every corner) |
+| lock_time | ≤ 20 µs | 14.353 | 14.620 | 14.229 | `model`, chip model from reset, worst of three references (56.25 MHz at every corner): from reset's release until the phase error stays within 50 ps, band search included; `lock` rises one 512-cycle window after the search ends, 7.55 to 8.76 µs after this point (at 20.25 to 23.22 µs over the three references and corners) |
 | random_jitter | ≤ 10 ps | 2.142 | 2.710 | 1.996 | `model`, the budget (`budget/`) at the 60 MHz band, an estimate: the extracted core's kicks and `.noise`, the pumps' `.noise`, the model's sampled loop (`docs/model.md`, `docs/plots/phase-noise.png`, `docs/notes/056-budget-flicker-and-pb-gain.md`) |
 | logic_bench | 0 failures | 0 | | | `logic`, 28 cases around the model (tt case table) |
 | logic_reset | 0 unknown bits | 0 | | | `logic`, Icarus reset test |
@@ -273,9 +273,12 @@ At the crossings outside the locked corners (`make crossings`, outside CI; on th
 re-sized extracted core in the clone at f13a8b0, `build/crossings`, docs/notes/052) the
 band rows are met where the band bench finishes: 615.08 to 1068.14 MHz at slow MOS,
 1.14 V, −40 °C, 870.23 and 872.43 MHz at the bottom with fast MOS, bcs and 125 °C, and
-592.79 to 1026.72 MHz with fast MOS, 1.26 V, −40 °C and wcs passives. With slow MOS, 1.14 V, 125 °C and bcs passives (the core's hot_bcs) bands 0
-to 9 stop with vi at vlo (the swing falls from 319.6 mV at band 31 to 12.9 mV at band 10),
-so the bench prints no figure there (pending `crossing_slow_bcs_start`, R36). The static
+592.79 to 1026.72 MHz with fast MOS, 1.26 V, −40 °C and wcs passives. With slow MOS, 1.14 V, 125 °C and bcs passives (the core's hot_bcs)
+the bench prints no figure (pending `crossing_slow_bcs_start`, R36): bands 0 to 9 do not
+oscillate with vi at vlo (the swing falls from 319.6 mV at band 31 to 12.9 mV at band 10),
+so band_overlap fails there and the self-test fails (`bist_fail`; from its checks in
+`rtl/self_test.sv`, where a count with no feedback edges times out; the self-test was not
+simulated at that corner). The static
 phase error on the V/R pump references is −20.64 to +59.86 ps at four crossings (`pfd_cp`
 at codes 3/7: fast_hot +44.48, fast_hot_low +59.86, slow_bcs +23.89, fast_wcs −20.64 ps;
 `make crossings` in the clone at 5244ffa, `build/crossings_pfd`, schematic). At slow_cold
@@ -428,15 +431,17 @@ watchdog's flag, a feedback gap or a time-out is discarded and taken again, up t
 times (four takes in all). Only a search that failed on clean counts holds the preset until a register write;
 after any other failure, and after a loss of lock with `relock`, the sequencer takes probe
 counts with the pumps off until both clocks run, then searches. `lock` also needs the
-detector's up and dn pulses narrow over its whole window, sampled at the reference and
+detector's up and dn pulses narrow over its whole window where they are wired (the analog
+top `ferband` does not bring them out, so on the chip `lock` rests on the counts and the vi
+comparators), sampled at the reference and
 feedback edges delayed by four of the kit's delay cells (a pulse under 0.93 ns always
 passes and one over 2.23 ns is always seen, from the kit's fast, typical and slow
 libraries), and `lost_lock` holds until `clear_flags`. The logic bench's 28 cases include
 reference and feedback gaps in each phase of the search and in lock, each ending locked on
 the right band with no register write, and a stuck vi comparator with vi railed, which never
 shows `lock` (CI run above; 153 s). Yosys gives 3,158 cells and 499 flops with eight delay
-cells and no latch (`make logic-synth`). The model's lock flag comes 6.9 to 8.0 µs after the
-offset settles, 6 to 7 reference cycles later than before.
+cells and no latch (`make logic-synth`). The model's lock flag comes one 512-cycle window
+after the search ends (the `lock_time` row above).
 
 ## Running it
 

@@ -67,7 +67,7 @@ Each row is the specification's. A value in bold is outside its limit; a pending
 | `static_phase_error_mismatch` | −150 to 150 ps | −40.7051 to 63.507 (20 samples) |  |  | met | schematic of pfd, cp, loop_filter, bias, vi_mon (`pfd_cp`) |
 | `bandwidth` | 1.5 to 5 MHz | 3.6576 | 3.3014 | 3.4903 | met | model, fitted to block runs at its corner (extracted layout of vco_core; schematic of vco_buf, tspc_div2, pfd, cp, loop_filter, bias, vi_mon) (`model`) |
 | `phase_margin` | ≥ 50 deg | 58.79 | 56.55 | 59.02 | met | model, fitted to block runs at its corner (extracted layout of vco_core; schematic of vco_buf, tspc_div2, pfd, cp, loop_filter, bias, vi_mon) (`model`) |
-| `lock_time` | ≤ 20 us | 14.353 | 14.62 | 14.229 | met | model, fitted to block runs at its corner (extracted layout of vco_core; schematic of vco_buf, tspc_div2, pfd, cp, loop_filter, bias, vi_mon) (`model`) |
+| `lock_time` | ≤ 20 us | 14.353 | 14.62 | 14.229 | met | model, fitted to block runs at its corner (extracted layout of vco_core; schematic of vco_buf, tspc_div2, pfd, cp, loop_filter, bias, vi_mon) (`model`); from reset's release until the phase error stays within 50 ps, band search included; `lock` rises one 512-cycle window after the search ends |
 | `random_jitter` | ≤ 10 ps | 2.1419 | 2.7101 | 1.9957 | met | model, fitted to block runs at its corner (extracted layout of vco_core; schematic of vco_buf, tspc_div2, pfd, cp, loop_filter, bias, vi_mon) (`model`) |
 | `logic_bench` | ≤ 0 | 0.0 |  |  | met | the logic's bench (RTL in Icarus around the model) (`logic`) |
 | `logic_reset` | ≤ 0 | 0.0 |  |  | met | the logic's bench (RTL in Icarus around the model) (`logic`) |
@@ -117,7 +117,7 @@ The rows of `signoff/pending`, each reason cut to its first clause; the file has
 | `r3_locked_run` | jitter and the spur are read in the settling run's last 20 cycles at 20 ps |
 | `r14_equation_vhi` | the design equations miss the running oscillator by -3.08 to +4.07 % (.ci/run of 6e21acd, extracted re-sized core; -3.09 to +4.08 % in that of 38bf89f; aim 2 %) |
 | `crossing_slow_cold_buf_1g8` | div_range at slow MOS, 1.14 V, -40 C, wcs passives |
-| `crossing_slow_bcs_start` | vco_bands at slow MOS, 1.14 V, 125 C, bcs passives (vco.toml's hot_bcs) prints no figure |
+| `crossing_slow_bcs_start` | vco_bands at slow MOS, 1.14 V, 125 C, bcs passives (vco.toml's hot_bcs) prints no figure (bands 0 to 9 do not oscillate with vi at vlo, so band_overlap fails there and the self-test fails, `bist_fail`) |
 | `r25_cp_match_ss` | the proportional pump's DC up and down currents differ by -5.63 % at ss, code 15, vref + 0.2 V (code 14: -4.92 %; limit of the plan 5 %; pump_charge at ss, schematic, working tree of 2026-12-23 on 4743c26 with the pump of 5266e45) |
 | `r24_event_order` | the proportional pump's charge per event depends on the sign of the event before it (tt, codes 3/7, band 13: 11 to 32 % more after an event of its own sign, docs/notes/044) |
 | `r28_layout_margin` | the re-sized core keeps its margin at both ends on the extracted netlist |
@@ -140,6 +140,8 @@ The rows of `signoff/pending`, each reason cut to its first clause; the file has
 | `r32_pb_margin` | pb's share of L(f) sits 5.27 dB (tt) and 3.33 dB (ss) under the -110 dBc/Hz-at-1-MHz line at 100 kHz, against the 10 dB R32 asks for (14.52 dB at ff; pb_noise in the clone at f13a8b0, re-sized core, extracted layout, build/signoff/pbn_tt, pbn_ss, pbn_ff) |
 | `loop_crossings` | the loop model at the crossings of supply and temperature |
 | `crossing_slow_cold_pfd_op` | pfd_cp at slow_cold (slow MOS, 1.14 V, -40 C, wcs passives) finds no operating point on the V/R pump references |
+| `r39_search_retake` | not built |
+| `r40_end_band_timeout` | not built |
 
 ## Power
 
@@ -192,8 +194,8 @@ The logic `ferband_logic` (`rtl/`), whose outputs drive the top's control pins:
 | rst_n | in | 1 | asynchronous reset of both domains, active low; each domain releases through its own synchroniser |
 | vi_low | in | 1 | vi below vlo (vi_mon comparator, asynchronous) |
 | vi_high | in | 1 | vi above vhi (vi_mon comparator, asynchronous) |
-| up | in | 1 | the detector's up pulse (reference edge to feedback edge, plus the reset pulse) |
-| dn | in | 1 | the detector's dn pulse (feedback edge to reference edge, plus the reset pulse) |
+| up | in | 1 | the detector's up pulse (reference edge to feedback edge, plus the reset pulse); not brought out of the analog top `ferband`; tie low, and the pulse-width condition never acts |
+| dn | in | 1 | the detector's dn pulse (feedback edge to reference edge, plus the reset pulse); not brought out of the analog top `ferband`; tie low, and the pulse-width condition never acts |
 | addr | in | 4 | register address (bus in the ref_clk domain, synchronous) |
 | wdata | in | 8 | write data |
 | we | in | 1 | write enable, one ref_clk cycle |

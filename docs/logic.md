@@ -127,7 +127,9 @@ still: it can move by one count as an edge pair straddles a sample.
 
 - `lock` sets when d stays within ±1 of its value at the start of a 512-cycle window for
   the whole window, and the detector's up and dn pulses stay narrow over the whole window
-  (below). The value at that start is kept as d_lock.
+  (below; where `up` and `dn` are wired: the analog top does not bring them out, so on the
+  chip `lock` rests on the counts and the vi comparators). The value at that start is kept
+  as d_lock.
 - `lock` clears, and `lost_lock` rises, when d moves two counts or more from d_lock, when vi
   stays outside vlo..vhi for 16 cycles, as seen by two comparators on vi (D11), when
   `ref_lost` is seen, or when the pulses are wide in 48 consecutive reference cycles.
@@ -219,8 +221,8 @@ before. The closed-loop row keeps the case that a closed loop does meet.
 | rst_n | in | 1 | asynchronous reset of both domains, active low; each domain releases through its own synchroniser |
 | vi_low | in | 1 | vi below vlo (vi_mon comparator, asynchronous) |
 | vi_high | in | 1 | vi above vhi (vi_mon comparator, asynchronous) |
-| up | in | 1 | the detector's up pulse (reference edge to feedback edge, plus the reset pulse) |
-| dn | in | 1 | the detector's dn pulse (feedback edge to reference edge, plus the reset pulse) |
+| up | in | 1 | the detector's up pulse (reference edge to feedback edge, plus the reset pulse); not brought out of the analog top `ferband`; tie low, and the pulse-width condition never acts |
+| dn | in | 1 | the detector's dn pulse (feedback edge to reference edge, plus the reset pulse); not brought out of the analog top `ferband`; tie low, and the pulse-width condition never acts |
 | addr | in | 4 | register address (bus in the ref_clk domain, synchronous) |
 | wdata | in | 8 | write data |
 | we | in | 1 | write enable, one ref_clk cycle |
