@@ -10,6 +10,7 @@ from ferband_meas import MeasureError, logparse, rawfile
 
 ROOT = Path(__file__).resolve().parents[1]
 OSDI_MODELS = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+STDERR_HEADING = "* ngspice standard error"
 
 
 class SimulationError(RuntimeError):
@@ -61,15 +62,26 @@ def includes(env):
 
 
 def run_deck(env, name, deck):
-    """Write NAME.sp in the run folder, run ngspice on it; return its log text and path."""
+    """Write NAME.sp in the run folder, run ngspice on it; return its log text and path.
+
+    The log is ngspice's standard output, then its standard error under a line of its own.
+    The two are kept apart because ngspice's notes on standard error (gmin stepping, singular
+    matrix) land between the words of a printed line when both go to one file, which cut
+    "sw_vflo_p = 0.402364" in two in one run of model_bias at ff. ngspice writes its errors to
+    standard error, so a run's first error is looked for there first.
+    """
     deck_path = env.folder / f"{name}.sp"
     log_path = env.folder / f"{name}.log"
     deck_path.write_text(deck)
-    with open(log_path, "w") as log_file:
+    with open(log_path, "wb") as log_file:
         result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=env.folder,
-                                stdout=log_file, stderr=subprocess.STDOUT)
+                                stdout=log_file, stderr=subprocess.PIPE)
+    errors = result.stderr.decode(errors="replace")
+    if errors:
+        with open(log_path, "a") as log_file:
+            log_file.write(f"\n{STDERR_HEADING}\n{errors}")
     text = log_path.read_text(errors="replace")
-    problems = [line for line in text.splitlines()
+    problems = [line for line in (errors + "\n" + text.partition(STDERR_HEADING)[0]).splitlines()
                 if line.lower().startswith(("error", "fatal")) or "simulation interrupted" in line.lower()
                 or "timestep too small" in line.lower()]
     if result.returncode != 0 or problems:
