@@ -64,7 +64,8 @@ def includes(env):
 def run_deck(env, name, deck):
     """Write NAME.sp in the run folder, run ngspice on it; return its log text and path.
 
-    The log is ngspice's standard output, then its standard error under a line of its own.
+    The log is ngspice's standard output, then its standard error (NAME.stderr while it
+    runs) under a line of its own.
     The two are kept apart because ngspice's notes on standard error (gmin stepping, singular
     matrix) land between the words of a printed line when both go to one file, which cut
     "sw_vflo_p = 0.402364" in two in one run of model_bias at ff. ngspice writes its errors to
@@ -72,16 +73,18 @@ def run_deck(env, name, deck):
     """
     deck_path = env.folder / f"{name}.sp"
     log_path = env.folder / f"{name}.log"
+    errors_path = env.folder / f"{name}.stderr"
     deck_path.write_text(deck)
-    with open(log_path, "wb") as log_file:
+    # Both streams go to files as the run goes, so a run stopped by its time-out leaves them
+    with open(log_path, "wb") as log_file, open(errors_path, "wb") as errors_file:
         result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=env.folder,
-                                stdout=log_file, stderr=subprocess.PIPE)
-    errors = result.stderr.decode(errors="replace")
-    if errors:
-        with open(log_path, "a") as log_file:
-            log_file.write(f"\n{STDERR_HEADING}\n{errors}")
-    text = log_path.read_text(errors="replace")
-    problems = [line for line in (errors + "\n" + text.partition(STDERR_HEADING)[0]).splitlines()
+                                stdout=log_file, stderr=errors_file)
+    output = log_path.read_text(errors="replace")
+    errors = errors_path.read_text(errors="replace")
+    text = output + (f"\n{STDERR_HEADING}\n{errors}" if errors else "")
+    log_path.write_text(text)
+    errors_path.unlink()
+    problems = [line for line in (errors + "\n" + output).splitlines()
                 if line.lower().startswith(("error", "fatal")) or "simulation interrupted" in line.lower()
                 or "timestep too small" in line.lower()]
     if result.returncode != 0 or problems:

@@ -344,6 +344,14 @@ def test_project_pins_registers_and_pump_table():
     assert len(codes) == 8 and all(0 <= code <= 15 for pair in codes for code in pair)
 
 
+def test_logic_inputs_with_no_pin_on_the_top_say_so():
+    pins = {pin for pin, _, _ in datasheet.top_pins()}
+    ports = datasheet.logic_tables()["ports"]
+    for name in ("up", "dn"):
+        row, = [line for line in ports if line.startswith(f"| {name} | in |")]
+        assert name in pins or "not brought out of the analog top `ferband`; tie low" in row
+
+
 def test_pin_without_description_fails(tmp_path):
     top = tmp_path / "ferband.spice"
     top.write_text(datasheet.SPICE_TOP.read_text().replace(" vi_low vi_high", " vi_low vi_high lock_out"))

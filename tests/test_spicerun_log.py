@@ -36,6 +36,7 @@ def test_printed_line_whole_with_notes_between_its_words(tmp_path, monkeypatch):
     assert values == {"sw_vflo_p": pytest.approx(0.402364), "sw_vflo_m": pytest.approx(0.353882)}
     log = (env.folder / "bias.log").read_text()
     assert log.index("sw_vflo_m") < log.index("* ngspice standard error") < log.index("Note: Starting")
+    assert not (env.folder / "bias.stderr").exists()
 
 
 @pytest.mark.parametrize("stream", ["", " >&2"])

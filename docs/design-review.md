@@ -86,4 +86,4 @@ stands in `signoff/pending` under the key given here.
 | R40 | Just past an end band the search passes, the loop never locks and no flag rises: with references 0.1 and 0.2 % above band 0 at vhi (78.94 and 79.02 MHz in the model's tt table) or 0.1 % below band 31 at vlo, the end band's count reads within its quantum, `search_fail` stays low, vi rails (0.86 or 0.12 V), and `lock` never sets, so `lost_lock` and the relock never act. | medium | Open, with the second ratio (not built): after the release, a loop that has not set `lock` within a time-out, or whose vi leaves vlo..vhi before lock, raises `search_fail`. | The logic bench: references 0.1 to 0.3 % beyond each end band raise `search_fail` (row logic_bench). Pending `second_divide_ratio`. |
 | R41 | `pfd_cp` read zeros on a line through two offsets on one side: 157.96 ps at ss, vhi; four of 20 tt samples over 150 ps | high | Zero enclosed, chip's input drive, folded-cascode dummy buffer (note 059) | `pfd_cp` |
 | R42 | Pump current from constant-gm: I_P·R_P 2.19× over crossings; model 5.033 MHz at fast MOS, 1.14 V, 125 °C, bcs | high | V/R pump references (vmid over rppd), table regenerated (note 060) | `bandwidth_fast_hot_low`, `phase_margin_fast_hot_low`; `make loop-crossings` |
-| R43 | The logic's `up` and `dn` have no source on the analog top `ferband`; the pulse-width condition never acts on the chip | medium | Stated in `docs/logic.md`, README, datasheet: tie low; `lock` rests on the counts and vi comparators | — |
+| R43 | The logic's `up` and `dn` have no source on the analog top `ferband`; the pulse-width condition never acts on the chip | medium | Stated in `docs/logic.md`, README, datasheet: tie low; `lock` rests on the counts and vi comparators | `tests/test_datasheet.py` |

@@ -17,7 +17,8 @@ the words of a figure's line. Every command bench's deck goes through `run_deck`
 
 ## Fix
 
-`run_deck` keeps the two streams apart: the log is standard output, then standard error
+`run_deck` keeps the two streams apart, each in its own file while ngspice runs (so a run
+stopped by its time-out leaves both); the log is then standard output, and standard error
 under the line `* ngspice standard error`. Figures are read from whole lines of standard
 output; errors are looked for in standard error first (ngspice writes them there, so a
 failed operating point's "op failed" stays the first error that `model_fit.with_shunt`
