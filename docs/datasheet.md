@@ -142,6 +142,7 @@ The rows of `signoff/pending`, each reason cut to its first clause; the file has
 | `crossing_slow_cold_pfd_op` | pfd_cp at slow_cold (slow MOS, 1.14 V, -40 C, wcs passives) finds no operating point on the V/R pump references |
 | `r39_search_retake` | not built |
 | `r40_end_band_timeout` | not built |
+| `r35_ci_time` | the whole .ci/run at or under 75 minutes on 8 cores (design review R35) is not met on this machine now |
 
 ## Power
 
